@@ -1,0 +1,81 @@
+giatank closed loop on transistors
+.include {ROOT}/spice/pll.sp
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* logic codes through the logic's output impedance
+vb0 b0s 0 {b0*vdd}
+vb1 b1s 0 {b1*vdd}
+vb2 b2s 0 {b2*vdd}
+vb3 b3s 0 {b3*vdd}
+rb0 b0s band0 1k
+rb1 b1s band1 1k
+rb2 b2s band2 1k
+rb3 b3s band3 1k
+vt0 t0s 0 {t0*vdd}
+vt1 t1s 0 {t1*vdd}
+vt2 t2s 0 {t2*vdd}
+rt0 t0s trim0 1k
+rt1 t1s trim1 1k
+rt2 t2s trim2 1k
+vsel sels 0 0
+rsel0 sels sel0 1k
+rsel1 sels sel1 1k
+rhold sels hold 1k
+ven ens 0 {vdd}
+ren ens en 1k
+
+* the pump runs from the start with both switches off, so its replica loop has settled
+* before the detector is enabled between two divider edges
+vpen pens 0 {vdd}
+rpen pens pump_en 1k
+vfen fens 0 pulse(0 {vdd} {t_en} 100p 100p 1 2)
+rfen fens pfd_en 1k
+
+* reference through 50 ohm: its edges, 50 ps ramps, are written for each run
+.include ref_source.inc
+rref refs ref 50
+
+xpll ref en pfd_en pump_en band0 band1 band2 band3 trim0 trim1 trim2 sel0 sel1 hold
++ clkp clkn p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 lockwin vctrl tp tn vdd vss pll
+
+* sampler input and counter clock loads
+cclkp clkp 0 100f
+cclkn clkn 0 100f
+xload1 p1 vss vss vdd vdd nc1 sky130_fd_sc_hd__clkinv_1
+xload2 p2 vss vss vdd vdd nc2 sky130_fd_sc_hd__clkinv_1
+xload3 p3 vss vss vdd vdd nc3 sky130_fd_sc_hd__clkinv_1
+xload4 p4 vss vss vdd vdd nc4 sky130_fd_sc_hd__clkinv_1
+xload5 p5 vss vss vdd vdd nc5 sky130_fd_sc_hd__clkinv_1
+xload6 p6 vss vss vdd vdd nc6 sky130_fd_sc_hd__clkinv_1
+xload7 p7 vss vss vdd vdd nc7 sky130_fd_sc_hd__clkinv_1
+xload8 p8 vss vss vdd vdd nc8 sky130_fd_sc_hd__clkinv_1
+xload9 p9 vss vss vdd vdd nc9 sky130_fd_sc_hd__clkinv_1
+xload10 p10 vss vss vdd vdd nc10 sky130_fd_sc_hd__clkinv_1
+xload11 p11 vss vss vdd vdd nc11 sky130_fd_sc_hd__clkinv_1
+xload0 p0 vss vss vdd vdd nc0 sky130_fd_sc_hd__clkinv_1
+
+* preset control voltage and divider state, and a kick that starts the tank the same way every run
+.ic v(vctrl)={v_start} v(xpll.xlpf.zero)={v_zero} v(xpll.xdiv2.s3)=0
++ v(xpll.xdiv12.s3_0)={vdd} v(xpll.xdiv12.s3_1)={vdd} v(xpll.xdiv12.s3_2)={vdd}
++ v(xpll.xdiv12.s3_3)={vdd} v(xpll.xdiv12.s3_4)={vdd} v(xpll.xdiv12.s3_5)={vdd}
+ikick tn tp pulse(0 2m 0.1n 50p 50p 0.3n 1)
+.option itl1=500 gminsteps=40 srcsteps=40
+* a 1 Tohm shunt on every node lets the operating point converge with VCTRL set by .ic;
+* without it ngspice falls back to a transient operating point that drops the .ic
+.option rshunt=1e12
+
+* default reltol, as in the oscillator bench, so that both see the same trap error at 50 steps a cycle
+.options method=trap
+.tran 2p {t_stop} 0 {t_max}
+.save v(ref) v(p0) v(tp) v(tn) v(vctrl) i(vdd) v(lockwin)
+
+.control
+run
+rusage all
+set wr_singlescale
+wrdata loop_wave.txt v(ref) v(p0) v(tp) v(tn) v(vctrl) i(vdd) v(lockwin)
+.endc
+.end

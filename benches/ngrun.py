@@ -1,0 +1,164 @@
+"""Compose and run the project's ngspice decks.
+
+Inside a signoff run the models and cells come from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. Outside it (block design, tests) the header is written here
+for a corner of the locked limits, and the cells are read from spice/.
+"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "sky130A"
+COMBINED = KIT / "libs.tech" / "combined"
+STDCELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+LIMITS = ROOT / "signoff" / "giatank.limits.toml"
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        data = tomllib.load(handle)
+    return {corner["name"]: corner for corner in data["corner"]}
+
+
+def corner_header(name):
+    corner = corners()[name]
+    process = corner["process"]
+    res = corner.get("res", "nom")
+    cap = corner.get("cap", "nom")
+    cont = COMBINED / "continuous"
+    lines = [f"* {name}",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1",
+             ".param mismatch_factor=1",
+             f".include {cont}/parameters_fet_{process}.spice",
+             f".include {cont}/parameters_res_{res}.spice",
+             f".include {cont}/parameters_cap_{cap}.spice"]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {cont}/models_{part}.spice")
+    lines += [f".include {COMBINED}/corners/{process}.spice",
+              f".include {COMBINED}/corners/{process}/specialized_cells.spice"]
+    rescap = COMBINED / "rescap" / f"res_{res}__cap_{cap}.spice"
+    if rescap.exists():
+        lines.append(f".include {rescap}")
+        lines.append(f".include {COMBINED}/rescap/res_{res}__cap_{cap}__lin.spice")
+    lines += [".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def own_cells():
+    parts = []
+    for path in sorted((ROOT / "spice").glob("*.sp")):
+        if path.name == "pll.sp":
+            continue
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+class Corner:
+    """Where a corner's models and cells come from."""
+
+    def __init__(self, name=None, workdir=None):
+        signoff = os.environ.get("SIGNOFF_HEADER")
+        if signoff and name in (None, os.environ.get("SIGNOFF_CORNER")):
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.header = Path(signoff)
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.workdir = Path(os.environ.get("SIGNOFF_DIR", workdir or "."))
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        else:
+            self.name = name or "tt_27C_1v80"
+            corner = corners()[self.name]
+            self.workdir = Path(workdir or ROOT / "build" / "design" / self.name)
+            self.workdir.mkdir(parents=True, exist_ok=True)
+            self.header = self.workdir / "header.spice"
+            self.header.write_text(corner_header(self.name))
+            self.netlist = self.workdir / "cells.spice"
+            self.netlist.write_text(own_cells())
+            self.vdd = float(corner["vdd"])
+            self.temp = float(corner["temp"])
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        (self.workdir / ".spiceinit").write_text(SPICEINIT)
+        self.cpu_seconds = {}
+
+    def compose(self, deck, params=None, extra=""):
+        """Deck text: title, models, cells, parameters, then the deck's body."""
+        text = Path(deck).read_text() if isinstance(deck, Path) or "\n" not in deck else deck
+        text = text.replace("{ROOT}", str(ROOT))
+        lines = text.splitlines()
+        title, body = lines[0], "\n".join(lines[1:])
+        params = dict(params or {})
+        params.setdefault("vdd", self.vdd)
+        head = [title,
+                f".include {self.header}",
+                f".include {STDCELLS}",
+                f".include {self.netlist}"]
+        head += [f".param {key}={value}" for key, value in params.items()]
+        return "\n".join(head) + "\n" + extra + body + "\n"
+
+    def run(self, deck, name, params=None, extra="", timeout=3600):
+        """Run one deck in the corner's folder and return its log text."""
+        text = self.compose(deck, params, extra)
+        path = self.workdir / f"{name}.cir"
+        path.write_text(text)
+        log = self.workdir / f"{name}.log"
+        start = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.workdir,
+                                    capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{name}: ngspice passed {timeout} s") from error
+        output = result.stdout + result.stderr
+        log.write_text(output)
+        end = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_seconds[name] = round(end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime, 1)
+        if result.returncode != 0 or re.search(r"^\s*(Error|error):", output, re.M) \
+                or "simulation(s) aborted" in output or "Timestep too small" in output:
+            tail = "\n".join(output.splitlines()[-15:])
+            raise SimulationError(f"{name}: ngspice failed (exit {result.returncode})\n{tail}")
+        return output
+
+
+def printed(text):
+    """Every 'name = number' line of a log, in order (the last one wins)."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+if __name__ == "__main__":
+    import argparse
+    parser = argparse.ArgumentParser(description="run one deck at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt_27C_1v80")
+    parser.add_argument("--dir")
+    parser.add_argument("--param", action="append", default=[], help="name=value")
+    args = parser.parse_args()
+    corner = Corner(args.corner, args.dir)
+    params = dict(item.split("=", 1) for item in args.param)
+    try:
+        log = corner.run(Path(args.deck), Path(args.deck).stem, params)
+    except SimulationError as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
+    print(log)
+    print(f"cpu seconds: {corner.cpu_seconds}")

@@ -1,0 +1,66 @@
+oscillator's own capacitance on vctrl, tank running
+* band, dv, tsettle and twin come from the stage's parameters
+.param vlo={0.278*vdd} vmid={0.472*vdd} vhi={0.667*vdd}
+.param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)}
+.param bit2={floor(band/4)-2*floor(band/8)} bit3={floor(band/8)}
+.csparam vlo={vlo}
+.csparam vmid={vmid}
+.csparam vhi={vhi}
+.csparam tlevel={tsettle+2*twin}
+
+* supplies
+Vcore vdd_core 0 {vdd}
+Vload vdd_load 0 {vdd}
+
+* logic levels through the cells' output impedance
+Vben ensrc 0 {vdd}
+Ren ensrc en 1k
+Vb0 b0src 0 {bit0*vdd}
+Rb0 b0src band0 1k
+Vb1 b1src 0 {bit1*vdd}
+Rb1 b1src band1 1k
+Vb2 b2src 0 {bit2*vdd}
+Rb2 b2src band2 1k
+Vb3 b3src 0 {bit3*vdd}
+Rb3 b3src band3 1k
+
+* at each hold level, from its own operating point, a step of dv up and back; the charge of
+* each step is integrated over twin, long enough for the varactor gates to settle back to
+* their taps, so the result is the capacitance the loop sees at its own frequencies, and a
+* steady leakage cancels between the two steps
+Vlevel levelsrc 0 {vlo}
+Vstep ctrlsrc levelsrc pwl(0 0 {tsettle} 0 {tsettle+0.1n} {dv} {tsettle+twin} {dv} {tsettle+twin+0.1n} 0)
+Rctrl ctrlsrc ctrlsense 1k
+Vsense ctrlsense vctrl 0
+
+* oscillator, coil and bias
+Xbias en nbias iunit vb_var0 vb_var1 vb_var2 vdd_core 0 bias
+Xosc tp tn vctrl vb_var0 vb_var1 vb_var2 band0 band1 band2 band3 nbias en vdd_core 0 osc_core
+Xcoil tp tn vdd_core coil
+Xpumpdiode iunit iunit 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* buffers as in the loop; the dividers do not touch vctrl
+Xbufout tp tn clkp clkn vdd_load 0 buf_out
+Csampp clkp 0 100f
+Csampn clkn 0 100f
+Xbufdiv tp tn ck vdd_load 0 buf_div
+Xdiv2 ck div2 div2b vdd_load 0 div2
+Cdiv2 div2 0 5f
+
+* kick the tank off balance
+Ikick tn tp pulse(0 2m 0.1n 50p 50p 0.3n 1)
+.option method=trap
+* the dividers' dynamic nodes need more operating-point steps than the defaults
+.option itl1=500 gminsteps=40 srcsteps=40
+* a 1 Tohm shunt on every node and a legal divider state as a nodeset cut the operating
+* point from about a minute of gmin and source stepping to seconds
+.option rshunt=1e12
+.control
+set appendwrite
+foreach level $&vlo $&vmid $&vhi
+  alter vlevel dc = $level
+  tran 2p $&tlevel 0 8.3p
+  wrdata osc_cnode_wave.txt v(vctrl) i(vsense) v(tp) v(tn)
+end
+.endc
+.end

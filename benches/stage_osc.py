@@ -1,0 +1,423 @@
+"""Oscillator stage of the corner bench: tuning curves, band table, node capacitance, start-up."""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import measure  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
+from benches.ngrun import Corner, SimulationError  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+VSTART, VSTOP, NPOINTS = 0.35, 1.35, 11
+TPOINT, SETTLE = 10e-9, 4.5e-9
+TMAX = 8.3e-12
+KICK = 1e-3
+MID, LOW, HIGH = 0.472, 0.278, 0.667
+MIN_SWING = 0.2
+WAVE = ["tp", "tn", "vctrl", "i_core", "i_load", "tail",
+        "bankp0", "bankn0", "bankp3", "bankn3", "varp0", "varp2"]
+HOLD_WAVE = ["tp", "tn", "vctrl", "i_core", "i_load"]
+START_BANDS = (0, 15)
+STRESS_BANDS = (0, 15)
+
+
+def read_blocks(path, names, count):
+    """An ngspice wrdata file written by several runs in turn, split where time restarts."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: no such waveform file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable waveform ({error})") from error
+    if data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns, found {data.shape[1]}")
+    starts = [0] + (np.nonzero(np.diff(data[:, 0]) < 0)[0] + 1).tolist()
+    if len(starts) != count:
+        raise MeasureError(f"{path}: {len(starts)} runs in the file, expected {count}")
+    blocks = []
+    for first, last in zip(starts, starts[1:] + [data.shape[0]]):
+        part = data[first:last]
+        if part.shape[0] < 2:
+            raise MeasureError(f"{path}: a run with fewer than two samples")
+        block = {"time": part[:, 0]}
+        for index, name in enumerate(names):
+            block[name] = part[:, 2 * index + 1]
+        blocks.append(block)
+    return blocks
+
+
+def window_mean(time, value, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"no samples between {start:.3g} s and {stop:.3g} s")
+    return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def check_swing(time, positive, negative, start, stop):
+    """Peak differential swing in a window; a dead or dying tank raises."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"no samples between {start:.3g} s and {stop:.3g} s")
+    swing = float(np.max(np.abs(positive[keep] - negative[keep])))
+    if swing < MIN_SWING:
+        raise MeasureError(f"oscillator dead between {start:.3g} s and {stop:.3g} s "
+                           f"(differential peak {swing:.3f} V)")
+    return swing
+
+
+def point_frequency(wave, start, stop):
+    """Mean VCTRL and frequency of one point, from differential zero crossings."""
+    time = wave["time"]
+    check_swing(time, wave["tp"], wave["tn"], start, stop)
+    edges = measure.differential_crossings(time, wave["tp"], wave["tn"])
+    return window_mean(time, wave["vctrl"], start, stop), measure.frequency(edges, start, stop)
+
+
+def local_slopes(volts, freqs):
+    """df/dV at every point: central differences inside, one-sided at the ends."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.size < 3 or volts.size != freqs.size:
+        raise MeasureError("local_slopes: need at least three points of f(V)")
+    if np.any(np.diff(volts) <= 0):
+        raise MeasureError("local_slopes: control voltages must rise")
+    return np.gradient(freqs, volts).tolist()
+
+
+def flatness(volts, slopes, centre, half_width):
+    """Least and greatest slope over centre +- half_width, relative to their mean."""
+    volts = np.asarray(volts, dtype=float)
+    slopes = np.asarray(slopes, dtype=float)
+    keep = np.abs(volts - centre) <= half_width + 1e-6
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("flatness: fewer than two points in the window")
+    mean = float(np.mean(slopes[keep]))
+    if mean == 0:
+        raise MeasureError("flatness: zero mean slope")
+    return float(np.min(slopes[keep]) / mean - 1), float(np.max(slopes[keep]) / mean - 1), mean
+
+
+def interpolate_frequency(volts, freqs, target):
+    volts = np.asarray(volts, dtype=float)
+    if not volts[0] <= target <= volts[-1]:
+        raise MeasureError(f"{target:.3f} V lies outside the swept {volts[0]:.3f} to {volts[-1]:.3f} V")
+    return float(np.interp(target, volts, freqs))
+
+
+def step_capacitance(time, current, vctrl, steps, edge=2e-9):
+    """Capacitance from the charge of an up step and the following down step.
+
+    steps holds (t_up, t_down, t_end). The current that flows without a step
+    (leakage, and what is left of the start-up) is taken from the last edge
+    seconds before each step and at the end of each window, and a straight
+    line between those is removed before the charge is integrated.
+    """
+    def mean(start, stop):
+        keep = (time >= start) & (time <= stop)
+        if np.count_nonzero(keep) < 2:
+            raise MeasureError(f"no samples between {start:.3g} s and {stop:.3g} s")
+        return keep, float(np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+    def charge(start, stop, before, after):
+        keep, _ = mean(start, stop)
+        base = before + (after - before) * (time[keep] - start) / (stop - start)
+        return float(np.trapezoid(current[keep] - base, time[keep]))
+
+    def level(at):
+        return float(np.interp(at, time, vctrl))
+
+    results = []
+    for t_up, t_down, t_end in steps:
+        rise = level(t_down - edge / 2) - level(t_up - edge / 2)
+        fall = level(t_end - edge / 2) - level(t_down - edge / 2)
+        if rise <= 0 or fall >= 0:
+            raise MeasureError("step_capacitance: steps do not move vctrl up then down")
+        _, start = mean(t_up - edge, t_up)
+        _, middle = mean(t_down - edge, t_down)
+        _, end = mean(t_end - edge, t_end)
+        up = charge(t_up, t_down, start, middle)
+        down = charge(t_down, t_end, middle, end)
+        results.append((up - down) / (rise - fall))
+    return results
+
+
+def envelope_peaks(time, diff):
+    """Times and heights of the positive peaks of a differential waveform."""
+    inner = np.nonzero((diff[1:-1] > diff[:-2]) & (diff[1:-1] >= diff[2:]) & (diff[1:-1] > 0))[0] + 1
+    return time[inner], diff[inner]
+
+
+def startup_time(time, diff, tail=3e-9, share=0.9):
+    """First time the envelope reaches share of its final height."""
+    times, peaks = envelope_peaks(np.asarray(time, dtype=float), np.asarray(diff, dtype=float))
+    last = times >= time[-1] - tail
+    if np.count_nonzero(last) < 3:
+        raise MeasureError("startup_time: too few cycles at the end of the run")
+    final = float(np.median(peaks[last]))
+    if final < MIN_SWING:
+        raise MeasureError(f"startup_time: oscillator did not start (final peak {final:.3f} V)")
+    reached = np.nonzero(peaks >= share * final)[0]
+    return float(times[reached[0]]), final
+
+
+def loop_gain(freq, y_real, y_imag, gm):
+    """gm*Rp/2 of the loaded tank from its small-signal admittance at resonance.
+
+    The admittance is taken with the pair biased, so its real part is the
+    tank's loss less gm/2; adding gm/2 back leaves the loaded tank's own
+    conductance.
+    """
+    freq = np.asarray(freq, dtype=float)
+    y_imag = np.asarray(y_imag, dtype=float)
+    turns = np.nonzero((y_imag[:-1] < 0) & (y_imag[1:] >= 0))[0]
+    if turns.size != 1:
+        raise MeasureError(f"loop_gain: {turns.size} resonances in the sweep, expected one")
+    index = turns[0]
+    share = -y_imag[index] / (y_imag[index + 1] - y_imag[index])
+    f_res = freq[index] + share * (freq[index + 1] - freq[index])
+    g_total = float(np.interp(f_res, freq, y_real))
+    g_tank = g_total + gm / 2
+    if g_tank <= 0:
+        raise MeasureError("loop_gain: tank conductance came out negative")
+    return (gm / 2) / g_tank, 1 / g_tank, float(f_res)
+
+
+def device_stress(wave, band_bits, vdd):
+    """Peak |Vds| and |Vgd| of the pair, the bank switches of bits 0 and 3, and the varactors."""
+    tp, tn, tail = wave["tp"], wave["tn"], wave["tail"]
+    vctrl = wave["vctrl"]
+    stress = {
+        "pair_vds": float(np.max(np.maximum(tp, tn) - tail)),
+        "pair_vgd": float(np.max(np.abs(tp - tn))),
+        "varactor_vgd": float(max(np.max(np.abs(wave["varp0"] - vctrl)),
+                                  np.max(np.abs(wave["varp2"] - vctrl)))),
+    }
+    for bit in (0, 3):
+        gate = vdd if band_bits[bit] else 0.0
+        positive, negative = wave[f"bankp{bit}"], wave[f"bankn{bit}"]
+        stress[f"switch{bit}_vds"] = float(np.max(np.abs(positive - negative)))
+        stress[f"switch{bit}_vgd"] = float(max(np.max(np.abs(positive - gate)),
+                                               np.max(np.abs(negative - gate))))
+    return stress
+
+
+def worst_stress(points):
+    """Largest value of every stress figure over a set of points."""
+    if not points:
+        raise MeasureError("worst_stress: no points")
+    return {key: max(point[key] for point in points) for key in points[0]}
+
+
+def band_summary(tables):
+    """Lowest and highest frequency over all bands, and the least overlap of adjacent bands.
+
+    Bands that were not run leave gaps, so the overlap is taken only between
+    consecutive codes that are both present.
+    """
+    if not tables:
+        raise MeasureError("band_summary: no bands")
+    codes = sorted(tables)
+    spans = {code: (min(tables[code]["f_hz"]), max(tables[code]["f_hz"])) for code in codes}
+    low = min(span[0] for span in spans.values())
+    high = max(span[1] for span in spans.values())
+    shares = [measure.band_overlap([spans[code], spans[code + 1]])
+              for code in codes if code + 1 in spans]
+    return low, high, (min(shares) if shares else None)
+
+
+def printed_value(log, name):
+    match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    if not match:
+        raise MeasureError(f"{name} missing from the simulator's log")
+    return float(match.group(1))
+
+
+def bits(band):
+    return [(band >> bit) & 1 for bit in range(4)]
+
+
+def run(corner, bands=range(16), skip=(), tpoint=TPOINT, settle=SETTLE):
+    bands = list(bands)
+    work = Path(corner.workdir)
+    result = {"bands": {}, "kvco_hz_per_v": {}, "f_vmid_hz": {}, "cpu_s": {}, "stress_v": {},
+              "kvco_flatness": {}, "startup": {}}
+    v_mid = MID * corner.vdd
+
+    for band in bands:
+        name = f"osc_band{band:02d}"
+        wave_path = work / "osc_wave.txt"
+        wave_path.unlink(missing_ok=True)
+        corner.run(BENCHES / "osc.sp", name, {"band": band, "vstart": VSTART, "vstop": VSTOP,
+                                              "npoints": NPOINTS, "tpoint": tpoint, "tmax": TMAX})
+        points = read_blocks(wave_path, WAVE, NPOINTS)
+        pairs = [point_frequency(wave, settle, tpoint) for wave in points]
+        volts = [v for v, _ in pairs]
+        freqs = [f for _, f in pairs]
+        slopes = local_slopes(volts, freqs)
+        result["bands"][band] = {"v": volts, "f_hz": freqs}
+        result["kvco_hz_per_v"][band] = slopes
+        low, high, mean = flatness(volts, slopes, v_mid, 0.4)
+        result["kvco_flatness"][band] = {"low": low, "high": high, "mean_hz_per_v": mean}
+        if band in STRESS_BANDS:
+            result["stress_v"][band] = worst_stress(
+                [device_stress(wave, bits(band), corner.vdd) for wave in points])
+        if band == 8:
+            wave = points[int(np.argmin(np.abs(np.asarray(volts) - v_mid)))]
+            current = wave["i_core"] + wave["i_load"]
+            result["power_w"] = -measure.mean_power(wave["time"], current, corner.vdd, settle, tpoint)
+            result["power_core_w"] = -measure.mean_power(wave["time"], wave["i_core"],
+                                                         corner.vdd, settle, tpoint)
+        result["cpu_s"][name] = corner.cpu_seconds.get(name)
+        wave_path.unlink()
+
+    low, high, overlap = band_summary(result["bands"])
+    result["f_low_ghz"], result["f_high_ghz"] = low / 1e9, high / 1e9
+    result["overlap_min_pct"] = overlap
+
+    # band table at the hold block's own mid tap once that block exists
+    hold = "hold" in _netlist_cells(corner) and "hold" not in skip
+    result["f_vmid_from_hold"] = bool(hold)
+    for band in bands:
+        if hold:
+            name = f"osc_hold{band:02d}"
+            (work / "osc_hold_wave.txt").unlink(missing_ok=True)
+            corner.run(BENCHES / "osc_hold.sp", name, {"band": band, "tmax": TMAX})
+            wave = measure.read_wrdata(work / "osc_hold_wave.txt", HOLD_WAVE)
+            start, stop = 15e-9, 25e-9
+            check_swing(wave["time"], wave["tp"], wave["tn"], start, stop)
+            edges = measure.differential_crossings(wave["time"], wave["tp"], wave["tn"])
+            result["f_vmid_hz"][band] = measure.frequency(edges, start, stop)
+            result["cpu_s"][name] = corner.cpu_seconds.get(name)
+        else:
+            table = result["bands"][band]
+            result["f_vmid_hz"][band] = interpolate_frequency(table["v"], table["f_hz"], v_mid)
+
+    # node capacitance at the three hold levels
+    if "cnode" in skip:
+        return _startup(corner, work, bands, result, skip)
+    tsettle, twin = 60e-9, 40e-9
+    cnode_path = work / "osc_cnode_wave.txt"
+    cnode_path.unlink(missing_ok=True)
+    corner.run(BENCHES / "osc_cnode.sp", "osc_cnode", {"band": 8, "dv": 0.1,
+                                                       "tsettle": tsettle, "twin": twin})
+    levels = read_blocks(cnode_path, ["vctrl", "i_sense", "tp", "tn"], 3)
+    result["cnode_f"] = {}
+    for key, wave in zip(("vlo", "vmid", "vhi"), levels):
+        check_swing(wave["time"], wave["tp"], wave["tn"], tsettle, tsettle + 2 * twin)
+        value, = step_capacitance(wave["time"], wave["i_sense"], wave["vctrl"],
+                                  [(tsettle, tsettle + twin, tsettle + 2 * twin)])
+        result["cnode_f"][key] = value
+    result["cpu_s"]["osc_cnode"] = corner.cpu_seconds.get("osc_cnode")
+    return _startup(corner, work, bands, result, skip)
+
+
+def _startup(corner, work, bands, result, skip):
+    """Start-up from a 1 mV kick, and the loaded tank's loop gain."""
+    if "start" in skip:
+        return result
+    for band in START_BANDS:
+        if band not in bands:
+            continue
+        name = f"osc_start{band:02d}"
+        for stale in ("osc_start_ac.txt", "osc_start_wave.txt"):
+            (work / stale).unlink(missing_ok=True)
+        log = corner.run(BENCHES / "osc_start.sp", name, {"band": band, "kick": KICK})
+        gm = 0.5 * (printed_value(log, "gm_pairp") + printed_value(log, "gm_pairn"))
+        ac = np.loadtxt(_existing(work / "osc_start_ac.txt"), ndmin=2)
+        if ac.shape[1] != 4:
+            raise MeasureError("osc_start_ac.txt: expected 4 columns")
+        ratio, rp, f_res = loop_gain(ac[:, 0], ac[:, 1], ac[:, 3], gm)
+        wave = measure.read_wrdata(work / "osc_start_wave.txt", ["tp", "tn"])
+        t90, amplitude = startup_time(wave["time"], wave["tp"] - wave["tn"])
+        result["startup"][band] = {"t90_s": t90, "gm_rp_half": ratio, "rp_ohm": rp,
+                                   "f_small_signal_hz": f_res, "gm_s": gm,
+                                   "amplitude_v": amplitude}
+        result["cpu_s"][name] = corner.cpu_seconds.get(name)
+    return result
+
+
+def _existing(path):
+    if not Path(path).exists():
+        raise MeasureError(f"{path}: no such file")
+    return path
+
+
+def _netlist_cells(corner):
+    try:
+        text = Path(corner.netlist).read_text()
+    except OSError:
+        return set()
+    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def summary(result):
+    """The stage's figures as name, value pairs."""
+    lines = [("f_low_ghz", result["f_low_ghz"]), ("f_high_ghz", result["f_high_ghz"])]
+    if result["overlap_min_pct"] is not None:
+        lines.append(("overlap_min_pct", result["overlap_min_pct"]))
+    for band in sorted(result["bands"]):
+        table = result["bands"][band]
+        flat = result["kvco_flatness"][band]
+        lines += [(f"band{band}_f_min_ghz", min(table["f_hz"]) / 1e9),
+                  (f"band{band}_f_max_ghz", max(table["f_hz"]) / 1e9),
+                  (f"band{band}_f_vmid_ghz", result["f_vmid_hz"][band] / 1e9),
+                  (f"band{band}_kvco_mean_mhz_per_v", flat["mean_hz_per_v"] / 1e6),
+                  (f"band{band}_kvco_low_pct", 100 * flat["low"]),
+                  (f"band{band}_kvco_high_pct", 100 * flat["high"])]
+    slopes = [result["kvco_flatness"][band]["mean_hz_per_v"] for band in result["bands"]]
+    lines += [("kvco_min_mhz_per_v", min(slopes) / 1e6), ("kvco_max_mhz_per_v", max(slopes) / 1e6),
+              ("kvco_flat_low_pct", 100 * min(f["low"] for f in result["kvco_flatness"].values())),
+              ("kvco_flat_high_pct", 100 * max(f["high"] for f in result["kvco_flatness"].values())),
+              ("f_vmid_from_hold", float(result["f_vmid_from_hold"]))]
+    for key, value in result.get("cnode_f", {}).items():
+        lines.append((f"cnode_{key}_pf", value * 1e12))
+    if "power_w" in result:
+        lines += [("power_mw", result["power_w"] * 1e3), ("power_core_mw", result["power_core_w"] * 1e3)]
+    for band, start in sorted(result["startup"].items()):
+        lines += [(f"startup_band{band}_ns", start["t90_s"] * 1e9),
+                  (f"gm_rp_half_band{band}", start["gm_rp_half"]),
+                  (f"rp_band{band}_ohm", start["rp_ohm"])]
+    for band, stress in sorted(result["stress_v"].items()):
+        lines += [(f"stress_band{band}_{key}", value) for key, value in stress.items()]
+    lines += [(f"cpu_{name}_s", value) for name, value in result["cpu_s"].items() if value is not None]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="oscillator stage at one corner")
+    parser.add_argument("--corner", default="tt_27C_1v80")
+    parser.add_argument("--dir")
+    parser.add_argument("--bands", default="0-15", help="first-last or a comma list")
+    parser.add_argument("--json", help="also write the result here")
+    parser.add_argument("--skip", default="", help="comma list of hold, cnode, start")
+    parser.add_argument("--tpoint", type=float, default=TPOINT, help="seconds a point")
+    parser.add_argument("--settle", type=float, default=SETTLE, help="seconds before counting")
+    args = parser.parse_args(argv)
+    bands = []
+    for part in args.bands.split(","):
+        first, _, last = part.partition("-")
+        bands += range(int(first), int(last or first) + 1)
+    corner = Corner(args.corner, args.dir)
+    try:
+        result = run(corner, bands, [part for part in args.skip.split(",") if part],
+                     args.tpoint, args.settle)
+    except (SimulationError, MeasureError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    for name, value in summary(result):
+        print(f"{name} = {value:.6g}")
+    if args.json:
+        Path(args.json).write_text(json.dumps(result, indent=1, sort_keys=True))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,367 @@
+"""Detector, pump, filter and hold at one corner: run the decks and measure.
+
+Pump currents are given for the 20 uA unit current that the bench feeds into
+IUNIT, so they scale with the bias block's IUNIT at the same corner. The phase
+error of the charge figures is the feedback edge minus the reference edge, so
+a lagging feedback (UP) gives a positive error and a positive charge.
+"""
+
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import measure  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
+from benches.ngrun import Corner, SimulationError  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+TAPS = {"lo": 10 / 36, "mid": 17 / 36, "hi": 24 / 36}
+WINDOW = (0.35, 1.35)
+BAND_HIGH = range(4)
+TRIM = range(8)
+
+# programmed feedback errors of the pump_pfd deck, one per reference cycle
+CYCLE_ERRORS = [0, 0, 0, 100e-12, -100e-12, 50e-12, -50e-12, 20e-12, -20e-12, 10e-12, -10e-12,
+                5e-12, -5e-12, 0, 3e-9, 0, -3e-9, 0, 200e-12, -200e-12, 0]
+COINCIDENT_CYCLE = 2
+LINEAR_CYCLES = range(2, 14)
+LOCKWIN_CASES = {"late_3ns": 14, "early_3ns": 16, "late_0p2ns": 18, "early_0p2ns": 19}
+CHARGE_WINDOW = (-4e-9, 6e-9)
+LOCKWIN_READ = 8e-9
+QUIET_SPAN = (5e-9, 35e-9)
+HOLD_STEPS = [(2e-6, 4e-6), (4e-6, 6e-6), (6e-6, 8e-6)]
+HOLD_SAMPLE = {"mid": 1.99e-6, "lo": 3.99e-6, "hi": 5.99e-6}
+
+
+def meas_values(log):
+    """Every '.meas' result of a log, by name; a name may not repeat with another value."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(\s|$)", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def need(values, name):
+    if name not in values:
+        raise MeasureError(f"measurement {name} missing from the log")
+    value = values[name]
+    if not np.isfinite(value):
+        raise MeasureError(f"measurement {name} is not finite")
+    return value
+
+
+def code_sweeps(log):
+    """Pump sweeps per code from the pump deck's echo lines.
+
+    Returns {(side, band_high, trim): (volts, amps)} with side 'up' or 'dn' and
+    the current into VCTRL; every side and code must be present exactly once.
+    """
+    parts = {}
+    pattern = re.compile(r'^"?code (up|dn) (\d+) (\d+) (volts|amps) ([^"]+)"?\s*$')
+    for line in log.splitlines():
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        side, high, trim, kind, numbers = match.groups()
+        try:
+            values = np.array([float(word) for word in numbers.split()])
+        except ValueError as error:
+            raise MeasureError(f"garbled sweep line: {line[:80]}") from error
+        key = (side, int(high), int(trim), kind)
+        if key in parts:
+            raise MeasureError(f"sweep {key} appears twice")
+        parts[key] = values
+    sweeps = {}
+    for side in ("up", "dn"):
+        for high in BAND_HIGH:
+            for trim in TRIM:
+                volts = parts.get((side, high, trim, "volts"))
+                amps = parts.get((side, high, trim, "amps"))
+                if volts is None or amps is None:
+                    raise MeasureError(f"no {side} sweep for band high {high}, trim {trim}")
+                if volts.size != amps.size or volts.size < 3 or np.any(np.diff(volts) <= 0):
+                    raise MeasureError(f"bad {side} sweep for band high {high}, trim {trim}")
+                sweeps[(side, high, trim)] = (volts, amps if side == "up" else -amps)
+    return sweeps
+
+
+def labelled_sweep(log, label):
+    """The volts and amps of one labelled sweep (idle, disabled)."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(rf'^"?{label} (volts|amps) ([^"]+)"?\s*$', line.strip())
+        if match:
+            found[match.group(1)] = np.array([float(word) for word in match.group(2).split()])
+    if set(found) != {"volts", "amps"} or found["volts"].size != found["amps"].size:
+        raise MeasureError(f"{label} sweep missing or garbled")
+    return found["volts"], found["amps"]
+
+
+def current_at(volts, amps, point):
+    """Current at one VCTRL, interpolated inside the sweep only."""
+    volts = np.asarray(volts, dtype=float)
+    if not volts[0] - 1e-3 <= point <= volts[-1] + 1e-3:
+        raise MeasureError(f"{point:.3f} V lies outside the sweep {volts[0]:.3f} to {volts[-1]:.3f} V")
+    return float(np.interp(point, volts, amps))
+
+
+def window_figures(sweeps, low=WINDOW[0], high=WINDOW[1], count=21):
+    """Worst UP/DN mismatch and worst departure from the mid-window value, in percent.
+
+    Both are taken on an even grid from low to high, interpolated in each sweep.
+    Mismatch is |up - dn| over their mean at every point and code. Flatness is
+    |I(v) / I(mid) - 1| for either side.
+    """
+    mismatch = flatness = 0.0
+    grid = np.linspace(low, high, count)
+    middle = 0.5 * (low + high)
+    codes = sorted({(high_code, trim) for _, high_code, trim in sweeps})
+    if not codes:
+        raise MeasureError("window_figures: no sweeps")
+    for code in codes:
+        if ("up",) + code not in sweeps or ("dn",) + code not in sweeps:
+            raise MeasureError(f"window_figures: code {code} lacks a side")
+        currents = {}
+        for side in ("up", "dn"):
+            volts, amps = sweeps[(side,) + code]
+            currents[side] = np.array([current_at(volts, amps, point) for point in grid])
+            centre = current_at(volts, amps, middle)
+            if centre <= 0 or np.any(currents[side] <= 0):
+                raise MeasureError("window_figures: current of the wrong sign")
+            flatness = max(flatness, float(np.max(np.abs(currents[side] / centre - 1))))
+        mean = 0.5 * (currents["up"] + currents["dn"])
+        mismatch = max(mismatch, float(np.max(np.abs(currents["up"] - currents["dn"]) / mean)))
+    return 100 * mismatch, 100 * flatness
+
+
+def trim_steps(currents):
+    """Largest trim step (percent of the current at that step) and the code 7 to code 0 span."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.size != 8 or np.any(currents <= 0):
+        raise MeasureError("trim_steps: need eight positive currents")
+    steps = np.diff(currents) / currents[:-1]
+    return 100 * float(np.max(steps)), float(currents[-1] / currents[0]), bool(np.all(steps > 0))
+
+
+def pulse_widths(time, value, level):
+    """High times of a logic waveform: each rising crossing to the next falling one."""
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise MeasureError("pulse_widths: no complete pulse")
+    return np.array(widths)
+
+
+def cycle_charges(time, current, edges, window=CHARGE_WINDOW):
+    """Charge of current over [edge + window[0], edge + window[1]] for every edge."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    charges = []
+    for edge in edges:
+        start, stop = edge + window[0], edge + window[1]
+        if start < time[0] or stop > time[-1]:
+            raise MeasureError("cycle_charges: window runs past the waveform")
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate(([start], time[inside], [stop]))
+        values = np.interp(grid, time, current)
+        charges.append(np.trapezoid(values, grid))
+    return np.array(charges)
+
+
+def charge_fit(errors, charges, span):
+    """Slope (C/s) and intercept (C) of charge against phase error for |error| <= span."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    keep = np.abs(errors) <= span
+    if np.count_nonzero(keep) < 3 or np.ptp(errors[keep]) <= 0:
+        raise MeasureError("charge_fit: too few distinct errors in the span")
+    slope, intercept = np.polyfit(errors[keep], charges[keep], 1)
+    return float(slope), float(intercept)
+
+
+def settle_time(time, value, start, stop, fraction=0.01):
+    """Time after start until value stays within fraction of the step of its final value.
+
+    The step is taken from the value just before start to the value at stop.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    before = time < start
+    inside = (time >= start) & (time <= stop)
+    if not np.any(before) or np.count_nonzero(inside) < 3:
+        raise MeasureError("settle_time: window not covered by the waveform")
+    initial, final = value[before][-1], value[inside][-1]
+    step = abs(final - initial)
+    if step <= 0:
+        raise MeasureError("settle_time: no step")
+    outside = np.nonzero(np.abs(value[inside] - final) > fraction * step)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= np.count_nonzero(inside):
+        raise MeasureError("settle_time: never settles inside the window")
+    return float(time[inside][last + 1] - start)
+
+
+def filter_values(frequency, conductance, susceptance):
+    """R1, C1 and C2 of the filter from its admittance at a low and a high frequency.
+
+    Y = jwC2 + jwC1 / (1 + jwR1C1); the lowest point gives C1 + C2, the
+    highest gives 1/R1 and C2 (1/wC1 is then far below R1).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.size < 2 or frequency[0] <= 0 or frequency[-1] < 1e3 * frequency[0]:
+        raise MeasureError("filter_values: need points three decades apart")
+    admittance = np.asarray(conductance, dtype=float) + 1j * np.asarray(susceptance, dtype=float)
+    total = admittance[0].imag / (2 * np.pi * frequency[0])
+    omega = 2 * np.pi * frequency[-1]
+    high = admittance[-1]
+    c2 = high.imag / omega
+    for _ in range(3):
+        c1 = total - c2
+        r1 = (1 / (high - 1j * omega * c2)).real
+        c2 = (high - 1 / (r1 + 1 / (1j * omega * c1))).imag / omega
+    c1 = total - c2
+    if not (r1 > 0 and c1 > 0 and c2 > 0):
+        raise MeasureError("filter_values: admittance does not fit a series R-C with a shunt C")
+    return float(r1), float(c1), float(c2)
+
+
+def lockwin_flags(time, lockwin, edges, cases, level, delay=LOCKWIN_READ):
+    """LOCKWIN read delay after the reference edge of each named cycle, as 0 or 1."""
+    flags = {}
+    for name, cycle in cases.items():
+        if cycle >= len(edges):
+            raise MeasureError(f"lockwin_flags: cycle {cycle} not reached")
+        read = edges[cycle] + delay
+        if read > time[-1]:
+            raise MeasureError("lockwin_flags: read time past the waveform")
+        flags[name] = int(np.interp(read, time, lockwin) > level)
+    return flags
+
+
+def run(corner):
+    """Run the pump, pump_pfd and hold decks at the corner and return the figures."""
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    vdd = corner.vdd
+    points = {name: share * vdd for name, share in TAPS.items()}
+    results = {}
+
+    log = corner.run(BENCHES / "pump.sp", "pump")
+    sweeps = code_sweeps(log)
+    for side in ("up", "dn"):
+        results[f"icp_{side}_a"] = {
+            (high, trim): [current_at(*sweeps[(side, high, trim)], points[name]) for name in ("lo", "mid", "hi")]
+            for high in BAND_HIGH for trim in TRIM}
+    results["mismatch_pct"], results["flatness_pct"] = window_figures(sweeps)
+    worst_step, least_span, monotonic = 0.0, None, True
+    for high in BAND_HIGH:
+        mids = [results["icp_up_a"][(high, trim)][1] for trim in TRIM]
+        step, span, rising = trim_steps(mids)
+        worst_step = max(worst_step, step)
+        least_span = span if least_span is None else min(least_span, span)
+        monotonic = monotonic and rising
+    results["trim_step_pct"], results["trim_span"], results["trim_monotonic"] = worst_step, least_span, int(monotonic)
+    idle_volts, idle_amps = labelled_sweep(log, "idle")
+    results["leak_a"] = float(np.max(np.abs(idle_amps)))
+    _, disabled_amps = labelled_sweep(log, "disabled")
+    results["disabled_a"] = float(np.max(np.abs(disabled_amps)))
+
+    corner.run(BENCHES / "pump_pfd.sp", "pump_pfd")
+    wave = measure.read_wrdata(corner.workdir / "pump_pfd.txt",
+                               ["ref", "fb", "up", "dn", "upb", "dnb", "lockwin", "hold", "pfd", "cp"])
+    time = wave["time"]
+    refs = measure.crossings(time, wave["ref"], vdd / 2, "rise")
+    feedbacks = measure.crossings(time, wave["fb"], vdd / 2, "rise")
+    if refs.size != len(CYCLE_ERRORS) or feedbacks.size != len(CYCLE_ERRORS):
+        raise MeasureError(f"pump_pfd: {refs.size} reference and {feedbacks.size} feedback edges, "
+                           f"expected {len(CYCLE_ERRORS)}")
+    errors = feedbacks - refs
+    if np.max(np.abs(errors - np.array(CYCLE_ERRORS))) > 5e-12:
+        raise MeasureError("pump_pfd: the realised phase errors differ from the programmed ones")
+    charges = cycle_charges(time, wave["hold"], refs)
+    cycles = list(LINEAR_CYCLES)
+    results["charge_gain"], results["charge_offset_c"] = charge_fit(errors[cycles], charges[cycles], 101e-12)
+    results["charge_gain_small"], _ = charge_fit(errors[cycles], charges[cycles], 21e-12)
+    edge = refs[COINCIDENT_CYCLE]
+    up_widths = pulse_widths(time, wave["up"], vdd / 2)
+    dn_widths = pulse_widths(time, wave["dn"], vdd / 2)
+    up_rises = measure.crossings(time, wave["up"], vdd / 2, "rise")
+    index = int(np.argmin(np.abs(up_rises - edge)))
+    dn_rises = measure.crossings(time, wave["dn"], vdd / 2, "rise")
+    dn_index = int(np.argmin(np.abs(dn_rises - edge)))
+    if abs(up_rises[index] - edge) > 1e-9 or abs(dn_rises[dn_index] - edge) > 1e-9:
+        raise MeasureError("pump_pfd: no reset pulse at the coincident edge")
+    results["reset_pulse_s"] = float(0.5 * (up_widths[index] + dn_widths[dn_index]))
+    results["reset_pulse_up_s"], results["reset_pulse_dn_s"] = float(up_widths[index]), float(dn_widths[dn_index])
+    results["lockwin"] = lockwin_flags(time, wave["lockwin"], refs, LOCKWIN_CASES, vdd / 2)
+    pfd_power = measure.mean_power(time, -wave["pfd"], vdd, *QUIET_SPAN)
+    cp_power = measure.mean_power(time, -wave["cp"], vdd, *QUIET_SPAN)
+    results["power_pfd_w"], results["power_cp_w"] = pfd_power, cp_power
+    results["power_w"] = pfd_power + cp_power
+
+    log = corner.run(BENCHES / "hold.sp", "hold")
+    values = meas_values(log)
+    wave = measure.read_wrdata(corner.workdir / "hold.txt", ["vctrl", "zero"])
+    results["hold_v"] = {name: float(np.interp(at, wave["time"], wave["vctrl"])) for name, at in HOLD_SAMPLE.items()}
+    results["hold_settle_s"] = max(settle_time(wave["time"], wave["vctrl"], begin, end) for begin, end in HOLD_STEPS)
+    results["hold_leak_a"] = max(abs(need(values, "leak_lo")), abs(need(values, "leak_hi")))
+    results["hold_power_w"] = -need(values, "hold_supply_a") * vdd
+    admittance = measure.read_wrdata(corner.workdir / "lpf_ac.txt", ["conductance", "susceptance"])
+    results["r1_ohm"], results["c1_f"], results["c2_f"] = filter_values(
+        admittance["time"], admittance["conductance"], admittance["susceptance"])
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results["cpu_s"] = (usage.ru_utime + usage.ru_stime) - (start.ru_utime + start.ru_stime)
+    return results
+
+
+def flat(results):
+    """name = number pairs of the results, with codes and cases spelled out."""
+    lines = []
+    for name, value in results.items():
+        if isinstance(value, dict):
+            for key, item in value.items():
+                if isinstance(key, tuple):
+                    for point, number in zip(("lo", "mid", "hi"), item):
+                        lines.append((f"{name[:-2]}_band{key[0]}_trim{key[1]}_{point}_a", number))
+                else:
+                    lines.append((f"{name}_{key}", item))
+        else:
+            lines.append((name, value))
+    return lines
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description="detector, pump, filter and hold at one corner")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--dir", default=None)
+    args = parser.parse_args(argv)
+    corner = Corner(args.corner, args.dir)
+    try:
+        results = run(corner)
+    except (SimulationError, MeasureError) as error:
+        print(f"stage_pump: {error}", file=sys.stderr)
+        return 1
+    for name, value in flat(results):
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by
+hand. A second review of the plan followed. Each fault that held is listed here with the fix that the
+design carries and the test or run that covers it. "Not run yet" means that the covering test does not
+exist yet; such items also stand in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Band search kept the nearer of the last two trials, which bracket the target only half the
+       time; bands 0, 4, 8 and 12 could never be chosen.
+     - blocks lock
+     - Every trial's count is kept and the bracketing pair (k, k+1) is recounted over 128 cycles;
+       codes 0 and 15 are ends.
+     - ``model/calibration.py`` band search, unit tests in ``tests/test_calibration.py``. The cocotb
+       sweep of the target across every band boundary is not run yet (the logic is not built).
+   * - R2
+     - Lock landing on the varactor's shoulder lowers the local Kvco to 0.64 to 0.72 of the trimmed
+       slope, so fc falls to 1.3 to 1.45 MHz.
+     - blocks bandwidth_low
+     - Three varactor sections on staggered gate-bias taps linearise Kvco over V_mid ± 0.4 V; the
+       trim holds at V_lo and V_hi.
+     - Oscillator bench (bench ``osc``) prints f(V) per band; the ``model`` bench takes fc and PM over
+       every band and every VCTRL from V_lo to V_hi with the local slope.
+   * - R3
+     - A linear 3-bit trim cannot span Kvco·VDD over the bands and supplies; the end bands saturated
+       and raised CAL_FAIL.
+     - blocks bandwidth rows, cold start
+     - Coarse pump scale from BAND[3:2] removes the f³ trend; the trim spans ≥ 1.6× in steps
+       ≤ 8.5 %; saturation is a status, not a failure.
+     - ``model`` bench prints the trim code and the count of saturated bands at each corner;
+       trim arithmetic in ``tests/test_model.py``. The cocotb case with ΔN read 2 counts low is not
+       run yet.
+   * - R4
+     - The oscillator's own VCTRL capacitance beside a small C2 cost phase margin (54° typical,
+       45° at the RC-high corner).
+     - blocks phase_margin
+     - C2 is the whole VCTRL node at its largest and at least three times the oscillator's share;
+       C1/C2 ≥ 20; zero at fc/4.5.
+     - Oscillator bench prints the VCTRL node capacitance at V_lo, V_mid and V_hi; the model adds its
+       largest value to the filter's C2; ``phase_margin`` and ``step_response`` rows.
+   * - R5
+     - With the tail node near 0.4 V the pair cannot start (gm·Rp/2 about 0.7 at 125 °C).
+     - blocks every oscillator row
+     - Pair in moderate inversion, tail node near 0.9 V, gm·Rp/2 ≥ 2 at 125 °C with every load.
+     - Start-up deck at ss_125C_1v71 and ff_125C_1v71, bands 0 and 15, from a 1 mV kick.
+   * - R6
+     - The transistor loop cannot start from a known 20 ps error, because P0's first edge is
+       unknown and the time step shifts the tank.
+     - blocks lock rows
+     - The loop deck holds VCTRL with PFD and pump off for 150 ns; pre-runs of the same deck with
+       the same maximum step give P0's edge and frequency; REF is placed 20 ps late and VCTRL is
+       corrected by Δf/Kvco.
+     - ``loop`` bench prints ``first_error_ps`` and ``prerun_freq_error_khz`` beside
+       ``lock_error_ps``.
+   * - R7
+     - CPU time of all benches exceeded the CI aim.
+     - CI time
+     - One oscillator run per band on a VCTRL staircase; short decks for the blocks; CPU time of each
+       run recorded.
+     - CPU seconds of every deck are printed by ``benches/corner.py``; see the CPU table in the
+       README.
+   * - R8
+     - Lock detection saw frequency only, and acquisition had no timeout.
+     - silent fault
+     - LOCKWIN phase window from the PFD; acquisition timeout retries once, then CAL_FAIL.
+     - PFD bench cases of LOCKWIN. The cocotb drift and never-acquires cases are not run yet.
+   * - R9
+     - The band table and the oscillator bench disagreed at the supply ends (V_mid quoted as a fixed
+       0.85 V).
+     - blocks band_table
+     - The oscillator bench holds VCTRL through the hold block's own V_mid tap; test mode counts 256
+       cycles a band.
+     - Oscillator bench's V_mid point. The ``band_table`` row is not run yet.
+   * - R10
+     - An in-band line of −105 dBc/Hz alone used more than the pump's jitter share.
+     - stretch margin
+     - In-band line ≤ −110 dBc/Hz.
+     - Not run yet (the jitter estimate belongs to the full model).
+   * - R11
+     - At release C1 lags VCTRL through R1 (τ ≈ 0.33 µs).
+     - acquisition time
+     - The hold keeps V_mid for 1 µs (3τ) before release.
+     - Hold bench settling into the real filter. The cold-start trace is not run yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A part calibrated at −40 °C drifts as it warms: the tank falls about 0.55 % through the coil's
+       resistance, so VCTRL must rise about 0.24 V, past the window.
+     - lock, bandwidth over temperature
+     - To be settled by simulation (a temperature slope on the varactor taps is one way).
+     - Not run yet; stands in ``signoff/pending``.
+   * - S2
+     - LOCKWIN sampled only after REF, so feedback arriving early read clean and LOCK could rise with
+       an error still present.
+     - false lock
+     - A second flip-flop, clocked by the delayed feedback, samples the pump's pulses; LOCKWIN is the
+       OR of the two.
+     - Pump bench cases +3 ns, −3 ns and ±0.2 ns (``benches/pump.sp``).
+   * - S3
+     - A 60-minute CI trigger would have replaced the transistor settling run while each corner
+       still fitted in 30 minutes.
+     - verification gap
+     - Only a corner whose whole run passes 30 minutes may use the two-run form; signoff runs the
+       corners side by side.
+     - CPU time of the loop run at each corner, recorded in the README.

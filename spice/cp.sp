@@ -1,0 +1,100 @@
+.subckt cp UP DN UPB DNB BAND2 BAND3 TRIM0 TRIM1 TRIM2 IUNIT VCTRL EN VDD VSS
+* unit current input
+xunit IUNIT IUNIT unit_s VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ w/l 4/1, 2.5 ua a finger
+xunitsw unit_s VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the band switch drop
+
+* band scale 16 : 19 : 22 : 25 fingers
+xbandbase band_sum IUNIT band_base_s VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22 $ 16 fingers, band code 0
+xbandbasesw band_base_s VDD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ dummy switch, 0.5 um a finger
+xband2 band_sum IUNIT band2_s VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 3 fingers for band2
+xband2sw band2_s BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.5 um a finger
+xband3 band_sum IUNIT band3_s VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ 6 fingers for band3
+xband3sw band3_s BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.5 um a finger
+xenable trim_in EN band_sum VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cuts the reference when off
+
+* trim mirror
+* input fingers 25 + 7 - code, output fingers 25 + code, so the gain is (25 + k) / (32 - k):
+* 0.781 at code 0 to 1.280 at code 7 (1.64x by design) in near-even steps of 7.0 to 7.4 %
+xtrimin trim_in trim_in trim_in_s VDD sky130_fd_pr__pfet_01v8 w=50 l=2 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54 $ 25 base fingers of 2/2
+xtriminsw trim_in_s VSS VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 nf=5 ad=2.175 as=2.175 pd=16.74 ps=16.74 $ dummy switch, 0.5 um a finger
+xtrimin0 trim_in trim_in trim_in0_s VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 finger, in while trim0 is low
+xtrimin0sw trim_in0_s TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um a finger
+xtrimin1 trim_in trim_in trim_in1_s VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2 fingers, in while trim1 is low
+xtrimin1sw trim_in1_s TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um a finger
+xtrimin2 trim_in trim_in trim_in2_s VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 fingers, in while trim2 is low
+xtrimin2sw trim_in2_s TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um a finger
+xtrimout trim_out trim_in trim_out_s VDD sky130_fd_pr__pfet_01v8 w=50 l=2 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54 $ 25 base fingers
+xtrimoutsw trim_out_s VSS VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 nf=5 ad=2.175 as=2.175 pd=16.74 ps=16.74 $ dummy switch, 0.5 um a finger
+xtrimoutsel NB VDD trim_out VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy select switch
+xtrimout0 trim_out0 trim_in trim_out0_s VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 finger, out while trim0 is high
+xtrimout0sw trim_out0_s VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy switch, 0.5 um a finger
+xtrimout0sel NB TRIM0 trim_out0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
+xtrimout1 trim_out1 trim_in trim_out1_s VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2 fingers, out while trim1 is high
+xtrimout1sw trim_out1_s VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy switch, 0.5 um a finger
+xtrimout1sel NB TRIM1 trim_out1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
+xtrimout2 trim_out2 trim_in trim_out2_s VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 fingers, out while trim2 is high
+xtrimout2sw trim_out2_s VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy switch, 0.5 um a finger
+xtrimout2sel NB TRIM2 trim_out2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
+
+* sink reference and output
+xnbias NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ ratio 10.5 to the sink, 10 um fingers
+xnboff NB enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sink off
+xsink sink NB VSS VSS sky130_fd_pr__nfet_01v8 w=630 l=2 nf=63 ad=92.8 as=92.8 pd=658.56 ps=658.56 $ 0.58 ma at band 8, vdsat near 0.15 v
+xdnon VCTRL DN sink VSS sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=3 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ about 30 ohm at 0.35 v
+xdnoff dump DNB sink VSS sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=3 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ matches dnon
+
+* source output
+xsource source PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=630 l=1 nf=63 ad=92.8 as=92.8 pd=658.56 ps=658.56 $ lvt keeps pg near 1 v, long for flicker
+xupon VCTRL UPB source VDD sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06 $ about 60 ohm at 1.35 v and 1.71 v
+xupoff dump UP source VDD sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06 $ matches upon
+xpgoff PG EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the source off
+
+* replica at 1/10.5 with both switches on
+xrepsink rep_sink NB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ sink fingers
+xrepdn rep VDD rep_sink VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch scaled 1/10.5
+xrepup rep VSS rep_source VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch scaled 1/10.5
+xrepsource rep_source PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ source fingers
+xrepcap rep VSS sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 $ 8 pf, dominant pole of the replica loop
+
+* source gate: a diode at 1/21 of the source fed by a 1/21 copy of the sink, trimmed by
+* two transconductors whose outputs cancel at PG when the replica sits at vctrl
+* the transconductors see vctrl through 100 ns so that pulses and fast steps on vctrl
+* do not move pg before the replica can follow
+xslowr VCTRL vctrl_slow VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm
+xslowc vctrl_slow VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pf
+xpgdiode PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 1/21 of the source
+xpgbase PG NB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 1/21 of the sink
+xntail ntail IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ 25 ua
+xnrep nrep rep ntail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ works above 0.65 v
+xnref PG vctrl_slow ntail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ works above 0.65 v
+xnrepdiode nrep nrep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ unity mirror
+xnrepout PG nrep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ unity mirror
+xptail ptail PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 25 ua
+xprep prep rep ptail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ works below 0.95 v
+xpref pref vctrl_slow ptail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ works below 0.95 v
+xprepdiode prep prep VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ unity mirror
+xprepout PG prep VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ unity mirror
+xprefdiode pref pref VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ unity mirror
+xprefout pref_up pref VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ unity mirror
+xprefupdiode pref_up pref_up VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ unity mirror
+xprefupout PG pref_up VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ unity mirror
+
+* dump follower, rail-to-rail input
+xdumpntail dump_ntail IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ 12.5 ua tail
+xdumpnplus dump_nload VCTRL dump_ntail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos input half
+xdumpnminus dump dump dump_ntail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos input half
+xdumpnload dump_nload dump_nload VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+xdumpnmirror dump dump_nload VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+xdumpptail dump_ptail PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 12.5 ua tail
+xdumppplus dump_pload VCTRL dump_ptail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos input half
+xdumppminus dump dump dump_ptail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos input half
+xdumppload dump_pload dump_pload VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+xdumppmirror dump dump_pload VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+xdumpcap dump VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pf, absorbs unbalanced pulses
+
+* amplifier bias and enable
+xpbiasfeed PBIAS IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ 12.5 ua
+xpbias PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ tail mirror diode
+xenp enable_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xenn enable_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+.ends cp

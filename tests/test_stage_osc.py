@@ -1,0 +1,207 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import stage_osc  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
+
+STEP = 1 / (2.4e9 * 50)
+
+
+def tank(freq, amplitude=0.4, duration=10e-9, vctrl=0.85, common=1.8):
+    time = np.arange(0, duration, STEP)
+    phase = 2 * np.pi * freq * time
+    return {"time": time,
+            "tp": common + amplitude * np.sin(phase),
+            "tn": common - amplitude * np.sin(phase),
+            "vctrl": np.full_like(time, vctrl)}
+
+
+def write_blocks(path, blocks, names):
+    rows = []
+    for block in blocks:
+        columns = []
+        for name in names:
+            columns += [block["time"], block[name]]
+        rows.append(np.column_stack(columns))
+    np.savetxt(path, np.vstack(rows))
+
+
+def test_point_frequency_recovers_a_known_tone():
+    volts, freq = stage_osc.point_frequency(tank(2.4e9), 4.5e-9, 10e-9)
+    assert freq == pytest.approx(2.4e9, rel=1e-4)
+    assert volts == pytest.approx(0.85)
+
+
+def test_point_frequency_refuses_a_dead_tank():
+    with pytest.raises(MeasureError, match="dead"):
+        stage_osc.point_frequency(tank(2.4e9, amplitude=1e-3), 4.5e-9, 10e-9)
+
+
+def test_staircase_gives_slope_and_sign(tmp_path):
+    names = ["tp", "tn", "vctrl"]
+    volts = np.linspace(0.35, 1.35, 11)
+    freqs = 2.40e9 + 55e6 * (volts - 0.85)
+    path = tmp_path / "points.txt"
+    write_blocks(path, [tank(f, vctrl=v) for v, f in zip(volts, freqs)], names)
+    blocks = stage_osc.read_blocks(path, names, 11)
+    pairs = [stage_osc.point_frequency(block, 4.5e-9, 10e-9) for block in blocks]
+    measured = [f for _, f in pairs]
+    assert measured == pytest.approx(freqs.tolist(), rel=1e-4)
+    slopes = stage_osc.local_slopes([v for v, _ in pairs], measured)
+    assert np.allclose(slopes, 55e6, rtol=0.02)
+
+    falling = stage_osc.local_slopes(volts, freqs[::-1])
+    assert np.allclose(falling, -55e6, rtol=1e-6)
+
+
+def test_read_blocks_counts_runs(tmp_path):
+    names = ["tp", "tn", "vctrl"]
+    path = tmp_path / "points.txt"
+    write_blocks(path, [tank(2.3e9), tank(2.4e9)], names)
+    assert len(stage_osc.read_blocks(path, names, 2)) == 2
+    with pytest.raises(MeasureError, match="2 runs"):
+        stage_osc.read_blocks(path, names, 3)
+
+
+def test_read_blocks_missing_or_garbled(tmp_path):
+    names = ["tp", "tn", "vctrl"]
+    with pytest.raises(MeasureError, match="no such"):
+        stage_osc.read_blocks(tmp_path / "absent.txt", names, 1)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1.8 0 1.8 0 oops\n1e-12 1.8 1e-12 1.8 1e-12 0.8\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        stage_osc.read_blocks(garbled, names, 1)
+    narrow = tmp_path / "narrow.txt"
+    narrow.write_text("0 1.8 0 1.8\n1e-12 1.8 1e-12 1.8\n")
+    with pytest.raises(MeasureError, match="columns"):
+        stage_osc.read_blocks(narrow, names, 1)
+
+
+def test_local_slopes_rejects_unordered_points():
+    with pytest.raises(MeasureError):
+        stage_osc.local_slopes([0.35, 0.55, 0.45], [1.0, 2.0, 3.0])
+
+
+def test_flatness_picks_both_extremes_in_either_order():
+    volts = [0.45, 0.55, 0.65, 0.75]
+    for slopes in ([40.0, 50.0, 60.0, 50.0], [60.0, 50.0, 40.0, 50.0]):
+        low, high, mean = stage_osc.flatness(volts, slopes, 0.6, 0.4)
+        assert mean == pytest.approx(50.0)
+        assert low == pytest.approx(-0.2)
+        assert high == pytest.approx(0.2)
+
+
+def test_flatness_uses_only_the_window():
+    volts, slopes = [0.35, 0.75, 0.95, 1.35], [10.0, 40.0, 60.0, 90.0]
+    low, high, mean = stage_osc.flatness(volts, slopes, 0.85, 0.4)
+    assert (low, high, mean) == pytest.approx((-0.2, 0.2, 50.0))
+    with pytest.raises(MeasureError):
+        stage_osc.flatness(volts, slopes, 0.35, 0.1)
+
+
+def test_band_summary_in_either_band_order():
+    rising = {0: {"f_hz": [2.20e9, 2.26e9]}, 1: {"f_hz": [2.24e9, 2.30e9]},
+              2: {"f_hz": [2.29e9, 2.35e9]}}
+    falling = {code: {"f_hz": table["f_hz"][::-1]} for code, table in
+               zip(sorted(rising, reverse=True), rising.values())}
+    for tables in (rising, falling):
+        low, high, overlap = stage_osc.band_summary(tables)
+        assert low == pytest.approx(2.20e9)
+        assert high == pytest.approx(2.35e9)
+        assert overlap == pytest.approx(100 * 0.01 / 0.06)
+
+
+def test_band_summary_skips_missing_neighbours():
+    tables = {0: {"f_hz": [2.20e9, 2.26e9]}, 5: {"f_hz": [2.50e9, 2.56e9]}}
+    assert stage_osc.band_summary(tables)[2] is None
+
+
+def test_worst_stress_in_either_order():
+    first, second = {"pair_vds": 1.2, "switch0_vgd": 2.1}, {"pair_vds": 1.5, "switch0_vgd": 1.9}
+    for points in ([first, second], [second, first]):
+        assert stage_osc.worst_stress(points) == {"pair_vds": 1.5, "switch0_vgd": 2.1}
+    with pytest.raises(MeasureError):
+        stage_osc.worst_stress([])
+
+
+def test_device_stress_reads_the_right_nodes():
+    wave = tank(2.4e9, amplitude=0.5)
+    wave["tail"] = np.full_like(wave["time"], 0.9)
+    wave["varp0"] = 1.0 + 0.4 * np.sin(2 * np.pi * 2.4e9 * wave["time"])
+    wave["varp2"] = np.full_like(wave["time"], 1.7)
+    for bit in (0, 3):
+        wave[f"bankp{bit}"] = wave["tp"].copy()
+        wave[f"bankn{bit}"] = wave["tn"].copy()
+    stress = stage_osc.device_stress(wave, [0, 0, 0, 1], 1.8)
+    assert stress["pair_vds"] == pytest.approx(2.3 - 0.9, abs=5e-3)
+    assert stress["pair_vgd"] == pytest.approx(1.0, abs=5e-3)
+    assert stress["varactor_vgd"] == pytest.approx(1.7 - 0.85)
+    assert stress["switch0_vgd"] == pytest.approx(2.3, abs=5e-3)
+    assert stress["switch3_vgd"] == pytest.approx(0.5, abs=5e-3)
+    assert stress["switch0_vds"] == pytest.approx(1.0, abs=5e-3)
+
+
+def test_step_capacitance_recovers_charge_and_cancels_leakage():
+    time = np.linspace(0, 90e-9, 90001)
+    tau, dv, cap, leak = 1e-9, 0.05, 0.6e-12, 2e-6
+    vctrl = np.full_like(time, 0.5)
+    up = (time >= 10e-9) & (time < 50e-9)
+    down = time >= 50e-9
+    vctrl[up] += dv * (1 - np.exp(-(time[up] - 10e-9) / tau))
+    vctrl[down] += dv * np.exp(-(time[down] - 50e-9) / tau)
+    current = cap * np.gradient(vctrl, time) + leak
+    value, = stage_osc.step_capacitance(time, current, vctrl, [(10e-9, 50e-9, 90e-9)])
+    assert value == pytest.approx(cap, rel=0.01)
+    drifting = current + 4e-6 * (1 - time / 90e-9)
+    value, = stage_osc.step_capacitance(time, drifting, vctrl, [(10e-9, 50e-9, 90e-9)])
+    assert value == pytest.approx(cap, rel=0.01)
+    with pytest.raises(MeasureError):
+        stage_osc.step_capacitance(time, -current, 1.0 - vctrl, [(10e-9, 50e-9, 90e-9)])
+
+
+def test_startup_time_of_a_known_envelope():
+    time = np.arange(0, 30e-9, STEP)
+    final, start, tau = 0.8, 1e-3, 0.7e-9
+    envelope = final / (1 + (final / start - 1) * np.exp(-time / tau))
+    diff = envelope * np.sin(2 * np.pi * 2.4e9 * time)
+    expected = tau * np.log((final / start - 1) / (1 / 0.9 - 1))
+    t90, amplitude = stage_osc.startup_time(time, diff)
+    assert amplitude == pytest.approx(final, rel=0.01)
+    assert t90 == pytest.approx(expected, abs=1 / 2.4e9)
+
+
+def test_startup_time_refuses_a_dead_tank():
+    time = np.arange(0, 30e-9, STEP)
+    with pytest.raises(MeasureError, match="did not start"):
+        stage_osc.startup_time(time, 1e-3 * np.sin(2 * np.pi * 2.4e9 * time))
+
+
+def test_loop_gain_of_a_parallel_tank():
+    freq = np.linspace(1.6e9, 3.2e9, 561)
+    omega = 2 * np.pi * freq
+    inductance, capacitance, rp, gm = 2e-9, 2.2e-12, 300.0, 0.016
+    admittance = 1 / rp - gm / 2 + 1j * (omega * capacitance - 1 / (omega * inductance))
+    ratio, rp_found, f_res = stage_osc.loop_gain(freq, admittance.real, admittance.imag, gm)
+    assert ratio == pytest.approx(gm * rp / 2, rel=1e-6)
+    assert rp_found == pytest.approx(rp, rel=1e-6)
+    assert f_res == pytest.approx(1 / (2 * np.pi * np.sqrt(inductance * capacitance)), rel=1e-3)
+    with pytest.raises(MeasureError, match="resonances"):
+        stage_osc.loop_gain(freq, admittance.real, np.ones_like(freq), gm)
+
+
+def test_interpolate_frequency_stays_inside_the_sweep():
+    assert stage_osc.interpolate_frequency([0.35, 1.35], [2.3e9, 2.4e9], 0.85) == \
+        pytest.approx(2.35e9)
+    with pytest.raises(MeasureError):
+        stage_osc.interpolate_frequency([0.35, 1.35], [2.3e9, 2.4e9], 1.5)
+
+
+def test_printed_value_must_be_there():
+    assert stage_osc.printed_value("gm_pairp = 1.5e-02\n", "gm_pairp") == pytest.approx(0.015)
+    with pytest.raises(MeasureError):
+        stage_osc.printed_value("nothing here\n", "gm_pairp")

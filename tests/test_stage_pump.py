@@ -1,0 +1,161 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import stage_pump  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
+
+
+def sweep_log(scale_up=1.0, drop=None, garble=None):
+    volts = np.round(np.arange(0.30, 1.4001, 0.05), 4)
+    lines = []
+    for high in range(4):
+        for trim in range(8):
+            current = 1e-4 * (1 + high) * (1 + 0.1 * trim)
+            for side, sign, scale in (("up", 1, scale_up), ("dn", -1, 1.0)):
+                if (side, high, trim) == drop:
+                    continue
+                amps = sign * scale * current * (1 + 0.02 * (volts - 0.85))
+                lines.append(f'"code {side} {high} {trim} volts ' + " ".join(f"{v:g}" for v in volts) + '"')
+                text = " ".join(f"{a:g}" for a in amps)
+                if (side, high, trim) == garble:
+                    text = text.replace(" ", " x", 1)
+                lines.append(f'"code {side} {high} {trim} amps {text}"')
+    return "\n".join(lines)
+
+
+def test_code_sweeps_known_currents_and_sign():
+    sweeps = stage_pump.code_sweeps(sweep_log())
+    volts, amps = sweeps[("dn", 2, 3)]
+    assert stage_pump.current_at(volts, amps, 0.85) == pytest.approx(3e-4 * 1.3, rel=1e-6)
+    volts, amps = sweeps[("up", 0, 0)]
+    assert stage_pump.current_at(volts, amps, 1.35) == pytest.approx(1e-4 * 1.01, rel=1e-6)
+
+
+def test_code_sweeps_missing_or_garbled_raise():
+    with pytest.raises(MeasureError):
+        stage_pump.code_sweeps(sweep_log(drop=("dn", 3, 7)))
+    with pytest.raises(MeasureError):
+        stage_pump.code_sweeps(sweep_log(garble=("up", 1, 2)))
+    with pytest.raises(MeasureError):
+        stage_pump.code_sweeps("")
+
+
+def test_current_at_refuses_points_outside_the_sweep():
+    with pytest.raises(MeasureError):
+        stage_pump.current_at([0.35, 0.85, 1.35], [1, 2, 3], 1.5)
+    assert stage_pump.current_at([0.35, 0.85, 1.35], [1, 2, 3], 0.6) == pytest.approx(1.5)
+
+
+def test_window_figures_known_mismatch_and_slope():
+    mismatch, flatness = stage_pump.window_figures(stage_pump.code_sweeps(sweep_log(scale_up=1.03)))
+    # up is 3 % above dn everywhere; each side moves 1 % over half the window
+    assert mismatch == pytest.approx(100 * 0.03 / 1.015, rel=1e-3)
+    assert flatness == pytest.approx(1.0, rel=1e-2)
+
+
+def test_window_figures_worst_either_side():
+    low = stage_pump.window_figures(stage_pump.code_sweeps(sweep_log(scale_up=0.96)))[0]
+    high = stage_pump.window_figures(stage_pump.code_sweeps(sweep_log(scale_up=1.04)))[0]
+    assert low == pytest.approx(100 * 0.04 / 0.98, rel=1e-3)
+    assert high == pytest.approx(100 * 0.04 / 1.02, rel=1e-3)
+
+
+def test_trim_steps_known_weights():
+    codes = np.arange(8)
+    currents = (25 + codes) / (32 - codes)
+    step, span, monotonic = stage_pump.trim_steps(currents)
+    assert span == pytest.approx(1.28 / 0.78125)
+    assert step == pytest.approx(100 * (26 / 31 / (25 / 32) - 1), rel=1e-6)
+    assert monotonic
+    assert not stage_pump.trim_steps(currents[::-1])[2]
+    with pytest.raises(MeasureError):
+        stage_pump.trim_steps(currents[:7])
+
+
+def square(time, starts, width, high=1.8):
+    value = np.zeros_like(time)
+    for start in starts:
+        value[(time >= start) & (time < start + width)] = high
+    return value
+
+
+def test_pulse_widths_known_answer():
+    time = np.linspace(0, 40e-9, 40001)
+    widths = stage_pump.pulse_widths(time, square(time, [5e-9, 15e-9], 0.5e-9), 0.9)
+    assert widths == pytest.approx([0.5e-9, 0.5e-9], abs=2e-12)
+    with pytest.raises(MeasureError):
+        stage_pump.pulse_widths(time, np.zeros_like(time), 0.9)
+
+
+def test_cycle_charges_and_fit_sign():
+    time = np.linspace(0, 100e-9, 100001)
+    edges = np.array([10e-9, 30e-9, 50e-9, 70e-9])
+    errors = np.array([100e-12, -100e-12, 50e-12, -20e-12])
+    current = np.zeros_like(time)
+    for edge, error in zip(edges, errors):
+        start, stop = sorted((edge, edge + error))
+        current[(time >= start) & (time < stop)] = 0.6e-3 * np.sign(error)
+        current[(time >= edge + 1e-9) & (time < edge + 1.2e-9)] -= 0.05e-3
+    charges = stage_pump.cycle_charges(time, current, edges)
+    assert charges[0] == pytest.approx(0.6e-3 * 100e-12 - 0.05e-3 * 0.2e-9, rel=2e-2)
+    assert charges[1] < 0
+    slope, offset = stage_pump.charge_fit(errors, charges, 101e-12)
+    assert slope == pytest.approx(0.6e-3, rel=2e-2)
+    assert offset == pytest.approx(-0.05e-3 * 0.2e-9, rel=5e-2)
+    with pytest.raises(MeasureError):
+        stage_pump.cycle_charges(time, current, [99e-9])
+    with pytest.raises(MeasureError):
+        stage_pump.charge_fit([0.0, 0.0, 0.0], [1.0, 2.0, 3.0], 1e-10)
+
+
+def test_settle_time_exponential():
+    time = np.linspace(0, 4e-6, 40001)
+    tau = 20e-9
+    value = np.where(time < 1e-6, 0.5, 1.2 - 0.7 * np.exp(-(time - 1e-6) / tau))
+    settled = stage_pump.settle_time(time, value, 1e-6, 4e-6)
+    assert settled == pytest.approx(tau * np.log(100), rel=1e-2)
+    falling = 1.7 - value
+    assert stage_pump.settle_time(time, falling, 1e-6, 4e-6) == pytest.approx(settled, rel=1e-3)
+    with pytest.raises(MeasureError):
+        stage_pump.settle_time(time, value, 0.0, 4e-6)
+
+
+def test_filter_values_recovers_components():
+    frequency = 10.0 ** np.arange(3, 10)
+    omega = 2 * np.pi * frequency
+    r1, c1, c2 = 11e3, 30e-12, 1.5e-12
+    admittance = 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r1 * c1)
+    found = stage_pump.filter_values(frequency, admittance.real, admittance.imag)
+    assert found == pytest.approx((r1, c1, c2), rel=1e-3)
+    with pytest.raises(MeasureError):
+        stage_pump.filter_values(frequency[:2], admittance.real[:2], admittance.imag[:2])
+
+
+def test_lockwin_flags_read_after_each_edge():
+    time = np.linspace(0, 60e-9, 6001)
+    lockwin = square(time, [12e-9], 12e-9)
+    edges = np.array([5e-9, 15e-9, 25e-9, 35e-9])
+    flags = stage_pump.lockwin_flags(time, lockwin, edges, {"a": 0, "b": 1, "c": 2}, 0.9)
+    assert flags == {"a": 1, "b": 1, "c": 0}
+    with pytest.raises(MeasureError):
+        stage_pump.lockwin_flags(time, lockwin, edges, {"d": 9}, 0.9)
+
+
+def test_meas_values_and_missing_name():
+    values = stage_pump.meas_values("leak_lo             =  2.39e-12\nhold_supply_a = -1.2e-04 from= 7e-06 to= 8e-06\n")
+    assert values["leak_lo"] == pytest.approx(2.39e-12)
+    assert values["hold_supply_a"] == pytest.approx(-1.2e-4)
+    with pytest.raises(MeasureError):
+        stage_pump.need(values, "leak_hi")
+
+
+def test_labelled_sweep_garbled_raises():
+    volts, amps = stage_pump.labelled_sweep('"idle volts 0.35 0.85"\n"idle amps 1e-12 -2e-12"', "idle")
+    assert amps[1] == pytest.approx(-2e-12)
+    with pytest.raises(MeasureError):
+        stage_pump.labelled_sweep('"idle volts 0.35 0.85"\n"idle amps 1e-12"', "idle")
