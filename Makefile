@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt_27C_1v80
 
-.PHONY: all build deps lock test loop osc model signoff loop-all plots clean
+.PHONY: all build deps lock test loop loop-whole osc model signoff plots clean
 
 all: build
 
@@ -29,12 +29,17 @@ osc:
 model:
 	signoff sim signoff/giatank.toml model --corner $(CORNER)
 
+# the whole settling run on transistors, longer than the 30 minutes a corner of CI
+loop-whole:
+	$(PYTHON) benches/corner.py loop_whole --corner $(CORNER)
+
 signoff:
 	signoff run signoff/giatank.toml
 
 plots:
-	$(PYTHON) benches/plot_tuning.py
-	$(PYTHON) benches/plot_lock.py
+	$(PYTHON) benches/stage_osc.py --corner tt_27C_1v80 --json build/osc_tt.json
+	$(PYTHON) benches/plot_tuning.py build/osc_tt.json doc/tuning_tt.png
+	$(PYTHON) benches/plot_lock.py build/design/tt_27C_1v80/loop_errors.json doc/lock_tt.png
 
 clean:
 	rm -rf build

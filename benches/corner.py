@@ -7,8 +7,9 @@ Inside signoff the corner comes from $SIGNOFF_CORNER; every figure is printed as
 """
 
 import argparse
+import dataclasses
+import json
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,7 @@ from model import calibration, pll  # noqa: E402
 
 FREF = 100e6
 N = 24
+PROBE_CYCLES = 40
 
 
 def say(name, value):
@@ -104,7 +106,7 @@ def loop_params(osc, div, pump, band, trim):
     node = max(osc["cnode_f"].values())
     return pll.LoopParams(
         fref_hz=FREF, n=N, v_table=volts[order], f_table=freqs[order],
-        icp_up_a=up, icp_dn_a=down, leak_a=pump.get("leak_a", 0.0),
+        icp_up_a=up, icp_dn_a=down, leak_a=pump["charge_offset_c"] * FREF,
         r1_ohm=pump["r1_ohm"], c1_f=pump["c1_f"], c2_f=pump["c2_f"] + node,
         reset_s=pump["reset_pulse_s"], feedback_delay_s=div["delay_ck_p0_s"])
 
@@ -178,18 +180,41 @@ def correction_checks(wave, reference, errors, starts, locked, cycles):
     return all(right)
 
 
+def with_locked_error(params, error, v_lock):
+    """The model with its static error set to a measured one, through the net charge per cycle."""
+    up = pll.pump_current(params.icp_up_a, params, v_lock)
+    down = pll.pump_current(params.icp_dn_a, params, v_lock)
+    excess = error * (up if error < 0 else down) * params.kvco_sign
+    leak = (excess - params.kvco_sign * (up - down) * params.reset_s) / params.period_s
+    return dataclasses.replace(params, leak_a=leak)
+
+
 def run_loop(corner, osc, div, pump, band, trims, whole=False):
     trim = trims[band][0]
     params = loop_params(osc, div, pump, band, trim)
-    v_lock, locked_error = pll.locked_state(params)
+    v_lock, model_error = pll.locked_state(params)
     kvco = pll.kvco_at(params, v_lock)
-    cycles = cycles_to_settle(params, v_lock, stage_loop.START_ERROR)
-    say("loop_cycles", cycles)
+    say("locked_error_model_ps", model_error * 1e12)
     say("loop_whole_run", int(whole))
     deck = stage_loop.LoopDeck(corner, band, trim)
 
+    # the locked error of detector and pump, from a short run of the fit
+    table = osc["bands"][band]
+    poly = stage_loop.fit_polynomial(table["v"], table["f_hz"], v_lock)
+    v_fit = fit_lock(poly, v_lock)
+    levels = sorted((pump["hold_v"][name], osc["cnode_f"][f"v{name}"]) for name in ("lo", "mid", "hi"))
+    cnode = float(np.interp(v_fit, *zip(*levels)))
+    fit = stage_loop.FitDeck(corner, band, trim)
+    _, probe = fit.settle(poly, v_lock, cnode, v_fit, PROBE_CYCLES, model_error, name="fit_probe",
+                          error=0.0)
+    offset = float(np.median(probe[-10:]))
+    say("locked_error_ps", offset * 1e12)
+    params = with_locked_error(params, offset, v_lock)
+    cycles = cycles_to_settle(params, v_lock, offset + stage_loop.START_ERROR)
+    say("loop_cycles", cycles)
+
     if whole:
-        record, wave, steps = deck.settle(v_lock, v_lock, kvco, cycles)
+        record, wave, steps = deck.settle(v_lock, v_lock, kvco, cycles, offset)
         reference = deck.reference_edges(wave)
         errors = measure.pair_edges(reference, deck.divider_edges(wave))
         settling = errors[:cycles]
@@ -198,14 +223,8 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
         counted = (cycles - 11, cycles - 1)
         power_end = reference[cycles - 1]
     else:
-        table = osc["bands"][band]
-        poly = stage_loop.fit_polynomial(table["v"], table["f_hz"], v_lock)
-        v_fit = fit_lock(poly, v_lock)
-        cnode = float(np.interp(v_fit, *zip(*sorted(
-            (pump["hold_v"][name], value) for name, value in osc["cnode_f"].items()))))
-        fitted, settling = stage_loop.FitDeck(corner, band, trim).settle(poly, v_lock, cnode,
-                                                                           v_fit, cycles)
-        record, wave, half = deck.ten_cycles(v_lock, v_lock, kvco)
+        _, settling = fit.settle(poly, v_lock, cnode, v_fit, cycles, offset)
+        record, wave, half = deck.ten_cycles(v_lock, v_lock, kvco, offset)
         reference = deck.reference_edges(wave)
         errors = measure.pair_edges(reference, deck.divider_edges(wave))
         starts, step_cycles = (0, half), half
@@ -214,7 +233,7 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
         power_end = reference[-1]
 
     say("prerun_freq_error_khz", record["prerun_freq_error_khz"])
-    say("first_error_ps", settling[0] * 1e12)
+    say("first_error_ps", (settling[0] - np.median(settling[-20:])) * 1e12)
     say("lock_error_ps", measure.settled_error(settling, 20) * 1e12)
 
     divider = deck.divider_edges(wave)
@@ -222,7 +241,7 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
     span = divider[(divider > reference[first] - 5e-9) & (divider < reference[last] + 5e-9)]
     say("count_error", stage_loop.count_error(deck.tank_edges(wave), span))
 
-    locked = np.median(settling[-20:]) if whole else locked_error
+    locked = np.median(settling[-20:]) if whole else offset
     say("correction_ok", int(correction_checks(wave, reference, errors, starts, locked,
                                                step_cycles)))
 
@@ -237,16 +256,25 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
                                power_end - 5 / FREF, power_end)
     say("power_mw", power * 1e3)
 
+    trace = {"corner": corner.name, "band": band, "trim": trim, "whole": whole,
+             "settling_ps": list(settling * 1e12),
+             "model_ps": list(pll.simulate(params, v_lock, v_lock, settling[0],
+                                           settling.size)["error_s"] * 1e12),
+             "transistor_ps": list(errors * 1e12), "transistor_model_ps": list(predicted * 1e12)}
+    (Path(corner.workdir) / "loop_errors.json").write_text(json.dumps(trace))
+
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("stage", choices=["osc", "model", "loop", "loop_whole"])
     parser.add_argument("--corner")
+    parser.add_argument("--dir", help="run folder outside signoff (default build/design/CORNER)")
     args = parser.parse_args()
-    corner = Corner(args.corner)
+    corner = Corner(args.corner, args.dir)
     try:
         if args.stage == "osc":
-            run_osc(corner)
+            # the band table at the hold's own tap serves the band_table row, whose logic is not built
+            run_osc(corner, skip=("hold",))
             return 0
         if args.stage == "model":
             osc = run_osc(corner, skip=("hold", "start"))

@@ -36,8 +36,10 @@ def corners():
     return {corner["name"]: corner for corner in data["corner"]}
 
 
-def corner_header(name):
-    corner = corners()[name]
+def corner_header(name, temp=None):
+    corner = dict(corners()[name])
+    if temp is not None:
+        corner["temp"] = temp
     process = corner["process"]
     res = corner.get("res", "nom")
     cap = corner.get("cap", "nom")
@@ -73,7 +75,7 @@ def own_cells():
 class Corner:
     """Where a corner's models and cells come from."""
 
-    def __init__(self, name=None, workdir=None):
+    def __init__(self, name=None, workdir=None, temp=None):
         signoff = os.environ.get("SIGNOFF_HEADER")
         if signoff and name in (None, os.environ.get("SIGNOFF_CORNER")):
             self.name = os.environ["SIGNOFF_CORNER"]
@@ -88,11 +90,11 @@ class Corner:
             self.workdir = Path(workdir or ROOT / "build" / "design" / self.name)
             self.workdir.mkdir(parents=True, exist_ok=True)
             self.header = self.workdir / "header.spice"
-            self.header.write_text(corner_header(self.name))
+            self.header.write_text(corner_header(self.name, temp))
             self.netlist = self.workdir / "cells.spice"
             self.netlist.write_text(own_cells())
             self.vdd = float(corner["vdd"])
-            self.temp = float(corner["temp"])
+            self.temp = float(corner["temp"] if temp is None else temp)
         self.workdir.mkdir(parents=True, exist_ok=True)
         (self.workdir / ".spiceinit").write_text(SPICEINIT)
         self.cpu_seconds = {}

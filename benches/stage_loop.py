@@ -103,6 +103,21 @@ def reference_edges(first, steps, cycles, period=1 / FREF):
     return first + np.arange(cycles) * period + shift
 
 
+def run_with_reference(corner, deck, name, params, edges, waves):
+    """Run a loop deck with the given reference edges and read its waveforms."""
+    workdir = Path(corner.workdir)
+    (workdir / "ref_source.inc").write_text(reference_source(edges))
+    wave = workdir / "loop_wave.txt"
+    if wave.exists():
+        wave.unlink()
+    corner.run(deck, name, params)
+    if not wave.exists():
+        raise MeasureError(f"{name}: no waveform written")
+    kept = workdir / f"{name}.txt"
+    wave.replace(kept)
+    return measure.read_wrdata(kept, waves)
+
+
 class LoopDeck:
     """One corner's whole-transistor loop deck and its runs."""
 
@@ -119,17 +134,7 @@ class LoopDeck:
         params = code_bits(self.band, self.trim)
         params.update(v_start=f"{v_start:.6f}", v_zero=f"{v_zero:.6f}", t_stop=f"{t_stop:.6e}",
                       t_max=f"{T_MAX:.3e}", t_en=f"{(t_en or never):.6e}")
-        workdir = Path(self.corner.workdir)
-        (workdir / "ref_source.inc").write_text(reference_source(edges))
-        wave = workdir / "loop_wave.txt"
-        if wave.exists():
-            wave.unlink()
-        self.corner.run(self.deck, name, params)
-        if not wave.exists():
-            raise MeasureError(f"{name}: no waveform written")
-        kept = workdir / f"{name}.txt"
-        wave.replace(kept)
-        return measure.read_wrdata(kept, self.waves)
+        return run_with_reference(self.corner, self.deck, name, params, edges, self.waves)
 
     def tank_edges(self, wave):
         return measure.differential_crossings(wave["time"], wave["tp"], wave["tn"])
@@ -170,25 +175,27 @@ class LoopDeck:
         record["t_edge_s"] = t_edge
         return record
 
-    def settle(self, v_start, v_zero, kvco, cycles):
-        """The whole settling run from a 20 ps error, followed by phase steps of
-        -20 ps and +20 ps started in lock."""
+    def settle(self, v_start, v_zero, kvco, cycles, offset=0.0):
+        """The whole settling run from 20 ps off the locked error (offset), followed
+        by phase steps of -20 ps and +20 ps started in lock."""
         record = self.tune(v_start, v_zero, kvco)
         t_edge = record["t_edge_s"]
         v_start, v_zero = record["v_start"], record["v_zero"]
         steps = {cycles: -START_ERROR, cycles + STEP_CYCLES: +START_ERROR}
         total = cycles + 2 * STEP_CYCLES
-        reference = reference_edges(t_edge + START_ERROR, steps, total)
+        reference = reference_edges(t_edge + offset + START_ERROR, steps, total)
         wave = self.run("settle", v_start, v_zero, reference[-1] + 0.5 / FREF,
                         t_en=t_edge - 5e-9, edges=reference)
         return record, wave, steps
 
-    def ten_cycles(self, v_start, v_zero, kvco):
-        """Ten reference cycles started in lock: 20 ps late for five, then 20 ps early."""
+    def ten_cycles(self, v_start, v_zero, kvco, offset=0.0):
+        """Ten reference cycles started in lock: 20 ps late for five, then 20 ps early,
+        both about the locked error (offset)."""
         record = self.tune(v_start, v_zero, kvco)
         t_edge = record["t_edge_s"]
         half = STEP_CYCLES // 2
-        reference = reference_edges(t_edge + START_ERROR, {half: -2 * START_ERROR}, STEP_CYCLES)
+        reference = reference_edges(t_edge + offset + START_ERROR, {half: -2 * START_ERROR},
+                                    STEP_CYCLES)
         wave = self.run("ten_cycles", record["v_start"], record["v_zero"],
                         reference[-1] + 0.5 / FREF, t_en=t_edge - 5e-9, edges=reference)
         return record, wave, half
@@ -213,25 +220,16 @@ class FitDeck:
         self.trim = trim
         self.deck = deck
 
-    def settle(self, poly, centre, cnode, v_lock, cycles, start=100e-9):
+    def settle(self, poly, centre, cnode, v_lock, cycles, offset=0.0, start=100e-9,
+               name="fit_settle", error=START_ERROR):
         f0, k1, k2, k3 = poly
         params = code_bits(self.band, self.trim)
-        reference = start + START_ERROR + np.arange(cycles) / FREF
+        reference = start + offset + error + np.arange(cycles) / FREF
         params.update(v_start=f"{v_lock:.6f}", v_zero=f"{v_lock:.6f}", t_en=f"{start - 5e-9:.6e}",
                       t_stop=f"{reference[-1] + 0.5 / FREF:.6e}", f_nom=f"{F_TARGET:.6e}",
                       f0=f"{f0:.9e}", k1=f"{k1:.9e}", k2=f"{k2:.9e}", k3=f"{k3:.9e}",
                       v0=f"{centre:.6f}", cnode=f"{cnode:.6e}")
-        workdir = Path(self.corner.workdir)
-        (workdir / "ref_source.inc").write_text(reference_source(reference))
-        wave = workdir / "loop_wave.txt"
-        if wave.exists():
-            wave.unlink()
-        self.corner.run(self.deck, "fit_settle", params)
-        if not wave.exists():
-            raise MeasureError("fit_settle: no waveform written")
-        kept = workdir / "fit_settle.txt"
-        wave.replace(kept)
-        data = measure.read_wrdata(kept, FIT_WAVES)
+        data = run_with_reference(self.corner, self.deck, name, params, reference, FIT_WAVES)
         vdd = self.corner.vdd
         edges = measure.crossings(data["time"], data["ref"], vdd / 2)
         feedback = measure.crossings(data["time"], data["fb"], vdd / 2)

@@ -15,7 +15,7 @@ from benches.measure import MeasureError  # noqa: E402
 from benches.ngrun import Corner, SimulationError  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
-VSTART, VSTOP, NPOINTS = 0.35, 1.35, 11
+VSTART, VSTOP, NPOINTS = 0.35, 1.35, 7
 TPOINT, SETTLE = 10e-9, 4.5e-9
 TMAX = 8.3e-12
 KICK = 1e-3

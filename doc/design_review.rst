@@ -49,13 +49,18 @@ First review
      - blocks phase_margin
      - C2 is the whole VCTRL node at its largest and at least three times the oscillator's share;
        C1/C2 ≥ 20; zero at fc/4.5.
-     - Oscillator bench prints the VCTRL node capacitance at V_lo, V_mid and V_hi; the model adds its
-       largest value to the filter's C2; ``phase_margin`` and ``step_response`` rows.
+     - The oscillator bench measures the node capacitance at V_lo, V_mid and V_hi (0.71, 0.58 and
+       0.41 pF at tt) and the model adds its largest value to the filter's C2. The filter carries only
+       1.0 pF of its own, so the whole node is 2.4 times the oscillator's share, not 3, and C1/C2 is 18;
+       the rule is not met yet (``r4_filter`` in ``signoff/pending``). The model's phase margin at tt is
+       57 to 60°.
    * - R5
      - With the tail node near 0.4 V the pair cannot start (gm·Rp/2 about 0.7 at 125 °C).
      - blocks every oscillator row
      - Pair in moderate inversion, tail node near 0.9 V, gm·Rp/2 ≥ 2 at 125 °C with every load.
-     - Start-up deck at ss_125C_1v71 and ff_125C_1v71, bands 0 and 15, from a 1 mV kick.
+     - ``benches/osc_start.sp`` from a 1 mV kick, bands 0 and 15: gm·Rp/2 is 2.74 and 2.01 at tt, but
+       1.27 at ss_125C_1v71 band 15 (Rp 148 Ohm), where the tank needs about 1.6 times the pair's gm.
+       Not met; ``r5_start_up`` in ``signoff/pending``.
    * - R6
      - The transistor loop cannot start from a known 20 ps error, because P0's first edge is
        unknown and the time step shifts the tank.
@@ -108,18 +113,21 @@ Second review
      - Fix
      - Test or run
    * - S1
-     - A part calibrated at −40 °C drifts as it warms: the tank falls about 0.55 % through the coil's
-       resistance, so VCTRL must rise about 0.24 V, past the window.
+     - A part calibrated at −40 °C drifts as it warms: the tank falls through the coil's resistance, so
+       VCTRL must rise past the window.
      - lock, bandwidth over temperature
-     - To be settled by simulation (a temperature slope on the varactor taps is one way).
-     - Not run yet; stands in ``signoff/pending``.
+     - None yet. A temperature slope on the varactor taps is the fix under consideration.
+     - ``benches/drift.py``: band 7 at tt and 1.8 V locks at 0.68 V at −40 °C and at 1.09 V at 125 °C,
+       a 0.41 V move for 24 MHz, worse than the case assumed. With half a band step of calibration error
+       on top, lock leaves the window. The case holds; ``temperature_drift`` in ``signoff/pending``.
    * - S2
      - LOCKWIN sampled only after REF, so feedback arriving early read clean and LOCK could rise with
        an error still present.
      - false lock
      - A second flip-flop, clocked by the delayed feedback, samples the pump's pulses; LOCKWIN is the
-       OR of the two.
-     - Pump bench cases +3 ns, −3 ns and ±0.2 ns (``benches/pump.sp``).
+       OR of the two. The sampling delay is 2.3 ns, because the reset pulse itself lasts 0.5 to 0.75 ns.
+     - Pump bench (``benches/pump_pfd.sp``): +3 ns and −3 ns flag, ±0.2 ns read clean, at tt,
+       ss_125C_1v71 and ff_m40C_1v89.
    * - S3
      - A 60-minute CI trigger would have replaced the transistor settling run while each corner
        still fitted in 30 minutes.

@@ -17,7 +17,7 @@ SCALE = (1.0, 19 / 16, 22 / 16, 25 / 16)
 TRIM_WEIGHTS = tuple((25 + code) / (32 - code) for code in range(8))
 
 # scale * weight * delta counts for the design loop gain, about 2 MHz at typical
-TARGET = 80.0
+TARGET = 63.0
 
 
 def count(freq_hz, cycles):

@@ -80,16 +80,16 @@ xprefupdiode pref_up pref_up VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad
 xprefupout PG pref_up VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ unity mirror
 
 * dump follower, rail-to-rail input
-xdumpntail dump_ntail IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ 12.5 ua tail
-xdumpnplus dump_nload VCTRL dump_ntail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos input half
-xdumpnminus dump dump dump_ntail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos input half
-xdumpnload dump_nload dump_nload VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
-xdumpnmirror dump dump_nload VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
-xdumpptail dump_ptail PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 12.5 ua tail
-xdumppplus dump_pload VCTRL dump_ptail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos input half
-xdumppminus dump dump dump_ptail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos input half
-xdumppload dump_pload dump_pload VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-xdumppmirror dump dump_pload VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+xdumpntail dump_ntail IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18 $ 100 ua tail, slews the dump node through one-sided pulses
+xdumpnplus dump_nload VCTRL dump_ntail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ nmos input half
+xdumpnminus dump dump dump_ntail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ nmos input half
+xdumpnload dump_nload dump_nload VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ mirror load
+xdumpnmirror dump dump_nload VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ mirror load
+xdumpptail dump_ptail PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ 100 ua tail, slews the dump node through one-sided pulses
+xdumppplus dump_pload VCTRL dump_ptail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pmos input half
+xdumppminus dump dump dump_ptail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pmos input half
+xdumppload dump_pload dump_pload VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ mirror load
+xdumppmirror dump dump_pload VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ mirror load
 xdumpcap dump VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pf, absorbs unbalanced pulses
 
 * amplifier bias and enable

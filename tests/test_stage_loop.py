@@ -85,3 +85,12 @@ def test_fit_polynomial_and_lock_voltage():
     assert corner.fit_lock(poly, 0.8, target=2.4e9 - 5.5e6) == pytest.approx(0.6993, abs=1e-3)
     with pytest.raises(MeasureError):
         stage_loop.fit_polynomial(volts[:3], freqs[:3], 0.8)
+
+
+@pytest.mark.parametrize("error", [-54e-12, 12e-12])
+def test_with_locked_error_sets_the_model_static_error(error):
+    from model import pll
+    params = pll.typical_params()
+    v_lock, _ = pll.locked_state(params)
+    moved = corner.with_locked_error(params, error, v_lock)
+    assert pll.locked_state(moved).error_s == pytest.approx(error, rel=1e-6)

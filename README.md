@@ -1,0 +1,83 @@
+# giatank
+
+giatank is a 2.400 GHz integer-N charge-pump PLL in SKY130 at 1.8 V. It clocks the sampler of a data
+converter: a 100 MHz reference, N = 24, an LC oscillator with a 4-bit MIM capacitor bank, and a
+differential output into the sampler's 100 fF inputs. Its own logic (still to be built) calibrates the band
+and the loop gain at every start and reads the oscillator frequency through a 12-phase monitor.
+
+The design holds the loop gain by ratios. The pump's unit current is a fraction of VDD forced across a
+res_high_po resistor, the same poly as the filter resistor, and the trim's held control voltages are taps of
+one VDD ladder, so the trimmed product Icp·Kvco·R1 does not follow the resistor's corner or the supply.
+The varactor is split into three sections on staggered gate-bias taps to flatten Kvco where lock lands.
+
+```
+ REF 100 MHz ──► pfd ──UP/DN──► cp ──► VCTRL ──┬─► lpf (R1 + C1 ∥ C2)
+                  ▲  └─LOCKWIN    ▲ BAND[3:2], TRIM[2:0]   ├─► hold (V_lo, V_mid, V_hi of one VDD ladder)
+                  │ P0            │ IUNIT ∝ VDD/R           └─► osc_core ◄── BAND[3:0]      coil (pi model)
+                  │             bias (beta multiplier, VDD/R unit current, varactor taps)
+              div12 ◄── div2 ◄── buf_div ◄── TP/TN ──► buf_out ──► CLKP/CLKN (100 fF each)
+            (Johnson, 12 phases P0..P11)
+```
+
+Every analog block is a hand-written ngspice subcircuit of kit devices in `spice/`, one block a file;
+`spice/pll.sp` wires them. The PFD uses sky130_fd_sc_hd flip-flops and gates from the kit's own SPICE.
+
+## Results
+
+All figures are from schematic simulation (no block is drawn yet). Each names the bench of
+`signoff/giatank.toml` that made it, run by `signoff sim signoff/giatank.toml BENCH --corner CORNER`.
+The full list of rows and their state is in `signoff/pending` and in the report of `signoff run`.
+
+RESULTS_TABLE
+
+The loop bench at a corner runs in two parts, as the specification allows when the whole transistor
+loop would take over 30 minutes a corner (see CPU time below):
+
+- the settling run: detector, pump, filter, hold and bias on transistors, with the oscillator and dividers
+  replaced by a fit to their benches at the same corner (cubic f(VCTRL) of the chosen band, the measured
+  VCTRL node capacitance), started with a 20 ps error; it gives `lock_error_ps` and `first_error_ps`;
+- ten reference cycles with every analog block on transistors, started in lock after two pre-runs
+  that bring the held oscillator to 2.400 GHz: five cycles with the reference 20 ps late, then five with it
+  20 ps early; they give `count_error`, `correction_ok`, `step_error_pct` (model against transistors over
+  the first five cycles), `power_mw` and `prerun_freq_error_khz`.
+
+The whole-transistor settling run is `make loop-whole CORNER=...`; its recorded results are in
+`doc/loop_whole.rst`.
+
+## Use
+
+Set-up and the main job, the locked loop at typical (about 30 minutes on one core):
+
+    make deps build loop
+
+The tests (a few seconds):
+
+    make deps build test
+
+`make deps` installs the Python packages of `requirements.txt` with pip; ngspice 45, the sky130A kit under
+`$PDK_ROOT`, and `signoff` must be on the machine. Other targets: `make osc`, `make model` and `make loop`
+run one bench at `CORNER` (default `tt_27C_1v80`), and `make signoff` runs the whole sign-off.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine. `signoff run
+signoff/giatank.toml` runs every bench of the configuration at every corner of the locked limits
+(`signoff/giatank.limits.toml`, copied from the lock by `make build`) and holds each figure to the
+specification. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
+that everything that failed stands in `signoff/pending`, the list of rows not met yet, each with its reason
+and best figure, and of parts not built yet.
+
+## CPU time
+
+CPU_TABLE
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a block, and `pll.sp` above them |
+| `benches/` | ngspice decks, the stage scripts that run and measure them, and `corner.py`, the command bench |
+| `model/` | the edge-by-edge loop model and the calibration rules |
+| `tests/` | pytest tests of the measurement code, the model and the calibration |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, design failures, plots |
