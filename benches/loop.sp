@@ -57,8 +57,13 @@ xload10 p10 vss vss vdd vdd nc10 sky130_fd_sc_hd__clkinv_1
 xload11 p11 vss vss vdd vdd nc11 sky130_fd_sc_hd__clkinv_1
 xload0 p0 vss vss vdd vdd nc0 sky130_fd_sc_hd__clkinv_1
 
-* preset control voltage and divider state, and a kick that starts the tank the same way every run
-.ic v(vctrl)={v_start} v(xpll.xlpf.zero)={v_zero} v(xpll.xdiv2.s3)=0
+* preset of the control voltage: the bench holds VCTRL at v_start through 100 ohm and lets go
+* over 1 ns at t_release, before the detector is enabled. The operating point then has the
+* filter's inner node at the same voltage, whichever way ngspice reaches it.
+bpreset vctrl 0 i={(v(vctrl) - v_start) / 100 * (time < t_release ? 1 : (time > t_release + 1e-9 ? 0 : (t_release + 1e-9 - time) / 1e-9))}
+
+* divider state, and a kick that starts the tank the same way every run
+.ic v(xpll.xdiv2.s3)=0
 + v(xpll.xdiv12.s3_0)={vdd} v(xpll.xdiv12.s3_1)={vdd} v(xpll.xdiv12.s3_2)={vdd}
 + v(xpll.xdiv12.s3_3)={vdd} v(xpll.xdiv12.s3_4)={vdd} v(xpll.xdiv12.s3_5)={vdd}
 ikick tn tp pulse(0 2m 0.1n 50p 50p 0.3n 1)

@@ -17,6 +17,7 @@ ENABLE_AFTER = 100e-9
 PRERUN_STOP = 112e-9
 FREQ_WINDOW = (40e-9, 110e-9)
 STEP_CYCLES = 10
+RELEASE = 80e-9
 WAVES = ["ref", "p0", "tp", "tn", "vctrl", "i_vdd", "lockwin"]
 FIT_WAVES = ["ref", "fb", "vctrl", "dev", "lockwin"]
 
@@ -132,8 +133,8 @@ class LoopDeck:
     def run(self, name, v_start, v_zero, t_stop, t_en=None, edges=()):
         never = 2 * t_stop + 1e-6
         params = code_bits(self.band, self.trim)
-        params.update(v_start=f"{v_start:.6f}", v_zero=f"{v_zero:.6f}", t_stop=f"{t_stop:.6e}",
-                      t_max=f"{T_MAX:.3e}", t_en=f"{(t_en or never):.6e}")
+        params.update(v_start=f"{v_start:.6f}", t_stop=f"{t_stop:.6e}", t_max=f"{T_MAX:.3e}",
+                      t_en=f"{(t_en or never):.6e}", t_release=f"{RELEASE:.6e}")
         return run_with_reference(self.corner, self.deck, name, params, edges, self.waves)
 
     def tank_edges(self, wave):
