@@ -20,7 +20,8 @@ def plot(trace, output):
     label = "transistors" if trace["whole"] else "fitted oscillator and dividers"
     axes[0].plot(range(len(settling)), settling, marker=".", markersize=3, linewidth=1, label=label)
     axes[0].plot(range(len(trace["model_ps"])), trace["model_ps"], linewidth=1, label="model")
-    axes[0].axhspan(-1, 1, color="0.9", zorder=0)
+    locked = sorted(settling[-20:])[10]
+    axes[0].axhspan(locked - 1, locked + 1, color="0.85", zorder=0, label="locked ± 1 ps")
     axes[0].set_xlabel("reference cycle")
     axes[0].set_ylabel("phase error (ps)")
     axes[0].set_title(f"settling from 20 ps, band {trace['band']}, trim {trace['trim']}",

@@ -48,21 +48,23 @@ def count_error(tank_edges, divider_edges, ratio=N):
 
 def corrects(errors, vctrl_before, vctrl_after, cycles=10):
     """True when a phase error is being removed: VCTRL moves the right way at
-    the first comparison and the error's size falls over the cycles.
+    the first comparison, and the error bends toward zero over the cycles.
 
-    errors are reference minus feedback edge times; positive means the
-    divider leads, so the oscillator must slow down and VCTRL must fall
-    (frequency rises with VCTRL).
+    errors are reference minus feedback edge times, less the locked error;
+    positive means the divider leads, so the oscillator must slow down and
+    VCTRL must fall (frequency rises with VCTRL). The bend (mean second
+    difference) is used rather than the size, because after a reversal the
+    error keeps moving the old way for a cycle or two.
     """
     errors = np.asarray(errors, dtype=float)
-    if errors.size < cycles:
-        raise MeasureError(f"corrects: {errors.size} cycles, need {cycles}")
+    if errors.size < cycles or cycles < 3:
+        raise MeasureError(f"corrects: {errors.size} cycles, need {max(cycles, 3)}")
     if errors[0] == 0:
         raise MeasureError("corrects: no start error to correct")
     moved = vctrl_after - vctrl_before
     right_way = (moved < 0) if errors[0] > 0 else (moved > 0)
-    shrinks = abs(errors[cycles - 1]) < abs(errors[0])
-    return bool(right_way and shrinks)
+    bend = float(np.mean(np.diff(errors[:cycles], 2)))
+    return bool(right_way and bend * errors[0] < 0)
 
 
 def step_error_pct(measured, predicted, step, last=20):

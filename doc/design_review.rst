@@ -65,11 +65,12 @@ First review
      - The transistor loop cannot start from a known 20 ps error, because P0's first edge is
        unknown and the time step shifts the tank.
      - blocks lock rows
-     - The loop deck holds VCTRL with PFD and pump off for 150 ns; pre-runs of the same deck with
-       the same maximum step give P0's edge and frequency; REF is placed 20 ps late and VCTRL is
-       corrected by Δf/Kvco.
-     - ``loop`` bench prints ``first_error_ps`` and ``prerun_freq_error_khz`` beside
-       ``lock_error_ps``.
+     - The loop deck presets VCTRL and lets it go before the detector is enabled, about 100 ns after
+       the start; pre-runs of the same deck with the same maximum step give P0's edge and frequency;
+       VCTRL is corrected by Δf/Kvco until the pre-run is within 50 kHz, and the reference is placed
+       20 ps from the locked error, which a short run of the fitted loop measures first.
+     - ``loop`` bench prints ``first_error_ps`` (from the settling run, against its own locked value)
+       and ``prerun_freq_error_khz`` beside ``lock_error_ps``.
    * - R7
      - CPU time of all benches exceeded the CI aim.
      - CI time

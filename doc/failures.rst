@@ -63,15 +63,37 @@ Loop
 
 Transistor loop started from the wrong control voltage
    The operating point of the whole loop failed gmin and source stepping, and ngspice fell back to a
-   transient operating point, which drops ``.ic``. VCTRL then started near 0.3 V. A 1 TOhm shunt on every node
-   (``rshunt``) lets the operating point converge with VCTRL and the filter's inner node set by ``.ic``;
-   the divider state nodes are set too, as in the divider bench.
+   transient operating point, which drops ``.ic``. VCTRL then started near 0.3 V. A 1 TOhm shunt on every
+   node (``rshunt``) mended it for a while, but after the pump's follower was enlarged the fallback came
+   back. The loop deck now holds VCTRL at the preset voltage through 100 Ohm from a bench source and lets
+   go over 1 ns at 80 ns, before the detector is enabled; the filter's inner node settles to the same
+   voltage in the operating point, whichever way ngspice reaches it.
 
 Floating replica node with the pump disabled
    With the pump disabled the replica node of the pump has no DC path, which also defeated the operating
    point. The pump is now enabled from the start with both switches off, and the detector has its own
    enable (``PFD_EN``), raised between two divider edges. This also lets the replica loop settle before the
    first comparison.
+
+Loop oscillating around lock
+   The first closed loop (fitted oscillator, transistor detector and pump) swung with a growing
+   oscillation of several hundred picoseconds. The pump's dump node, held at VCTRL by a follower with a
+   12.5 uA tail, wandered by 0.5 V during one-sided pulses, and the charge per cycle followed the dump
+   node rather than the phase error. The follower's tails are now 100 uA and its devices four times
+   wider; the loop then settles to its locked error.
+
+Locked error far from the model's
+   The detector's DN pulse is about 40 ps wider than UP, so the loop locks with the reference about
+   53 ps ahead. The model, given the pump bench's net charge per cycle, predicted 77 to 80 ps, and a
+   20 ps start placed from it was in fact a 3 ps start. The loop bench now finds the locked error with a
+   40-cycle run of the fitted loop, places the start 20 ps from it, and sets the model's net charge per
+   cycle to match it. The offset itself is not mended yet; it will bear on the reference spur.
+
+Correction check too strict after a reversal
+   The ten transistor cycles reverse the error from +20 ps to −20 ps at the fifth cycle. The loop was
+   still moving the old way, so the error's size grew by 0.3 ps over the last five cycles although VCTRL
+   had moved the right way, and the check read 0. The check now asks for VCTRL's first move and for the
+   error to bend toward zero (the sign of its mean second difference).
 
 Loop model
 ----------

@@ -29,13 +29,23 @@ def test_count_error_sees_a_slipped_cycle():
 
 
 def test_corrects_sign_both_ways():
-    shrinking = 20e-12 * 0.8 ** np.arange(10)
-    assert stage_loop.corrects(shrinking, 0.80, 0.79)
-    assert not stage_loop.corrects(shrinking, 0.80, 0.81)
-    assert stage_loop.corrects(-shrinking, 0.80, 0.81)
-    assert not stage_loop.corrects(-shrinking, 0.80, 0.79)
-    growing = 20e-12 * 1.1 ** np.arange(10)
-    assert not stage_loop.corrects(growing, 0.80, 0.79)
+    cycles = np.arange(10)
+    settling = 20e-12 * np.cos(0.15 * cycles)
+    assert stage_loop.corrects(settling, 0.80, 0.79)
+    assert not stage_loop.corrects(settling, 0.80, 0.81)
+    assert stage_loop.corrects(-settling, 0.80, 0.81)
+    assert not stage_loop.corrects(-settling, 0.80, 0.79)
+    running_away = 20e-12 * np.cosh(0.15 * cycles)
+    assert not stage_loop.corrects(running_away, 0.80, 0.79)
+
+
+def test_corrects_after_a_reversal():
+    # the error still grows for two cycles but bends back toward zero
+    reversal = np.array([-30.62, -32.15, -32.64, -32.21, -30.92]) * 1e-12
+    assert stage_loop.corrects(reversal, 0.8014, 0.8057, 5)
+    assert not stage_loop.corrects(reversal, 0.8057, 0.8014, 5)
+    bending_away = np.array([-30.0, -31.0, -33.0, -36.0, -40.0]) * 1e-12
+    assert not stage_loop.corrects(bending_away, 0.8014, 0.8057, 5)
 
 
 def test_corrects_needs_cycles():
