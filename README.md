@@ -50,7 +50,8 @@ pre-run brought the held oscillator to 45 Hz of 2.400 GHz.
 
 At ff_m40C_1v89 and ff_125C_1v71 the oscillator-based benches did not finish: at ff_m40C_1v89 the VCTRL
 node-capacitance measurement finds no clean step and the benches stop, and at ff_125C_1v71 a band's tank
-is still starting at the end of a 10 ns tuning point (0.17 V peak), so the bench reads it as dead. Those corners, the logic, the
+is still starting at the end of a 10 ns tuning point (0.17 V peak), so the bench reads it as dead. At ss_125C_1v71 the loop bench gave a lock error of 1.28 ps (over the 1.0 ps of the row) and a model
+against transistors difference of 51.5 %. Those corners, the logic, the
 flow, the noise model, the spur and the monitor stand in `signoff/pending`.
 
 Other figures printed beside the rows at tt: the band search picks band 7 with trim code 4; the
