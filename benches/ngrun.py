@@ -114,18 +114,18 @@ class Corner:
         head += [f".param {key}={value}" for key, value in params.items()]
         return "\n".join(head) + "\n" + extra + body + "\n"
 
-    def run(self, deck, name, params=None, extra="", timeout=3600):
-        """Run one deck in the corner's folder and return its log text."""
+    def run(self, deck, name, params=None, extra=""):
+        """Run one deck in the corner's folder and return its log text.
+
+        No wall-clock limit: a deck is bounded by its own simulated time, and a run that hangs
+        is stopped by the sign-off bench's limit."""
         text = self.compose(deck, params, extra)
         path = self.workdir / f"{name}.cir"
         path.write_text(text)
         log = self.workdir / f"{name}.log"
         start = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.workdir,
-                                    capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError(f"{name}: ngspice passed {timeout} s") from error
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.workdir,
+                                capture_output=True, text=True)
         output = result.stdout + result.stderr
         log.write_text(output)
         end = resource.getrusage(resource.RUSAGE_CHILDREN)

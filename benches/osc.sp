@@ -1,8 +1,6 @@
 oscillator tuning curve, one band a run
-* band, vstart, vstop, npoints, tpoint and tmax come from the stage's parameters
-.csparam vstart={vstart}
-.csparam vstop={vstop}
-.csparam npoints={npoints}
+* band, tpoint and tmax come from the stage's parameters, the control levels from its LEVELS list
+.param vpoint=0.85
 .csparam tpoint={tpoint}
 .csparam tmax={tmax}
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)}
@@ -24,8 +22,8 @@ Rb2 b2src band2 1k
 Vb3 b3src 0 {bit3*vdd}
 Rb3 b3src band3 1k
 
-* control held through the drive resistor, stepped by the control block below
-Vctrl ctrlsrc 0 {vstart}
+* control held through the drive resistor, set for each point by the control block below
+Vctrl ctrlsrc 0 {vpoint}
 Rctrl ctrlsrc vctrl 1k
 
 * the filter's c2 holds vctrl against the varactors' ripple
@@ -39,25 +37,17 @@ Xcoil tp tn vdd_core coil
 * the pump's unit-current input
 Xpumpdiode iunit iunit 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* buffers and dividers as in the loop
+* buffers and divide-by-2 as in the loop
 Xbufout tp tn clkp clkn vdd_load 0 buf_out
 Csampp clkp 0 100f
 Csampn clkn 0 100f
 Xbufdiv tp tn ck vdd_load 0 buf_div
 Xdiv2 ck div2 div2b vdd_load 0 div2
-Xdiv12 div2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 vdd_load 0 div12
-Cp0 p0 0 5f
-Cp1 p1 0 5f
-Cp2 p2 0 5f
-Cp3 p3 0 5f
-Cp4 p4 0 5f
-Cp5 p5 0 5f
-Cp6 p6 0 5f
-Cp7 p7 0 5f
-Cp8 p8 0 5f
-Cp9 p9 0 5f
-Cp10 p10 0 5f
-Cp11 p11 0 5f
+* div12's own input inverter as div2's load; the counter behind it does not reach the tank
+* and costs most of a point's time, so the loop deck alone carries it
+Xdiv12inp div12in div2 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xdiv12inn div12in div2 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+Cdiv12in div12in 0 5f
 
 * each point starts from its own operating point, so the varactor gates and their taps sit
 * at their settled bias; a staircase would leave them lagging the steps by up to a microsecond
@@ -69,18 +59,16 @@ Ikick tn tp pulse(0 2m 0.1n 50p 50p 0.3n 1)
 * a 1 Tohm shunt on every node and a legal divider state as a nodeset cut the operating
 * point from about a minute of gmin and source stepping to seconds
 .option rshunt=1e12
-.nodeset v(xdiv2.s3)=0 v(xdiv12.s3_0)={vdd} v(xdiv12.s3_1)={vdd} v(xdiv12.s3_2)={vdd}
-+ v(xdiv12.s3_3)={vdd} v(xdiv12.s3_4)={vdd} v(xdiv12.s3_5)={vdd}
+.nodeset v(xdiv2.s3)=0
 .control
 set appendwrite
-let k = 0
-let vstep = (vstop - vstart) / (npoints - 1)
-while k < npoints
-  let vpoint = vstart + k * vstep
-  alter vctrl dc = vpoint
+* reset before each point, because an operating point solved from the last point's running
+* tank lands on another bias state (about 2 mA more in the core and a flat tuning curve)
+foreach level LEVELS
+  alterparam vpoint = $level
+  reset
   tran 2p $&tpoint 0 $&tmax
   wrdata osc_wave.txt v(tp) v(tn) v(vctrl) i(vcore) i(vload) v(xosc.tail) v(xosc.bankp0) v(xosc.bankn0) v(xosc.bankp3) v(xosc.bankn3) v(xosc.varp0) v(xosc.varp2)
-  let k = k + 1
 end
 .endc
 .end

@@ -45,7 +45,11 @@ Csampp clkp 0 100f
 Csampn clkn 0 100f
 Xbufdiv tp tn ck vdd_load 0 buf_div
 Xdiv2 ck div2 div2b vdd_load 0 div2
-Cdiv2 div2 0 5f
+* div12's own input inverter as div2's load; the counter behind it does not reach the tank
+* and costs most of a point's time, so the loop deck alone carries it
+Xdiv12inp div12in div2 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xdiv12inn div12in div2 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+Cdiv12in div12in 0 5f
 
 * kick the tank off balance
 Ikick tn tp pulse(0 2m 0.1n 50p 50p 0.3n 1)

@@ -31,32 +31,23 @@ Xosc tp tn vctrl vb_var0 vb_var1 vb_var2 band0 band1 band2 band3 nbias en vdd_co
 Xcoil tp tn vdd_core coil
 Xpumpdiode iunit iunit 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* buffers and dividers as in the loop
+* buffers and divide-by-2 as in the loop
 Xbufout tp tn clkp clkn vdd_load 0 buf_out
 Csampp clkp 0 100f
 Csampn clkn 0 100f
 Xbufdiv tp tn ck vdd_load 0 buf_div
 Xdiv2 ck div2 div2b vdd_load 0 div2
-Xdiv12 div2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 vdd_load 0 div12
-Cp0 p0 0 5f
-Cp1 p1 0 5f
-Cp2 p2 0 5f
-Cp3 p3 0 5f
-Cp4 p4 0 5f
-Cp5 p5 0 5f
-Cp6 p6 0 5f
-Cp7 p7 0 5f
-Cp8 p8 0 5f
-Cp9 p9 0 5f
-Cp10 p10 0 5f
-Cp11 p11 0 5f
+* div12's own input inverter as div2's load; the counter behind it does not reach the tank
+* and costs most of a point's time, so the loop deck alone carries it
+Xdiv12inp div12in div2 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xdiv12inn div12in div2 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+Cdiv12in div12in 0 5f
 
 * differential test current for the small-signal tank admittance, zero in the transient
 Iprobe tn tp dc 0 ac 1
 
 .ic v(tp)={vdd+kick/2} v(tn)={vdd-kick/2}
-.nodeset v(xdiv2.s3)=0 v(xdiv12.s3_0)={vdd} v(xdiv12.s3_1)={vdd}
-+ v(xdiv12.s3_2)={vdd} v(xdiv12.s3_3)={vdd} v(xdiv12.s3_4)={vdd} v(xdiv12.s3_5)={vdd}
+.nodeset v(xdiv2.s3)=0
 .option method=trap
 * the dividers' dynamic nodes need more operating-point steps than the defaults
 .option itl1=500 gminsteps=40 srcsteps=40

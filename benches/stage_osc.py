@@ -15,7 +15,8 @@ from benches.measure import MeasureError  # noqa: E402
 from benches.ngrun import Corner, SimulationError  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
-VSTART, VSTOP, NPOINTS = 0.35, 1.35, 7
+WINDOW = (0.35, 1.35)
+PLOT_LEVELS = tuple(np.linspace(*WINDOW, 7))
 TPOINT, SETTLE = 10e-9, 4.5e-9
 TMAX = 8.3e-12
 KICK = 1e-3
@@ -244,8 +245,11 @@ def bits(band):
     return [(band >> bit) & 1 for bit in range(4)]
 
 
-def run(corner, bands=range(16), skip=(), tpoint=TPOINT, settle=SETTLE):
+def run(corner, bands=range(16), skip=(), tpoint=TPOINT, settle=SETTLE, levels=PLOT_LEVELS):
     bands = list(bands)
+    levels = sorted(float(level) for level in levels)
+    if len(levels) < 2:
+        raise MeasureError("run: need at least two control levels")
     work = Path(corner.workdir)
     result = {"bands": {}, "kvco_hz_per_v": {}, "f_vmid_hz": {}, "cpu_s": {}, "stress_v": {},
               "kvco_flatness": {}, "startup": {}}
@@ -255,16 +259,20 @@ def run(corner, bands=range(16), skip=(), tpoint=TPOINT, settle=SETTLE):
         name = f"osc_band{band:02d}"
         wave_path = work / "osc_wave.txt"
         wave_path.unlink(missing_ok=True)
-        corner.run(BENCHES / "osc.sp", name, {"band": band, "vstart": VSTART, "vstop": VSTOP,
-                                              "npoints": NPOINTS, "tpoint": tpoint, "tmax": TMAX})
-        points = read_blocks(wave_path, WAVE, NPOINTS)
+        deck = (BENCHES / "osc.sp").read_text().replace("LEVELS", " ".join(f"{v:.4f}" for v in levels))
+        corner.run(deck, name, {"band": band, "tpoint": tpoint, "tmax": TMAX})
+        points = read_blocks(wave_path, WAVE, len(levels))
         pairs = [point_frequency(wave, settle, tpoint) for wave in points]
         volts = [v for v, _ in pairs]
         freqs = [f for _, f in pairs]
-        slopes = local_slopes(volts, freqs)
         result["bands"][band] = {"v": volts, "f_hz": freqs}
+        if len(levels) >= 3:
+            slopes = local_slopes(volts, freqs)
+            low, high, mean = flatness(volts, slopes, v_mid, 0.4)
+        else:
+            slopes = [(freqs[-1] - freqs[0]) / (volts[-1] - volts[0])] * 2
+            low, high, mean = 0.0, 0.0, slopes[0]
         result["kvco_hz_per_v"][band] = slopes
-        low, high, mean = flatness(volts, slopes, v_mid, 0.4)
         result["kvco_flatness"][band] = {"low": low, "high": high, "mean_hz_per_v": mean}
         if band in STRESS_BANDS:
             result["stress_v"][band] = worst_stress(
@@ -400,6 +408,7 @@ def main(argv=None):
     parser.add_argument("--skip", default="", help="comma list of hold, cnode, start")
     parser.add_argument("--tpoint", type=float, default=TPOINT, help="seconds a point")
     parser.add_argument("--settle", type=float, default=SETTLE, help="seconds before counting")
+    parser.add_argument("--levels", help="comma list of control voltages (default seven over the window)")
     args = parser.parse_args(argv)
     bands = []
     for part in args.bands.split(","):
@@ -407,8 +416,9 @@ def main(argv=None):
         bands += range(int(first), int(last or first) + 1)
     corner = Corner(args.corner, args.dir)
     try:
+        levels = [float(v) for v in args.levels.split(",")] if args.levels else PLOT_LEVELS
         result = run(corner, bands, [part for part in args.skip.split(",") if part],
-                     args.tpoint, args.settle)
+                     args.tpoint, args.settle, levels)
     except (SimulationError, MeasureError) as error:
         print(error, file=sys.stderr)
         return 1
