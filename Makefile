@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CORNER ?= tt_27C_1v80
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps lock test loop loop-whole osc model signoff plots clean
+.PHONY: all build deps lock test loop loop-whole osc model drift start signoff plots clean
 
 all: build
 
@@ -15,7 +16,7 @@ build: lock
 	@command -v ngspice >/dev/null || { echo "ngspice not found"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff not found"; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "sky130A not found under PDK_ROOT"; exit 1; }
-	signoff validate signoff/giatank.toml
+	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -34,10 +35,17 @@ loop-whole:
 	$(PYTHON) benches/corner.py loop_whole --corner $(CORNER)
 
 signoff:
-	signoff run signoff/giatank.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+drift:
+	signoff sim signoff/giatank.toml drift --corner $(CORNER)
+
+start:
+	signoff sim signoff/osc_core.toml start --corner $(CORNER)
 
 plots:
-	$(PYTHON) benches/stage_osc.py --corner tt_27C_1v80 --json build/osc_tt.json
+	mkdir -p build
+	$(PYTHON) benches/stage_osc.py --corner tt_27C_1v80 --skip hold,cnode,start --json build/osc_tt.json
 	$(PYTHON) benches/plot_tuning.py build/osc_tt.json doc/tuning_tt.png
 	$(PYTHON) benches/plot_lock.py build/design/tt_27C_1v80/loop_errors.json doc/lock_tt.png
 

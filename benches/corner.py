@@ -30,20 +30,34 @@ def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def run_osc(corner, bands=range(16), skip=()):
-    osc = stage_osc.run(corner, bands=bands, skip=skip)
-    if len(list(bands)) > 1:
-        say("f_low_ghz", osc["f_low_ghz"])
-        say("f_high_ghz", osc["f_high_ghz"])
-        say("overlap_min_pct", osc["overlap_min_pct"])
-    slopes = [np.mean(np.abs(osc["kvco_hz_per_v"][band])) / 1e6 for band in sorted(osc["bands"])]
+def run_osc(corner):
+    """Range and overlap at the window's ends, start-up margin and device stress."""
+    osc = stage_osc.run(corner, skip=("hold", "cnode"), levels=stage_osc.WINDOW)
+    say("f_low_ghz", osc["f_low_ghz"])
+    say("f_high_ghz", osc["f_high_ghz"])
+    say("overlap_min_pct", osc["overlap_min_pct"])
+    slopes = [osc["kvco_flatness"][band]["mean_hz_per_v"] / 1e6 for band in sorted(osc["bands"])]
     say("kvco_min_mhz_per_v", min(slopes))
     say("kvco_max_mhz_per_v", max(slopes))
-    for name, value in osc.get("cnode_f", {}).items():
-        say(f"cnode_{name}_pf", value * 1e12)
-    for band, start in osc.get("startup", {}).items():
+    for band, start in sorted(osc["startup"].items()):
         say(f"startup_band{band}_ns", start["t90_s"] * 1e9)
         say(f"gm_rp_half_band{band}", start["gm_rp_half"])
+    say("gm_rp_half_min", min(start["gm_rp_half"] for start in osc["startup"].values()))
+    stress = stage_osc.worst_stress(list(osc["stress_v"].values()))
+    for name, value in sorted(stress.items()):
+        say(f"stress_{name}_v", value)
+    say("stress_max_v", max(stress.values()))
+    return osc
+
+
+def run_tables(corner):
+    """Every band on the model's control levels, and the VCTRL node capacitance."""
+    osc = stage_osc.run(corner, skip=("hold", "start"), levels=stage_osc.model_levels(corner.vdd))
+    for name, value in osc["cnode_f"].items():
+        say(f"cnode_{name}_pf", value * 1e12)
+    slopes = [osc["kvco_flatness"][band]["mean_hz_per_v"] / 1e6 for band in sorted(osc["bands"])]
+    say("kvco_min_mhz_per_v", min(slopes))
+    say("kvco_max_mhz_per_v", max(slopes))
     return osc
 
 
@@ -54,11 +68,13 @@ class Bands(dict):
         super().__init__()
         self.corner = corner
         self.cnode_f = None
+        self.searched = {}
 
     def table(self, band):
         if band not in self:
             skip = ("hold", "start") if self.cnode_f is None else ("hold", "start", "cnode")
-            osc = stage_osc.run(self.corner, bands=[band], skip=skip)
+            osc = stage_osc.run(self.corner, bands=[band], skip=skip,
+                                levels=stage_osc.model_levels(self.corner.vdd))
             if self.cnode_f is None:
                 self.cnode_f = osc["cnode_f"]
             self[band] = osc
@@ -69,7 +85,12 @@ class Bands(dict):
 
         class Lazy(dict):
             def __missing__(self, band):
-                return bands.table(band)["f_vmid_hz"][band]
+                if band not in bands.searched:
+                    mid = stage_osc.hold_levels(bands.corner.vdd)["mid"]
+                    osc = stage_osc.run(bands.corner, bands=[band], skip=("hold", "start", "cnode"),
+                                        levels=[mid])
+                    bands.searched[band] = osc["f_vmid_hz"][band]
+                return bands.searched[band]
         return Lazy()
 
     def merged(self):
@@ -273,11 +294,10 @@ def main():
     corner = Corner(args.corner, args.dir)
     try:
         if args.stage == "osc":
-            # the band table at the hold's own tap serves the band_table row, whose logic is not built
-            run_osc(corner, skip=("hold",))
+            run_osc(corner)
             return 0
         if args.stage == "model":
-            osc = run_osc(corner, skip=("hold", "start"))
+            osc = run_tables(corner)
             div, pump = run_blocks(corner)
             run_model(corner, osc, div, pump)
             return 0

@@ -63,12 +63,31 @@ def corner_header(name, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def own_cells():
+def with_temperature(header, temp):
+    """A corner header with its one .temp line set to temp."""
+    lines = header.splitlines()
+    found = [index for index, line in enumerate(lines) if re.match(r"^\s*\.temp\b", line, re.I)]
+    if len(found) != 1:
+        raise SimulationError(f"header has {len(found)} .temp lines, expected one")
+    lines[found[0]] = f".temp {temp}"
+    return "\n".join(lines) + "\n"
+
+
+def subckt_names(text):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def own_cells(leave_out=()):
+    """The project's blocks from spice/, less those whose subcircuits are named in leave_out."""
     parts = []
+    leave_out = {name.lower() for name in leave_out}
     for path in sorted((ROOT / "spice").glob("*.sp")):
         if path.name == "pll.sp":
             continue
-        parts.append(path.read_text())
+        text = path.read_text()
+        if subckt_names(text) & leave_out:
+            continue
+        parts.append(text)
     return "\n".join(parts)
 
 
@@ -81,9 +100,18 @@ class Corner:
             self.name = os.environ["SIGNOFF_CORNER"]
             self.header = Path(signoff)
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.workdir = Path(os.environ.get("SIGNOFF_DIR", workdir or "."))
+            self.workdir = Path(workdir or os.environ.get("SIGNOFF_DIR", "."))
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.temp = float(os.environ["SIGNOFF_TEMP"])
+            if temp is not None:
+                self.workdir.mkdir(parents=True, exist_ok=True)
+                self.header = self.workdir / "header.spice"
+                self.header.write_text(with_temperature(Path(signoff).read_text(), temp))
+                self.temp = float(temp)
+            # a configuration that lists fewer cells (the core alone) gets the other blocks from spice/
+            self.workdir.mkdir(parents=True, exist_ok=True)
+            self.others = self.workdir / "other_cells.spice"
+            self.others.write_text(own_cells(subckt_names(self.netlist.read_text())))
         else:
             self.name = name or "tt_27C_1v80"
             corner = corners()[self.name]
@@ -93,6 +121,7 @@ class Corner:
             self.header.write_text(corner_header(self.name, temp))
             self.netlist = self.workdir / "cells.spice"
             self.netlist.write_text(own_cells())
+            self.others = None
             self.vdd = float(corner["vdd"])
             self.temp = float(corner["temp"] if temp is None else temp)
         self.workdir.mkdir(parents=True, exist_ok=True)
@@ -111,6 +140,8 @@ class Corner:
                 f".include {self.header}",
                 f".include {STDCELLS}",
                 f".include {self.netlist}"]
+        if self.others is not None:
+            head.append(f".include {self.others}")
         head += [f".param {key}={value}" for key, value in params.items()]
         return "\n".join(head) + "\n" + extra + body + "\n"
 

@@ -1,6 +1,6 @@
 oscillator's own capacitance on vctrl, tank running
 * band, dv, tsettle and twin come from the stage's parameters
-.param vlo={0.278*vdd} vmid={0.472*vdd} vhi={0.667*vdd}
+.param vlo={0.278*vdd} vmid={0.472*vdd} vhi={0.667*vdd} vlevel={0.278*vdd}
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)} bit3={floor(band/8)}
 .csparam vlo={vlo}
@@ -28,7 +28,7 @@ Rb3 b3src band3 1k
 * each step is integrated over twin, long enough for the varactor gates to settle back to
 * their taps, so the result is the capacitance the loop sees at its own frequencies, and a
 * steady leakage cancels between the two steps
-Vlevel levelsrc 0 {vlo}
+Vlevel levelsrc 0 {vlevel}
 Vstep ctrlsrc levelsrc pwl(0 0 {tsettle} 0 {tsettle+0.1n} {dv} {tsettle+twin} {dv} {tsettle+twin+0.1n} 0)
 Rctrl ctrlsrc ctrlsense 1k
 Vsense ctrlsense vctrl 0
@@ -61,8 +61,11 @@ Ikick tn tp pulse(0 2m 0.1n 50p 50p 0.3n 1)
 .option rshunt=1e12
 .control
 set appendwrite
+* reset before each level, because an operating point solved from the last level's running
+* tank lands on another bias state
 foreach level $&vlo $&vmid $&vhi
-  alter vlevel dc = $level
+  alterparam vlevel = $level
+  reset
   tran 2p $&tlevel 0 8.3p
   wrdata osc_cnode_wave.txt v(vctrl) i(vsense) v(tp) v(tn)
 end

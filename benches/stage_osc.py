@@ -106,6 +106,24 @@ def flatness(volts, slopes, centre, half_width):
     return float(np.min(slopes[keep]) / mean - 1), float(np.max(slopes[keep]) / mean - 1), mean
 
 
+def hold_levels(vdd):
+    """The hold block's three taps at this supply."""
+    return {"lo": LOW * vdd, "mid": MID * vdd, "hi": HIGH * vdd}
+
+
+def model_levels(vdd, reach=0.1, gap=0.2):
+    """Control levels for the model's tuning table: the three holds, reach beyond the outer two,
+    and no two neighbours more than gap apart, so that the slope at the holds comes from the
+    curve and not from a fit through three points."""
+    holds = hold_levels(vdd)
+    anchors = [holds["lo"] - reach, holds["lo"], holds["mid"], holds["hi"], holds["hi"] + reach]
+    levels = [anchors[0]]
+    for low, high in zip(anchors, anchors[1:]):
+        pieces = max(1, int(np.ceil((high - low) / gap - 1e-9)))
+        levels += list(np.linspace(low, high, pieces + 1)[1:])
+    return levels
+
+
 def interpolate_frequency(volts, freqs, target):
     volts = np.asarray(volts, dtype=float)
     if not volts[0] <= target <= volts[-1]:
@@ -113,37 +131,53 @@ def interpolate_frequency(volts, freqs, target):
     return float(np.interp(target, volts, freqs))
 
 
-def step_capacitance(time, current, vctrl, steps, edge=2e-9):
+def step_capacitance(time, current, vctrl, steps, edge=8e-9, cycles=None):
     """Capacitance from the charge of an up step and the following down step.
 
     steps holds (t_up, t_down, t_end). The current that flows without a step
     (leakage, and what is left of the start-up) is taken from the last edge
     seconds before each step and at the end of each window, and a straight
-    line between those is removed before the charge is integrated.
+    line between those is removed before the charge is integrated. With the
+    tank's rising crossings in cycles, every window is moved onto whole tank
+    cycles, because the varactors' ripple current is a hundred times the step's
+    and would not average out over a part cycle.
     """
-    def mean(start, stop):
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+
+    def snap(at):
+        if cycles is None:
+            return at
+        return float(cycles[np.argmin(np.abs(cycles - at))])
+
+    def span(start, stop):
+        start, stop = snap(start), snap(stop)
         keep = (time >= start) & (time <= stop)
-        if np.count_nonzero(keep) < 2:
+        if stop <= start or np.count_nonzero(keep) < 2:
             raise MeasureError(f"no samples between {start:.3g} s and {stop:.3g} s")
-        return keep, float(np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+        return keep, start, stop
+
+    def mean(values, start, stop):
+        keep, start, stop = span(start, stop)
+        return float(np.trapezoid(np.interp(np.r_[start, time[keep], stop], time, values),
+                                  np.r_[start, time[keep], stop]) / (stop - start))
 
     def charge(start, stop, before, after):
-        keep, _ = mean(start, stop)
-        base = before + (after - before) * (time[keep] - start) / (stop - start)
-        return float(np.trapezoid(current[keep] - base, time[keep]))
-
-    def level(at):
-        return float(np.interp(at, time, vctrl))
+        keep, start, stop = span(start, stop)
+        points = np.r_[start, time[keep], stop]
+        base = before + (after - before) * (points - start) / (stop - start)
+        return float(np.trapezoid(np.interp(points, time, current) - base, points))
 
     results = []
     for t_up, t_down, t_end in steps:
-        rise = level(t_down - edge / 2) - level(t_up - edge / 2)
-        fall = level(t_end - edge / 2) - level(t_down - edge / 2)
+        rise = mean(vctrl, t_down - edge, t_down) - mean(vctrl, t_up - edge, t_up)
+        fall = mean(vctrl, t_end - edge, t_end) - mean(vctrl, t_down - edge, t_down)
         if rise <= 0 or fall >= 0:
             raise MeasureError("step_capacitance: steps do not move vctrl up then down")
-        _, start = mean(t_up - edge, t_up)
-        _, middle = mean(t_down - edge, t_down)
-        _, end = mean(t_end - edge, t_end)
+        start = mean(current, t_up - edge, t_up)
+        middle = mean(current, t_down - edge, t_down)
+        end = mean(current, t_end - edge, t_end)
         up = charge(t_up, t_down, start, middle)
         down = charge(t_down, t_end, middle, end)
         results.append((up - down) / (rise - fall))
@@ -248,8 +282,8 @@ def bits(band):
 def run(corner, bands=range(16), skip=(), tpoint=TPOINT, settle=SETTLE, levels=PLOT_LEVELS):
     bands = list(bands)
     levels = sorted(float(level) for level in levels)
-    if len(levels) < 2:
-        raise MeasureError("run: need at least two control levels")
+    if not levels:
+        raise MeasureError("run: no control levels")
     work = Path(corner.workdir)
     result = {"bands": {}, "kvco_hz_per_v": {}, "f_vmid_hz": {}, "cpu_s": {}, "stress_v": {},
               "kvco_flatness": {}, "startup": {}}
@@ -269,11 +303,12 @@ def run(corner, bands=range(16), skip=(), tpoint=TPOINT, settle=SETTLE, levels=P
         if len(levels) >= 3:
             slopes = local_slopes(volts, freqs)
             low, high, mean = flatness(volts, slopes, v_mid, 0.4)
-        else:
+        elif len(levels) == 2:
             slopes = [(freqs[-1] - freqs[0]) / (volts[-1] - volts[0])] * 2
             low, high, mean = 0.0, 0.0, slopes[0]
-        result["kvco_hz_per_v"][band] = slopes
-        result["kvco_flatness"][band] = {"low": low, "high": high, "mean_hz_per_v": mean}
+        if len(levels) >= 2:
+            result["kvco_hz_per_v"][band] = slopes
+            result["kvco_flatness"][band] = {"low": low, "high": high, "mean_hz_per_v": mean}
         if band in STRESS_BANDS:
             result["stress_v"][band] = worst_stress(
                 [device_stress(wave, bits(band), corner.vdd) for wave in points])
@@ -304,6 +339,10 @@ def run(corner, bands=range(16), skip=(), tpoint=TPOINT, settle=SETTLE, levels=P
             edges = measure.differential_crossings(wave["time"], wave["tp"], wave["tn"])
             result["f_vmid_hz"][band] = measure.frequency(edges, start, stop)
             result["cpu_s"][name] = corner.cpu_seconds.get(name)
+        elif len(levels) == 1:
+            if abs(levels[0] - v_mid) > 1e-3:
+                raise MeasureError(f"run: a single level must be V_mid ({v_mid:.3f} V)")
+            result["f_vmid_hz"][band] = result["bands"][band]["f_hz"][0]
         else:
             table = result["bands"][band]
             result["f_vmid_hz"][band] = interpolate_frequency(table["v"], table["f_hz"], v_mid)
@@ -320,8 +359,9 @@ def run(corner, bands=range(16), skip=(), tpoint=TPOINT, settle=SETTLE, levels=P
     result["cnode_f"] = {}
     for key, wave in zip(("vlo", "vmid", "vhi"), levels):
         check_swing(wave["time"], wave["tp"], wave["tn"], tsettle, tsettle + 2 * twin)
+        cycles = measure.differential_crossings(wave["time"], wave["tp"], wave["tn"])
         value, = step_capacitance(wave["time"], wave["i_sense"], wave["vctrl"],
-                                  [(tsettle, tsettle + twin, tsettle + 2 * twin)])
+                                  [(tsettle, tsettle + twin, tsettle + 2 * twin)], cycles=cycles)
         result["cnode_f"][key] = value
     result["cpu_s"]["osc_cnode"] = corner.cpu_seconds.get("osc_cnode")
     return _startup(corner, work, bands, result, skip)
@@ -371,7 +411,7 @@ def summary(result):
     lines = [("f_low_ghz", result["f_low_ghz"]), ("f_high_ghz", result["f_high_ghz"])]
     if result["overlap_min_pct"] is not None:
         lines.append(("overlap_min_pct", result["overlap_min_pct"]))
-    for band in sorted(result["bands"]):
+    for band in sorted(result["kvco_flatness"]):
         table = result["bands"][band]
         flat = result["kvco_flatness"][band]
         lines += [(f"band{band}_f_min_ghz", min(table["f_hz"]) / 1e9),
@@ -380,7 +420,7 @@ def summary(result):
                   (f"band{band}_kvco_mean_mhz_per_v", flat["mean_hz_per_v"] / 1e6),
                   (f"band{band}_kvco_low_pct", 100 * flat["low"]),
                   (f"band{band}_kvco_high_pct", 100 * flat["high"])]
-    slopes = [result["kvco_flatness"][band]["mean_hz_per_v"] for band in result["bands"]]
+    slopes = [flat["mean_hz_per_v"] for flat in result["kvco_flatness"].values()] or [np.nan]
     lines += [("kvco_min_mhz_per_v", min(slopes) / 1e6), ("kvco_max_mhz_per_v", max(slopes) / 1e6),
               ("kvco_flat_low_pct", 100 * min(f["low"] for f in result["kvco_flatness"].values())),
               ("kvco_flat_high_pct", 100 * max(f["high"] for f in result["kvco_flatness"].values())),

@@ -164,6 +164,32 @@ def test_step_capacitance_recovers_charge_and_cancels_leakage():
         stage_osc.step_capacitance(time, -current, 1.0 - vctrl, [(10e-9, 50e-9, 90e-9)])
 
 
+def test_step_capacitance_through_tank_ripple():
+    # a known 0.5 pF behind 1 kohm, with 0.1 V of ripple at 4.8 GHz on the node and its
+    # displacement current, as the varactors put on VCTRL at the fast cold corner
+    time = np.linspace(0, 140e-9, 280001)
+    cap, resistance, dv, ripple = 0.5e-12, 1e3, 0.1, 0.1
+    source = 0.525 + dv * ((time >= 60e-9) & (time < 100e-9))
+    settled = np.zeros_like(time)
+    for index in range(1, time.size):
+        step = time[index] - time[index - 1]
+        settled[index] = settled[index - 1] + step * (source[index] - 0.525 - settled[index - 1]) / (
+            resistance * cap)
+    wobble = ripple * np.sin(2 * np.pi * 4.8e9 * time + 0.3)
+    vctrl = 0.525 + settled + wobble
+    # the tank's own current through the varactors is a hundred times the step's
+    current = cap * np.gradient(settled, time) + 0.13e-3 * np.cos(2 * np.pi * 2.4e9 * time + 0.3)
+    cycles = np.arange(0.1, 140 * 2.4, 1.0) / 2.4e9
+    value, = stage_osc.step_capacitance(time, current, vctrl, [(60e-9, 100e-9, 140e-9)],
+                                        cycles=cycles)
+    assert value == pytest.approx(cap, rel=0.02)
+    double, = stage_osc.step_capacitance(time, 2 * current, vctrl, [(60e-9, 100e-9, 140e-9)],
+                                         cycles=cycles)
+    assert double == pytest.approx(2 * cap, rel=0.02)
+    with pytest.raises(MeasureError):
+        stage_osc.step_capacitance(time[:10], current[:10], vctrl[:10], [(60e-9, 100e-9, 140e-9)])
+
+
 def test_startup_time_of_a_known_envelope():
     time = np.arange(0, 30e-9, STEP)
     final, start, tau = 0.8, 1e-3, 0.7e-9
@@ -205,3 +231,52 @@ def test_printed_value_must_be_there():
     assert stage_osc.printed_value("gm_pairp = 1.5e-02\n", "gm_pairp") == pytest.approx(0.015)
     with pytest.raises(MeasureError):
         stage_osc.printed_value("nothing here\n", "gm_pairp")
+
+
+@pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
+def test_model_levels_hold_the_taps_and_the_gap(vdd):
+    levels = np.array(stage_osc.model_levels(vdd))
+    holds = stage_osc.hold_levels(vdd)
+    assert np.all(np.diff(levels) > 0)
+    assert np.max(np.diff(levels)) <= 0.2 + 1e-9
+    for tap in holds.values():
+        assert np.min(np.abs(levels - tap)) < 1e-9
+    assert levels[0] == pytest.approx(holds["lo"] - 0.1)
+    assert levels[-1] == pytest.approx(holds["hi"] + 0.1)
+
+
+def varactor_tank(volts, centre=0.85, width=0.3):
+    """f(V) of a tank whose varactor follows a tanh C-V."""
+    capacitance = 1.0e-12 * (1.0 - 0.06 * np.tanh((np.asarray(volts) - centre) / width))
+    return 1.0 / (2 * np.pi * np.sqrt(2.2e-9 * capacitance))
+
+
+def varactor_slope(volts, step=1e-5):
+    return (varactor_tank(volts + step) - varactor_tank(volts - step)) / (2 * step)
+
+
+@pytest.mark.parametrize("width", [0.3, 0.4])
+def test_model_table_gives_the_slope_at_the_outer_holds(width):
+    from model import pll
+    holds = stage_osc.hold_levels(1.8)
+    volts = np.array(stage_osc.model_levels(1.8))
+    params = pll.typical_params()
+    params = pll.LoopParams(v_table=volts, f_table=varactor_tank(volts, width=width),
+                            icp_up_a=params.icp_up_a, icp_dn_a=params.icp_dn_a,
+                            r1_ohm=params.r1_ohm, c1_f=params.c1_f, c2_f=params.c2_f)
+    for tap in (holds["lo"], holds["hi"]):
+        true = (varactor_tank(tap + 1e-5, width=width) - varactor_tank(tap - 1e-5, width=width)) / 2e-5
+        assert pll.kvco_at(params, tap) == pytest.approx(true, rel=0.03)
+
+
+def test_three_holds_alone_miss_the_shoulder():
+    from model import pll
+    holds = stage_osc.hold_levels(1.8)
+    volts = np.array([holds["lo"], holds["mid"], holds["hi"]])
+    params = pll.typical_params()
+    params = pll.LoopParams(v_table=volts, f_table=varactor_tank(volts, width=0.25),
+                            icp_up_a=params.icp_up_a, icp_dn_a=params.icp_dn_a,
+                            r1_ohm=params.r1_ohm, c1_f=params.c1_f, c2_f=params.c2_f)
+    tap = holds["hi"]
+    true = (varactor_tank(tap + 1e-5, width=0.25) - varactor_tank(tap - 1e-5, width=0.25)) / 2e-5
+    assert abs(pll.kvco_at(params, tap) / true - 1) > 0.07

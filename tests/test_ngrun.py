@@ -1,0 +1,46 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import ngrun  # noqa: E402
+
+
+def test_own_cells_leaves_out_a_netlist_s_blocks():
+    every = ngrun.subckt_names(ngrun.own_cells())
+    assert {"osc_core", "coil", "bias", "div12", "div12_flop"} <= every
+    fewer = ngrun.subckt_names(ngrun.own_cells(["OSC_CORE"]))
+    assert "osc_core" not in fewer
+    assert {"coil", "bias", "div12"} <= fewer
+    assert "pll" not in every
+
+
+def test_a_block_file_leaves_whole():
+    fewer = ngrun.subckt_names(ngrun.own_cells(["div12"]))
+    assert not {"div12", "div12_flop", "div12_phase"} & fewer
+
+
+def test_printed_reads_the_last_value_and_skips_prose():
+    text = "gain = 2\nnote: gain of 3\ngain = 4.5e-3\n"
+    assert ngrun.printed(text) == {"gain": 4.5e-3}
+
+
+def test_printed_refuses_a_garbled_number():
+    with pytest.raises(ValueError):
+        ngrun.printed("gain = 1.2.3\n")
+
+
+def test_with_temperature_sets_the_one_temp_line():
+    header = "* tt\n.include models.spice\n.temp 27\n.param vdd=1.8\n"
+    changed = ngrun.with_temperature(header, -40)
+    assert ".temp -40" in changed and ".temp 27" not in changed
+    assert ".param vdd=1.8" in changed
+
+
+def test_with_temperature_refuses_a_header_without_one():
+    with pytest.raises(ngrun.SimulationError):
+        ngrun.with_temperature("* tt\n.param vdd=1.8\n", 125)
+    with pytest.raises(ngrun.SimulationError):
+        ngrun.with_temperature(".temp 27\n.temp 30\n", 125)
