@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_27C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps lock test loop loop-whole osc model drift start signoff plots clean
+.PHONY: all build deps lock test loop loop-whole osc model drift start point-accuracy signoff plots clean
 
 all: build
 
@@ -36,6 +36,10 @@ loop-whole:
 
 signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# a 10 ns tuning point against the same point run for 60 ns
+point-accuracy:
+	$(PYTHON) benches/point_accuracy.py --corner $(CORNER)
 
 drift:
 	signoff sim signoff/giatank.toml drift --corner $(CORNER)

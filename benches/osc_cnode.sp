@@ -1,12 +1,13 @@
 oscillator's own capacitance on vctrl, tank running
 * band, dv, tsettle and twin come from the stage's parameters
-.param vlo={0.278*vdd} vmid={0.472*vdd} vhi={0.667*vdd} vlevel={0.278*vdd}
+.param vlo={0.278*vdd} vmid={0.472*vdd} vhi={0.667*vdd} vlevel={0.278*vdd} step=0
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)} bit3={floor(band/8)}
-.csparam vlo={vlo}
-.csparam vmid={vmid}
-.csparam vhi={vhi}
-.csparam tlevel={tsettle+2*twin}
+.csparam vlo={vlo-dv/2}
+.csparam vmid={vmid-dv/2}
+.csparam vhi={vhi-dv/2}
+.csparam dv={dv}
+.csparam tlevel={tsettle+twin}
 
 * supplies
 Vcore vdd_core 0 {vdd}
@@ -24,12 +25,12 @@ Rb2 b2src band2 1k
 Vb3 b3src 0 {bit3*vdd}
 Rb3 b3src band3 1k
 
-* at each hold level, from its own operating point, a step of dv up and back; the charge of
-* each step is integrated over twin, long enough for the varactor gates to settle back to
-* their taps, so the result is the capacitance the loop sees at its own frequencies, and a
-* steady leakage cancels between the two steps
+* two runs about each hold level from the same operating point, one held and one stepped by dv
+* after tsettle; both carry the same start-up drift, which the difference of their charges
+* removes, and twin is long enough for the varactor gates to settle back to their taps, so the
+* result is the capacitance the loop sees at its own frequencies
 Vlevel levelsrc 0 {vlevel}
-Vstep ctrlsrc levelsrc pwl(0 0 {tsettle} 0 {tsettle+0.1n} {dv} {tsettle+twin} {dv} {tsettle+twin+0.1n} 0)
+Vstep ctrlsrc levelsrc pwl(0 0 {tsettle} 0 {tsettle+0.1n} {step})
 Rctrl ctrlsrc ctrlsense 1k
 Vsense ctrlsense vctrl 0
 
@@ -64,10 +65,13 @@ set appendwrite
 * reset before each level, because an operating point solved from the last level's running
 * tank lands on another bias state
 foreach level $&vlo $&vmid $&vhi
-  alterparam vlevel = $level
-  reset
-  tran 2p $&tlevel 0 8.3p
-  wrdata osc_cnode_wave.txt v(vctrl) i(vsense) v(tp) v(tn)
+  foreach size 0 $&dv
+    alterparam vlevel = $level
+    alterparam step = $size
+    reset
+    tran 2p $&tlevel 0 8.3p
+    wrdata osc_cnode_wave.txt v(vctrl) i(vsense) v(tp) v(tn)
+  end
 end
 .endc
 .end

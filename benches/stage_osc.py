@@ -131,57 +131,49 @@ def interpolate_frequency(volts, freqs, target):
     return float(np.interp(target, volts, freqs))
 
 
-def step_capacitance(time, current, vctrl, steps, edge=8e-9, cycles=None):
-    """Capacitance from the charge of an up step and the following down step.
+def paired_capacitance(held, stepped, t_step, t_end, edge=8e-9, quiet=1e-9):
+    """Capacitance on VCTRL from a held run and a run stepped at t_step, both from one state.
 
-    steps holds (t_up, t_down, t_end). The current that flows without a step
-    (leakage, and what is left of the start-up) is taken from the last edge
-    seconds before each step and at the end of each window, and a straight
-    line between those is removed before the charge is integrated. With the
-    tank's rising crossings in cycles, every window is moved onto whole tank
-    cycles, because the varactors' ripple current is a hundred times the step's
-    and would not average out over a part cycle.
+    Each run's charge is integrated from the tank crossing at the step to its own crossing
+    nearest t_end, so the varactors' ripple current, a hundred times the step's, drops out
+    over whole cycles. Whatever both runs carry (start-up drift, leakage) drops out in the
+    difference. The voltage step is the difference of the two runs' mean VCTRL over the
+    last edge seconds.
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    vctrl = np.asarray(vctrl, dtype=float)
+    def cycles(run):
+        found = measure.differential_crossings(run["time"], run["tp"], run["tn"])
+        if found.size < 2:
+            raise MeasureError("paired_capacitance: the tank is not running")
+        return found
 
-    def snap(at):
-        if cycles is None:
-            return at
-        return float(cycles[np.argmin(np.abs(cycles - at))])
+    def integral(run, values, start, stop):
+        keep = (run["time"] > start) & (run["time"] < stop)
+        points = np.r_[start, run["time"][keep], stop]
+        return float(np.trapezoid(np.interp(points, run["time"], values), points))
 
-    def span(start, stop):
-        start, stop = snap(start), snap(stop)
-        keep = (time >= start) & (time <= stop)
-        if stop <= start or np.count_nonzero(keep) < 2:
-            raise MeasureError(f"no samples between {start:.3g} s and {stop:.3g} s")
-        return keep, start, stop
+    def snap(found, at):
+        return float(found[np.argmin(np.abs(found - at))])
 
-    def mean(values, start, stop):
-        keep, start, stop = span(start, stop)
-        return float(np.trapezoid(np.interp(np.r_[start, time[keep], stop], time, values),
-                                  np.r_[start, time[keep], stop]) / (stop - start))
-
-    def charge(start, stop, before, after):
-        keep, start, stop = span(start, stop)
-        points = np.r_[start, time[keep], stop]
-        base = before + (after - before) * (points - start) / (stop - start)
-        return float(np.trapezoid(np.interp(points, time, current) - base, points))
-
-    results = []
-    for t_up, t_down, t_end in steps:
-        rise = mean(vctrl, t_down - edge, t_down) - mean(vctrl, t_up - edge, t_up)
-        fall = mean(vctrl, t_end - edge, t_end) - mean(vctrl, t_down - edge, t_down)
-        if rise <= 0 or fall >= 0:
-            raise MeasureError("step_capacitance: steps do not move vctrl up then down")
-        start = mean(current, t_up - edge, t_up)
-        middle = mean(current, t_down - edge, t_down)
-        end = mean(current, t_end - edge, t_end)
-        up = charge(t_up, t_down, start, middle)
-        down = charge(t_down, t_end, middle, end)
-        results.append((up - down) / (rise - fall))
-    return results
+    if t_end - edge <= t_step:
+        raise MeasureError("paired_capacitance: the level window starts before the step")
+    before = held["time"] < t_step - quiet
+    if np.count_nonzero(before) < 2 or not np.allclose(
+            np.interp(held["time"][before], stepped["time"], stepped["i_sense"]),
+            held["i_sense"][before], rtol=1e-3, atol=1e-7):
+        raise MeasureError("paired_capacitance: the two runs differ before the step")
+    charge, level = [], []
+    for run in (held, stepped):
+        found = cycles(run)
+        start, stop = snap(found, t_step), snap(found, t_end)
+        first = snap(found, t_end - edge)
+        if not start < first < stop:
+            raise MeasureError("paired_capacitance: windows out of order")
+        charge.append(integral(run, run["i_sense"], start, stop))
+        level.append(integral(run, run["vctrl"], first, stop) / (stop - first))
+    rise = level[1] - level[0]
+    if abs(rise) < 1e-3:
+        raise MeasureError("paired_capacitance: the step did not move VCTRL")
+    return (charge[1] - charge[0]) / rise
 
 
 def envelope_peaks(time, diff):
@@ -350,19 +342,18 @@ def run(corner, bands=range(16), skip=(), tpoint=TPOINT, settle=SETTLE, levels=P
     # node capacitance at the three hold levels
     if "cnode" in skip:
         return _startup(corner, work, bands, result, skip)
-    tsettle, twin = 60e-9, 40e-9
+    tsettle, twin = 20e-9, 50e-9
     cnode_path = work / "osc_cnode_wave.txt"
     cnode_path.unlink(missing_ok=True)
     corner.run(BENCHES / "osc_cnode.sp", "osc_cnode", {"band": 8, "dv": 0.1,
                                                        "tsettle": tsettle, "twin": twin})
-    levels = read_blocks(cnode_path, ["vctrl", "i_sense", "tp", "tn"], 3)
+    runs = read_blocks(cnode_path, ["vctrl", "i_sense", "tp", "tn"], 6)
     result["cnode_f"] = {}
-    for key, wave in zip(("vlo", "vmid", "vhi"), levels):
-        check_swing(wave["time"], wave["tp"], wave["tn"], tsettle, tsettle + 2 * twin)
-        cycles = measure.differential_crossings(wave["time"], wave["tp"], wave["tn"])
-        value, = step_capacitance(wave["time"], wave["i_sense"], wave["vctrl"],
-                                  [(tsettle, tsettle + twin, tsettle + 2 * twin)], cycles=cycles)
-        result["cnode_f"][key] = value
+    for index, key in enumerate(("vlo", "vmid", "vhi")):
+        held, stepped = runs[2 * index], runs[2 * index + 1]
+        for run in (held, stepped):
+            check_swing(run["time"], run["tp"], run["tn"], tsettle, tsettle + twin)
+        result["cnode_f"][key] = paired_capacitance(held, stepped, tsettle, tsettle + twin)
     result["cpu_s"]["osc_cnode"] = corner.cpu_seconds.get("osc_cnode")
     return _startup(corner, work, bands, result, skip)
 

@@ -146,48 +146,46 @@ def test_device_stress_reads_the_right_nodes():
     assert stress["switch0_vds"] == pytest.approx(1.0, abs=5e-3)
 
 
-def test_step_capacitance_recovers_charge_and_cancels_leakage():
-    time = np.linspace(0, 90e-9, 90001)
-    tau, dv, cap, leak = 1e-9, 0.05, 0.6e-12, 2e-6
-    vctrl = np.full_like(time, 0.5)
-    up = (time >= 10e-9) & (time < 50e-9)
-    down = time >= 50e-9
-    vctrl[up] += dv * (1 - np.exp(-(time[up] - 10e-9) / tau))
-    vctrl[down] += dv * np.exp(-(time[down] - 50e-9) / tau)
-    current = cap * np.gradient(vctrl, time) + leak
-    value, = stage_osc.step_capacitance(time, current, vctrl, [(10e-9, 50e-9, 90e-9)])
-    assert value == pytest.approx(cap, rel=0.01)
-    drifting = current + 4e-6 * (1 - time / 90e-9)
-    value, = stage_osc.step_capacitance(time, drifting, vctrl, [(10e-9, 50e-9, 90e-9)])
-    assert value == pytest.approx(cap, rel=0.01)
-    with pytest.raises(MeasureError):
-        stage_osc.step_capacitance(time, -current, 1.0 - vctrl, [(10e-9, 50e-9, 90e-9)])
+def capacitor_runs(cap=0.5e-12, step=0.1, drift=True, shift=2e-3):
+    """A known capacitor behind 1 kohm with the tank's ripple and a start-up drift: a held run
+    and one stepped at 20 ns, whose tank runs shift faster after the step."""
+    time = np.linspace(0, 70e-9, 140001)
+    t_step, resistance = 20e-9, 1e3
+    settle = np.where(time >= t_step, 1 - np.exp(-(time - t_step) / (resistance * cap)), 0.0)
+    common = 3e-7 * np.exp(-time / 150e-9) if drift else np.zeros_like(time)
+    runs = []
+    for size, speed in ((0.0, 1.0), (step, 1.0 + shift)):
+        phase = 2 * np.pi * 2.4e9 * (time + (speed - 1) * np.maximum(time - t_step, 0))
+        volts = 0.5 + size * settle
+        current = size * cap * np.gradient(settle, time) + common + 0.13e-3 * np.cos(phase + 0.3)
+        runs.append({"time": time, "i_sense": current,
+                     "vctrl": volts + 0.05 * np.sin(2 * phase), "tp": 1.8 + 0.4 * np.sin(phase),
+                     "tn": 1.8 - 0.4 * np.sin(phase)})
+    return runs
 
 
-def test_step_capacitance_through_tank_ripple():
-    # a known 0.5 pF behind 1 kohm, with 0.1 V of ripple at 4.8 GHz on the node and its
-    # displacement current, as the varactors put on VCTRL at the fast cold corner
-    time = np.linspace(0, 140e-9, 280001)
-    cap, resistance, dv, ripple = 0.5e-12, 1e3, 0.1, 0.1
-    source = 0.525 + dv * ((time >= 60e-9) & (time < 100e-9))
-    settled = np.zeros_like(time)
-    for index in range(1, time.size):
-        step = time[index] - time[index - 1]
-        settled[index] = settled[index - 1] + step * (source[index] - 0.525 - settled[index - 1]) / (
-            resistance * cap)
-    wobble = ripple * np.sin(2 * np.pi * 4.8e9 * time + 0.3)
-    vctrl = 0.525 + settled + wobble
-    # the tank's own current through the varactors is a hundred times the step's
-    current = cap * np.gradient(settled, time) + 0.13e-3 * np.cos(2 * np.pi * 2.4e9 * time + 0.3)
-    cycles = np.arange(0.1, 140 * 2.4, 1.0) / 2.4e9
-    value, = stage_osc.step_capacitance(time, current, vctrl, [(60e-9, 100e-9, 140e-9)],
-                                        cycles=cycles)
-    assert value == pytest.approx(cap, rel=0.02)
-    double, = stage_osc.step_capacitance(time, 2 * current, vctrl, [(60e-9, 100e-9, 140e-9)],
-                                         cycles=cycles)
-    assert double == pytest.approx(2 * cap, rel=0.02)
+def test_paired_capacitance_recovers_a_known_capacitor():
+    held, stepped = capacitor_runs()
+    assert stage_osc.paired_capacitance(held, stepped, 20e-9, 70e-9) == pytest.approx(0.5e-12, rel=0.02)
+    held, stepped = capacitor_runs(cap=1.0e-12)
+    assert stage_osc.paired_capacitance(held, stepped, 20e-9, 70e-9) == pytest.approx(1.0e-12, rel=0.02)
+
+
+def test_paired_capacitance_steps_down_as_well():
+    held, stepped = capacitor_runs(step=-0.1)
+    assert stage_osc.paired_capacitance(held, stepped, 20e-9, 70e-9) == pytest.approx(0.5e-12, rel=0.02)
+
+
+def test_paired_capacitance_refuses_unlike_runs_and_a_missing_step():
+    held, stepped = capacitor_runs()
+    other = dict(stepped, i_sense=stepped["i_sense"] + 1e-6)
+    with pytest.raises(MeasureError, match="differ"):
+        stage_osc.paired_capacitance(held, other, 20e-9, 70e-9)
+    held, flat = capacitor_runs(step=0.0)
+    with pytest.raises(MeasureError, match="did not move"):
+        stage_osc.paired_capacitance(held, flat, 20e-9, 70e-9)
     with pytest.raises(MeasureError):
-        stage_osc.step_capacitance(time[:10], current[:10], vctrl[:10], [(60e-9, 100e-9, 140e-9)])
+        stage_osc.paired_capacitance(held, stepped, 20e-9, 25e-9)
 
 
 def test_startup_time_of_a_known_envelope():
