@@ -20,20 +20,21 @@ Xdiv12 q p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 vdd12 0 div12
 XMP_dummy qbx qb vload vload sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the div12 input
 XMN_dummy qbx qb 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ copy of the div12 input
 
-* phase loads: the pfd flop on p0 and one counter flop on every phase
+* phase loads as in the loop deck: the pfd flop on p0 and a clock inverter, the counter's
+* clock pin, on every phase
 Xfb p0 0 vload 0 0 vload vload fbq sky130_fd_sc_hd__dfrtp_1
-Xcount0 p0 0 0 0 vload vload cq0 sky130_fd_sc_hd__dfxtp_1
-Xcount1 p1 0 0 0 vload vload cq1 sky130_fd_sc_hd__dfxtp_1
-Xcount2 p2 0 0 0 vload vload cq2 sky130_fd_sc_hd__dfxtp_1
-Xcount3 p3 0 0 0 vload vload cq3 sky130_fd_sc_hd__dfxtp_1
-Xcount4 p4 0 0 0 vload vload cq4 sky130_fd_sc_hd__dfxtp_1
-Xcount5 p5 0 0 0 vload vload cq5 sky130_fd_sc_hd__dfxtp_1
-Xcount6 p6 0 0 0 vload vload cq6 sky130_fd_sc_hd__dfxtp_1
-Xcount7 p7 0 0 0 vload vload cq7 sky130_fd_sc_hd__dfxtp_1
-Xcount8 p8 0 0 0 vload vload cq8 sky130_fd_sc_hd__dfxtp_1
-Xcount9 p9 0 0 0 vload vload cq9 sky130_fd_sc_hd__dfxtp_1
-Xcount10 p10 0 0 0 vload vload cq10 sky130_fd_sc_hd__dfxtp_1
-Xcount11 p11 0 0 0 vload vload cq11 sky130_fd_sc_hd__dfxtp_1
+Xcount0 p0 0 0 vload vload nc0 sky130_fd_sc_hd__clkinv_1
+Xcount1 p1 0 0 vload vload nc1 sky130_fd_sc_hd__clkinv_1
+Xcount2 p2 0 0 vload vload nc2 sky130_fd_sc_hd__clkinv_1
+Xcount3 p3 0 0 vload vload nc3 sky130_fd_sc_hd__clkinv_1
+Xcount4 p4 0 0 vload vload nc4 sky130_fd_sc_hd__clkinv_1
+Xcount5 p5 0 0 vload vload nc5 sky130_fd_sc_hd__clkinv_1
+Xcount6 p6 0 0 vload vload nc6 sky130_fd_sc_hd__clkinv_1
+Xcount7 p7 0 0 vload vload nc7 sky130_fd_sc_hd__clkinv_1
+Xcount8 p8 0 0 vload vload nc8 sky130_fd_sc_hd__clkinv_1
+Xcount9 p9 0 0 vload vload nc9 sky130_fd_sc_hd__clkinv_1
+Xcount10 p10 0 0 vload vload nc10 sky130_fd_sc_hd__clkinv_1
+Xcount11 p11 0 0 vload vload nc11 sky130_fd_sc_hd__clkinv_1
 
 * start in the legal state 000000, with div2's Q low so that the s3 nodes keep it
 .ic v(xdiv2.s3)=0 v(xdiv12.s3_0)={vdd} v(xdiv12.s3_1)={vdd} v(xdiv12.s3_2)={vdd} v(xdiv12.s3_3)={vdd} v(xdiv12.s3_4)={vdd} v(xdiv12.s3_5)={vdd}
