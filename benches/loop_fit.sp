@@ -29,7 +29,7 @@ rfen fens pfd_en 1k
 rref refs ref 50
 
 * bias, detector, pump, filter and hold on transistors
-xbias en nbias iunit vbv0 vbv1 vbv2 vdd vss bias
+xbias en nbias iunit vbv0 vbv1 vbv2 vbtemp vdd vss bias
 xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpfd ref fb pfd_en up dn upb dnb lockwin vdd vss pfd
 xcp up dn upb dnb band2 band3 trim0 trim1 trim2 iunit vctrl pump_en vdd vss cp

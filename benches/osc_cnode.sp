@@ -34,8 +34,8 @@ Rctrl ctrlsrc ctrlsense 1k
 Vsense ctrlsense vctrl 0
 
 * oscillator, coil and bias
-Xbias en nbias iunit vb_var0 vb_var1 vb_var2 vdd_core 0 bias
-Xosc tp tn vctrl vb_var0 vb_var1 vb_var2 band0 band1 band2 band3 nbias en vdd_core 0 osc_core
+Xbias en nbias iunit vb_var0 vb_var1 vb_var2 vb_temp vdd_core 0 bias
+Xosc tp tn vctrl vb_var0 vb_var1 vb_var2 vb_temp band0 band1 band2 band3 nbias en vdd_core 0 osc_core
 Xcoil tp tn vdd_core coil
 Xpumpdiode iunit iunit 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

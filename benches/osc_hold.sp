@@ -30,8 +30,8 @@ Xhold vctrl sel0 sel1 hold vdd_core 0 hold
 Xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
 * oscillator, coil and bias
-Xbias en nbias iunit vb_var0 vb_var1 vb_var2 vdd_core 0 bias
-Xosc tp tn vctrl vb_var0 vb_var1 vb_var2 band0 band1 band2 band3 nbias en vdd_core 0 osc_core
+Xbias en nbias iunit vb_var0 vb_var1 vb_var2 vb_temp vdd_core 0 bias
+Xosc tp tn vctrl vb_var0 vb_var1 vb_var2 vb_temp band0 band1 band2 band3 nbias en vdd_core 0 osc_core
 Xcoil tp tn vdd_core coil
 
 * the pump's unit-current input

@@ -1,5 +1,6 @@
 oscillator start-up from a small kick, with the loaded tank's loop gain
-* band and kick come from the stage's parameters
+* band and kick come from the stage's parameters; the control level defaults to the hold's mid
+* tap and a bench may step it with alterparam
 .param vctrlset={0.472*vdd}
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)} bit3={floor(band/8)}
@@ -20,14 +21,14 @@ Rb2 b2src band2 1k
 Vb3 b3src 0 {bit3*vdd}
 Rb3 b3src band3 1k
 
-* control held at mid-window
+* control held through the drive resistor
 Vctrl ctrlsrc 0 {vctrlset}
 Rctrl ctrlsrc vctrl 1k
 Xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
 * oscillator, coil and bias
-Xbias en nbias iunit vb_var0 vb_var1 vb_var2 vdd_core 0 bias
-Xosc tp tn vctrl vb_var0 vb_var1 vb_var2 band0 band1 band2 band3 nbias en vdd_core 0 osc_core
+Xbias en nbias iunit vb_var0 vb_var1 vb_var2 vb_temp vdd_core 0 bias
+Xosc tp tn vctrl vb_var0 vb_var1 vb_var2 vb_temp band0 band1 band2 band3 nbias en vdd_core 0 osc_core
 Xcoil tp tn vdd_core coil
 Xpumpdiode iunit iunit 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -46,6 +47,7 @@ Cdiv12in div12in 0 5f
 * differential test current for the small-signal tank admittance, zero in the transient
 Iprobe tn tp dc 0 ac 1
 
+* the tank starts from its settled operating point with the kick across it
 .ic v(tp)={vdd+kick/2} v(tn)={vdd-kick/2}
 .nodeset v(xdiv2.s3)=0
 .option method=trap
@@ -66,7 +68,7 @@ let vdiff = v(tp) - v(tn)
 let yreal = real(1/vdiff)
 let yimag = imag(1/vdiff)
 wrdata osc_start_ac.txt yreal yimag
-tran 2p 80n 0 8.3p
+tran 2p 16n 0 8.3p
 wrdata osc_start_wave.txt v(tp) v(tn)
 .endc
 .end

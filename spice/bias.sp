@@ -1,4 +1,4 @@
-.subckt bias EN NBIAS IUNIT VB_VAR0 VB_VAR1 VB_VAR2 VDD VSS
+.subckt bias EN NBIAS IUNIT VB_VAR0 VB_VAR1 VB_VAR2 VB_TEMP VDD VSS
 * enable
 xminvp enable_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xminvn enable_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
@@ -22,6 +22,12 @@ xmoffn ref_n enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 
 * oscillator tail reference
 xmnbias NBIAS ref_p VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ five units, 50 ua
+
+* temperature varactor bias, the loop current into poly, so it rises with temperature and
+* does not follow the resistor's corner
+xmtemp VB_TEMP ref_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet, 10 ua
+xrtemp VB_TEMP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=190 $ 13.6 times the loop resistor, near 0.95 v at 27 c
+xcbypasst VB_TEMP VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ about 3.2 pf
 
 * supply-proportional unit current, vdd/3 forced across poly
 xmladsw ladder_top enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ladder switch
@@ -68,6 +74,7 @@ cwire_tap_gate tap_gate VSS 3f $ wire load
 cwire_vb_var0 VB_VAR0 VSS 5f $ wire load
 cwire_vb_var1 VB_VAR1 VSS 5f $ wire load
 cwire_vb_var2 VB_VAR2 VSS 5f $ wire load
+cwire_vb_temp VB_TEMP VSS 5f $ wire load
 cwire_nbias NBIAS VSS 10f $ wire load
 cwire_iunit IUNIT VSS 10f $ wire load
 .ends bias

@@ -1,15 +1,30 @@
-.subckt osc_core TP TN VCTRL VB_VAR0 VB_VAR1 VB_VAR2 BAND0 BAND1 BAND2 BAND3 NBIAS EN VDD VSS
+.subckt osc_core TP TN VCTRL VB_VAR0 VB_VAR1 VB_VAR2 VB_TEMP BAND0 BAND1 BAND2 BAND3 NBIAS EN VDD VSS
 * cross-coupled pair
-xmpairp TP TN tail VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ gm/id about 9 at 2 ma
-xmpairn TN TP tail VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ matched to mpairp
+xmpairp TP TN tail VSS sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29.0 as=30.45 pd=211.6 ps=222.2 $ gm/id near 10 hot at 3.3 ma, l=0.25 cuts gds fivefold
+xmpairn TN TP tail VSS sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29.0 as=30.45 pd=211.6 ps=222.2 $ matched to mpairp
 
 * tail mirror
 xmdiode NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 ua reference diode
 xmpass NBIAS EN gate_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror gate switch
 xrtailf gate_ref gate_tail VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ mirror noise filter
 xctailf gate_tail VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.9 pf to ground
-xmtail tail gate_tail VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ ratio 80, vdsat under 0.3 v
+xmtail tail gate_tail VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ ratio 40, the part always on
+xmtailvar tail_var gate_tail VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=29.0 pd=185.2 ps=205.8 $ ratio 90, the part the amplitude loop trims
+xmsteer tail gate_sw tail_var VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ series switch, small gate for a fast loop
 xmclamp gate_tail enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds tail off
+
+* amplitude loop: the peak of the tank less a set offset against a replica at rest
+xmdetp VDD TP peak_hold VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ peak detector
+xmdetn VDD TN peak_hold VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ peak detector
+xcpeak peak_hold VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 ff hold
+xroffset peak_hold peak VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ offset sets the regulated amplitude
+xmpeaksink peak NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 10 ua
+xmrep VDD VDD rest VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the detector at rest
+xmrestsink rest NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 10 ua
+xmcmpa gate_sw peak cmp_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ comparator pair
+xmcmpb VDD rest cmp_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ comparator pair
+xmcmptail cmp_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=2 ad=0.928 as=1.856 pd=7.04 ps=14.08 $ about 160 ua
+xrload VDD gate_sw VSS sky130_fd_pr__res_high_po w=0.35 l=10 $ swings the switch gate by about 1.5 v
 
 * enable inverter
 xminvp enable_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
@@ -35,35 +50,82 @@ xcvarn2 TN varn2 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1196 ff coupling
 xmvarn2 VCTRL varn2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=8 ad=7.25 as=9.0625 pd=52.32 ps=65.4 $ outer section heavier, flat kvco
 xrvarn2 varn2 VB_VAR2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
 
+* temperature varactor: its channel rides on VB_TEMP, which rises with temperature, so it
+* gives up capacitance as the rest of the tank gains it
+xcvarpt TP varpt sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ 1.6 pf coupling
+xmvarpt VB_TEMP varpt VB_TEMP VSS sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=20 ad=20.3 as=22.33 pd=145.8 ps=160.4 $ cancels the tank's drift
+xrvarpt varpt VB_VAR2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
+xcvarnt TN varnt sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ 1.6 pf coupling
+xmvarnt VB_TEMP varnt VB_TEMP VSS sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=20 ad=20.3 as=22.33 pd=145.8 ps=160.4 $ cancels the tank's drift
+xrvarnt varnt VB_VAR2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
+
+* off-state bank bias near half the supply, so a swinging off node keeps its switch and its
+* junctions within the oxide limit and reverse biased
+xmoffp bank_off bank_off VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode divider near 0.9 v, about 1 ua
+xmoffn bank_off bank_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode divider near 0.9 v, about 1 ua
+xcoff bank_off VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the bias against the nodes' ripple
+
 * binary bank, code k adds capacitance
 xcbankp0 TP bankp0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.172 $ 1 unit
 xcbankn0 TN bankn0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.172 $ 1 unit
-xmswitch0 bankp0 BAND0 bankn0 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ switch q near 30
+xmswitch0 bankp0 BAND0 bankn0 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ switch q near 60
+xmbinvp0 band_n0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmbinvn0 band_n0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmdownp0 bankp0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
-xmupp0 bankp0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up when off
+xmupp0 bankp0 band_n0 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
 xmdownn0 bankn0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
-xmupn0 bankn0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up when off
+xmupn0 bankn0 band_n0 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
+xmtcp0 tcompp0 TP tcompp0 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bank share of the drift, on with its bit
+xctcp0 tcompp0 bankp0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ four times the varactor
+xrtcp0 tcompp0 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
+xmtcn0 tcompn0 TN tcompn0 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bank share of the drift, on with its bit
+xctcn0 tcompn0 bankn0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ four times the varactor
+xrtcn0 tcompn0 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 xcbankp1 TP bankp1 sky130_fd_pr__cap_mim_m3_1 w=7 l=14.493 $ 2 units
 xcbankn1 TN bankn1 sky130_fd_pr__cap_mim_m3_1 w=7 l=14.493 $ 2 units
-xmswitch1 bankp1 BAND1 bankn1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ switch q near 30
+xmswitch1 bankp1 BAND1 bankn1 VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ switch q near 60
+xmbinvp1 band_n1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmbinvn1 band_n1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmdownp1 bankp1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
-xmupp1 bankp1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up when off
+xmupp1 bankp1 band_n1 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
 xmdownn1 bankn1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
-xmupn1 bankn1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up when off
+xmupn1 bankn1 band_n1 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
+xmtcp1 tcompp1 TP tcompp1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ bank share of the drift, on with its bit
+xctcp1 tcompp1 bankp1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=13.0 $ four times the varactor
+xrtcp1 tcompp1 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
+xmtcn1 tcompn1 TN tcompn1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ bank share of the drift, on with its bit
+xctcn1 tcompn1 bankn1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=13.0 $ four times the varactor
+xrtcn1 tcompn1 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 xcbankp2 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=29.137 $ 4 units
 xcbankn2 TN bankn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=29.137 $ 4 units
-xmswitch2 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ switch q near 30
+xmswitch2 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ switch q near 60
+xmbinvp2 band_n2 BAND2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmbinvn2 band_n2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmdownp2 bankp2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
-xmupp2 bankp2 BAND2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up when off
+xmupp2 bankp2 band_n2 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
 xmdownn2 bankn2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
-xmupn2 bankn2 BAND2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up when off
+xmupn2 bankn2 band_n2 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
+xmtcp2 tcompp2 TP tcompp2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ bank share of the drift, on with its bit
+xctcp2 tcompp2 bankp2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=26.0 $ four times the varactor
+xrtcp2 tcompp2 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
+xmtcn2 tcompn2 TN tcompn2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ bank share of the drift, on with its bit
+xctcn2 tcompn2 bankn2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=26.0 $ four times the varactor
+xrtcn2 tcompn2 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 xcbankp3 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=58.423 $ 8 units
 xcbankn3 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=58.423 $ 8 units
-xmswitch3 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ switch q near 30
+xmswitch3 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=256 l=0.15 nf=32 ad=37.12 as=39.44 pd=265.3 ps=281.9 $ switch q near 60
+xmbinvp3 band_n3 BAND3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xmbinvn3 band_n3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmdownp3 bankp3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
-xmupp3 bankp3 BAND3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up when off
+xmupp3 bankp3 band_n3 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
 xmdownn3 bankn3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
-xmupn3 bankn3 BAND3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up when off
+xmupn3 bankn3 band_n3 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
+xmtcp3 tcompp3 TP tcompp3 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ bank share of the drift, on with its bit
+xctcp3 tcompp3 bankp3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=52.0 $ four times the varactor
+xrtcp3 tcompp3 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
+xmtcn3 tcompn3 TN tcompn3 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ bank share of the drift, on with its bit
+xctcn3 tcompn3 bankn3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=52.0 $ four times the varactor
+xrtcn3 tcompn3 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 
 * fixed tank capacitance, two halves with plates swapped
 xcfixa TP TN sky130_fd_pr__cap_mim_m3_1 w=19.756 l=19.756 $ sets the top band
@@ -74,6 +136,7 @@ cwiretp TP VSS 15f $ wire load
 cwiretn TN VSS 15f $ wire load
 cwiretail tail VSS 5f $ wire load
 cwiregate gate_tail VSS 3f $ wire load
+cwireoff bank_off VSS 5f $ wire load
 cwirectrl VCTRL VSS 10f $ wire load
 cwirevp0 varp0 VSS 2f $ wire load
 cwirevn0 varn0 VSS 2f $ wire load
@@ -81,6 +144,8 @@ cwirevp1 varp1 VSS 2f $ wire load
 cwirevn1 varn1 VSS 2f $ wire load
 cwirevp2 varp2 VSS 2f $ wire load
 cwirevn2 varn2 VSS 2f $ wire load
+cwirevpt varpt VSS 2f $ wire load
+cwirevnt varnt VSS 2f $ wire load
 cwirebp0 bankp0 VSS 2f $ wire load
 cwirebn0 bankn0 VSS 2f $ wire load
 cwirebp1 bankp1 VSS 2f $ wire load

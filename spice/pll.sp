@@ -3,8 +3,8 @@
 + CLKP CLKN P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 LOCKWIN VCTRL TP TN VDD VSS
 
 * bias and oscillator
-xbias EN NBIAS IUNIT VB_VAR0 VB_VAR1 VB_VAR2 VDD VSS bias
-xosc TP TN VCTRL VB_VAR0 VB_VAR1 VB_VAR2 BAND0 BAND1 BAND2 BAND3 NBIAS EN VDD VSS osc_core
+xbias EN NBIAS IUNIT VB_VAR0 VB_VAR1 VB_VAR2 VB_TEMP VDD VSS bias
+xosc TP TN VCTRL VB_VAR0 VB_VAR1 VB_VAR2 VB_TEMP BAND0 BAND1 BAND2 BAND3 NBIAS EN VDD VSS osc_core
 xcoil TP TN VDD coil
 
 * buffers and dividers
