@@ -9,17 +9,17 @@ xmpass NBIAS EN gate_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 xrtailf gate_ref gate_tail VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ mirror noise filter
 xctailf gate_tail VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.9 pf to ground
 xmtail tail gate_tail VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ ratio 40, the part always on
-xmtailvar tail_var gate_tail VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=29.0 pd=185.2 ps=205.8 $ ratio 90, the part the amplitude loop trims
+xmtailvar tail_var gate_tail VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.4 $ ratio 100, the part the amplitude loop trims
 xmsteer tail gate_sw tail_var VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ series switch, small gate for a fast loop
 xmclamp gate_tail enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds tail off
 
 * amplitude loop: the peak of the tank less a set offset against a replica at rest
-xmdetp VDD TP peak_hold VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ peak detector
-xmdetn VDD TN peak_hold VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ peak detector
+xmdetp VDD TP peak_hold VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ peak detector
+xmdetn VDD TN peak_hold VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ peak detector
 xcpeak peak_hold VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 ff hold
 xroffset peak_hold peak VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ offset sets the regulated amplitude
 xmpeaksink peak NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 10 ua
-xmrep VDD VDD rest VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the detector at rest
+xmrep VDD VDD rest VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the detector at rest
 xmrestsink rest NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 10 ua
 xmcmpa gate_sw peak cmp_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ comparator pair
 xmcmpb VDD rest cmp_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ comparator pair
@@ -43,10 +43,10 @@ xrvarp1 varp1 VB_VAR1 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, l
 xcvarn1 TN varn1 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1196 ff coupling
 xmvarn1 VCTRL varn1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=8 ad=0.87 as=1.0875 pd=8.32 ps=10.4 $ sets kvco near 55 mhz/v
 xrvarn1 varn1 VB_VAR1 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
-xcvarp2 TP varp2 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1196 ff coupling
+xcvarp2 TP varp2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ 900 ff coupling, less swing on the gate
 xmvarp2 VCTRL varp2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=8 ad=7.25 as=9.0625 pd=52.32 ps=65.4 $ outer section heavier, flat kvco
 xrvarp2 varp2 VB_VAR2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
-xcvarn2 TN varn2 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1196 ff coupling
+xcvarn2 TN varn2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ 900 ff coupling, less swing on the gate
 xmvarn2 VCTRL varn2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=8 ad=7.25 as=9.0625 pd=52.32 ps=65.4 $ outer section heavier, flat kvco
 xrvarn2 varn2 VB_VAR2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
 
@@ -66,8 +66,8 @@ xmoffn bank_off bank_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1
 xcoff bank_off VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the bias against the nodes' ripple
 
 * binary bank, code k adds capacitance
-xcbankp0 TP bankp0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.172 $ 1 unit
-xcbankn0 TN bankn0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.172 $ 1 unit
+xcbankp0 TP bankp0 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.763 $ 1 unit
+xcbankn0 TN bankn0 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.763 $ 1 unit
 xmswitch0 bankp0 BAND0 bankn0 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ switch q near 60
 xmbinvp0 band_n0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmbinvn0 band_n0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
@@ -81,8 +81,8 @@ xrtcp0 tcompp0 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, l
 xmtcn0 tcompn0 TN tcompn0 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bank share of the drift, on with its bit
 xctcn0 tcompn0 bankn0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ four times the varactor
 xrtcn0 tcompn0 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xcbankp1 TP bankp1 sky130_fd_pr__cap_mim_m3_1 w=7 l=14.493 $ 2 units
-xcbankn1 TN bankn1 sky130_fd_pr__cap_mim_m3_1 w=7 l=14.493 $ 2 units
+xcbankp1 TP bankp1 sky130_fd_pr__cap_mim_m3_1 w=7 l=13.667 $ 2 units
+xcbankn1 TN bankn1 sky130_fd_pr__cap_mim_m3_1 w=7 l=13.667 $ 2 units
 xmswitch1 bankp1 BAND1 bankn1 VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ switch q near 60
 xmbinvp1 band_n1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmbinvn1 band_n1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
@@ -96,8 +96,8 @@ xrtcp1 tcompp1 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, l
 xmtcn1 tcompn1 TN tcompn1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ bank share of the drift, on with its bit
 xctcn1 tcompn1 bankn1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=13.0 $ four times the varactor
 xrtcn1 tcompn1 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xcbankp2 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=29.137 $ 4 units
-xcbankn2 TN bankn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=29.137 $ 4 units
+xcbankp2 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=27.476 $ 4 units
+xcbankn2 TN bankn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=27.476 $ 4 units
 xmswitch2 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ switch q near 60
 xmbinvp2 band_n2 BAND2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmbinvn2 band_n2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
@@ -111,8 +111,8 @@ xrtcp2 tcompp2 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, l
 xmtcn2 tcompn2 TN tcompn2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ bank share of the drift, on with its bit
 xctcn2 tcompn2 bankn2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=26.0 $ four times the varactor
 xrtcn2 tcompn2 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xcbankp3 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=58.423 $ 8 units
-xcbankn3 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=58.423 $ 8 units
+xcbankp3 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=55.093 $ 8 units
+xcbankn3 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=55.093 $ 8 units
 xmswitch3 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=256 l=0.15 nf=32 ad=37.12 as=39.44 pd=265.3 ps=281.9 $ switch q near 60
 xmbinvp3 band_n3 BAND3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmbinvn3 band_n3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
@@ -128,8 +128,8 @@ xctcn3 tcompn3 bankn3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=52.0 $ four times the v
 xrtcn3 tcompn3 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 
 * fixed tank capacitance, two halves with plates swapped
-xcfixa TP TN sky130_fd_pr__cap_mim_m3_1 w=19.756 l=19.756 $ sets the top band
-xcfixb TN TP sky130_fd_pr__cap_mim_m3_1 w=19.756 l=19.756 $ sets the top band
+xcfixa TP TN sky130_fd_pr__cap_mim_m3_1 w=17.01 l=17.01 $ sets the top band
+xcfixb TN TP sky130_fd_pr__cap_mim_m3_1 w=17.01 l=17.01 $ sets the top band
 
 * wire load
 cwiretp TP VSS 15f $ wire load
