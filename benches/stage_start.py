@@ -133,7 +133,7 @@ def summary(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="oscillator start-up at one corner")
-    parser.add_argument("--corner", default="tt_27C_1v80")
+    parser.add_argument("--corner", help="a corner of the locked limits (inside signoff, its own)")
     parser.add_argument("--dir")
     parser.add_argument("--bands", default="0-15", help="first-last or a comma list")
     parser.add_argument("--tstop", type=float, default=TSTOP, help="simulated seconds a point")

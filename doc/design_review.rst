@@ -136,3 +136,104 @@ Second review
      - Only a corner whose whole run passes 30 minutes may use the two-run form; signoff runs the
        corners side by side.
      - CPU time of the loop run at each corner, recorded in the README.
+
+Review of the first loop
+------------------------
+
+The first loop that landed was read against its netlists, decks, logs and a clean clone's CI run. The
+figures for each covering run are in the README's results table, from the sign-off run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - The oscillator benches swept 16 bands × 7 points of 10 ns, every operating point failed gmin and
+       source stepping, and the clean-clone CI run took over 100 minutes.
+     - CI time
+     - Each bench runs only its own points (``doc/benches.rst``). The tuning decks carry the counter's
+       input inverter in place of the counter, so their operating points converge, and reset before
+       each point. The divider deck loads its phases as the loop deck does.
+     - CPU of every bench at every corner in the README, from the sign-off run; the clean-clone
+       ``.ci/run``, timed.
+   * - R13
+     - gm·Rp/2 was 1.27 at ss_125C_1v71 band 15 and a band was still starting after 10 ns at
+       ff_125C_1v71.
+     - blocks every oscillator row hot
+     - Wider pair at 0.25 µm length, stronger tail, and an amplitude loop that trims the tail
+       once the tank has started.
+     - ``osc`` bench prints ``gm_rp_half_min``; the core's own configuration (``signoff/osc_core.toml``,
+       bench ``start``) holds ``start_up`` over 16 bands at V_lo and V_hi at every corner.
+   * - R14
+     - The VCTRL node-capacitance measurement found no clean step at ff_m40C_1v89.
+     - blocks every row at that corner
+     - The ripple on VCTRL and the start-up drift were the cause. The measurement now differences a held
+       and a stepped run of one operating point over whole tank cycles (``doc/benches.rst``).
+     - ``tests/test_stage_osc.py`` recovers a known 0.5 pF and 1.0 pF through 0.13 mA of ripple and a
+       drift, and refuses unlike runs; ``model`` and ``loop`` benches at ff_m40C_1v89.
+   * - R15, R22
+     - The filter's C2 left the node at 2.4 times the oscillator's share and C1/C2 at 18, so the margin
+       was 53.0° at ss_125C_1v71.
+     - blocks phase_margin
+     - Pump near 1 mA, R1 near 6.2 kOhm, C1 near 64 pF, the node at least three times the oscillator's
+       share, C1/C2 at least 30.
+     - ``phase_margin`` at every corner and band (bench ``model``).
+   * - R16
+     - At ss_125C_1v71 the loop bench read 1.28 ps of lock error and 51.5 % model against transistors.
+     - undermines every model row
+     - See ``doc/failures.rst`` (loop model) for the cause and fix.
+     - ``lock`` and ``step_response`` at every corner (bench ``loop``).
+   * - R17
+     - Reset pulse of 525 ps and DN 40 ps wider than UP, so REF led by 53 ps in lock.
+     - spur
+     - Shorter reset path and matched UP and DN paths in the detector.
+     - Pump bench prints the reset width, the static phase offset and the net charge against phase
+       error over ±50 ps at every corner (``model`` bench figures).
+   * - R18, R20
+     - A part calibrated cold moved 0.41 V of VCTRL by 125 °C; a CTAT slope on the tuning taps would
+       have pushed lock onto the varactor's shoulder.
+     - lock lost over temperature
+     - A temperature varactor on its own CTAT bias (VB_TEMP); the tuning taps track Vth only.
+     - The project's rows ``drift_window``, ``drift_bandwidth_low``, ``drift_bandwidth_high`` and
+       ``drift_phase_margin`` (bench ``drift``) at every corner.
+   * - R19
+     - Bank switches saw 2.3 V off-state gate-to-drain at typical.
+     - reliability
+     - Off nodes of the bank biased near half the supply.
+     - ``osc`` bench prints the peak stress of pair, switches and varactors at every corner.
+   * - R21
+     - Three points per band overstate fc at the window's ends by 7 to 18 %.
+     - bandwidth rows pass while the loop misses them
+     - The model takes each band at most 0.2 V apart from V_lo − 0.1 V to V_hi + 0.1 V, through the
+       holds.
+     - ``tests/test_stage_osc.py``: the slope of a tanh C–V within 3 % at V_lo and V_hi, and more than
+       7 % off from the three holds alone.
+   * - R23
+     - The CPU caps summed to 430 to 515 CPU-minutes.
+     - CI time
+     - Budget summed over every configuration, bench and corner.
+     - README CPU table, summed.
+   * - R24
+     - gm·Rp/2 ≥ 2 hot needs about 6 mA of tail at ss_125C_1v71, over the core's old 9 mW budget.
+     - block budget
+     - Core budget 14 mW.
+     - ``power`` row and the core's power at tt in the ``osc`` bench.
+   * - R25
+     - ``make loop-whole`` was killed by the stage runner's own 3600 s limit.
+     - whole run unrecorded
+     - The stage runner has no wall-clock limit; decks end on their simulated time and a hung run
+       is stopped by the sign-off bench's own limit.
+     - The recorded whole run at tt is not part of this change and stays listed.
+   * - R26
+     - step_error_pct compared five transistor cycles only, while the model lagged the fitted settling
+       run by about two cycles.
+     - the model's agreement unproven
+     - step_error_pct is the worse of the model against the ten transistor cycles and against the
+       whole settling run, each from its own start state; the model's lag is traced in
+       ``doc/failures.rst``.
+     - ``step_response`` at every corner (bench ``loop``).

@@ -1,0 +1,76 @@
+Bench methods
+=============
+
+Every bench of the sign-off configurations is a command bench that composes plain ngspice decks from
+``benches/`` with the corner's models and cells, runs them one after another on one core, and prints
+``name = number`` lines. The stage scripts hold the measurements, each with its own tests under
+``tests/``.
+
+Oscillator tuning points
+------------------------
+
+A tuning point holds VCTRL through 1 kOhm and the filter's C2, starts from its own operating point and
+kicks the tank with 2 mA for 0.3 ns. The frequency is counted from differential zero crossings between
+4.5 ns and 10 ns, with a maximum step of 8.3 ps, the loop deck's own step. The operating point is reset
+before each point, because one solved from the previous point's running tank lands on another bias state.
+
+The decks carry the buffers, the divide-by-2 and, as its load, the 12-phase counter's own input inverter.
+The counter itself does not reach the tank through two buffer stages, while it took most of a point's
+time and stalled every operating point in gmin and source stepping. The whole-transistor loop deck
+carries the full counter.
+
+``make point-accuracy CORNER=...`` runs V_lo, V_mid and V_hi of band 8 for 60 ns and compares the
+bench's 10 ns reading with the last 10 ns of the long run. Run on the first-loop core, the difference was
+at most 0.16 MHz at tt_27C_1v80, 0.91 MHz at ff_m40C_1v89 and 1.06 MHz at ss_125C_1v71, nearly the same
+at the three levels, so slopes between levels carry less than 2 % of it.
+
+Which bench runs which points
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Points
+     - For
+   * - ``osc``
+     - every band at 0.35 V and 1.35 V
+     - range, overlap, device stress (bands 0 and 15), start-up and gm·Rp/2 (bands 0 and 15)
+   * - ``model``
+     - every band from V_lo − 0.1 V to V_hi + 0.1 V, through the three holds, at most 0.2 V apart
+     - trim, and fc and phase margin with the local slope
+   * - ``loop``
+     - V_mid of the bands that the logic's binary search asks for, then the model's levels in the chosen
+       band
+     - band, trim, the fitted oscillator
+   * - ``drift``
+     - bands 0, 7 and 15 on the model's levels and their neighbours at V_mid, at −40 °C and 125 °C
+     - the project's drift rows
+   * - ``start`` (core)
+     - every band at V_lo and V_hi, from a 1 mV kick
+     - start-up time and gm·Rp/2
+
+The model's tuning table is a not-a-knot cubic spline through the points. Its slope at V_lo and V_hi is
+within 3 % of the true slope for a varactor whose C–V is a tanh of 0.3 V width or wider, which is
+sharper than any band of this oscillator. Three points alone (the holds) miss it by more than 7 %.
+
+VCTRL node capacitance
+----------------------
+
+At each hold level the oscillator runs twice from the same operating point, 0.05 V below the level: once
+held, once stepped up by 0.1 V after 20 ns. Both runs carry the same start-up drift, which is larger than
+the step's own charge and settles over microseconds through the varactor tap string, so it drops out of
+the difference of the two charges. Each charge is integrated between tank crossings, over whole cycles,
+because the varactors' ripple current is about a hundred times the step's. The 50 ns window is 3.5 time
+constants of the varactor gates' bias feed, so the result is the capacitance that the loop sees at its own
+frequencies. The model adds the largest of the three values to the filter's C2.
+
+Drift over temperature
+----------------------
+
+At the corner's process and supply, bands 0, 7 and 15 are calibrated at −40 °C with the target half a
+band step either side of the band's V_mid frequency, then run at 125 °C with the band and trim code chosen
+cold, and the reverse. The lock voltage is where the running temperature's tuning curve reaches the
+target. The model then takes fc and phase margin there, with the running temperature's pump, filter and
+local slope. The project's rows hold the lock within V_mid ± 0.45 V and fc and margin within the
+specification's bandwidth and margin limits.
