@@ -49,7 +49,9 @@ Iprobe tn tp dc 0 ac 1
 
 * the tank starts from its settled operating point with the kick across it
 .ic v(tp)={vdd+kick/2} v(tn)={vdd-kick/2}
-.nodeset v(xdiv2.s3)=0
+* the bias loops' settled levels as guesses, since an operating point that falls back to
+* source stepping drops the .ic and the tank starts without its kick
+.nodeset v(xdiv2.s3)=0 v(xbias.ref_n)=0.72 v(xbias.ref_p)=0.55 v(xbias.ota_out)=0.72 v(xbias.vforce)={vdd/3}
 .option method=trap
 * the dividers' dynamic nodes need more operating-point steps than the defaults
 .option itl1=500 gminsteps=40 srcsteps=40

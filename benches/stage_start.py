@@ -71,6 +71,14 @@ def transconductances(log, count):
     return values
 
 
+def check_kick(wave, kick, where):
+    """The run must start from the kick; an operating point that fell back drops the .ic."""
+    initial = float(wave["tp"][0] - wave["tn"][0])
+    if abs(initial - kick) > 0.2 * kick:
+        raise MeasureError(f"{where}: the tank started {initial * 1e3:.3f} mV off balance, "
+                           f"not {kick * 1e3:.3f} mV")
+
+
 def slowest(points):
     """The point with the longest start-up."""
     if not points:
@@ -104,6 +112,7 @@ def run(corner, bands=range(16), levels=LEVELS, tstop=TSTOP):
         for (key, _), volt in zip(levels, volts):
             ac, wave = admittances[index], waves[index]
             ratio, rp, f_res = stage_osc.loop_gain(ac["time"], ac["yreal"], ac["yimag"], gms[index])
+            check_kick(wave, KICK, f"band {band} {key}")
             start, amplitude = stage_osc.startup_time(wave["time"], wave["tp"] - wave["tn"])
             points.append({"band": band, "level": key, "vctrl_v": volt, "start_s": start,
                            "amplitude_v": amplitude, "gm_rp_half": ratio, "rp_ohm": rp,

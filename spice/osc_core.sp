@@ -31,16 +31,16 @@ xminvp enable_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xminvn enable_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 
 * varactor sections on staggered gate-bias taps
-xcvarp0 TP varp0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1196 ff coupling
-xmvarp0 VCTRL varp0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ outer section heavier, flat kvco
+xcvarp0 TP varp0 sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 $ 2.4 pf coupling, most of the step reaches the tank
+xmvarp0 VCTRL varp0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ outer section heavier, flat kvco
 xrvarp0 varp0 VB_VAR0 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
-xcvarn0 TN varn0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1196 ff coupling
-xmvarn0 VCTRL varn0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ outer section heavier, flat kvco
+xcvarn0 TN varn0 sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 $ 2.4 pf coupling, most of the step reaches the tank
+xmvarn0 VCTRL varn0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ outer section heavier, flat kvco
 xrvarn0 varn0 VB_VAR0 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
-xcvarp1 TP varp1 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1196 ff coupling
+xcvarp1 TP varp1 sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 $ 2.4 pf coupling, most of the step reaches the tank
 xmvarp1 VCTRL varp1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=8 ad=0.87 as=1.0875 pd=8.32 ps=10.4 $ sets kvco near 55 mhz/v
 xrvarp1 varp1 VB_VAR1 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
-xcvarn1 TN varn1 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1196 ff coupling
+xcvarn1 TN varn1 sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 $ 2.4 pf coupling, most of the step reaches the tank
 xmvarn1 VCTRL varn1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=8 ad=0.87 as=1.0875 pd=8.32 ps=10.4 $ sets kvco near 55 mhz/v
 xrvarn1 varn1 VB_VAR1 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
 xcvarp2 TP varp2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ 900 ff coupling, less swing on the gate
@@ -53,10 +53,10 @@ xrvarn2 varn2 VB_VAR2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, l
 * temperature varactor: its channel rides on VB_TEMP, which rises with temperature, so it
 * gives up capacitance as the rest of the tank gains it
 xcvarpt TP varpt sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ 1.6 pf coupling
-xmvarpt VB_TEMP varpt VB_TEMP VSS sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=20 ad=20.3 as=22.33 pd=145.8 ps=160.4 $ cancels the tank's drift
+xmvarpt VB_TEMP varpt VB_TEMP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ cancels the tank's drift
 xrvarpt varpt VB_VAR2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
 xcvarnt TN varnt sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ 1.6 pf coupling
-xmvarnt VB_TEMP varnt VB_TEMP VSS sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=20 ad=20.3 as=22.33 pd=145.8 ps=160.4 $ cancels the tank's drift
+xmvarnt VB_TEMP varnt VB_TEMP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ cancels the tank's drift
 xrvarnt varnt VB_VAR2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
 
 * off-state bank bias near half the supply, so a swinging off node keeps its switch and its
@@ -75,10 +75,10 @@ xmdownp0 bankp0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 xmupp0 bankp0 band_n0 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
 xmdownn0 bankn0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
 xmupn0 bankn0 band_n0 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
-xmtcp0 tcompp0 TP tcompp0 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bank share of the drift, on with its bit
+xmtcp0 tcompp0 TP tcompp0 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ bank share of the drift, on with its bit
 xctcp0 tcompp0 bankp0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ four times the varactor
 xrtcp0 tcompp0 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xmtcn0 tcompn0 TN tcompn0 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bank share of the drift, on with its bit
+xmtcn0 tcompn0 TN tcompn0 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ bank share of the drift, on with its bit
 xctcn0 tcompn0 bankn0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ four times the varactor
 xrtcn0 tcompn0 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 xcbankp1 TP bankp1 sky130_fd_pr__cap_mim_m3_1 w=7 l=13.667 $ 2 units
@@ -90,10 +90,10 @@ xmdownp1 bankp1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 xmupp1 bankp1 band_n1 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
 xmdownn1 bankn1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
 xmupn1 bankn1 band_n1 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
-xmtcp1 tcompp1 TP tcompp1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ bank share of the drift, on with its bit
+xmtcp1 tcompp1 TP tcompp1 VSS sky130_fd_pr__nfet_01v8 w=9.0 l=0.5 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ bank share of the drift, on with its bit
 xctcp1 tcompp1 bankp1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=13.0 $ four times the varactor
 xrtcp1 tcompp1 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xmtcn1 tcompn1 TN tcompn1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ bank share of the drift, on with its bit
+xmtcn1 tcompn1 TN tcompn1 VSS sky130_fd_pr__nfet_01v8 w=9.0 l=0.5 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ bank share of the drift, on with its bit
 xctcn1 tcompn1 bankn1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=13.0 $ four times the varactor
 xrtcn1 tcompn1 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 xcbankp2 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=27.476 $ 4 units
@@ -105,10 +105,10 @@ xmdownp2 bankp2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 xmupp2 bankp2 band_n2 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
 xmdownn2 bankn2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
 xmupn2 bankn2 band_n2 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
-xmtcp2 tcompp2 TP tcompp2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ bank share of the drift, on with its bit
+xmtcp2 tcompp2 TP tcompp2 VSS sky130_fd_pr__nfet_01v8 w=18.0 l=0.5 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ bank share of the drift, on with its bit
 xctcp2 tcompp2 bankp2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=26.0 $ four times the varactor
 xrtcp2 tcompp2 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xmtcn2 tcompn2 TN tcompn2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ bank share of the drift, on with its bit
+xmtcn2 tcompn2 TN tcompn2 VSS sky130_fd_pr__nfet_01v8 w=18.0 l=0.5 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ bank share of the drift, on with its bit
 xctcn2 tcompn2 bankn2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=26.0 $ four times the varactor
 xrtcn2 tcompn2 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 xcbankp3 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=55.093 $ 8 units
@@ -120,16 +120,16 @@ xmdownp3 bankp3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 xmupp3 bankp3 band_n3 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
 xmdownn3 bankn3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
 xmupn3 bankn3 band_n3 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
-xmtcp3 tcompp3 TP tcompp3 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ bank share of the drift, on with its bit
+xmtcp3 tcompp3 TP tcompp3 VSS sky130_fd_pr__nfet_01v8 w=36.0 l=0.5 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ bank share of the drift, on with its bit
 xctcp3 tcompp3 bankp3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=52.0 $ four times the varactor
 xrtcp3 tcompp3 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xmtcn3 tcompn3 TN tcompn3 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ bank share of the drift, on with its bit
+xmtcn3 tcompn3 TN tcompn3 VSS sky130_fd_pr__nfet_01v8 w=36.0 l=0.5 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ bank share of the drift, on with its bit
 xctcn3 tcompn3 bankn3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=52.0 $ four times the varactor
 xrtcn3 tcompn3 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 
 * fixed tank capacitance, two halves with plates swapped
-xcfixa TP TN sky130_fd_pr__cap_mim_m3_1 w=17.01 l=17.01 $ sets the top band
-xcfixb TN TP sky130_fd_pr__cap_mim_m3_1 w=17.01 l=17.01 $ sets the top band
+xcfixa TP TN sky130_fd_pr__cap_mim_m3_1 w=17.55 l=17.55 $ sets the top band
+xcfixb TN TP sky130_fd_pr__cap_mim_m3_1 w=17.55 l=17.55 $ sets the top band
 
 * wire load
 cwiretp TP VSS 15f $ wire load

@@ -23,7 +23,7 @@ def admittance(rp, gm, inductance=2e-9, capacitance=2.2e-12):
 def envelope_wave(tau, final=0.9, start=1e-3, stop=16e-9):
     time = np.arange(0, stop, STEP)
     envelope = final / (1 + (final / start - 1) * np.exp(-time / tau))
-    diff = envelope * np.sin(2 * np.pi * 2.4e9 * time)
+    diff = envelope * np.cos(2 * np.pi * 2.4e9 * time)
     expected = tau * np.log((final / start - 1) / (1 / 0.9 - 1))
     return time, 1.8 + diff / 2, 1.8 - diff / 2, expected
 
@@ -54,6 +54,11 @@ class FakeCorner:
             np.savetxt(self.workdir / stage_start.AC_FILE, np.vstack(ac_rows))
         if self.fail == "garbled":
             (self.workdir / stage_start.WAVE_FILE).write_text("0 1.8 0 oops\n")
+        elif self.fail == "no_kick":
+            time, positive, negative, _ = envelope_wave(self.points[0][2])
+            rows = [np.column_stack([time, positive, time, negative]) for _ in self.points]
+            rows[0][0, 1] = rows[0][0, 3] = 1.8
+            np.savetxt(self.workdir / stage_start.WAVE_FILE, np.vstack(rows))
         elif self.fail == "short":
             np.savetxt(self.workdir / stage_start.WAVE_FILE, wave_rows[0])
         else:
@@ -137,6 +142,21 @@ def test_run_refuses_missing_or_garbled_files(tmp_path):
         stage_start.run(FakeCorner(tmp_path, points, fail="short"), bands=[0])
     with pytest.raises(MeasureError, match="expected 4"):
         stage_start.run(FakeCorner(tmp_path, points), bands=[0, 1])
+
+
+def test_check_kick_wants_the_set_offset():
+    time, positive, negative, _ = envelope_wave(0.6e-9)
+    stage_start.check_kick({"tp": positive, "tn": negative}, 1e-3, "here")
+    with pytest.raises(MeasureError, match="0.000 mV off balance"):
+        stage_start.check_kick({"tp": positive * 0 + 1.8, "tn": negative * 0 + 1.8}, 1e-3, "here")
+    with pytest.raises(MeasureError, match="-1.000 mV"):
+        stage_start.check_kick({"tp": negative, "tn": positive}, 1e-3, "here")
+
+
+def test_run_refuses_a_run_without_its_kick(tmp_path):
+    points = [(300.0, 0.02, 0.6e-9), (250.0, 0.02, 0.9e-9)]
+    with pytest.raises(MeasureError, match="band 0 lo"):
+        stage_start.run(FakeCorner(tmp_path, points, fail="no_kick"), bands=[0])
 
 
 def test_run_refuses_a_tank_that_does_not_start(tmp_path):
