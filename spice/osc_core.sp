@@ -53,10 +53,10 @@ xrvarn2 varn2 VB_VAR2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, l
 * temperature varactor: its channel rides on VB_TEMP, which rises with temperature, so it
 * gives up capacitance as the rest of the tank gains it
 xcvarpt TP varpt sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ 1.6 pf coupling
-xmvarpt VB_TEMP varpt VB_TEMP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ cancels the tank's drift
+xmvarpt VB_TEMP varpt VB_TEMP VSS sky130_fd_pr__nfet_01v8 w=86 l=0.5 nf=10 ad=12.47 as=14.96 pd=88.9 ps=106.7 $ cancels the tank's drift
 xrvarpt varpt VB_VAR2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
 xcvarnt TN varnt sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ 1.6 pf coupling
-xmvarnt VB_TEMP varnt VB_TEMP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ cancels the tank's drift
+xmvarnt VB_TEMP varnt VB_TEMP VSS sky130_fd_pr__nfet_01v8 w=86 l=0.5 nf=10 ad=12.47 as=14.96 pd=88.9 ps=106.7 $ cancels the tank's drift
 xrvarnt varnt VB_VAR2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
 
 * off-state bank bias near half the supply, so a swinging off node keeps its switch and its
