@@ -1,15 +1,27 @@
 .subckt lpf VCTRL VSS
 * series branch
-xr1 VCTRL zero VSS sky130_fd_pr__res_high_po w=2.85 l=95.4 $ r1 about 11 kohm, wide for matching to the bias resistor
-xc1a zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15 $ c1 part, 3.75 pf
-xc1b zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15 $ c1 part, 3.75 pf
-xc1c zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15 $ c1 part, 3.75 pf
-xc1d zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15 $ c1 part, 3.75 pf
-xc1e zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15 $ c1 part, 3.75 pf
-xc1f zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15 $ c1 part, 3.75 pf
-xc1g zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15 $ c1 part, 3.75 pf
-xc1h zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15 $ c1 part, 3.75 pf
+xr1 VCTRL zero VSS sky130_fd_pr__res_high_po w=2.85 l=53.8 $ r1 about 6.2 kohm, zero near fc/6, the bias resistor's width so icp*r1 tracks vdd
+xc1_0 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15 $ c1, twenty units of 3.75 pf
+xc1_1 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_2 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_3 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_4 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_5 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_6 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_7 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_8 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_9 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_10 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_11 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_12 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_13 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_14 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_15 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_16 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_17 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_18 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc1_19 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
 
 * shunt
-xc2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ c2 1.0 pf, oscillator adds about 0.4 pf
+xc2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pf, with the oscillator's 0.8 pf at most the node is three times its share and c1 thirty times the node
 .ends lpf
