@@ -26,7 +26,7 @@ xmnbias NBIAS ref_p VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.4
 * temperature varactor bias, the loop current into poly, so it rises with temperature and
 * does not follow the resistor's corner
 xmtemp VB_TEMP ref_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet, 10 ua
-xrtemp VB_TEMP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=190 $ 13.6 times the loop resistor, near 0.95 v at 27 c
+xrtemp VB_TEMP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=190 $ 13.6 times the loop resistor, about 0.9 v at 27 c
 xcbypasst VB_TEMP VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ about 3.2 pf
 
 * supply-proportional unit current, vdd/3 forced across poly

@@ -1,6 +1,6 @@
 .subckt osc_core TP TN VCTRL VB_VAR0 VB_VAR1 VB_VAR2 VB_TEMP BAND0 BAND1 BAND2 BAND3 NBIAS EN VDD VSS
 * cross-coupled pair
-xmpairp TP TN tail VSS sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29.0 as=30.45 pd=211.6 ps=222.2 $ gm/id near 10 hot at 3.3 ma, l=0.25 cuts gds fivefold
+xmpairp TP TN tail VSS sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29.0 as=30.45 pd=211.6 ps=222.2 $ gm/id near 9 hot at 3 ma a side, l=0.25 cuts gds fivefold
 xmpairn TN TP tail VSS sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29.0 as=30.45 pd=211.6 ps=222.2 $ matched to mpairp
 
 * tail mirror
@@ -13,7 +13,10 @@ xmtailvar tail_var gate_tail VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 a
 xmsteer tail gate_sw tail_var VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ series switch, small gate for a fast loop
 xmclamp gate_tail enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds tail off
 
-* amplitude loop: the peak of the tank less a set offset against a replica at rest
+* amplitude loop, the tank's peak less an offset compared with a replica at rest
+* it trims only the upper part of the tail, so each start begins at full current, and the cold
+* corners, whose coil loses least, settle near 0.5 v a side instead of driving the varactor gates
+* past the oxide limit
 xmdetp VDD TP peak_hold VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ peak detector
 xmdetn VDD TN peak_hold VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ peak detector
 xcpeak peak_hold VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 ff hold
@@ -38,10 +41,10 @@ xcvarn0 TN varn0 sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 $ 2.4 pf coupling, mos
 xmvarn0 VCTRL varn0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ outer section heavier, flat kvco
 xrvarn0 varn0 VB_VAR0 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
 xcvarp1 TP varp1 sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 $ 2.4 pf coupling, most of the step reaches the tank
-xmvarp1 VCTRL varp1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=8 ad=0.87 as=1.0875 pd=8.32 ps=10.4 $ sets kvco near 55 mhz/v
+xmvarp1 VCTRL varp1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=8 ad=0.87 as=1.0875 pd=8.32 ps=10.4 $ light middle section fills the dip between the outer two
 xrvarp1 varp1 VB_VAR1 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
 xcvarn1 TN varn1 sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 $ 2.4 pf coupling, most of the step reaches the tank
-xmvarn1 VCTRL varn1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=8 ad=0.87 as=1.0875 pd=8.32 ps=10.4 $ sets kvco near 55 mhz/v
+xmvarn1 VCTRL varn1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=8 ad=0.87 as=1.0875 pd=8.32 ps=10.4 $ light middle section fills the dip between the outer two
 xrvarn1 varn1 VB_VAR1 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
 xcvarp2 TP varp2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ 900 ff coupling, less swing on the gate
 xmvarp2 VCTRL varp2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=8 ad=7.25 as=9.0625 pd=52.32 ps=65.4 $ outer section heavier, flat kvco
@@ -137,6 +140,9 @@ cwiretn TN VSS 15f $ wire load
 cwiretail tail VSS 5f $ wire load
 cwiregate gate_tail VSS 3f $ wire load
 cwireoff bank_off VSS 5f $ wire load
+cwiretailvar tail_var VSS 5f $ wire load
+cwiresw gate_sw VSS 3f $ wire load
+cwirepeak peak_hold VSS 2f $ wire load
 cwirectrl VCTRL VSS 10f $ wire load
 cwirevp0 varp0 VSS 2f $ wire load
 cwirevn0 varn0 VSS 2f $ wire load
@@ -154,4 +160,12 @@ cwirebp2 bankp2 VSS 2f $ wire load
 cwirebn2 bankn2 VSS 2f $ wire load
 cwirebp3 bankp3 VSS 2f $ wire load
 cwirebn3 bankn3 VSS 2f $ wire load
+cwiretcp0 tcompp0 VSS 2f $ wire load
+cwiretcn0 tcompn0 VSS 2f $ wire load
+cwiretcp1 tcompp1 VSS 2f $ wire load
+cwiretcn1 tcompn1 VSS 2f $ wire load
+cwiretcp2 tcompp2 VSS 2f $ wire load
+cwiretcn2 tcompn2 VSS 2f $ wire load
+cwiretcp3 tcompp3 VSS 2f $ wire load
+cwiretcn3 tcompn3 VSS 2f $ wire load
 .ends osc_core
