@@ -23,7 +23,8 @@ from model import calibration, pll  # noqa: E402
 
 FREF = 100e6
 N = 24
-PROBE_CYCLES = 40
+F_TARGET = N * FREF
+PFD_CODE = (2, 4)
 
 
 def say(name, value):
@@ -93,8 +94,14 @@ def run_blocks(corner):
     return div, pump
 
 
-def loop_params(osc, div, pump, band, trim):
-    """Model parameters of one band and pump setting, all from this corner's benches."""
+def loop_params(osc, div, pump, band, trim, vctrl=None):
+    """Model parameters of one band and pump setting, all from this corner's benches.
+
+    The VCTRL node capacitance is taken at vctrl, or at its largest without
+    one. The detector's DN pulse outlasts UP, and that skew together with the
+    pump's mismatch charge at zero error is one DN extension, delivered inside
+    the pulse as in the circuit.
+    """
     table = osc["bands"][band]
     volts = np.asarray(table["v"], dtype=float)
     freqs = np.asarray(table["f_hz"], dtype=float)
@@ -103,12 +110,19 @@ def loop_params(osc, div, pump, band, trim):
     points = [hold["lo"], hold["mid"], hold["hi"]]
     up = np.interp(volts[order], points, pump["icp_up_a"][(band >> 2, trim)])
     down = np.interp(volts[order], points, pump["icp_dn_a"][(band >> 2, trim)])
-    node = max(osc["cnode_f"].values())
+    if vctrl is None:
+        node = max(osc["cnode_f"].values())
+    else:
+        levels = sorted((hold[name], osc["cnode_f"][f"v{name}"]) for name in ("lo", "mid", "hi"))
+        node = float(np.interp(vctrl, *zip(*levels)))
+    reset = pump["reset_pulse_up_s"]
+    bench_up, bench_down = (pump[key][PFD_CODE][1] for key in ("icp_up_a", "icp_dn_a"))
+    extra = ((bench_up - bench_down) * reset - pump["charge_offset_c"]) / bench_down
     return pll.LoopParams(
         fref_hz=FREF, n=N, v_table=volts[order], f_table=freqs[order],
-        icp_up_a=up, icp_dn_a=down, leak_a=pump["charge_offset_c"] * FREF,
-        r1_ohm=pump["r1_ohm"], c1_f=pump["c1_f"], c2_f=pump["c2_f"] + node,
-        reset_s=pump["reset_pulse_s"], feedback_delay_s=div["delay_ck_p0_s"])
+        icp_up_a=up, icp_dn_a=down, r1_ohm=pump["r1_ohm"], c1_f=pump["c1_f"],
+        c2_f=pump["c2_f"] + node, reset_s=reset, dn_extra_s=extra,
+        feedback_delay_s=div["delay_ck_p0_s"])
 
 
 def trim_of(osc, pump, band):
@@ -181,85 +195,137 @@ def correction_checks(wave, reference, errors, starts, locked, cycles):
 
 
 def with_locked_error(params, error, v_lock):
-    """The model with its static error set to a measured one, through the net charge per cycle."""
+    """The model with its static error set to a measured one, through the DN extension."""
     up = pll.pump_current(params.icp_up_a, params, v_lock)
     down = pll.pump_current(params.icp_dn_a, params, v_lock)
-    excess = error * (up if error < 0 else down) * params.kvco_sign
-    leak = (excess - params.kvco_sign * (up - down) * params.reset_s) / params.period_s
-    return dataclasses.replace(params, leak_a=leak)
+    sign = params.kvco_sign
+    balance = error * (down if error > 0 else up) - sign * params.leak_a * params.period_s
+    skew = (up - down) * params.reset_s - balance
+    return dataclasses.replace(params, dn_extra_s=skew / down if skew >= 0 else skew / up)
+
+
+def with_pump(params, probe, v_lock):
+    """The model with the pump measured in the open-loop probe: its currents scaled
+    so that the side that carries a change of phase error about the locked error
+    gives the measured charge gain, and its memory of VCTRL."""
+    table = params.icp_up_a if probe["error_s"] < 0 else params.icp_dn_a
+    scale = probe["gain_a"] / pll.pump_current(table, params, v_lock)
+    return dataclasses.replace(params, icp_up_a=params.icp_up_a * scale,
+                               icp_dn_a=params.icp_dn_a * scale, pulse_slope_f=probe["slope_f"],
+                               pulse_lag_s=probe["lag_s"], pulse_highpass_s=probe["highpass_s"]), scale
+
+
+def fitted_oscillator(params, poly, centre):
+    """The model with the fitted deck's oscillator: its cubic, and no divider delay."""
+    f0, k1, k2, k3 = poly
+    offset = params.v_table - centre
+    table = f0 + k1 * offset + k2 * offset**2 + k3 * offset**3
+    return dataclasses.replace(params, f_table=table, feedback_delay_s=0.0)
+
+
+def held_oscillator(params, vctrl, frequency):
+    """The model with its tuning table moved to the frequency the deck's held oscillator ran at."""
+    shift = frequency - float(pll.Tuning(params).frequency(vctrl))
+    return dataclasses.replace(params, f_table=params.f_table + shift)
+
+
+def start_state(wave, reference, divider, delay):
+    """VCTRL and the C1 node just before the first comparison's earlier edge."""
+    first = min(reference[0], divider[divider > reference[0] - 5e-9][0] - delay) - 10e-12
+    return tuple(float(np.interp(first, wave["time"], wave[name])) for name in ("vctrl", "zero"))
 
 
 def run_loop(corner, osc, div, pump, band, trims, whole=False):
     trim = trims[band][0]
-    params = loop_params(osc, div, pump, band, trim)
-    v_lock, model_error = pll.locked_state(params)
+    v_lock, model_error = pll.locked_state(loop_params(osc, div, pump, band, trim))
+    params = loop_params(osc, div, pump, band, trim, vctrl=v_lock)
     kvco = pll.kvco_at(params, v_lock)
     say("locked_error_model_ps", model_error * 1e12)
     say("loop_whole_run", int(whole))
     deck = stage_loop.LoopDeck(corner, band, trim)
 
-    # the locked error of detector and pump, from a short run of the fit
+    # locked error, charge gain and memory of detector and pump, open loop around the fit
     table = osc["bands"][band]
     poly = stage_loop.fit_polynomial(table["v"], table["f_hz"], v_lock)
     v_fit = fit_lock(poly, v_lock)
-    levels = sorted((pump["hold_v"][name], osc["cnode_f"][f"v{name}"]) for name in ("lo", "mid", "hi"))
+    hold = pump["hold_v"]
+    levels = sorted((hold[name], osc["cnode_f"][f"v{name}"]) for name in ("lo", "mid", "hi"))
     cnode = float(np.interp(v_fit, *zip(*levels)))
     fit = stage_loop.FitDeck(corner, band, trim)
-    _, probe = fit.settle(poly, v_lock, cnode, v_fit, PROBE_CYCLES, model_error, name="fit_probe",
-                          error=0.0)
-    offset = float(np.median(probe[-10:]))
+    held = fit.held_probe(v_lock, cnode, v_fit, model_error)
+    say("locked_error_held_ps", held["error_s"] * 1e12)
+    probe = fit.pump_probe(v_lock, cnode, v_fit, held["error_s"])
+    offset = probe["error_s"]
     say("locked_error_ps", offset * 1e12)
+    say("pump_unit_ua", probe["unit_a"] * 1e6)
+    say("pump_gain_ma", probe["gain_a"] * 1e3)
+    say("pump_memory_ff", probe["slope_f"] * 1e15)
+    say("pump_memory_lag_ns", probe["lag_s"] * 1e9)
+    say("pump_memory_highpass_ns", probe["highpass_s"] * 1e9)
+    say("pump_probe_spread_fc", probe["spread_c"] * 1e15)
+    params, scale = with_pump(params, probe, v_lock)
+    say("pump_gain_ratio", scale)
     params = with_locked_error(params, offset, v_lock)
     cycles = cycles_to_settle(params, v_lock, offset + stage_loop.START_ERROR)
     say("loop_cycles", cycles)
 
+    # the settling run with the fitted oscillator, and the model from its start
+    _, settling, state = fit.settle(poly, v_lock, cnode, v_fit, cycles, offset)
+    fitted = pll.simulate(fitted_oscillator(params, poly, v_lock), state["vctrl"], state["zero"],
+                          settling[0], settling.size)["error_s"]
+    step_fit = stage_loop.step_error_pct(settling, fitted, stage_loop.START_ERROR)
+    fitted_run = "_fit" if whole else ""
+    say(f"first_error{fitted_run}_ps", (settling[0] - np.median(settling[-20:])) * 1e12)
+    say(f"lock_error{fitted_run}_ps", measure.settled_error(settling, 20) * 1e12)
+    say("step_error_fit_pct", step_fit)
+
     if whole:
-        record, wave, steps = deck.settle(v_lock, v_lock, kvco, cycles, offset)
-        reference = deck.reference_edges(wave)
-        errors = measure.pair_edges(reference, deck.divider_edges(wave))
-        settling = errors[:cycles]
+        record, wave, errors, steps = deck.settle(v_lock, kvco, cycles, offset)
         starts, step_cycles = sorted(steps), stage_loop.STEP_CYCLES
-        compare = settling
         counted = (cycles - 11, cycles - 1)
-        power_end = reference[cycles - 1]
+        shifts = stage_loop.reference_edges(0.0, steps, errors.size) - np.arange(errors.size) / FREF
     else:
-        _, settling = fit.settle(poly, v_lock, cnode, v_fit, cycles, offset)
-        record, wave, half = deck.ten_cycles(v_lock, v_lock, kvco, offset)
-        reference = deck.reference_edges(wave)
-        errors = measure.pair_edges(reference, deck.divider_edges(wave))
+        record, wave, errors, half = deck.ten_cycles(v_lock, kvco, offset)
         starts, step_cycles = (0, half), half
-        compare = errors[:half]
         counted = (0, stage_loop.STEP_CYCLES - 1)
-        power_end = reference[-1]
-
-    say("prerun_freq_error_khz", record["prerun_freq_error_khz"])
-    say("first_error_ps", (settling[0] - np.median(settling[-20:])) * 1e12)
-    say("lock_error_ps", measure.settled_error(settling, 20) * 1e12)
-
+        shifts = np.where(np.arange(errors.size) >= half, -2 * stage_loop.START_ERROR, 0.0)
+    reference = deck.reference_edges(wave)
     divider = deck.divider_edges(wave)
+    say("prerun_freq_error_khz", record["prerun_freq_error_khz"])
+    say("first_error_transistor_ps", record["first_error_s"] * 1e12)
+    say("transistor_runs", record["runs"])
+
+    # the model from the transistor run's own start, its oscillator where the deck's was held
+    vctrl, zero = start_state(wave, reference, divider, params.feedback_delay_s)
+    held = held_oscillator(params, record["v_start"], record["held_freq_hz"])
+    predicted = pll.simulate(held, vctrl, zero, errors[0], errors.size,
+                             reference_shift_s=shifts)["error_s"]
+    if whole:
+        settled = errors[:cycles]
+        say("first_error_ps", (settled[0] - np.median(settled[-20:])) * 1e12)
+        say("lock_error_ps", measure.settled_error(settled, 20) * 1e12)
+        step_transistor = stage_loop.step_error_pct(settled, predicted[:cycles],
+                                                    stage_loop.START_ERROR)
+        locked = np.median(settled[-20:])
+    else:
+        step_transistor = 100 * float(np.max(np.abs(errors - predicted))) / stage_loop.START_ERROR
+        locked = offset
+    say("step_error_transistor_pct", step_transistor)
+    say("step_error_pct", max(step_fit, step_transistor))
+
     first, last = counted
     span = divider[(divider > reference[first] - 5e-9) & (divider < reference[last] + 5e-9)]
     say("count_error", stage_loop.count_error(deck.tank_edges(wave), span))
-
-    locked = np.median(settling[-20:]) if whole else offset
     say("correction_ok", int(correction_checks(wave, reference, errors, starts, locked,
                                                step_cycles)))
 
-    predicted = pll.simulate(params, record["v_start"], record["v_zero"], compare[0],
-                             compare.size)["error_s"]
-    last_cycles = min(20, compare.size)
-    say("step_error_pct", stage_loop.step_error_pct(compare, predicted, stage_loop.START_ERROR,
-                                                   last=last_cycles) if whole else
-        100 * float(np.max(np.abs(compare - predicted))) / stage_loop.START_ERROR)
-
+    power_end = reference[-1]
     power = measure.mean_power(wave["time"], -wave["i_vdd"], corner.vdd,
                                power_end - 5 / FREF, power_end)
     say("power_mw", power * 1e3)
 
     trace = {"corner": corner.name, "band": band, "trim": trim, "whole": whole,
-             "settling_ps": list(settling * 1e12),
-             "model_ps": list(pll.simulate(params, v_lock, v_lock, settling[0],
-                                           settling.size)["error_s"] * 1e12),
+             "settling_ps": list(settling * 1e12), "model_ps": list(fitted * 1e12),
              "transistor_ps": list(errors * 1e12), "transistor_model_ps": list(predicted * 1e12)}
     (Path(corner.workdir) / "loop_errors.json").write_text(json.dumps(trace))
 

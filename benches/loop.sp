@@ -75,12 +75,12 @@ ikick tn tp pulse(0 2m 0.1n 50p 50p 0.3n 1)
 * default reltol, as in the oscillator bench, so that both see the same trap error at 50 steps a cycle
 .options method=trap
 .tran 2p {t_stop} 0 {t_max}
-.save v(ref) v(p0) v(tp) v(tn) v(vctrl) i(vdd) v(lockwin)
+.save v(ref) v(p0) v(tp) v(tn) v(vctrl) i(vdd) v(lockwin) v(xpll.xlpf.zero)
 
 .control
 run
 rusage all
 set wr_singlescale
-wrdata loop_wave.txt v(ref) v(p0) v(tp) v(tn) v(vctrl) i(vdd) v(lockwin)
+wrdata loop_wave.txt v(ref) v(p0) v(tp) v(tn) v(vctrl) i(vdd) v(lockwin) v(xpll.xlpf.zero)
 .endc
 .end

@@ -32,7 +32,11 @@ rref refs ref 50
 xbias en nbias iunit vbv0 vbv1 vbv2 vdd vss bias
 xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpfd ref fb pfd_en up dn upb dnb lockwin vdd vss pfd
-xcp up dn upb dnb band2 band3 trim0 trim1 trim2 iunit vctrl pump_en vdd vss cp
+xcp up dn upb dnb band2 band3 trim0 trim1 trim2 iunit_cp pump_out pump_en vdd vss cp
+
+* ammeters for the unit current and the pump's charge per cycle
+viunit iunit iunit_cp 0
+vpump pump_out vctrl 0
 xlpf vctrl vss lpf
 xhold vctrl sel0 sel1 hold vdd vss hold
 
@@ -46,16 +50,20 @@ bdiv fbs 0 v={vdd/2*(1 + tanh(40*sin(2*pi*(f_nom*time + v(dev))/24)))}
 rdiv fbs fb 100
 cfb fb 0 3f
 
+* preset of the control voltage through 10 ohm, let go over 1 ns at t_release; held through the
+* whole run it opens the loop, and the pump's charge per cycle is read at set phase errors
+bpreset vctrl 0 i={(v(vctrl) - v_start) / 10 * (time < t_release ? 1 : (time > t_release + 1e-9 ? 0 : (t_release + 1e-9 - time) / 1e-9))}
+
 .ic v(vctrl)={v_start} v(xlpf.zero)={v_zero} v(dev)=0
 .option rshunt=1e12
 .options method=trap reltol=1e-4
 .tran 2p {t_stop} 0 50p
-.save v(ref) v(fb) v(vctrl) v(dev) v(lockwin)
+.save v(ref) v(fb) v(vctrl) v(dev) v(lockwin) v(xlpf.zero) i(vpump) i(viunit)
 
 .control
 run
 rusage all
 set wr_singlescale
-wrdata loop_wave.txt v(ref) v(fb) v(vctrl) v(dev) v(lockwin)
+wrdata loop_wave.txt v(ref) v(fb) v(vctrl) v(dev) v(lockwin) v(xlpf.zero) i(vpump) i(viunit)
 .endc
 .end

@@ -13,13 +13,20 @@ N = 24
 F_TARGET = N * FREF
 T_MAX = 8.3e-12
 START_ERROR = 20e-12
-ENABLE_AFTER = 100e-9
-PRERUN_STOP = 112e-9
-FREQ_WINDOW = (40e-9, 110e-9)
+ENABLE_AFTER = 50e-9
+PRERUN_STOP = 62e-9
+FREQ_WINDOW = (33e-9, 45e-9)
 STEP_CYCLES = 10
-RELEASE = 80e-9
-WAVES = ["ref", "p0", "tp", "tn", "vctrl", "i_vdd", "lockwin"]
-FIT_WAVES = ["ref", "fb", "vctrl", "dev", "lockwin"]
+RELEASE = 30e-9
+FIT_START = 30e-9
+PUMP_PROBE = (0, 0, 0, 0, 20e-12, 0, 0, 0, 0, 0, 0, 0, 0, -20e-12, 0, 0, 0, 0, 0, 0, 0, 0,
+              10e-12, -10e-12, 0, 0)
+HELD_ERRORS = (-40e-12, -20e-12, 0.0, 20e-12, 40e-12)
+HELD_REPEAT = 3
+MEMORY_LAGS = (0.0, 5e-9, 10e-9, 20e-9, 40e-9, 80e-9)
+MEMORY_HIGHPASS = (25e-9, 50e-9, 100e-9, 200e-9, 400e-9, np.inf)
+WAVES = ["ref", "p0", "tp", "tn", "vctrl", "i_vdd", "lockwin", "zero"]
+FIT_WAVES = ["ref", "fb", "vctrl", "dev", "lockwin", "zero", "i_pump", "i_unit"]
 
 
 def code_bits(band, trim):
@@ -34,6 +41,9 @@ def cycle_counts(tank_edges, divider_edges):
     divider_edges = np.asarray(divider_edges, dtype=float)
     if divider_edges.size < 2:
         raise MeasureError("cycle_counts: fewer than two divider edges")
+    if not (np.all(np.isfinite(tank_edges)) and np.all(np.isfinite(divider_edges))) \
+            or np.any(np.diff(tank_edges) <= 0) or np.any(np.diff(divider_edges) <= 0):
+        raise MeasureError("cycle_counts: edges must be finite and rising in time")
     if tank_edges.size == 0 or tank_edges[0] > divider_edges[0] or tank_edges[-1] < divider_edges[-1]:
         raise MeasureError("cycle_counts: oscillator edges do not span the divider edges")
     positions = np.searchsorted(tank_edges, divider_edges)
@@ -59,6 +69,9 @@ def corrects(errors, vctrl_before, vctrl_after, cycles=10):
     errors = np.asarray(errors, dtype=float)
     if errors.size < cycles or cycles < 3:
         raise MeasureError(f"corrects: {errors.size} cycles, need {max(cycles, 3)}")
+    if not (np.all(np.isfinite(errors[:cycles])) and np.isfinite(vctrl_before)
+            and np.isfinite(vctrl_after)):
+        raise MeasureError("corrects: non-finite error or VCTRL")
     if errors[0] == 0:
         raise MeasureError("corrects: no start error to correct")
     moved = vctrl_after - vctrl_before
@@ -121,6 +134,31 @@ def run_with_reference(corner, deck, name, params, edges, waves):
     return measure.read_wrdata(kept, waves)
 
 
+def held_edge(times, hold):
+    """First edge after the start hold."""
+    later = np.asarray(times, dtype=float)
+    later = later[later > hold]
+    if later.size < 1:
+        raise MeasureError("no divider edge after the start hold")
+    return float(later[0])
+
+
+def next_setting(history, kvco, target=F_TARGET):
+    """VCTRL for the next pre-run: one run corrects by kvco, two runs at
+    different VCTRL by the deck's own slope between them."""
+    if not history:
+        raise MeasureError("next_setting: no run to correct from")
+    v_last, f_last = history[-1]
+    earlier = [item for item in history[:-1] if abs(item[0] - v_last) > 1e-7]
+    slope = kvco
+    if earlier:
+        v_other, f_other = earlier[-1]
+        slope = (f_last - f_other) / (v_last - v_other)
+        if slope * kvco <= 0:
+            raise MeasureError("next_setting: the deck's frequency moves against kvco")
+    return v_last + (target - f_last) / slope
+
+
 class LoopDeck:
     """One corner's whole-transistor loop deck and its runs."""
 
@@ -148,60 +186,57 @@ class LoopDeck:
     def reference_edges(self, wave):
         return measure.crossings(wave["time"], wave["ref"], self.vdd / 2)
 
-    def prerun(self, name, v_start, v_zero):
-        wave = self.run(name, v_start, v_zero, PRERUN_STOP)
+    def held(self, wave):
+        """Frequency of the held oscillator and the first divider edge after the hold."""
         freq = measure.frequency(self.tank_edges(wave), *FREQ_WINDOW)
-        return wave, freq
+        return freq, held_edge(self.divider_edges(wave), ENABLE_AFTER)
 
-    def tune(self, v_start, v_zero, kvco, prerun_limit_hz=50e3, attempts=3):
-        """Pre-runs that bring the held oscillator to the target frequency, and the
-        first divider edge after the start hold."""
-        record = {}
-        freq = None
+    def locked_run(self, name, v_start, kvco, offset, steps, cycles, prerun_limit_hz=50e3,
+                   attempts=3):
+        """A run started in lock with the reference START_ERROR late about the
+        locked error (offset), then moved by steps {cycle: shift}.
+
+        Pre-runs of the hold alone bring the held oscillator within the limit of
+        the target and give P0's first edge after the hold. The run itself then
+        uses the last pre-run's VCTRL unchanged, because a new VCTRL can move
+        the dividers' start by whole tank cycles.
+        """
+        history = []
+        v_run = v_start
         for attempt in range(attempts):
-            wave, freq = self.prerun(f"prerun{attempt}", v_start, v_zero)
-            record[f"prerun{attempt}_freq_hz"] = freq
+            wave = self.run(f"prerun{attempt}", v_run, v_run, PRERUN_STOP)
+            freq, edge = self.held(wave)
+            history.append((v_run, freq))
             if abs(freq - F_TARGET) < prerun_limit_hz or attempt == attempts - 1:
                 break
-            shift = (F_TARGET - freq) / kvco
-            v_start += shift
-            v_zero += shift
-        record["prerun_freq_error_khz"] = (freq - F_TARGET) / 1e3
-        record["v_start"] = v_start
-        record["v_zero"] = v_zero
+            v_run = next_setting(history, kvco)
+        reference = reference_edges(edge + offset + START_ERROR, steps, cycles)
+        wave = self.run(name, v_run, v_run, reference[-1] + 0.5 / FREF, t_en=edge - 5e-9,
+                        edges=reference)
+        freq_run, edge_run = self.held(wave)
+        if abs(edge_run - edge) > 1e-12:
+            raise MeasureError(f"{name}: P0 started {(edge_run - edge) * 1e12:.1f} ps off its pre-run")
+        errors = measure.pair_edges(self.reference_edges(wave), self.divider_edges(wave))
+        record = {"prerun_freq_error_khz": (freq - F_TARGET) / 1e3, "v_start": v_run,
+                  "v_zero": v_run, "t_edge_s": edge, "runs": len(history) + 1,
+                  "first_error_s": errors[0] - offset, "held_freq_hz": freq_run}
+        return record, wave, errors
 
-        edges = self.divider_edges(wave)
-        later = edges[edges > ENABLE_AFTER]
-        if later.size < 1:
-            raise MeasureError("prerun: no divider edge after the start hold")
-        t_edge = later[0]
-        record["t_edge_s"] = t_edge
-        return record
-
-    def settle(self, v_start, v_zero, kvco, cycles, offset=0.0):
+    def settle(self, v_start, kvco, cycles, offset=0.0):
         """The whole settling run from 20 ps off the locked error (offset), followed
         by phase steps of -20 ps and +20 ps started in lock."""
-        record = self.tune(v_start, v_zero, kvco)
-        t_edge = record["t_edge_s"]
-        v_start, v_zero = record["v_start"], record["v_zero"]
         steps = {cycles: -START_ERROR, cycles + STEP_CYCLES: +START_ERROR}
-        total = cycles + 2 * STEP_CYCLES
-        reference = reference_edges(t_edge + offset + START_ERROR, steps, total)
-        wave = self.run("settle", v_start, v_zero, reference[-1] + 0.5 / FREF,
-                        t_en=t_edge - 5e-9, edges=reference)
-        return record, wave, steps
+        record, wave, errors = self.locked_run("settle", v_start, kvco, offset, steps,
+                                               cycles + 2 * STEP_CYCLES)
+        return record, wave, errors, steps
 
-    def ten_cycles(self, v_start, v_zero, kvco, offset=0.0):
+    def ten_cycles(self, v_start, kvco, offset=0.0):
         """Ten reference cycles started in lock: 20 ps late for five, then 20 ps early,
         both about the locked error (offset)."""
-        record = self.tune(v_start, v_zero, kvco)
-        t_edge = record["t_edge_s"]
         half = STEP_CYCLES // 2
-        reference = reference_edges(t_edge + offset + START_ERROR, {half: -2 * START_ERROR},
-                                    STEP_CYCLES)
-        wave = self.run("ten_cycles", record["v_start"], record["v_zero"],
-                        reference[-1] + 0.5 / FREF, t_en=t_edge - 5e-9, edges=reference)
-        return record, wave, half
+        record, wave, errors = self.locked_run("ten_cycles", v_start, kvco, offset,
+                                               {half: -2 * START_ERROR}, STEP_CYCLES)
+        return record, wave, errors, half
 
 
 def fit_polynomial(volts, freqs, centre):
@@ -214,8 +249,109 @@ def fit_polynomial(volts, freqs, centre):
     return f0, k1, k2, k3
 
 
+def cycle_charges(time, current, edges, before=2e-9, after=8e-9):
+    """Charge of current over [edge - before, edge + after] for every edge."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or not np.all(np.isfinite(current)):
+        raise MeasureError("cycle_charges: garbled current waveform")
+    charges = []
+    for edge in edges:
+        begin, end = edge - before, edge + after
+        if begin < time[0] or end > time[-1]:
+            raise MeasureError("cycle_charges: window runs past the waveform")
+        inside = (time > begin) & (time < end)
+        grid = np.concatenate(([begin], time[inside], [end]))
+        charges.append(np.trapezoid(np.interp(grid, time, current), grid))
+    return np.array(charges)
+
+
+def zero_charge(errors, charges):
+    """Phase error at which the pump's net charge per cycle is zero, and the
+    charge per unit error there (A), from a quadratic through the points.
+
+    The charge bends where the other side of the pump takes over, so a straight
+    line through every point first finds the side of zero error that lock is
+    on, and the quadratic takes only the points on that side. The crossing must
+    lie on that side and inside the probed errors.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.ndim != 1:
+        raise MeasureError("zero_charge: errors and charges must be equal-length vectors")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("zero_charge: non-finite error or charge")
+    if np.unique(errors.round(15)).size < 3:
+        raise MeasureError("zero_charge: need at least three distinct errors")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if slope >= 0:
+        raise MeasureError("zero_charge: charge does not fall with the error")
+    keep = errors * -intercept / slope > 0
+    if np.unique(errors[keep].round(15)).size < 3:
+        raise MeasureError("zero_charge: fewer than three errors on the side of the lock")
+    curve = np.polynomial.Polynomial.fit(errors[keep], charges[keep], 2)
+    roots = curve.roots()
+    roots = roots[np.isreal(roots)].real
+    roots = roots[(roots >= errors.min()) & (roots <= errors.max()) & (roots * -intercept / slope > 0)]
+    if roots.size != 1:
+        raise MeasureError("zero_charge: no single zero of the charge inside the probe")
+    crossing = float(roots[0])
+    gain = -float(curve.deriv()(crossing))
+    if gain <= 0:
+        raise MeasureError("zero_charge: charge does not fall with the error")
+    spread = float(np.max(np.abs(charges[keep] - curve(errors[keep]))))
+    return crossing, gain, spread
+
+
+def pump_memory(samples, lag, highpass):
+    """The pump's memory of VCTRL before each pulse: VCTRL of the cycle before,
+    lagged by lag and less its own slow part (time constant highpass), both in
+    reference periods. The same update as the loop model's, one a pulse."""
+    samples = np.asarray(samples, dtype=float)
+    follow = 1.0 - np.exp(-1.0 / lag) if lag > 0 else 1.0
+    drain = 1.0 - np.exp(-1.0 / highpass) if np.isfinite(highpass) else 0.0
+    lagged = slow = samples[0]
+    memory = np.zeros(samples.size)
+    for cycle in range(1, samples.size):
+        lagged, slow = lagged + (samples[cycle - 1] - lagged) * follow, slow + (lagged - slow) * drain
+        memory[cycle] = lagged - slow
+    return memory
+
+
+def pump_response(errors, charges, samples, period=1 / FREF):
+    """Locked error, charge gain and memory of detector and pump from an open-loop run.
+
+    Each cycle's charge is taken as gain times (locked error - error) plus
+    slope times the pump's memory of VCTRL (pump_memory). For each lag and
+    high-pass on a grid the rest is a linear fit, and the best fit is kept.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if not errors.shape == charges.shape == samples.shape or errors.ndim != 1:
+        raise MeasureError("pump_response: errors, charges and VCTRL must be equal-length vectors")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges)) and np.all(np.isfinite(samples))):
+        raise MeasureError("pump_response: non-finite error, charge or VCTRL")
+    if errors.size < 8 or np.unique(errors.round(13)).size < 3:
+        raise MeasureError("pump_response: need eight cycles and three distinct errors")
+    best = None
+    for lag in MEMORY_LAGS:
+        for highpass in MEMORY_HIGHPASS:
+            memory = pump_memory(samples, lag / period, highpass / period)
+            basis = np.column_stack([errors, np.ones(errors.size), memory])
+            solution, *_ = np.linalg.lstsq(basis, charges, rcond=None)
+            spread = float(np.sqrt(np.mean((basis @ solution - charges) ** 2)))
+            if best is None or spread < best[0]:
+                best = (spread, solution, lag, highpass)
+    spread, (rise, intercept, slope), lag, highpass = best
+    if rise >= 0:
+        raise MeasureError("pump_response: charge does not fall with the error")
+    return {"error_s": float(-intercept / rise), "gain_a": float(-rise), "slope_f": float(slope),
+            "lag_s": lag, "highpass_s": highpass, "spread_c": spread}
+
+
 class FitDeck:
-    """Settling run with the oscillator and dividers fitted to their benches."""
+    """Runs with the oscillator and dividers fitted to their benches."""
 
     def __init__(self, corner, band, trim, deck=BENCHES / "loop_fit.sp"):
         self.corner = corner
@@ -223,17 +359,65 @@ class FitDeck:
         self.trim = trim
         self.deck = deck
 
-    def settle(self, poly, centre, cnode, v_lock, cycles, offset=0.0, start=100e-9,
-               name="fit_settle", error=START_ERROR):
+    def run(self, name, poly, centre, cnode, v_lock, reference, t_release, tail=0.5 / FREF):
         f0, k1, k2, k3 = poly
         params = code_bits(self.band, self.trim)
-        reference = start + offset + error + np.arange(cycles) / FREF
-        params.update(v_start=f"{v_lock:.6f}", v_zero=f"{v_lock:.6f}", t_en=f"{start - 5e-9:.6e}",
-                      t_stop=f"{reference[-1] + 0.5 / FREF:.6e}", f_nom=f"{F_TARGET:.6e}",
+        params.update(v_start=f"{v_lock:.6f}", v_zero=f"{v_lock:.6f}",
+                      t_en=f"{reference[0] - 5e-9:.6e}", t_release=f"{t_release:.6e}",
+                      t_stop=f"{reference[-1] + tail:.6e}", f_nom=f"{F_TARGET:.6e}",
                       f0=f"{f0:.9e}", k1=f"{k1:.9e}", k2=f"{k2:.9e}", k3=f"{k3:.9e}",
                       v0=f"{centre:.6f}", cnode=f"{cnode:.6e}")
         data = run_with_reference(self.corner, self.deck, name, params, reference, FIT_WAVES)
         vdd = self.corner.vdd
         edges = measure.crossings(data["time"], data["ref"], vdd / 2)
         feedback = measure.crossings(data["time"], data["fb"], vdd / 2)
-        return data, measure.pair_edges(edges, feedback)
+        if edges.size != len(reference):
+            raise MeasureError(f"{name}: {edges.size} reference edges of {len(reference)}")
+        return data, edges, feedback
+
+    def held_probe(self, centre, cnode, v_lock, guess):
+        """Open loop, VCTRL held at the fitted lock: the pump's charge per cycle at
+        set phase errors about guess gives a first locked error."""
+        # each error is held for HELD_REPEAT cycles and only the last is read, since the
+        # pump's dump node carries a little charge from one cycle's pulse into the next
+        steps = np.repeat(np.concatenate(([0.0], HELD_ERRORS)), HELD_REPEAT)
+        reference = FIT_START + guess + steps + np.arange(steps.size) / FREF
+        data, edges, feedback = self.run("fit_held", (F_TARGET, 0.0, 0.0, 0.0), centre, cnode,
+                                         v_lock, reference, 2 * reference[-1], tail=0.9 / FREF)
+        errors = measure.pair_edges(edges, feedback)
+        charges = cycle_charges(data["time"], data["i_pump"], edges, 2e-9, 8e-9)
+        read = np.arange(2 * HELD_REPEAT - 1, steps.size, HELD_REPEAT)
+        locked, gain, spread = zero_charge(errors[read], charges[read])
+        return {"error_s": locked, "gain_a": gain, "spread_c": spread}
+
+    def pump_probe(self, centre, cnode, v_lock, guess):
+        """Open loop about guess: VCTRL free on the filter, the fitted oscillator
+        held at the target so that the feedback edges keep their times. Single
+        cycles of +-20 ps and +-10 ps among cycles at guess show the pump's charge
+        gain, its locked error and its memory of VCTRL (pump_response). The guess
+        must be near lock, since the charge also follows a slow drift of VCTRL
+        that the memory does not hold."""
+        steps = np.asarray(PUMP_PROBE)
+        reference = FIT_START + guess + steps + np.arange(steps.size) / FREF
+        data, edges, feedback = self.run("fit_pump", (F_TARGET, 0.0, 0.0, 0.0), centre, cnode,
+                                         v_lock, reference, FIT_START - 20e-9, tail=0.9 / FREF)
+        errors = measure.pair_edges(edges, feedback)
+        charges = cycle_charges(data["time"], data["i_pump"], edges, 2e-9, 8e-9)
+        samples = np.interp(edges - 0.1e-9, data["time"], data["vctrl"])
+        skip = 2
+        result = pump_response(errors[skip:], charges[skip:], samples[skip:])
+        quiet = data["time"] < FIT_START - 25e-9
+        result["unit_a"] = float(np.mean(data["i_unit"][quiet]))
+        return result
+
+    def settle(self, poly, centre, cnode, v_lock, cycles, offset=0.0, name="fit_settle",
+               error=START_ERROR):
+        """Closed loop from error off the locked error (offset); the phase errors and
+        VCTRL and the C1 node at the first comparison."""
+        reference = FIT_START + offset + error + np.arange(cycles) / FREF
+        data, edges, feedback = self.run(name, poly, centre, cnode, v_lock, reference,
+                                         FIT_START - 20e-9)
+        errors = measure.pair_edges(edges, feedback)
+        first = min(edges[0], edges[0] - errors[0]) - 10e-12
+        state = {name: float(np.interp(first, data["time"], data[name])) for name in ("vctrl", "zero")}
+        return data, errors, state

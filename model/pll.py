@@ -27,6 +27,10 @@ class LoopParams:
     c1_f: float
     c2_f: float
     reset_s: float = 200e-12
+    dn_extra_s: float = 0.0
+    pulse_slope_f: float = 0.0
+    pulse_lag_s: float = 0.0
+    pulse_highpass_s: float = math.inf
     feedback_delay_s: float = 0.0
     kvco_sign: int = +1
 
@@ -80,10 +84,19 @@ def check(params):
     positive("c2_f", params.c2_f)
     finite("leak_a", params.leak_a)
     finite("reset_s", params.reset_s)
+    finite("dn_extra_s", params.dn_extra_s)
+    finite("pulse_slope_f", params.pulse_slope_f)
+    finite("pulse_lag_s", params.pulse_lag_s)
+    if params.pulse_lag_s < 0 or not params.pulse_highpass_s > 0:
+        raise ValueError("pulse_lag_s must not be negative and pulse_highpass_s must be positive")
     finite("feedback_delay_s", params.feedback_delay_s)
     count("n", params.n, 1)
     if not 0 <= params.reset_s < params.period_s:
         raise ValueError(f"reset_s must lie in [0, {params.period_s:g}) s, not {params.reset_s!r}")
+    if not (0 <= params.reset_s + min(params.dn_extra_s, 0.0)
+            and params.reset_s + abs(params.dn_extra_s) < params.period_s / 2):
+        raise ValueError(f"dn_extra_s {params.dn_extra_s!r} leaves a pulse shorter than zero or "
+                         "longer than half a period")
     if params.feedback_delay_s < 0:
         raise ValueError(f"feedback_delay_s must not be negative, not {params.feedback_delay_s!r}")
     if params.kvco_sign not in (+1, -1):
@@ -295,15 +308,16 @@ def trim_code(delta_counts, scale, m0_weights, target):
     return code, bool(saturated)
 
 
-def simulate(params, v0, vzero0, phase_error0_s, cycles):
+def simulate(params, v0, vzero0, phase_error0_s, cycles, reference_shift_s=None):
     """Edge-by-edge run of the loop from VCTRL = v0 and C1 node = vzero0.
 
-    Reference edge k is at k T. The first divider edge at the PFD is placed so
-    that the first pair's error is phase_error0_s, and the start voltages hold
-    at the earlier of that edge's oscillator crossing and the first reference
-    edge. Per pair k: error_s (reference minus divider edge), vctrl and vzero
-    at reference edge k, and up_s, dn_s on-times of the pulse that pair began.
-    A divider edge that had not come by the end leaves a NaN error.
+    Reference edge k is at k T, moved by reference_shift_s[k] where given. The
+    first divider edge at the PFD is placed so that the first pair's error is
+    phase_error0_s, and the start voltages hold at the earlier of that edge's
+    oscillator crossing and the first reference edge. Per pair k: error_s
+    (reference minus divider edge), vctrl and vzero at reference edge k, and
+    up_s, dn_s on-times of the pulse that pair began. A divider edge that had
+    not come by the end leaves a NaN error.
     """
     check(params)
     finite("v0", v0)
@@ -318,27 +332,41 @@ def simulate(params, v0, vzero0, phase_error0_s, cycles):
     oscillator = Oscillator(params, tuning, network)
 
     references = np.arange(cycles) * period
+    if reference_shift_s is not None:
+        shift = np.asarray(reference_shift_s, dtype=float)
+        if shift.shape != (cycles,) or not np.all(np.isfinite(shift)):
+            raise ValueError(f"reference_shift_s needs {cycles} finite values")
+        references = references + shift
+        if np.any(np.diff(references) < period / 2):
+            raise ValueError("reference_shift_s brings two reference edges within half a period")
     feedbacks = np.full(cycles, np.nan)
     vctrl = np.full(cycles, np.nan)
     vzero = np.full(cycles, np.nan)
     up_s = np.zeros(cycles)
     dn_s = np.zeros(cycles)
 
-    first_crossing = -phase_error0_s - delay
-    time = min(0.0, first_crossing)
-    end = (cycles + 1) * period + abs(phase_error0_s) + delay
+    first_crossing = references[0] - phase_error0_s - delay
+    time = min(references[0], first_crossing)
+    end = references[-1] + 2 * period + abs(phase_error0_s) + delay
     volts, zero = float(v0), float(vzero0)
     pending = deque()
     remaining = None
     up = dn = False
-    reset_end = math.inf
+    up_off = dn_off = math.inf
+    clearing = False
+
+    # the pump's memory of VCTRL, one update a pulse from the VCTRL of the cycle before
+    lag = 1.0 - math.exp(-period / params.pulse_lag_s) if params.pulse_lag_s > 0 else 1.0
+    highpass = 1.0 - math.exp(-period / params.pulse_highpass_s)
+    lagged = slow = float(v0)
+    sampled = deque([float(v0), float(v0)], maxlen=2)
     pulse = 0
     refs_seen = feedbacks_seen = 0
 
     def edge(index, is_reference):
-        nonlocal up, dn, pulse, reset_end
+        nonlocal up, dn, pulse, up_off, dn_off, clearing
         # drop an edge that lands inside the reset pulse, because the flip-flops are held clear
-        if reset_end < math.inf:
+        if clearing:
             return
         if not (up or dn):
             pulse = index
@@ -347,15 +375,18 @@ def simulate(params, v0, vzero0, phase_error0_s, cycles):
         else:
             dn = True
         if up and dn:
-            reset_end = time + params.reset_s
+            clearing = True
+            up_off = time + params.reset_s + max(-params.dn_extra_s, 0.0)
+            dn_off = time + params.reset_s + max(params.dn_extra_s, 0.0)
 
     while not (refs_seen >= cycles and feedbacks_seen >= cycles and not (up or dn)):
         events = [
-            (reset_end, 0),
-            (first_crossing if remaining is None else math.inf, 1),
-            (pending[0] if pending else math.inf, 2),
-            (refs_seen * period if refs_seen < cycles else math.inf, 3),
-            (end, 4),
+            (up_off, 0),
+            (dn_off, 1),
+            (first_crossing if remaining is None else math.inf, 2),
+            (pending[0] if pending else math.inf, 3),
+            (references[refs_seen] if refs_seen < cycles else math.inf, 4),
+            (end, 5),
         ]
         at, kind = min(events)
 
@@ -388,15 +419,18 @@ def simulate(params, v0, vzero0, phase_error0_s, cycles):
             continue
         time = at
 
-        if kind == 4:
+        if kind == 5:
             break
         if kind == 0:
-            up = dn = False
-            reset_end = math.inf
+            up = False
+            up_off = math.inf
         elif kind == 1:
+            dn = False
+            dn_off = math.inf
+        elif kind == 2:
             remaining = float(params.n)
             pending.append(time + delay)
-        elif kind == 2:
+        elif kind == 3:
             pending.popleft()
             if feedbacks_seen < cycles:
                 feedbacks[feedbacks_seen] = time
@@ -405,8 +439,13 @@ def simulate(params, v0, vzero0, phase_error0_s, cycles):
         else:
             vctrl[refs_seen] = volts
             vzero[refs_seen] = zero
+            sampled.append(volts)
             refs_seen += 1
             edge(refs_seen - 1, is_reference=True)
+        if clearing and up_off == math.inf and dn_off == math.inf:
+            clearing = False
+            lagged, slow = lagged + (sampled[0] - lagged) * lag, slow + (lagged - slow) * highpass
+            volts += params.pulse_slope_f * (lagged - slow) / params.c2_f
 
     return {
         "error_s": references - feedbacks,
@@ -429,8 +468,8 @@ def locked_state(params):
 
     vctrl is where the table gives n * fref, and the C1 node sits at the same
     voltage (ripple aside). error_s is the static error that lets the pump
-    cancel the charge of leakage over a period and of up/down mismatch during
-    the reset pulse.
+    cancel the charge of leakage over a period and of up/down mismatch and
+    skew during the reset pulse.
     """
     check(params)
     tuning = Tuning(params)
@@ -445,7 +484,9 @@ def locked_state(params):
     up = pump_current(params.icp_up_a, params, lock)
     down = pump_current(params.icp_dn_a, params, lock)
     sign = params.kvco_sign
-    excess = sign * (up - down) * params.reset_s + params.leak_a * params.period_s
+    up_on = params.reset_s + max(-params.dn_extra_s, 0.0)
+    down_on = params.reset_s + max(params.dn_extra_s, 0.0)
+    excess = sign * (up * up_on - down * down_on) + params.leak_a * params.period_s
     if sign * excess > 0:
         error = sign * excess / down
     else:

@@ -220,6 +220,60 @@ def test_locked_state_balances_charge(leak, expected):
     assert run["error_s"][-1] == pytest.approx(expected, rel=1e-3)
 
 
+@pytest.mark.parametrize("extra, expected", [(40e-12, -40e-12), (-40e-12, 40e-12)])
+def test_pulse_skew_sets_the_locked_error(extra, expected):
+    # dn on 40 ps longer than up through the reset is made up by up leading by 40 ps, and the reverse
+    params = linear_loop(dn_extra_s=extra)
+    vctrl, error = pll.locked_state(params)
+    assert error == pytest.approx(expected, rel=1e-9)
+
+    # the skew's charge comes within the pulse, so the loop sits still from its first cycle
+    run = pll.simulate(params, vctrl, vctrl, expected, 30)
+    assert run["error_s"] == pytest.approx(np.full(30, expected), abs=0.1e-12)
+    assert run["up_s"][5] == pytest.approx(params.reset_s + 40e-12, abs=0.1e-12)
+    assert run["dn_s"][5] == pytest.approx(params.reset_s + 40e-12, abs=0.1e-12)
+
+    # the same static error from a leak leaves a ripple that moves the first cycles
+    leak = -params.kvco_sign * ICP * extra / params.period_s
+    leaky = pll.simulate(linear_loop(leak_a=leak), vctrl, vctrl, expected, 30)
+    assert np.max(np.abs(leaky["error_s"] - expected)) > 0.5e-12
+
+
+def test_reference_step_matches_a_start_error():
+    params = linear_loop()
+    shift = np.where(np.arange(60) >= 10, 5e-12, 0.0)
+    stepped = pll.simulate(params, V_LOCK, V_LOCK, 0.0, 60, reference_shift_s=shift)
+    started = pll.simulate(params, V_LOCK, V_LOCK, 5e-12, 50)
+    assert stepped["error_s"][:10] == pytest.approx(np.zeros(10), abs=1e-18)
+    assert stepped["error_s"][10:] == pytest.approx(started["error_s"], abs=1e-16)
+    assert stepped["reference_s"][10] == pytest.approx(100e-9 + 5e-12, abs=1e-20)
+
+    for bad in (shift[:59], np.where(np.arange(60) == 3, np.nan, shift), np.where(np.arange(60) == 3, 6e-9, 0.0)):
+        with pytest.raises(ValueError):
+            pll.simulate(params, V_LOCK, V_LOCK, 0.0, 60, reference_shift_s=bad)
+
+
+def test_pump_memory_moves_the_response():
+    # a charge that follows VCTRL's recent move changes the loop's response in proportion,
+    # opposite slopes move it opposite ways, and no slope leaves the run alone
+    params = linear_loop()
+    plain = pll.simulate(params, V_LOCK, V_LOCK, 20e-12, 80)["error_s"]
+    idle = pll.simulate(dataclasses.replace(params, pulse_lag_s=20e-9, pulse_highpass_s=50e-9),
+                        V_LOCK, V_LOCK, 20e-12, 80)["error_s"]
+    assert idle == pytest.approx(plain, abs=1e-18)
+    moved = {}
+    for slope in (-0.05e-12, 0.05e-12):
+        run = pll.simulate(dataclasses.replace(params, pulse_slope_f=slope, pulse_lag_s=20e-9,
+                                               pulse_highpass_s=50e-9), V_LOCK, V_LOCK, 20e-12, 80)
+        moved[slope] = run["error_s"] - plain
+    assert np.max(np.abs(moved[0.05e-12])) > 0.1e-12
+    assert moved[0.05e-12] == pytest.approx(-moved[-0.05e-12], abs=0.05 * np.max(np.abs(moved[0.05e-12])))
+
+    # the first pulse sees no memory, so the first two errors are those of the plain loop
+    run = pll.simulate(dataclasses.replace(params, pulse_slope_f=0.5e-12), V_LOCK, V_LOCK, 20e-12, 3)
+    assert run["error_s"][:2] == pytest.approx(plain[:2], abs=1e-18)
+
+
 def test_locked_state_outside_the_table():
     volts = np.linspace(0.35, 1.35, 11)
     with pytest.raises(ValueError):
@@ -299,6 +353,16 @@ def test_bad_parameters_raise():
         linear_loop(kvco_sign=0)
     with pytest.raises(ValueError):
         linear_loop(reset_s=12e-9)
+    with pytest.raises(ValueError):
+        linear_loop(reset_s=200e-12, dn_extra_s=-300e-12)
+    with pytest.raises(ValueError):
+        linear_loop(dn_extra_s=math.inf)
+    with pytest.raises(ValueError):
+        linear_loop(pulse_lag_s=-1e-9)
+    with pytest.raises(ValueError):
+        linear_loop(pulse_highpass_s=0.0)
+    with pytest.raises(ValueError):
+        linear_loop(pulse_slope_f=math.nan)
 
 
 def test_bad_run_arguments_raise():

@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -104,3 +106,156 @@ def test_with_locked_error_sets_the_model_static_error(error):
     v_lock, _ = pll.locked_state(params)
     moved = corner.with_locked_error(params, error, v_lock)
     assert pll.locked_state(moved).error_s == pytest.approx(error, rel=1e-6)
+
+
+def test_counts_and_corrections_refuse_garbled_input():
+    tank = np.arange(0, 1000) / 2.4e9
+    divider = np.arange(1, 40) * 24 / 2.4e9 + 0.1 / 2.4e9
+    with pytest.raises(MeasureError):
+        stage_loop.count_error(tank, np.where(np.arange(39) == 4, np.nan, divider))
+    with pytest.raises(MeasureError):
+        stage_loop.count_error(tank, divider[::-1])
+    settling = 20e-12 * np.cos(0.15 * np.arange(10))
+    with pytest.raises(MeasureError):
+        stage_loop.corrects(np.where(np.arange(10) == 3, np.nan, settling), 0.80, 0.79)
+    with pytest.raises(MeasureError):
+        stage_loop.corrects(settling, 0.80, float("nan"))
+
+
+def test_cycle_charges_known_answer():
+    time = np.linspace(0, 40e-9, 40001)
+    edges = np.array([10e-9, 20e-9, 30e-9])
+    # a 50 ps pulse of 0.5 mA after each edge, 25 fC, the second one twice as long
+    current = np.zeros_like(time)
+    for edge, width in zip(edges, (50e-12, 100e-12, 50e-12)):
+        current[(time >= edge) & (time < edge + width)] = 0.5e-3
+    charges = stage_loop.cycle_charges(time, current, edges)
+    assert charges == pytest.approx([25e-15, 50e-15, 25e-15], rel=0.03)
+    with pytest.raises(MeasureError):
+        stage_loop.cycle_charges(time, current, [35e-9])
+    with pytest.raises(MeasureError):
+        stage_loop.cycle_charges(time, np.where(time > 12e-9, np.nan, current), edges)
+
+
+@pytest.mark.parametrize("locked", [-53e-12, 12e-12])
+def test_zero_charge_finds_the_locked_error(locked):
+    errors = locked + np.array([-35, -15, 5, 25, 45, -35, 5, 45]) * 1e-12
+    charges = -0.6e-3 * (errors - locked) + 2e-3 * (errors - locked) ** 2 / 1e-9
+    # past zero error the other side of the pump takes over and the charge bends away
+    charges = charges - 0.3e-3 * np.where(errors * locked < 0, errors, 0.0)
+    crossing, gain, spread = stage_loop.zero_charge(errors, charges)
+    assert crossing == pytest.approx(locked, abs=0.01e-12)
+    assert gain == pytest.approx(0.6e-3, rel=1e-3)
+    assert spread < 1e-18
+
+    # a charge that rises with the error is the wrong sign, and a zero outside the probe is refused
+    with pytest.raises(MeasureError):
+        stage_loop.zero_charge(errors, -charges)
+    with pytest.raises(MeasureError):
+        stage_loop.zero_charge(errors, charges + 0.6e-3 * 60e-12)
+    with pytest.raises(MeasureError):
+        stage_loop.zero_charge(errors[:2], charges[:2])
+    with pytest.raises(MeasureError):
+        stage_loop.zero_charge(errors, np.where(np.arange(8) == 2, np.nan, charges))
+
+
+def test_pump_memory_known_answer():
+    # a 1 mV step of VCTRL after cycle 2: no lag, so the memory jumps a cycle later and
+    # drains by exp(-1/highpass) a cycle; with a lag it rises first
+    samples = 0.8 + np.where(np.arange(12) >= 2, 1e-3, 0.0)
+    plain = stage_loop.pump_memory(samples, 0.0, 5.0)
+    assert plain[:3] == pytest.approx([0, 0, 0], abs=1e-15)
+    assert plain[3] == pytest.approx(1e-3, rel=1e-9)
+    assert plain[4] == pytest.approx(1e-3 * np.exp(-0.2), rel=1e-9)
+    lagged = stage_loop.pump_memory(samples, 2.0, np.inf)
+    assert lagged[3] == pytest.approx(1e-3 * (1 - np.exp(-0.5)), rel=1e-9)
+    assert lagged[-1] == pytest.approx(1e-3, rel=0.02)
+
+
+@pytest.mark.parametrize("locked, slope", [(-53e-12, 0.8e-12), (12e-12, -0.4e-12)])
+def test_pump_response_recovers_a_known_pump(locked, slope):
+    steps = np.array(stage_loop.PUMP_PROBE)
+    errors = locked + 3e-12 + steps
+    # VCTRL follows the charges on 31 pF, and the charge follows VCTRL through the memory
+    samples, charges = [0.8], []
+    for cycle, error in enumerate(errors):
+        memory = stage_loop.pump_memory(np.array(samples + [samples[-1]]), 2.0, 5.0)[cycle]
+        charges.append(-0.5e-3 * (error - locked) + slope * memory)
+        samples.append(samples[-1] + charges[-1] / 31e-12)
+    result = stage_loop.pump_response(errors, np.array(charges), np.array(samples[:-1]))
+    assert result["error_s"] == pytest.approx(locked, abs=0.01e-12)
+    assert result["gain_a"] == pytest.approx(0.5e-3, rel=1e-3)
+    assert result["slope_f"] == pytest.approx(slope, rel=1e-3)
+    assert (result["lag_s"], result["highpass_s"]) == (20e-9, 50e-9)
+    assert result["spread_c"] < 1e-19
+
+    with pytest.raises(MeasureError):
+        stage_loop.pump_response(errors, -np.array(charges), np.array(samples[:-1]))
+    with pytest.raises(MeasureError):
+        stage_loop.pump_response(errors[:5], np.array(charges[:5]), np.array(samples[:5]))
+    with pytest.raises(MeasureError):
+        stage_loop.pump_response(errors, np.where(np.arange(errors.size) == 4, np.nan, charges),
+                                 np.array(samples[:-1]))
+
+
+def test_held_edge():
+    assert stage_loop.held_edge([95e-9, 99e-9, 109e-9, 119e-9], 100e-9) == pytest.approx(109e-9)
+    with pytest.raises(MeasureError):
+        stage_loop.held_edge([95e-9, 99e-9], 100e-9)
+
+
+def test_next_setting_from_one_and_two_runs():
+    kvco = 50e6
+    # 500 kHz slow at 0.8 V moves up 10 mV, 500 kHz fast down
+    assert stage_loop.next_setting([(0.8, 2.4e9 - 500e3)], kvco) == pytest.approx(0.81)
+    assert stage_loop.next_setting([(0.8, 2.4e9 + 500e3)], kvco) == pytest.approx(0.79)
+    # two runs give the deck's own slope, 60 MHz/V rather than kvco, in either order
+    history = [(0.80, 2.4e9 - 400e3), (0.81, 2.4e9 + 200e3)]
+    assert stage_loop.next_setting(history, kvco) == pytest.approx(0.81 - 0.01 / 3)
+    assert stage_loop.next_setting(history[::-1], kvco) == pytest.approx(0.81 - 0.01 / 3)
+    with pytest.raises(MeasureError):
+        stage_loop.next_setting([], kvco)
+    with pytest.raises(MeasureError):
+        stage_loop.next_setting([(0.80, 2.4e9), (0.81, 2.4e9 - 1e6)], kvco)
+
+
+@pytest.mark.parametrize("error", [-53e-12, 12e-12])
+def test_with_pump_scales_the_side_that_moves(error):
+    from model import pll
+    params = dataclasses.replace(pll.typical_params(), icp_up_a=0.5e-3, icp_dn_a=0.55e-3)
+    probe = {"error_s": error, "gain_a": 0.6e-3, "slope_f": 0.7e-12, "lag_s": 20e-9,
+             "highpass_s": 50e-9}
+    moved, scale = corner.with_pump(params, probe, 0.85)
+    carried = moved.icp_up_a if error < 0 else moved.icp_dn_a
+    assert carried == pytest.approx(0.6e-3)
+    assert scale == pytest.approx(1.2 if error < 0 else 0.6 / 0.55)
+    assert moved.icp_up_a / moved.icp_dn_a == pytest.approx(0.5 / 0.55)
+    assert (moved.pulse_slope_f, moved.pulse_lag_s, moved.pulse_highpass_s) == (0.7e-12, 20e-9, 50e-9)
+
+
+def test_fitted_and_held_oscillators():
+    from model import pll
+    params = pll.typical_params()
+    poly = (2.4e9, 50e6, 4e6, -2e6)
+    fitted = corner.fitted_oscillator(params, poly, 0.85)
+    assert fitted.feedback_delay_s == 0.0
+    tuning = pll.Tuning(fitted)
+    for volts in (0.6, 0.85, 1.1):
+        offset = volts - 0.85
+        assert float(tuning.frequency(volts)) == pytest.approx(
+            2.4e9 + 50e6 * offset + 4e6 * offset**2 - 2e6 * offset**3, rel=1e-12)
+    held = corner.held_oscillator(params, 0.9, 2.4e9 + 1e6)
+    assert float(pll.Tuning(held).frequency(0.9)) == pytest.approx(2.4e9 + 1e6, rel=1e-12)
+    assert pll.kvco_at(held, 0.9) == pytest.approx(pll.kvco_at(params, 0.9))
+
+
+def test_start_state_reads_before_the_earlier_edge():
+    time = np.linspace(0, 200e-9, 20001)
+    wave = {"time": time, "vctrl": 0.8 + 1e6 * np.maximum(time - 100e-9, 0),
+            "zero": np.full_like(time, 0.79)}
+    divider = np.array([90.05e-9, 100.05e-9, 110.05e-9])
+    # the divider edge less its delay comes first, 0.55 ns before the reference
+    vctrl, zero = corner.start_state(wave, np.array([100.0e-9]), divider, 0.6e-9)
+    assert vctrl == pytest.approx(0.8) and zero == pytest.approx(0.79)
+    vctrl, _ = corner.start_state(wave, np.array([100.2e-9]), divider, 0.0)
+    assert vctrl == pytest.approx(0.8 + 1e6 * 0.04e-9, abs=1e-6)
