@@ -163,7 +163,7 @@ def run_model(corner, osc, div, pump):
     return band, trims
 
 
-def cycles_to_settle(params, v_lock, start, limit=1e-12, margin=40, longest=400):
+def cycles_to_settle(params, v_lock, start, limit=1e-12, margin=30, longest=200):
     """Reference cycles the model needs to hold the error under limit, plus a margin."""
     trace = pll.simulate(params, v_lock, v_lock, start, longest)["error_s"]
     locked = np.median(trace[-20:])
@@ -230,9 +230,9 @@ def held_oscillator(params, vctrl, frequency):
 
 
 def start_state(wave, reference, divider, delay):
-    """VCTRL and the C1 node just before the first comparison's earlier edge."""
-    first = min(reference[0], divider[divider > reference[0] - 5e-9][0] - delay) - 10e-12
-    return tuple(float(np.interp(first, wave["time"], wave[name])) for name in ("vctrl", "zero"))
+    """VCTRL and the C1 node over the cycle before the first comparison's earlier edge."""
+    first = min(reference[0], divider[divider > reference[0] - 5e-9][0] - delay)
+    return stage_loop.mean_before(wave, first)
 
 
 def run_loop(corner, osc, div, pump, band, trims, whole=False):
@@ -271,8 +271,11 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
 
     # the settling run with the fitted oscillator, and the model from its start
     _, settling, state = fit.settle(poly, v_lock, cnode, v_fit, cycles, offset)
-    fitted = pll.simulate(fitted_oscillator(params, poly, v_lock), state["vctrl"], state["zero"],
-                          settling[0], settling.size)["error_s"]
+    fitted_params = fitted_oscillator(params, poly, v_lock)
+    fitted = pll.simulate(fitted_params, state["vctrl"], state["zero"], settling[0],
+                          settling.size)["error_s"]
+    forgetful = pll.simulate(dataclasses.replace(fitted_params, pulse_slope_f=0.0), state["vctrl"],
+                             state["zero"], settling[0], settling.size)["error_s"]
     step_fit = stage_loop.step_error_pct(settling, fitted, stage_loop.START_ERROR)
     fitted_run = "_fit" if whole else ""
     say(f"first_error{fitted_run}_ps", (settling[0] - np.median(settling[-20:])) * 1e12)
@@ -326,6 +329,7 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
 
     trace = {"corner": corner.name, "band": band, "trim": trim, "whole": whole,
              "settling_ps": list(settling * 1e12), "model_ps": list(fitted * 1e12),
+             "model_no_memory_ps": list(forgetful * 1e12),
              "transistor_ps": list(errors * 1e12), "transistor_model_ps": list(predicted * 1e12)}
     (Path(corner.workdir) / "loop_errors.json").write_text(json.dumps(trace))
 

@@ -57,7 +57,7 @@ bpreset vctrl 0 i={(v(vctrl) - v_start) / 10 * (time < t_release ? 1 : (time > t
 .ic v(vctrl)={v_start} v(xlpf.zero)={v_zero} v(dev)=0
 .option rshunt=1e12
 .options method=trap reltol=1e-4
-.tran 2p {t_stop} 0 50p
+.tran 2p {t_stop} 0 200p
 .save v(ref) v(fb) v(vctrl) v(dev) v(lockwin) v(xlpf.zero) i(vpump) i(viunit)
 
 .control

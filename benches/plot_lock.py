@@ -17,9 +17,11 @@ def plot(trace, output):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.6), dpi=100,
                                 gridspec_kw={"width_ratios": [3, 1]})
     settling = trace["settling_ps"]
-    label = "transistors" if trace["whole"] else "fitted oscillator and dividers"
-    axes[0].plot(range(len(settling)), settling, marker=".", markersize=3, linewidth=1, label=label)
+    axes[0].plot(range(len(settling)), settling, marker=".", markersize=3, linewidth=1,
+                 label="fitted oscillator and dividers")
     axes[0].plot(range(len(trace["model_ps"])), trace["model_ps"], linewidth=1, label="model")
+    axes[0].plot(range(len(trace["model_no_memory_ps"])), trace["model_no_memory_ps"],
+                 linewidth=1, linestyle="--", label="model, pump without memory")
     locked = sorted(settling[-20:])[10]
     axes[0].axhspan(locked - 1, locked + 1, color="0.85", zorder=0, label="locked ± 1 ps")
     axes[0].set_xlabel("reference cycle")

@@ -23,8 +23,10 @@ PUMP_PROBE = (0, 0, 0, 0, 20e-12, 0, 0, 0, 0, 0, 0, 0, 0, -20e-12, 0, 0, 0, 0, 0
               10e-12, -10e-12, 0, 0)
 HELD_ERRORS = (-40e-12, -20e-12, 0.0, 20e-12, 40e-12)
 HELD_REPEAT = 3
-MEMORY_LAGS = (0.0, 5e-9, 10e-9, 20e-9, 40e-9, 80e-9)
-MEMORY_HIGHPASS = (25e-9, 50e-9, 100e-9, 200e-9, 400e-9, np.inf)
+# the pump's memory is fitted on a grid of lags and fades; longer lags and shorter fades
+# fit a 26-cycle probe about as well and make the model ring where the transistors do not
+MEMORY_LAGS = (0.0, 5e-9, 10e-9, 20e-9)
+MEMORY_HIGHPASS = (50e-9, 100e-9, 200e-9)
 WAVES = ["ref", "p0", "tp", "tn", "vctrl", "i_vdd", "lockwin", "zero"]
 FIT_WAVES = ["ref", "fb", "vctrl", "dev", "lockwin", "zero", "i_pump", "i_unit"]
 
@@ -350,6 +352,17 @@ def pump_response(errors, charges, samples, period=1 / FREF):
             "lag_s": lag, "highpass_s": highpass, "spread_c": spread}
 
 
+def mean_before(wave, first, names=("vctrl", "zero"), span=9e-9, gap=0.5e-9):
+    """Means over [first - gap - span, first - gap] of the named waves. VCTRL carries
+    the tank's ripple, several millivolts at 2.4 GHz, so a single sample will not do."""
+    time = wave["time"]
+    inside = (time > first - gap - span) & (time < first - gap)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("mean_before: too few samples before the first comparison")
+    spread = time[inside][-1] - time[inside][0]
+    return tuple(float(np.trapezoid(wave[name][inside], time[inside]) / spread) for name in names)
+
+
 class FitDeck:
     """Runs with the oscillator and dividers fitted to their benches."""
 
@@ -418,6 +431,5 @@ class FitDeck:
         data, edges, feedback = self.run(name, poly, centre, cnode, v_lock, reference,
                                          FIT_START - 20e-9)
         errors = measure.pair_edges(edges, feedback)
-        first = min(edges[0], edges[0] - errors[0]) - 10e-12
-        state = {name: float(np.interp(first, data["time"], data[name])) for name in ("vctrl", "zero")}
-        return data, errors, state
+        vctrl, zero = mean_before(data, min(edges[0], edges[0] - errors[0]))
+        return data, errors, {"vctrl": vctrl, "zero": zero}

@@ -249,13 +249,18 @@ def test_fitted_and_held_oscillators():
     assert pll.kvco_at(held, 0.9) == pytest.approx(pll.kvco_at(params, 0.9))
 
 
-def test_start_state_reads_before_the_earlier_edge():
-    time = np.linspace(0, 200e-9, 20001)
-    wave = {"time": time, "vctrl": 0.8 + 1e6 * np.maximum(time - 100e-9, 0),
+def test_start_state_averages_the_cycle_before_the_earlier_edge():
+    time = np.linspace(0, 200e-9, 200001)
+    # VCTRL with a 10 mV ripple at 2.4 GHz, which a single sample would catch anywhere
+    ripple = 10e-3 * np.sin(2 * np.pi * 2.4e9 * time)
+    wave = {"time": time, "vctrl": 0.8 + ripple + 1e6 * np.maximum(time - 100e-9, 0),
             "zero": np.full_like(time, 0.79)}
     divider = np.array([90.05e-9, 100.05e-9, 110.05e-9])
-    # the divider edge less its delay comes first, 0.55 ns before the reference
+    # the divider edge less its delay comes first, and the ramp starts after the window
     vctrl, zero = corner.start_state(wave, np.array([100.0e-9]), divider, 0.6e-9)
-    assert vctrl == pytest.approx(0.8) and zero == pytest.approx(0.79)
-    vctrl, _ = corner.start_state(wave, np.array([100.2e-9]), divider, 0.0)
-    assert vctrl == pytest.approx(0.8 + 1e6 * 0.04e-9, abs=1e-6)
+    assert vctrl == pytest.approx(0.8, abs=0.2e-3) and zero == pytest.approx(0.79)
+    # the reference comes first at 120 ns: the window 110.5 to 119.5 ns sits on the 1 mV/ns ramp
+    vctrl, _ = corner.start_state(wave, np.array([120.0e-9]), divider + 30.2e-9, 0.0)
+    assert vctrl == pytest.approx(0.815, abs=0.2e-3)
+    with pytest.raises(MeasureError):
+        stage_loop.mean_before({"time": time[:3], "vctrl": time[:3], "zero": time[:3]}, 100e-9)
