@@ -252,9 +252,9 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
     levels = sorted((hold[name], osc["cnode_f"][f"v{name}"]) for name in ("lo", "mid", "hi"))
     cnode = float(np.interp(v_fit, *zip(*levels)))
     fit = stage_loop.FitDeck(corner, band, trim)
-    held = fit.held_probe(v_lock, cnode, v_fit, model_error)
-    say("locked_error_held_ps", held["error_s"] * 1e12)
-    probe = fit.pump_probe(v_lock, cnode, v_fit, held["error_s"])
+    centre = fit.held_probe(v_lock, cnode, v_fit, model_error)["error_s"]
+    say("locked_error_held_ps", centre * 1e12)
+    probe = fit.pump_probe(v_lock, cnode, v_fit, centre)
     offset = probe["error_s"]
     say("locked_error_ps", offset * 1e12)
     say("pump_unit_ua", probe["unit_a"] * 1e6)

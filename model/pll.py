@@ -28,6 +28,7 @@ class LoopParams:
     c2_f: float
     reset_s: float = 200e-12
     dn_extra_s: float = 0.0
+    # pump's memory of VCTRL: charge a pulse per volt, its lag and its fade
     pulse_slope_f: float = 0.0
     pulse_lag_s: float = 0.0
     pulse_highpass_s: float = math.inf
@@ -318,6 +319,10 @@ def simulate(params, v0, vzero0, phase_error0_s, cycles, reference_shift_s=None)
     (reference minus divider edge), vctrl and vzero at reference edge k, and
     up_s, dn_s on-times of the pulse that pair began. A divider edge that had
     not come by the end leaves a NaN error.
+
+    At the end of each pulse the pump's memory adds pulse_slope_f times the
+    VCTRL of the cycle before, lagged by pulse_lag_s and less its part slower
+    than pulse_highpass_s.
     """
     check(params)
     finite("v0", v0)
