@@ -15,7 +15,7 @@ vhold_supply VDD_HOLD 0 {vdd}
 xfilter VCTRL 0 lpf
 xpump 0 0 VDD VDD 0 0 0 0 0 iunit VCTRL 0 VDD 0 cp
 iunit VDD iunit 20u
-xosc_share VCTRL 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pf, the oscillator share
+xosc_share VCTRL 0 sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.71 pf, the oscillator's largest share
 
 * two released holds, pins held at the ends of the window
 xoff pin_lo 0 0 0 VDD 0 hold
@@ -26,6 +26,12 @@ vpin_hi pin_hi 0 1.35
 * filter alone for its admittance
 vprobe probe 0 dc 0 ac 1
 xprobe probe 0 lpf
+
+* enabled idle pump and released hold for their share of the vctrl node
+vload load 0 dc {0.4722*vdd} ac 1
+iunit_load VDD iunit_load 20u
+xload_pump 0 0 VDD VDD 0 VDD 0 0 VDD iunit_load load VDD VDD 0 cp
+xload_hold load 0 0 0 VDD 0 hold
 
 .option method=trap
 .tran 0.5n 8u
@@ -42,5 +48,7 @@ ac dec 1 1k 1g
 let conductance = -real(i(vprobe))
 let susceptance = -imag(i(vprobe))
 wrdata lpf_ac.txt conductance susceptance
+let load_susceptance = -imag(i(vload))
+wrdata load_ac.txt load_susceptance
 .endc
 .end

@@ -36,7 +36,7 @@ xlogic LOCKWIN 0 0 VDD VDD lockwin_load sky130_fd_sc_hd__inv_1
 rhold vctrl_tr vhold 10
 vhold vhold 0 {0.4722*vdd}
 
-.option method=trap
+.option method=trap reltol=1e-4
 .control
 tran 1p 215n 0 20p
 wrdata pump_pfd.txt v(REF) v(FB) v(UP) v(DN) v(UPB) v(DNB) v(LOCKWIN) i(vhold) i(vpfd_supply) i(vcp_supply)

@@ -33,9 +33,15 @@ CYCLE_ERRORS = [0, 0, 0, 100e-12, -100e-12, 50e-12, -50e-12, 20e-12, -20e-12, 10
 COINCIDENT_CYCLE = 2
 LINEAR_CYCLES = range(2, 14)
 LOCKWIN_CASES = {"late_3ns": 14, "early_3ns": 16, "late_0p2ns": 18, "early_0p2ns": 19}
+ONE_SIDED_CYCLES = {"up": 14, "dn": 16}
 CHARGE_WINDOW = (-4e-9, 6e-9)
+CHARGE_SPAN = 51e-12
+CHARGE_POINTS = {"m50ps": -50e-12, "m20ps": -20e-12, "m10ps": -10e-12, "m5ps": -5e-12, "0ps": 0.0,
+                 "p5ps": 5e-12, "p10ps": 10e-12, "p20ps": 20e-12, "p50ps": 50e-12}
 LOCKWIN_READ = 8e-9
 QUIET_SPAN = (5e-9, 35e-9)
+PFD_CODE = (2, 4)
+LOAD_FREQUENCY = 10e6
 HOLD_STEPS = [(2e-6, 4e-6), (4e-6, 6e-6), (6e-6, 8e-6)]
 HOLD_SAMPLE = {"mid": 1.99e-6, "lo": 3.99e-6, "hi": 5.99e-6}
 
@@ -152,20 +158,6 @@ def trim_steps(currents):
     return 100 * float(np.max(steps)), float(currents[-1] / currents[0]), bool(np.all(steps > 0))
 
 
-def pulse_widths(time, value, level):
-    """High times of a logic waveform: each rising crossing to the next falling one."""
-    rises = measure.crossings(time, value, level, "rise")
-    falls = measure.crossings(time, value, level, "fall")
-    widths = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if later.size:
-            widths.append(later[0] - rise)
-    if not widths:
-        raise MeasureError("pulse_widths: no complete pulse")
-    return np.array(widths)
-
-
 def cycle_charges(time, current, edges, window=CHARGE_WINDOW):
     """Charge of current over [edge + window[0], edge + window[1]] for every edge."""
     time = np.asarray(time, dtype=float)
@@ -191,6 +183,91 @@ def charge_fit(errors, charges, span):
         raise MeasureError("charge_fit: too few distinct errors in the span")
     slope, intercept = np.polyfit(errors[keep], charges[keep], 1)
     return float(slope), float(intercept)
+
+
+def static_offset(errors, charges, span=CHARGE_SPAN):
+    """Phase error at which the net charge per cycle is zero, and the slope there.
+
+    Both come from a line through the cycles with |error| <= span. A slope that is not
+    positive (the pump pushing the wrong way) or a zero beyond twice the span fails.
+    """
+    slope, intercept = charge_fit(errors, charges, span)
+    if slope <= 0:
+        raise MeasureError("static_offset: the net charge does not rise with the phase error")
+    offset = -intercept / slope
+    if abs(offset) > 2 * span:
+        raise MeasureError(f"static_offset: zero at {offset * 1e12:.1f} ps, beyond the fitted span")
+    return float(offset), float(slope)
+
+
+def charge_points(errors, charges, points=CHARGE_POINTS, tolerance=2e-12):
+    """Net charge at each named phase error, the mean where several cycles share one."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    found = {}
+    for name, error in points.items():
+        near = np.abs(errors - error) <= tolerance
+        if not np.any(near):
+            raise MeasureError(f"charge_points: no cycle at {error * 1e12:.0f} ps")
+        found[name] = float(np.mean(charges[near]))
+    return found
+
+
+def switch_windows(time, up, upb, dn, dnb, edge, level, limit=2e-9):
+    """How long each side of the pump steers into VCTRL after a coincident edge.
+
+    The up switches are pfets, so current reaches VCTRL from the rise of UP (dump switch off)
+    to the rise of UPB (output switch off). The dn switches are nfets: from the fall of DNB to
+    the fall of DN. Returns the up width, the dn width and the up start minus the dn start.
+    """
+    def first(value, direction, after):
+        hits = measure.crossings(time, value, level, direction)
+        hits = hits[(hits > after) & (hits < edge + limit)]
+        if hits.size == 0:
+            raise MeasureError(f"switch_windows: no {direction} within {limit * 1e9:.0f} ns of the edge")
+        return hits[0]
+
+    up_start = first(up, "rise", edge)
+    up_stop = first(upb, "rise", up_start)
+    dn_start = first(dnb, "fall", edge)
+    dn_stop = first(dn, "fall", dn_start)
+    return float(up_stop - up_start), float(dn_stop - dn_start), float(up_start - dn_start)
+
+
+def turn_on_time(time, current, start, sign, plateau=(1e-9, 2e-9), fraction=0.9):
+    """Time from a switch edge until the pump current first reaches 90 % of its plateau.
+
+    sign is +1 for UP (current into VCTRL) and -1 for DN. The plateau is the mean current
+    over the given span after start, so the pulse must be longer than that span.
+    """
+    time = np.asarray(time, dtype=float)
+    current = sign * np.asarray(current, dtype=float)
+    inside = (time >= start + plateau[0]) & (time <= start + plateau[1])
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("turn_on_time: plateau not covered by the waveform")
+    level = fraction * float(np.mean(current[inside]))
+    if level <= 0:
+        raise MeasureError("turn_on_time: no current of the expected sign on the plateau")
+    rising = (time >= start) & (time <= start + plateau[0])
+    times, values = time[rising], current[rising]
+    hits = np.nonzero(values >= level)[0]
+    if times.size < 2 or hits.size == 0:
+        raise MeasureError("turn_on_time: the current never reaches its plateau")
+    k = hits[0]
+    if k == 0:
+        return 0.0
+    crossing = times[k - 1] + (level - values[k - 1]) * (times[k] - times[k - 1]) / (values[k] - values[k - 1])
+    return float(crossing - start)
+
+
+def load_capacitance(frequency, susceptance, at=LOAD_FREQUENCY):
+    """Capacitance of an admittance at one frequency, interpolated on a log scale."""
+    frequency = np.asarray(frequency, dtype=float)
+    susceptance = np.asarray(susceptance, dtype=float)
+    if frequency.size < 2 or np.any(frequency <= 0) or not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError("load_capacitance: the sweep does not cover the frequency")
+    capacitance = susceptance / (2 * np.pi * frequency)
+    return float(np.interp(np.log(at), np.log(frequency), capacitance))
 
 
 def settle_time(time, value, start, stop, fraction=0.01):
@@ -280,6 +357,8 @@ def run(corner):
     results["leak_a"] = float(np.max(np.abs(idle_amps)))
     _, disabled_amps = labelled_sweep(log, "disabled")
     results["disabled_a"] = float(np.max(np.abs(disabled_amps)))
+    design = [results[f"icp_{side}_a"][PFD_CODE][1] for side in ("up", "dn")]
+    results["icp_design_a"] = float(np.mean(design))
 
     corner.run(BENCHES / "pump_pfd.sp", "pump_pfd")
     wave = measure.read_wrdata(corner.workdir / "pump_pfd.txt",
@@ -297,17 +376,24 @@ def run(corner):
     cycles = list(LINEAR_CYCLES)
     results["charge_gain"], results["charge_offset_c"] = charge_fit(errors[cycles], charges[cycles], 101e-12)
     results["charge_gain_small"], _ = charge_fit(errors[cycles], charges[cycles], 21e-12)
-    edge = refs[COINCIDENT_CYCLE]
-    up_widths = pulse_widths(time, wave["up"], vdd / 2)
-    dn_widths = pulse_widths(time, wave["dn"], vdd / 2)
-    up_rises = measure.crossings(time, wave["up"], vdd / 2, "rise")
-    index = int(np.argmin(np.abs(up_rises - edge)))
-    dn_rises = measure.crossings(time, wave["dn"], vdd / 2, "rise")
-    dn_index = int(np.argmin(np.abs(dn_rises - edge)))
-    if abs(up_rises[index] - edge) > 1e-9 or abs(dn_rises[dn_index] - edge) > 1e-9:
-        raise MeasureError("pump_pfd: no reset pulse at the coincident edge")
-    results["reset_pulse_s"] = float(0.5 * (up_widths[index] + dn_widths[dn_index]))
-    results["reset_pulse_up_s"], results["reset_pulse_dn_s"] = float(up_widths[index]), float(dn_widths[dn_index])
+    results["static_offset_s"], results["charge_slope_a"] = static_offset(errors[cycles], charges[cycles])
+    results["charge_slope_ratio"] = results["charge_slope_a"] / results["icp_design_a"]
+    results["charge_per_cycle_c"] = charge_points(errors[cycles], charges[cycles])
+
+    up_width, dn_width, skew = switch_windows(time, wave["up"], wave["upb"], wave["dn"], wave["dnb"],
+                                              refs[COINCIDENT_CYCLE], vdd / 2)
+    results["reset_pulse_s"] = 0.5 * (up_width + dn_width)
+    results["reset_pulse_up_s"], results["reset_pulse_dn_s"] = up_width, dn_width
+    results["reset_mismatch_s"], results["reset_skew_s"] = up_width - dn_width, skew
+
+    # one-sided cycles: up alone after the reference edge, dn alone after the feedback edge
+    up_on = measure.crossings(time, wave["upb"], vdd / 2, "fall")
+    up_on = up_on[up_on > refs[ONE_SIDED_CYCLES["up"]]][0]
+    dn_on = measure.crossings(time, wave["dn"], vdd / 2, "rise")
+    dn_on = dn_on[dn_on > feedbacks[ONE_SIDED_CYCLES["dn"]]][0]
+    results["pump_turn_on_s"] = max(turn_on_time(time, wave["hold"], up_on, +1),
+                                    turn_on_time(time, wave["hold"], dn_on, -1))
+    results["dead_zone_margin_s"] = min(up_width, dn_width) - results["pump_turn_on_s"]
     results["lockwin"] = lockwin_flags(time, wave["lockwin"], refs, LOCKWIN_CASES, vdd / 2)
     pfd_power = measure.mean_power(time, -wave["pfd"], vdd, *QUIET_SPAN)
     cp_power = measure.mean_power(time, -wave["cp"], vdd, *QUIET_SPAN)
@@ -324,6 +410,9 @@ def run(corner):
     admittance = measure.read_wrdata(corner.workdir / "lpf_ac.txt", ["conductance", "susceptance"])
     results["r1_ohm"], results["c1_f"], results["c2_f"] = filter_values(
         admittance["time"], admittance["conductance"], admittance["susceptance"])
+    results["zero_hz"] = 1 / (2 * np.pi * results["r1_ohm"] * results["c1_f"])
+    load = measure.read_wrdata(corner.workdir / "load_ac.txt", ["susceptance"])
+    results["vctrl_load_f"] = load_capacitance(load["time"], load["susceptance"])
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     results["cpu_s"] = (usage.ru_utime + usage.ru_stime) - (start.ru_utime + start.ru_stime)

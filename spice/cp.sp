@@ -37,33 +37,35 @@ xtrimout2sw trim_out2_s VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0
 xtrimout2sel NB TRIM2 trim_out2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
 
 * sink reference and output
-xnbias NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ ratio 10.5 to the sink, 10 um fingers
+xnbias NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ ratio 18 to the sink, 5 um fingers
 xnboff NB enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sink off
-xsink sink NB VSS VSS sky130_fd_pr__nfet_01v8 w=630 l=2 nf=63 ad=92.8 as=92.8 pd=658.56 ps=658.56 $ 0.58 ma at band 8, vdsat near 0.15 v
-xdnon VCTRL DN sink VSS sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=3 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ about 30 ohm at 0.35 v
-xdnoff dump DNB sink VSS sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=3 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ matches dnon
+xsink sink NB VSS VSS sky130_fd_pr__nfet_01v8 w=540 l=1 nf=108 ad=78.3 as=79.75 pd=571.32 ps=581.9 $ 1.0 ma at band 8, vdsat near 0.15 v
+xdnon VCTRL DN sink VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 0.12 v drop at 0.35 v, narrow for little gate charge
+xdnoff dump DNB sink VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matches dnon
+xsinkcap sink VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pf, holds the node still through the switch edges
 
 * source output
-xsource source PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=630 l=1 nf=63 ad=92.8 as=92.8 pd=658.56 ps=658.56 $ lvt keeps pg near 1 v, long for flicker
-xupon VCTRL UPB source VDD sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06 $ about 60 ohm at 1.35 v and 1.71 v
-xupoff dump UP source VDD sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06 $ matches upon
+xsource source PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1080 l=0.5 nf=108 ad=156.6 as=159.5 pd=1111.32 ps=1131.9 $ lvt and wide, holds 1 ma up to 1.35 v at 1.71 v
+xupon VCTRL UPB source VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ 0.11 v drop at 1.35 v and 1.71 v, narrow for little gate charge
+xupoff dump UP source VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ matches upon
 xpgoff PG EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the source off
+xsourcecap source VDD sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pf, holds the node still through the switch edges
 
-* replica at 1/10.5 with both switches on
-xrepsink rep_sink NB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ sink fingers
-xrepdn rep VDD rep_sink VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch scaled 1/10.5
-xrepup rep VSS rep_source VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch scaled 1/10.5
-xrepsource rep_source PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ source fingers
+* replica at 1/18 with both switches on
+xrepsink rep_sink NB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ sink fingers
+xrepdn rep VDD rep_sink VSS sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ switch scaled 1/18
+xrepup rep VSS rep_source VDD sky130_fd_pr__pfet_01v8 w=2.67 l=0.15 nf=1 ad=0.7743 as=0.7743 pd=5.92 ps=5.92 $ switch scaled 1/18
+xrepsource rep_source PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ source fingers
 xrepcap rep VSS sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 $ 8 pf, dominant pole of the replica loop
 
-* source gate: a diode at 1/21 of the source fed by a 1/21 copy of the sink, trimmed by
+* source gate: a diode at 1/36 of the source fed by a 1/36 copy of the sink, trimmed by
 * two transconductors whose outputs cancel at PG when the replica sits at vctrl
 * the transconductors see vctrl through 100 ns so that pulses and fast steps on vctrl
 * do not move pg before the replica can follow
 xslowr VCTRL vctrl_slow VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm
 xslowc vctrl_slow VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pf
-xpgdiode PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 1/21 of the source
-xpgbase PG NB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 1/21 of the sink
+xpgdiode PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 1/36 of the source
+xpgbase PG NB VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 1/36 of the sink
 xntail ntail IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ 25 ua
 xnrep nrep rep ntail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ works above 0.65 v
 xnref PG vctrl_slow ntail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ works above 0.65 v
@@ -90,7 +92,7 @@ xdumppplus dump_pload VCTRL dump_ptail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.
 xdumppminus dump dump dump_ptail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pmos input half
 xdumppload dump_pload dump_pload VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ mirror load
 xdumppmirror dump dump_pload VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ mirror load
-xdumpcap dump VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pf, absorbs unbalanced pulses
+xdumpcap dump VSS sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 $ 8 pf, absorbs one-sided pulses of 1 ma
 
 * amplifier bias and enable
 xpbiasfeed PBIAS IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ 12.5 ua

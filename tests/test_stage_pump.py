@@ -84,14 +84,6 @@ def square(time, starts, width, high=1.8):
     return value
 
 
-def test_pulse_widths_known_answer():
-    time = np.linspace(0, 40e-9, 40001)
-    widths = stage_pump.pulse_widths(time, square(time, [5e-9, 15e-9], 0.5e-9), 0.9)
-    assert widths == pytest.approx([0.5e-9, 0.5e-9], abs=2e-12)
-    with pytest.raises(MeasureError):
-        stage_pump.pulse_widths(time, np.zeros_like(time), 0.9)
-
-
 def test_cycle_charges_and_fit_sign():
     time = np.linspace(0, 100e-9, 100001)
     edges = np.array([10e-9, 30e-9, 50e-9, 70e-9])
@@ -159,3 +151,81 @@ def test_labelled_sweep_garbled_raises():
     assert amps[1] == pytest.approx(-2e-12)
     with pytest.raises(MeasureError):
         stage_pump.labelled_sweep('"idle volts 0.35 0.85"\n"idle amps 1e-12"', "idle")
+
+
+def line_charges(errors, current, offset):
+    return current * (np.asarray(errors) - offset)
+
+
+def test_static_offset_known_zero_both_signs():
+    errors = np.array([0, 0, 0, 100, -100, 50, -50, 20, -20, 10, -10, 5, -5]) * 1e-12
+    for offset in (7e-12, -4e-12):
+        found, slope = stage_pump.static_offset(errors, line_charges(errors, 1.0e-3, offset))
+        assert found == pytest.approx(offset, abs=1e-15)
+        assert slope == pytest.approx(1.0e-3, rel=1e-9)
+    # the 100 ps cycles lie outside the span and must not pull the fit
+    bent = line_charges(errors, 1.0e-3, 0.0) + np.where(np.abs(errors) > 60e-12, 30e-15, 0.0)
+    assert stage_pump.static_offset(errors, bent)[0] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_static_offset_wrong_sign_or_far_zero_raise():
+    errors = np.array([-50, -20, 0, 20, 50]) * 1e-12
+    with pytest.raises(MeasureError):
+        stage_pump.static_offset(errors, -line_charges(errors, 1.0e-3, 0.0))
+    with pytest.raises(MeasureError):
+        stage_pump.static_offset(errors, line_charges(errors, 1.0e-3, 150e-12))
+
+
+def test_charge_points_named_errors():
+    errors = np.array([0, 0, 50, -50, 20, -20, 10, -10, 5, -5]) * 1e-12 + 0.4e-12
+    charges = line_charges(errors, 1.0e-3, 0.0)
+    found = stage_pump.charge_points(errors, charges)
+    assert found["p50ps"] == pytest.approx(50.4e-15, rel=1e-9)
+    assert found["m20ps"] == pytest.approx(-19.6e-15, rel=1e-9)
+    assert found["0ps"] == pytest.approx(0.4e-15, rel=1e-9)
+    with pytest.raises(MeasureError):
+        stage_pump.charge_points(errors[:-1], charges[:-1])
+
+
+def step(time, start, stop, rising=True, high=1.8):
+    """High between start and stop (rising) or low there (not rising), 20 ps edges."""
+    inside = np.clip((time - start) / 20e-12, 0, 1) * np.clip((stop - time) / 20e-12, 0, 1)
+    return high * inside if rising else high * (1 - inside)
+
+
+def test_switch_windows_known_widths_and_skew():
+    time = np.linspace(0, 3e-9, 30001)
+    edge = 0.2e-9
+    up = step(time, 0.45e-9, 0.70e-9)
+    upb = step(time, 0.42e-9, 0.73e-9, rising=False)
+    dn = step(time, 0.40e-9, 0.68e-9)
+    dnb = step(time, 0.44e-9, 0.65e-9, rising=False)
+    up_width, dn_width, skew = stage_pump.switch_windows(time, up, upb, dn, dnb, edge, 0.9)
+    # mid-level crossings 10 ps into each edge: UP rises at 0.46 ns and UPB at 0.72 ns,
+    # DNB falls at 0.45 ns and DN at 0.67 ns
+    assert up_width == pytest.approx(0.26e-9, abs=0.5e-12)
+    assert dn_width == pytest.approx(0.22e-9, abs=0.5e-12)
+    assert skew == pytest.approx(0.01e-9, abs=0.5e-12)
+    with pytest.raises(MeasureError):
+        stage_pump.switch_windows(time, np.zeros_like(time), upb, dn, dnb, edge, 0.9)
+
+
+def test_turn_on_time_exponential_both_sides():
+    time = np.linspace(0, 3e-9, 30001)
+    start, tau = 0.5e-9, 20e-12
+    rise = np.where(time < start, 0.0, 1.0e-3 * (1 - np.exp(-(time - start) / tau)))
+    assert stage_pump.turn_on_time(time, rise, start, +1) == pytest.approx(tau * np.log(10), rel=1e-2)
+    assert stage_pump.turn_on_time(time, -0.5 * rise, start, -1) == pytest.approx(tau * np.log(10), rel=1e-2)
+    with pytest.raises(MeasureError):
+        stage_pump.turn_on_time(time, rise, start, -1)
+    with pytest.raises(MeasureError):
+        stage_pump.turn_on_time(time, rise, 2.5e-9, +1)
+
+
+def test_load_capacitance_interpolates_and_refuses_outside():
+    frequency = 10.0 ** np.arange(3, 10)
+    susceptance = 2 * np.pi * frequency * np.where(frequency < 5e6, 0.8e-12, 0.1e-12)
+    assert stage_pump.load_capacitance(frequency, susceptance, 10e6) == pytest.approx(0.1e-12)
+    assert stage_pump.load_capacitance(frequency, susceptance, 1e6) == pytest.approx(0.8e-12)
+    with pytest.raises(MeasureError):
+        stage_pump.load_capacitance(frequency, susceptance, 1e10)
