@@ -288,16 +288,26 @@ def zero_charge(errors, charges):
     slope, intercept = np.polyfit(errors, charges, 1)
     if slope >= 0:
         raise MeasureError("zero_charge: charge does not fall with the error")
-    keep = errors * -intercept / slope > 0
+    guess = -intercept / slope
+    keep = errors * guess > 0
     if np.unique(errors[keep].round(15)).size < 3:
-        raise MeasureError("zero_charge: fewer than three errors on the side of the lock")
-    curve = np.polynomial.Polynomial.fit(errors[keep], charges[keep], 2)
-    roots = curve.roots()
-    roots = roots[np.isreal(roots)].real
-    roots = roots[(roots >= errors.min()) & (roots <= errors.max()) & (roots * -intercept / slope > 0)]
-    if roots.size != 1:
+        # lock within the probe's step of zero error: both sides of the pump act there, and
+        # the matched detector keeps them within a few percent, so one straight line serves
+        keep = np.ones(errors.size, dtype=bool)
+        curve = np.polynomial.Polynomial.fit(errors, charges, 1)
+    else:
+        curve = np.polynomial.Polynomial.fit(errors[keep], charges[keep], 2)
+
+    # newton from the straight line's crossing, since a nearly straight quadratic has one
+    # root far outside and loses the other to rounding in the companion matrix
+    crossing = guess
+    for _ in range(50):
+        slope_there = float(curve.deriv()(crossing))
+        if slope_there == 0:
+            break
+        crossing -= float(curve(crossing)) / slope_there
+    if not (abs(float(curve(crossing))) < 1e-21 and errors.min() <= crossing <= errors.max()):
         raise MeasureError("zero_charge: no single zero of the charge inside the probe")
-    crossing = float(roots[0])
     gain = -float(curve.deriv()(crossing))
     if gain <= 0:
         raise MeasureError("zero_charge: charge does not fall with the error")

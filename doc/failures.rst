@@ -30,10 +30,36 @@ VCTRL node capacitance read as 6.9 pF
 Unit-current amplifier out of headroom
    A follower output stage saturated. The amplifier now drives a PMOS directly.
 
-Hot start-up margin (open)
-   At ss_125C_1v71, band 15, the loaded tank's Rp is 148 Ohm and gm·Rp/2 is 1.27, so the tank grows with a
-   time constant of about 3 ns and the 10 ns tuning points read it as dead. About 1.6 times the pair's gm
-   is needed.
+Hot start-up margin
+   Band 15's loaded Rp was held down by the short pair's output conductance and the bank switches as well
+   as the hot coil, so gm·Rp/2 was 1.27 at ss_125C_1v71. The pair is now 200/0.25 um, the switches are
+   twice as wide and the tail is 7 mA at start. gm·Rp/2 is at least 2.17 at both hot corners.
+
+Cold swing past the oxide limit
+   With the tail sized for the hot corners, the cold corners' low-loss coil drove the tank to 1.0 V a side,
+   and the top varactor section reached 2.34 V against its channel. An amplitude loop now trims the upper
+   part of the tail, and the top section's coupling is 0.9 pF.
+
+Off bank switches at 2.3 V
+   Off nodes pulled to VDD swung to VDD plus the swing against a grounded gate. They are now pulled to a
+   divider near 0.9 V through nfets driven by local inverters.
+
+Fixed temperature varactor not enough
+   The tank drifted nearly the same number of MHz in every band (32 to 34 MHz over -40 to 125 C) because
+   the coil's loss pulls the low bands more, while a fixed capacitance step moves band 0 1.5 times as far
+   as band 15. Part of the compensation now sits on each bank unit and counts only when its bit is on.
+
+Start-up run without its kick
+   At ss_125C_1v71 the first operating point fell back to source stepping, which drops ``.ic``. Band 0
+   then started from numerical noise and took 6.1 ns instead of about 2.9 ns. The deck now gives the bias
+   loops' levels as guesses, and the stage refuses a point that does not start 1 mV off balance.
+
+Tuning points on the wrong bias state
+   Once the tuning decks converged their operating points, every point after the first solved its
+   operating point from the previous point's running tank and landed on another bias state, with about
+   2 mA more in the core and a nearly flat tuning curve. Each point is now reset before its operating
+   point. The node-capacitance deck had the same fault, and at ff_m40C_1v89 its third level started from
+   1.78 V of VCTRL.
 
 Dividers
 --------
@@ -98,12 +124,64 @@ Correction check too strict after a reversal
 Loop model
 ----------
 
+Detector skew modelled as a leak
+   The detector's 40 ps DN skew and the pump's zero-error charge entered the model as a continuous
+   current. This gave a VCTRL ripple that the circuit lacks and moved the model's first cycles by 2 ps,
+   so the model lagged the fitted settling run. The skew is now a DN extension inside the pulse, and the
+   model starts from the deck's own VCTRL and C1 node.
+
+Pump bench unit current
+   The pump bench feeds 20 uA into IUNIT, but the bias block gives 15.8 uA at ss_125C_1v71, so the
+   model's pump was 27 % strong there and the model missed the slow corner's settling by half the step.
+   The loop bench now measures the pump's charge gain in open loop in the fitted deck, with the bias
+   block's own current. The model bench's bandwidth and margin rows still take the pump at 20 uA (open).
+
+Pump memory of VCTRL (open)
+   The pump's charge each pulse follows VCTRL's recent moves, 0.7 to 0.9 fC/mV over 10 to 100 ns, which
+   takes damping away. At ss_125C_1v71 the fitted loop still rings after 200 cycles. The model now carries
+   the memory, fitted from single-cycle kicks of ±20 ps; the fix belongs in the pump's dump follower or
+   the slow VCTRL path of its replica.
+
+VCTRL correction moved the dividers' start
+   A 10 mV change of the preset VCTRL shifted P0's first edge by four tank cycles, because the dividers'
+   start depends on the tank's first swings. The final transistor run now reuses a pre-run's VCTRL
+   unchanged, and the bench checks that P0 starts where its pre-run did.
+
+Held probe missed the closed-loop lock
+   Holding VCTRL through 10 Ohm removes the C2 step that the pump responds to, so the locked error read
+   2.7 ps off. The held probe now only centres the free probe.
+
+Sampled start state
+   The tank's ripple on VCTRL put a single sample 4.7 mV off at ss_125C_1v71. The start state is now a mean
+   over the cycle before the first edge.
+
 Missing last edge
    The edge-by-edge simulation stopped when no event was pending, so the last divider edge was never
    found. An end-of-run event now bounds the integration.
 
 Benches
 -------
+
+Operating points stalled by the 12-phase counter
+   Every tuning point's operating point failed gmin and source stepping on the counter's dynamic nodes,
+   and the counter took most of a point's time. The tuning decks now carry the counter's own input
+   inverter as the divide-by-2's load, which cut a band of seven points from 88 to 18 CPU-seconds at tt.
+
+Node capacitance lost in the ripple
+   At ff_m40C_1v89 VCTRL carried about 0.1 V of ripple at twice the tank frequency, and the old step
+   measurement read single samples of it. Averaged levels then showed the next fault: the start-up drift
+   of the varactor taps, which settles over microseconds, is larger than the step's own charge, so no
+   baseline held. The measurement now differences a held and a stepped run of one operating point and
+   integrates over whole tank cycles.
+
+Start bench on the wrong corner
+   The start-up stage defaulted its corner to tt_27C_1v80, so inside a sign-off run at another corner it
+   wrote its own typical header and never read the corner's netlist. The sign-off run refused it. The
+   corner now comes from the sign-off environment unless one is named.
+
+Divider deck slowed by its loads
+   Twelve kit flip-flops on the phases made the divider deck 100 CPU-seconds at tt. The phases now carry
+   the counter's clock inverter, as in the loop deck.
 
 Deck parameters ignored
    A deck's own ``.param`` defaults came after the values composed by the bench script and overrode them.

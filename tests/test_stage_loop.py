@@ -159,6 +159,20 @@ def test_zero_charge_finds_the_locked_error(locked):
         stage_loop.zero_charge(errors, np.where(np.arange(8) == 2, np.nan, charges))
 
 
+@pytest.mark.parametrize("locked", [16e-12, -16e-12])
+def test_zero_charge_near_zero_error_uses_both_sides(locked):
+    # the probe's grid about a guess near zero leaves two errors on the lock's side
+    errors = np.array([-40, -20, 0, 20, 40]) * 1e-12 + 0.4e-12 * np.sign(locked)
+    charges = -0.8e-3 * (errors - locked)
+    crossing, gain, spread = stage_loop.zero_charge(errors, charges)
+    assert crossing == pytest.approx(locked, abs=0.01e-12)
+    assert gain == pytest.approx(0.8e-3, rel=1e-3)
+    with pytest.raises(MeasureError):
+        stage_loop.zero_charge(errors, -charges)
+    with pytest.raises(MeasureError):
+        stage_loop.zero_charge(errors, charges + 0.8e-3 * 60e-12)
+
+
 def test_pump_memory_known_answer():
     # a 1 mV step of VCTRL after cycle 2: no lag, so the memory jumps a cycle later and
     # drains by exp(-1/highpass) a cycle; with a lag it rises first
