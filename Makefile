@@ -41,8 +41,9 @@ signoff:
 point-accuracy:
 	$(PYTHON) benches/point_accuracy.py --corner $(CORNER)
 
+# calibrated at one end of the junction range, run at the other (about 40 CPU-minutes a corner)
 drift:
-	signoff sim signoff/giatank.toml drift --corner $(CORNER)
+	$(PYTHON) benches/drift.py --corner $(CORNER)
 
 start:
 	signoff sim signoff/osc_core.toml start --corner $(CORNER)

@@ -106,6 +106,17 @@ def flatness(volts, slopes, centre, half_width):
     return float(np.min(slopes[keep]) / mean - 1), float(np.max(slopes[keep]) / mean - 1), mean
 
 
+def band_list(text):
+    """Band codes from a comma list of codes and first-last ranges."""
+    bands = []
+    for part in text.split(","):
+        first, _, last = part.partition("-")
+        bands += range(int(first), int(last or first) + 1)
+    if not bands or any(not 0 <= band <= 15 for band in bands):
+        raise ValueError(f"band list {text!r} is empty or leaves 0 to 15")
+    return bands
+
+
 def hold_levels(vdd):
     """The hold block's three taps at this supply."""
     return {"lo": LOW * vdd, "mid": MID * vdd, "hi": HIGH * vdd}
@@ -441,10 +452,7 @@ def main(argv=None):
     parser.add_argument("--settle", type=float, default=SETTLE, help="seconds before counting")
     parser.add_argument("--levels", help="comma list of control voltages (default seven over the window)")
     args = parser.parse_args(argv)
-    bands = []
-    for part in args.bands.split(","):
-        first, _, last = part.partition("-")
-        bands += range(int(first), int(last or first) + 1)
+    bands = band_list(args.bands)
     corner = Corner(args.corner, args.dir)
     try:
         levels = [float(v) for v in args.levels.split(",")] if args.levels else PLOT_LEVELS

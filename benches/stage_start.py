@@ -147,10 +147,7 @@ def main(argv=None):
     parser.add_argument("--bands", default="0-15", help="first-last or a comma list")
     parser.add_argument("--tstop", type=float, default=TSTOP, help="simulated seconds a point")
     args = parser.parse_args(argv)
-    bands = []
-    for part in args.bands.split(","):
-        first, _, last = part.partition("-")
-        bands += range(int(first), int(last or first) + 1)
+    bands = stage_osc.band_list(args.bands)
     corner = Corner(args.corner, args.dir)
     try:
         result = run(corner, bands, tstop=args.tstop)

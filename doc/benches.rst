@@ -43,9 +43,9 @@ Which bench runs which points
      - V_mid of the bands that the logic's binary search asks for, then the model's levels in the chosen
        band
      - band, trim, the fitted oscillator
-   * - ``drift``
+   * - ``make drift``
      - bands 0, 7 and 15 on the model's levels and their neighbours at V_mid, at −40 °C and 125 °C
-     - the project's drift rows
+     - lock and bandwidth after a temperature change (not a sign-off bench yet)
    * - ``start`` (core)
      - every band at V_lo and V_hi, from a 1 mV kick
      - start-up time and gm·Rp/2
@@ -72,5 +72,7 @@ At the corner's process and supply, bands 0, 7 and 15 are calibrated at −40 °
 band step either side of the band's V_mid frequency, then run at 125 °C with the band and trim code chosen
 cold, and the reverse. The lock voltage is where the running temperature's tuning curve reaches the
 target. The model then takes fc and phase margin there, with the running temperature's pump, filter and
-local slope. The project's rows hold the lock within V_mid ± 0.45 V and fc and margin within the
-specification's bandwidth and margin limits.
+local slope. It prints the lock's largest distance from V_mid (at most 0.45 V is asked) and the least and
+greatest fc and least margin. The script runs the pump stage and the node capacitance at both
+temperatures, about 40 CPU-minutes a corner, which is why it is a make target and not yet a bench of the
+sign-off configuration.

@@ -192,15 +192,20 @@ figures for each covering run are in the README's results table, from the sign-o
      - Reset pulse of 525 ps and DN 40 ps wider than UP, so REF led by 53 ps in lock.
      - spur
      - Shorter reset path and matched UP and DN paths in the detector.
-     - Pump bench prints the reset width, the static phase offset and the net charge against phase
-       error over ±50 ps at every corner (``model`` bench figures).
+     - Pump stage of the ``model`` bench: reset width, static phase offset and the slope of the net
+       charge against phase error over ±50 ps at every corner (README).
    * - R18, R20
      - A part calibrated cold moved 0.41 V of VCTRL by 125 °C; a CTAT slope on the tuning taps would
        have pushed lock onto the varactor's shoulder.
      - lock lost over temperature
      - A temperature varactor on its own CTAT bias (VB_TEMP); the tuning taps track Vth only.
-     - The project's rows ``drift_window``, ``drift_bandwidth_low``, ``drift_bandwidth_high`` and
-       ``drift_phase_margin`` (bench ``drift``) at every corner.
+     - ``make drift CORNER=...`` (``benches/drift.py``): lock within V_mid ± 0.45 V and fc and margin
+       within the specification's limits after the temperature change. It has not run to its end: in
+       a sign-off run it passed its 30-minute limit, because it runs the pump stage and the node
+       capacitance at both temperatures, so it is not yet a bench of the configuration and the case
+       stays listed (``temperature_drift`` in ``signoff/pending``). The core's own runs put the drift at a
+       fixed VCTRL within 4.8 MHz over −40 to 125 °C at tt, ss and ff process, against 32 to 35 MHz
+       before.
    * - R19
      - Bank switches saw 2.3 V off-state gate-to-drain at typical.
      - reliability

@@ -278,3 +278,12 @@ def test_three_holds_alone_miss_the_shoulder():
     tap = holds["hi"]
     true = (varactor_tank(tap + 1e-5, width=0.25) - varactor_tank(tap - 1e-5, width=0.25)) / 2e-5
     assert abs(pll.kvco_at(params, tap) / true - 1) > 0.07
+
+
+def test_band_list_reads_codes_and_ranges():
+    assert stage_osc.band_list("0-15") == list(range(16))
+    assert stage_osc.band_list("0,7,12-13") == [0, 7, 12, 13]
+    with pytest.raises(ValueError):
+        stage_osc.band_list("14-16")
+    with pytest.raises(ValueError):
+        stage_osc.band_list("x")

@@ -27,15 +27,42 @@ Every analog block is a hand-written ngspice subcircuit of kit devices in `spice
 
 ## Results
 
-All figures are from schematic simulation (no block is drawn yet), from the sign-off run of commit
-RUNCOMMIT in a clean clone (`.ci/run`). Each row names the bench of `signoff/giatank.toml` or
-`signoff/osc_core.toml` that made it; `signoff sim CONFIG BENCH --corner CORNER` runs one. Rows marked
+All figures are from schematic simulation (no block is drawn yet). The `osc` and `model` figures come
+from a clean-clone `.ci/run` of commit 19838d1, stopped after those benches had finished at every corner;
+the core's `start` figures from `signoff run signoff/osc_core.toml`, and the `loop` figures from `signoff sim
+signoff/giatank.toml loop --corner CORNER` at each corner, both on commit f4d5f4a, whose circuits are those
+of 19838d1 (it mends the loop bench's locked-error probe). `signoff sim CONFIG BENCH --corner CORNER`
+runs one bench at one corner. Rows marked
 "model" come from the edge-by-edge model with every parameter from that bench's own block runs at the
 corner. The state of every row is in `signoff/pending` and in the report of `signoff run`.
 
-RESULTSTABLE
+| Row (limit) | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Source, bench |
+|---|---|---|---|---|---|---|
+| range_low (≤ 2.34 GHz) | 2.186 | 2.087 | 2.296 | 2.075 | 2.304 | schematic, `osc` |
+| range_high (≥ 2.46 GHz) | 2.620 | 2.508 | 2.733 | 2.505 | 2.732 | schematic, `osc` |
+| band_overlap (≥ 30 %) | 43.6 | 41.3 | 44.8 | 38.0 | 48.1 | schematic, `osc` |
+| bandwidth_low (≥ 1.5 MHz) | 1.63 | 2.10 | 1.33 (missed) | 2.03 | 1.31 (missed) | model on schematic benches, `model` |
+| bandwidth_high (≤ 3 MHz) | 2.35 | 2.78 | 1.97 | 3.03 (missed) | 1.90 | model on schematic benches, `model` |
+| phase_margin (≥ 55°) | 65.8 | 61.9 | 63.7 | 60.5 | 63.2 | model on schematic benches, `model` |
+LOOPROWS| start_up of the core (≤ 8 ns) | 2.72 | 4.28 | 2.13 | 4.31 | 2.13 | schematic (not drawn yet), `start` of `signoff/osc_core.toml` |
 
-Other figures of the same run: PFDFIGURES
+The bandwidth rows miss at the res-low corners (low) and at ff_125C_1v71 (high) because the model bench
+takes the pump at the pump bench's fixed 20 uA unit current, while the bias block's own current follows
+VDD/R; the loop bench measures the real current, and the model bench does not take it yet.
+
+Other figures of the same run: the detector's reset pulse is 191, 248, 156, 189 and 196 ps at the five corners in the
+order of the table, with UP and DN within 8 ps of each other, and longer than the pump's turn-on (38 to
+53 ps); the static phase offset is 0.4, 3.7, −5.0, −10.4 and 3.3 ps; the slope of the net charge against
+phase error over ±50 ps is the pump current within 2 to 5 %; the pump current at the design point is 1.00
+mA (±1 %) with the bench's 20 uA unit current; the hold settles VCTRL to 1 % in 71 to 126 ns; the least
+gm·Rp/2 of the loaded tank over bands 0 and 15 is 3.82, 2.19, 6.09, 2.20 and 6.02 (over all bands and both
+outer holds in the core's `start` bench, 3.79, 2.17, 6.06, 2.18 and 5.99); the peak device stress is 1.82,
+1.73, 1.95, 1.72 and 1.98 V (the varactors at 1.89 V); the oscillator's share of the VCTRL node is 0.70 to
+0.84 pF at V_lo and 0.25 to 0.36 pF at V_hi, beside the filter's 1.33 to 1.69 pF and the pump and hold's
+0.10 to 0.12 pF, so the node is 2.9 to 3.3 times the oscillator's share (the plan asks for 3; 2.98 at tt and
+2.89 at ss_m40C_1v89) and C1 30 to 32 times the node;
+Kvco is 35.8 to 68.8 MHz/V over the bands and corners. Pump and detector draw 2.9 mW at tt. These come
+from the pump stage and tuning runs of the `osc` and `model` benches of the same run.
 
 The tuning curves at tt (schematic, 7 points a band, `make plots`) and the lock at tt:
 
