@@ -180,13 +180,17 @@ figures for each covering run are in the README's results table, from the sign-o
      - The filter's C2 left the node at 2.4 times the oscillator's share and C1/C2 at 18, so the margin
        was 53.0° at ss_125C_1v71.
      - blocks phase_margin
-     - Pump near 1 mA, R1 near 6.2 kOhm, C1 near 64 pF, the node at least three times the oscillator's
-       share, C1/C2 at least 30.
-     - ``phase_margin`` at every corner and band (bench ``model``).
+     - Pump at 1.0 mA, R1 6.2 kOhm, C1 75 pF, filter C2 1.5 pF, so C1 is 30 to 32 times the node.
+     - ``phase_margin`` at every corner and band (bench ``model``), met at all five corners. The node is
+       2.9 to 3.3 times the oscillator's share, just under the plan's 3 at tt_27C_1v80 and
+       ss_m40C_1v89.
    * - R16
      - At ss_125C_1v71 the loop bench read 1.28 ps of lock error and 51.5 % model against transistors.
      - undermines every model row
-     - See ``doc/failures.rst`` (loop model) for the cause and fix.
+     - The pump bench's fixed 20 uA unit current made the model's pump 27 % strong at that corner, and
+       the old closed-loop probe had not settled; the loop bench now measures the pump in open loop
+       with the bias block's own current (``doc/failures.rst``, loop model). The model bench does not take
+       that current yet, which leaves the bandwidth rows open.
      - ``lock`` and ``step_response`` at every corner (bench ``loop``).
    * - R17
      - Reset pulse of 525 ps and DN 40 ps wider than UP, so REF led by 53 ps in lock.

@@ -84,6 +84,20 @@ Measurement window too tight
    A 1 fs guard on the phase-offset window put the next P0 edge in the wrong window at ss_m40C_1v89. The
    window now opens half a phase spacing early, and a test covers the case.
 
+Detector and pump
+-----------------
+
+Net charge slope 14 to 40 % high
+   The detector's outputs ended on the flops' reset-to-Q, which takes about 0.3 ns and depends on how
+   recently the flop was clocked, and slow driver edges did not settle within the pulse. The outputs now end
+   on a buffered reset through a NAND on each side, which brought the slope to 1.02 to 1.05 of the pump
+   current.
+
+Pump output jumped at each switch edge
+   The source and sink nodes moved whenever both switches were briefly off, and the switch gates' charge was
+   kicked into VCTRL. The drivers now turn the new switch on before the old one turns off, and 4 pF on each
+   of those nodes holds them still.
+
 Loop
 ----
 
@@ -120,6 +134,11 @@ Correction check too strict after a reversal
    still moving the old way, so the error's size grew by 0.3 ps over the last five cycles although VCTRL
    had moved the right way, and the check read 0. The check now asks for VCTRL's first move and for the
    error to bend toward zero (the sign of its mean second difference).
+
+Whole-loop operating point at ss_m40C_1v89 (open)
+   The whole-transistor loop deck's transient operating point fails at ss_m40C_1v89 with the timestep too
+   small at the detector's UP pass gate, after the detector was rebuilt with larger drivers. The loop bench
+   gives no count, correction or power there. Not mended yet.
 
 Loop model
 ----------

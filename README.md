@@ -31,10 +31,9 @@ All figures are from schematic simulation (no block is drawn yet). The `osc` and
 from a clean-clone `.ci/run` of commit 19838d1, stopped after those benches had finished at every corner;
 the core's `start` figures from `signoff run signoff/osc_core.toml`, and the `loop` figures from `signoff sim
 signoff/giatank.toml loop --corner CORNER` at each corner, both on commit f4d5f4a, whose circuits are those
-of 19838d1 (it mends the loop bench's locked-error probe). `signoff sim CONFIG BENCH --corner CORNER`
-runs one bench at one corner. Rows marked
-"model" come from the edge-by-edge model with every parameter from that bench's own block runs at the
-corner. The state of every row is in `signoff/pending` and in the report of `signoff run`.
+of 19838d1 (it mends the loop bench's locked-error probe). Rows marked "model" come from the
+edge-by-edge model with every parameter from that bench's own block runs at the corner. The state of every
+row is in `signoff/pending` and in the report of `signoff run`.
 
 | Row (limit) | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Source, bench |
 |---|---|---|---|---|---|---|
@@ -118,10 +117,17 @@ built yet.
 
 ## CPU time
 
-CPU seconds of each bench at each corner, from the sign-off run of the results table (eight benches ran at
-once on eight cores, and two design runs beside them for part of it):
+CPU seconds of each bench at each corner, from the runs of the results table (the `osc` and `model` runs
+shared eight cores with up to four other simulations, so their figures are high by perhaps a fifth):
 
 CPUTABLE
+
+The sum is over the plan's budget of 320 CPU-minutes, and the loop bench is over its 25-minute cap at every
+corner; `cpu_budget` in `signoff/pending` keeps it open. The clean-clone `.ci/run` was not timed to its end:
+it was stopped once the `osc` and `model` benches had finished, after about 30 minutes, because its loop
+benches could not pass the locked-error probe that the next commit mends. From the table, a whole run on
+eight cores takes about 75 to 90 minutes, the loop benches setting it. The drift script (`make drift`) takes
+about 40 CPU-minutes a corner and is not part of the run.
 
 ## Layout of the repository
 
