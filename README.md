@@ -43,7 +43,13 @@ row is in `signoff/pending` and in the report of `signoff run`.
 | bandwidth_low (≥ 1.5 MHz) | 1.63 | 2.10 | 1.33 (missed) | 2.03 | 1.31 (missed) | model on schematic benches, `model` |
 | bandwidth_high (≤ 3 MHz) | 2.35 | 2.78 | 1.97 | 3.03 (missed) | 1.90 | model on schematic benches, `model` |
 | phase_margin (≥ 55°) | 65.8 | 61.9 | 63.7 | 60.5 | 63.2 | model on schematic benches, `model` |
-LOOPROWS| start_up of the core (≤ 8 ns) | 2.72 | 4.28 | 2.13 | 4.31 | 2.13 | schematic (not drawn yet), `start` of `signoff/osc_core.toml` |
+| lock_typical (≤ 1.0 ps) | 0.33 |  |  |  |  | schematic, fitted settling run, `loop` |
+| lock (≤ 1.0 ps) | 0.33 | 0.09 | 0.45 | 4.79 (missed) | no value (0.21 before the bench stopped) | schematic, fitted settling run, `loop` |
+| lock_count (0) | 0 | 0 | 0 | 0 | no value (operating point failed) | schematic, ten transistor cycles, `loop` |
+| lock_correction (1) | 1 | 1 | 1 | 0 (missed) | no value (operating point failed) | schematic, ten transistor cycles, `loop` |
+| step_response (≤ 20 %) | 111.9 (missed) | 64.9 (missed) | 40.5 (missed) | 117.8 (missed) | no value (operating point failed) | model against both runs, `loop` |
+| power (≤ 35 mW) | 15.4 |  |  |  |  | schematic, ten transistor cycles, `loop` |
+| start_up of the core (≤ 8 ns) | 2.72 | 4.28 | 2.13 | 4.31 | 2.13 | schematic (not drawn yet), `start` of `signoff/osc_core.toml` |
 
 The bandwidth rows miss at the res-low corners (low) and at ff_125C_1v71 (high) because the model bench
 takes the pump at the pump bench's fixed 20 uA unit current, while the bias block's own current follows
@@ -120,7 +126,15 @@ built yet.
 CPU seconds of each bench at each corner, from the runs of the results table (the `osc` and `model` runs
 shared eight cores with up to four other simulations, so their figures are high by perhaps a fifth):
 
-CPUTABLE
+| Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
+|---|---|---|---|---|---|---|
+| `osc` | 189 | 206 | 214 | 192 | 227 | 1,029 |
+| `model` | 1,122 | 1,119 | 1,300 | 1,074 | 1,252 | 5,866 |
+| `loop` | 2,846 | 2,403 | 2,746 | 2,758 | 2,246 | 12,999 |
+| `start (core)` | 207 | 183 | 307 | 191 | 298 | 1,185 |
+| all | | | | | | 21,079 (351 CPU-minutes) |
+
+The loop bench at ss_m40C_1v89 stopped in its whole-transistor deck, so its figure is short of a full run.
 
 The sum is over the plan's budget of 320 CPU-minutes, and the loop bench is over its 25-minute cap at every
 corner; `cpu_budget` in `signoff/pending` keeps it open. The clean-clone `.ci/run` was not timed to its end:
