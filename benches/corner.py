@@ -23,8 +23,8 @@ from model import calibration, pll  # noqa: E402
 
 FREF = 100e6
 N = 24
-F_TARGET = N * FREF
-PFD_CODE = (2, 4)
+F_TARGET = stage_loop.F_TARGET
+PFD_CODE = stage_pump.PFD_CODE
 
 
 def say(name, value):
