@@ -143,6 +143,9 @@ class Corner:
         if self.others is not None:
             head.append(f".include {self.others}")
         head += [f".param {key}={value}" for key, value in params.items()]
+        # klu runs the whole loop about 1.5 times as fast as sparse, but it breaks .noise
+        if not re.search(r"^\s*\.?noise\b", body, re.M | re.I):
+            head.append(".options klu")
         return "\n".join(head) + "\n" + extra + body + "\n"
 
     def run(self, deck, name, params=None, extra=""):

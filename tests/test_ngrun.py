@@ -44,3 +44,13 @@ def test_with_temperature_refuses_a_header_without_one():
         ngrun.with_temperature("* tt\n.param vdd=1.8\n", 125)
     with pytest.raises(ngrun.SimulationError):
         ngrun.with_temperature(".temp 27\n.temp 30\n", 125)
+
+
+def test_klu_for_transients_and_not_for_noise(tmp_path):
+    corner = ngrun.Corner("tt_27C_1v80", tmp_path)
+    transient = corner.compose("title\nv1 a 0 1\n.tran 1p 1n\n.end\n")
+    assert ".options klu" in transient
+    noise = corner.compose("title\nv1 a 0 dc 0 ac 1\n.noise v(a) v1 dec 10 1 1e6\n.end\n")
+    assert ".options klu" not in noise
+    control = corner.compose("title\n.control\nnoise v(a) v1 dec 10 1 1e6\n.endc\n.end\n")
+    assert ".options klu" not in control
