@@ -18,11 +18,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure, stage_div, stage_loop, stage_osc, stage_pump  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
-from benches.ngrun import Corner, SimulationError  # noqa: E402
+from benches.stage_loop import BENCHES  # noqa: E402
+from benches.ngrun import Corner, SimulationError, printed  # noqa: E402
 from model import calibration, pll  # noqa: E402
 
 FREF = 100e6
 N = 24
+BENCH_UNIT_A = 20e-6
+NODE_GUESS_F = 0.7e-12
 F_TARGET = stage_loop.F_TARGET
 PFD_CODE = stage_pump.PFD_CODE
 
@@ -68,17 +71,12 @@ class Bands(dict):
     def __init__(self, corner):
         super().__init__()
         self.corner = corner
-        self.cnode_f = None
         self.searched = {}
 
     def table(self, band):
         if band not in self:
-            skip = ("hold", "start") if self.cnode_f is None else ("hold", "start", "cnode")
-            osc = stage_osc.run(self.corner, bands=[band], skip=skip,
-                                levels=stage_osc.model_levels(self.corner.vdd))
-            if self.cnode_f is None:
-                self.cnode_f = osc["cnode_f"]
-            self[band] = osc
+            self[band] = stage_osc.run(self.corner, bands=[band], skip=("hold", "start", "cnode"),
+                                       levels=stage_osc.model_levels(self.corner.vdd))
         return self[band]
 
     def f_vmid(self):
@@ -96,18 +94,44 @@ class Bands(dict):
 
     def merged(self):
         """The stage's result over the bands simulated so far."""
-        osc = {"bands": {}, "kvco_hz_per_v": {}, "f_vmid_hz": {}, "cnode_f": self.cnode_f}
+        osc = {"bands": {}, "kvco_hz_per_v": {}, "f_vmid_hz": {}}
         for band, part in self.items():
             for key in ("bands", "kvco_hz_per_v", "f_vmid_hz"):
                 osc[key][band] = part[key][band]
         return osc
 
 
+def unit_current(corner):
+    """The bias block's unit current into the enabled pump at this corner."""
+    values = printed(corner.run(BENCHES / "unit.sp", "unit"))
+    if "iunit_a" not in values:
+        raise MeasureError("unit: no unit current printed")
+    unit = values["iunit_a"]
+    if not 5e-6 < unit < 50e-6:
+        raise MeasureError(f"unit: {unit * 1e6:.3g} uA is outside any corner's reach")
+    return unit
+
+
+def at_unit_current(pump, unit):
+    """Pump figures scaled from the bench's 20 uA source to the bias block's own unit
+    current, through which the pump's mirrors carry every current."""
+    scale = unit / BENCH_UNIT_A
+    scaled = dict(pump)
+    for key in ("icp_up_a", "icp_dn_a"):
+        scaled[key] = {code: [amps * scale for amps in values] for code, values in pump[key].items()}
+    for key in ("icp_design_a", "charge_offset_c"):
+        scaled[key] = pump[key] * scale
+    scaled["unit_a"] = unit
+    return scaled
+
+
 def run_blocks(corner):
     div = stage_div.run(corner, full=False)
     say("div_delay_ps", div["delay_ck_p0_s"] * 1e12)
     say("div_phase_error_ps", div["phase_error_max_s"] * 1e12)
-    pump = stage_pump.run(corner)
+    unit = unit_current(corner)
+    say("unit_current_ua", unit * 1e6)
+    pump = at_unit_current(stage_pump.run(corner), unit)
     say("pfd_reset_ps", pump["reset_pulse_s"] * 1e12)
     say("pfd_reset_mismatch_ps", pump["reset_mismatch_s"] * 1e12)
     say("pump_turn_on_ps", pump["pump_turn_on_s"] * 1e12)
@@ -122,11 +146,11 @@ def run_blocks(corner):
     return div, pump
 
 
-def loop_params(osc, div, pump, band, trim, vctrl=None):
+def loop_params(osc, div, pump, band, trim, vctrl=None, node_f=None):
     """Model parameters of one band and pump setting, all from this corner's benches.
 
-    The VCTRL node capacitance is taken at vctrl, or at its largest without
-    one. The detector's DN pulse outlasts UP, and that skew together with the
+    The oscillator's share of the VCTRL node is node_f where given, else taken
+    at vctrl, or at its largest without either. The detector's DN pulse outlasts UP, and that skew together with the
     pump's mismatch charge at zero error is one DN extension, delivered inside
     the pulse as in the circuit.
     """
@@ -138,7 +162,9 @@ def loop_params(osc, div, pump, band, trim, vctrl=None):
     points = [hold["lo"], hold["mid"], hold["hi"]]
     up = np.interp(volts[order], points, pump["icp_up_a"][(band >> 2, trim)])
     down = np.interp(volts[order], points, pump["icp_dn_a"][(band >> 2, trim)])
-    if vctrl is None:
+    if node_f is not None:
+        node = node_f
+    elif vctrl is None:
         node = max(osc["cnode_f"].values())
     else:
         levels = sorted((hold[name], osc["cnode_f"][f"v{name}"]) for name in ("lo", "mid", "hi"))
@@ -265,20 +291,20 @@ def start_state(wave, reference, divider, delay):
 
 def run_loop(corner, osc, div, pump, band, trims, whole=False):
     trim = trims[band][0]
-    v_lock, model_error = pll.locked_state(loop_params(osc, div, pump, band, trim))
-    params = loop_params(osc, div, pump, band, trim, vctrl=v_lock)
-    kvco = pll.kvco_at(params, v_lock)
+    # the lock point does not depend on the node's capacitance, which is then measured there
+    v_lock, model_error = pll.locked_state(loop_params(osc, div, pump, band, trim, node_f=NODE_GUESS_F))
     say("locked_error_model_ps", model_error * 1e12)
     say("loop_whole_run", int(whole))
     deck = stage_loop.LoopDeck(corner, band, trim)
-
-    # locked error, charge gain and memory of detector and pump, open loop around the fit
     table = osc["bands"][band]
     poly = stage_loop.fit_polynomial(table["v"], table["f_hz"], v_lock)
     v_fit = fit_lock(poly, v_lock)
-    hold = pump["hold_v"]
-    levels = sorted((hold[name], osc["cnode_f"][f"v{name}"]) for name in ("lo", "mid", "hi"))
-    cnode = float(np.interp(v_fit, *zip(*levels)))
+    cnode = stage_osc.node_capacitance(corner, {"lock": v_fit}, band=band)["lock"]
+    say("cnode_lock_pf", cnode * 1e12)
+    params = loop_params(osc, div, pump, band, trim, node_f=cnode)
+    kvco = pll.kvco_at(params, v_lock)
+
+    # locked error, charge gain and memory of detector and pump, open loop around the fit
     fit = stage_loop.FitDeck(corner, band, trim)
     centre = fit.held_probe(v_lock, cnode, v_fit, model_error)["error_s"]
     say("locked_error_held_ps", centre * 1e12)

@@ -1,11 +1,8 @@
 oscillator's own capacitance on vctrl, tank running
-* band, dv, tsettle and twin come from the stage's parameters
-.param vlo={0.278*vdd} vmid={0.472*vdd} vhi={0.667*vdd} vlevel={0.278*vdd} step=0
+* band, dv, tsettle, twin and the levels come from the stage
+.param vlevel={0.278*vdd} step=0
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)} bit3={floor(band/8)}
-.csparam vlo={vlo-dv/2}
-.csparam vmid={vmid-dv/2}
-.csparam vhi={vhi-dv/2}
 .csparam dv={dv}
 .csparam tlevel={tsettle+twin}
 
@@ -64,7 +61,7 @@ Ikick tn tp pulse(0 2m 0.1n 50p 50p 0.3n 1)
 set appendwrite
 * reset before each level, because an operating point solved from the last level's running
 * tank lands on another bias state
-foreach level $&vlo $&vmid $&vhi
+foreach level LEVELS
   foreach size 0 $&dv
     alterparam vlevel = $level
     alterparam step = $size

@@ -353,20 +353,30 @@ def run(corner, bands=range(16), skip=(), tpoint=TPOINT, settle=SETTLE, levels=P
     # node capacitance at the three hold levels
     if "cnode" in skip:
         return _startup(corner, work, bands, result, skip)
-    tsettle, twin = 20e-9, 50e-9
-    cnode_path = work / "osc_cnode_wave.txt"
-    cnode_path.unlink(missing_ok=True)
-    corner.run(BENCHES / "osc_cnode.sp", "osc_cnode", {"band": 8, "dv": 0.1,
-                                                       "tsettle": tsettle, "twin": twin})
-    runs = read_blocks(cnode_path, ["vctrl", "i_sense", "tp", "tn"], 6)
-    result["cnode_f"] = {}
-    for index, key in enumerate(("vlo", "vmid", "vhi")):
+    hold = hold_levels(corner.vdd)
+    result["cnode_f"] = node_capacitance(corner, {f"v{name}": hold[name] for name in ("lo", "mid", "hi")})
+    result["cpu_s"]["osc_cnode"] = corner.cpu_seconds.get("osc_cnode")
+    return _startup(corner, work, bands, result, skip)
+
+
+def node_capacitance(corner, levels, band=8, step=0.1, tsettle=20e-9, twin=50e-9):
+    """The oscillator's capacitance on VCTRL about each named level, tank running."""
+    if not levels:
+        raise MeasureError("node_capacitance: no levels")
+    work = Path(corner.workdir)
+    path = work / "osc_cnode_wave.txt"
+    path.unlink(missing_ok=True)
+    deck = (BENCHES / "osc_cnode.sp").read_text().replace(
+        "LEVELS", " ".join(f"{level - step / 2:.4f}" for level in levels.values()))
+    corner.run(deck, "osc_cnode", {"band": band, "dv": step, "tsettle": tsettle, "twin": twin})
+    runs = read_blocks(path, ["vctrl", "i_sense", "tp", "tn"], 2 * len(levels))
+    found = {}
+    for index, key in enumerate(levels):
         held, stepped = runs[2 * index], runs[2 * index + 1]
         for run in (held, stepped):
             check_swing(run["time"], run["tp"], run["tn"], tsettle, tsettle + twin)
-        result["cnode_f"][key] = paired_capacitance(held, stepped, tsettle, tsettle + twin)
-    result["cpu_s"]["osc_cnode"] = corner.cpu_seconds.get("osc_cnode")
-    return _startup(corner, work, bands, result, skip)
+        found[key] = paired_capacitance(held, stepped, tsettle, tsettle + twin)
+    return found
 
 
 def _startup(corner, work, bands, result, skip):

@@ -64,9 +64,10 @@ xrvarnt varnt VB_VAR2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, l
 
 * off-state bank bias near half the supply, so a swinging off node keeps its switch and its
 * junctions within the oxide limit and reverse biased
-xmoffp bank_off bank_off VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode divider near 0.9 v, about 1 ua
-xmoffn bank_off bank_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode divider near 0.9 v, about 1 ua
-xcoff bank_off VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the bias against the nodes' ripple
+xroffp bank_off_p bank_off VSS sky130_fd_pr__res_high_po w=0.69 l=19.4 $ 9 kohm, half the supply
+xroffn bank_off VSS VSS sky130_fd_pr__res_high_po w=0.69 l=19.4 $ 9 kohm, half the supply
+xmoffsw bank_off_p enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 ua divider off when disabled
+xcoff bank_off VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pf, holds the bias against the nodes' ripple
 
 * binary bank, code k adds capacitance
 xcbankp0 TP bankp0 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.763 $ 1 unit
@@ -75,9 +76,11 @@ xmswitch0 bankp0 BAND0 bankn0 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.
 xmbinvp0 band_n0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmbinvn0 band_n0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmdownp0 bankp0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
-xmupp0 bankp0 band_n0 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
+xrpullp0 bankp0 pullp0 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead of the switch, so the switch sees little swing and does not rectify
+xmupp0 pullp0 band_n0 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
 xmdownn0 bankn0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
-xmupn0 bankn0 band_n0 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
+xrpulln0 bankn0 pulln0 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead of the switch, so the switch sees little swing and does not rectify
+xmupn0 pulln0 band_n0 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
 xmtcp0 tcompp0 TP tcompp0 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ bank share of the drift, on with its bit
 xctcp0 tcompp0 bankp0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ four times the varactor
 xrtcp0 tcompp0 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
@@ -90,9 +93,11 @@ xmswitch1 bankp1 BAND1 bankn1 VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.
 xmbinvp1 band_n1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmbinvn1 band_n1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmdownp1 bankp1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
-xmupp1 bankp1 band_n1 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
+xrpullp1 bankp1 pullp1 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead of the switch, so the switch sees little swing and does not rectify
+xmupp1 pullp1 band_n1 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
 xmdownn1 bankn1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
-xmupn1 bankn1 band_n1 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
+xrpulln1 bankn1 pulln1 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead of the switch, so the switch sees little swing and does not rectify
+xmupn1 pulln1 band_n1 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
 xmtcp1 tcompp1 TP tcompp1 VSS sky130_fd_pr__nfet_01v8 w=9.0 l=0.5 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ bank share of the drift, on with its bit
 xctcp1 tcompp1 bankp1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=13.0 $ four times the varactor
 xrtcp1 tcompp1 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
@@ -105,9 +110,11 @@ xmswitch2 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=
 xmbinvp2 band_n2 BAND2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmbinvn2 band_n2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmdownp2 bankp2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
-xmupp2 bankp2 band_n2 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
+xrpullp2 bankp2 pullp2 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead of the switch, so the switch sees little swing and does not rectify
+xmupp2 pullp2 band_n2 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
 xmdownn2 bankn2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
-xmupn2 bankn2 band_n2 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
+xrpulln2 bankn2 pulln2 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead of the switch, so the switch sees little swing and does not rectify
+xmupn2 pulln2 band_n2 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
 xmtcp2 tcompp2 TP tcompp2 VSS sky130_fd_pr__nfet_01v8 w=18.0 l=0.5 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ bank share of the drift, on with its bit
 xctcp2 tcompp2 bankp2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=26.0 $ four times the varactor
 xrtcp2 tcompp2 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
@@ -120,9 +127,11 @@ xmswitch3 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=256 l=0.15 nf=32 ad=
 xmbinvp3 band_n3 BAND3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmbinvn3 band_n3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmdownp3 bankp3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
-xmupp3 bankp3 band_n3 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
+xrpullp3 bankp3 pullp3 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead of the switch, so the switch sees little swing and does not rectify
+xmupp3 pullp3 band_n3 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
 xmdownn3 bankn3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
-xmupn3 bankn3 band_n3 bank_off VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull to the off bias
+xrpulln3 bankn3 pulln3 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead of the switch, so the switch sees little swing and does not rectify
+xmupn3 pulln3 band_n3 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
 xmtcp3 tcompp3 TP tcompp3 VSS sky130_fd_pr__nfet_01v8 w=36.0 l=0.5 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ bank share of the drift, on with its bit
 xctcp3 tcompp3 bankp3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=52.0 $ four times the varactor
 xrtcp3 tcompp3 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off

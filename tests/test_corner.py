@@ -1,0 +1,48 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import corner  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
+
+
+class Logged:
+    def __init__(self, text):
+        self.text = text
+
+    def run(self, deck, name, params=None):
+        return self.text
+
+
+def bench_pump():
+    return {"icp_up_a": {(2, 4): [1.0e-3, 1.1e-3, 1.2e-3]}, "icp_dn_a": {(2, 4): [0.9e-3, 1.0e-3, 1.1e-3]},
+            "icp_design_a": 1.0e-3, "charge_offset_c": 2e-15, "reset_pulse_s": 200e-12}
+
+
+def test_pump_scales_with_the_unit_current():
+    scaled = corner.at_unit_current(bench_pump(), 15e-6)
+    assert scaled["icp_up_a"][(2, 4)] == pytest.approx([0.75e-3, 0.825e-3, 0.9e-3])
+    assert scaled["icp_dn_a"][(2, 4)][1] == pytest.approx(0.75e-3)
+    assert scaled["icp_design_a"] == pytest.approx(0.75e-3)
+    assert scaled["charge_offset_c"] == pytest.approx(1.5e-15)
+    assert scaled["reset_pulse_s"] == 200e-12
+    assert scaled["unit_a"] == 15e-6
+
+
+def test_bench_figures_are_left_alone():
+    pump = bench_pump()
+    corner.at_unit_current(pump, 25e-6)
+    assert pump["icp_up_a"][(2, 4)][0] == 1.0e-3
+
+
+def test_unit_current_is_read_from_the_deck():
+    assert corner.unit_current(Logged("iunit_a = 2.002e-05\n")) == pytest.approx(20.02e-6)
+
+
+@pytest.mark.parametrize("text", ["", "iunit_a = 2e-3\n", "iunit_a = -2e-05\n"])
+def test_missing_or_unreasonable_unit_current_fails(text):
+    with pytest.raises(MeasureError):
+        corner.unit_current(Logged(text))
