@@ -44,6 +44,15 @@ Off bank switches at 2.3 V
    Off nodes pulled to VDD swung to VDD plus the swing against a grounded gate. They are now pulled to a
    divider near 0.9 V through nfets driven by local inverters.
 
+Tank frequency creeping after each start
+   With the bank's off nodes pulled to their bias by small nfets, each pull conducted more when its node
+   swung low than when it swung high, so the swing was rectified into the off nodes. They rose from 0.89
+   to 0.95 V over 300 ns and the divider behind them sagged, and the held tank's frequency crept up by
+   1.5 MHz at tt (band 6), still moving when the loop's transistor runs began. The off nodes now reach
+   their bias through 50 kOhm of poly ahead of each switch, which leaves the switch almost no swing to
+   rectify, and the bias is a stiff poly divider with 2 pF. The same 300 ns run then drifted 60 kHz
+   between 50 and 150 ns instead of 550 kHz.
+
 Fixed temperature varactor not enough
    The tank drifted nearly the same number of MHz in every band (32 to 34 MHz over -40 to 125 C) because
    the coil's loss pulls the low bands more, while a fixed capacitance step moves band 0 1.5 times as far
@@ -152,8 +161,9 @@ Detector skew modelled as a leak
 Pump bench unit current
    The pump bench feeds 20 uA into IUNIT, but the bias block gives 15.8 uA at ss_125C_1v71, so the
    model's pump was 27 % strong there and the model missed the slow corner's settling by half the step.
-   The loop bench now measures the pump's charge gain in open loop in the fitted deck, with the bias
-   block's own current. The model bench's bandwidth and margin rows still take the pump at 20 uA (open).
+   The loop bench measures the pump's charge gain in open loop in the fitted deck, with the bias block's
+   own current, and both benches now scale the pump bench's currents to the bias block's unit current at
+   the corner, read from an operating point of the bias block driving the enabled pump.
 
 Pump memory of VCTRL (open)
    The pump's charge each pulse follows VCTRL's recent moves, 0.7 to 0.9 fC/mV over 10 to 100 ns, which

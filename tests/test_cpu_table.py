@@ -1,0 +1,40 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import cpu_table  # noqa: E402
+
+
+def test_sums_the_cpu_lines():
+    text = "band = 3\ncpu div 41.3 s\ncpu pump 60.4 s\nnoise\ncpu hold 8 s\n"
+    assert cpu_table.bench_seconds(text) == pytest.approx(109.7)
+
+
+@pytest.mark.parametrize("text", ["band = 3\n", "cpu div 4x s\n", "cpu div 41.3\n"])
+def test_missing_or_garbled_cpu_lines_fail(text):
+    with pytest.raises(ValueError):
+        cpu_table.bench_seconds(text)
+
+
+def test_table_per_bench_and_corner(tmp_path):
+    for bench, corner, seconds in (("loop", "tt_27C_1v80", 100), ("loop", "ss_125C_1v71", 300),
+                                   ("osc", "tt_27C_1v80", 20)):
+        folder = tmp_path / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"cpu run {seconds} s\n")
+    table = cpu_table.collect([tmp_path])
+    assert table["loop"] == {"tt_27C_1v80": 100, "ss_125C_1v71": 300}
+    text = cpu_table.markdown(table)
+    assert "| `loop` | 100 | 300 |" in text and "| 400 |" in text
+    assert "420 (7 CPU-minutes)" in text
+
+
+def test_unknown_corner_fails(tmp_path):
+    folder = tmp_path / "loop" / "xx_0C_0v00"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("cpu run 1 s\n")
+    with pytest.raises(ValueError):
+        cpu_table.collect([tmp_path])
