@@ -67,19 +67,34 @@ bpreset vctrl 0 i={(v(vctrl) - v_start) / 100 * (time < t_release ? 1 : (time > 
 + v(xpll.xdiv12.s3_0)={vdd} v(xpll.xdiv12.s3_1)={vdd} v(xpll.xdiv12.s3_2)={vdd}
 + v(xpll.xdiv12.s3_3)={vdd} v(xpll.xdiv12.s3_4)={vdd} v(xpll.xdiv12.s3_5)={vdd}
 ikick tn tp pulse(0 2m 0.1n 50p 50p 0.3n 1)
-.option itl1=500 gminsteps=40 srcsteps=40
-* a 1 Tohm shunt on every node lets the operating point converge with VCTRL set by .ic;
-* without it ngspice falls back to a transient operating point that drops the .ic
+
+* operating point by ngspice's adaptive gmin stepping, straight away. A step count above 1
+* selects spice3's fixed stepping instead, which starts from 1e28 S, fails at nearly every
+* corner and leaves the run to the transient fallback.
+.option noopiter gminsteps=1 srcsteps=1
 .option rshunt=1e12
 
 * default reltol, as in the oscillator bench, so that both see the same trap error at 50 steps a cycle
 .options method=trap
 .tran 2p {t_stop} 0 {t_max}
 .save v(ref) v(p0) v(tp) v(tn) v(vctrl) i(vdd) v(lockwin) v(xpll.xlpf.zero)
+.save v(vdd) v(xpll.xdiv2.s3) v(xpll.xdiv12.s3_0) v(xpll.xdiv12.s3_1) v(xpll.xdiv12.s3_2)
++ v(xpll.xdiv12.s3_3) v(xpll.xdiv12.s3_4) v(xpll.xdiv12.s3_5)
 
 .control
 run
 rusage all
+
+* start state check
+* the transient fallback of the operating point drops the .ic, which moves P0 by whole cycles
+let ic_miss = abs(v(xpll.xdiv2.s3)[0])
+foreach flop s3_0 s3_1 s3_2 s3_3 s3_4 s3_5
+  let ic_miss = ic_miss + abs(v(xpll.xdiv12.$flop)[0] - v(vdd)[0])
+end
+if ic_miss > 0.01
+  echo Error: the dividers did not start from their .ic
+end
+
 set wr_singlescale
 wrdata loop_wave.txt v(ref) v(p0) v(tp) v(tn) v(vctrl) i(vdd) v(lockwin) v(xpll.xlpf.zero)
 .endc
