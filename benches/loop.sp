@@ -88,9 +88,12 @@ rusage all
 * start state check
 * the transient fallback of the operating point drops the .ic, which moves P0 by whole cycles
 let ic_miss = abs(v(xpll.xdiv2.s3)[0])
-foreach flop s3_0 s3_1 s3_2 s3_3 s3_4 s3_5
-  let ic_miss = ic_miss + abs(v(xpll.xdiv12.$flop)[0] - v(vdd)[0])
-end
+let ic_miss = ic_miss + abs(v(xpll.xdiv12.s3_0)[0] - v(vdd)[0])
+let ic_miss = ic_miss + abs(v(xpll.xdiv12.s3_1)[0] - v(vdd)[0])
+let ic_miss = ic_miss + abs(v(xpll.xdiv12.s3_2)[0] - v(vdd)[0])
+let ic_miss = ic_miss + abs(v(xpll.xdiv12.s3_3)[0] - v(vdd)[0])
+let ic_miss = ic_miss + abs(v(xpll.xdiv12.s3_4)[0] - v(vdd)[0])
+let ic_miss = ic_miss + abs(v(xpll.xdiv12.s3_5)[0] - v(vdd)[0])
 if ic_miss > 0.01
   echo Error: the dividers did not start from their .ic
 end

@@ -1,4 +1,5 @@
 import dataclasses
+import re
 
 import numpy as np
 import pytest
@@ -278,3 +279,29 @@ def test_start_state_averages_the_cycle_before_the_earlier_edge():
     assert vctrl == pytest.approx(0.815, abs=0.2e-3)
     with pytest.raises(MeasureError):
         stage_loop.mean_before({"time": time[:3], "vctrl": time[:3], "zero": time[:3]}, 100e-9)
+
+
+def test_loop_deck_operating_point_keeps_the_start_state():
+    statements = []
+    for line in (stage_loop.BENCHES / "loop.sp").read_text().splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+
+    # a step count above 1 selects spice3's fixed stepping, which fails here and falls back to a
+    # transient operating point without the .ic
+    options = " ".join(s for s in statements if re.match(r"\.options?\b", s, re.I))
+    for name in ("gminsteps", "srcsteps"):
+        counts = re.findall(rf"\b{name}\s*=\s*(\d+)", options, re.I)
+        assert counts and all(int(count) == 1 for count in counts), name
+
+    initial = " ".join(s for s in statements if re.match(r"\.ic\b", s, re.I))
+    nodes = re.findall(r"v\(([^)]+)\)\s*=", initial)
+    assert len(nodes) == 7
+    saved = " ".join(s for s in statements if re.match(r"\.save\b", s, re.I))
+    control = "\n".join(statements[statements.index(".control"):])
+    assert "echo Error:" in control
+    for node in nodes:
+        assert f"v({node})" in saved
+        assert f"v({node})[0]" in control
