@@ -53,8 +53,9 @@ Cdiv12in div12in 0 5f
 Ikick tn tp pulse(0 2m 0.1n 50p 50p 0.3n 1)
 
 .option method=trap
-* the dividers' dynamic nodes need more operating-point steps than the defaults
-.option itl1=500 gminsteps=40 srcsteps=40
+* adaptive gmin stepping straight away; a step count above 1 selects spice3's fixed stepping,
+* which fails at the hot corners and leaves the point to the transient fallback
+.option noopiter gminsteps=1 srcsteps=1
 * a 1 Tohm shunt on every node and a legal divider state as a nodeset cut the operating
 * point from about a minute of gmin and source stepping to seconds
 .option rshunt=1e12

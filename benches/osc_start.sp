@@ -53,8 +53,9 @@ Iprobe tn tp dc 0 ac 1
 * source stepping drops the .ic and the tank starts without its kick
 .nodeset v(xdiv2.s3)=0 v(xbias.ref_n)=0.72 v(xbias.ref_p)=0.55 v(xbias.ota_out)=0.72 v(xbias.vforce)={vdd/3}
 .option method=trap
-* the dividers' dynamic nodes need more operating-point steps than the defaults
-.option itl1=500 gminsteps=40 srcsteps=40
+* adaptive gmin stepping straight away; a step count above 1 selects spice3's fixed stepping,
+* which fails at the hot corners and leaves the point to the transient fallback
+.option noopiter gminsteps=1 srcsteps=1
 * a 1 Tohm shunt on every node and a legal divider state as a nodeset cut the operating
 * point from about a minute of gmin and source stepping to seconds
 .option rshunt=1e12

@@ -144,10 +144,14 @@ Correction check too strict after a reversal
    had moved the right way, and the check read 0. The check now asks for VCTRL's first move and for the
    error to bend toward zero (the sign of its mean second difference).
 
-Whole-loop operating point at ss_m40C_1v89 (open)
-   The whole-transistor loop deck's transient operating point fails at ss_m40C_1v89 with the timestep too
-   small at the detector's UP pass gate, after the detector was rebuilt with larger drivers. The loop bench
-   gives no count, correction or power there. Not mended yet.
+Whole-loop operating point at ss_m40C_1v89
+   The loop deck set gminsteps=40 and srcsteps=40, which selects spice3's fixed stepping from 1e28 S in
+   place of ngspice's adaptive stepping. Both failed at nearly every corner and control voltage, and the
+   transient fallback either failed (the detector's UP pass gate was only where it stopped) or dropped
+   the dividers' ``.ic``, moving P0 by whole tank cycles. The deck now uses adaptive gmin stepping at once
+   (1 to 6 CPU-seconds at every corner) and fails if a divider node starts away from its ``.ic``. The
+   tuning decks carried the same options and fell back to the transient operating point at
+   ff_125C_1v71, and now use the same line.
 
 Loop model
 ----------
