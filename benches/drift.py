@@ -6,41 +6,91 @@ At the corner's process and supply, bands 0, 7 and 15 are calibrated at -40 C wi
 half a band step either side of the band's V_mid frequency, and run at 125 C; then the reverse.
 The loop keeps the band and trim code chosen cold, so it locks where the hot tuning curve
 reaches the same target, with the hot pump and the local hot slope.
+
+Each band is first run at the three holds, which is all that calibration reads. Levels are
+then added 0.04 V either side of each lock that the three points predict, so that the lock
+and its slope come from close points of the curve. The pump is swept only at the codes that
+calibration chose, and the node capacitance is taken at V_lo, where it is largest.
 """
 
 import argparse
+import json
+import math
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
+from scipy import interpolate, optimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import stage_osc, stage_pump  # noqa: E402
+from benches import measure, stage_osc, stage_pump  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 from benches.ngrun import Corner, SimulationError  # noqa: E402
 from model import calibration, pll  # noqa: E402
 
+BENCHES = Path(__file__).resolve().parent
 BANDS = (0, 7, 15)
 TEMPS = (-40, 125)
+HOLDS = ("lo", "mid", "hi")
 FREF = 100e6
 N = 24
+HALF = 0.04
+CNODE_SETTLE, CNODE_WINDOW, CNODE_STEP = 20e-9, 50e-9, 0.1
+
+
+class Case(NamedTuple):
+    band: int
+    cold: int
+    hot: int
+    sign: int
+    target: float
+    v_run: float
+
+
+def spline(volts, freqs):
+    """The model's tuning curve through a table: a not-a-knot cubic, checked to rise."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.ndim != 1 or volts.size < 2 or volts.size != freqs.size:
+        raise MeasureError("tuning table: need at least two points of f(V)")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))):
+        raise MeasureError("tuning table: a point is not a number")
+    if np.any(np.diff(volts) <= 0):
+        raise MeasureError("tuning table: control voltages must rise")
+    if np.any(np.diff(freqs) <= 0):
+        raise MeasureError("tuning table: the tuning curve is not monotonic")
+    return interpolate.CubicSpline(volts, freqs)
+
+
+def frequency_at(volts, freqs, point):
+    """Frequency of the table's curve at one VCTRL, straight past its ends."""
+    curve = spline(volts, freqs)
+    low, high = curve.x[0], curve.x[-1]
+    if point < low:
+        return float(curve(low) + (point - low) * curve(low, 1))
+    if point > high:
+        return float(curve(high) + (point - high) * curve(high, 1))
+    return float(curve(point))
 
 
 def lock_voltage(volts, freqs, target):
-    """VCTRL where the tuning curve reaches the target, continued straight past the table's ends."""
-    volts = np.asarray(volts, dtype=float)
-    freqs = np.asarray(freqs, dtype=float)
-    if volts.size < 2 or volts.size != freqs.size or np.any(np.diff(volts) <= 0):
-        raise MeasureError("lock_voltage: need a rising table of at least two points")
-    slopes = np.diff(freqs)
-    if np.any(slopes <= 0):
-        raise MeasureError("lock_voltage: the tuning curve is not monotonic")
-    if target < freqs[0]:
-        return float(volts[0] + (target - freqs[0]) * (volts[1] - volts[0]) / slopes[0])
-    if target > freqs[-1]:
-        return float(volts[-1] + (target - freqs[-1]) * (volts[-1] - volts[-2]) / slopes[-1])
-    return float(np.interp(target, freqs, volts))
+    """VCTRL where the table's curve reaches the target, continued straight past its ends."""
+    curve = spline(volts, freqs)
+    low, high = curve.x[0], curve.x[-1]
+    grid = np.linspace(low, high, 401)
+    values = curve(grid)
+    if np.any(np.diff(values) <= 0):
+        raise MeasureError("lock_voltage: the spline through the table turns back")
+    if target < values[0] or target > values[-1]:
+        end = low if target < values[0] else high
+        slope = float(curve(end, 1))
+        if slope <= 0:
+            raise MeasureError("lock_voltage: the curve falls at its end")
+        return float(end + (target - curve(end)) / slope)
+    index = int(np.clip(np.searchsorted(values, target), 1, grid.size - 1))
+    return float(optimize.brentq(lambda v: curve(v) - target, grid[index - 1], grid[index], xtol=1e-9))
 
 
 def band_step(f_band, f_neighbour):
@@ -56,77 +106,217 @@ def neighbour(band):
 
 
 def cases(tables, steps, v_mid):
-    """Every calibrate-and-run case: (band, cold, hot, sign, target, v_cal, v_run)."""
+    """Every calibrate-and-run case, with its lock on the running temperature's table."""
     result = []
     for band in BANDS:
         for cold, hot in ((TEMPS[0], TEMPS[1]), (TEMPS[1], TEMPS[0])):
             calibrated = tables[cold][band]
-            centre = float(np.interp(v_mid, calibrated["v"], calibrated["f_hz"]))
+            centre = frequency_at(calibrated["v"], calibrated["f_hz"], v_mid)
             for sign in (-1, +1):
                 target = centre + sign * steps[cold][band] / 2
-                v_cal = lock_voltage(calibrated["v"], calibrated["f_hz"], target)
                 running = tables[hot][band]
                 v_run = lock_voltage(running["v"], running["f_hz"], target)
-                result.append((band, cold, hot, sign, target, v_cal, v_run))
+                result.append(Case(band, cold, hot, sign, target, v_run))
     return result
 
 
-def loop_at(table, pump, cnode_f, band, trim, target):
+def extra_levels(held, estimates, half=HALF):
+    """Levels half either side of each estimated lock, less any that a level already taken
+    within half of it stands in for, so that every lock lies between points 2 * half apart."""
+    taken = [float(level) for level in held]
+    added = []
+    for estimate in sorted(float(value) for value in estimates):
+        if not math.isfinite(estimate):
+            raise MeasureError("extra_levels: an estimated lock is not a number")
+        for level in (estimate - half, estimate + half):
+            if all(abs(level - other) >= half for other in taken):
+                taken.append(level)
+                added.append(level)
+    return sorted(added)
+
+
+def merged(table, extra):
+    """Two tuning tables of one band as one, in rising VCTRL."""
+    volts = np.r_[table["v"], extra["v"]]
+    freqs = np.r_[table["f_hz"], extra["f_hz"]]
+    order = np.argsort(volts)
+    return {"v": volts[order].tolist(), "f_hz": freqs[order].tolist()}
+
+
+def hold_taps(log):
+    """The three held VCTRL levels from the hold deck's log, in rising order."""
+    values = stage_pump.meas_values(log)
+    taps = {name: stage_pump.need(values, f"hold_{name}_v") for name in HOLDS}
+    if not taps["lo"] < taps["mid"] < taps["hi"]:
+        raise MeasureError("hold_taps: the held levels are out of order")
+    return taps
+
+
+def pump_deck(text, high, trim, low, top, step=0.05):
+    """The pump deck cut to one code, swept from low to top, without its idle and enable checks."""
+    swaps = [("foreach high 0 1 2 3", f"foreach high {high}"),
+             ("foreach trim 0 1 2 3 4 5 6 7", f"foreach trim {trim}"),
+             ("dc vforce 0.3 1.4 0.05", f"dc vforce {low:.4f} {top:.4f} {step:g}")]
+    for old, new in swaps:
+        if text.count(old) != 1:
+            raise MeasureError(f"pump_deck: '{old}' is not in the pump deck once")
+        text = text.replace(old, new)
+    head, mark, _ = text.partition("* idle leakage")
+    if not mark:
+        raise MeasureError("pump_deck: the idle checks are not where expected")
+    return head + ".endc\n.end\n"
+
+
+def code_currents(log, high, trim, points):
+    """UP and DN current into VCTRL of one code at each point, both as positive numbers."""
+    currents = {}
+    for side, sign in (("up", 1), ("dn", -1)):
+        volts, amps = stage_pump.labelled_sweep(log, f"code {side} {high} {trim}")
+        values = [sign * stage_pump.current_at(volts, amps, point) for point in points]
+        if not all(value > 0 for value in values):
+            raise MeasureError(f"code_currents: {side} current of the wrong sign at code {high} {trim}")
+        currents[side] = values
+    return currents
+
+
+def worst(results, v_mid):
+    """Largest lock offset from V_mid, least and greatest fc, least margin over the cases.
+
+    A case that leaves negative feedback has no margin, and its NaN fails the row.
+    """
+    if not results:
+        raise MeasureError("worst: no cases")
+    offset = max(abs(case.v_run - v_mid) for case, _, _ in results)
+    fcs = [fc for _, fc, _ in results]
+    margins = [pm for _, _, pm in results]
+    pm_min = math.nan if any(math.isnan(pm) for pm in margins) else min(margins)
+    return offset, min(fcs), max(fcs), pm_min
+
+
+def run_hold(corner):
+    """Held levels at DC and the filter's R1, C1 and C2."""
+    log = corner.run(BENCHES / "drift_hold.sp", "drift_hold")
+    admittance = measure.read_wrdata(Path(corner.workdir) / "lpf_ac.txt", ["conductance", "susceptance"])
+    r1, c1, c2 = stage_pump.filter_values(admittance["time"], admittance["conductance"],
+                                          admittance["susceptance"])
+    return hold_taps(log), {"r1_ohm": r1, "c1_f": c1, "c2_f": c2}
+
+
+def run_points(corner, band, levels, name):
+    """One band's frequency at each level, from the oscillator bench's deck."""
+    wave_path = Path(corner.workdir) / "osc_wave.txt"
+    wave_path.unlink(missing_ok=True)
+    deck = (BENCHES / "osc.sp").read_text().replace("LEVELS", " ".join(f"{level:.4f}" for level in levels))
+    corner.run(deck, name, {"band": band, "tpoint": stage_osc.TPOINT, "tmax": stage_osc.TMAX})
+    waves = stage_osc.read_blocks(wave_path, stage_osc.WAVE, len(levels))
+    pairs = sorted(stage_osc.point_frequency(wave, stage_osc.SETTLE, stage_osc.TPOINT) for wave in waves)
+    return {"v": [v for v, _ in pairs], "f_hz": [f for _, f in pairs]}
+
+
+def run_pump(corner, codes, taps):
+    """UP and DN currents of each code at the three holds."""
+    points = [taps[name] for name in HOLDS]
+    text = (BENCHES / "pump.sp").read_text()
+    currents = {}
+    for high, trim in sorted(codes):
+        name = f"pump_{high}_{trim}"
+        deck = pump_deck(text, high, trim, points[0] - 0.05, points[-1] + 0.05)
+        currents[(high, trim)] = code_currents(corner.run(deck, name), high, trim, points)
+    return currents
+
+
+def run_cnode(corner):
+    """The oscillator's share of the VCTRL node at V_lo, band 8."""
+    text = (BENCHES / "osc_cnode.sp").read_text()
+    old = "foreach level $&vlo $&vmid $&vhi"
+    if text.count(old) != 1:
+        raise MeasureError("run_cnode: the level loop of the node deck has changed")
+    wave_path = Path(corner.workdir) / "osc_cnode_wave.txt"
+    wave_path.unlink(missing_ok=True)
+    corner.run(text.replace(old, "foreach level $&vlo"), "osc_cnode_vlo",
+               {"band": 8, "dv": CNODE_STEP, "tsettle": CNODE_SETTLE, "twin": CNODE_WINDOW})
+    held, stepped = stage_osc.read_blocks(wave_path, ["vctrl", "i_sense", "tp", "tn"], 2)
+    for run in (held, stepped):
+        stage_osc.check_swing(run["time"], run["tp"], run["tn"], CNODE_SETTLE, CNODE_SETTLE + CNODE_WINDOW)
+    return stage_osc.paired_capacitance(held, stepped, CNODE_SETTLE, CNODE_SETTLE + CNODE_WINDOW)
+
+
+def loop_at(table, currents, taps, network, cnode_f, target):
     """Loop parameters for the running temperature, tuned so that the target is the lock."""
     volts = np.asarray(table["v"], dtype=float)
-    hold = pump["hold_v"]
-    points = [hold["lo"], hold["mid"], hold["hi"]]
-    up = np.interp(volts, points, pump["icp_up_a"][(band >> 2, trim)])
-    down = np.interp(volts, points, pump["icp_dn_a"][(band >> 2, trim)])
+    points = [taps[name] for name in HOLDS]
     return pll.LoopParams(fref_hz=target / N, n=N, v_table=volts, f_table=table["f_hz"],
-                          icp_up_a=up, icp_dn_a=down, r1_ohm=pump["r1_ohm"], c1_f=pump["c1_f"],
-                          c2_f=pump["c2_f"] + max(cnode_f.values()), reset_s=pump["reset_pulse_s"])
+                          icp_up_a=np.interp(volts, points, currents["up"]),
+                          icp_dn_a=np.interp(volts, points, currents["dn"]),
+                          r1_ohm=network["r1_ohm"], c1_f=network["c1_f"],
+                          c2_f=network["c2_f"] + cnode_f)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
     parser.add_argument("--dir")
+    parser.add_argument("--json", help="also write the tuning tables and the cases here")
     args = parser.parse_args(argv)
     base = Corner(args.corner, args.dir)
-    tables, steps, pumps, cnodes = {}, {}, {}, {}
+    corners = {temp: Corner(args.corner, Path(base.workdir) / f"t{temp}", temp=temp) for temp in TEMPS}
+    v_mid = stage_osc.hold_levels(base.vdd)["mid"]
     try:
-        for temp in TEMPS:
-            corner = Corner(args.corner, Path(base.workdir) / f"t{temp}", temp=temp)
-            levels = stage_osc.model_levels(corner.vdd)
-            osc = stage_osc.run(corner, bands=BANDS, skip=("hold", "start", "cnode"), levels=levels)
-            tables[temp] = osc["bands"]
-            mid = stage_osc.hold_levels(corner.vdd)["mid"]
-            others = stage_osc.run(corner, bands=sorted({neighbour(band) for band in BANDS}),
-                                   skip=("hold", "start", "cnode"), levels=[mid])
-            steps[temp] = {band: band_step(np.interp(mid, tables[temp][band]["v"], tables[temp][band]["f_hz"]),
-                                           others["f_vmid_hz"][neighbour(band)]) for band in BANDS}
-            pumps[temp] = stage_pump.run(corner)
-            cnodes[temp] = stage_osc.run(corner, bands=[8], skip=("hold", "start"),
-                                         levels=[mid])["cnode_f"]
+        # the holds, the filter and three points a band at each temperature
+        taps, networks, tables, steps = {}, {}, {}, {}
+        for temp, corner in corners.items():
+            taps[temp], networks[temp] = run_hold(corner)
+            levels = [taps[temp][name] for name in HOLDS]
+            tables[temp], steps[temp] = {}, {}
+            for band in BANDS:
+                table = run_points(corner, band, levels, f"osc_band{band:02d}_holds")
+                other = run_points(corner, neighbour(band), [v_mid], f"osc_band{neighbour(band):02d}_mid")
+                tables[temp][band] = table
+                steps[temp][band] = band_step(frequency_at(table["v"], table["f_hz"], v_mid), other["f_hz"][0])
             for band in BANDS:
                 print(f"step_band{band}_t{temp}_mhz = {steps[temp][band] / 1e6:.6g}")
-            base.cpu_seconds.update({f"t{temp}_{name}": value for name, value in corner.cpu_seconds.items()})
 
-        v_mid = stage_osc.hold_levels(base.vdd)["mid"]
-        hold = pumps[TEMPS[0]]["hold_v"]
-        offset, fc_min, fc_max, pm_min = 0.0, np.inf, -np.inf, np.inf
-        for band, cold, hot, sign, target, v_cal, v_run in cases(tables, steps, v_mid):
-            table = tables[cold][band]
-            f_lo = float(np.interp(pumps[cold]["hold_v"]["lo"], table["v"], table["f_hz"]))
-            f_hi = float(np.interp(pumps[cold]["hold_v"]["hi"], table["v"], table["f_hz"]))
-            trim, _ = calibration.trim(f_lo, f_hi, band)
-            params = loop_at(tables[hot][band], pumps[hot], cnodes[hot], band, trim, target)
-            fc, pm = pll.open_loop(params, v_run)
-            name = f"band{band}_cal{'m40' if cold < 0 else cold}_{'low' if sign < 0 else 'high'}"
-            print(f"{name}_vrun_v = {v_run:.6g}")
+        # trim codes from the calibrating temperature's counts
+        trims = {}
+        for temp in TEMPS:
+            for band in BANDS:
+                table = tables[temp][band]
+                f_lo, f_hi = (frequency_at(table["v"], table["f_hz"], taps[temp][name]) for name in ("lo", "hi"))
+                trims[(band, temp)], _ = calibration.trim(f_lo, f_hi, band)
+
+        # a level beside each predicted lock, the pump at the chosen codes, the node at V_lo
+        estimates = cases(tables, steps, v_mid)
+        currents, cnodes = {}, {}
+        for temp, corner in corners.items():
+            for band in BANDS:
+                locks = [case.v_run for case in estimates if case.hot == temp and case.band == band]
+                levels = extra_levels([taps[temp][name] for name in HOLDS], locks)
+                if levels:
+                    extra = run_points(corner, band, levels, f"osc_band{band:02d}_locks")
+                    tables[temp][band] = merged(tables[temp][band], extra)
+            codes = {(band >> 2, trims[(band, cold)]) for band in BANDS for cold in TEMPS if cold != temp}
+            currents[temp] = run_pump(corner, codes, taps[temp])
+            cnodes[temp] = run_cnode(corner)
+            print(f"cnode_vlo_t{temp}_pf = {cnodes[temp] * 1e12:.6g}")
+
+        results = []
+        for case in cases(tables, steps, v_mid):
+            trim = trims[(case.band, case.cold)]
+            params = loop_at(tables[case.hot][case.band], currents[case.hot][(case.band >> 2, trim)],
+                             taps[case.hot], networks[case.hot], cnodes[case.hot], case.target)
+            fc, pm = pll.open_loop(params, case.v_run)
+            results.append((case, fc, pm))
+            name = f"band{case.band}_cal{'m40' if case.cold < 0 else case.cold}_{'low' if case.sign < 0 else 'high'}"
+            print(f"{name}_trim = {trim}")
+            print(f"{name}_vrun_v = {case.v_run:.6g}")
             print(f"{name}_fc_mhz = {fc / 1e6:.6g}")
             print(f"{name}_pm_deg = {pm:.6g}")
-            offset = max(offset, abs(v_run - v_mid))
-            # a case that leaves negative feedback has no margin, and that must fail the row
-            pm_min = np.nan if np.isnan(pm) or np.isnan(pm_min) else min(pm_min, pm)
-            fc_min, fc_max = min(fc_min, fc), max(fc_max, fc)
-        print(f"hold_mid_v = {hold['mid']:.6g}")
+        if args.json:
+            Path(args.json).write_text(json.dumps(
+                {"tables": {str(temp): tables[temp] for temp in TEMPS},
+                 "cases": [dict(case._asdict(), fc_hz=fc, pm_deg=pm) for case, fc, pm in results]}, indent=1))
+        offset, fc_min, fc_max, pm_min = worst(results, v_mid)
+        print(f"hold_mid_v = {taps[TEMPS[0]]['mid']:.6g}")
         print(f"vctrl_offset_max_v = {offset:.6g}")
         print(f"bw_min_mhz = {fc_min / 1e6:.6g}")
         print(f"bw_max_mhz = {fc_max / 1e6:.6g}")
@@ -135,8 +325,12 @@ def main(argv=None):
         print(f"drift.py: {error}", file=sys.stderr)
         return 1
     finally:
-        for name, seconds in base.cpu_seconds.items():
-            print(f"cpu {name} {seconds} s", file=sys.stderr)
+        total = 0.0
+        for temp, corner in corners.items():
+            for name, seconds in corner.cpu_seconds.items():
+                print(f"cpu t{temp}_{name} {seconds} s", file=sys.stderr)
+                total += seconds
+        print(f"cpu_s = {total:.6g}")
     return 0
 
 
