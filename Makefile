@@ -41,9 +41,8 @@ signoff:
 point-accuracy:
 	$(PYTHON) benches/point_accuracy.py --corner $(CORNER)
 
-# calibrated at one end of the junction range, run at the other (about 40 CPU-minutes a corner)
 drift:
-	$(PYTHON) benches/drift.py --corner $(CORNER)
+	signoff sim signoff/giatank.toml drift --corner $(CORNER)
 
 start:
 	signoff sim signoff/osc_core.toml start --corner $(CORNER)

@@ -256,7 +256,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
     parser.add_argument("--dir")
-    parser.add_argument("--json", help="also write the tuning tables and the cases here")
+    parser.add_argument("--json", help="also write every case and its loop parameters here")
     args = parser.parse_args(argv)
     base = Corner(args.corner, args.dir)
     corners = {temp: Corner(args.corner, Path(base.workdir) / f"t{temp}", temp=temp) for temp in TEMPS}
@@ -299,22 +299,23 @@ def main(argv=None):
             cnodes[temp] = run_cnode(corner)
             print(f"cnode_vlo_t{temp}_pf = {cnodes[temp] * 1e12:.6g}")
 
-        results = []
+        results, record = [], []
         for case in cases(tables, steps, v_mid):
             trim = trims[(case.band, case.cold)]
             params = loop_at(tables[case.hot][case.band], currents[case.hot][(case.band >> 2, trim)],
                              taps[case.hot], networks[case.hot], cnodes[case.hot], case.target)
             fc, pm = pll.open_loop(params, case.v_run)
             results.append((case, fc, pm))
+            record.append(dict(case._asdict(), trim=trim, fc_hz=fc, pm_deg=pm, params={
+                key: np.asarray(getattr(params, key)).tolist() for key in
+                ("fref_hz", "v_table", "f_table", "icp_up_a", "icp_dn_a", "r1_ohm", "c1_f", "c2_f")}))
             name = f"band{case.band}_cal{'m40' if case.cold < 0 else case.cold}_{'low' if case.sign < 0 else 'high'}"
             print(f"{name}_trim = {trim}")
             print(f"{name}_vrun_v = {case.v_run:.6g}")
             print(f"{name}_fc_mhz = {fc / 1e6:.6g}")
             print(f"{name}_pm_deg = {pm:.6g}")
         if args.json:
-            Path(args.json).write_text(json.dumps(
-                {"tables": {str(temp): tables[temp] for temp in TEMPS},
-                 "cases": [dict(case._asdict(), fc_hz=fc, pm_deg=pm) for case, fc, pm in results]}, indent=1))
+            Path(args.json).write_text(json.dumps({"cases": record}, indent=1))
         offset, fc_min, fc_max, pm_min = worst(results, v_mid)
         print(f"hold_mid_v = {taps[TEMPS[0]]['mid']:.6g}")
         print(f"vctrl_offset_max_v = {offset:.6g}")

@@ -43,9 +43,10 @@ Which bench runs which points
      - V_mid of the bands that the logic's binary search asks for, then the model's levels in the chosen
        band
      - band, trim, the fitted oscillator
-   * - ``make drift``
-     - bands 0, 7 and 15 on the model's levels and their neighbours at V_mid, at −40 °C and 125 °C
-     - lock and bandwidth after a temperature change (not a sign-off bench yet)
+   * - ``drift``
+     - bands 0, 7 and 15 at the three holds and 0.04 V either side of each predicted lock, and their
+       neighbours at V_mid, at −40 °C and 125 °C
+     - lock and bandwidth after a temperature change
    * - ``start`` (core)
      - every band at V_lo and V_hi, from a 1 mV kick
      - start-up time and gm·Rp/2
@@ -70,9 +71,24 @@ Drift over temperature
 
 At the corner's process and supply, bands 0, 7 and 15 are calibrated at −40 °C with the target half a
 band step either side of the band's V_mid frequency, then run at 125 °C with the band and trim code chosen
-cold, and the reverse. The lock voltage is where the running temperature's tuning curve reaches the
-target. The model then takes fc and phase margin there, with the running temperature's pump, filter and
-local slope. It prints the lock's largest distance from V_mid (at most 0.45 V is asked) and the least and
-greatest fc and least margin. The script runs the pump stage and the node capacitance at both
-temperatures, about 40 CPU-minutes a corner, which is why it is a make target and not yet a bench of the
-sign-off configuration.
+cold, and the reverse. The lock voltage is where the running temperature's tuning curve, the model's
+spline through the points, reaches the target. The model then takes fc and phase margin there, with the
+running temperature's pump, filter and local slope. The bench prints the lock's largest distance from
+V_mid (at most 0.45 V is asked), the least and greatest fc and the least margin.
+
+The bench runs only the points that these figures read. Each band runs at the three held levels, which
+is all that calibration counts, and its neighbour at V_mid gives the band step. The three points place
+each lock within about 7 mV at tt, and the bench then adds levels 0.04 V either side of it, so the lock
+and its slope come from points 0.08 V apart. A hold within 0.04 V of such a level stands in for it. The pump is
+swept only at the codes that calibration chose, the held levels come from an operating point of the
+hold and the filter from its admittance. The node capacitance is taken at V_lo alone, since the model
+adds the largest value to C2 and V_lo gives it at both temperatures (0.81 and 0.82 pF at tt against
+0.48 and 0.52 pF at V_mid and 0.33 and 0.37 pF at V_hi). The detector's timing is not run, because the
+open-loop figures do not read it.
+
+At tt_27C_1v80 the bench takes 260 CPU-seconds. A run of the same cases on the model's seven levels,
+with every pump code, the pump and hold transients and the node at all three levels, took 1,033. Against
+that run the twelve locks differ by at most 5 mV, fc by −1.1 to +0.6 % and the margin by at most 0.05°,
+and the four figures moved from 0.307 V, 1.744 MHz, 2.381 MHz and 65.23° to 0.309 V, 1.724 MHz, 2.386 MHz
+and 65.20°. A 25-level run of the three bands at 125 °C puts the bench's slopes at the six hot locks
+within 1 % of the dense curve's, against 0.7 % for the seven levels.
