@@ -284,16 +284,25 @@ def main(argv=None):
                 f_lo, f_hi = (frequency_at(table["v"], table["f_hz"], taps[temp][name]) for name in ("lo", "hi"))
                 trims[(band, temp)], _ = calibration.trim(f_lo, f_hi, band)
 
-        # a level beside each predicted lock, the pump at the chosen codes, the node at V_lo
-        estimates = cases(tables, steps, v_mid)
+        # levels either side of each lock that the holds predict, and again for any lock that the
+        # new levels moved out of its bracket
+        for attempt in (1, 2):
+            estimates = cases(tables, steps, v_mid)
+            added = False
+            for temp, corner in corners.items():
+                for band in BANDS:
+                    locks = [case.v_run for case in estimates if case.hot == temp and case.band == band]
+                    levels = extra_levels(tables[temp][band]["v"], locks)
+                    if levels:
+                        extra = run_points(corner, band, levels, f"osc_band{band:02d}_locks{attempt}")
+                        tables[temp][band] = merged(tables[temp][band], extra)
+                        added = True
+            if not added:
+                break
+
+        # the pump at the chosen codes, the node at V_lo
         currents, cnodes = {}, {}
         for temp, corner in corners.items():
-            for band in BANDS:
-                locks = [case.v_run for case in estimates if case.hot == temp and case.band == band]
-                levels = extra_levels([taps[temp][name] for name in HOLDS], locks)
-                if levels:
-                    extra = run_points(corner, band, levels, f"osc_band{band:02d}_locks")
-                    tables[temp][band] = merged(tables[temp][band], extra)
             codes = {(band >> 2, trims[(band, cold)]) for band in BANDS for cold in TEMPS if cold != temp}
             currents[temp] = run_pump(corner, codes, taps[temp])
             cnodes[temp] = run_cnode(corner)
