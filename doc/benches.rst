@@ -86,9 +86,10 @@ adds the largest value to C2 and V_lo gives it at both temperatures (0.81 and 0.
 0.48 and 0.52 pF at V_mid and 0.33 and 0.37 pF at V_hi). The detector's timing is not run, because the
 open-loop figures do not read it.
 
-At tt_27C_1v80 the bench takes 260 CPU-seconds. A run of the same cases on the model's seven levels,
-with every pump code, the pump and hold transients and the node at all three levels, took 1,033. Against
-that run the twelve locks differ by at most 5 mV, fc by −1.1 to +0.6 % and the margin by at most 0.05°,
-and the four figures moved from 0.307 V, 1.744 MHz, 2.381 MHz and 65.23° to 0.309 V, 1.724 MHz, 2.386 MHz
-and 65.20°. A 25-level run of the three bands at 125 °C puts the bench's slopes at the six hot locks
-within 1 % of the dense curve's, against 0.7 % for the seven levels.
+The bench takes 220 to 345 CPU-seconds a corner, the more with other runs sharing the machine. A run of
+the same cases at tt_27C_1v80 on the model's seven levels, with every pump code, the pump and hold
+transients and the node at all three levels, took 1,033. Against that run the twelve locks differ by at
+most 5 mV, fc by −1.1 to +0.6 % and the margin by at most 0.05°, and the four figures moved from 0.307 V,
+1.744 MHz, 2.381 MHz and 65.23° to 0.309 V, 1.724 MHz, 2.386 MHz and 65.20°. A 25-level run of the three
+bands at 125 °C puts the bench's slopes at the six hot locks within 1 % of the dense curve's, against
+0.7 % for the seven levels.
