@@ -26,6 +26,7 @@ from scipy import interpolate, optimize
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure, stage_osc, stage_pump  # noqa: E402
+from benches.corner import BENCH_UNIT_A, unit_current  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 from benches.ngrun import Corner, SimulationError  # noqa: E402
 from model import calibration, pll  # noqa: E402
@@ -225,20 +226,10 @@ def run_pump(corner, codes, taps):
     return currents
 
 
-def run_cnode(corner):
+def run_cnode(corner, level):
     """The oscillator's share of the VCTRL node at V_lo, band 8."""
-    text = (BENCHES / "osc_cnode.sp").read_text()
-    old = "foreach level $&vlo $&vmid $&vhi"
-    if text.count(old) != 1:
-        raise MeasureError("run_cnode: the level loop of the node deck has changed")
-    wave_path = Path(corner.workdir) / "osc_cnode_wave.txt"
-    wave_path.unlink(missing_ok=True)
-    corner.run(text.replace(old, "foreach level $&vlo"), "osc_cnode_vlo",
-               {"band": 8, "dv": CNODE_STEP, "tsettle": CNODE_SETTLE, "twin": CNODE_WINDOW})
-    held, stepped = stage_osc.read_blocks(wave_path, ["vctrl", "i_sense", "tp", "tn"], 2)
-    for run in (held, stepped):
-        stage_osc.check_swing(run["time"], run["tp"], run["tn"], CNODE_SETTLE, CNODE_SETTLE + CNODE_WINDOW)
-    return stage_osc.paired_capacitance(held, stepped, CNODE_SETTLE, CNODE_SETTLE + CNODE_WINDOW)
+    return stage_osc.node_capacitance(corner, {"vlo": level}, band=8, step=CNODE_STEP,
+                                      tsettle=CNODE_SETTLE, twin=CNODE_WINDOW)["vlo"]
 
 
 def loop_at(table, currents, taps, network, cnode_f, target):
@@ -300,12 +291,16 @@ def main(argv=None):
             if not added:
                 break
 
-        # the pump at the chosen codes, the node at V_lo
+        # the pump at the chosen codes and the bias block's unit current, the node at V_lo
         currents, cnodes = {}, {}
         for temp, corner in corners.items():
             codes = {(band >> 2, trims[(band, cold)]) for band in BANDS for cold in TEMPS if cold != temp}
-            currents[temp] = run_pump(corner, codes, taps[temp])
-            cnodes[temp] = run_cnode(corner)
+            unit = unit_current(corner)
+            print(f"unit_current_t{temp}_ua = {unit * 1e6:.6g}")
+            currents[temp] = {code: {side: [amps * unit / BENCH_UNIT_A for amps in values]
+                                     for side, values in sides.items()}
+                              for code, sides in run_pump(corner, codes, taps[temp]).items()}
+            cnodes[temp] = run_cnode(corner, taps[temp]["lo"])
             print(f"cnode_vlo_t{temp}_pf = {cnodes[temp] * 1e12:.6g}")
 
         results, record = [], []
