@@ -1,4 +1,4 @@
-pump: currents per code, idle leakage and enable
+pump: currents per code, idle leakage, dump follower and enable
 vsupply VDD 0 {vdd}
 iunit VDD iunit 20u
 
@@ -70,8 +70,10 @@ alter vdnb dc = level
 dc vforce 0.35 1.35 0.05
 let volts = v(vctrl_dc)
 let amps = i(vforce)
+let dump = v(xdc.dump)
 echo "idle volts $&volts"
 echo "idle amps $&amps"
+echo "idle dump $&dump"
 alter vup dc = level
 alter vupb dc = 0
 alter ven dc = 0

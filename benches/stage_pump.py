@@ -100,16 +100,34 @@ def code_sweeps(log):
     return sweeps
 
 
-def labelled_sweep(log, label):
-    """The volts and amps of one labelled sweep (idle, disabled)."""
+def labelled_sweep(log, label, kinds=("volts", "amps")):
+    """The vectors of one labelled sweep (idle, disabled), one per kind, in the order given."""
     found = {}
+    pattern = re.compile(rf'^"?{label} ({"|".join(kinds)}) ([^"]+)"?\s*$')
     for line in log.splitlines():
-        match = re.match(rf'^"?{label} (volts|amps) ([^"]+)"?\s*$', line.strip())
+        match = pattern.match(line.strip())
         if match:
-            found[match.group(1)] = np.array([float(word) for word in match.group(2).split()])
-    if set(found) != {"volts", "amps"} or found["volts"].size != found["amps"].size:
+            try:
+                found[match.group(1)] = np.array([float(word) for word in match.group(2).split()])
+            except ValueError as error:
+                raise MeasureError(f"{label} sweep garbled: {line[:80]}") from error
+    if set(found) != set(kinds) or len({found[kind].size for kind in kinds}) != 1:
         raise MeasureError(f"{label} sweep missing or garbled")
-    return found["volts"], found["amps"]
+    return tuple(found[kind] for kind in kinds)
+
+
+def dump_offset(volts, dump, low=WINDOW[0], high=WINDOW[1]):
+    """Largest |dump - VCTRL| over the control window, from the idle sweep.
+
+    The source and sink nodes swing between the dump node and VCTRL at every pulse,
+    so this offset times their capacitance returns to VCTRL as charge each cycle.
+    """
+    volts = np.asarray(volts, dtype=float)
+    dump = np.asarray(dump, dtype=float)
+    inside = (volts >= low - 1e-3) & (volts <= high + 1e-3)
+    if volts.shape != dump.shape or np.count_nonzero(inside) < 3 or not np.all(np.isfinite(dump[inside])):
+        raise MeasureError("dump_offset: the idle sweep does not cover the window")
+    return float(np.max(np.abs(dump[inside] - volts[inside])))
 
 
 def current_at(volts, amps, point):
@@ -353,8 +371,9 @@ def run(corner):
         least_span = span if least_span is None else min(least_span, span)
         monotonic = monotonic and rising
     results["trim_step_pct"], results["trim_span"], results["trim_monotonic"] = worst_step, least_span, int(monotonic)
-    idle_volts, idle_amps = labelled_sweep(log, "idle")
+    idle_volts, idle_amps, idle_dump = labelled_sweep(log, "idle", ("volts", "amps", "dump"))
     results["leak_a"] = float(np.max(np.abs(idle_amps)))
+    results["dump_offset_v"] = dump_offset(idle_volts, idle_dump)
     _, disabled_amps = labelled_sweep(log, "disabled")
     results["disabled_a"] = float(np.max(np.abs(disabled_amps)))
     design = [results[f"icp_{side}_a"][PFD_CODE][1] for side in ("up", "dn")]

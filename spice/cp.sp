@@ -37,62 +37,65 @@ xtrimout2sw trim_out2_s VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0
 xtrimout2sel NB TRIM2 trim_out2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
 
 * sink reference and output
-xnbias NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ ratio 18 to the sink, 5 um fingers
+xnbias NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ ratio 18 to the sink, 10 um fingers
 xnboff NB enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sink off
-xsink sink NB VSS VSS sky130_fd_pr__nfet_01v8 w=540 l=1 nf=108 ad=78.3 as=79.75 pd=571.32 ps=581.9 $ 1.0 ma at band 8, vdsat near 0.15 v
-xdnon VCTRL DN sink VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 0.12 v drop at 0.35 v, narrow for little gate charge
-xdnoff dump DNB sink VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matches dnon
-xsinkcap sink VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pf, holds the node still through the switch edges
+xsink sink NB VSS VSS sky130_fd_pr__nfet_01v8 w=1080 l=2 nf=108 ad=156.6 as=159.5 pd=1111.32 ps=1131.9 $ 1.0 ma at band 8, vdsat near 0.15 v, long for output resistance
+xdnon VCTRL DN sink VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 0.07 v drop at 0.35 v, narrow for little gate charge
+xdnoff dump DNB sink VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matches dnon
 
 * source output
-xsource source PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1080 l=0.5 nf=108 ad=156.6 as=159.5 pd=1111.32 ps=1131.9 $ lvt and wide, holds 1 ma up to 1.35 v at 1.71 v
+xsource source PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1080 l=1 nf=108 ad=156.6 as=159.5 pd=1111.32 ps=1131.9 $ lvt keeps pg near 1.1 v, room for the trim pairs
 xupon VCTRL UPB source VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ 0.11 v drop at 1.35 v and 1.71 v, narrow for little gate charge
 xupoff dump UP source VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ matches upon
+xupdummy source UPB source VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ gate charge against up's rise, sized for zero offset at tt
 xpgoff PG EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the source off
-xsourcecap source VDD sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pf, holds the node still through the switch edges
 
 * replica at 1/18 with both switches on
-xrepsink rep_sink NB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ sink fingers
-xrepdn rep VDD rep_sink VSS sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ switch scaled 1/18
+xrepsink rep_sink NB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ sink fingers
+xrepdn rep VDD rep_sink VSS sky130_fd_pr__nfet_01v8 w=1.11 l=0.15 nf=1 ad=0.3219 as=0.3219 pd=2.8 ps=2.8 $ switch scaled 1/18
 xrepup rep VSS rep_source VDD sky130_fd_pr__pfet_01v8 w=2.67 l=0.15 nf=1 ad=0.7743 as=0.7743 pd=5.92 ps=5.92 $ switch scaled 1/18
-xrepsource rep_source PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ source fingers
+xrepsource rep_source PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ source fingers
 xrepcap rep VSS sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 $ 8 pf, dominant pole of the replica loop
 
-* source gate: a diode at 1/36 of the source fed by a 1/36 copy of the sink, trimmed by
+* source gate: a diode at 1/18 of the source fed by a 1/18 copy of the sink, trimmed by
 * two transconductors whose outputs cancel at PG when the replica sits at vctrl
-* the transconductors see vctrl through 100 ns so that pulses and fast steps on vctrl
-* do not move pg before the replica can follow
-xslowr VCTRL vctrl_slow VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm
-xslowc vctrl_slow VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pf
-xpgdiode PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 1/36 of the source
-xpgbase PG NB VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 1/36 of the sink
-xntail ntail IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ 25 ua
-xnrep nrep rep ntail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ works above 0.65 v
-xnref PG vctrl_slow ntail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ works above 0.65 v
-xnrepdiode nrep nrep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ unity mirror
-xnrepout PG nrep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ unity mirror
-xptail ptail PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 25 ua
-xprep prep rep ptail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ works below 0.95 v
-xpref pref vctrl_slow ptail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ works below 0.95 v
-xprepdiode prep prep VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ unity mirror
-xprepout PG prep VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ unity mirror
-xprefdiode pref pref VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ unity mirror
-xprefout pref_up pref VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ unity mirror
-xprefupdiode pref_up pref_up VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ unity mirror
-xprefupout PG pref_up VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ unity mirror
+* the transconductors see vctrl through about 1 us: the replica node must be charged to follow
+* vctrl, and the 18 times larger source then sends that current into the dump node for as long
+* as the follow lasts, which the next pulses pass on to vctrl
+xslowr VCTRL vctrl_slow VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kohm, with 3.3 pf near 1 us
+xslowc vctrl_slow VSS sky130_fd_pr__cap_mim_m3_1 w=40.6 l=40.6 $ 3.3 pf, mim for low leakage
+xpgdiode PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 1/18 of the source, a stiff gate against the source's drain coupling
+xpgbase PG NB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 1/18 of the sink
+xntail ntail IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18 $ 100 ua, keeps the correction's gain with the stiffer gate
+xnrep nrep rep ntail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ works above 0.65 v
+xnref PG vctrl_slow ntail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ works above 0.65 v
+xnrepdiode nrep nrep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unity mirror
+xnrepout PG nrep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unity mirror
+xptail ptail PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ 100 ua, keeps the correction's gain with the stiffer gate
+xprep prep rep ptail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ works below 0.95 v
+xpref pref vctrl_slow ptail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ works below 0.95 v
+xprepdiode prep prep VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ unity mirror
+xprepout PG prep VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ unity mirror
+xprefdiode pref pref VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ unity mirror
+xprefout pref_up pref VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ unity mirror
+xprefupdiode pref_up pref_up VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unity mirror
+xprefupout PG pref_up VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unity mirror
 
 * dump follower, rail-to-rail input
-xdumpntail dump_ntail IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18 $ 100 ua tail, slews the dump node through one-sided pulses
-xdumpnplus dump_nload VCTRL dump_ntail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ nmos input half
-xdumpnminus dump dump dump_ntail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ nmos input half
-xdumpnload dump_nload dump_nload VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ mirror load
-xdumpnmirror dump dump_nload VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ mirror load
-xdumpptail dump_ptail PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ 100 ua tail, slews the dump node through one-sided pulses
-xdumppplus dump_pload VCTRL dump_ptail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pmos input half
-xdumppminus dump dump dump_ptail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ pmos input half
-xdumppload dump_pload dump_pload VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ mirror load
-xdumppmirror dump dump_pload VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ mirror load
-xdumpcap dump VSS sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 $ 8 pf, absorbs one-sided pulses of 1 ma
+* the source and sink nodes swing between dump and vctrl at every pulse, and any difference
+* between the two comes back to vctrl as charge. The follower therefore has wide inputs and
+* 200 ua tails, about 450 ohm at dump, and only a small capacitor there
+xdumpntail dump_ntail IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=80 ad=11.6 as=11.89 pd=103.2 ps=105.78 $ 200 ua tail, low output resistance at dump
+xdumpnplus dump_nload VCTRL dump_ntail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ nmos input half
+xdumpnminus dump dump dump_ntail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ nmos input half
+xdumpnload dump_nload dump_nload VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ mirror load
+xdumpnmirror dump dump_nload VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ mirror load
+xdumpptail dump_ptail PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.78 $ 200 ua tail, low output resistance at dump
+xdumppplus dump_pload VCTRL dump_ptail VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ pmos input half
+xdumppminus dump dump dump_ptail VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ pmos input half
+xdumppload dump_pload dump_pload VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ mirror load
+xdumppmirror dump dump_pload VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ mirror load
+xdumpcap dump VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pf, output pole of the follower well below its mirror poles
 
 * amplifier bias and enable
 xpbiasfeed PBIAS IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ 12.5 ua

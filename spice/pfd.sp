@@ -1,7 +1,18 @@
 .subckt pfd REF FB EN UP DN UPB DNB LOCKWIN VDD VSS
+* input buffers
+* a flop's clock delay grows with the edge time at its input, by about 12 ps between a 50 ps
+* and a 110 ps edge at tt. Each input meets a strong inverter first, with its threshold a
+* little below mid-supply, which halves that
+xrefinn ref_m REF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ fast output against a slow input edge
+xrefinp ref_m REF VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ twice the nfet, threshold below mid-supply
+xrefbuf ref_m VSS VSS VDD VDD ref_c sky130_fd_sc_hd__inv_2 $ one sharp edge into the flop clock
+xfbinn fb_m FB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ matches the reference side
+xfbinp fb_m FB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ matches the reference side
+xfbbuf fb_m VSS VSS VDD VDD fb_c sky130_fd_sc_hd__inv_2 $ one sharp edge into the flop clock
+
 * phase flip-flops
-xflopup REF VDD reset_d VSS VSS VDD VDD upq sky130_fd_sc_hd__dfrtp_4
-xflopdn FB VDD reset_d VSS VSS VDD VDD dnq sky130_fd_sc_hd__dfrtp_4
+xflopup ref_c VDD reset_d VSS VSS VDD VDD upq sky130_fd_sc_hd__dfrtp_4
+xflopdn fb_c VDD reset_d VSS VSS VDD VDD dnq sky130_fd_sc_hd__dfrtp_4
 
 * reset when both are high or while disabled
 * the outputs end on reset_d through the gates below, not on the flops' reset to q: that
@@ -45,10 +56,10 @@ xdninvn dn_a dn_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.8
 xdninvp dn_a dn_n VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ inverter path
 xdntgn dn_n VDD dn_b VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ pass gate, sized for equal up and dn windows
 xdntgp dn_b VSS dn_n VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ pass gate, sized for equal up and dn windows
-xdnbdrvn DNB dn_a VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ slower fall
-xdnbdrvp DNB dn_a VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=3 ad=1.9333 as=1.9333 pd=14.4933 ps=14.4933 $ 12 um nfet gates, fast rise
-xdndrvn DN dn_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ slower fall
-xdndrvp DN dn_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=3 ad=1.9333 as=1.9333 pd=14.4933 ps=14.4933 $ 12 um nfet gates, fast rise
+xdnbdrvn DNB dn_a VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slower fall
+xdnbdrvp DNB dn_a VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 20 um nfet gates, fast rise
+xdndrvn DN dn_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slower fall
+xdndrvp DN dn_b VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 20 um nfet gates, fast rise
 xdnkn DN DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 xdnkp DN DNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak keeper
 xdnbkn DNB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper

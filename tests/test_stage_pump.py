@@ -151,6 +151,36 @@ def test_labelled_sweep_garbled_raises():
     assert amps[1] == pytest.approx(-2e-12)
     with pytest.raises(MeasureError):
         stage_pump.labelled_sweep('"idle volts 0.35 0.85"\n"idle amps 1e-12"', "idle")
+    with pytest.raises(MeasureError):
+        stage_pump.labelled_sweep('"idle volts 0.35 0.85"\n"idle amps 1e-12 x2e-12"', "idle")
+
+
+def test_labelled_sweep_kinds_in_the_order_asked():
+    log = '"idle volts 0.35 0.85"\n"idle dump 0.36 0.84"\n"idle amps 1e-12 -2e-12"'
+    dump, volts = stage_pump.labelled_sweep(log, "idle", ("dump", "volts"))
+    assert dump[0] == pytest.approx(0.36) and volts[1] == pytest.approx(0.85)
+    with pytest.raises(MeasureError):
+        stage_pump.labelled_sweep(log.replace("dump", "damp"), "idle", ("volts", "amps", "dump"))
+
+
+def test_dump_offset_worst_end_either_side():
+    volts = np.round(np.arange(0.30, 1.4001, 0.05), 4)
+    # the 0.30 V point lies outside the window, and its 50 mV must not count
+    low_worst = volts + np.where(volts < 0.32, -50e-3, np.where(volts < 0.37, -3e-3, 1e-3))
+    high_worst = volts + np.where(volts < 0.32, -50e-3, np.where(volts > 1.33, 3e-3, -1e-3))
+    assert stage_pump.dump_offset(volts, low_worst) == pytest.approx(3e-3, rel=1e-6)
+    assert stage_pump.dump_offset(volts, high_worst) == pytest.approx(3e-3, rel=1e-6)
+    assert stage_pump.dump_offset(volts, volts + 2e-3) == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_dump_offset_short_or_mismatched_sweep_raises():
+    volts = np.round(np.arange(0.30, 1.4001, 0.05), 4)
+    with pytest.raises(MeasureError):
+        stage_pump.dump_offset(volts[:2], volts[:2])
+    with pytest.raises(MeasureError):
+        stage_pump.dump_offset(volts, volts[:-1])
+    with pytest.raises(MeasureError):
+        stage_pump.dump_offset(volts, np.full(volts.size, np.nan))
 
 
 def line_charges(errors, current, offset):
