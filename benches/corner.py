@@ -16,15 +16,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import measure, stage_div, stage_loop, stage_osc, stage_pump  # noqa: E402
+from benches import drift, measure, stage_div, stage_loop, stage_osc, stage_pump  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
-from benches.stage_loop import BENCHES  # noqa: E402
-from benches.ngrun import Corner, SimulationError, printed  # noqa: E402
+from benches.ngrun import Corner, SimulationError  # noqa: E402
 from model import calibration, pll  # noqa: E402
 
 FREF = 100e6
 N = 24
-BENCH_UNIT_A = 20e-6
 NODE_GUESS_F = 0.7e-12
 F_TARGET = stage_loop.F_TARGET
 PFD_CODE = stage_pump.PFD_CODE
@@ -101,37 +99,13 @@ class Bands(dict):
         return osc
 
 
-def unit_current(corner):
-    """The bias block's unit current into the enabled pump at this corner."""
-    values = printed(corner.run(BENCHES / "unit.sp", "unit"))
-    if "iunit_a" not in values:
-        raise MeasureError("unit: no unit current printed")
-    unit = values["iunit_a"]
-    if not 5e-6 < unit < 50e-6:
-        raise MeasureError(f"unit: {unit * 1e6:.3g} uA is outside any corner's reach")
-    return unit
-
-
-def at_unit_current(pump, unit):
-    """Pump figures scaled from the bench's 20 uA source to the bias block's own unit
-    current, through which the pump's mirrors carry every current."""
-    scale = unit / BENCH_UNIT_A
-    scaled = dict(pump)
-    for key in ("icp_up_a", "icp_dn_a"):
-        scaled[key] = {code: [amps * scale for amps in values] for code, values in pump[key].items()}
-    for key in ("icp_design_a", "charge_offset_c"):
-        scaled[key] = pump[key] * scale
-    scaled["unit_a"] = unit
-    return scaled
-
-
 def run_blocks(corner):
     div = stage_div.run(corner, full=False)
     say("div_delay_ps", div["delay_ck_p0_s"] * 1e12)
     say("div_phase_error_ps", div["phase_error_max_s"] * 1e12)
-    unit = unit_current(corner)
+    unit = stage_pump.unit_current(corner)
     say("unit_current_ua", unit * 1e6)
-    pump = at_unit_current(stage_pump.run(corner), unit)
+    pump = stage_pump.at_unit_current(stage_pump.run(corner), unit)
     say("pfd_reset_ps", pump["reset_pulse_s"] * 1e12)
     say("pfd_reset_mismatch_ps", pump["reset_mismatch_s"] * 1e12)
     say("pump_turn_on_ps", pump["pump_turn_on_s"] * 1e12)
@@ -144,6 +118,34 @@ def run_blocks(corner):
     say("c1_pf", pump["c1_f"] * 1e12)
     say("c2_pf", pump["c2_f"] * 1e12)
     return div, pump
+
+
+def loop_blocks(corner):
+    """The blocks as far as the loop bench needs them: the dividers, the holds and filter at
+    DC, the band by the logic's search, and the pump at the chosen code and the design code."""
+    div = stage_div.run(corner, full=False)
+    say("div_delay_ps", div["delay_ck_p0_s"] * 1e12)
+    unit = stage_pump.unit_current(corner)
+    say("unit_current_ua", unit * 1e6)
+    taps, network = drift.run_hold(corner)
+    bands = Bands(corner)
+    band = calibration.band_search(bands.f_vmid(), N * FREF)
+    bands.table(band)
+    osc = bands.merged()
+    trims = {band: trim_of(osc, {"hold_v": taps}, band)}
+
+    codes = {(band >> 2, trims[band][0]), PFD_CODE}
+    currents = drift.run_pump(corner, codes, taps)
+    pump = {"hold_v": taps, **network,
+            "icp_up_a": {code: sides["up"] for code, sides in currents.items()},
+            "icp_dn_a": {code: sides["dn"] for code, sides in currents.items()}}
+    pump["icp_design_a"] = float(np.mean([pump[key][PFD_CODE][1] for key in ("icp_up_a", "icp_dn_a")]))
+    pump.update(stage_pump.detector_timing(corner, pump["icp_design_a"]))
+    pump = stage_pump.at_unit_current(pump, unit)
+    say("pfd_reset_ps", pump["reset_pulse_s"] * 1e12)
+    say("static_offset_ps", pump["static_offset_s"] * 1e12)
+    say("icp_design_ma", pump["icp_design_a"] * 1e3)
+    return div, pump, osc, band, trims
 
 
 def loop_params(osc, div, pump, band, trim, vctrl=None, node_f=None):
@@ -404,12 +406,7 @@ def main():
             div, pump = run_blocks(corner)
             run_model(corner, osc, div, pump)
             return 0
-        div, pump = run_blocks(corner)
-        bands = Bands(corner)
-        band = calibration.band_search(bands.f_vmid(), N * FREF)
-        bands.table(band)
-        osc = bands.merged()
-        trims = {band: trim_of(osc, pump, band)}
+        div, pump, osc, band, trims = loop_blocks(corner)
         say("band", band)
         say("trim", trims[band][0])
         run_loop(corner, osc, div, pump, band, trims, whole=args.stage == "loop_whole")

@@ -26,7 +26,6 @@ from scipy import interpolate, optimize
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure, stage_osc, stage_pump  # noqa: E402
-from benches.corner import BENCH_UNIT_A, unit_current  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 from benches.ngrun import Corner, SimulationError  # noqa: E402
 from model import calibration, pll  # noqa: E402
@@ -295,9 +294,9 @@ def main(argv=None):
         currents, cnodes = {}, {}
         for temp, corner in corners.items():
             codes = {(band >> 2, trims[(band, cold)]) for band in BANDS for cold in TEMPS if cold != temp}
-            unit = unit_current(corner)
+            unit = stage_pump.unit_current(corner)
             print(f"unit_current_t{temp}_ua = {unit * 1e6:.6g}")
-            currents[temp] = {code: {side: [amps * unit / BENCH_UNIT_A for amps in values]
+            currents[temp] = {code: {side: [amps * unit / stage_pump.BENCH_UNIT_A for amps in values]
                                      for side, values in sides.items()}
                               for code, sides in run_pump(corner, codes, taps[temp]).items()}
             cnodes[temp] = run_cnode(corner, taps[temp]["lo"])

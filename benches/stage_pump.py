@@ -19,7 +19,7 @@ if str(ROOT) not in sys.path:
 
 from benches import measure  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
-from benches.ngrun import Corner, SimulationError  # noqa: E402
+from benches.ngrun import Corner, SimulationError, printed  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 TAPS = {"lo": 10 / 36, "mid": 17 / 36, "hi": 24 / 36}
@@ -41,6 +41,7 @@ CHARGE_POINTS = {"m50ps": -50e-12, "m20ps": -20e-12, "m10ps": -10e-12, "m5ps": -
 LOCKWIN_READ = 8e-9
 QUIET_SPAN = (5e-9, 35e-9)
 PFD_CODE = (2, 4)
+BENCH_UNIT_A = 20e-6
 LOAD_FREQUENCY = 10e6
 HOLD_STEPS = [(2e-6, 4e-6), (4e-6, 6e-6), (6e-6, 8e-6)]
 HOLD_SAMPLE = {"mid": 1.99e-6, "lo": 3.99e-6, "hi": 5.99e-6}
@@ -349,36 +350,35 @@ def lockwin_flags(time, lockwin, edges, cases, level, delay=LOCKWIN_READ):
     return flags
 
 
-def run(corner):
-    """Run the pump, pump_pfd and hold decks at the corner and return the figures."""
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+def unit_current(corner):
+    """The bias block's unit current into the enabled pump at this corner."""
+    values = printed(corner.run(BENCHES / "unit.sp", "unit"))
+    if "iunit_a" not in values:
+        raise MeasureError("unit: no unit current printed")
+    unit = values["iunit_a"]
+    if not 5e-6 < unit < 50e-6:
+        raise MeasureError(f"unit: {unit * 1e6:.3g} uA is outside any corner's reach")
+    return unit
+
+
+def at_unit_current(pump, unit):
+    """Pump figures scaled from the bench's 20 uA source to the bias block's own unit
+    current, through which the pump's mirrors carry every current."""
+    scale = unit / BENCH_UNIT_A
+    scaled = dict(pump)
+    for key in ("icp_up_a", "icp_dn_a"):
+        scaled[key] = {code: [amps * scale for amps in values] for code, values in pump[key].items()}
+    for key in ("icp_design_a", "charge_offset_c"):
+        scaled[key] = pump[key] * scale
+    scaled["unit_a"] = unit
+    return scaled
+
+
+def detector_timing(corner, icp_design_a):
+    """Reset pulse, static offset, net charge against phase error, turn-on, LOCKWIN and power
+    of the detector driving the pump, from the pump_pfd deck."""
     vdd = corner.vdd
-    points = {name: share * vdd for name, share in TAPS.items()}
-    results = {}
-
-    log = corner.run(BENCHES / "pump.sp", "pump")
-    sweeps = code_sweeps(log)
-    for side in ("up", "dn"):
-        results[f"icp_{side}_a"] = {
-            (high, trim): [current_at(*sweeps[(side, high, trim)], points[name]) for name in ("lo", "mid", "hi")]
-            for high in BAND_HIGH for trim in TRIM}
-    results["mismatch_pct"], results["flatness_pct"] = window_figures(sweeps)
-    worst_step, least_span, monotonic = 0.0, None, True
-    for high in BAND_HIGH:
-        mids = [results["icp_up_a"][(high, trim)][1] for trim in TRIM]
-        step, span, rising = trim_steps(mids)
-        worst_step = max(worst_step, step)
-        least_span = span if least_span is None else min(least_span, span)
-        monotonic = monotonic and rising
-    results["trim_step_pct"], results["trim_span"], results["trim_monotonic"] = worst_step, least_span, int(monotonic)
-    idle_volts, idle_amps, idle_dump = labelled_sweep(log, "idle", ("volts", "amps", "dump"))
-    results["leak_a"] = float(np.max(np.abs(idle_amps)))
-    results["dump_offset_v"] = dump_offset(idle_volts, idle_dump)
-    _, disabled_amps = labelled_sweep(log, "disabled")
-    results["disabled_a"] = float(np.max(np.abs(disabled_amps)))
-    design = [results[f"icp_{side}_a"][PFD_CODE][1] for side in ("up", "dn")]
-    results["icp_design_a"] = float(np.mean(design))
-
+    results = {"icp_design_a": icp_design_a}
     corner.run(BENCHES / "pump_pfd.sp", "pump_pfd")
     wave = measure.read_wrdata(corner.workdir / "pump_pfd.txt",
                                ["ref", "fb", "up", "dn", "upb", "dnb", "lockwin", "hold", "pfd", "cp"])
@@ -418,6 +418,42 @@ def run(corner):
     cp_power = measure.mean_power(time, -wave["cp"], vdd, *QUIET_SPAN)
     results["power_pfd_w"], results["power_cp_w"] = pfd_power, cp_power
     results["power_w"] = pfd_power + cp_power
+
+    del results["icp_design_a"]
+    return results
+
+
+def run(corner):
+    """Run the pump, pump_pfd and hold decks at the corner and return the figures."""
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    vdd = corner.vdd
+    points = {name: share * vdd for name, share in TAPS.items()}
+    results = {}
+
+    log = corner.run(BENCHES / "pump.sp", "pump")
+    sweeps = code_sweeps(log)
+    for side in ("up", "dn"):
+        results[f"icp_{side}_a"] = {
+            (high, trim): [current_at(*sweeps[(side, high, trim)], points[name]) for name in ("lo", "mid", "hi")]
+            for high in BAND_HIGH for trim in TRIM}
+    results["mismatch_pct"], results["flatness_pct"] = window_figures(sweeps)
+    worst_step, least_span, monotonic = 0.0, None, True
+    for high in BAND_HIGH:
+        mids = [results["icp_up_a"][(high, trim)][1] for trim in TRIM]
+        step, span, rising = trim_steps(mids)
+        worst_step = max(worst_step, step)
+        least_span = span if least_span is None else min(least_span, span)
+        monotonic = monotonic and rising
+    results["trim_step_pct"], results["trim_span"], results["trim_monotonic"] = worst_step, least_span, int(monotonic)
+    idle_volts, idle_amps, idle_dump = labelled_sweep(log, "idle", ("volts", "amps", "dump"))
+    results["leak_a"] = float(np.max(np.abs(idle_amps)))
+    results["dump_offset_v"] = dump_offset(idle_volts, idle_dump)
+    _, disabled_amps = labelled_sweep(log, "disabled")
+    results["disabled_a"] = float(np.max(np.abs(disabled_amps)))
+    design = [results[f"icp_{side}_a"][PFD_CODE][1] for side in ("up", "dn")]
+    results["icp_design_a"] = float(np.mean(design))
+
+    results.update(detector_timing(corner, results["icp_design_a"]))
 
     log = corner.run(BENCHES / "hold.sp", "hold")
     values = meas_values(log)

@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import corner  # noqa: E402
+from benches import stage_pump  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 
 
@@ -23,7 +23,7 @@ def bench_pump():
 
 
 def test_pump_scales_with_the_unit_current():
-    scaled = corner.at_unit_current(bench_pump(), 15e-6)
+    scaled = stage_pump.at_unit_current(bench_pump(), 15e-6)
     assert scaled["icp_up_a"][(2, 4)] == pytest.approx([0.75e-3, 0.825e-3, 0.9e-3])
     assert scaled["icp_dn_a"][(2, 4)][1] == pytest.approx(0.75e-3)
     assert scaled["icp_design_a"] == pytest.approx(0.75e-3)
@@ -34,15 +34,15 @@ def test_pump_scales_with_the_unit_current():
 
 def test_bench_figures_are_left_alone():
     pump = bench_pump()
-    corner.at_unit_current(pump, 25e-6)
+    stage_pump.at_unit_current(pump, 25e-6)
     assert pump["icp_up_a"][(2, 4)][0] == 1.0e-3
 
 
 def test_unit_current_is_read_from_the_deck():
-    assert corner.unit_current(Logged("iunit_a = 2.002e-05\n")) == pytest.approx(20.02e-6)
+    assert stage_pump.unit_current(Logged("iunit_a = 2.002e-05\n")) == pytest.approx(20.02e-6)
 
 
 @pytest.mark.parametrize("text", ["", "iunit_a = 2e-3\n", "iunit_a = -2e-05\n"])
 def test_missing_or_unreasonable_unit_current_fails(text):
     with pytest.raises(MeasureError):
-        corner.unit_current(Logged(text))
+        stage_pump.unit_current(Logged(text))
