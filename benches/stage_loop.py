@@ -413,7 +413,7 @@ class FitDeck:
         locked, gain, spread = zero_charge(errors[read], charges[read])
         return {"error_s": locked, "gain_a": gain, "spread_c": spread}
 
-    def pump_probe(self, centre, cnode, v_lock, guess):
+    def pump_probe(self, centre, cnode, v_lock, guess, name="fit_pump"):
         """Open loop about guess: VCTRL free on the filter, the fitted oscillator
         held at the target so that the feedback edges keep their times. Single
         cycles of +-20 ps and +-10 ps among cycles at guess show the pump's charge
@@ -422,7 +422,7 @@ class FitDeck:
         that the memory does not hold."""
         steps = np.asarray(PUMP_PROBE)
         reference = FIT_START + guess + steps + np.arange(steps.size) / FREF
-        data, edges, feedback = self.run("fit_pump", (F_TARGET, 0.0, 0.0, 0.0), centre, cnode,
+        data, edges, feedback = self.run(name, (F_TARGET, 0.0, 0.0, 0.0), centre, cnode,
                                          v_lock, reference, FIT_START - 20e-9, tail=0.9 / FREF)
         errors = measure.pair_edges(edges, feedback)
         charges = cycle_charges(data["time"], data["i_pump"], edges, 2e-9, 8e-9)

@@ -41,7 +41,7 @@ Which bench runs which points
      - trim, and fc and phase margin with the local slope
    * - ``loop``
      - V_mid of the bands that the logic's binary search asks for, then the model's levels in the chosen
-       band
+       band, and the node capacitance at the fitted lock point alone
      - band, trim, the fitted oscillator
    * - ``drift``
      - bands 0, 7 and 15 at the three holds and 0.04 V either side of each predicted lock, and their
@@ -65,6 +65,17 @@ the difference of the two charges. Each charge is integrated between tank crossi
 because the varactors' ripple current is about a hundred times the step's. The 50 ns window is 3.5 time
 constants of the varactor gates' bias feed, so the result is the capacitance that the loop sees at its own
 frequencies. The model adds the largest of the three values to the filter's C2.
+
+Pump currents and the unit current
+----------------------------------
+
+The pump bench feeds IUNIT from a 20 uA source. The bias block's own current follows VDD over the poly
+resistor, 15.8 uA at the res-high corners and 25.4 uA at the res-low ones, and every pump current is a
+mirror of it, so the model, loop and drift benches scale the pump bench's currents by the bias block's
+current at the corner and temperature. That current is read from an operating point of the bias block
+driving the enabled pump (``benches/unit.sp``). The loop bench sweeps the pump only at its own band and
+trim code and at the detector's design code, and takes the held levels and the filter from an operating
+point and an admittance sweep, since the hold's settling time is the model bench's figure.
 
 Drift over temperature
 ----------------------

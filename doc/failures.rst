@@ -104,8 +104,33 @@ Net charge slope 14 to 40 % high
 
 Pump output jumped at each switch edge
    The source and sink nodes moved whenever both switches were briefly off, and the switch gates' charge was
-   kicked into VCTRL. The drivers now turn the new switch on before the old one turns off, and 4 pF on each
-   of those nodes holds them still.
+   kicked into VCTRL. The drivers now turn the new switch on before the old one turns off. The 4 pF first
+   added on each of those nodes was later removed (see the charge gain in the loop below).
+
+Pump memory of VCTRL
+   Each pulse's charge followed the dump node's distance from VCTRL, about 0.65 fC/mV with 4 pF on the
+   source and sink nodes, and the dump node strayed from VCTRL for 50 to 100 ns after each kick. The
+   cause was the replica's 100 ns view of VCTRL: its 8 pF node drew current while following, the source
+   carried 18 times that, and it flowed into a follower of 880 Ohm. A faster follower alone did not help.
+   A 1 us sense path, a 450 Ohm follower and a 1/18 gate diode brought the memory from 1.0 to 2.0 pF down
+   to 0.06 to 0.14 pF in the loop bench's open-loop probe at the five corners.
+
+Charge gain in the loop
+   With 4 pF on the source and sink nodes the pump delivered 0.57 to 0.78 of its DC current in the loop,
+   because the node caps took a share of each pulse and returned it to the dump node. They were removed,
+   since make-before-break drive already holds the nodes, and the gain is now 0.85 to 0.93 of the DC
+   current. The rest is the nodes' own capacitance (0.3 to 0.5 pF of the 1080 um devices) against
+   VCTRL's 2.3 pF; the loop bench measures it and the model takes it.
+
+UP gate kick without the node caps
+   Without the caps, UP's rising edge left the source node 37 mV high, which then settled into VCTRL
+   within the pulse, a 6 ps static offset. A 10 um dummy on UPB at the source node cancels it, and a 7 um
+   UPB pull-up keeps the reset pulse within 300 ps at the slow corner.
+
+Detector delay follows the input edge
+   The flops' clock delay grew by 12.5 ps between the loop bench's 50 ps reference edge and the
+   divider's 110 ps edge, which showed as a locked error of about 12 ps. Strong input inverters ahead of
+   the flops, with a threshold a little below mid-supply, halve it.
 
 Loop
 ----
@@ -168,12 +193,6 @@ Pump bench unit current
    The loop bench measures the pump's charge gain in open loop in the fitted deck, with the bias block's
    own current, and both benches now scale the pump bench's currents to the bias block's unit current at
    the corner, read from an operating point of the bias block driving the enabled pump.
-
-Pump memory of VCTRL (open)
-   The pump's charge each pulse follows VCTRL's recent moves, 0.7 to 0.9 fC/mV over 10 to 100 ns, which
-   takes damping away. At ss_125C_1v71 the fitted loop still rings after 200 cycles. The model now carries
-   the memory, fitted from single-cycle kicks of ±20 ps; the fix belongs in the pump's dump follower or
-   the slow VCTRL path of its replica.
 
 VCTRL correction moved the dividers' start
    A 10 mV change of the preset VCTRL shifted P0's first edge by four tank cycles, because the dividers'

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -46,3 +47,25 @@ def test_unit_current_is_read_from_the_deck():
 def test_missing_or_unreasonable_unit_current_fails(text):
     with pytest.raises(MeasureError):
         stage_pump.unit_current(Logged(text))
+
+
+def test_charge_gain_scales_the_model_pump_over_vctrl():
+    from benches import corner
+    from model import pll
+    params = pll.typical_params()
+    levels = [params.v_table[0], params.v_table[-1]]
+    up = np.broadcast_to(params.icp_up_a, params.v_table.shape)
+    down = np.broadcast_to(params.icp_dn_a, params.v_table.shape)
+    scaled = corner.with_charge_gain(params, levels, [0.8, 0.9])
+    assert scaled.icp_up_a[0] == pytest.approx(0.8 * up[0])
+    assert scaled.icp_dn_a[-1] == pytest.approx(0.9 * down[-1])
+    assert scaled.icp_up_a[-1] != pytest.approx(0.8 * up[-1])
+
+
+@pytest.mark.parametrize("ratios", [[0.8], [0.8, -0.1], [0.8, 2.5]])
+def test_charge_gain_refuses_a_garbled_ratio(ratios):
+    from benches import corner
+    from model import pll
+    params = pll.typical_params()
+    with pytest.raises(MeasureError):
+        corner.with_charge_gain(params, [params.v_table[0], params.v_table[-1]], ratios)
