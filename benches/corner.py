@@ -376,6 +376,11 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
         starts, step_cycles = (0, half), half
         counted = (0, stage_loop.STEP_CYCLES - 1)
         shifts = np.where(np.arange(errors.size) >= half, -2 * stage_loop.START_ERROR, 0.0)
+        held_edges = record["held_tank_edges"]
+        creep = stage_loop.drift_shift(held_edges, measure.frequency(held_edges, *stage_loop.FREQ_WINDOW),
+                                       deck.reference_edges(wave)[:errors.size])
+        say("held_creep_ps", creep[-1] * 1e12)
+        shifts = shifts + creep
     reference = deck.reference_edges(wave)
     divider = deck.divider_edges(wave)
     say("prerun_freq_error_khz", record["prerun_freq_error_khz"])

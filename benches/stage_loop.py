@@ -203,15 +203,22 @@ class LoopDeck:
         uses the last pre-run's VCTRL unchanged, because a new VCTRL can move
         the dividers' start by whole tank cycles.
         """
+        # every pre-run after the first lasts as long as the run, so that the last one records
+        # how the held tank's frequency creeps while its bias settles; the model takes that creep
         history = []
         v_run = v_start
+        long_stop = (ENABLE_AFTER + (cycles + 1.5) / FREF + abs(offset) + START_ERROR
+                     + sum(abs(shift) for shift in steps.values()) + 1e-9)
         for attempt in range(attempts):
-            wave = self.run(f"prerun{attempt}", v_run, v_run, PRERUN_STOP)
+            wave = self.run(f"prerun{attempt}", v_run, v_run, PRERUN_STOP if attempt == 0 else long_stop)
             freq, edge = self.held(wave)
             history.append((v_run, freq))
-            if abs(freq - F_TARGET) < prerun_limit_hz or attempt == attempts - 1:
+            close = abs(freq - F_TARGET) < prerun_limit_hz
+            if attempt > 0 and (close or attempt == attempts - 1):
                 break
-            v_run = next_setting(history, kvco)
+            if not close:
+                v_run = next_setting(history, kvco)
+        held_edges = self.tank_edges(wave)
         reference = reference_edges(edge + offset + START_ERROR, steps, cycles)
         wave = self.run(name, v_run, v_run, reference[-1] + 0.5 / FREF, t_en=edge - 5e-9,
                         edges=reference)
@@ -221,7 +228,8 @@ class LoopDeck:
         errors = measure.pair_edges(self.reference_edges(wave), self.divider_edges(wave))
         record = {"prerun_freq_error_khz": (freq - F_TARGET) / 1e3, "v_start": v_run,
                   "v_zero": v_run, "t_edge_s": edge, "runs": len(history) + 1,
-                  "first_error_s": errors[0] - offset, "held_freq_hz": freq_run}
+                  "first_error_s": errors[0] - offset, "held_freq_hz": freq_run,
+                  "held_tank_edges": held_edges}
         return record, wave, errors
 
     def settle(self, v_start, kvco, cycles, offset=0.0):
@@ -239,6 +247,23 @@ class LoopDeck:
         record, wave, errors = self.locked_run("ten_cycles", v_start, kvco, offset,
                                                {half: -2 * START_ERROR}, STEP_CYCLES)
         return record, wave, errors, half
+
+
+def drift_shift(tank_edges, held_hz, times, nominal_hz=F_TARGET):
+    """Reference shift that stands for the held tank's creep: the tank cycles run from
+    times[0] to each time beyond those of a tank held at held_hz, over the nominal
+    frequency. Positive when the tank runs fast, as a late reference would read."""
+    tank_edges = np.asarray(tank_edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if tank_edges.size < 3 or np.any(np.diff(tank_edges) <= 0) or not np.all(np.isfinite(tank_edges)):
+        raise MeasureError("drift_shift: tank edges must be finite and rising")
+    if times.size == 0 or not np.all(np.isfinite(times)) or not held_hz > 0:
+        raise MeasureError("drift_shift: no times or no held frequency")
+    if times.min() < tank_edges[0] or times.max() > tank_edges[-1]:
+        raise MeasureError("drift_shift: the held run does not cover the times")
+    count = np.interp(times, tank_edges, np.arange(tank_edges.size, dtype=float))
+    extra = (count - count[0]) - held_hz * (times - times[0])
+    return extra / nominal_hz
 
 
 def fit_polynomial(volts, freqs, centre):

@@ -305,3 +305,36 @@ def test_loop_deck_operating_point_keeps_the_start_state():
     for node in nodes:
         assert f"v({node})" in saved
         assert f"v({node})[0]" in control
+
+
+def test_drift_shift_of_a_fast_tank():
+    held = 2.4e9
+    edges = np.arange(0, 200e-9, 1 / (held + 100e3))
+    times = np.array([40e-9, 90e-9, 140e-9])
+    shift = stage_loop.drift_shift(edges, held, times)
+    assert shift[0] == 0.0
+    assert shift[-1] == pytest.approx(100e3 * 100e-9 / 2.4e9, rel=2e-3)
+    assert shift[1] == pytest.approx(shift[-1] / 2, rel=5e-3)
+    slow = stage_loop.drift_shift(np.arange(0, 200e-9, 1 / (held - 100e3)), held, times)
+    assert slow[-1] == pytest.approx(-shift[-1], rel=5e-3)
+
+
+def test_drift_shift_of_a_creeping_tank_is_quadratic():
+    held, rate = 2.4e9, 2e3 / 1e-9
+    time = np.linspace(0, 200e-9, 400001)
+    cycles = held * time + rate * time**2 / 2
+    edges = np.interp(np.arange(1, int(cycles[-1])), cycles, time)
+    shift = stage_loop.drift_shift(edges, held, np.array([0.5e-9, 100.5e-9]))
+    expected = rate * (100.5e-9**2 - 0.5e-9**2) / 2 / 2.4e9
+    assert shift[-1] == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("edges, times, held", [
+    (np.array([1e-9, 0.5e-9, 2e-9, 3e-9]), np.array([1.2e-9]), 2.4e9),
+    (np.arange(0, 50e-9, 1 / 2.4e9), np.array([10e-9, 60e-9]), 2.4e9),
+    (np.arange(0, 50e-9, 1 / 2.4e9), np.array([10e-9]), 0.0),
+    (np.arange(0, 50e-9, 1 / 2.4e9), np.array([]), 2.4e9),
+])
+def test_drift_shift_refuses_garbled_input(edges, times, held):
+    with pytest.raises(MeasureError):
+        stage_loop.drift_shift(edges, held, times)
