@@ -77,6 +77,28 @@ driving the enabled pump (``benches/unit.sp``). The loop bench sweeps the pump o
 trim code and at the detector's design code, and takes the held levels and the filter from an operating
 point and an admittance sweep, since the hold's settling time is the model bench's figure.
 
+Charge gain of the pump in the loop
+-----------------------------------
+
+The pump delivers less charge per unit phase error in the loop than its DC current gives, because the
+source and sink nodes share charge with VCTRL at every switch-over, and the share grows toward V_lo. The
+model bench measures it in the fitted deck at the detector's design code with VCTRL free on the filter
+(single-cycle kicks of ±20 ps and ±10 ps, the loop bench's open-loop probe), at each of the three holds,
+and scales the model's pump currents by the ratio of that charge gain to the DC current, interpolated
+over VCTRL. The ratio was 0.69 to 0.81 at V_lo and 0.86 to 0.92 at V_mid and V_hi over the five corners.
+The drift bench takes the DC currents without this ratio, so its bandwidth rows read high by the same
+factor.
+
+Transistor runs and the held tank's creep
+-----------------------------------------
+
+After each start the held tank's frequency creeps by a few kHz a nanosecond while its tail and amplitude
+loop settle, about 100 kHz over the hundred nanoseconds of the ten transistor cycles at tt. Every pre-run
+after the first lasts as long as the ten-cycle run, and the last one, whose start is the same as the
+run's, records the tank's edges at its held VCTRL. The model takes the tank's extra cycles over the held
+frequency, counted from the first comparison, as a reference shift (``held_creep_ps`` is the shift at the
+last cycle).
+
 Drift over temperature
 ----------------------
 

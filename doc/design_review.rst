@@ -157,10 +157,12 @@ figures for each covering run are in the README's results table, from the sign-o
        source stepping, and the clean-clone CI run took over 100 minutes.
      - CI time
      - Each bench runs only its own points (``doc/benches.rst``). The tuning decks carry the counter's
-       input inverter in place of the counter, so their operating points converge, and reset before
-       each point. The divider deck loads its phases as the loop deck does.
-     - CPU of every bench at every corner in the README, from the sign-off run; the clean-clone
-       ``.ci/run``, timed.
+       input inverter in place of the counter and reset before each point. Every deck now reaches its
+       operating point by ngspice's adaptive gmin stepping (a step count above 1 had selected spice3's
+       fixed stepping, which failed and fell back to a transient operating point), and runs on the KLU
+       solver, about 1.5 times as fast as sparse on the loop deck. The loop bench sweeps only its own pump
+       code, takes the holds at DC and the node capacitance at its own lock point.
+     - CPU of every bench at every corner in the README, from the clean-clone ``.ci/run``, timed.
    * - R13
      - gm·Rp/2 was 1.27 at ss_125C_1v71 band 15 and a band was still starting after 10 ns at
        ff_125C_1v71.
@@ -180,17 +182,21 @@ figures for each covering run are in the README's results table, from the sign-o
      - The filter's C2 left the node at 2.4 times the oscillator's share and C1/C2 at 18, so the margin
        was 53.0° at ss_125C_1v71.
      - blocks phase_margin
-     - Pump at 1.0 mA, R1 6.2 kOhm, C1 75 pF, filter C2 1.5 pF, so C1 is 30 to 32 times the node.
+     - Pump at 1.0 mA, C1 75 pF, filter C2 1.5 pF, so C1 is 30 to 32 times the node. R1 is 7.75 kOhm,
+       1.25 times the DC design of 6.2 kOhm, because the pump gives 0.69 to 0.92 of its DC current per
+       pulse in the loop; the zero then sits at 274 kHz, fc/6 to fc/9.
      - ``phase_margin`` at every corner and band (bench ``model``), met at all five corners. The node is
        2.9 to 3.3 times the oscillator's share, just under the plan's 3 at tt_27C_1v80 and
        ss_m40C_1v89.
    * - R16
      - At ss_125C_1v71 the loop bench read 1.28 ps of lock error and 51.5 % model against transistors.
      - undermines every model row
-     - The pump bench's fixed 20 uA unit current made the model's pump 27 % strong at that corner, and
-       the old closed-loop probe had not settled; the loop bench now measures the pump in open loop
-       with the bias block's own current (``doc/failures.rst``, loop model). The model bench does not take
-       that current yet, which leaves the bandwidth rows open.
+     - The pump bench's fixed 20 uA unit current made the model's pump 27 % strong at that corner. Every
+       bench now scales the pump to the bias block's own unit current at the corner, and the model bench
+       takes the pump's charge gain in the loop from open-loop probes at the three holds
+       (``doc/benches.rst``). The pump's memory of VCTRL, the larger cause, is mended in the pump
+       (``doc/failures.rst``), and the fitted settling run now agrees with the model within a few percent
+       at every corner.
      - ``lock`` and ``step_response`` at every corner (bench ``loop``).
    * - R17
      - Reset pulse of 525 ps and DN 40 ps wider than UP, so REF led by 53 ps in lock.
@@ -203,13 +209,10 @@ figures for each covering run are in the README's results table, from the sign-o
        have pushed lock onto the varactor's shoulder.
      - lock lost over temperature
      - A temperature varactor on its own CTAT bias (VB_TEMP); the tuning taps track Vth only.
-     - ``make drift CORNER=...`` (``benches/drift.py``): lock within V_mid ± 0.45 V and fc and margin
-       within the specification's limits after the temperature change. It has not run to its end: in
-       a sign-off run it passed its 30-minute limit, because it runs the pump stage and the node
-       capacitance at both temperatures, so it is not yet a bench of the configuration and the case
-       stays listed (``temperature_drift`` in ``signoff/pending``). The core's own runs put the drift at a
-       fixed VCTRL within 4.8 MHz over −40 to 125 °C at tt, ss and ff process, against 32 to 35 MHz
-       before.
+     - Bench ``drift`` of ``signoff/giatank.toml`` with the project's rows ``drift_offset``
+       (VCTRL within V_mid ± 0.45 V), ``drift_bandwidth_low``, ``drift_bandwidth_high`` and
+       ``drift_phase_margin``, at every corner, in about 4 to 6 CPU-minutes a corner
+       (``doc/benches.rst``). The rows it misses stand in ``signoff/pending`` with their figures.
    * - R19
      - Bank switches saw 2.3 V off-state gate-to-drain at typical.
      - reliability
@@ -243,6 +246,9 @@ figures for each covering run are in the README's results table, from the sign-o
        run by about two cycles.
      - the model's agreement unproven
      - step_error_pct is the worse of the model against the ten transistor cycles and against the
-       whole settling run, each from its own start state; the model's lag is traced in
-       ``doc/failures.rst``.
+       whole settling run, each from its own start state. The lag came from the pump's memory of VCTRL
+       and its low charge gain in the loop, both mended in the pump, and the ten transistor cycles also
+       carried a creep of the held tank's frequency, mostly from the bank's off nodes rectifying the
+       swing (mended) and partly from the tail's slow settling, which the model now takes from a long
+       pre-run. Three attempts are recorded in ``doc/attempts/``.
      - ``step_response`` at every corner (bench ``loop``).

@@ -178,6 +178,21 @@ Whole-loop operating point at ss_m40C_1v89
    tuning decks carried the same options and fell back to the transient operating point at
    ff_125C_1v71, and now use the same line.
 
+Bandwidth below the range at the window's low end
+   Once the model bench took the bias block's unit current and the pump's charge gain in the loop, the
+   least fc over the bands fell to 1.17 to 1.45 MHz, because the gain is only 0.69 to 0.81 of the DC
+   current at V_lo (0.86 to 0.92 at V_mid and V_hi). R1 went from 6.2 to 7.75 kOhm to centre the range.
+   The spread between V_lo and V_hi is still about 1.9 to 1 at the res-low corners, wider than the
+   bandwidth range allows, and the pump's loss at V_lo, not yet traced, is what remains to mend (open).
+
+Transistor loop slower than the model in its first cycles (open)
+   In the ten transistor cycles at tt and ss_125C_1v71 the error fell by 0.3 to 0.7 ps a cycle after the
+   20 ps start, against 0.9 to 1.8 ps in the model and in the fitted settling run, which agree within a
+   few percent. The held tank's creep explains about half of the final difference and is now modelled.
+   The rest points at the oscillator's response to a fast move of VCTRL, which the tuning bench, started
+   from an operating point at each level, does not see (for example the varactor taps' bias being
+   pushed by the varactors' own charge). It is not traced yet.
+
 Loop model
 ----------
 

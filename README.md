@@ -84,12 +84,14 @@ loop would take over 30 minutes a corner:
   replaced by a fit to their benches at the same corner (cubic f(VCTRL) of the chosen band, the measured
   VCTRL node capacitance), started 20 ps from the locked error, which open-loop probes of the same deck
   measure first; it gives `lock_error_ps` and `first_error_ps`;
-- ten reference cycles with every analog block on transistors, started in lock after two pre-runs
-  that bring the held oscillator to 2.400 GHz: five cycles with the reference 20 ps late, then five with it
-  20 ps early; they give `count_error`, `correction_ok`, `power_mw` and `prerun_freq_error_khz`.
+- ten reference cycles with every analog block on transistors, started in lock after pre-runs that
+  bring the held oscillator within 50 kHz of 2.400 GHz (the last as long as the run, to record the held
+  tank's slow creep): five cycles with the reference 20 ps late, then five with it 20 ps early; they give
+  `count_error`, `correction_ok`, `power_mw` and `prerun_freq_error_khz`.
 
 `step_error_pct` is the worse of the model against the settling run and against the ten transistor cycles,
-each simulated by the model from that run's own start state (VCTRL and the C1 node).
+each simulated by the model from that run's own start state (VCTRL and the C1 node), with the pump's charge
+gain, locked error and memory measured in open loop at the corner, and the held tank's creep.
 
 The whole-transistor settling run is `make loop-whole CORNER=...`; its recorded results are in
 `doc/loop_whole.rst`.
@@ -107,6 +109,7 @@ The tests (a few seconds):
 `make deps` installs the Python packages of `requirements.txt` with pip; ngspice 45, the sky130A kit under
 `$PDK_ROOT`, and `signoff` must be on the machine. Other targets run one bench at `CORNER` (default
 `tt_27C_1v80`): `make osc`, `make model`, `make loop`, `make drift` and `make start` (the core's start-up).
+`python3 benches/cpu_table.py build/signoff/giatank build/signoff/osc_core` gives the CPU table below from a sign-off run.
 `make point-accuracy` compares a 10 ns tuning point with a 60 ns one, `make plots` redraws the tuning
 curves, and `make signoff` runs every configuration.
 
