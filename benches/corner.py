@@ -202,8 +202,6 @@ def charge_gains(corner, osc, pump):
     against its DC current, at the three holds and the detector's design code."""
     high, trim = PFD_CODE
     fit = stage_loop.FitDeck(corner, high << 2, trim)
-    middle = pump["hold_v"]["mid"]
-    fit.measure_lead(middle, osc["cnode_f"]["vmid"], middle)
     ratios = []
     for index, name in enumerate(("lo", "mid", "hi")):
         level = pump["hold_v"][name]
@@ -301,13 +299,12 @@ def with_pump(params, probe, v_lock):
                                pulse_lag_s=probe["lag_s"], pulse_highpass_s=probe["highpass_s"]), scale
 
 
-def fitted_oscillator(params, poly, centre, delay):
-    """The model with the fitted deck's oscillator: its cubic, and the counter's output stage
-    as the only divider delay."""
+def fitted_oscillator(params, poly, centre):
+    """The model with the fitted deck's oscillator: its cubic, and no divider delay."""
     f0, k1, k2, k3 = poly
     offset = params.v_table - centre
     table = f0 + k1 * offset + k2 * offset**2 + k3 * offset**3
-    return dataclasses.replace(params, f_table=table, feedback_delay_s=delay)
+    return dataclasses.replace(params, f_table=table, feedback_delay_s=0.0)
 
 
 def held_oscillator(params, vctrl, frequency):
@@ -339,7 +336,6 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
 
     # locked error, charge gain and memory of detector and pump, open loop around the fit
     fit = stage_loop.FitDeck(corner, band, trim)
-    say("fb_stage_delay_ps", fit.measure_lead(v_lock, cnode, v_fit) * 1e12)
     centre = fit.held_probe(v_lock, cnode, v_fit, model_error)["error_s"]
     say("locked_error_held_ps", centre * 1e12)
     probe = fit.pump_probe(v_lock, cnode, v_fit, centre)
@@ -359,7 +355,7 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
 
     # the settling run with the fitted oscillator, and the model from its start
     _, settling, state = fit.settle(poly, v_lock, cnode, v_fit, cycles, offset)
-    fitted_params = fitted_oscillator(params, poly, v_lock, fit.lead_s)
+    fitted_params = fitted_oscillator(params, poly, v_lock)
     fitted = pll.simulate(fitted_params, state["vctrl"], state["zero"], settling[0],
                           settling.size)["error_s"]
     forgetful = pll.simulate(dataclasses.replace(fitted_params, pulse_slope_f=0.0), state["vctrl"],

@@ -40,20 +40,15 @@ vpump pump_out vctrl 0
 xlpf vctrl vss lpf
 xhold vctrl sel0 sel1 hold vdd vss hold
 
-* oscillator and dividers as the fit: dev integrates f(vctrl) - f_nom in oscillator cycles, and the
-* counter's state node falls each time the phase passes a multiple of 24 cycles. The counter's own
-* output stage and load then give P0 its real edge (about 190 ps), because the detector's delay
-* follows the edge rate and a fast edge put the locked error 10 ps off the transistor loop's. The
-* phase is advanced by fb_lead, the output stage's delay, so that P0 keeps the reference grid.
+* oscillator and dividers as the fit: dev integrates f(vctrl) - f_nom in oscillator cycles,
+* and the divided edge rises each time the phase passes a multiple of 24 cycles
 bphase 0 dev i={f0 - f_nom + k1*(v(vctrl) - v0) + k2*(v(vctrl) - v0)**2 + k3*(v(vctrl) - v0)**3}
 cphase dev 0 1
 rphase dev 0 1e15
 cnode vctrl 0 {cnode}
-bdiv fbs 0 v={vdd/2*(1 - tanh(40*sin(2*pi*(f_nom*(time + fb_lead) + v(dev))/24)))}
-rdiv fbs fbflop 100
-cfb fbflop 0 3f
-xfbphase fbflop fb fbc vdd vss div12_phase
-xfbload fb vss vss vdd vdd fbload sky130_fd_sc_hd__clkinv_1
+bdiv fbs 0 v={vdd/2*(1 + tanh(40*sin(2*pi*(f_nom*time + v(dev))/24)))}
+rdiv fbs fb 100
+cfb fb 0 3f
 
 * preset of the control voltage through 10 ohm, let go over 1 ns at t_release; held through the
 * whole run it opens the loop, and the pump's charge per cycle is read at set phase errors

@@ -398,17 +398,6 @@ def mean_before(wave, first, names=("vctrl", "zero"), span=9e-9, gap=0.5e-9):
     return tuple(float(np.trapezoid(wave[name][inside], time[inside]) / spread) for name in names)
 
 
-def output_stage_delay(feedback, cycles, period=1 / FREF):
-    """Common delay of the feedback edges behind the reference grid (whole periods)."""
-    feedback = np.asarray(feedback, dtype=float)
-    if feedback.size < cycles or not np.all(np.isfinite(feedback)):
-        raise MeasureError(f"output_stage_delay: {feedback.size} feedback edges, need {cycles}")
-    offsets = feedback - np.round(feedback / period) * period
-    if np.ptp(offsets) > 5e-12 or not 0 < np.median(offsets) < 1e-9:
-        raise MeasureError("output_stage_delay: feedback edges off the grid or not one delay")
-    return float(np.median(offsets))
-
-
 class FitDeck:
     """Runs with the oscillator and dividers fitted to their benches."""
 
@@ -417,22 +406,10 @@ class FitDeck:
         self.band = band
         self.trim = trim
         self.deck = deck
-        self.lead_s = 0.0
-
-    def measure_lead(self, centre, cnode, v_lock, cycles=4):
-        """Delay of P0 behind the fitted divider's phase, through the counter's output
-        stage; every later run advances the phase by it."""
-        self.lead_s = 0.0
-        reference = FIT_START + np.arange(cycles) / FREF
-        _, _, feedback = self.run("fit_lead", (F_TARGET, 0.0, 0.0, 0.0), centre, cnode, v_lock,
-                                  reference, 2 * reference[-1])
-        self.lead_s = output_stage_delay(feedback, cycles)
-        return self.lead_s
 
     def run(self, name, poly, centre, cnode, v_lock, reference, t_release, tail=0.5 / FREF):
         f0, k1, k2, k3 = poly
         params = code_bits(self.band, self.trim)
-        params.update(fb_lead=f"{self.lead_s:.6e}")
         params.update(v_start=f"{v_lock:.6f}", v_zero=f"{v_lock:.6f}",
                       t_en=f"{reference[0] - 5e-9:.6e}", t_release=f"{t_release:.6e}",
                       t_stop=f"{reference[-1] + tail:.6e}", f_nom=f"{F_TARGET:.6e}",

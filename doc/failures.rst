@@ -188,10 +188,17 @@ Bandwidth below the range at the window's low end
 Transistor loop slower than the model in its first cycles (open)
    In the ten transistor cycles at tt and ss_125C_1v71 the error fell by 0.3 to 0.7 ps a cycle after the
    20 ps start, against 0.9 to 1.8 ps in the model and in the fitted settling run, which agree within a
-   few percent. The held tank's creep explains about half of the final difference and is now modelled.
-   The rest points at the oscillator's response to a fast move of VCTRL, which the tuning bench, started
-   from an operating point at each level, does not see (for example the varactor taps' bias being
-   pushed by the varactors' own charge). It is not traced yet.
+   few percent. The C1 node showed that the pump delivered about a third of the expected charge, so the
+   run had started much nearer its own lock than 20 ps. The fitted deck, which finds the locked error,
+   drives the detector's FB input with a 90 ps edge, while the counter's output stage gives P0 a 190 ps
+   edge into the detector's input inverter, and the detector's delay follows the edge: with P0 driven
+   through the counter's own output stage, the fitted deck's locked error read 12 ps at tt instead of 4
+   (22.8 ps at ss_125C_1v71). That deck, tried, put 1 to 2.5 ps of cycle-to-cycle scatter on the fitted
+   settling run, from the time steps across the added inverter edges, and missed the lock row, so it was
+   taken back. The detector's sensitivity to the FB edge rate is to be removed in the detector, or the
+   fitted deck's output stage run at a finer step. Neither a 20 mV ripple at twice the tank frequency on
+   VCTRL (as in the transistor loop) nor the oscillator's response to a fast VCTRL step (95 % of the
+   static Kvco within 12 ns) changed the picture. The held tank's creep, the smaller part, is modelled.
 
 Loop model
 ----------

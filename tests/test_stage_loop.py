@@ -252,8 +252,8 @@ def test_fitted_and_held_oscillators():
     from model import pll
     params = pll.typical_params()
     poly = (2.4e9, 50e6, 4e6, -2e6)
-    fitted = corner.fitted_oscillator(params, poly, 0.85, 233e-12)
-    assert fitted.feedback_delay_s == 233e-12
+    fitted = corner.fitted_oscillator(params, poly, 0.85)
+    assert fitted.feedback_delay_s == 0.0
     tuning = pll.Tuning(fitted)
     for volts in (0.6, 0.85, 1.1):
         offset = volts - 0.85
@@ -338,21 +338,3 @@ def test_drift_shift_of_a_creeping_tank_is_quadratic():
 def test_drift_shift_refuses_garbled_input(edges, times, held):
     with pytest.raises(MeasureError):
         stage_loop.drift_shift(edges, held, times)
-
-
-def test_output_stage_delay_on_the_grid():
-    edges = 30e-9 + np.arange(5) * 10e-9 + 233e-12 + np.array([0, 1e-12, -1e-12, 0.5e-12, 0])
-    assert stage_loop.output_stage_delay(edges, 4) == pytest.approx(233e-12, abs=0.6e-12)
-    early = 30e-9 + np.arange(5) * 10e-9 + 50e-12
-    assert stage_loop.output_stage_delay(early, 4) == pytest.approx(50e-12)
-
-
-@pytest.mark.parametrize("edges", [
-    30e-9 + np.arange(3) * 10e-9 + 233e-12,
-    30e-9 + np.arange(5) * 10e-9 + 233e-12 + np.array([0, 20e-12, 0, 0, 0]),
-    30e-9 + np.arange(5) * 10e-9 - 233e-12,
-    np.array([30e-9, np.nan, 50e-9, 60e-9]),
-])
-def test_output_stage_delay_refuses_garbled_edges(edges):
-    with pytest.raises(MeasureError):
-        stage_loop.output_stage_delay(edges, 4)
