@@ -17,8 +17,11 @@ Figure and run
 The fitted settling run now agrees with the model within 1.8 to 6.3 % at tt_27C_1v80, ss_125C_1v71 and
 ff_m40C_1v89, and the ten transistor cycles read 39.0 % at tt, 42.2 % at ss_125C_1v71 and 9.2 % at
 ff_m40C_1v89 (`signoff run signoff/giatank.toml` on commit 655488b, R1 at 6.2 kOhm, before the creep
-was modelled, schematic). The clean-clone run of the final commit gives the
-row's figures at all five corners in the README.
+was modelled, schematic). With R1 at 7.75 kOhm and the creep modelled, the clean-clone run of commit
+086f3f7 read 27.9 % at tt, 64.8 % at ss_125C_1v71, 15.4 % at ff_m40C_1v89, 32.6 % at ff_125C_1v71 and
+48.4 % at ss_m40C_1v89, with the fitted settling run within 2.3 to 5.8 % at every corner. The creep's sign
+follows the corner (+3.5 ps at tt, −5.9 ps at ff_m40C_1v89), and where it is negative the modelled creep
+uncovers the larger offset below.
 
 Why it missed
 -------------

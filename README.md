@@ -27,47 +27,43 @@ Every analog block is a hand-written ngspice subcircuit of kit devices in `spice
 
 ## Results
 
-All figures are from schematic simulation (no block is drawn yet). The `osc` and `model` figures come
-from a clean-clone `.ci/run` of commit 19838d1, stopped after those benches had finished at every corner;
-the core's `start` figures from `signoff run signoff/osc_core.toml`, and the `loop` figures from `signoff sim
-signoff/giatank.toml loop --corner CORNER` at each corner, both on commit f4d5f4a, whose circuits are those
-of 19838d1 (it mends the loop bench's locked-error probe). Rows marked "model" come from the
+All figures are from schematic simulation (no block is drawn yet), from the clean-clone `.ci/run` of commit
+086f3f7 (`signoff run` of both configurations, 56 minutes on eight cores). Rows marked "model" come from the
 edge-by-edge model with every parameter from that bench's own block runs at the corner. The state of every
 row is in `signoff/pending` and in the report of `signoff run`.
 
 | Row (limit) | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Source, bench |
 |---|---|---|---|---|---|---|
 | range_low (≤ 2.34 GHz) | 2.186 | 2.087 | 2.296 | 2.075 | 2.304 | schematic, `osc` |
-| range_high (≥ 2.46 GHz) | 2.620 | 2.508 | 2.733 | 2.505 | 2.732 | schematic, `osc` |
-| band_overlap (≥ 30 %) | 43.6 | 41.3 | 44.8 | 38.0 | 48.1 | schematic, `osc` |
-| bandwidth_low (≥ 1.5 MHz) | 1.63 | 2.10 | 1.33 (missed) | 2.03 | 1.31 (missed) | model on schematic benches, `model` |
-| bandwidth_high (≤ 3 MHz) | 2.35 | 2.78 | 1.97 | 3.03 (missed) | 1.90 | model on schematic benches, `model` |
-| phase_margin (≥ 55°) | 65.8 | 61.9 | 63.7 | 60.5 | 63.2 | model on schematic benches, `model` |
-| lock_typical (≤ 1.0 ps) | 0.33 |  |  |  |  | schematic, fitted settling run, `loop` |
-| lock (≤ 1.0 ps) | 0.33 | 0.09 | 0.45 | 4.79 (missed) | no value (0.21 before the bench stopped) | schematic, fitted settling run, `loop` |
-| lock_count (0) | 0 | 0 | 0 | 0 | no value (operating point failed) | schematic, ten transistor cycles, `loop` |
-| lock_correction (1) | 1 | 1 | 1 | 0 (missed) | no value (operating point failed) | schematic, ten transistor cycles, `loop` |
-| step_response (≤ 20 %) | 111.9 (missed) | 64.9 (missed) | 40.5 (missed) | 117.8 (missed) | no value (operating point failed) | model against both runs, `loop` |
-| power (≤ 35 mW) | 15.4 |  |  |  |  | schematic, ten transistor cycles, `loop` |
+| range_high (≥ 2.46 GHz) | 2.619 | 2.506 | 2.733 | 2.503 | 2.732 | schematic, `osc` |
+| band_overlap (≥ 30 %) | 43.7 | 41.3 | 45.1 | 38.1 | 48.3 | schematic, `osc` |
+| bandwidth_low (≥ 1.5 MHz) | 1.60 | 1.59 | 1.45 (missed) | 1.76 | 1.39 (missed) | model on schematic benches, `model` |
+| bandwidth_high (≤ 3 MHz) | 2.60 | 2.45 | 2.63 | 2.64 | 2.66 | model on schematic benches, `model` |
+| phase_margin (≥ 55°) | 63.4 | 61.3 | 65.4 | 60.1 | 64.9 | model on schematic benches, `model` |
+| lock_typical (≤ 1.0 ps) | 0.08 |  |  |  |  | schematic, fitted settling run, `loop` |
+| lock (≤ 1.0 ps) | 0.08 | 0.07 | 0.12 | 0.05 | 0.21 | schematic, fitted settling run, `loop` |
+| lock_count (0) | 0 | 0 | 0 | 0 | 0 | schematic, ten transistor cycles, `loop` |
+| lock_correction (1) | 1 | 1 | 1 | 1 | 1 | schematic, ten transistor cycles, `loop` |
+| step_response (≤ 20 %) | 27.9 (missed) | 64.8 (missed) | 15.4 | 32.6 (missed) | 48.4 (missed) | model against both runs, `loop` |
+| power (≤ 35 mW) | 16.3 |  |  |  |  | schematic, ten transistor cycles, `loop` |
+| drift_offset (≤ 0.45 V, project) | 0.302 | 0.353 | 0.354 | 0.479 (missed) | 0.455 (missed) | model on schematic benches, `drift` |
+| drift_bandwidth_low (≥ 1.5 MHz, project) | 2.13 | 1.68 | 2.19 | 1.87 | 2.13 | model on schematic benches, `drift` |
+| drift_bandwidth_high (≤ 3 MHz, project) | 2.98 | 2.71 | 3.11 (missed) | 2.87 | 2.90 | model on schematic benches, `drift` |
+| drift_phase_margin (≥ 55°, project) | 61.1 | 61.0 | 63.5 | 59.2 | 63.9 | model on schematic benches, `drift` |
 | start_up of the core (≤ 8 ns) | 2.72 | 4.28 | 2.13 | 4.31 | 2.13 | schematic (not drawn yet), `start` of `signoff/osc_core.toml` |
 
-The bandwidth rows miss at the res-low corners (low) and at ff_125C_1v71 (high) because the model bench
-takes the pump at the pump bench's fixed 20 uA unit current, while the bias block's own current follows
-VDD/R; the loop bench measures the real current, and the model bench does not take it yet.
+The fitted settling run agrees with the model within 2.3 to 5.8 % at every corner; the ten transistor cycles
+do not, because the fitted deck that places their 20 ps start feeds the detector a faster FB edge than the
+counter's output stage gives, and the detector's delay follows the edge (`doc/failures.rst`,
+`doc/attempts/`). The bandwidth misses at the res-low corners come from the pump's charge gain at V_lo (0.69
+to 0.81 of its DC current, against 0.86 to 0.92 at V_mid and V_hi); the drift bench takes the DC currents.
 
-Other figures of the same run: the detector's reset pulse is 191, 248, 156, 189 and 196 ps at the five corners in the
-order of the table, with UP and DN within 8 ps of each other, and longer than the pump's turn-on (38 to
-53 ps); the static phase offset is 0.4, 3.7, −5.0, −10.4 and 3.3 ps; the slope of the net charge against
-phase error over ±50 ps is the pump current within 2 to 5 %; the pump current at the design point is 1.00
-mA (±1 %) with the bench's 20 uA unit current; the hold settles VCTRL to 1 % in 71 to 126 ns; the least
-gm·Rp/2 of the loaded tank over bands 0 and 15 is 3.82, 2.19, 6.09, 2.20 and 6.02 (over all bands and both
-outer holds in the core's `start` bench, 3.79, 2.17, 6.06, 2.18 and 5.99); the peak device stress is 1.82,
-1.73, 1.95, 1.72 and 1.98 V (the varactors at 1.89 V); the oscillator's share of the VCTRL node is 0.70 to
-0.84 pF at V_lo and 0.25 to 0.36 pF at V_hi, beside the filter's 1.33 to 1.69 pF and the pump and hold's
-0.10 to 0.12 pF, so the node is 2.9 to 3.3 times the oscillator's share (the plan asks for 3; 2.98 at tt and
-2.89 at ss_m40C_1v89) and C1 30 to 32 times the node;
-Kvco is 35.8 to 68.8 MHz/V over the bands and corners. Pump and detector draw 2.9 mW at tt. These come
-from the pump stage and tuning runs of the `osc` and `model` benches of the same run.
+Other figures of the same run: the least gm·Rp/2 over bands 0 and 15 is 3.82, 2.19, 6.09, 2.20 and 6.02 in
+the order of the table; the peak device stress is 1.82, 1.73, 1.95, 1.72 and 1.98 V; the pump's open-loop
+memory in the loop bench is 0.10 to 0.18 pF and its charge gain at the lock point 0.74 to 0.88 of its DC
+current; the fitted locked error is 2.5 to 6.6 ps; the held tank's creep over the ten cycles is −5.9 to
++3.5 ps. On the pump bench (helper runs at the five corners) the reset pulse is 155 to 248 ps, UP and DN
+within 7 ps, the static offset −0.1 to +1.1 ps and the UP/DN mismatch 0.3 to 1.6 % over the window.
 
 The tuning curves at tt (schematic, 7 points a band, `make plots`) and the lock at tt:
 
@@ -98,7 +94,7 @@ The whole-transistor settling run is `make loop-whole CORNER=...`; its recorded 
 
 ## Use
 
-Set-up and the main job, the locked loop at typical (about 45 CPU-minutes on one core):
+Set-up and the main job, the locked loop at typical (about 30 CPU-minutes on one core):
 
     make deps build loop
 
@@ -126,25 +122,22 @@ built yet.
 
 ## CPU time
 
-CPU seconds of each bench at each corner, from the runs of the results table (the `osc` and `model` runs
-shared eight cores with up to four other simulations, so their figures are high by perhaps a fifth):
+CPU seconds of the ngspice runs of each bench at each corner in the clean-clone run of the results table
+(eight runs at once). The core's `start` bench prints no CPU lines; alone it took 180 to 310 CPU-seconds a
+corner.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `osc` | 189 | 206 | 214 | 192 | 227 | 1,029 |
-| `model` | 1,122 | 1,119 | 1,300 | 1,074 | 1,252 | 5,866 |
-| `loop` | 2,846 | 2,403 | 2,746 | 2,758 | 2,246 | 12,999 |
-| `start (core)` | 207 | 183 | 307 | 191 | 298 | 1,185 |
-| all | | | | | | 21,079 (351 CPU-minutes) |
+| `osc` | 149 | 146 | 164 | 152 | 156 | 767 |
+| `model` | 1,120 | 1,005 | 1,180 | 997 | 1,094 | 5,396 |
+| `loop` | 1,792 | 1,594 | 1,929 | 1,831 | 1,988 | 9,134 |
+| `drift` | 248 | 249 | 276 | 297 | 300 | 1,370 |
+| all but `start` | | | | | | 16,667 (278 CPU-minutes) |
 
-The loop bench at ss_m40C_1v89 stopped in its whole-transistor deck, so its figure is short of a full run.
-
-The sum is over the plan's budget of 320 CPU-minutes, and the loop bench is over its 25-minute cap at every
-corner; `cpu_budget` in `signoff/pending` keeps it open. The clean-clone `.ci/run` was not timed to its end:
-it was stopped once the `osc` and `model` benches had finished, after about 30 minutes, because its loop
-benches could not pass the locked-error probe that the next commit mends. From the table, a whole run on
-eight cores takes about 75 to 90 minutes, the loop benches setting it. The drift script (`make drift`) takes
-about 40 CPU-minutes a corner and is not part of the run.
+The sum with `start` is about 300 CPU-minutes, inside the plan's 320. The loop bench is over its
+25-minute cap at every corner (its long pre-run and the ten transistor cycles take 780 CPU-seconds at tt
+with eight runs at once), and the whole `.ci/run` took 56 minutes against the 45 asked; `cpu_budget` in
+`signoff/pending` keeps both open.
 
 ## Layout of the repository
 
