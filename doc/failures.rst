@@ -260,3 +260,14 @@ Divider deck slowed by its loads
 Deck parameters ignored
    A deck's own ``.param`` defaults came after the values composed by the bench script and overrode them.
    The defaults were removed from the decks.
+
+Drift bench over its limit
+   The first drift script ran the whole pump stage (with the detector's timing deck and the 8 us hold
+   transient) and the node capacitance at three levels, at both temperatures, about 40 CPU-minutes a
+   corner, though its figures read none of the timing and only the largest node capacitance. It now runs
+   the holds at DC, the pump at the chosen codes and the node at V_lo, 250 to 300 CPU-seconds a corner.
+
+Drift slopes low from one level per lock
+   With one tuning level at each predicted lock, the spline through it and the holds 0.25 to 0.45 V away
+   read the hot slopes 1.5 to 3.6 % below a 25-level curve at tt. The bench now places levels 0.04 V
+   either side of each lock, and the slopes agree within 1 %.

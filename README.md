@@ -62,10 +62,14 @@ Other figures of the same run: the least gm·Rp/2 over bands 0 and 15 is 3.82, 2
 the order of the table; the peak device stress is 1.82, 1.73, 1.95, 1.72 and 1.98 V; the pump's open-loop
 memory in the loop bench is 0.10 to 0.18 pF and its charge gain at the lock point 0.74 to 0.88 of its DC
 current; the fitted locked error is 2.5 to 6.6 ps; the held tank's creep over the ten cycles is −5.9 to
-+3.5 ps. On the pump stage (its own runs at the five corners, from the same circuits) the reset pulse is 155 to 248 ps, UP and DN
-within 7 ps, the static offset −0.1 to +1.1 ps and the UP/DN mismatch 0.3 to 1.6 % over the window.
++3.5 ps. The pump stage of the `model` bench in the same run reads the reset pulse at 191, 248, 155, 188
+and 195 ps, UP and DN windows within 6.6 ps, the pump's turn-on at 41 to 62 ps, the static offset −0.1 to
++1.1 ps, the UP/DN mismatch 0.27 to 1.58 % over the window and the hold's settling 58 to 106 ns.
 
-The tuning curves at tt (schematic, 7 points a band, `make plots`) and the lock at tt:
+The plots below were not redrawn for this run. The tuning curves at tt (schematic, 7 points a band, `make
+plots`) come from the oscillator of commit f4d5f4a, before the bank's off-state bias changed (the osc
+bench's range moved by under 1 MHz with it), and the lock at tt from the loop bench on commit f4d5f4a,
+with the pump as it was then:
 
 ![tuning](doc/tuning_tt.png)
 
