@@ -247,7 +247,7 @@ def run_model(corner, osc, div, pump):
     return band, trims
 
 
-def cycles_to_settle(params, v_lock, start, limit=1e-12, margin=30, longest=200):
+def cycles_to_settle(params, v_lock, start, limit=1e-12, margin=20, longest=200):
     """Reference cycles the model needs to hold the error under limit, plus a margin."""
     trace = pll.simulate(params, v_lock, v_lock, start, longest)["error_s"]
     locked = np.median(trace[-20:])

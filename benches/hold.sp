@@ -34,7 +34,7 @@ xload_pump 0 0 VDD VDD 0 VDD 0 0 VDD iunit_load load VDD VDD 0 cp
 xload_hold load 0 0 0 VDD 0 hold
 
 .option method=trap
-.tran 0.5n 8u
+.tran 5n 8u
 .meas tran leak_lo find i(vpin_lo) at=7.9u
 .meas tran leak_hi find i(vpin_hi) at=7.9u
 .meas tran hold_supply_a avg i(vhold_supply) from=7u to=8u

@@ -161,6 +161,41 @@ def next_setting(history, kvco, target=F_TARGET):
     return v_last + (target - f_last) / slope
 
 
+class HeldTank:
+    """The loop deck's oscillator, buffers and divide-by-2 held at one VCTRL, without the counter,
+    detector and pump, which do not reach the held tank."""
+
+    def __init__(self, corner, band, deck=BENCHES / "osc_creep.sp"):
+        self.corner = corner
+        self.band = band
+        self.deck = deck
+        self.runs = 0
+
+    def edges(self, v_start, t_stop):
+        """Differential zero crossings of the tank held at v_start from the loop deck's start."""
+        workdir = Path(self.corner.workdir)
+        wave_path = workdir / "osc_creep_wave.txt"
+        wave_path.unlink(missing_ok=True)
+        self.corner.run(self.deck, f"held_tank{self.runs}",
+                        {"band": self.band, "tmax": f"{T_MAX:.3e}", "v_start": f"{v_start:.6f}",
+                         "t_stop": f"{t_stop:.6e}", "t_release": f"{RELEASE:.6e}"})
+        self.runs += 1
+        wave = measure.read_wrdata(wave_path, ["tp", "tn", "vctrl"])
+        return measure.differential_crossings(wave["time"], wave["tp"], wave["tn"])
+
+    def near_target(self, v_start, kvco, limit_hz, attempts=3):
+        """VCTRL at which the held tank runs within limit_hz of the target, or the last try."""
+        history = []
+        v_run = v_start
+        for attempt in range(attempts):
+            freq = measure.frequency(self.edges(v_run, FREQ_WINDOW[1] + 1e-9), *FREQ_WINDOW)
+            history.append((v_run, freq))
+            if abs(freq - F_TARGET) < limit_hz or attempt == attempts - 1:
+                break
+            v_run = next_setting(history, kvco)
+        return v_run
+
+
 class LoopDeck:
     """One corner's whole-transistor loop deck and its runs."""
 
@@ -198,27 +233,28 @@ class LoopDeck:
         """A run started in lock with the reference START_ERROR late about the
         locked error (offset), then moved by steps {cycle: shift}.
 
-        Pre-runs of the hold alone bring the held oscillator within the limit of
-        the target and give P0's first edge after the hold. The run itself then
-        uses the last pre-run's VCTRL unchanged, because a new VCTRL can move
-        the dividers' start by whole tank cycles.
+        The held oscillator alone (HeldTank) first brings its frequency near the target.
+        Pre-runs of the hold on the loop deck then confirm the frequency within the limit
+        and give P0's first edge after the hold, and the held oscillator, run as long as
+        the run, records how the tank creeps while its bias settles; the model takes that
+        creep. The run itself uses the last pre-run's VCTRL unchanged, because a new
+        VCTRL can move the dividers' start by whole tank cycles.
         """
-        # every pre-run after the first lasts as long as the run, so that the last one records
-        # how the held tank's frequency creeps while its bias settles; the model takes that creep
-        history = []
-        v_run = v_start
         long_stop = (ENABLE_AFTER + (cycles + 1.5) / FREF + abs(offset) + START_ERROR
                      + sum(abs(shift) for shift in steps.values()) + 1e-9)
+        tank = HeldTank(self.corner, self.band)
+        v_run = tank.near_target(v_start, kvco, prerun_limit_hz / 2, attempts)
+
+        history = []
         for attempt in range(attempts):
-            wave = self.run(f"prerun{attempt}", v_run, v_run, PRERUN_STOP if attempt == 0 else long_stop)
+            wave = self.run(f"prerun{attempt}", v_run, v_run, PRERUN_STOP)
             freq, edge = self.held(wave)
             history.append((v_run, freq))
-            close = abs(freq - F_TARGET) < prerun_limit_hz
-            if attempt > 0 and (close or attempt == attempts - 1):
+            if abs(freq - F_TARGET) < prerun_limit_hz or attempt == attempts - 1:
                 break
-            if not close:
-                v_run = next_setting(history, kvco)
-        held_edges = self.tank_edges(wave)
+            v_run = next_setting(history, kvco)
+        held_edges = tank.edges(v_run, long_stop)
+
         reference = reference_edges(edge + offset + START_ERROR, steps, cycles)
         wave = self.run(name, v_run, v_run, reference[-1] + 0.5 / FREF, t_en=edge - 5e-9,
                         edges=reference)

@@ -93,11 +93,17 @@ Transistor runs and the held tank's creep
 -----------------------------------------
 
 After each start the held tank's frequency creeps by a few kHz a nanosecond while its tail and amplitude
-loop settle, about 100 kHz over the hundred nanoseconds of the ten transistor cycles at tt. Every pre-run
-after the first lasts as long as the ten-cycle run, and the last one, whose start is the same as the
-run's, records the tank's edges at its held VCTRL. The model takes the tank's extra cycles over the held
-frequency, counted from the first comparison, as a reference shift (``held_creep_ps`` is the shift at the
-last cycle).
+loop settle, about 100 kHz over the hundred nanoseconds of the ten transistor cycles at tt. The model
+takes the tank's extra cycles over the held frequency, counted from the first comparison, as a reference
+shift (``held_creep_ps`` is the shift at the last cycle).
+
+The creep and the search for the held VCTRL run on ``benches/osc_creep.sp``, the loop deck without its
+counter, detector and pump, which do not reach the held tank. It runs about five times as fast. In the
+loop bench at tt_27C_1v80 it held the tank 26 kHz above the loop deck at the same VCTRL and gave a creep of
+3.31 ps at the tenth cycle against the loop deck's own 3.53 ps (schematic). Short runs of it bring the
+frequency within 25 kHz of the target, then pre-runs of the loop deck (47 ns) confirm it within 50 kHz and
+give P0's first edge after the hold, and one run of it as long as the ten-cycle run, at the final VCTRL,
+records the creep.
 
 Drift over temperature
 ----------------------
