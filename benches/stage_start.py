@@ -154,6 +154,9 @@ def main(argv=None):
     except (SimulationError, MeasureError) as error:
         print(error, file=sys.stderr)
         return 1
+    finally:
+        for name, seconds in corner.cpu_seconds.items():
+            print(f"cpu {name} {seconds} s", file=sys.stderr)
     for name, value in summary(result):
         print(f"{name} = {value:.6g}")
     return 0
