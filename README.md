@@ -85,9 +85,10 @@ loop would take over 30 minutes a corner:
   VCTRL node capacitance), started 20 ps from the locked error, which open-loop probes of the same deck
   measure first; it gives `lock_error_ps` and `first_error_ps`;
 - ten reference cycles with every analog block on transistors, started in lock after pre-runs that
-  bring the held oscillator within 50 kHz of 2.400 GHz (the last as long as the run, to record the held
-  tank's slow creep): five cycles with the reference 20 ps late, then five with it 20 ps early; they give
-  `count_error`, `correction_ok`, `power_mw` and `prerun_freq_error_khz`.
+  bring the held oscillator within 50 kHz of 2.400 GHz: five cycles with the reference 20 ps late, then
+  five with it 20 ps early; they give `count_error`, `correction_ok`, `power_mw` and
+  `prerun_freq_error_khz`. The held tank's slow creep over the run is recorded on the same deck without its
+  counter, detector and pump (`benches/osc_creep.sp`).
 
 `step_error_pct` is the worse of the model against the settling run and against the ten transistor cycles,
 each simulated by the model from that run's own start state (VCTRL and the C1 node), with the pump's charge
@@ -98,7 +99,7 @@ The whole-transistor settling run is `make loop-whole CORNER=...`; its recorded 
 
 ## Use
 
-Set-up and the main job, the locked loop at typical (about 30 CPU-minutes on one core):
+Set-up and the main job, the locked loop at typical (about 15 CPU-minutes on one core):
 
     make deps build loop
 
