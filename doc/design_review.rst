@@ -161,7 +161,10 @@ figures for each covering run are in the README's results table, from the sign-o
        operating point by ngspice's adaptive gmin stepping (a step count above 1 had selected spice3's
        fixed stepping, which failed and fell back to a transient operating point), and runs on the KLU
        solver, about 1.5 times as fast as sparse on the loop deck. The loop bench sweeps only its own pump
-       code, takes the holds at DC and the node capacitance at its own lock point.
+       code, takes the holds at DC and the node capacitance at its own lock point, and finds the held
+       VCTRL and the tank's creep on the loop deck without its counter, detector and pump, so only one or
+       two 47 ns pre-runs and the ten cycles run on the whole deck. The hold's settling deck steps at
+       5 ns, not 0.5 ns. The loop bench is first in ``signoff/giatank.toml``.
      - CPU of every bench at every corner in the README, from the clean-clone ``.ci/run``, timed.
    * - R13
      - gm·Rp/2 was 1.27 at ss_125C_1v71 band 15 and a band was still starting after 10 ns at
@@ -249,6 +252,6 @@ figures for each covering run are in the README's results table, from the sign-o
        whole settling run, each from its own start state. The lag came from the pump's memory of VCTRL
        and its low charge gain in the loop, both mended in the pump, and the ten transistor cycles also
        carried a creep of the held tank's frequency, mostly from the bank's off nodes rectifying the
-       swing (mended) and partly from the tail's slow settling, which the model now takes from a long
-       pre-run. Three attempts are recorded in ``doc/attempts/``.
+       swing (mended) and partly from the tail's slow settling, which the model now takes from a run
+       of the held oscillator as long as the ten cycles. Three attempts are recorded in ``doc/attempts/``.
      - ``step_response`` at every corner (bench ``loop``).
