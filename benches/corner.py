@@ -103,6 +103,7 @@ def run_blocks(corner):
     div = stage_div.run(corner, full=False)
     say("div_delay_ps", div["delay_ck_p0_s"] * 1e12)
     say("div_phase_error_ps", div["phase_error_max_s"] * 1e12)
+    say("p0_rise_ps", div["rise_p0_s"] * 1e12)
     unit = stage_pump.unit_current(corner)
     say("unit_current_ua", unit * 1e6)
     pump = stage_pump.at_unit_current(stage_pump.run(corner), unit)
@@ -125,6 +126,7 @@ def loop_blocks(corner):
     DC, the band by the logic's search, and the pump at the chosen code and the design code."""
     div = stage_div.run(corner, full=False)
     say("div_delay_ps", div["delay_ck_p0_s"] * 1e12)
+    say("p0_rise_ps", div["rise_p0_s"] * 1e12)
     unit = stage_pump.unit_current(corner)
     say("unit_current_ua", unit * 1e6)
     taps, network = drift.run_hold(corner)
@@ -197,11 +199,11 @@ def calibrate(osc, pump):
     return band, {each: trim_of(osc, pump, each) for each in sorted(osc["bands"])}
 
 
-def charge_gains(corner, osc, pump):
+def charge_gains(corner, osc, div, pump):
     """The pump's charge per unit phase error in open loop, VCTRL free on the filter,
     against its DC current, at the three holds and the detector's design code."""
     high, trim = PFD_CODE
-    fit = stage_loop.FitDeck(corner, high << 2, trim)
+    fit = stage_loop.FitDeck(corner, high << 2, trim, div["rise_p0_s"])
     ratios = []
     for index, name in enumerate(("lo", "mid", "hi")):
         level = pump["hold_v"][name]
@@ -225,7 +227,7 @@ def run_model(corner, osc, div, pump):
     band, trims = calibrate(osc, pump)
     hold = pump["hold_v"]
     levels = [hold[name] for name in ("lo", "mid", "hi")]
-    ratios = charge_gains(corner, osc, pump)
+    ratios = charge_gains(corner, osc, div, pump)
     for name, ratio in zip(("lo", "mid", "hi"), ratios):
         say(f"charge_gain_ratio_{name}", ratio)
     worst = dict(fc_min=np.inf, fc_max=-np.inf, pm_min=np.inf)
@@ -335,7 +337,7 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
     kvco = pll.kvco_at(params, v_lock)
 
     # locked error, charge gain and memory of detector and pump, open loop around the fit
-    fit = stage_loop.FitDeck(corner, band, trim)
+    fit = stage_loop.FitDeck(corner, band, trim, div["rise_p0_s"])
     centre = fit.held_probe(v_lock, cnode, v_fit, model_error)["error_s"]
     say("locked_error_held_ps", centre * 1e12)
     probe = fit.pump_probe(v_lock, cnode, v_fit, centre)

@@ -18,8 +18,8 @@ Xdiv12 q p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 vdd 0 div12
 XMP_dummy qbx qb vload vload sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the div12 input
 XMN_dummy qbx qb 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ copy of the div12 input
 
-* phase loads: the pfd flop on p0 and one counter flop on every phase
-Xfb p0 0 vload 0 0 vload vload fbq sky130_fd_sc_hd__dfrtp_1
+* phase loads: the detector's feedback input on p0 and one counter flop on every phase
+Xdetector 0 p0 vload up dn upb dnb lockwin vload 0 pfd
 Xcount0 p0 0 0 0 vload vload cq0 sky130_fd_sc_hd__dfxtp_1
 Xcount1 p1 0 0 0 vload vload cq1 sky130_fd_sc_hd__dfxtp_1
 Xcount2 p2 0 0 0 vload vload cq2 sky130_fd_sc_hd__dfxtp_1

@@ -41,12 +41,13 @@ xlpf vctrl vss lpf
 xhold vctrl sel0 sel1 hold vdd vss hold
 
 * oscillator and dividers as the fit: dev integrates f(vctrl) - f_nom in oscillator cycles,
-* and the divided edge rises each time the phase passes a multiple of 24 cycles
+* and the divided edge rises each time the phase passes a multiple of 24 cycles. Its sharpness
+* gives the counter's own P0 rise time into the detector, whose delay follows the edge rate.
 bphase 0 dev i={f0 - f_nom + k1*(v(vctrl) - v0) + k2*(v(vctrl) - v0)**2 + k3*(v(vctrl) - v0)**3}
 cphase dev 0 1
 rphase dev 0 1e15
 cnode vctrl 0 {cnode}
-bdiv fbs 0 v={vdd/2*(1 + tanh(40*sin(2*pi*(f_nom*time + v(dev))/24)))}
+bdiv fbs 0 v={vdd/2*(1 + tanh(fb_sharpness*sin(2*pi*(f_nom*time + v(dev))/24)))}
 rdiv fbs fb 100
 cfb fb 0 3f
 

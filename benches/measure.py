@@ -63,6 +63,24 @@ def differential_crossings(time, positive, negative, direction="rise"):
     return crossings(time, np.asarray(positive) - np.asarray(negative), 0.0, direction)
 
 
+def rise_time(time, value, low, high):
+    """Mean time from low to high over the rising edges that pass both levels."""
+    if not low < high:
+        raise MeasureError("rise_time: low must lie below high")
+    lows = crossings(time, value, low, "rise")
+    highs = crossings(time, value, high, "rise")
+    spans = []
+    previous = -np.inf
+    for top in highs:
+        starts = lows[(lows > previous) & (lows < top)]
+        if starts.size:
+            spans.append(top - starts[-1])
+        previous = top
+    if not spans:
+        raise MeasureError("rise_time: no rising edge passes both levels")
+    return float(np.mean(spans))
+
+
 def frequency(edges, start=None, stop=None):
     """Mean frequency from rising edges between start and stop (whole cycles)."""
     edges = np.asarray(edges, dtype=float)

@@ -283,6 +283,7 @@ def measure_main(data, vdd, fin=F_IN):
     return {
         "delay_ck_q_s": float(np.mean(ck_q)),
         "delay_ck_p0_s": float(np.mean(ck_p0)),
+        "rise_p0_s": measure.rise_time(data["time"], data["p0"], 0.1 * vdd, 0.9 * vdd),
         "phase_offsets_s": offsets,
         "phase_errors_s": errors,
         "phase_error_max_s": largest(errors),

@@ -95,6 +95,13 @@ def step_error_pct(measured, predicted, step, last=20):
     return float(100.0 * np.max(np.abs(measured - predicted)) / abs(step))
 
 
+def fb_sharpness(rise_s, f_divided=FREF):
+    """Gain k of the fitted divider's vdd/2 (1 + tanh(k sin(2 pi f t))) for a 10-90 % rise time."""
+    if not 0 < rise_s < 0.1 / f_divided:
+        raise MeasureError(f"fb_sharpness: rise time {rise_s:.3e} s out of range")
+    return 2 * np.arctanh(0.8) / (2 * np.pi * f_divided * rise_s)
+
+
 def reference_source(edges, ramp=50e-12, period=1 / FREF):
     """PWL reference with rising mid-points at the given times and 50 % duty."""
     if len(edges) == 0:
@@ -437,10 +444,11 @@ def mean_before(wave, first, names=("vctrl", "zero"), span=9e-9, gap=0.5e-9):
 class FitDeck:
     """Runs with the oscillator and dividers fitted to their benches."""
 
-    def __init__(self, corner, band, trim, deck=BENCHES / "loop_fit.sp"):
+    def __init__(self, corner, band, trim, fb_rise, deck=BENCHES / "loop_fit.sp"):
         self.corner = corner
         self.band = band
         self.trim = trim
+        self.sharpness = fb_sharpness(fb_rise)
         self.deck = deck
 
     def run(self, name, poly, centre, cnode, v_lock, reference, t_release, tail=0.5 / FREF):
@@ -450,7 +458,7 @@ class FitDeck:
                       t_en=f"{reference[0] - 5e-9:.6e}", t_release=f"{t_release:.6e}",
                       t_stop=f"{reference[-1] + tail:.6e}", f_nom=f"{F_TARGET:.6e}",
                       f0=f"{f0:.9e}", k1=f"{k1:.9e}", k2=f"{k2:.9e}", k3=f"{k3:.9e}",
-                      v0=f"{centre:.6f}", cnode=f"{cnode:.6e}")
+                      v0=f"{centre:.6f}", cnode=f"{cnode:.6e}", fb_sharpness=f"{self.sharpness:.4f}")
         data = run_with_reference(self.corner, self.deck, name, params, reference, FIT_WAVES)
         vdd = self.corner.vdd
         edges = measure.crossings(data["time"], data["ref"], vdd / 2)

@@ -109,3 +109,22 @@ def test_read_wrdata_missing_or_garbled(tmp_path):
 def test_crossings_reject_nan():
     with pytest.raises(MeasureError):
         measure.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
+
+
+def test_rise_time_known_ramp_and_not_the_fall():
+    # 100 ps rising ramps and 300 ps falling ramps, 0 to 1 V, every 2 ns
+    time, value = [0.0], [0.0]
+    for start in np.arange(0.5e-9, 8e-9, 2e-9):
+        time += [start, start + 100e-12, start + 1e-9, start + 1.3e-9]
+        value += [0.0, 1.0, 1.0, 0.0]
+    time, value = np.array(time), np.array(value)
+    assert measure.rise_time(time, value, 0.1, 0.9) == pytest.approx(80e-12, rel=1e-6)
+    assert measure.rise_time(time, 1.0 - value, 0.1, 0.9) == pytest.approx(240e-12, rel=1e-6)
+
+
+def test_rise_time_needs_a_whole_edge():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.rise_time(time, np.linspace(0, 0.5, 11), 0.1, 0.9)
+    with pytest.raises(MeasureError):
+        measure.rise_time(time, np.linspace(0, 1, 11), 0.9, 0.1)

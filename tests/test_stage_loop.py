@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import corner, stage_loop
+from benches import corner, measure, stage_loop
 from benches.measure import MeasureError
 
 
@@ -338,3 +338,18 @@ def test_drift_shift_of_a_creeping_tank_is_quadratic():
 def test_drift_shift_refuses_garbled_input(edges, times, held):
     with pytest.raises(MeasureError):
         stage_loop.drift_shift(edges, held, times)
+
+
+def test_fb_sharpness_gives_the_rise_time_it_was_asked_for():
+    for rise in (90e-12, 190e-12):
+        sharpness = stage_loop.fb_sharpness(rise)
+        time = np.arange(0, 30e-9, 0.5e-12)
+        wave = 0.9 * (1 + np.tanh(sharpness * np.sin(2 * np.pi * stage_loop.FREF * time)))
+        assert measure.rise_time(time, wave, 0.18, 1.62) == pytest.approx(rise, rel=0.01)
+    assert stage_loop.fb_sharpness(90e-12) == pytest.approx(2 * stage_loop.fb_sharpness(180e-12))
+
+
+def test_fb_sharpness_refuses_a_rise_out_of_range():
+    for rise in (0.0, -1e-12, 2e-9, float("nan")):
+        with pytest.raises(MeasureError):
+            stage_loop.fb_sharpness(rise)
