@@ -185,7 +185,7 @@ Bandwidth below the range at the window's low end
    The spread between V_lo and V_hi is still about 1.9 to 1 at the res-low corners, wider than the
    bandwidth range allows, and the pump's loss at V_lo, not yet traced, is what remains to mend (open).
 
-Transistor loop slower than the model in its first cycles (open)
+Transistor loop slower than the model in its first cycles (partly open)
    In the ten transistor cycles at tt and ss_125C_1v71 the error fell by 0.3 to 0.7 ps a cycle after the
    20 ps start, against 0.9 to 1.8 ps in the model and in the fitted settling run, which agree within a
    few percent. The C1 node showed that the pump delivered about a third of the expected charge, so the
@@ -199,6 +199,13 @@ Transistor loop slower than the model in its first cycles (open)
    fitted deck's output stage run at a finer step. Neither a 20 mV ripple at twice the tank frequency on
    VCTRL (as in the transistor loop) nor the oscillator's response to a fast VCTRL step (95 % of the
    static Kvco within 12 ns) changed the picture. The held tank's creep, the smaller part, is modelled.
+   The divider bench had loaded P0 with a bare flip-flop, not the detector's input inverter, so its P0
+   was faster and earlier than in the loop. It now carries the detector's feedback input, and reads P0's
+   rise at 189 ps at tt (the loop deck's own P0 rises in 189 ps) and its delay 62 ps longer. The fitted
+   deck's FB edge takes that rise time at each corner, and its locked error at tt moved from 4.2 to 9.1 ps.
+   The ten transistor cycles then agreed within 15.9 % at tt and 30.5 % at ss_125C_1v71 (loop bench on
+   commit 8598d4b, schematic), against 28.5 and 64.8 % before. What remains grows cycle by cycle, as if
+   the transistor loop's gain were about two thirds of the model's over its first cycles.
 
 Loop model
 ----------
