@@ -84,7 +84,10 @@ xprefupout PG pref_up VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 
 * dump follower, rail-to-rail input
 * the source and sink nodes swing between dump and vctrl at every pulse, and any difference
 * between the two comes back to vctrl as charge. The follower therefore has wide inputs and
-* 200 ua tails, about 450 ohm at dump, and only a small capacitor there
+* 200 ua tails, about 450 ohm at dump.
+* while a phase error lets one side run alone, the other side's current stays on dump. Near
+* v_lo the dn switches are in triode and split the sink current by their drain voltages during
+* the hand-over, so dump must stay within a few mv of vctrl through the pulse
 xdumpntail dump_ntail IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=80 ad=11.6 as=11.89 pd=103.2 ps=105.78 $ 200 ua tail, low output resistance at dump
 xdumpnplus dump_nload VCTRL dump_ntail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ nmos input half
 xdumpnminus dump dump dump_ntail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ nmos input half
@@ -95,7 +98,7 @@ xdumppplus dump_pload VCTRL dump_ptail VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.
 xdumppminus dump dump dump_ptail VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ pmos input half
 xdumppload dump_pload dump_pload VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ mirror load
 xdumppmirror dump dump_pload VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ mirror load
-xdumpcap dump VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pf, output pole of the follower well below its mirror poles
+xdumpcap dump VSS sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 $ 8 pf, holds dump within a few mv of vctrl while one side of the pump runs alone
 
 * amplifier bias and enable
 xpbiasfeed PBIAS IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ 12.5 ua
