@@ -80,14 +80,21 @@ point and an admittance sweep, since the hold's settling time is the model bench
 Charge gain of the pump in the loop
 -----------------------------------
 
-The pump delivers less charge per unit phase error in the loop than its DC current gives, because the
-source and sink nodes share charge with VCTRL at every switch-over, and the share grows toward V_lo. The
+The pump delivers less charge per unit phase error in the loop than its DC current gives. Near V_lo the
+DN switches are in triode and split the sink current between dump and VCTRL during their hand-over by the
+two drain voltages, so whatever moves VCTRL or dump within that hand-over changes the DN charge. The
 model bench measures it in the fitted deck at the detector's design code with VCTRL free on the filter
 (single-cycle kicks of ±20 ps and ±10 ps, the loop bench's open-loop probe), at each of the three holds,
 and scales the model's pump currents by the ratio of that charge gain to the DC current, interpolated
-over VCTRL. The ratio was 0.69 to 0.81 at V_lo and 0.86 to 0.92 at V_mid and V_hi over the five corners.
-The drift bench takes the DC currents without this ratio, so its bandwidth rows read high by the same
-factor.
+over VCTRL. With 8 pF on the dump node the ratio is 0.75 to 0.86 at V_lo and 0.88 to 0.93 at V_mid and
+V_hi over the five corners (model bench, schematic, runs of the second recorded attempt at
+bandwidth_low). The drift bench takes the DC currents without this ratio, so its bandwidth rows read
+high by the same factor.
+
+`benches/gain_probe.py` runs only the hold levels, the pump's DC currents and the three probes at one
+corner, about four CPU-minutes, with the oscillator's share of the node given rather than measured, so
+its ratios differ from the model bench's by a few percent. It can put other subcircuits in place of the
+project's (`--cells`) and write the pump's inner nodes and switch currents (`--trace`).
 
 Transistor runs and the held tank's creep
 -----------------------------------------

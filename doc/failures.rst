@@ -132,6 +132,25 @@ Detector delay follows the input edge
    divider's 110 ps edge, which showed as a locked error of about 12 ps. Strong input inverters ahead of
    the flops, with a threshold a little below mid-supply, halve it.
 
+Charge gain lost at V_lo
+   At V_lo the pump gave 0.66 to 0.69 of its DC current per unit phase error in the open-loop probe at
+   ss_m40C_1v89 and ff_m40C_1v89, against 0.87 at V_mid. Traces of single ±20 ps cycles showed the
+   detector's net window following the error within 2 ps at both holds, and the UP side delivering its
+   full current, since both UP switches are saturated near V_lo. The DN side lost the charge. Near V_lo
+   the DN switches sit 30 to 55 mV across in triode, and during their 50 ps hand-over they split the sink
+   current between dump and VCTRL by the two drain voltages. While one side runs alone for the error,
+   the other side's whole current stays on dump, which moved 10 to 45 mV against VCTRL with 1 pF there.
+   Over the +20 ps and −20 ps cycles the DN charge departed from its window by 16 fC of the 50 fC that
+   the error asks for. The dump node now carries 8 pF, which holds that excursion near 3 mV and raised
+   the model bench's ratio at V_lo to 0.75 (ss_m40C_1v89) and 0.79 (ff_m40C_1v89). What remains follows
+   VCTRL's own step of about 12 mV during the hand-over. DN switches of 6 um reached 0.83 in the probe
+   but broke the UP/DN mismatch over the window at the hot corners (5 to 14 %). A cascode under the
+   switches added 3 % at V_lo on top of the capacitor and, without it, 8 % at V_mid, which widens the
+   spread. Stronger DN and DNB pull-downs lost make-before-break, and a faster DNB fall alone gained
+   nothing. The probe figures are schematic, from `benches/gain_probe.py --trace` with the node share
+   at 0.7 pF (runs /work/runs/wt-gain_probe0_C before, /work/runs/wt-gain_try_* for the variants, the
+   DC sweeps of the pump deck in /work/runs/wt-gain_capop).
+
 Loop
 ----
 
@@ -182,8 +201,11 @@ Bandwidth below the range at the window's low end
    Once the model bench took the bias block's unit current and the pump's charge gain in the loop, the
    least fc over the bands fell to 1.17 to 1.45 MHz, because the gain is only 0.69 to 0.81 of the DC
    current at V_lo (0.86 to 0.92 at V_mid and V_hi). R1 went from 6.2 to 7.75 kOhm to centre the range.
-   The spread between V_lo and V_hi is still about 1.9 to 1 at the res-low corners, wider than the
-   bandwidth range allows, and the pump's loss at V_lo, not yet traced, is what remains to mend (open).
+   The spread between V_lo and V_hi was still about 1.9 to 1 at the res-low corners, wider than the
+   bandwidth range allows. The pump's loss at V_lo was traced to its DN switches (see the charge gain
+   lost at V_lo above), and the capacitor on the dump node brought the least fc to 1.51 MHz at
+   ss_m40C_1v89 and 1.64 MHz at ff_m40C_1v89 (model bench, schematic, runs of the second recorded
+   attempt at bandwidth_low).
 
 Transistor loop slower than the model in its first cycles (open)
    In the ten transistor cycles at tt and ss_125C_1v71 the error fell by 0.3 to 0.7 ps a cycle after the
