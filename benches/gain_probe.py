@@ -17,7 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import drift, stage_loop, stage_pump  # noqa: E402
+from benches import drift, stage_div, stage_loop, stage_pump  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 from benches.ngrun import Corner, SimulationError  # noqa: E402
 
@@ -67,7 +67,8 @@ def slow_inputs(corner, cached):
     currents = drift.run_pump(corner, {PFD_CODE}, taps)[PFD_CODE]
     design = float(np.mean([currents["up"][1], currents["dn"][1]]))
     timing = stage_pump.detector_timing(corner, design)
-    inputs = {"unit_a": unit, "hold_v": taps, "static_offset_s": timing["static_offset_s"],
+    rise = stage_div.run(corner, full=False)["rise_p0_s"]
+    inputs = {"unit_a": unit, "hold_v": taps, "rise_p0_s": rise, "static_offset_s": timing["static_offset_s"],
               "reset_pulse_s": timing["reset_pulse_s"], "reset_mismatch_s": timing["reset_mismatch_s"],
               "pump_turn_on_s": timing["pump_turn_on_s"], "power_w": timing["power_w"]}
     path.write_text(json.dumps(inputs, indent=1))
@@ -99,7 +100,7 @@ def main():
             index = drift.HOLDS.index(name)
             level = taps[name]
             deck = traced_deck(name) if args.trace else stage_loop.BENCHES / "loop_fit.sp"
-            fit = stage_loop.FitDeck(corner, high << 2, trim, deck=deck)
+            fit = stage_loop.FitDeck(corner, high << 2, trim, inputs["rise_p0_s"], deck=deck)
             probe = fit.pump_probe(level, args.cnode * 1e-12, level, inputs["static_offset_s"],
                                    name=f"fit_pump_{name}")
             up, down = (currents[side][index] * scale for side in ("up", "dn"))
