@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import drift, measure, stage_div, stage_loop, stage_osc, stage_pump  # noqa: E402
+from benches import measure, stage_div, stage_loop, stage_osc, stage_pump  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 from benches.ngrun import Corner, SimulationError  # noqa: E402
 from model import calibration, pll  # noqa: E402
@@ -127,7 +127,7 @@ def loop_blocks(corner):
     say("div_delay_ps", div["delay_ck_p0_s"] * 1e12)
     unit = stage_pump.unit_current(corner)
     say("unit_current_ua", unit * 1e6)
-    taps, network = drift.run_hold(corner)
+    taps, network = stage_pump.run_hold(corner)
     bands = Bands(corner)
     band = calibration.band_search(bands.f_vmid(), N * FREF)
     bands.table(band)
@@ -135,7 +135,7 @@ def loop_blocks(corner):
     trims = {band: trim_of(osc, {"hold_v": taps}, band)}
 
     codes = {(band >> 2, trims[band][0]), PFD_CODE}
-    currents = drift.run_pump(corner, codes, taps)
+    currents = stage_pump.run_pump(corner, codes, taps)
     pump = {"hold_v": taps, **network,
             "icp_up_a": {code: sides["up"] for code, sides in currents.items()},
             "icp_dn_a": {code: sides["dn"] for code, sides in currents.items()}}
@@ -197,35 +197,12 @@ def calibrate(osc, pump):
     return band, {each: trim_of(osc, pump, each) for each in sorted(osc["bands"])}
 
 
-def charge_gains(corner, osc, pump):
-    """The pump's charge per unit phase error in open loop, VCTRL free on the filter,
-    against its DC current, at the three holds and the detector's design code."""
-    high, trim = PFD_CODE
-    fit = stage_loop.FitDeck(corner, high << 2, trim)
-    ratios = []
-    for index, name in enumerate(("lo", "mid", "hi")):
-        level = pump["hold_v"][name]
-        probe = fit.pump_probe(level, osc["cnode_f"][f"v{name}"], level, pump["static_offset_s"],
-                               name=f"fit_pump_{name}")
-        direct = np.mean([pump[key][PFD_CODE][index] for key in ("icp_up_a", "icp_dn_a")])
-        ratios.append(probe["gain_a"] / direct)
-    return ratios
-
-
-def with_charge_gain(params, levels, ratios):
-    """The model's pump currents times the charge gain ratio, interpolated over VCTRL."""
-    if len(levels) != len(ratios) or not all(0 < ratio < 2 for ratio in ratios):
-        raise MeasureError(f"with_charge_gain: ratios {ratios} at {levels}")
-    gain = np.interp(params.v_table, levels, ratios)
-    return dataclasses.replace(params, icp_up_a=np.asarray(params.icp_up_a) * gain,
-                               icp_dn_a=np.asarray(params.icp_dn_a) * gain)
-
-
 def run_model(corner, osc, div, pump):
     band, trims = calibrate(osc, pump)
     hold = pump["hold_v"]
     levels = [hold[name] for name in ("lo", "mid", "hi")]
-    ratios = charge_gains(corner, osc, pump)
+    cnodes = {name: osc["cnode_f"][f"v{name}"] for name in stage_pump.HOLDS}
+    ratios = stage_pump.charge_gains(corner, pump, cnodes, pump["static_offset_s"])
     for name, ratio in zip(("lo", "mid", "hi"), ratios):
         say(f"charge_gain_ratio_{name}", ratio)
     worst = dict(fc_min=np.inf, fc_max=-np.inf, pm_min=np.inf)
@@ -233,7 +210,7 @@ def run_model(corner, osc, div, pump):
     for each in sorted(osc["bands"]):
         code, clipped = trims[each]
         saturated += int(clipped)
-        params = with_charge_gain(loop_params(osc, div, pump, each, code), levels, ratios)
+        params = stage_pump.with_charge_gain(loop_params(osc, div, pump, each, code), levels, ratios)
         sweep = pll.sweep_open_loop(params, hold["lo"], hold["hi"])
         worst["fc_min"] = min(worst["fc_min"], sweep["fc_min"])
         worst["fc_max"] = max(worst["fc_max"], sweep["fc_max"])

@@ -10,7 +10,9 @@ reaches the same target, with the hot pump and the local hot slope.
 Each band is first run at the three holds, which is all that calibration reads. Levels are
 then added 0.04 V either side of each lock that the three points predict, so that the lock
 and its slope come from close points of the curve. The pump is swept only at the codes that
-calibration chose, and the node capacitance is taken at V_lo, where it is largest.
+calibration chose, and the node capacitance is taken at V_lo, where it is largest. The pump's
+DC currents are scaled by its charge gain in the loop, as in the model bench, from open-loop
+probes at the three holds at the running temperature.
 """
 
 import argparse
@@ -25,7 +27,7 @@ from scipy import interpolate, optimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import measure, stage_osc, stage_pump  # noqa: E402
+from benches import stage_osc, stage_pump  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 from benches.ngrun import Corner, SimulationError  # noqa: E402
 from model import calibration, pll  # noqa: E402
@@ -33,11 +35,12 @@ from model import calibration, pll  # noqa: E402
 BENCHES = Path(__file__).resolve().parent
 BANDS = (0, 7, 15)
 TEMPS = (-40, 125)
-HOLDS = ("lo", "mid", "hi")
+HOLDS = stage_pump.HOLDS
 FREF = 100e6
 N = 24
 HALF = 0.04
 CNODE_SETTLE, CNODE_WINDOW, CNODE_STEP = 20e-9, 50e-9, 0.1
+PROBE_GUESS = 0.0
 
 
 class Case(NamedTuple):
@@ -143,42 +146,6 @@ def merged(table, extra):
     return {"v": volts[order].tolist(), "f_hz": freqs[order].tolist()}
 
 
-def hold_taps(log):
-    """The three held VCTRL levels from the hold deck's log, in rising order."""
-    values = stage_pump.meas_values(log)
-    taps = {name: stage_pump.need(values, f"hold_{name}_v") for name in HOLDS}
-    if not taps["lo"] < taps["mid"] < taps["hi"]:
-        raise MeasureError("hold_taps: the held levels are out of order")
-    return taps
-
-
-def pump_deck(text, high, trim, low, top, step=0.05):
-    """The pump deck cut to one code, swept from low to top, without its idle and enable checks."""
-    swaps = [("foreach high 0 1 2 3", f"foreach high {high}"),
-             ("foreach trim 0 1 2 3 4 5 6 7", f"foreach trim {trim}"),
-             ("dc vforce 0.3 1.4 0.05", f"dc vforce {low:.4f} {top:.4f} {step:g}")]
-    for old, new in swaps:
-        if text.count(old) != 1:
-            raise MeasureError(f"pump_deck: '{old}' is not in the pump deck once")
-        text = text.replace(old, new)
-    head, mark, _ = text.partition("* idle leakage")
-    if not mark:
-        raise MeasureError("pump_deck: the idle checks are not where expected")
-    return head + ".endc\n.end\n"
-
-
-def code_currents(log, high, trim, points):
-    """UP and DN current into VCTRL of one code at each point, both as positive numbers."""
-    currents = {}
-    for side, sign in (("up", 1), ("dn", -1)):
-        volts, amps = stage_pump.labelled_sweep(log, f"code {side} {high} {trim}")
-        values = [sign * stage_pump.current_at(volts, amps, point) for point in points]
-        if not all(value > 0 for value in values):
-            raise MeasureError(f"code_currents: {side} current of the wrong sign at code {high} {trim}")
-        currents[side] = values
-    return currents
-
-
 def worst(results, v_mid):
     """Largest lock offset from V_mid, least and greatest fc, least margin over the cases.
 
@@ -193,15 +160,6 @@ def worst(results, v_mid):
     return offset, min(fcs), max(fcs), pm_min
 
 
-def run_hold(corner):
-    """Held levels at DC and the filter's R1, C1 and C2."""
-    log = corner.run(BENCHES / "drift_hold.sp", "drift_hold")
-    admittance = measure.read_wrdata(Path(corner.workdir) / "lpf_ac.txt", ["conductance", "susceptance"])
-    r1, c1, c2 = stage_pump.filter_values(admittance["time"], admittance["conductance"],
-                                          admittance["susceptance"])
-    return hold_taps(log), {"r1_ohm": r1, "c1_f": c1, "c2_f": c2}
-
-
 def run_points(corner, band, levels, name):
     """One band's frequency at each level, from the oscillator bench's deck."""
     wave_path = Path(corner.workdir) / "osc_wave.txt"
@@ -213,33 +171,23 @@ def run_points(corner, band, levels, name):
     return {"v": [v for v, _ in pairs], "f_hz": [f for _, f in pairs]}
 
 
-def run_pump(corner, codes, taps):
-    """UP and DN currents of each code at the three holds."""
-    points = [taps[name] for name in HOLDS]
-    text = (BENCHES / "pump.sp").read_text()
-    currents = {}
-    for high, trim in sorted(codes):
-        name = f"pump_{high}_{trim}"
-        deck = pump_deck(text, high, trim, points[0] - 0.05, points[-1] + 0.05)
-        currents[(high, trim)] = code_currents(corner.run(deck, name), high, trim, points)
-    return currents
-
-
 def run_cnode(corner, level):
     """The oscillator's share of the VCTRL node at V_lo, band 8."""
     return stage_osc.node_capacitance(corner, {"vlo": level}, band=8, step=CNODE_STEP,
                                       tsettle=CNODE_SETTLE, twin=CNODE_WINDOW)["vlo"]
 
 
-def loop_at(table, currents, taps, network, cnode_f, target):
-    """Loop parameters for the running temperature, tuned so that the target is the lock."""
+def loop_at(table, pump, code, ratios, network, cnode_f, target):
+    """Loop parameters for the running temperature, tuned so that the target is the lock, with
+    the pump's charge gain in the loop."""
     volts = np.asarray(table["v"], dtype=float)
-    points = [taps[name] for name in HOLDS]
-    return pll.LoopParams(fref_hz=target / N, n=N, v_table=volts, f_table=table["f_hz"],
-                          icp_up_a=np.interp(volts, points, currents["up"]),
-                          icp_dn_a=np.interp(volts, points, currents["dn"]),
-                          r1_ohm=network["r1_ohm"], c1_f=network["c1_f"],
-                          c2_f=network["c2_f"] + cnode_f)
+    points = [pump["hold_v"][name] for name in HOLDS]
+    params = pll.LoopParams(fref_hz=target / N, n=N, v_table=volts, f_table=table["f_hz"],
+                            icp_up_a=np.interp(volts, points, pump["icp_up_a"][code]),
+                            icp_dn_a=np.interp(volts, points, pump["icp_dn_a"][code]),
+                            r1_ohm=network["r1_ohm"], c1_f=network["c1_f"],
+                            c2_f=network["c2_f"] + cnode_f)
+    return stage_pump.with_charge_gain(params, points, ratios)
 
 
 def main(argv=None):
@@ -255,7 +203,7 @@ def main(argv=None):
         # the holds, the filter and three points a band at each temperature
         taps, networks, tables, steps = {}, {}, {}, {}
         for temp, corner in corners.items():
-            taps[temp], networks[temp] = run_hold(corner)
+            taps[temp], networks[temp] = stage_pump.run_hold(corner)
             levels = [taps[temp][name] for name in HOLDS]
             tables[temp], steps[temp] = {}, {}
             for band in BANDS:
@@ -290,23 +238,29 @@ def main(argv=None):
             if not added:
                 break
 
-        # the pump at the chosen codes and the bias block's unit current, the node at V_lo
-        currents, cnodes = {}, {}
+        # the pump at the chosen codes and the detector's design code, at the bias block's unit
+        # current; the node at V_lo; the pump's charge gain in the loop at the three holds
+        pumps, cnodes, ratios = {}, {}, {}
         for temp, corner in corners.items():
             codes = {(band >> 2, trims[(band, cold)]) for band in BANDS for cold in TEMPS if cold != temp}
             unit = stage_pump.unit_current(corner)
             print(f"unit_current_t{temp}_ua = {unit * 1e6:.6g}")
-            currents[temp] = {code: {side: [amps * unit / stage_pump.BENCH_UNIT_A for amps in values]
-                                     for side, values in sides.items()}
-                              for code, sides in run_pump(corner, codes, taps[temp]).items()}
+            pump = stage_pump.pump_at_codes(corner, codes | {stage_pump.PFD_CODE}, taps[temp])
+            pumps[temp] = stage_pump.at_unit_current(pump, unit)
             cnodes[temp] = run_cnode(corner, taps[temp]["lo"])
             print(f"cnode_vlo_t{temp}_pf = {cnodes[temp] * 1e12:.6g}")
+            # the probes take V_lo's node at every hold, as the model below does, and start at zero
+            # error, since the detector's timing deck that gives the static offset is not run here
+            ratios[temp] = stage_pump.charge_gains(corner, pumps[temp], dict.fromkeys(HOLDS, cnodes[temp]),
+                                                   PROBE_GUESS)
+            for name, ratio in zip(HOLDS, ratios[temp]):
+                print(f"charge_gain_ratio_{name}_t{temp} = {ratio:.6g}")
 
         results, record = [], []
         for case in cases(tables, steps, v_mid):
             trim = trims[(case.band, case.cold)]
-            params = loop_at(tables[case.hot][case.band], currents[case.hot][(case.band >> 2, trim)],
-                             taps[case.hot], networks[case.hot], cnodes[case.hot], case.target)
+            params = loop_at(tables[case.hot][case.band], pumps[case.hot], (case.band >> 2, trim),
+                             ratios[case.hot], networks[case.hot], cnodes[case.hot], case.target)
             fc, pm = pll.open_loop(params, case.v_run)
             results.append((case, fc, pm))
             record.append(dict(case._asdict(), trim=trim, fc_hz=fc, pm_deg=pm, params={

@@ -6,6 +6,7 @@ error of the charge figures is the feedback edge minus the reference edge, so
 a lagging feedback (UP) gives a positive error and a positive charge.
 """
 
+import dataclasses
 import re
 import resource
 import sys
@@ -17,12 +18,13 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import measure  # noqa: E402
+from benches import measure, stage_loop  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 from benches.ngrun import Corner, SimulationError, printed  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 TAPS = {"lo": 10 / 36, "mid": 17 / 36, "hi": 24 / 36}
+HOLDS = ("lo", "mid", "hi")
 WINDOW = (0.35, 1.35)
 BAND_HIGH = range(4)
 TRIM = range(8)
@@ -369,9 +371,100 @@ def at_unit_current(pump, unit):
     for key in ("icp_up_a", "icp_dn_a"):
         scaled[key] = {code: [amps * scale for amps in values] for code, values in pump[key].items()}
     for key in ("icp_design_a", "charge_offset_c"):
-        scaled[key] = pump[key] * scale
+        if key in pump:
+            scaled[key] = pump[key] * scale
     scaled["unit_a"] = unit
     return scaled
+
+
+def hold_taps(log):
+    """The three held VCTRL levels from the hold deck's log, in rising order."""
+    values = meas_values(log)
+    taps = {name: need(values, f"hold_{name}_v") for name in HOLDS}
+    if not taps["lo"] < taps["mid"] < taps["hi"]:
+        raise MeasureError("hold_taps: the held levels are out of order")
+    return taps
+
+
+def run_hold(corner):
+    """Held levels at DC and the filter's R1, C1 and C2."""
+    log = corner.run(BENCHES / "drift_hold.sp", "drift_hold")
+    admittance = measure.read_wrdata(Path(corner.workdir) / "lpf_ac.txt", ["conductance", "susceptance"])
+    r1, c1, c2 = filter_values(admittance["time"], admittance["conductance"], admittance["susceptance"])
+    return hold_taps(log), {"r1_ohm": r1, "c1_f": c1, "c2_f": c2}
+
+
+def pump_deck(text, high, trim, low, top, step=0.05):
+    """The pump deck cut to one code, swept from low to top, without its idle and enable checks."""
+    swaps = [("foreach high 0 1 2 3", f"foreach high {high}"),
+             ("foreach trim 0 1 2 3 4 5 6 7", f"foreach trim {trim}"),
+             ("dc vforce 0.3 1.4 0.05", f"dc vforce {low:.4f} {top:.4f} {step:g}")]
+    for old, new in swaps:
+        if text.count(old) != 1:
+            raise MeasureError(f"pump_deck: '{old}' is not in the pump deck once")
+        text = text.replace(old, new)
+    head, mark, _ = text.partition("* idle leakage")
+    if not mark:
+        raise MeasureError("pump_deck: the idle checks are not where expected")
+    return head + ".endc\n.end\n"
+
+
+def code_currents(log, high, trim, points):
+    """UP and DN current into VCTRL of one code at each point, both as positive numbers."""
+    currents = {}
+    for side, sign in (("up", 1), ("dn", -1)):
+        volts, amps = labelled_sweep(log, f"code {side} {high} {trim}")
+        values = [sign * current_at(volts, amps, point) for point in points]
+        if not all(value > 0 for value in values):
+            raise MeasureError(f"code_currents: {side} current of the wrong sign at code {high} {trim}")
+        currents[side] = values
+    return currents
+
+
+def run_pump(corner, codes, taps):
+    """UP and DN currents of each code at the three holds, for the bench's 20 uA unit current."""
+    points = [taps[name] for name in HOLDS]
+    text = (BENCHES / "pump.sp").read_text()
+    currents = {}
+    for high, trim in sorted(codes):
+        deck = pump_deck(text, high, trim, points[0] - 0.05, points[-1] + 0.05)
+        currents[(high, trim)] = code_currents(corner.run(deck, f"pump_{high}_{trim}"), high, trim, points)
+    return currents
+
+
+def pump_at_codes(corner, codes, taps):
+    """The pump figures that the model reads, at the given codes only."""
+    currents = run_pump(corner, codes, taps)
+    return {"hold_v": taps,
+            "icp_up_a": {code: sides["up"] for code, sides in currents.items()},
+            "icp_dn_a": {code: sides["dn"] for code, sides in currents.items()}}
+
+
+def charge_gains(corner, pump, cnodes, guess):
+    """The pump's charge per unit phase error in open loop, VCTRL free on the filter,
+    against its DC current, at the three holds and the detector's design code.
+
+    pump holds the DC currents at the bias block's own unit current, which the open-loop
+    deck runs on; cnodes gives the oscillator's share of VCTRL at each hold.
+    """
+    high, trim = PFD_CODE
+    fit = stage_loop.FitDeck(corner, high << 2, trim)
+    ratios = []
+    for index, name in enumerate(HOLDS):
+        level = pump["hold_v"][name]
+        probe = fit.pump_probe(level, cnodes[name], level, guess, name=f"fit_pump_{name}")
+        direct = np.mean([pump[key][PFD_CODE][index] for key in ("icp_up_a", "icp_dn_a")])
+        ratios.append(probe["gain_a"] / direct)
+    return ratios
+
+
+def with_charge_gain(params, levels, ratios):
+    """The model's pump currents times the charge gain ratio, interpolated over VCTRL."""
+    if len(levels) != len(ratios) or not all(0 < ratio < 2 for ratio in ratios):
+        raise MeasureError(f"with_charge_gain: ratios {ratios} at {levels}")
+    gain = np.interp(params.v_table, levels, ratios)
+    return dataclasses.replace(params, icp_up_a=np.asarray(params.icp_up_a) * gain,
+                               icp_dn_a=np.asarray(params.icp_dn_a) * gain)
 
 
 def detector_timing(corner, icp_design_a):

@@ -23,11 +23,23 @@ xmoffn ref_n enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 * oscillator tail reference
 xmnbias NBIAS ref_p VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ five units, 50 ua
 
-* temperature varactor bias, the loop current into poly, so it rises with temperature and
-* does not follow the resistor's corner
-xmtemp VB_TEMP ref_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet, 10 ua
-xrtemp VB_TEMP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=190 $ 13.6 times the loop resistor, about 0.9 v at 27 c
+* temperature varactor bias, a loop of its own in weak inversion: n kT/q ln 8 across poly sets its
+* current, and the same poly carries it into VB_TEMP, so the level is PTAT and does not follow the
+* resistor's corner
+xmtpa tdiode tdiode VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=3.625 pd=21.16 ps=26.45 $ unit, weak inversion
+xmtpb tmirror tdiode tdeg VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ eight units
+xrtdeg tdeg VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ sets the loop current
+xmtpd tdiode tmirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
+xmtpm tmirror tmirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
+xmtemp VB_TEMP tmirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
+xrtemp VB_TEMP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=522 $ ratio to the loop resistor sets the slope
 xcbypasst VB_TEMP VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ about 3.2 pf
+xmtkick tmirror tsense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak injector
+xmtsense tsense tdiode VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ outruns the pull-up once running
+xmtpull tsense enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ very weak pull-up
+xmtquiet tsense enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no kick while disabled
+xmtoffp tmirror EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases the pfet gates
+xmtoffn tdiode enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the nfet gates
 
 * supply-proportional unit current, vdd/3 forced across poly
 xmladsw ladder_top enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ladder switch
@@ -75,6 +87,8 @@ cwire_vb_var0 VB_VAR0 VSS 5f $ wire load
 cwire_vb_var1 VB_VAR1 VSS 5f $ wire load
 cwire_vb_var2 VB_VAR2 VSS 5f $ wire load
 cwire_vb_temp VB_TEMP VSS 5f $ wire load
+cwire_tmirror tmirror VSS 3f $ wire load
+cwire_tdiode tdiode VSS 3f $ wire load
 cwire_nbias NBIAS VSS 10f $ wire load
 cwire_iunit IUNIT VSS 10f $ wire load
 .ends bias

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from benches import drift
+from benches import drift, stage_pump
 from benches.measure import MeasureError
 
 
@@ -85,11 +85,11 @@ def test_merged_tables_rise():
 
 def test_hold_taps_read_and_checked():
     log = "hold_mid_v = 0.84786\nhold_lo_v = 0.496425\nhold_hi_v = 1.19795\n"
-    assert drift.hold_taps(log) == pytest.approx({"lo": 0.496425, "mid": 0.84786, "hi": 1.19795})
+    assert stage_pump.hold_taps(log) == pytest.approx({"lo": 0.496425, "mid": 0.84786, "hi": 1.19795})
     with pytest.raises(MeasureError):
-        drift.hold_taps("hold_mid_v = 0.84786\nhold_lo_v = 0.496425\n")
+        stage_pump.hold_taps("hold_mid_v = 0.84786\nhold_lo_v = 0.496425\n")
     with pytest.raises(MeasureError):
-        drift.hold_taps("hold_mid_v = 0.84786\nhold_lo_v = 1.19795\nhold_hi_v = 0.496425\n")
+        stage_pump.hold_taps("hold_mid_v = 0.84786\nhold_lo_v = 1.19795\nhold_hi_v = 0.496425\n")
 
 
 PUMP = """pump
@@ -108,14 +108,14 @@ dc vforce 0.35 1.35 0.05
 
 
 def test_pump_deck_keeps_one_code_and_the_holds():
-    deck = drift.pump_deck(PUMP, 3, 5, 0.45, 1.25)
+    deck = stage_pump.pump_deck(PUMP, 3, 5, 0.45, 1.25)
     assert "foreach high 3\n" in deck and "foreach trim 5\n" in deck
     assert "dc vforce 0.4500 1.2500 0.05" in deck
     assert "idle" not in deck and deck.endswith(".endc\n.end\n")
     with pytest.raises(MeasureError):
-        drift.pump_deck(PUMP.replace("foreach trim 0 1 2 3 4 5 6 7", "foreach trim 0 1"), 3, 5, 0.45, 1.25)
+        stage_pump.pump_deck(PUMP.replace("foreach trim 0 1 2 3 4 5 6 7", "foreach trim 0 1"), 3, 5, 0.45, 1.25)
     with pytest.raises(MeasureError):
-        drift.pump_deck(PUMP.replace("* idle leakage", "* leakage"), 3, 5, 0.45, 1.25)
+        stage_pump.pump_deck(PUMP.replace("* idle leakage", "* leakage"), 3, 5, 0.45, 1.25)
 
 
 def sweep_lines(high, trim, up, down):
@@ -129,18 +129,18 @@ def sweep_lines(high, trim, up, down):
 
 def test_code_currents_known_answer_and_sign():
     log = sweep_lines(1, 6, [1.0e-3, 1.1e-3, 1.2e-3], [-0.9e-3, -1.0e-3, -1.3e-3])
-    found = drift.code_currents(log, 1, 6, [0.65, 1.25])
+    found = stage_pump.code_currents(log, 1, 6, [0.65, 1.25])
     assert found["up"] == pytest.approx([1.05e-3, 1.2e-3])
     assert found["dn"] == pytest.approx([0.95e-3, 1.3e-3])
 
 
 def test_code_currents_refuse_a_wrong_sign_or_missing_code():
     with pytest.raises(MeasureError):
-        drift.code_currents(sweep_lines(1, 6, [1e-3] * 3, [1e-3] * 3), 1, 6, [0.85])
+        stage_pump.code_currents(sweep_lines(1, 6, [1e-3] * 3, [1e-3] * 3), 1, 6, [0.85])
     with pytest.raises(MeasureError):
-        drift.code_currents(sweep_lines(1, 6, [1e-3] * 3, [-1e-3] * 3), 1, 5, [0.85])
+        stage_pump.code_currents(sweep_lines(1, 6, [1e-3] * 3, [-1e-3] * 3), 1, 5, [0.85])
     with pytest.raises(MeasureError):
-        drift.code_currents(sweep_lines(1, 6, [1e-3] * 3, [-1e-3] * 3), 1, 6, [1.4])
+        stage_pump.code_currents(sweep_lines(1, 6, [1e-3] * 3, [-1e-3] * 3), 1, 6, [1.4])
 
 
 def case(v_run):
