@@ -86,8 +86,10 @@ model bench measures it in the fitted deck at the detector's design code with VC
 (single-cycle kicks of ±20 ps and ±10 ps, the loop bench's open-loop probe), at each of the three holds,
 and scales the model's pump currents by the ratio of that charge gain to the DC current, interpolated
 over VCTRL. The ratio was 0.69 to 0.81 at V_lo and 0.86 to 0.92 at V_mid and V_hi over the five corners.
-The drift bench takes the DC currents without this ratio, so its bandwidth rows read high by the same
-factor.
+The drift bench runs the same probes at each of its two temperatures and scales its currents in the
+same way. It gives each probe the node capacitance at V_lo, the value that its model adds to C2, and
+starts the probes at zero error, since it does not run the detector's timing deck that gives the static
+offset (within about 1 ps of zero, against kicks of 10 and 20 ps).
 
 Transistor runs and the held tank's creep
 -----------------------------------------
@@ -117,7 +119,8 @@ swept only at the codes that calibration chose, the held levels come from an ope
 hold and the filter from its admittance. The node capacitance is taken at V_lo alone, since the model
 adds the largest value to C2 and V_lo gives it at both temperatures (0.81 and 0.82 pF at tt against
 0.48 and 0.52 pF at V_mid and 0.33 and 0.37 pF at V_hi). The detector's timing is not run, because the
-open-loop figures do not read it.
+open-loop figures do not read it. The pump is also swept at the detector's design code, whose charge
+gain in the loop the open-loop probes measure at the three holds.
 
 The bench takes 220 to 345 CPU-seconds a corner, the more with other runs sharing the machine. A run of
 the same cases at tt_27C_1v80 on the model's seven levels, with every pump code, the pump and hold

@@ -58,6 +58,18 @@ Fixed temperature varactor not enough
    the coil's loss pulls the low bands more, while a fixed capacitance step moves band 0 1.5 times as far
    as band 15. Part of the compensation now sits on each bank unit and counts only when its bit is on.
 
+Temperature compensation following the resistor corner
+   VB_TEMP was the main bias loop's current into poly. That loop runs in moderate inversion, so its
+   current falls faster than 1/R and VB_TEMP's rise from -40 to 125 C followed the resistor corner: 0.355 V
+   at ff_125C_1v71 (res high) against 0.434 V at ss_m40C_1v89 (res low), where the tank asked for about
+   0.41 V at every corner. The bank's share of the compensation was also about a third too strong, most
+   at ss, where band 15 moved 8.7 MHz more than band 0. f at V_mid moved by -9.2 to -7.1 MHz over the range
+   at ff_125C_1v71 and by +1.4 to +10.1 MHz at ss_m40C_1v89, and the drift row read 0.479 and 0.455 V there.
+   VB_TEMP now comes from a loop of its own in weak inversion, whose current is n kT/q ln 8 over poly,
+   carried into 13 times that poly, so it is PTAT and its rise (0.408 to 0.439 V over the five corners)
+   no longer follows the resistor. The bank's share is three quarters of what it was. f at V_mid now moves
+   by -2.3 to +1.7 MHz in bands 0, 7 and 15 at the five corners.
+
 Start-up run without its kick
    At ss_125C_1v71 the first operating point fell back to source stepping, which drops ``.ic``. Band 0
    then started from numerical noise and took 6.1 ns instead of about 2.9 ns. The deck now gives the bias
@@ -266,6 +278,12 @@ Drift bench over its limit
    transient) and the node capacitance at three levels, at both temperatures, about 40 CPU-minutes a
    corner, though its figures read none of the timing and only the largest node capacitance. It now runs
    the holds at DC, the pump at the chosen codes and the node at V_lo, 250 to 300 CPU-seconds a corner.
+
+Drift bandwidth from the pump's DC currents
+   The drift bench gave the model the pump's DC currents, while the model bench scales them by the pump's
+   charge gain in the loop (0.69 to 0.92 of the DC current), so the drift bench's fc read high by the same
+   factor and drift_bandwidth_high read 3.11 MHz at ff_m40C_1v89. The drift bench now runs the same
+   open-loop probes at the three holds at each running temperature and scales its currents by them.
 
 Drift slopes low from one level per lock
    With one tuning level at each predicted lock, the spline through it and the holds 0.25 to 0.45 V away

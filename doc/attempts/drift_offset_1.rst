@@ -1,0 +1,85 @@
+drift_offset, first attempt: a PTAT bias of its own for the temperature varactor
+================================================================================
+
+What was tried
+--------------
+
+VB_TEMP had been the main bias loop's current into poly. That loop runs in moderate inversion, so
+VB_TEMP's rise from -40 to 125 C followed the resistor corner (0.355 V at ff_125C_1v71, 0.389 V at
+tt_27C_1v80, 0.434 V at ss_m40C_1v89). With the oscillator run at V_mid and VB_TEMP forced from a source
+at 0.5 to 1.3 V at both temperatures, every corner asked for about the same rise, 0.40 to 0.44 V in band 0
+and 0.38 to 0.41 V in band 15, so the correction is set by the rise and not by VB_TEMP's level against
+the tank's common mode or the supply. The bank's share was too strong at every corner, most at ss.
+
+VB_TEMP now comes from a loop of its own in weak inversion in the bias block: a unit and an eight-unit
+nfet at equal currents put n kT/q ln 8 across poly, and a pfet mirror carries the same current into 13
+times that poly. The loop has its own start-up and shutdown. The bank's temperature varactors and their
+coupling capacitors are three quarters of their former size. The temperature varactor, its 1.6 pF
+coupling and its feed from VB_VAR2 are unchanged, and the tuning taps are untouched.
+
+Figure and run
+--------------
+
+f at V_mid from -40 to 125 C, in MHz (schematic, bias and oscillator decks of the drift bench at V_mid,
+bands 0, 7 and 15, run outside signoff), and VB_TEMP's rise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before: bands 0, 7, 15
+     - Before: rise (V)
+     - Now: bands 0, 7, 15
+     - Now: rise (V)
+   * - tt_27C_1v80
+     - -3.1, -0.9, +0.3
+     - 0.389
+     - +1.1, +1.7, +1.7
+     - 0.433
+   * - ss_125C_1v71
+     - -7.2, -4.8, -2.7
+     - 0.375
+     - -0.9, +0.1, +1.0
+     - 0.439
+   * - ff_m40C_1v89
+     - +0.3, +2.4, +2.6
+     - 0.407
+     - -1.2, -1.0, -2.3
+     - 0.413
+   * - ff_125C_1v71
+     - -9.2, -8.0, -7.1
+     - 0.355
+     - -2.0, -1.7, -1.6
+     - 0.408
+   * - ss_m40C_1v89
+     - +1.4, +7.3, +10.1
+     - 0.434
+     - -1.5, +1.2, +1.6
+     - 0.438
+
+The drift bench on commit 3a42758 (schematic), with the pump's charge gain in the loop, each run as
+``signoff sim signoff/giatank.toml drift --corner C --out /work/runs/wt-temp_drift_C``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vctrl_offset_max_v
+     - bw_min_mhz
+     - bw_max_mhz
+     - pm_min_deg
+     - cpu_s
+   * - ff_125C_1v71
+     - 0.336
+     - 1.74
+     - 3.00
+     - 58.3
+     - 657
+   * - ss_m40C_1v89
+     - 0.291
+     - 1.57
+     - 2.72
+     - 64.3
+     - 644
+
+Before, the clean-clone run of commit 086f3f7 read 0.479 and 0.455 V at these corners.
