@@ -89,7 +89,10 @@ over VCTRL. The ratio was 0.69 to 0.81 at V_lo and 0.86 to 0.92 at V_mid and V_h
 The drift bench runs the same probes at each of its two temperatures and scales its currents in the
 same way. It gives each probe the node capacitance at V_lo, the value that its model adds to C2, and
 starts the probes at zero error, since it does not run the detector's timing deck that gives the static
-offset (within about 1 ps of zero, against kicks of 10 and 20 ps).
+offset (−0.1 to +1.1 ps in the model bench at the five corners, against kicks of 10 and 20 ps). The six
+probes take about 475 of the bench's 650 CPU-seconds a corner. A 16-cycle probe instead of the 26-cycle
+one took about half as long, but at ff_125C_1v71 and −40 °C read the ratio 0.9 to 2.1 % away from it at
+the three holds, so the bench keeps the model bench's probe.
 
 Transistor runs and the held tank's creep
 -----------------------------------------

@@ -31,8 +31,8 @@ xmtpb tmirror tdiode tdeg VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=32 ad=23.2 as
 xrtdeg tdeg VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ sets the loop current
 xmtpd tdiode tmirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
 xmtpm tmirror tmirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
-xmtemp VB_TEMP tmirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
-xrtemp VB_TEMP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=522 $ ratio to the loop resistor sets the slope
+xmtemp VB_TEMP tmirror VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ five units, so the bypass settles in about 0.3 us
+xrtemp VB_TEMP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=103.8 $ ratio to the loop resistor sets the slope
 xcbypasst VB_TEMP VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ about 3.2 pf
 xmtkick tmirror tsense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak injector
 xmtsense tsense tdiode VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ outruns the pull-up once running

@@ -8,8 +8,8 @@ VB_TEMP had been the main bias loop's current into poly. That loop runs in moder
 VB_TEMP's rise from -40 to 125 C followed the resistor corner (0.355 V at ff_125C_1v71, 0.389 V at
 tt_27C_1v80, 0.434 V at ss_m40C_1v89). With the oscillator run at V_mid and VB_TEMP forced from a source
 at 0.5 to 1.3 V at both temperatures, every corner asked for about the same rise, 0.40 to 0.44 V in band 0
-and 0.38 to 0.41 V in band 15, so the correction is set by the rise and not by VB_TEMP's level against
-the tank's common mode or the supply. The bank's share was too strong at every corner, most at ss.
+and 0.38 to 0.41 V in band 15 from the level it had cold, so the rise has to hold over the corners more
+than the level does. The bank's share was too strong at every corner, most at ss.
 
 VB_TEMP now comes from a loop of its own in weak inversion in the bias block: a unit and an eight-unit
 nfet at equal currents put n kT/q ln 8 across poly, and a pfet mirror carries the same current into 13
