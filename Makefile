@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_27C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps lock test loop loop-whole osc model drift start point-accuracy signoff plots clean
+.PHONY: all build deps lock test loop loop-whole osc model drift drift-vmid start point-accuracy signoff plots clean
 
 all: build
 
@@ -43,6 +43,10 @@ point-accuracy:
 
 drift:
 	signoff sim signoff/giatank.toml drift --corner $(CORNER)
+
+# f at V_mid of bands 0, 7 and 15 at both ends of the junction range
+drift-vmid:
+	$(PYTHON) benches/drift_vmid.py --corner $(CORNER)
 
 start:
 	signoff sim signoff/osc_core.toml start --corner $(CORNER)

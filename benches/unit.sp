@@ -19,5 +19,7 @@ vforce vforce 0 {0.4722*vdd}
 op
 let iunit_a = i(viunit)
 print iunit_a
+let vb_temp_v = v(vbtemp)
+print vb_temp_v
 .endc
 .end

@@ -90,9 +90,11 @@ The drift bench runs the same probes at each of its two temperatures and scales 
 same way. It gives each probe the node capacitance at V_lo, the value that its model adds to C2, and
 starts the probes at zero error, since it does not run the detector's timing deck that gives the static
 offset (−0.1 to +1.1 ps in the model bench at the five corners, against kicks of 10 and 20 ps). The six
-probes take about 475 of the bench's 650 CPU-seconds a corner. A 16-cycle probe instead of the 26-cycle
-one took about half as long, but at ff_125C_1v71 and −40 °C read the ratio 0.9 to 2.1 % away from it at
-the three holds, so the bench keeps the model bench's probe.
+probes take 480 to 520 of the bench's 700 or so CPU-seconds a corner with other runs sharing the machine.
+A 16-cycle probe instead of the 26-cycle one took about half as long and read the ratio 0.9 to 2.1 %
+away from it at ff_125C_1v71 and −40 °C. That is about the probe's own scatter: two runs of the whole
+bench whose circuits differed only in VB_TEMP's branch read 0.787 and 0.803 at V_lo there. The bench
+keeps the model bench's probe, so that both benches take the same measurement.
 
 Transistor runs and the held tank's creep
 -----------------------------------------
@@ -125,10 +127,14 @@ adds the largest value to C2 and V_lo gives it at both temperatures (0.81 and 0.
 open-loop figures do not read it. The pump is also swept at the detector's design code, whose charge
 gain in the loop the open-loop probes measure at the three holds.
 
-The bench takes 220 to 345 CPU-seconds a corner, the more with other runs sharing the machine. A run of
-the same cases at tt_27C_1v80 on the model's seven levels, with every pump code, the pump and hold
-transients and the node at all three levels, took 1,033. Against that run the twelve locks differ by at
-most 5 mV, fc by −1.1 to +0.6 % and the margin by at most 0.05°, and the four figures moved from 0.307 V,
-1.744 MHz, 2.381 MHz and 65.23° to 0.309 V, 1.724 MHz, 2.386 MHz and 65.20°. A 25-level run of the three
-bands at 125 °C puts the bench's slopes at the six hot locks within 1 % of the dense curve's, against
-0.7 % for the seven levels.
+``make drift-vmid CORNER=...`` runs bands 0, 7 and 15 at V_mid alone at both temperatures and prints each
+band's move of frequency and VB_TEMP at both ends, against the plan's 6 MHz at a fixed VCTRL. It takes
+about 20 CPU-seconds a corner.
+
+Without the probes the bench takes 180 to 345 CPU-seconds a corner, the more with other runs sharing the
+machine. A run of the same cases at tt_27C_1v80 on the model's seven levels, with every pump code, the
+pump and hold transients and the node at all three levels, took 1,033. Against that run the twelve locks
+differ by at most 5 mV, fc by −1.1 to +0.6 % and the margin by at most 0.05°, and the four figures moved
+from 0.307 V, 1.744 MHz, 2.381 MHz and 65.23° to 0.309 V, 1.724 MHz, 2.386 MHz and 65.20°. A 25-level run
+of the three bands at 125 °C puts the bench's slopes at the six hot locks within 1 % of the dense
+curve's, against 0.7 % for the seven levels.

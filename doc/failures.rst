@@ -66,9 +66,9 @@ Temperature compensation following the resistor corner
    at ss, where band 15 moved 8.7 MHz more than band 0. f at V_mid moved by -9.2 to -7.1 MHz over the range
    at ff_125C_1v71 and by +1.4 to +10.1 MHz at ss_m40C_1v89, and the drift row read 0.479 and 0.455 V there.
    VB_TEMP now comes from a loop of its own in weak inversion, whose current is n kT/q ln 8 over poly,
-   carried into 13 times that poly, so it is PTAT and its rise (0.408 to 0.439 V over the five corners)
-   no longer follows the resistor. The bank's share is three quarters of what it was. f at V_mid now moves
-   by -2.3 to +1.7 MHz in bands 0, 7 and 15 at the five corners.
+   mirrored five times into 2.6 times that poly, so it is PTAT and its rise (0.408 to 0.439 V over the
+   five corners) no longer follows the resistor. The bank's share is three quarters of what it was. f at
+   V_mid now moves by -2.4 to +2.2 MHz in bands 0, 7 and 15 at the five corners.
 
 Start-up run without its kick
    At ss_125C_1v71 the first operating point fell back to source stepping, which drops ``.ic``. Band 0

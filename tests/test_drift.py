@@ -161,3 +161,20 @@ def test_worst_fails_on_a_lost_margin_or_no_cases():
         assert math.isnan(drift.worst(order, 0.85)[3])
     with pytest.raises(MeasureError):
         drift.worst([], 0.85)
+
+
+def test_moves_hot_less_cold_per_band():
+    from benches import drift_vmid
+    found = drift_vmid.moves({0: 2.590e9, 7: 2.400e9}, {0: 2.592e9, 7: 2.397e9})
+    assert found[0] == pytest.approx(2e6) and found[7] == pytest.approx(-3e6)
+    with pytest.raises(MeasureError):
+        drift_vmid.moves({0: 2.59e9}, {7: 2.4e9})
+    with pytest.raises(MeasureError):
+        drift_vmid.moves({}, {})
+
+
+def test_vb_temp_read_from_the_unit_deck():
+    from benches import drift_vmid
+    assert drift_vmid.vb_temp("iunit_a = 2.0e-05\nvb_temp_v = 0.7201\n") == pytest.approx(0.7201)
+    with pytest.raises(MeasureError):
+        drift_vmid.vb_temp("iunit_a = 2.0e-05\n")

@@ -12,8 +12,10 @@ and 0.38 to 0.41 V in band 15 from the level it had cold, so the rise has to hol
 than the level does. The bank's share was too strong at every corner, most at ss.
 
 VB_TEMP now comes from a loop of its own in weak inversion in the bias block: a unit and an eight-unit
-nfet at equal currents put n kT/q ln 8 across poly, and a pfet mirror carries the same current into 13
-times that poly. The loop has its own start-up and shutdown. The bank's temperature varactors and their
+nfet at equal currents put n kT/q ln 8 across poly, and a five-unit pfet mirror carries five times that
+current into 2.6 times that poly, so VB_TEMP's 3.2 pF bypass settles about as fast as before (within
+7 mV of its final level 2 us after enable at ss_125C_1v71, against 5 mV before). The loop has its own
+start-up and shutdown. The bank's temperature varactors and their
 coupling capacitors are three quarters of their former size. The temperature varactor, its 1.6 pF
 coupling and its feed from VB_VAR2 are unchanged, and the tuning taps are untouched.
 
@@ -34,30 +36,30 @@ bands 0, 7 and 15, run outside signoff), and VB_TEMP's rise:
    * - tt_27C_1v80
      - -3.1, -0.9, +0.3
      - 0.389
-     - +1.1, +1.7, +1.7
+     - +1.3, +2.0, +2.0
      - 0.433
    * - ss_125C_1v71
      - -7.2, -4.8, -2.7
      - 0.375
-     - -0.9, +0.1, +1.0
+     - -0.7, +0.4, +1.4
      - 0.439
    * - ff_m40C_1v89
      - +0.3, +2.4, +2.6
      - 0.407
-     - -1.2, -1.0, -2.3
+     - -1.3, -1.1, -2.4
      - 0.413
    * - ff_125C_1v71
      - -9.2, -8.0, -7.1
      - 0.355
-     - -2.0, -1.7, -1.6
+     - -2.0, -1.8, -1.7
      - 0.408
    * - ss_m40C_1v89
      - +1.4, +7.3, +10.1
      - 0.434
-     - -1.5, +1.2, +1.6
+     - -1.0, +1.7, +2.2
      - 0.438
 
-The drift bench on commit 3a42758 (schematic), with the pump's charge gain in the loop, each run as
+The drift bench on commit f28dba9 (schematic), with the pump's charge gain in the loop, each run as
 ``signoff sim signoff/giatank.toml drift --corner C --out /work/runs/wt-temp_drift_C``:
 
 .. list-table::
