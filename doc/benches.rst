@@ -86,15 +86,15 @@ model bench measures it in the fitted deck at the detector's design code with VC
 (single-cycle kicks of ±20 ps and ±10 ps, the loop bench's open-loop probe), at each of the three holds,
 and scales the model's pump currents by the ratio of that charge gain to the DC current, interpolated
 over VCTRL. The ratio was 0.69 to 0.81 at V_lo and 0.86 to 0.92 at V_mid and V_hi over the five corners.
-The drift bench runs the same probes at each of its two temperatures and scales its currents in the
-same way. It gives each probe the node capacitance at V_lo, the value that its model adds to C2, and
-starts the probes at zero error, since it does not run the detector's timing deck that gives the static
-offset (−0.1 to +1.1 ps in the model bench at the five corners, against kicks of 10 and 20 ps). The six
-probes take 480 to 520 of the bench's 700 or so CPU-seconds a corner with other runs sharing the machine.
-A 16-cycle probe instead of the 26-cycle one took about half as long and read the ratio 0.9 to 2.1 %
-away from it at ff_125C_1v71 and −40 °C. That is about the probe's own scatter: two runs of the whole
-bench whose circuits differed only in VB_TEMP's branch read 0.787 and 0.803 at V_lo there. The bench
-keeps the model bench's probe, so that both benches take the same measurement.
+The drift bench runs the same probes at each of its two temperatures and scales its currents in the same
+way. It gives each probe the node capacitance at V_lo, the value that its model adds to C2, and starts
+the probes at zero error, since it does not run the detector's timing deck that gives the static offset
+(−0.1 to +1.1 ps in the model bench at the five corners, against kicks of 10 and 20 ps). The six probes
+take 420 to 520 of the bench's 615 to 725 CPU-seconds a corner with other runs sharing the machine. A
+16-cycle probe instead of the 26-cycle one took about half as long and read the ratio 0.9 to 2.1 % away
+from it at ff_125C_1v71 and −40 °C. That is about the probe's own scatter: two runs of the whole bench
+whose circuits differed only in VB_TEMP's branch read 0.787 and 0.803 at V_lo there. The bench keeps the
+model bench's probe, so that both benches take the same measurement.
 
 Transistor runs and the held tank's creep
 -----------------------------------------
