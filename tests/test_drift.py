@@ -178,3 +178,25 @@ def test_vb_temp_read_from_the_unit_deck():
     assert drift_vmid.vb_temp("iunit_a = 2.0e-05\nvb_temp_v = 0.7201\n") == pytest.approx(0.7201)
     with pytest.raises(MeasureError):
         drift_vmid.vb_temp("iunit_a = 2.0e-05\n")
+
+
+class SweptPump:
+    """A corner whose pump deck answers with one code's sweep, whatever code it was cut to."""
+
+    def __init__(self):
+        self.names = []
+
+    def run(self, deck, name):
+        self.names.append(name)
+        high, trim = (int(part) for part in name.split("_")[1:])
+        return sweep_lines(high, trim, [1.0e-3, 1.1e-3, 1.2e-3], [-0.9e-3, -1.0e-3, -1.3e-3])
+
+
+def test_pump_at_codes_one_deck_a_code():
+    corner = SweptPump()
+    taps = {"lo": 0.45, "mid": 0.85, "hi": 1.25}
+    pump = stage_pump.pump_at_codes(corner, {(2, 4), (1, 6)}, taps)
+    assert corner.names == ["pump_1_6", "pump_2_4"]
+    assert pump["hold_v"] is taps
+    assert pump["icp_up_a"][(2, 4)] == pytest.approx([1.0e-3, 1.1e-3, 1.2e-3])
+    assert pump["icp_dn_a"][(1, 6)] == pytest.approx([0.9e-3, 1.0e-3, 1.3e-3])
