@@ -17,7 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import drift, stage_div, stage_loop, stage_pump  # noqa: E402
+from benches import stage_div, stage_loop, stage_pump  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 from benches.ngrun import Corner, SimulationError  # noqa: E402
 
@@ -63,8 +63,8 @@ def slow_inputs(corner, cached):
     if cached and path.exists():
         return json.loads(path.read_text())
     unit = stage_pump.unit_current(corner)
-    taps, _ = drift.run_hold(corner)
-    currents = drift.run_pump(corner, {PFD_CODE}, taps)[PFD_CODE]
+    taps, _ = stage_pump.run_hold(corner)
+    currents = stage_pump.run_pump(corner, {PFD_CODE}, taps)[PFD_CODE]
     design = float(np.mean([currents["up"][1], currents["dn"][1]]))
     timing = stage_pump.detector_timing(corner, design)
     rise = stage_div.run(corner, full=False)["rise_p0_s"]
@@ -90,14 +90,14 @@ def main():
         if args.cells:
             with_cells(corner, Path(args.cells).read_text())
         inputs = slow_inputs(corner, args.cached)
-        taps = drift.run_hold(corner)[0]
-        currents = drift.run_pump(corner, {PFD_CODE}, taps)[PFD_CODE]
+        taps = stage_pump.run_hold(corner)[0]
+        currents = stage_pump.run_pump(corner, {PFD_CODE}, taps)[PFD_CODE]
         scale = inputs["unit_a"] / stage_pump.BENCH_UNIT_A
         for key in ("static_offset_s", "reset_pulse_s", "reset_mismatch_s", "pump_turn_on_s"):
             print(f"{key[:-2]}_ps = {inputs[key] * 1e12:.4g}")
         high, trim = PFD_CODE
         for name in args.levels.split(","):
-            index = drift.HOLDS.index(name)
+            index = stage_pump.HOLDS.index(name)
             level = taps[name]
             deck = traced_deck(name) if args.trace else stage_loop.BENCHES / "loop_fit.sp"
             fit = stage_loop.FitDeck(corner, high << 2, trim, inputs["rise_p0_s"], deck=deck)

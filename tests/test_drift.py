@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from benches import drift
+from benches import drift, stage_pump
 from benches.measure import MeasureError
 
 
@@ -85,11 +85,11 @@ def test_merged_tables_rise():
 
 def test_hold_taps_read_and_checked():
     log = "hold_mid_v = 0.84786\nhold_lo_v = 0.496425\nhold_hi_v = 1.19795\n"
-    assert drift.hold_taps(log) == pytest.approx({"lo": 0.496425, "mid": 0.84786, "hi": 1.19795})
+    assert stage_pump.hold_taps(log) == pytest.approx({"lo": 0.496425, "mid": 0.84786, "hi": 1.19795})
     with pytest.raises(MeasureError):
-        drift.hold_taps("hold_mid_v = 0.84786\nhold_lo_v = 0.496425\n")
+        stage_pump.hold_taps("hold_mid_v = 0.84786\nhold_lo_v = 0.496425\n")
     with pytest.raises(MeasureError):
-        drift.hold_taps("hold_mid_v = 0.84786\nhold_lo_v = 1.19795\nhold_hi_v = 0.496425\n")
+        stage_pump.hold_taps("hold_mid_v = 0.84786\nhold_lo_v = 1.19795\nhold_hi_v = 0.496425\n")
 
 
 PUMP = """pump
@@ -108,14 +108,14 @@ dc vforce 0.35 1.35 0.05
 
 
 def test_pump_deck_keeps_one_code_and_the_holds():
-    deck = drift.pump_deck(PUMP, 3, 5, 0.45, 1.25)
+    deck = stage_pump.pump_deck(PUMP, 3, 5, 0.45, 1.25)
     assert "foreach high 3\n" in deck and "foreach trim 5\n" in deck
     assert "dc vforce 0.4500 1.2500 0.05" in deck
     assert "idle" not in deck and deck.endswith(".endc\n.end\n")
     with pytest.raises(MeasureError):
-        drift.pump_deck(PUMP.replace("foreach trim 0 1 2 3 4 5 6 7", "foreach trim 0 1"), 3, 5, 0.45, 1.25)
+        stage_pump.pump_deck(PUMP.replace("foreach trim 0 1 2 3 4 5 6 7", "foreach trim 0 1"), 3, 5, 0.45, 1.25)
     with pytest.raises(MeasureError):
-        drift.pump_deck(PUMP.replace("* idle leakage", "* leakage"), 3, 5, 0.45, 1.25)
+        stage_pump.pump_deck(PUMP.replace("* idle leakage", "* leakage"), 3, 5, 0.45, 1.25)
 
 
 def sweep_lines(high, trim, up, down):
@@ -129,18 +129,18 @@ def sweep_lines(high, trim, up, down):
 
 def test_code_currents_known_answer_and_sign():
     log = sweep_lines(1, 6, [1.0e-3, 1.1e-3, 1.2e-3], [-0.9e-3, -1.0e-3, -1.3e-3])
-    found = drift.code_currents(log, 1, 6, [0.65, 1.25])
+    found = stage_pump.code_currents(log, 1, 6, [0.65, 1.25])
     assert found["up"] == pytest.approx([1.05e-3, 1.2e-3])
     assert found["dn"] == pytest.approx([0.95e-3, 1.3e-3])
 
 
 def test_code_currents_refuse_a_wrong_sign_or_missing_code():
     with pytest.raises(MeasureError):
-        drift.code_currents(sweep_lines(1, 6, [1e-3] * 3, [1e-3] * 3), 1, 6, [0.85])
+        stage_pump.code_currents(sweep_lines(1, 6, [1e-3] * 3, [1e-3] * 3), 1, 6, [0.85])
     with pytest.raises(MeasureError):
-        drift.code_currents(sweep_lines(1, 6, [1e-3] * 3, [-1e-3] * 3), 1, 5, [0.85])
+        stage_pump.code_currents(sweep_lines(1, 6, [1e-3] * 3, [-1e-3] * 3), 1, 5, [0.85])
     with pytest.raises(MeasureError):
-        drift.code_currents(sweep_lines(1, 6, [1e-3] * 3, [-1e-3] * 3), 1, 6, [1.4])
+        stage_pump.code_currents(sweep_lines(1, 6, [1e-3] * 3, [-1e-3] * 3), 1, 6, [1.4])
 
 
 def case(v_run):
@@ -161,3 +161,42 @@ def test_worst_fails_on_a_lost_margin_or_no_cases():
         assert math.isnan(drift.worst(order, 0.85)[3])
     with pytest.raises(MeasureError):
         drift.worst([], 0.85)
+
+
+def test_moves_hot_less_cold_per_band():
+    from benches import drift_vmid
+    found = drift_vmid.moves({0: 2.590e9, 7: 2.400e9}, {0: 2.592e9, 7: 2.397e9})
+    assert found[0] == pytest.approx(2e6) and found[7] == pytest.approx(-3e6)
+    with pytest.raises(MeasureError):
+        drift_vmid.moves({0: 2.59e9}, {7: 2.4e9})
+    with pytest.raises(MeasureError):
+        drift_vmid.moves({}, {})
+
+
+def test_vb_temp_read_from_the_unit_deck():
+    from benches import drift_vmid
+    assert drift_vmid.vb_temp("iunit_a = 2.0e-05\nvb_temp_v = 0.7201\n") == pytest.approx(0.7201)
+    with pytest.raises(MeasureError):
+        drift_vmid.vb_temp("iunit_a = 2.0e-05\n")
+
+
+class SweptPump:
+    """A corner whose pump deck answers with one code's sweep, whatever code it was cut to."""
+
+    def __init__(self):
+        self.names = []
+
+    def run(self, deck, name):
+        self.names.append(name)
+        high, trim = (int(part) for part in name.split("_")[1:])
+        return sweep_lines(high, trim, [1.0e-3, 1.1e-3, 1.2e-3], [-0.9e-3, -1.0e-3, -1.3e-3])
+
+
+def test_pump_at_codes_one_deck_a_code():
+    corner = SweptPump()
+    taps = {"lo": 0.45, "mid": 0.85, "hi": 1.25}
+    pump = stage_pump.pump_at_codes(corner, {(2, 4), (1, 6)}, taps)
+    assert corner.names == ["pump_1_6", "pump_2_4"]
+    assert pump["hold_v"] is taps
+    assert pump["icp_up_a"][(2, 4)] == pytest.approx([1.0e-3, 1.1e-3, 1.2e-3])
+    assert pump["icp_dn_a"][(1, 6)] == pytest.approx([0.9e-3, 1.0e-3, 1.3e-3])
