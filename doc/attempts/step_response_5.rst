@@ -30,10 +30,12 @@ The row is met at tt, ff_m40C_1v89 and ff_125C_1v71. The fitted settling run agr
 Why it missed at the slow corners
 ---------------------------------
 
-At ss_125C_1v71 the transistor error falls by 4.8 ps over the five cycles with the reference late, where the
-model gives 7.5 ps, and rises by 4.3 ps over the five with it early, where the model gives 1.8 ps. A loop
-that corrects less above its lock and more below it is locked further out than the model assumes, so the
-fitted deck still places the transistor loop's lock a few picoseconds short at the slow corners. What the
-fitted feedback edge still lacks is the counter's own edge shape (its 126 ps fall and the output stage's
-drive against the detector input's kick); the earlier deck that drove P0 through the counter's output stage
-found the larger offset but scattered the settling run.
+At ss_125C_1v71 the transistor error falls by 5.7 ps over the five cycles with the reference late, where the
+model gives 9.1 ps, and rises by 6.3 ps over the five with it early, where the model gives 4.8 ps. A loop
+that corrects less above its lock and more below it is locked further out than the model assumes, which
+points at the fitted deck still placing the transistor loop's lock a few picoseconds short. At
+ss_m40C_1v89 the first five cycles show the same shortfall (6.7 ps against 10.9 ps) but the last five agree
+(11.4 against 11.3 ps), so the offset is not the whole of it, and the transistor loop also starts more
+slowly than the model there. What the fitted feedback edge still lacks is the counter's own edge shape
+(its 126 ps fall and the output stage's drive against the detector input's kick); the earlier deck that
+drove P0 through the counter's output stage found a larger offset but scattered the settling run.
