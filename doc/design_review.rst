@@ -164,16 +164,18 @@ figures for each covering run are in the README's results table, from the sign-o
        code, takes the holds at DC and the node capacitance at its own lock point, and finds the held
        VCTRL and the tank's creep on the loop deck without its counter, detector and pump, so only one or
        two 47 ns pre-runs and the ten cycles run on the whole deck. The hold's settling deck steps at
-       5 ns, not 0.5 ns. The loop bench is first in ``signoff/giatank.toml``.
-     - CPU of every bench at every corner in the README, from the clean-clone ``.ci/run``, timed.
+       5 ns, not 0.5 ns. ``.ci/run`` runs the two configurations side by side.
+     - CPU of every bench at every corner in the README: 229 CPU-minutes in all, the slowest bench run
+       19.4 CPU-minutes (``signoff run`` of both configurations on commit cd1f277, 31 and 2.4 minutes).
    * - R13
      - gm·Rp/2 was 1.27 at ss_125C_1v71 band 15 and a band was still starting after 10 ns at
        ff_125C_1v71.
      - blocks every oscillator row hot
      - Wider pair at 0.25 µm length, stronger tail, and an amplitude loop that trims the tail
        once the tank has started.
-     - ``osc`` bench prints ``gm_rp_half_min``; the core's own configuration (``signoff/osc_core.toml``,
-       bench ``start``) holds ``start_up`` over 16 bands at V_lo and V_hi at every corner.
+     - ``osc`` bench prints ``gm_rp_half_min`` (2.22 to 6.15 over the corners); the core's own
+       configuration (``signoff/osc_core.toml``, bench ``start``) holds ``start_up`` over 16 bands at V_lo
+       and V_hi at every corner (2.12 to 4.27 ns, schematic, commit cd1f277).
    * - R14
      - The VCTRL node-capacitance measurement found no clean step at ff_m40C_1v89.
      - blocks every row at that corner
@@ -186,9 +188,10 @@ figures for each covering run are in the README's results table, from the sign-o
        was 53.0° at ss_125C_1v71.
      - blocks phase_margin
      - Pump at 1.0 mA, C1 75 pF, filter C2 1.5 pF, so C1 is 30 to 32 times the node. R1 is 7.75 kOhm,
-       1.25 times the DC design of 6.2 kOhm, because the pump gives 0.69 to 0.92 of its DC current per
-       pulse in the loop; the zero then sits at 274 kHz, fc/6 to fc/9.
-     - ``phase_margin`` at every corner and band (bench ``model``), met at all five corners. The node is
+       1.25 times the DC design of 6.2 kOhm, because the pump gives 0.78 to 0.93 of its DC current per
+       pulse in the loop; the zero then sits at 274 kHz, fc/6 to fc/10.
+     - ``phase_margin`` at every corner and band (bench ``model``), met at all five corners (60.0 to
+       64.7°, commit cd1f277). The node is
        2.9 to 3.3 times the oscillator's share, just under the plan's 3 at tt_27C_1v80 and
        ss_m40C_1v89.
    * - R16
@@ -198,8 +201,10 @@ figures for each covering run are in the README's results table, from the sign-o
        bench now scales the pump to the bias block's own unit current at the corner, and the model bench
        takes the pump's charge gain in the loop from open-loop probes at the three holds
        (``doc/benches.rst``). The pump's memory of VCTRL, the larger cause, is mended in the pump
-       (``doc/failures.rst``), and the fitted settling run now agrees with the model within a few percent
-       at every corner.
+       (``doc/failures.rst``), and the fitted settling run now agrees with the model within 2.5 to 6.1 %
+       at every corner. At ss_125C_1v71 the lock error is 0.17 ps and step_error_pct 30.3 % (commit
+       cd1f277), the ten transistor cycles still correcting more slowly than the model; that row stays
+       in ``signoff/pending`` with five recorded attempts.
      - ``lock`` and ``step_response`` at every corner (bench ``loop``).
    * - R17
      - Reset pulse of 525 ps and DN 40 ps wider than UP, so REF led by 53 ps in lock.
@@ -211,16 +216,20 @@ figures for each covering run are in the README's results table, from the sign-o
      - A part calibrated cold moved 0.41 V of VCTRL by 125 °C; a CTAT slope on the tuning taps would
        have pushed lock onto the varactor's shoulder.
      - lock lost over temperature
-     - A temperature varactor on its own CTAT bias (VB_TEMP); the tuning taps track Vth only.
+     - A temperature varactor on its own bias (VB_TEMP), which comes from a weak-inversion loop of its
+       own so that its rise over temperature does not follow the resistor corner; the tuning taps track
+       Vth only.
      - Bench ``drift`` of ``signoff/giatank.toml`` with the project's rows ``drift_offset``
        (VCTRL within V_mid ± 0.45 V), ``drift_bandwidth_low``, ``drift_bandwidth_high`` and
-       ``drift_phase_margin``, at every corner, in about 4 to 6 CPU-minutes a corner
-       (``doc/benches.rst``). The rows it misses stand in ``signoff/pending`` with their figures.
+       ``drift_phase_margin``, at every corner, in 13 to 15 CPU-minutes a corner with the pump's
+       charge gain probed at both temperatures (``doc/benches.rst``). All four rows are met at the five
+       corners (lock within 0.34 V of V_mid, fc 1.63 to 2.92 MHz, margin at least 58.9°, commit cd1f277).
    * - R19
      - Bank switches saw 2.3 V off-state gate-to-drain at typical.
      - reliability
      - Off nodes of the bank biased near half the supply.
-     - ``osc`` bench prints the peak stress of pair, switches and varactors at every corner.
+     - ``osc`` bench prints the peak stress of pair, switches and varactors at every corner: 1.72 to
+       1.98 V over the five corners (commit cd1f277), the highest at ss_m40C_1v89 (1.89 V supply).
    * - R21
      - Three points per band overstate fc at the window's ends by 7 to 18 %.
      - bandwidth rows pass while the loop misses them
@@ -253,5 +262,8 @@ figures for each covering run are in the README's results table, from the sign-o
        and its low charge gain in the loop, both mended in the pump, and the ten transistor cycles also
        carried a creep of the held tank's frequency, mostly from the bank's off nodes rectifying the
        swing (mended) and partly from the tail's slow settling, which the model now takes from a run
-       of the held oscillator as long as the ten cycles. Three attempts are recorded in ``doc/attempts/``.
+       of the held oscillator as long as the ten cycles. The fitted deck's feedback edge now rises in
+       the counter's own P0 rise time at the corner, since the detector's delay follows the edge rate.
+       The row is met at tt, ff_m40C_1v89 and ff_125C_1v71 and missed at ss_125C_1v71 (30.3 %) and
+       ss_m40C_1v89 (26.7 %) (commit cd1f277); five attempts are recorded in ``doc/attempts/``.
      - ``step_response`` at every corner (bench ``loop``).

@@ -27,49 +27,47 @@ Every analog block is a hand-written ngspice subcircuit of kit devices in `spice
 
 ## Results
 
-All figures are from schematic simulation (no block is drawn yet), from the clean-clone `.ci/run` of commit
-086f3f7 (`signoff run` of both configurations, 56 minutes on eight cores). Rows marked "model" come from the
-edge-by-edge model with every parameter from that bench's own block runs at the corner. The state of every
-row is in `signoff/pending` and in the report of `signoff run`.
+All figures are from schematic simulation (no block is drawn yet), from `signoff run` of both
+configurations on commit cd1f277 (31 minutes for `signoff/giatank.toml` and 2.4 for
+`signoff/osc_core.toml` on eight cores, one after the other). Rows marked "model" come from the
+edge-by-edge model with every parameter from that bench's own block runs at the corner. The state of
+every row is in `signoff/pending` and in the report of `signoff run`.
 
 | Row (limit) | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Source, bench |
 |---|---|---|---|---|---|---|
-| range_low (≤ 2.34 GHz) | 2.186 | 2.087 | 2.296 | 2.075 | 2.304 | schematic, `osc` |
-| range_high (≥ 2.46 GHz) | 2.619 | 2.506 | 2.733 | 2.503 | 2.732 | schematic, `osc` |
-| band_overlap (≥ 30 %) | 43.7 | 41.3 | 45.1 | 38.1 | 48.3 | schematic, `osc` |
-| bandwidth_low (≥ 1.5 MHz) | 1.60 | 1.59 | 1.45 (missed) | 1.76 | 1.39 (missed) | model on schematic benches, `model` |
-| bandwidth_high (≤ 3 MHz) | 2.60 | 2.45 | 2.63 | 2.64 | 2.66 | model on schematic benches, `model` |
-| phase_margin (≥ 55°) | 63.4 | 61.3 | 65.4 | 60.1 | 64.9 | model on schematic benches, `model` |
-| lock_typical (≤ 1.0 ps) | 0.08 |  |  |  |  | schematic, fitted settling run, `loop` |
-| lock (≤ 1.0 ps) | 0.08 | 0.07 | 0.12 | 0.05 | 0.21 | schematic, fitted settling run, `loop` |
+| range_low (≤ 2.34 GHz) | 2.197 | 2.102 | 2.309 | 2.092 | 2.315 | schematic, `osc` |
+| range_high (≥ 2.46 GHz) | 2.625 | 2.519 | 2.737 | 2.517 | 2.735 | schematic, `osc` |
+| band_overlap (≥ 30 %) | 45.2 | 42.8 | 46.9 | 39.9 | 49.9 | schematic, `osc` |
+| bandwidth_low (≥ 1.5 MHz) | 1.72 | 1.75 | 1.64 | 1.78 | 1.56 | model on schematic benches, `model` |
+| bandwidth_high (≤ 3 MHz) | 2.68 | 2.52 | 2.71 | 2.67 | 2.64 | model on schematic benches, `model` |
+| phase_margin (≥ 55°) | 63.8 | 61.9 | 64.7 | 60.0 | 64.7 | model on schematic benches, `model` |
+| lock_typical (≤ 1.0 ps) | 0.13 |  |  |  |  | schematic, fitted settling run, `loop` |
+| lock (≤ 1.0 ps) | 0.13 | 0.17 | 0.32 | 0.26 | 0.11 | schematic, fitted settling run, `loop` |
 | lock_count (0) | 0 | 0 | 0 | 0 | 0 | schematic, ten transistor cycles, `loop` |
 | lock_correction (1) | 1 | 1 | 1 | 1 | 1 | schematic, ten transistor cycles, `loop` |
-| step_response (≤ 20 %) | 27.9 (missed) | 64.8 (missed) | 15.4 | 32.6 (missed) | 48.4 (missed) | model against both runs, `loop` |
-| power (≤ 35 mW) | 16.3 |  |  |  |  | schematic, ten transistor cycles, `loop` |
-| drift_offset (≤ 0.45 V, project) | 0.302 | 0.353 | 0.354 | 0.479 (missed) | 0.455 (missed) | model on schematic benches, `drift` |
-| drift_bandwidth_low (≥ 1.5 MHz, project) | 2.13 | 1.68 | 2.19 | 1.87 | 2.13 | model on schematic benches, `drift` |
-| drift_bandwidth_high (≤ 3 MHz, project) | 2.98 | 2.71 | 3.11 (missed) | 2.87 | 2.90 | model on schematic benches, `drift` |
-| drift_phase_margin (≥ 55°, project) | 61.1 | 61.0 | 63.5 | 59.2 | 63.9 | model on schematic benches, `drift` |
-| start_up of the core (≤ 8 ns) | 2.72 | 4.28 | 2.13 | 4.31 | 2.13 | schematic (not drawn yet), `start` of `signoff/osc_core.toml` |
+| step_response (≤ 20 %) | 16.9 | 30.3 (missed) | 13.5 | 13.5 | 26.7 (missed) | model against both runs, `loop` |
+| power (≤ 35 mW) | 16.7 |  |  |  |  | schematic, ten transistor cycles, `loop` |
+| drift_offset (≤ 0.45 V, project) | 0.331 | 0.291 | 0.312 | 0.337 | 0.301 | model on schematic benches, `drift` |
+| drift_bandwidth_low (≥ 1.5 MHz, project) | 1.75 | 1.63 | 1.81 | 1.86 | 1.68 | model on schematic benches, `drift` |
+| drift_bandwidth_high (≤ 3 MHz, project) | 2.78 | 2.57 | 2.80 | 2.92 | 2.73 | model on schematic benches, `drift` |
+| drift_phase_margin (≥ 55°, project) | 63.5 | 62.2 | 64.5 | 58.9 | 64.3 | model on schematic benches, `drift` |
+| start_up of the core (≤ 8 ns) | 2.70 | 4.25 | 2.12 | 4.27 | 2.13 | schematic (not drawn yet), `start` of `signoff/osc_core.toml` |
 
-The fitted settling run agrees with the model within 2.3 to 5.8 % at every corner; the ten transistor cycles
-do not, because the fitted deck that places their 20 ps start feeds the detector a faster FB edge than the
-counter's output stage gives, and the detector's delay follows the edge (`doc/failures.rst`,
-`doc/attempts/`). The bandwidth misses at the res-low corners come from the pump's charge gain at V_lo (0.69
-to 0.81 of its DC current, against 0.86 to 0.92 at V_mid and V_hi); the drift bench takes the DC currents.
+The fitted settling run agrees with the model within 2.5 to 6.1 % at every corner. The ten transistor
+cycles miss the model at the slow corners, where they correct less than the model over their first five
+cycles (`doc/failures.rst`, `doc/attempts/step_response_5.rst`).
 
-Other figures of the same run: the least gm·Rp/2 over bands 0 and 15 is 3.82, 2.19, 6.09, 2.20 and 6.02 in
-the order of the table; the peak device stress is 1.82, 1.73, 1.95, 1.72 and 1.98 V; the pump's open-loop
-memory in the loop bench is 0.10 to 0.18 pF and its charge gain at the lock point 0.74 to 0.88 of its DC
-current; the fitted locked error is 2.5 to 6.6 ps; the held tank's creep over the ten cycles is −5.9 to
-+3.5 ps. The pump stage of the `model` bench in the same run reads the reset pulse at 191, 248, 155, 188
-and 195 ps, UP and DN windows within 6.6 ps, the pump's turn-on at 41 to 62 ps, the static offset −0.1 to
-+1.1 ps, the UP/DN mismatch 0.27 to 1.58 % over the window and the hold's settling 58 to 106 ns.
+Other figures of the same run: the least gm·Rp/2 over bands 0 and 15 is 3.86, 2.22, 6.15, 2.23 and 6.08 in
+the order of the table; the peak device stress is 1.82, 1.73, 1.95, 1.72 and 1.98 V; the pump's charge gain
+in the loop, against its DC current, is 0.78 to 0.86 at V_lo and 0.88 to 0.93 at V_mid and V_hi (model
+bench) and 0.91 to 0.94 at each loop bench's lock point; its open-loop memory is 0.07 to 0.15 pF; the fitted
+locked error is 5.7 to 15.2 ps; the held tank's creep over the ten cycles is −7.1 to +3.7 ps; the pre-run
+frequency error is −34 to −12 kHz. The pump stage of the `model` bench reads the reset pulse at 191, 248,
+155, 188 and 195 ps, UP and DN windows within 6.6 ps, the pump's turn-on at 40 to 60 ps, the static offset
+−0.7 to +0.7 ps, the UP/DN mismatch 0.27 to 1.58 % over the window and the hold's settling 60 to 109 ns.
 
-The plots below were not redrawn for this run. The tuning curves at tt (schematic, 7 points a band, `make
-plots`) come from the oscillator of commit f4d5f4a, before the bank's off-state bias changed (the osc
-bench's range moved by under 1 MHz with it), and the lock at tt from the loop bench on commit f4d5f4a,
-with the pump as it was then:
+The tuning curves at tt (schematic, 7 points a band, `make plots`) come from commit cd1f277, and the lock at
+tt from the loop bench of the signoff run of the results table:
 
 ![tuning](doc/tuning_tt.png)
 
@@ -127,22 +125,21 @@ built yet.
 
 ## CPU time
 
-CPU seconds of the ngspice runs of each bench at each corner in the clean-clone run of the results table
-(eight runs at once). The core's `start` bench prints no CPU lines; alone it took 180 to 310 CPU-seconds a
-corner.
+CPU seconds of the ngspice runs of each bench at each corner in the signoff runs of the results table
+(eight runs at once), from `benches/cpu_table.py`.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `osc` | 149 | 146 | 164 | 152 | 156 | 767 |
-| `model` | 1,120 | 1,005 | 1,180 | 997 | 1,094 | 5,396 |
-| `loop` | 1,792 | 1,594 | 1,929 | 1,831 | 1,988 | 9,134 |
-| `drift` | 248 | 249 | 276 | 297 | 300 | 1,370 |
-| all but `start` | | | | | | 16,667 (278 CPU-minutes) |
+| `loop` | 939 | 820 | 1,021 | 1,041 | 1,164 | 4,986 |
+| `model` | 688 | 633 | 760 | 632 | 723 | 3,435 |
+| `drift` | 848 | 776 | 896 | 849 | 827 | 4,196 |
+| `osc` | 94 | 91 | 99 | 90 | 97 | 470 |
+| `start` (core) | 127 | 132 | 142 | 128 | 135 | 665 |
+| all | | | | | | 13,751 (229 CPU-minutes) |
 
-The sum with `start` is about 300 CPU-minutes, inside the plan's 320. The loop bench is over its
-25-minute cap at every corner (its long pre-run and the ten transistor cycles take 780 CPU-seconds at tt
-with eight runs at once), and the whole `.ci/run` took 56 minutes against the 45 asked; `cpu_budget` in
-`signoff/pending` keeps both open.
+The sum is inside the plan's 320 CPU-minutes, and the slowest bench run, the loop at ss_m40C_1v89, takes
+19.4 CPU-minutes against its 25. `.ci/run` runs the two configurations side by side, so that the core's
+start bench fills the cores that the last loop corners leave idle.
 
 ## Layout of the repository
 
