@@ -164,7 +164,7 @@ figures for each covering run are in the README's results table, from the sign-o
        code, takes the holds at DC and the node capacitance at its own lock point, and finds the held
        VCTRL and the tank's creep on the loop deck without its counter, detector and pump, so only one or
        two 47 ns pre-runs and the ten cycles run on the whole deck. The hold's settling deck steps at
-       5 ns, not 0.5 ns. ``.ci/run`` runs the two configurations side by side.
+       5 ns, not 0.5 ns.
      - CPU of every bench at every corner in the README: 229 CPU-minutes in all, the slowest bench run
        19.4 CPU-minutes (``signoff run`` of both configurations on commit cd1f277, 31 and 2.4 minutes).
    * - R13

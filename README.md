@@ -138,8 +138,10 @@ CPU seconds of the ngspice runs of each bench at each corner in the signoff runs
 | all | | | | | | 13,751 (229 CPU-minutes) |
 
 The sum is inside the plan's 320 CPU-minutes, and the slowest bench run, the loop at ss_m40C_1v89, takes
-19.4 CPU-minutes against its 25. `.ci/run` runs the two configurations side by side, so that the core's
-start bench fills the cores that the last loop corners leave idle.
+19.4 CPU-minutes against its 25. A clean-clone `.ci/run` of commit 83be3ea, which ran the two
+configurations side by side, took 38 minutes and 272 CPU-minutes (the slowest bench run 21.4): the start
+bench's five runs slowed every other run while all eight cores were busy, so `.ci/run` runs the
+configurations one after the other again.
 
 ## Layout of the repository
 
