@@ -95,7 +95,8 @@ The drift bench runs the same probes at each of its two temperatures and scales 
 way. It gives each probe the node capacitance at V_lo, the value that its model adds to C2, and starts
 the probes at zero error, since it does not run the detector's timing deck that gives the static offset
 (−0.1 to +1.1 ps in the model bench at the five corners, against kicks of 10 and 20 ps). The six probes
-take 420 to 520 of the bench's 615 to 725 CPU-seconds a corner with other runs sharing the machine. A
+take 495 to 605 of the bench's 776 to 896 CPU-seconds a corner, and the divider bench, run at both
+temperatures for the probes' FB edge, 77 to 117 (``signoff run`` of commit cd1f277, eight runs at once). A
 16-cycle probe instead of the 26-cycle one took about half as long and read the ratio 0.9 to 2.1 % away
 from it at ff_125C_1v71 and −40 °C. That is about the probe's own scatter: two runs of the whole bench
 whose circuits differed only in VB_TEMP's branch read 0.787 and 0.803 at V_lo there. The bench keeps the

@@ -28,8 +28,8 @@ Every analog block is a hand-written ngspice subcircuit of kit devices in `spice
 ## Results
 
 All figures are from schematic simulation (no block is drawn yet), from `signoff run` of both
-configurations on commit cd1f277 (31 minutes for `signoff/giatank.toml` and 2.4 for
-`signoff/osc_core.toml` on eight cores, one after the other). Rows marked "model" come from the
+configurations on commit cd1f277; the clean-clone `.ci/run` of commit 2a8bb67 (33 minutes on eight cores,
+rc 0, both configurations SIGNOFF OPEN) read every figure the same. Rows marked "model" come from the
 edge-by-edge model with every parameter from that bench's own block runs at the corner. The state of
 every row is in `signoff/pending` and in the report of `signoff run`.
 
@@ -125,23 +125,23 @@ built yet.
 
 ## CPU time
 
-CPU seconds of the ngspice runs of each bench at each corner in the signoff runs of the results table
-(eight runs at once), from `benches/cpu_table.py`.
+CPU seconds of the ngspice runs of each bench at each corner in the clean-clone `.ci/run` of commit
+2a8bb67 (eight runs at once), from `benches/cpu_table.py`.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `loop` | 939 | 820 | 1,021 | 1,041 | 1,164 | 4,986 |
-| `model` | 688 | 633 | 760 | 632 | 723 | 3,435 |
-| `drift` | 848 | 776 | 896 | 849 | 827 | 4,196 |
-| `osc` | 94 | 91 | 99 | 90 | 97 | 470 |
-| `start` (core) | 127 | 132 | 142 | 128 | 135 | 665 |
-| all | | | | | | 13,751 (229 CPU-minutes) |
+| `loop` | 1,052 | 934 | 1,107 | 818 | 845 | 4,756 |
+| `model` | 849 | 795 | 913 | 784 | 846 | 4,186 |
+| `drift` | 698 | 648 | 669 | 657 | 651 | 3,323 |
+| `osc` | 111 | 103 | 115 | 106 | 108 | 544 |
+| `start` (core) | 124 | 124 | 137 | 126 | 129 | 640 |
+| all | | | | | | 13,449 (224 CPU-minutes) |
 
-The sum is inside the plan's 320 CPU-minutes, and the slowest bench run, the loop at ss_m40C_1v89, takes
-19.4 CPU-minutes against its 25. A clean-clone `.ci/run` of commit 83be3ea, which ran the two
-configurations side by side, took 38 minutes and 272 CPU-minutes (the slowest bench run 21.4): the start
-bench's five runs slowed every other run while all eight cores were busy, so `.ci/run` runs the
-configurations one after the other again.
+The sum is inside the plan's 320 CPU-minutes, and the slowest bench run, the loop at ff_m40C_1v89, takes
+18.5 CPU-minutes against its 25. The whole `.ci/run` took 33 minutes against the 45 asked. An earlier
+clean-clone run of commit 83be3ea, which ran the two configurations side by side, took 38 minutes and 272
+CPU-minutes, because the start bench's five runs slowed every other run while all eight cores were busy;
+`.ci/run` runs them one after the other.
 
 ## Layout of the repository
 
