@@ -137,10 +137,7 @@ def loop_blocks(corner):
     trims = {band: trim_of(osc, {"hold_v": taps}, band)}
 
     codes = {(band >> 2, trims[band][0]), PFD_CODE}
-    currents = stage_pump.run_pump(corner, codes, taps)
-    pump = {"hold_v": taps, **network,
-            "icp_up_a": {code: sides["up"] for code, sides in currents.items()},
-            "icp_dn_a": {code: sides["dn"] for code, sides in currents.items()}}
+    pump = {**stage_pump.pump_at_codes(corner, codes, taps), **network}
     pump["icp_design_a"] = float(np.mean([pump[key][PFD_CODE][1] for key in ("icp_up_a", "icp_dn_a")]))
     pump.update(stage_pump.detector_timing(corner, pump["icp_design_a"]))
     pump = stage_pump.at_unit_current(pump, unit)
@@ -426,8 +423,7 @@ def main():
         print(f"corner.py {args.stage}: {error}", file=sys.stderr)
         return 1
     finally:
-        for name, seconds in corner.cpu_seconds.items():
-            print(f"cpu {name} {seconds} s", file=sys.stderr)
+        corner.report_cpu()
     return 0
 
 

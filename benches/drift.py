@@ -287,9 +287,8 @@ def main(argv=None):
     finally:
         total = 0.0
         for temp, corner in corners.items():
-            for name, seconds in corner.cpu_seconds.items():
-                print(f"cpu t{temp}_{name} {seconds} s", file=sys.stderr)
-                total += seconds
+            corner.report_cpu(f"t{temp}_")
+            total += sum(corner.cpu_seconds.values())
         print(f"cpu_s = {total:.6g}")
     return 0
 

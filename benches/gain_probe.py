@@ -115,8 +115,7 @@ def main():
         print(f"gain_probe: {error}", file=sys.stderr)
         return 1
     finally:
-        for name, seconds in corner.cpu_seconds.items():
-            print(f"cpu {name} {seconds} s", file=sys.stderr)
+        corner.report_cpu()
     return 0
 
 

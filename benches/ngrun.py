@@ -128,6 +128,11 @@ class Corner:
         (self.workdir / ".spiceinit").write_text(SPICEINIT)
         self.cpu_seconds = {}
 
+    def report_cpu(self, prefix=""):
+        """One 'cpu NAME SECONDS s' line on stderr for every deck run so far."""
+        for name, seconds in self.cpu_seconds.items():
+            print(f"cpu {prefix}{name} {seconds} s", file=sys.stderr)
+
     def compose(self, deck, params=None, extra=""):
         """Deck text: title, models, cells, parameters, then the deck's body."""
         text = Path(deck).read_text() if isinstance(deck, Path) or "\n" not in deck else deck

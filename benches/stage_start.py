@@ -155,8 +155,7 @@ def main(argv=None):
         print(error, file=sys.stderr)
         return 1
     finally:
-        for name, seconds in corner.cpu_seconds.items():
-            print(f"cpu {name} {seconds} s", file=sys.stderr)
+        corner.report_cpu()
     for name, value in summary(result):
         print(f"{name} = {value:.6g}")
     return 0

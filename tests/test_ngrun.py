@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import ngrun  # noqa: E402
+from benches import cpu_table, ngrun  # noqa: E402
 
 
 def test_own_cells_leaves_out_a_netlist_s_blocks():
@@ -54,3 +54,13 @@ def test_klu_for_transients_and_not_for_noise(tmp_path):
     assert ".options klu" not in noise
     control = corner.compose("title\n.control\nnoise v(a) v1 dec 10 1 1e6\n.endc\n.end\n")
     assert ".options klu" not in control
+
+
+def test_report_cpu_prints_one_parsable_line_a_deck(capsys):
+    class Runs:
+        cpu_seconds = {"osc_band00": 12.5, "fit_pump_lo": 80.0}
+
+    ngrun.Corner.report_cpu(Runs(), "t125_")
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == ["cpu t125_osc_band00 12.5 s", "cpu t125_fit_pump_lo 80.0 s"]
+    assert cpu_table.bench_seconds("\n".join(lines)) == pytest.approx(92.5)

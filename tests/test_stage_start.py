@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import stage_start  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
-from benches.ngrun import SimulationError  # noqa: E402
+from benches.ngrun import Corner, SimulationError  # noqa: E402
 
 STEP = 1 / (2.4e9 * 50)
 FREQ = np.linspace(1.6e9, 3.2e9, 561)
@@ -38,6 +38,8 @@ class FakeCorner:
         self.fail = fail
         self.cpu_seconds = {}
         self.decks = []
+
+    report_cpu = Corner.report_cpu
 
     def run(self, deck, name, params=None):
         self.decks.append(deck)

@@ -97,7 +97,8 @@ The whole-transistor settling run is `make loop-whole CORNER=...`; its recorded 
 
 ## Use
 
-Set-up and the main job, the locked loop at typical (about 15 CPU-minutes on one core):
+Set-up and the main job, the locked loop at typical (14.5 CPU-minutes alone on commit d7b77e7, 17.5 in the
+clean-clone run of the CPU table with eight runs at once):
 
     make deps build loop
 
