@@ -165,8 +165,8 @@ figures for each covering run are in the README's results table, from the sign-o
        VCTRL and the tank's creep on the loop deck without its counter, detector and pump, so only one or
        two 47 ns pre-runs and the ten cycles run on the whole deck. The hold's settling deck steps at
        5 ns, not 0.5 ns.
-     - CPU of every bench at every corner in the README: 224 CPU-minutes in all, the slowest bench run
-       18.5 CPU-minutes, the whole clean-clone ``.ci/run`` of commit 2a8bb67 33 minutes.
+     - CPU of every bench at every corner in the README: 211 CPU-minutes in all, the slowest bench run
+       16.3 CPU-minutes, the whole clean-clone ``.ci/run`` of commit ac04189 30.5 minutes.
    * - R13
      - gm·Rp/2 was 1.27 at ss_125C_1v71 band 15 and a band was still starting after 10 ns at
        ff_125C_1v71.

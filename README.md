@@ -28,7 +28,7 @@ Every analog block is a hand-written ngspice subcircuit of kit devices in `spice
 ## Results
 
 All figures are from schematic simulation (no block is drawn yet), from `signoff run` of both
-configurations on commit cd1f277; the clean-clone `.ci/run` of commit 2a8bb67 (33 minutes on eight cores,
+configurations on commit cd1f277; the clean-clone `.ci/run` of commit ac04189 (30 minutes on eight cores,
 rc 0, both configurations SIGNOFF OPEN) read every figure the same. Rows marked "model" come from the
 edge-by-edge model with every parameter from that bench's own block runs at the corner. The state of
 every row is in `signoff/pending` and in the report of `signoff run`.
@@ -97,7 +97,7 @@ The whole-transistor settling run is `make loop-whole CORNER=...`; its recorded 
 
 ## Use
 
-Set-up and the main job, the locked loop at typical (14.5 CPU-minutes alone on commit d7b77e7, 17.5 in the
+Set-up and the main job, the locked loop at typical (14.5 CPU-minutes alone on commit d7b77e7, 16.2 in the
 clean-clone run of the CPU table with eight runs at once):
 
     make deps build loop
@@ -127,19 +127,19 @@ built yet.
 ## CPU time
 
 CPU seconds of the ngspice runs of each bench at each corner in the clean-clone `.ci/run` of commit
-2a8bb67 (eight runs at once), from `benches/cpu_table.py`.
+ac04189 (eight runs at once), from `benches/cpu_table.py`.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `loop` | 1,052 | 934 | 1,107 | 818 | 845 | 4,756 |
-| `model` | 849 | 795 | 913 | 784 | 846 | 4,186 |
-| `drift` | 698 | 648 | 669 | 657 | 651 | 3,323 |
-| `osc` | 111 | 103 | 115 | 106 | 108 | 544 |
-| `start` (core) | 124 | 124 | 137 | 126 | 129 | 640 |
-| all | | | | | | 13,449 (224 CPU-minutes) |
+| `loop` | 973 | 890 | 977 | 841 | 875 | 4,557 |
+| `model` | 767 | 690 | 823 | 675 | 810 | 3,765 |
+| `drift` | 720 | 632 | 649 | 636 | 607 | 3,244 |
+| `osc` | 93 | 91 | 100 | 89 | 97 | 470 |
+| `start` (core) | 119 | 119 | 128 | 121 | 129 | 616 |
+| all | | | | | | 12,650 (211 CPU-minutes) |
 
 The sum is inside the plan's 320 CPU-minutes, and the slowest bench run, the loop at ff_m40C_1v89, takes
-18.5 CPU-minutes against its 25. The whole `.ci/run` took 33 minutes against the 45 asked. An earlier
+16.3 CPU-minutes against its 25. The whole `.ci/run` took 30.5 minutes against the 45 asked. An earlier
 clean-clone run of commit 83be3ea, which ran the two configurations side by side, took 38 minutes and 272
 CPU-minutes, because the start bench's five runs slowed every other run while all eight cores were busy;
 `.ci/run` runs them one after the other.
