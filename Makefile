@@ -9,10 +9,11 @@ all: build
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# refreshes the committed copy of the locked files; never part of build or CI
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-build: lock
+build:
 	@command -v ngspice >/dev/null || { echo "ngspice not found"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff not found"; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "sky130A not found under PDK_ROOT"; exit 1; }
