@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_27C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps lock test loop loop-whole osc model drift drift-vmid start point-accuracy signoff plots clean
+.PHONY: all build deps lock test loop loop-whole creep-probe osc model drift drift-vmid start point-accuracy signoff plots clean
 
 all: build
 
@@ -34,6 +34,10 @@ model:
 # the whole settling run on transistors, longer than the 30 minutes a corner of CI
 loop-whole:
 	$(PYTHON) benches/corner.py loop_whole --corner $(CORNER)
+
+# the held tank's creep after its kick, node by node, at band 7 (about 7 CPU-minutes at tt)
+creep-probe:
+	$(PYTHON) benches/creep_probe.py --corner $(CORNER)
 
 signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

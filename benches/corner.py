@@ -301,7 +301,8 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
     v_lock, model_error = pll.locked_state(loop_params(osc, div, pump, band, trim, node_f=NODE_GUESS_F))
     say("locked_error_model_ps", model_error * 1e12)
     say("loop_whole_run", int(whole))
-    deck = stage_loop.LoopDeck(corner, band, trim)
+    # the whole run starts from a settled tank and bias; the ten cycles keep the plain start
+    deck = stage_loop.LoopDeck(corner, band, trim, start=stage_loop.SETTLED if whole else stage_loop.PLAIN)
     table = osc["bands"][band]
     poly = stage_loop.fit_polynomial(table["v"], table["f_hz"], v_lock)
     v_fit = fit_lock(poly, v_lock)
@@ -352,11 +353,13 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
         starts, step_cycles = (0, half), half
         counted = (0, stage_loop.STEP_CYCLES - 1)
         shifts = np.where(np.arange(errors.size) >= half, -2 * stage_loop.START_ERROR, 0.0)
-        held_edges = record["held_tank_edges"]
-        creep = stage_loop.drift_shift(held_edges, measure.frequency(held_edges, *stage_loop.FREQ_WINDOW),
-                                       deck.reference_edges(wave)[:errors.size])
-        say("held_creep_ps", creep[-1] * 1e12)
-        shifts = shifts + creep
+    held_edges = record["held_tank_edges"]
+    creep = stage_loop.drift_shift(held_edges, measure.frequency(held_edges, *deck.start.freq_window),
+                                   deck.reference_edges(wave)[:errors.size])
+    say("held_creep_ps", creep[-1] * 1e12)
+    if whole:
+        say("held_creep_max_ps", float(np.max(np.abs(creep))) * 1e12)
+    shifts = shifts + creep
     reference = deck.reference_edges(wave)
     divider = deck.divider_edges(wave)
     say("prerun_freq_error_khz", record["prerun_freq_error_khz"])

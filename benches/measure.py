@@ -155,3 +155,67 @@ def mean_power(time, current, volts, start, stop):
         raise MeasureError("mean_power: fewer than two samples in the window")
     segment_t, segment_i = time[keep], current[keep]
     return volts * np.trapezoid(segment_i, segment_t) / (segment_t[-1] - segment_t[0])
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file of a real analysis, by their lower-case names."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: no such raw file")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    listing = False
+    for line in header:
+        if listing:
+            parts = line.split()
+            if len(parts) >= 2 and parts[0].isdigit():
+                names.append(parts[1].lower())
+                continue
+            listing = False
+        key, _, value = line.partition(":")
+        if key.strip() == "Variables":
+            listing = True
+        else:
+            fields[key.strip()] = value.strip()
+    if "complex" in fields.get("Flags", "").lower():
+        raise MeasureError(f"{path}: complex data")
+    try:
+        points = int(fields["No. Points"])
+        count = int(fields["No. Variables"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path}: garbled raw header ({error})") from error
+    if count != len(names):
+        raise MeasureError(f"{path}: {len(names)} names for {count} variables")
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + len("Binary:\n"))
+    if data.size < points * count:
+        raise MeasureError(f"{path}: {data.size} values, expected {points * count}")
+    data = data[:points * count].reshape(points, count)
+    if points < 2 or not np.all(np.diff(data[:, 0]) >= 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def cycle_means(time, value, edges, windows):
+    """Mean of value over the whole cycles (between edges) inside each (start, stop) window."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)):
+        raise MeasureError("cycle_means: garbled waveform")
+    means = []
+    for start, stop in windows:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 2:
+            raise MeasureError(f"cycle_means: fewer than two edges in {start:.3e} to {stop:.3e}")
+        begin, end = inside[0], inside[-1]
+        if begin < time[0] or end > time[-1]:
+            raise MeasureError("cycle_means: window runs past the waveform")
+        keep = (time > begin) & (time < end)
+        grid = np.concatenate(([begin], time[keep], [end]))
+        means.append(np.trapezoid(np.interp(grid, time, value), grid) / (end - begin))
+    return np.array(means)

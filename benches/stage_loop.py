@@ -1,6 +1,7 @@
 """The closed loop at a corner: pre-runs, the settling run, and the runs started in lock."""
 
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -27,8 +28,77 @@ HELD_REPEAT = 3
 # fit a 26-cycle probe about as well and make the model ring where the transistors do not
 MEMORY_LAGS = (0.0, 5e-9, 10e-9, 20e-9)
 MEMORY_HIGHPASS = (50e-9, 100e-9, 200e-9)
+# the slow nodes that the tank's start displaces, as the creep deck names them (the loop deck puts
+# them under xpll.): the tail mirror's filtered gate dips as the tail node rises with the swing, and
+# the bias outputs take the charge of the varactors whose mean capacitance moves with the amplitude
+SETTLE_NODES = ("xosc.gate_tail", "vb_temp", "vb_var0", "vb_var1", "vb_var2")
+SETTLE_OHM = 100.0
+SETTLE_FARAD = 10e-9
+
+
+class Start(NamedTuple):
+    """When the bench lets go of the held deck: the control voltage's (and any hold's) release,
+    the pre-runs' frequency window and stop, and the time after which the detector is enabled
+    at the next divider edge."""
+    release: float
+    freq_window: tuple
+    enable_after: float
+    prerun_stop: float
+    holds: bool = False
+
+
+PLAIN = Start(RELEASE, FREQ_WINDOW, ENABLE_AFTER, PRERUN_STOP)
+# the whole run holds the slow nodes until the varactor gates (10 kOhm) and the temperature
+# compensation gates (91 kOhm) have followed them, then starts 45 ns later than the ten cycles
+SETTLED = Start(60e-9, (65e-9, 77e-9), 80e-9, 92e-9, holds=True)
+# VB_TEMP settles about 1 mV under its operating point once the tank swings, through its 100 kOhm
+# over microseconds; a tie's current after the compensation gates have followed it finds the level
+TEMP_NODE = "vb_temp"
+TEMP_TIE_STOP = 300e-9
+TEMP_TIE_WINDOW = (220e-9, 300e-9)
+TEMP_TIE_STEP = 3e-3
 WAVES = ["ref", "p0", "tp", "tn", "vctrl", "i_vdd", "lockwin", "zero"]
 FIT_WAVES = ["ref", "fb", "vctrl", "dev", "lockwin", "zero", "i_pump", "i_unit"]
+
+
+def settle_holds(release, prefix="", nodes=SETTLE_NODES, levels=None):
+    """Bench holds that keep each slow node at its own operating point while the tank starts.
+
+    Each node is tied through SETTLE_OHM to a SETTLE_FARAD capacitor, which the operating point
+    charges to the node's own level; the tie opens over 1 ns at release. The charge that the
+    starting tank displaces goes into the capacitor instead of leaving the node to recover
+    through its own resistance over hundreds of nanoseconds. A node given in levels is tied to
+    that voltage instead.
+    """
+    if not release > 0:
+        raise MeasureError("settle_holds: the release must come after the start")
+    levels = dict(levels or {})
+    if set(levels) - set(nodes):
+        raise MeasureError(f"settle_holds: no hold for {sorted(set(levels) - set(nodes))}")
+    gate = (f"(time < {release:.6e} ? 1 : (time > {release + 1e-9:.6e} ? 0 : "
+            f"({release + 1e-9:.6e} - time) / 1e-9))")
+    lines = ["* bench holds of the slow bias nodes while the tank starts"]
+    for index, node in enumerate(nodes):
+        net = prefix + node
+        held = f"{levels[node]:.6f}" if node in levels else f"v(settle{index})"
+        lines.append(f"bsettle{index} {net} {'0' if node in levels else f'settle{index}'} "
+                     f"i={{(v({net}) - {held}) / {SETTLE_OHM} * {gate}}}")
+        if node not in levels:
+            lines.append(f"csettle{index} settle{index} 0 {SETTLE_FARAD:.3e}")
+    return "\n".join(lines) + "\n"
+
+
+def null_level(levels, currents):
+    """The level at which a tie would carry no current, on the line through two (level, current)
+    points. The current is the one that leaves the node through the tie, so it falls as the tie
+    lifts the node against its own output resistance."""
+    (low, high), (at_low, at_high) = levels, currents
+    if not np.all(np.isfinite([low, high, at_low, at_high])) or low == high:
+        raise MeasureError("null_level: need two distinct finite levels and currents")
+    slope = (at_high - at_low) / (high - low)
+    if not slope < 0:
+        raise MeasureError("null_level: the tie's current does not fall as its level rises")
+    return low - at_low / slope
 
 
 def code_bits(band, trim):
@@ -128,14 +198,14 @@ def reference_edges(first, steps, cycles, period=1 / FREF):
     return first + np.arange(cycles) * period + shift
 
 
-def run_with_reference(corner, deck, name, params, edges, waves):
+def run_with_reference(corner, deck, name, params, edges, waves, extra=""):
     """Run a loop deck with the given reference edges and read its waveforms."""
     workdir = Path(corner.workdir)
     (workdir / "ref_source.inc").write_text(reference_source(edges))
     wave = workdir / "loop_wave.txt"
     if wave.exists():
         wave.unlink()
-    corner.run(deck, name, params)
+    corner.run(deck, name, params, extra)
     if not wave.exists():
         raise MeasureError(f"{name}: no waveform written")
     kept = workdir / f"{name}.txt"
@@ -172,11 +242,48 @@ class HeldTank:
     """The loop deck's oscillator, buffers and divide-by-2 held at one VCTRL, without the counter,
     detector and pump, which do not reach the held tank."""
 
-    def __init__(self, corner, band, deck=BENCHES / "osc_creep.sp"):
+    def __init__(self, corner, band, deck=BENCHES / "osc_creep.sp", start=PLAIN):
         self.corner = corner
         self.band = band
         self.deck = deck
+        self.start = start
+        self.hold_at({})
         self.runs = 0
+
+    def hold_at(self, levels):
+        """The start's holds, with the nodes in levels tied to those voltages."""
+        self.extra = settle_holds(self.start.release, levels=levels) if self.start.holds else ""
+
+    def temp_level(self, v_start):
+        """VB_TEMP's level under the tank's swing, with the other slow nodes held throughout.
+
+        VB_TEMP is tied through a sense source first to a large capacitor, which keeps it at its
+        operating point, then to a source TEMP_TIE_STEP lower; the tie's mean current over
+        TEMP_TIE_WINDOW at the two levels gives the level at which it would carry none."""
+        others = tuple(node for node in SETTLE_NODES if node != TEMP_NODE)
+        holds = settle_holds(2 * TEMP_TIE_STOP, nodes=others)
+        text = Path(self.deck).read_text()
+        output = "wrdata osc_creep_wave.txt v(tp) v(tn) v(vctrl)"
+        if output not in text:
+            raise MeasureError("temp_level: the creep deck's output line has changed")
+        text = text.replace(output, f"wrdata osc_creep_wave.txt v(tp) v(tn) v({TEMP_NODE}) i(vtemp_tie)")
+        points = []
+        for index, tie in enumerate(("ctie tie 0 10n", None)):
+            if tie is None:
+                tie = f"vtie_level tie 0 dc {points[0][0] - TEMP_TIE_STEP:.6f}"
+            wave_path = Path(self.corner.workdir) / "osc_creep_wave.txt"
+            wave_path.unlink(missing_ok=True)
+            self.corner.run(text, f"temp_tie{index}",
+                            {"band": self.band, "tmax": f"{T_MAX:.3e}", "v_start": f"{v_start:.6f}",
+                             "t_stop": f"{TEMP_TIE_STOP:.6e}", "t_release": f"{self.start.release:.6e}"},
+                            holds + f"vtemp_tie {TEMP_NODE} tie 0\n{tie}\n")
+            wave = measure.read_wrdata(wave_path, ["tp", "tn", "level", "tie"])
+            edges = measure.differential_crossings(wave["time"], wave["tp"], wave["tn"])
+            points.append(tuple(float(measure.cycle_means(wave["time"], wave[name], edges,
+                                                          [TEMP_TIE_WINDOW])[0])
+                                for name in ("level", "tie")))
+        (high, at_high), (low, at_low) = points
+        return null_level((low, high), (at_low, at_high))
 
     def edges(self, v_start, t_stop):
         """Differential zero crossings of the tank held at v_start from the loop deck's start."""
@@ -185,7 +292,8 @@ class HeldTank:
         wave_path.unlink(missing_ok=True)
         self.corner.run(self.deck, f"held_tank{self.runs}",
                         {"band": self.band, "tmax": f"{T_MAX:.3e}", "v_start": f"{v_start:.6f}",
-                         "t_stop": f"{t_stop:.6e}", "t_release": f"{RELEASE:.6e}"})
+                         "t_stop": f"{t_stop:.6e}", "t_release": f"{self.start.release:.6e}"},
+                        self.extra)
         self.runs += 1
         wave = measure.read_wrdata(wave_path, ["tp", "tn", "vctrl"])
         return measure.differential_crossings(wave["time"], wave["tp"], wave["tn"])
@@ -195,7 +303,8 @@ class HeldTank:
         history = []
         v_run = v_start
         for attempt in range(attempts):
-            freq = measure.frequency(self.edges(v_run, FREQ_WINDOW[1] + 1e-9), *FREQ_WINDOW)
+            window = self.start.freq_window
+            freq = measure.frequency(self.edges(v_run, window[1] + 1e-9), *window)
             history.append((v_run, freq))
             if abs(freq - F_TARGET) < limit_hz or attempt == attempts - 1:
                 break
@@ -204,22 +313,30 @@ class HeldTank:
 
 
 class LoopDeck:
-    """One corner's whole-transistor loop deck and its runs."""
+    """One corner's whole-transistor loop deck and its runs. With the SETTLED start the deck holds
+    the slow nodes of the tank and its bias at their operating points until the control voltage's
+    release (settle_holds), so that the tank has mostly stopped creeping when the detector starts."""
 
-    def __init__(self, corner, band, trim, deck=BENCHES / "loop.sp", waves=WAVES):
+    def __init__(self, corner, band, trim, deck=BENCHES / "loop.sp", waves=WAVES, start=PLAIN):
         self.corner = corner
         self.band = band
         self.trim = trim
         self.deck = deck
         self.waves = waves
         self.vdd = corner.vdd
+        self.start = start
+        self.hold_at({})
+
+    def hold_at(self, levels):
+        """The start's holds, with the nodes in levels tied to those voltages."""
+        self.extra = settle_holds(self.start.release, "xpll.", levels=levels) if self.start.holds else ""
 
     def run(self, name, v_start, v_zero, t_stop, t_en=None, edges=()):
         never = 2 * t_stop + 1e-6
         params = code_bits(self.band, self.trim)
         params.update(v_start=f"{v_start:.6f}", t_stop=f"{t_stop:.6e}", t_max=f"{T_MAX:.3e}",
-                      t_en=f"{(t_en or never):.6e}", t_release=f"{RELEASE:.6e}")
-        return run_with_reference(self.corner, self.deck, name, params, edges, self.waves)
+                      t_en=f"{(t_en or never):.6e}", t_release=f"{self.start.release:.6e}")
+        return run_with_reference(self.corner, self.deck, name, params, edges, self.waves, self.extra)
 
     def tank_edges(self, wave):
         return measure.differential_crossings(wave["time"], wave["tp"], wave["tn"])
@@ -232,8 +349,8 @@ class LoopDeck:
 
     def held(self, wave):
         """Frequency of the held oscillator and the first divider edge after the hold."""
-        freq = measure.frequency(self.tank_edges(wave), *FREQ_WINDOW)
-        return freq, held_edge(self.divider_edges(wave), ENABLE_AFTER)
+        freq = measure.frequency(self.tank_edges(wave), *self.start.freq_window)
+        return freq, held_edge(self.divider_edges(wave), self.start.enable_after)
 
     def locked_run(self, name, v_start, kvco, offset, steps, cycles, prerun_limit_hz=50e3,
                    attempts=3):
@@ -247,14 +364,17 @@ class LoopDeck:
         creep. The run itself uses the last pre-run's VCTRL unchanged, because a new
         VCTRL can move the dividers' start by whole tank cycles.
         """
-        long_stop = (ENABLE_AFTER + (cycles + 1.5) / FREF + abs(offset) + START_ERROR
+        long_stop = (self.start.enable_after + (cycles + 1.5) / FREF + abs(offset) + START_ERROR
                      + sum(abs(shift) for shift in steps.values()) + 1e-9)
-        tank = HeldTank(self.corner, self.band)
+        tank = HeldTank(self.corner, self.band, start=self.start)
+        levels = {TEMP_NODE: tank.temp_level(v_start)} if self.start.holds else {}
+        tank.hold_at(levels)
+        self.hold_at(levels)
         v_run = tank.near_target(v_start, kvco, prerun_limit_hz / 2, attempts)
 
         history = []
         for attempt in range(attempts):
-            wave = self.run(f"prerun{attempt}", v_run, v_run, PRERUN_STOP)
+            wave = self.run(f"prerun{attempt}", v_run, v_run, self.start.prerun_stop)
             freq, edge = self.held(wave)
             history.append((v_run, freq))
             if abs(freq - F_TARGET) < prerun_limit_hz or attempt == attempts - 1:
@@ -272,7 +392,7 @@ class LoopDeck:
         record = {"prerun_freq_error_khz": (freq - F_TARGET) / 1e3, "v_start": v_run,
                   "v_zero": v_run, "t_edge_s": edge, "runs": len(history) + 1,
                   "first_error_s": errors[0] - offset, "held_freq_hz": freq_run,
-                  "held_tank_edges": held_edges}
+                  "held_tank_edges": held_edges, "hold_levels": levels}
         return record, wave, errors
 
     def settle(self, v_start, kvco, cycles, offset=0.0):

@@ -267,3 +267,13 @@ figures for each covering run are in the README's results table, from the sign-o
        The row is met at tt, ff_m40C_1v89 and ff_125C_1v71 and missed at ss_125C_1v71 (30.3 %) and
        ss_m40C_1v89 (26.7 %) (commit cd1f277); five attempts are recorded in ``doc/attempts/``.
      - ``step_response`` at every corner (bench ``loop``).
+   * - R34
+     - The whole run locked at tt and ss_125C_1v71, but step_error_pct against it read 32.1 % and
+       17.8 % where the ten-cycle form read 16.9 % and 30.3 %, with a tail of 5 to 10 ps at tt.
+     - the model unproven against the whole loop
+     - The tail was the held tank's creep after its kick, from the tail mirror's filtered gate
+       (about 100 ns) and VB_TEMP (about 0.7 µs, settling 1.5 mV under its operating point). The
+       whole run now holds those nodes through the bench until 60 ns, enables the detector after
+       80 ns, and its model takes the remaining creep. The creep itself stays in the circuit.
+     - ``make creep-probe`` at tt (``doc/attempts/step_response_6.rst``); the whole run with the
+       settled start at tt and ss_125C_1v71 is not recorded yet.

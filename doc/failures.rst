@@ -241,6 +241,22 @@ Transistor loop slower than the model in its first cycles (partly open)
    commit 8598d4b, schematic), against 28.5 and 64.8 % before. What remains grows cycle by cycle, as if
    the transistor loop's gain were about two thirds of the model's over its first cycles.
 
+Whole run started on a creeping tank
+   The whole-transistor settling run at tt_27C_1v80 locked, but read step_error_pct 32.1 % with a tail
+   of 5 to 10 ps that the model lacked. Its detector started 36 ns after the tank's kick, while two slow
+   nodes were still recovering from the start. As the swing builds, the tail node's mean rises by 0.2 V
+   and pulls the tail mirror's filtered gate about 18 mV under NBIAS through the tail devices' gate-drain
+   capacitance. It recovers through the tail filter in about 100 ns, so the tail current and the
+   amplitude rise, and the tank runs 136 kHz faster by 200 ns. VB_TEMP takes the charge of the
+   compensation varactors, whose mean capacitance moves with the swing. It jumps about 4.5 mV at the
+   kick and then falls through its 101 kOhm over about 0.7 µs, to a level 1.5 mV under its operating
+   point, so the tank then runs 217 kHz slower by 3 µs. Forced runs of each node account for the creep
+   within 33 kHz (``doc/attempts/step_response_6.rst``, runs of ``benches/creep_probe.py``, schematic).
+   The whole run now holds these nodes through the bench until 60 ns, VB_TEMP at its level under the
+   swing, and enables the detector after 80 ns. The model takes the remaining creep as in the ten
+   cycles. The circuit itself still creeps this way after every start (partly open). The tail filter's
+   recovery and VB_TEMP's settling are to be brought inside the start step, before the loop closes.
+
 Loop model
 ----------
 

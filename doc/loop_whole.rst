@@ -3,9 +3,52 @@ Whole-transistor loop runs
 
 The specification's closed loop, with every analog block on transistors from a 20 ps start until the
 error has settled, is ``make loop-whole CORNER=...`` (``benches/corner.py loop_whole``). It runs the same
-band search, trim and fitted probe as the loop bench, two or three pre-runs of 112 ns to bring the held
-oscillator within 50 kHz of 2.400 GHz, and then the settling run: about 120 reference cycles from the
-start, followed by phase steps of −20 ps and +20 ps of ten cycles each.
+band search, trim and fitted probe as the loop bench, pre-runs to bring the held oscillator within
+50 kHz of 2.400 GHz, and then the settling run: about 120 reference cycles from the start, followed by
+phase steps of −20 ps and +20 ps of ten cycles each.
+
+Start
+-----
+
+The whole run starts from a settled tank. The ten cycles of the loop bench do not, and their model
+takes the held tank's creep instead. After the kick, the tail mirror's filtered gate recovers over
+about 100 ns and VB_TEMP over about 0.7 µs, to a level 1.5 mV under its operating point at tt. The tank
+then moves by 136 kHz and by −217 kHz (``doc/attempts/step_response_6.rst``). The loop deck therefore
+differs from the ten cycles' start as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Ten cycles (loop bench)
+     - Whole run
+   * - VCTRL preset released
+     - 15 ns
+     - 60 ns
+   * - bench holds on gate_tail, VB_VAR0, VB_VAR1 and VB_VAR2 (100 Ohm to 10 nF at the node's
+       operating point)
+     - none
+     - until 60 ns
+   * - bench hold on VB_TEMP (100 Ohm to a fixed level)
+     - none
+     - until 60 ns, at the level under the swing found by two 300 ns tie runs of the held tank
+   * - pre-run frequency window
+     - 20 to 32 ns
+     - 65 to 77 ns
+   * - detector enabled before the first divider edge after
+     - 35 ns
+     - 80 ns
+   * - pre-run length
+     - 47 ns
+     - 92 ns
+   * - held tank's creep in the model
+     - yes
+     - yes, from the held tank with the same holds
+
+The holds and the later enable add about 6 CPU-minutes at tt. The two tie runs take about
+60 CPU-seconds each, and each pre-run and the settling run take 45 ns more. At tt, the held tank with
+this start fell by 64 kHz over the 1.2 µs after the release. With the plain start it rose by 136 kHz and
+then fell by 130 kHz (``make creep-probe``, with and without ``--settled``, schematic, commit dd79b62).
 
 CPU time
 --------
@@ -37,5 +80,8 @@ run and ten transistor cycles started in lock.
 Results
 -------
 
-The whole run at tt was started once and stopped before its settling run, to free the machine for the
-sign-off run; no lock figure from it is recorded yet. It stays to be run to the end and recorded here.
+With the plain start (detector enabled 36 ns after the kick, no creep in the model), the whole run on
+the schematic locked at tt_27C_1v80 (lock error 0.19 ps, count error 0, correction 1, 16.8 mW, 107 CPU-minutes) and at
+ss_125C_1v71 (0.28 ps, 0, 1, 15.9 mW, 103 CPU-minutes). step_error_pct against it read 32.1 % and 17.8 %.
+The settled start above replaced it. The recorded whole run with the settled start is still to come at
+both corners.

@@ -353,3 +353,63 @@ def test_fb_sharpness_refuses_a_rise_out_of_range():
     for rise in (0.0, -1e-12, 2e-9, float("nan")):
         with pytest.raises(MeasureError):
             stage_loop.fb_sharpness(rise)
+
+
+def test_settle_holds_tie_each_node_until_the_release():
+    text = stage_loop.settle_holds(15e-9, "xpll.")
+    lines = text.splitlines()
+    ties = [line for line in lines if line.startswith("bsettle")]
+    caps = [line for line in lines if line.startswith("csettle")]
+    assert len(ties) == len(caps) == len(stage_loop.SETTLE_NODES)
+    assert ties[1].startswith("bsettle1 xpll.vb_temp settle1 ")
+    assert "(time < 1.500000e-08 ? 1 : (time > 1.600000e-08 ? 0 :" in ties[1]
+    assert caps[0].split()[1:] == ["settle0", "0", "1.000e-08"]
+    assert "v(xpll.xosc.gate_tail)" in ties[0]
+    with pytest.raises(MeasureError):
+        stage_loop.settle_holds(0.0)
+
+
+def test_settled_decks_carry_the_holds(tmp_path):
+    class Corner:
+        workdir = tmp_path
+        vdd = 1.8
+    plain = stage_loop.LoopDeck(Corner(), 7, 5)
+    settled = stage_loop.LoopDeck(Corner(), 7, 5, start=stage_loop.SETTLED)
+    assert plain.extra == ""
+    assert plain.start == (15e-9, (20e-9, 32e-9), 35e-9, 47e-9, False)
+    assert "bsettle1 xpll.vb_temp" in settled.extra
+    assert "time < 6.000000e-08" in settled.extra
+    assert stage_loop.HeldTank(Corner(), 7).extra == ""
+    assert "bsettle1 vb_temp" in stage_loop.HeldTank(Corner(), 7, start=stage_loop.SETTLED).extra
+
+
+def test_settled_start_lets_go_before_its_window_and_enable():
+    for start in (stage_loop.PLAIN, stage_loop.SETTLED):
+        assert start.release + 1e-9 < start.freq_window[0] < start.freq_window[1] < start.enable_after
+        assert start.prerun_stop > start.enable_after + 1 / stage_loop.FREF
+
+
+def test_settle_holds_at_a_given_level():
+    text = stage_loop.settle_holds(15e-9, levels={"vb_temp": 0.8887})
+    assert "bsettle1 vb_temp 0 i={(v(vb_temp) - 0.888700) / 100.0" in text
+    assert "csettle1" not in text and "csettle0" in text
+    with pytest.raises(MeasureError):
+        stage_loop.settle_holds(15e-9, levels={"vctrl": 0.8})
+
+
+def test_null_level_known_answer():
+    # a node at 0.8891 V behind 101.6 kOhm, tied at its operating point and 3 mV under it
+    natural, resistance = 0.8891, 101.6e3
+    levels = (0.8872, 0.8902)
+    currents = tuple((natural - level) / resistance for level in levels)
+    assert stage_loop.null_level(levels, currents) == pytest.approx(natural, abs=1e-9)
+    assert stage_loop.null_level(levels[::-1], currents[::-1]) == pytest.approx(natural, abs=1e-9)
+
+
+def test_null_level_refuses_bad_points():
+    with pytest.raises(MeasureError):
+        stage_loop.null_level((0.88, 0.88), (1e-9, 2e-9))
+    with pytest.raises(MeasureError):
+        stage_loop.null_level((0.887, 0.890), (-10e-9, 19e-9))
+    with pytest.raises(MeasureError):
+        stage_loop.null_level((0.887, float("nan")), (19e-9, -10e-9))

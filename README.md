@@ -93,7 +93,11 @@ each simulated by the model from that run's own start state (VCTRL and the C1 no
 gain, locked error and memory measured in open loop at the corner, and the held tank's creep.
 
 The whole-transistor settling run is `make loop-whole CORNER=...`; its recorded results are in
-`doc/loop_whole.rst`.
+`doc/loop_whole.rst`. It starts from a settled tank. The bench holds the tail mirror's gate and the bias
+block's varactor and temperature outputs until 60 ns, VB_TEMP at its level under the swing, and enables
+the detector after 80 ns. The model takes the held tank's remaining creep, as for the ten cycles.
+`make creep-probe CORNER=...` measures the held tank's creep after the kick and each slow node's share of
+it (about 7 CPU-minutes at tt).
 
 ## Use
 
