@@ -33,6 +33,20 @@ Xcount9 p9 0 0 0 vload vload cq9 sky130_fd_sc_hd__dfxtp_1
 Xcount10 p10 0 0 0 vload vload cq10 sky130_fd_sc_hd__dfxtp_1
 Xcount11 p11 0 0 0 vload vload cq11 sky130_fd_sc_hd__dfxtp_1
 
+* each phase's route to the logic, 125 um at 0.2 fF/um
+Croute0 p0 0 25f
+Croute1 p1 0 25f
+Croute2 p2 0 25f
+Croute3 p3 0 25f
+Croute4 p4 0 25f
+Croute5 p5 0 25f
+Croute6 p6 0 25f
+Croute7 p7 0 25f
+Croute8 p8 0 25f
+Croute9 p9 0 25f
+Croute10 p10 0 25f
+Croute11 p11 0 25f
+
 * start state Q0..Q5 = bit0..bit5, with div2's Q low so that every s3 node floats and keeps it
 .ic v(xdiv2.s3)=0 v(xdiv12.s3_0)={vdd*(1-bit0)} v(xdiv12.s3_1)={vdd*(1-bit1)} v(xdiv12.s3_2)={vdd*(1-bit2)} v(xdiv12.s3_3)={vdd*(1-bit3)} v(xdiv12.s3_4)={vdd*(1-bit4)} v(xdiv12.s3_5)={vdd*(1-bit5)}
 

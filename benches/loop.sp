@@ -57,6 +57,20 @@ xload10 p10 vss vss vdd vdd nc10 sky130_fd_sc_hd__clkinv_1
 xload11 p11 vss vss vdd vdd nc11 sky130_fd_sc_hd__clkinv_1
 xload0 p0 vss vss vdd vdd nc0 sky130_fd_sc_hd__clkinv_1
 
+* each phase's route to the logic, 125 um at 0.2 fF/um
+Croute0 p0 vss 25f
+Croute1 p1 vss 25f
+Croute2 p2 vss 25f
+Croute3 p3 vss 25f
+Croute4 p4 vss 25f
+Croute5 p5 vss 25f
+Croute6 p6 vss 25f
+Croute7 p7 vss 25f
+Croute8 p8 vss 25f
+Croute9 p9 vss 25f
+Croute10 p10 vss 25f
+Croute11 p11 vss 25f
+
 * preset of the control voltage: the bench holds VCTRL at v_start through 100 ohm and lets go
 * over 1 ns at t_release, before the detector is enabled. The operating point then has the
 * filter's inner node at the same voltage, whichever way ngspice reaches it.
