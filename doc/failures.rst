@@ -105,6 +105,16 @@ Measurement window too tight
    A 1 fs guard on the phase-offset window put the next P0 edge in the wrong window at ss_m40C_1v89. The
    window now opens half a phase spacing early, and a test covers the case.
 
+Phase edges slowed by the route to the logic
+   The divider and loop decks loaded each phase with the counter's clock pin alone, while the counter sits
+   with the rest of the logic, about 125 um away. With that route (0.2 fF/um, 25 fF a phase) in the divider
+   deck, P0 rose in 334 ps at tt against 189 ps without it, and the detector's delay follows its input's edge.
+   Every phase driver is now three times as strong (p 6 / n 3, fed by a p 2 / n 1 stage), and the divider and
+   loop decks carry the route on all twelve phases. P0 then rises in 121 ps at tt, 143 ps at ss_125C_1v71 and
+   106 ps at ff_m40C_1v89 (``benches/stage_div.py`` at each corner, schematic), and the divider draws 0.93 mW
+   at tt against 0.87 mW before. Self-correction from the three illegal states and division at 1.9 and
+   3.0 GHz were run again at ss_125C_1v71 and ff_m40C_1v89 and still hold.
+
 Detector and pump
 -----------------
 
@@ -318,3 +328,9 @@ Drift slopes low from one level per lock
    With one tuning level at each predicted lock, the spline through it and the holds 0.25 to 0.45 V away
    read the hot slopes 1.5 to 3.6 % below a 25-level curve at tt. The bench now places levels 0.04 V
    either side of each lock, and the slopes agree within 1 %.
+
+Set-up that needed the lock beside the clone
+   ``make build`` copied the locked limits from the folder beside the clone before anything else, so the
+   README's set-up failed in a clone with nothing beside it. The committed copy of the locked files now
+   serves, ``signoff run`` compares it with the lock, and the copy is refreshed only by ``make lock``,
+   which is not part of ``build`` or of CI.
