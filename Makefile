@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_27C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps lock test loop loop-whole osc model drift drift-vmid start point-accuracy signoff plots clean
+.PHONY: all build deps lock test loop loop-whole osc model drift drift-vmid start bias point-accuracy signoff plots clean
 
 all: build
 
@@ -51,6 +51,10 @@ drift-vmid:
 
 start:
 	signoff sim signoff/osc_core.toml start --corner $(CORNER)
+
+# the bias block from enable with the core's loads, and at tt the noise of VB_TEMP and the taps
+bias:
+	signoff sim signoff/giatank.toml bias --corner $(CORNER)
 
 plots:
 	mkdir -p build

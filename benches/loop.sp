@@ -26,6 +26,9 @@ rsel1 sels sel1 1k
 rhold sels hold 1k
 ven ens 0 {vdd}
 ren ens en 1k
+* the start step is over: the deck starts from the operating point with the bias settled
+vstart starts 0 0
+rstart starts start 1k
 
 * the pump runs from the start with both switches off, so its replica loop has settled
 * before the detector is enabled between two divider edges
@@ -38,7 +41,7 @@ rfen fens pfd_en 1k
 .include ref_source.inc
 rref refs ref 50
 
-xpll ref en pfd_en pump_en band0 band1 band2 band3 trim0 trim1 trim2 sel0 sel1 hold
+xpll ref en start pfd_en pump_en band0 band1 band2 band3 trim0 trim1 trim2 sel0 sel1 hold
 + clkp clkn p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 lockwin vctrl tp tn vdd vss pll
 
 * sampler input and counter clock loads

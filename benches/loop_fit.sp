@@ -21,6 +21,9 @@ rsel1 sels sel1 1k
 rhold sels hold 1k
 ven ens 0 {vdd}
 ren ens en 1k
+* the start step is over: the deck starts from the operating point with the bias settled
+vstart starts 0 0
+rstart starts start 1k
 vpen pens 0 {vdd}
 rpen pens pump_en 1k
 vfen fens 0 pulse(0 {vdd} {t_en} 100p 100p 1 2)
@@ -29,7 +32,7 @@ rfen fens pfd_en 1k
 rref refs ref 50
 
 * bias, detector, pump, filter and hold on transistors
-xbias en nbias iunit vbv0 vbv1 vbv2 vbtemp vdd vss bias
+xbias en start nbias iunit vbv0 vbv1 vbv2 vbtemp vdd vss bias
 xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpfd ref fb pfd_en up dn upb dnb lockwin vdd vss pfd
 xcp up dn upb dnb band2 band3 trim0 trim1 trim2 iunit_cp pump_out pump_en vdd vss cp

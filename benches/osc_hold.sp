@@ -10,6 +10,9 @@ Vload vdd_load 0 {vdd}
 * logic levels through the cells' output impedance
 Vben ensrc 0 {vdd}
 Ren ensrc en 1k
+* the start step is over: the deck starts from the operating point with the bias settled
+Vstart startsrc 0 0
+Rstart startsrc start 1k
 Vb0 b0src 0 {bit0*vdd}
 Rb0 b0src band0 1k
 Vb1 b1src 0 {bit1*vdd}
@@ -30,7 +33,7 @@ Xhold vctrl sel0 sel1 hold vdd_core 0 hold
 Xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
 * oscillator, coil and bias
-Xbias en nbias iunit vb_var0 vb_var1 vb_var2 vb_temp vdd_core 0 bias
+Xbias en start nbias iunit vb_var0 vb_var1 vb_var2 vb_temp vdd_core 0 bias
 Xosc tp tn vctrl vb_var0 vb_var1 vb_var2 vb_temp band0 band1 band2 band3 nbias en vdd_core 0 osc_core
 Xcoil tp tn vdd_core coil
 

@@ -55,6 +55,36 @@ The model's tuning table is a not-a-knot cubic spline through the points. Its sl
 within 3 % of the true slope for a varactor whose C–V is a tanh of 0.3 V width or wider, which is
 sharper than any band of this oscillator. Three points alone (the holds) miss it by more than 7 %.
 
+Bias block from enable
+----------------------
+
+``benches/stage_bias.py`` runs ``benches/bias.sp``: the bias block with the real oscillator core and
+coil on its taps and VB_TEMP (couplers, varactor gates, temperature varactors, the bank's tcomp feeds,
+band 15 so that every tcomp capacitor is grounded), VCTRL held at V_mid and the pump's input diode on
+IUNIT. The core's own EN is tied low, so its tail stays off and the tank does not oscillate, which keeps
+the 3 us transient near one CPU-second; its loads on the bias nodes are the same. EN rises at t = 0
+through 1 kOhm and START is high until 1.0 us. The settled level of each node is the operating point of
+the same deck with EN high and START low, and each node's settling time is the last time it lies more
+than 5 mV from it (a node still outside at 3 us fails the bench). ``bias_settle_us`` is the slowest of
+the three taps and VB_TEMP; NBIAS is printed for information, as are the levels and the corner of
+VB_TEMP's filter from an AC sweep into its raw node. At tt a second deck runs .noise (default solver) of
+VB_TEMP and each tap and prints their densities at 100 kHz and 1 MHz. A run takes 1.2 to 1.4
+CPU-seconds a corner, and 0.6 more at tt for the noise.
+
+A variant with the core enabled and oscillating (band 8, tt, kicked at 150 ns, 1.5 us at a maximum
+step of 8.3 ps, 170 CPU-seconds, outside the bench) was compared with the same deck with the core held
+off. Averaged over 50 ns, the taps stayed within 0.25 mV of the still run from 0.9 us on. VB_TEMP was
+0.45 mV lower at 0.975 us and 0.8 mV lower at 1.45 us, still falling by about 0.9 mV a microsecond: the
+running tank draws some 20 nA out of VB_TEMP through the temperature varactors and the tcomp feeds, and
+VB_TEMP now meets it with about 360 kOhm and 10 us where the old block had 101 kOhm and 0.3 us, so it
+should come to rest some 8 mV below its operating point (about 2 mV for the old block). VB_TEMP also
+carries the tank's second harmonic, 14 mV peak to peak on its 3.2 pF, as before.
+
+``benches/bias_op.py`` prints the block's operating point with the core's loads (EN high) at the five
+corners, and compares it with a saved table (``--save``, ``--against``): every level within 1 mV and
+IUNIT within 0.2 %. It was the check that the repairs of R28 and R29 left the levels that every other row
+was met with.
+
 VCTRL node capacitance
 ----------------------
 

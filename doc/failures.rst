@@ -82,6 +82,37 @@ Tuning points on the wrong bias state
    point. The node-capacitance deck had the same fault, and at ff_m40C_1v89 its third level started from
    1.78 V of VCTRL.
 
+Varactor taps and VB_TEMP still moving after the start step (R28)
+   The taps hung from a 2 uA string (VB_VAR0 behind about 280 kOhm) into about 8 pF each, and VB_TEMP
+   was five times the temperature loop's current into 101 kOhm with 3.2 pF and the core's load. From
+   enable, the bias bench (``benches/bias.sp``, run to 20 us on the landed block) read VB_VAR0 744 mV
+   low at 1 us at tt and within 5 mV only after 14.8 us (19.6 us at ff_125C_1v71), VB_VAR1 after 12.1
+   us, VB_TEMP after 3.1 us (106 mV low at 1 us; 4.5 us and 270 mV at ff_125C_1v71). A string scaled up
+   20 to 30 times settles in time but costs 1 to 1.4 mA for good (the mid ladder carries 38 uA of each
+   copy), raises VB_VAR0's noise at 1 MHz from 28 to 95 nV/rtHz, and lowers the taps' impedance under
+   the running tank. Scaling by wider fingers instead of copies moved VB_VAR0 by up to 9.6 mV at the ss
+   and ff corners, because the kit's corner shift of vth follows each instance's width. The block now
+   keeps its own string and loop unchanged and adds, for the start step only (START high), scaled
+   replicas: 32 copies of the string, its mid ladder, sink and sink reference, linked to VB_VAR0 and
+   VB_VAR1, and 80 copies of the temperature loop, linked to its raw node. Each replica is one instance
+   with m=N of the original devices, so its levels are the block's own and the links carry no current
+   once settled. ``python3 benches/stage_bias.py`` now reads 0.85 us at tt (VB_TEMP) and 0.64 to 0.74
+   us at the other corners (``signoff sim signoff/giatank.toml bias --corner ...``), with every
+   operating-point level within 0.71 mV and IUNIT within 0.013 % of the old (``benches/bias_op.py``).
+   The replicas draw about 2.5 mA during the step and nothing after it.
+
+VB_TEMP noise on the tank (R29)
+   VB_TEMP carried 724 nV/rtHz at 100 kHz and 152 nV/rtHz at 1 MHz at tt (the bias bench's .noise),
+   the temperature loop's noise into 101 kOhm. It now reaches VB_TEMP through 260 kOhm of
+   res_xhigh_po into 27 pF, a corner of 20 kHz at tt and 26 kHz at the cold corners with the core's
+   load, and reads 113 and 18 nV/rtHz. The filter carries only the core's junction leakage, about 3 nA
+   at 125 C, which is what holds the resistor to 260 kOhm (VB_TEMP 0.7 mV lower there). With the whole
+   capacitor on VB_TEMP, a 10 ns tuning point of band 8 read 0.45 MHz low at every level, since the
+   starting tank pumps charge into VB_TEMP through the temperature varactors' channels and 27 pF
+   held it where 3.2 pF had let it move; VB_TEMP keeps its 3.2 pF and the rest sits behind 10 kOhm,
+   and the point then reads within 0.04 MHz of the old block. A transmission gate joins the raw node
+   to the capacitor during the start step.
+
 Dividers
 --------
 
