@@ -1,5 +1,5 @@
 """The bias block from enable with its real loads: each tap's and VB_TEMP's time to stay within
-5 mV of its settled level (R28), and at tt the noise densities of VB_TEMP and the taps (R29)."""
+5 mV of its settled level, and at tt the noise densities of VB_TEMP and the taps."""
 
 import argparse
 import re

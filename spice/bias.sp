@@ -3,7 +3,7 @@
 xminvp enable_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xminvn enable_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 
-* start step (R28): boost is high while EN and START are both high. The replicas below run only
+* start step: boost is high while EN and START are both high. The replicas below run only
 * then, scaled copies of the tap string and of the temperature loop whose levels are the block's
 * own, so they bring the taps and VB_TEMP to their levels within the step and the block's own
 * string and loop, unchanged, hold them after it (about 2 ma more during the step, none after).
@@ -63,7 +63,7 @@ xmtoffn tdiode enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 xmtemp traw tmirror VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ five units
 xrtemp traw VSS VSS sky130_fd_pr__res_high_po w=0.35 l=103.8 $ ratio to the loop resistor sets the slope
 
-* VB_TEMP filter (R29): a series poly resistor into a MIM capacitor, a corner of about 20 kHz at tt
+* VB_TEMP filter: a series poly resistor into a MIM capacitor, a corner of about 20 kHz at tt
 * and 27 kHz at the cold corners with the core's load on VB_TEMP. It carries no DC but the core's
 * junction leakage, about 3 nA at 125 C, which holds the resistor to about 260 kOhm (0.7 mV).
 * The tank pumps charge into VB_TEMP through the temperature varactors' channels as it starts, and
@@ -77,7 +77,7 @@ xcfilt tcap VSS sky130_fd_pr__cap_mim_m3_1 w=109 l=109 $ the rest of the filter 
 xmfshn traw boost tcap VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ filter short, onto the capacitor
 xmfshp traw boost_n tcap VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ filter short, onto the capacitor
 
-* start-step replica of the temperature loop and its raw level (R28): 80 copies of every device
+* start-step replica of the temperature loop and its raw level: 80 copies of every device
 * above, run by the late copy of boost and linked to the raw node while boost is high. Each copy
 * carries the loop's own current densities, so its raw level is the raw level itself and the link
 * carries no current once settled; at 81 times the current the raw node charges the filter
@@ -130,7 +130,7 @@ xmmidsw mid_top enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58
 xrmidtop mid_top vmid VSS sky130_fd_pr__res_high_po w=0.35 l=25.3 $ mid ladder, upper
 xrmidbot vmid VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.7 $ mid ladder, lower
 
-* start-step replica of the tap string and its mid ladder (R28): 32 copies of every device of the
+* start-step replica of the tap string and its mid ladder: 32 copies of every device of the
 * string, its sink and the sink's reference, run by the late copy of boost and linked to VB_VAR0 and
 * VB_VAR1 while boost is high. Every copy carries the string's own current densities, so its taps
 * sit at the taps' own levels and the links carry no current once settled; the taps then charge at
