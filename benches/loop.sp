@@ -26,6 +26,9 @@ rsel1 sels sel1 1k
 rhold sels hold 1k
 ven ens 0 {vdd}
 ren ens en 1k
+* the start step is over: the deck starts from the operating point with the bias settled
+vstart starts 0 0
+rstart starts start 1k
 
 * the pump runs from the start with both switches off, so its replica loop has settled
 * before the detector is enabled between two divider edges
@@ -38,7 +41,7 @@ rfen fens pfd_en 1k
 .include ref_source.inc
 rref refs ref 50
 
-xpll ref en pfd_en pump_en band0 band1 band2 band3 trim0 trim1 trim2 sel0 sel1 hold
+xpll ref en start pfd_en pump_en band0 band1 band2 band3 trim0 trim1 trim2 sel0 sel1 hold
 + clkp clkn p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 lockwin vctrl tp tn vdd vss pll
 
 * sampler input and counter clock loads
@@ -56,6 +59,20 @@ xload9 p9 vss vss vdd vdd nc9 sky130_fd_sc_hd__clkinv_1
 xload10 p10 vss vss vdd vdd nc10 sky130_fd_sc_hd__clkinv_1
 xload11 p11 vss vss vdd vdd nc11 sky130_fd_sc_hd__clkinv_1
 xload0 p0 vss vss vdd vdd nc0 sky130_fd_sc_hd__clkinv_1
+
+* each phase's route to the logic, 125 um at 0.2 fF/um
+Croute0 p0 vss 25f
+Croute1 p1 vss 25f
+Croute2 p2 vss 25f
+Croute3 p3 vss 25f
+Croute4 p4 vss 25f
+Croute5 p5 vss 25f
+Croute6 p6 vss 25f
+Croute7 p7 vss 25f
+Croute8 p8 vss 25f
+Croute9 p9 vss 25f
+Croute10 p10 vss 25f
+Croute11 p11 vss 25f
 
 * preset of the control voltage: the bench holds VCTRL at v_start through 100 ohm and lets go
 * over 1 ns at t_release, before the detector is enabled. The operating point then has the
