@@ -35,7 +35,7 @@ model:
 loop-whole:
 	$(PYTHON) benches/corner.py loop_whole --corner $(CORNER)
 
-# the held tank's creep after its kick, node by node, at band 7 (about 7 CPU-minutes at tt)
+# the held tank's creep after its kick, node by node, at band 7 (7 to 9 CPU-minutes at tt)
 creep-probe:
 	$(PYTHON) benches/creep_probe.py --corner $(CORNER)
 

@@ -51,8 +51,8 @@ PLAIN = Start(RELEASE, FREQ_WINDOW, ENABLE_AFTER, PRERUN_STOP)
 # the whole run holds the slow nodes until the varactor gates (10 kOhm) and the temperature
 # compensation gates (91 kOhm) have followed them, then starts 45 ns later than the ten cycles
 SETTLED = Start(60e-9, (65e-9, 77e-9), 80e-9, 92e-9, holds=True)
-# VB_TEMP settles about 1 mV under its operating point once the tank swings, through its 100 kOhm
-# over microseconds; a tie's current after the compensation gates have followed it finds the level
+# VB_TEMP settles a few millivolts under its operating point once the tank swings, over microseconds;
+# a tie's current, once the compensation gates have followed the tie, finds that level
 TEMP_NODE = "vb_temp"
 TEMP_TIE_STOP = 300e-9
 TEMP_TIE_WINDOW = (220e-9, 300e-9)

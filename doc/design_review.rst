@@ -272,7 +272,7 @@ figures for each covering run are in the README's results table, from the sign-o
        17.8 % where the ten-cycle form read 16.9 % and 30.3 %, with a tail of 5 to 10 ps at tt.
      - the model unproven against the whole loop
      - The tail was the held tank's creep after its kick, from the tail mirror's filtered gate
-       (about 100 ns) and VB_TEMP (about 0.7 µs, settling 1.5 mV under its operating point). The
+       (about 100 ns) and VB_TEMP (microseconds, settling a few millivolts under its operating point). The
        whole run now holds those nodes through the bench until 60 ns, enables the detector after
        80 ns, and its model takes the remaining creep. The creep itself stays in the circuit.
      - ``make creep-probe`` at tt (``doc/attempts/step_response_6.rst``); the whole run with the

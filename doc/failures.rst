@@ -295,7 +295,10 @@ Whole run started on a creeping tank
    within 33 kHz (``doc/attempts/step_response_6.rst``, runs of ``benches/creep_probe.py``, schematic).
    The whole run now holds these nodes through the bench until 60 ns, VB_TEMP at its level under the
    swing, and enables the detector after 80 ns. The model takes the remaining creep as in the ten
-   cycles. The circuit itself still creeps this way after every start (partly open). The tail filter's
+   cycles. With the bias block's start step and VB_TEMP filter (START low in the decks), VB_TEMP
+   jumps half as far and then heads, over microseconds, for a level 3.7 mV under its operating point.
+   The tail mirror's part is unchanged, and the plain start still rises by about 120 kHz. The circuit
+   itself still creeps this way after every start (partly open). The tail filter's
    recovery and VB_TEMP's settling are to be brought inside the start step, before the loop closes.
 
 Loop model

@@ -12,8 +12,8 @@ Start
 
 The whole run starts from a settled tank. The ten cycles of the loop bench do not, and their model
 takes the held tank's creep instead. After the kick, the tail mirror's filtered gate recovers over
-about 100 ns and VB_TEMP over about 0.7 µs, to a level 1.5 mV under its operating point at tt. The tank
-then moves by 136 kHz and by −217 kHz (``doc/attempts/step_response_6.rst``). The loop deck therefore
+about 100 ns and VB_TEMP over microseconds, to a level a few millivolts under its operating point
+(``doc/attempts/step_response_6.rst``). Both move the tank by more than 100 kHz. The loop deck therefore
 differs from the ten cycles' start as follows.
 
 .. list-table::
@@ -47,8 +47,9 @@ differs from the ten cycles' start as follows.
 
 The holds and the later enable add about 6 CPU-minutes at tt. The two tie runs take about
 60 CPU-seconds each, and each pre-run and the settling run take 45 ns more. At tt, the held tank with
-this start fell by 64 kHz over the 1.2 µs after the release. With the plain start it rose by 136 kHz and
-then fell by 130 kHz (``make creep-probe``, with and without ``--settled``, schematic, commit dd79b62).
+this start fell by 48 kHz over the 1.2 µs after the release. With the plain start it rose by 123 kHz over
+its first 500 ns and was still moving at 1.3 µs (``make creep-probe``, with and without ``--settled``,
+schematic, commit ebb374b, which carries the bias block's start step).
 
 CPU time
 --------

@@ -1,5 +1,5 @@
 step_response, sixth attempt: the held tank's creep taken apart node by node
-==========================================================================
+============================================================================
 
 What was tried
 --------------
@@ -19,20 +19,21 @@ its movement from the 30 to 40 ns window times its df/dV. The share of the tail 
 Figures and runs
 ----------------
 
-All figures are from the schematic at tt_27C_1v80 on commit dd79b62. The first two tables come from
+All figures are from the schematic at tt_27C_1v80, on the design of commit dd79b62 with the probe of
+commit 6445ed1. The first two tables come from
 ``python3 benches/creep_probe.py`` (the held run took 220 CPU-seconds and each forced run 11 seconds).
 
-===================  ==========  ===============================  ======================
-Node                 df/dV       movement, 30–40 to 1200–1300 ns  share at 1200–1300 ns
-===================  ==========  ===============================  ======================
-gate_tail less NBIAS 30.0 MHz/V  +12.8 mV                         +383 kHz
-VB_TEMP              92.6 MHz/V  −4.84 mV                         −448 kHz
-VB_VAR2              −97.9 MHz/V +0.81 mV                         −79 kHz
-NBIAS                45.0 MHz/V  +0.99 mV                         +44 kHz
-VCTRL (floating)     51.4 MHz/V  −0.16 mV                         −8 kHz
-VB_VAR1              −17.8 MHz/V −0.43 mV                         +8 kHz
-VB_VAR0              −11.1 MHz/V −0.20 mV                         +2 kHz
-===================  ==========  ===============================  ======================
+======================  ============  ===============================  ======================
+Node                    df/dV         movement, 30–40 to 1200–1300 ns  share at 1200–1300 ns
+======================  ============  ===============================  ======================
+gate_tail less NBIAS    30.0 MHz/V    +12.8 mV                         +383 kHz
+VB_TEMP                 92.6 MHz/V    −4.84 mV                         −448 kHz
+VB_VAR2                 −97.9 MHz/V   +0.81 mV                         −79 kHz
+NBIAS                   45.0 MHz/V    +0.99 mV                         +44 kHz
+VCTRL (floating)        51.4 MHz/V    −0.16 mV                         −8 kHz
+VB_VAR1                 −17.8 MHz/V   −0.43 mV                         +8 kHz
+VB_VAR0                 −11.1 MHz/V   −0.20 mV                         +2 kHz
+======================  ============  ===============================  ======================
 
 ==============  ============  ==============  ===========
 Window (ns)     Measured      Sum of shares   Remainder
@@ -51,7 +52,7 @@ creep:
 - The tail node's mean rises from 0.81 V to 1.02 V as the tank starts. Through the tail devices'
   gate-drain capacitance this pulls gate_tail 18 mV under NBIAS within 3 ns, and it recovers through the
   tail filter with a time constant near 100 ns. The tail current (core supply +96 µA of 4.60 mA) and
-  the amplitude (+11.7 mV of 519 mV mean |tp−tn|) rise with it, and the amplitude loop's gate_sw falls
+  the amplitude (+11.7 mV of 519 mV mean absolute differential swing) rise with it, and the amplitude loop's gate_sw falls
   by 16.8 mV but trims only part of it. That is the rise.
 - VB_TEMP rises about 4.5 mV within 3 ns of the kick, as the mean capacitance of the temperature and bank
   compensation varactors moves with the swing. It then falls through its 101 kOhm with a time constant
@@ -92,6 +93,35 @@ holds released at 15 ns and the detector off for 400 ns (322 CPU-seconds). It cr
 far as the held tank with the same holds (−71 against −85 kHz at 100 to 150 ns, −133 against −166 kHz
 at 350 to 400 ns, both from the 20 to 32 ns window). It drew a steady 9.23 mA from 40 ns on, where the
 whole run's current rose from 9.08 to 9.29 mA.
+
+With the bias block's start step
+--------------------------------
+
+The bias block then gained its start step and a 20 kHz filter on VB_TEMP (260 kOhm into 27 pF, the 27 pF
+behind 10 kOhm). The decks hold START low, as after the step. The same probe on commit ebb374b
+(``python3 benches/creep_probe.py``, 308 CPU-seconds and 15 seconds a forced run, and ``--settled
+--no-forced``) reads as follows.
+
+=========================================  ==============================  ==============================
+Figure                                     before (dd79b62)                with the start step (ebb374b)
+=========================================  ==============================  ==============================
+VB_TEMP's jump at the kick                 +4.3 mV                         +2.2 mV
+VB_TEMP, 30–40 to 1200–1300 ns             −4.84 mV                        −2.18 mV
+VB_TEMP's tie level under the swing        889.1 mV (op 890.2 mV)          886.5 mV (op 890.2 mV)
+share of gate_tail at 1200–1300 ns         +383 kHz                        +377 kHz
+share of VB_TEMP at 1200–1300 ns           −448 kHz                        −202 kHz
+share of VB_VAR2 at 1200–1300 ns           −79 kHz                         −84 kHz
+plain start, frequency from 30–40 ns       +136 kHz, then −130 kHz         +123 kHz by 500 ns, +90 kHz
+plain start, creep's share                 34.1 %                          12.5 %
+settled start, frequency after release     −64 kHz                         −48 kHz
+settled start, creep's share               3.4 %                           1.9 %
+=========================================  ==============================  ==============================
+
+The filter halves VB_TEMP's jump and slows its recovery, so VB_TEMP's share within the run falls from
+−448 to −202 kHz. VB_TEMP now heads for a level 3.7 mV under its operating point through the filter's
+260 kOhm, and it is still falling by about 0.05 mV every 100 ns at 1.3 µs. The tail mirror's part is
+unchanged, so the plain start still rises by about 120 kHz over its first 400 ns. The remainder of the
+node shares reaches 46 kHz, from the compensation gates, which lag VB_TEMP.
 
 What it showed
 --------------

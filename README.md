@@ -97,7 +97,7 @@ The whole-transistor settling run is `make loop-whole CORNER=...`; its recorded 
 block's varactor and temperature outputs until 60 ns, VB_TEMP at its level under the swing, and enables
 the detector after 80 ns. The model takes the held tank's remaining creep, as for the ten cycles.
 `make creep-probe CORNER=...` measures the held tank's creep after the kick and each slow node's share of
-it (about 7 CPU-minutes at tt).
+it (7 to 9 CPU-minutes at tt).
 
 ## Use
 
