@@ -42,8 +42,9 @@ signoff:
 point-accuracy:
 	$(PYTHON) benches/point_accuracy.py --corner $(CORNER)
 
+# the drift rows are the model bench's; drift.py alone simulates both ends of the junction range
 drift:
-	signoff sim signoff/giatank.toml drift --corner $(CORNER)
+	signoff sim signoff/giatank.toml model --corner $(CORNER)
 
 # f at V_mid of bands 0, 7 and 15 at both ends of the junction range
 drift-vmid:

@@ -1,6 +1,6 @@
 """Command bench: block benches, the loop model and the closed loop at one corner.
 
-    python3 benches/corner.py osc|blocks|model|loop [--corner NAME]
+    python3 benches/corner.py osc|model|loop|loop_whole [--corner NAME]
 
 Inside signoff the corner comes from $SIGNOFF_CORNER; every figure is printed as
 'name = number'. Any failed simulation or measurement exits non-zero.
@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import measure, stage_div, stage_loop, stage_osc, stage_pump  # noqa: E402
+from benches import drift, measure, stage_div, stage_loop, stage_osc, stage_pump  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 from benches.ngrun import Corner, SimulationError  # noqa: E402
 from model import calibration, pll  # noqa: E402
@@ -220,7 +220,24 @@ def run_model(corner, osc, div, pump):
     say("bw_min_mhz", worst["fc_min"] / 1e6)
     say("bw_max_mhz", worst["fc_max"] / 1e6)
     say("pm_min_deg", worst["pm_min"])
-    return band, trims
+    return ratios
+
+
+def drift_inputs(corner, osc, div, pump, ratios):
+    """The model bench's own figures at its temperature that the drift cases read."""
+    bands = set(drift.BANDS) | {drift.neighbour(band) for band in drift.BANDS}
+    return {"temp": drift.shared_temperature(corner.temp), "taps": pump["hold_v"],
+            "network": {key: pump[key] for key in ("r1_ohm", "c1_f", "c2_f")},
+            "tables": {band: osc["bands"][band] for band in bands}, "sweeps": pump["sweeps"],
+            "unit": pump["unit_a"], "cnodes": {name: osc["cnode_f"][f"v{name}"] for name in stage_pump.HOLDS},
+            "rise": div["rise_p0_s"], "static_offset": pump["static_offset_s"], "ratios": ratios}
+
+
+def run_drift(corner, osc, div, pump, ratios):
+    """The drift cases, reading this corner's end of the junction range from the model's runs."""
+    shared = drift_inputs(corner, osc, div, pump, ratios) if drift.shared_temperature(corner.temp) is not None \
+        else None
+    drift.run(corner, shared, lambda name, value: say(f"drift_{name}", value))
 
 
 def cycles_to_settle(params, v_lock, start, limit=1e-12, margin=20, longest=200):
@@ -413,7 +430,8 @@ def main():
         if args.stage == "model":
             osc = run_tables(corner)
             div, pump = run_blocks(corner)
-            run_model(corner, osc, div, pump)
+            ratios = run_model(corner, osc, div, pump)
+            run_drift(corner, osc, div, pump, ratios)
             return 0
         div, pump, osc, band, trims = loop_blocks(corner)
         say("band", band)

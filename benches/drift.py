@@ -7,12 +7,14 @@ half a band step either side of the band's V_mid frequency, and run at 125 C; th
 The loop keeps the band and trim code chosen cold, so it locks where the hot tuning curve
 reaches the same target, with the hot pump and the local hot slope.
 
-Each band is first run at the three holds, which is all that calibration reads. Levels are
-then added 0.04 V either side of each lock that the three points predict, so that the lock
-and its slope come from close points of the curve. The pump is swept only at the codes that
-calibration chose, and the node capacitance is taken at V_lo, where it is largest. The pump's
-DC currents are scaled by its charge gain in the loop, as in the model bench, from open-loop
-probes at the three holds at the running temperature.
+The model bench runs these cases after its own figures (run), and at a corner whose own
+temperature is one end of the range it reads that end from its own runs. Alone, this script
+simulates both ends. A simulated end runs each band at the three holds, which is all that
+calibration reads. Levels are then added 0.04 V either side of each lock that the table
+predicts, so that the lock and its slope come from close points of the curve. The pump is swept
+only at the codes that calibration chose. The pump's DC currents are scaled by its charge gain
+in the loop from open-loop probes at the three holds, as in the model bench: each probe starts at
+the detector's static offset and carries the node capacitance at its own hold.
 """
 
 import argparse
@@ -39,8 +41,6 @@ HOLDS = stage_pump.HOLDS
 FREF = 100e6
 N = 24
 HALF = 0.04
-CNODE_SETTLE, CNODE_WINDOW, CNODE_STEP = 20e-9, 50e-9, 0.1
-PROBE_GUESS = 0.0
 
 
 class Case(NamedTuple):
@@ -171,12 +171,6 @@ def run_points(corner, band, levels, name):
     return {"v": [v for v, _ in pairs], "f_hz": [f for _, f in pairs]}
 
 
-def run_cnode(corner, level):
-    """The oscillator's share of the VCTRL node at V_lo, band 8."""
-    return stage_osc.node_capacitance(corner, {"vlo": level}, band=8, step=CNODE_STEP,
-                                      tsettle=CNODE_SETTLE, twin=CNODE_WINDOW)["vlo"]
-
-
 def loop_at(table, pump, code, ratios, network, cnode_f, target):
     """Loop parameters for the running temperature, tuned so that the target is the lock, with
     the pump's charge gain in the loop."""
@@ -190,29 +184,101 @@ def loop_at(table, pump, code, ratios, network, cnode_f, target):
     return stage_pump.with_charge_gain(params, points, ratios)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner")
-    parser.add_argument("--dir")
-    parser.add_argument("--json", help="also write every case and its loop parameters here")
-    args = parser.parse_args(argv)
-    base = Corner(args.corner, args.dir)
-    corners = {temp: Corner(args.corner, Path(base.workdir) / f"t{temp}", temp=temp) for temp in TEMPS}
+SHARED = ("temp", "taps", "network", "tables", "sweeps", "unit", "cnodes", "rise", "static_offset",
+          "ratios")
+
+
+def shared_inputs(shared):
+    """The model bench's own figures at its temperature, checked to hold all that the cases read."""
+    missing = [key for key in SHARED if key not in shared]
+    if missing:
+        raise MeasureError(f"drift: the model bench's figures lack {', '.join(missing)}")
+    if shared["temp"] not in TEMPS:
+        raise MeasureError(f"drift: the model bench ran at {shared['temp']} C, not at either end")
+    bands = set(BANDS) | {neighbour(band) for band in BANDS}
+    absent = sorted(bands - set(shared["tables"]))
+    if absent:
+        raise MeasureError(f"drift: the model bench's tables lack bands {absent}")
+    for group in ("taps", "cnodes"):
+        if set(shared[group]) != set(HOLDS):
+            raise MeasureError(f"drift: the model bench's {group} are not the three holds")
+    if len(shared["ratios"]) != len(HOLDS):
+        raise MeasureError("drift: the model bench's charge gain ratios are not the three holds")
+    return shared
+
+
+def shared_temperature(temp):
+    """The end of the junction range that a bench at temp runs anyway, or None."""
+    found = [each for each in TEMPS if abs(float(temp) - each) < 1e-6]
+    return found[0] if found else None
+
+
+def largest_node(cnodes):
+    """The largest of the oscillator's shares of the VCTRL node, which the model adds to C2."""
+    values = list(cnodes.values())
+    if not values or not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasureError(f"largest_node: node capacitances {values}")
+    return max(values)
+
+
+def simulated_holds(corner, v_mid):
+    """Held levels, filter, and the bands at the three holds with their neighbours at V_mid."""
+    taps, network = stage_pump.run_hold(corner)
+    levels = [taps[name] for name in HOLDS]
+    tables, neighbours = {}, {}
+    for band in BANDS:
+        tables[band] = run_points(corner, band, levels, f"osc_band{band:02d}_holds")
+        other = run_points(corner, neighbour(band), [v_mid], f"osc_band{neighbour(band):02d}_mid")
+        neighbours[band] = other["f_hz"][0]
+    return taps, network, tables, neighbours
+
+
+def simulated_pump(corner, taps, codes, cnodes):
+    """The pump at its codes, the detector's static offset, P0's rise and the charge gain ratios."""
+    unit = stage_pump.unit_current(corner)
+    pump = stage_pump.at_unit_current(stage_pump.pump_at_codes(corner, codes | {stage_pump.PFD_CODE}, taps), unit)
+    design = float(np.mean([pump[key][stage_pump.PFD_CODE][1] for key in ("icp_up_a", "icp_dn_a")]))
+    offset = stage_pump.detector_timing(corner, design)["static_offset_s"]
+    rise = stage_div.run(corner, full=False)["rise_p0_s"]
+    ratios = stage_pump.charge_gains(corner, pump, cnodes, offset, rise)
+    return pump, unit, offset, rise, ratios
+
+
+def run(base, shared=None, say=None):
+    """Every case at the corner's process and supply; returns the four figures and the cases.
+
+    Where the corner's own temperature is one end of the junction range and shared holds the
+    model bench's figures there, that end reads them and simulates only the extra levels near
+    each lock. Every figure is printed through say, named with a leading drift_.
+    """
+    say = say or (lambda name, value: print(f"drift_{name} = {value:.6g}", flush=True))
     v_mid = stage_osc.hold_levels(base.vdd)["mid"]
+    own = shared_temperature(base.temp) if shared is not None else None
+    if own is not None:
+        shared = shared_inputs(shared)
+        if shared["temp"] != own:
+            raise MeasureError(f"drift: the model bench's figures are for {shared['temp']} C, "
+                               f"the corner runs at {base.temp:g} C")
+    corners = {temp: base if temp == own else Corner(base.name, Path(base.workdir) / f"t{temp}", temp=temp)
+               for temp in TEMPS}
     try:
-        # the holds, the filter and three points a band at each temperature
+        # the holds, the filter and the bands with their neighbours at each temperature
         taps, networks, tables, steps = {}, {}, {}, {}
         for temp, corner in corners.items():
-            taps[temp], networks[temp] = stage_pump.run_hold(corner)
-            levels = [taps[temp][name] for name in HOLDS]
-            tables[temp], steps[temp] = {}, {}
+            if temp == own:
+                taps[temp] = shared["taps"]
+                networks[temp] = shared["network"]
+                tables[temp] = {band: shared["tables"][band] for band in BANDS}
+                nearby = {band: frequency_at(shared["tables"][neighbour(band)]["v"],
+                                             shared["tables"][neighbour(band)]["f_hz"], v_mid)
+                          for band in BANDS}
+            else:
+                taps[temp], networks[temp], tables[temp], nearby = simulated_holds(corner, v_mid)
+            steps[temp] = {}
             for band in BANDS:
-                table = run_points(corner, band, levels, f"osc_band{band:02d}_holds")
-                other = run_points(corner, neighbour(band), [v_mid], f"osc_band{neighbour(band):02d}_mid")
-                tables[temp][band] = table
-                steps[temp][band] = band_step(frequency_at(table["v"], table["f_hz"], v_mid), other["f_hz"][0])
-            for band in BANDS:
-                print(f"step_band{band}_t{temp}_mhz = {steps[temp][band] / 1e6:.6g}")
+                table = tables[temp][band]
+                steps[temp][band] = band_step(frequency_at(table["v"], table["f_hz"], v_mid), nearby[band])
+                say(f"step_band{band}_t{temp}_mhz", steps[temp][band] / 1e6)
 
         # trim codes from the calibrating temperature's counts
         trims = {}
@@ -222,7 +288,7 @@ def main(argv=None):
                 f_lo, f_hi = (frequency_at(table["v"], table["f_hz"], taps[temp][name]) for name in ("lo", "hi"))
                 trims[(band, temp)], _ = calibration.trim(f_lo, f_hi, band)
 
-        # levels either side of each lock that the holds predict, and again for any lock that the
+        # levels either side of each lock that the tables predict, and again for any lock that the
         # new levels moved out of its bracket
         for attempt in (1, 2):
             estimates = cases(tables, steps, v_mid)
@@ -239,57 +305,73 @@ def main(argv=None):
                 break
 
         # the pump at the chosen codes and the detector's design code, at the bias block's unit
-        # current; the node at V_lo; the pump's charge gain in the loop at the three holds
+        # current; the node at the three holds; the pump's charge gain in the loop at the three holds
         pumps, cnodes, ratios = {}, {}, {}
         for temp, corner in corners.items():
             codes = {(band >> 2, trims[(band, cold)]) for band in BANDS for cold in TEMPS if cold != temp}
-            unit = stage_pump.unit_current(corner)
-            print(f"unit_current_t{temp}_ua = {unit * 1e6:.6g}")
-            pump = stage_pump.pump_at_codes(corner, codes | {stage_pump.PFD_CODE}, taps[temp])
-            pumps[temp] = stage_pump.at_unit_current(pump, unit)
-            cnodes[temp] = run_cnode(corner, taps[temp]["lo"])
-            print(f"cnode_vlo_t{temp}_pf = {cnodes[temp] * 1e12:.6g}")
-            # the probes take V_lo's node at every hold, as the model below does, and start at zero
-            # error, since the detector's timing deck that gives the static offset is not run here
-            rise = stage_div.run(corner, full=False)["rise_p0_s"]
-            print(f"p0_rise_t{temp}_ps = {rise * 1e12:.6g}")
-            ratios[temp] = stage_pump.charge_gains(corner, pumps[temp], dict.fromkeys(HOLDS, cnodes[temp]),
-                                                   PROBE_GUESS, rise)
+            if temp == own:
+                unit = shared["unit"]
+                pump = stage_pump.pump_from_sweeps(shared["sweeps"], codes | {stage_pump.PFD_CODE}, taps[temp])
+                pumps[temp] = stage_pump.at_unit_current(pump, unit)
+                cnodes[temp] = shared["cnodes"]
+                offset, rise, ratios[temp] = shared["static_offset"], shared["rise"], list(shared["ratios"])
+            else:
+                holds = stage_osc.hold_levels(corner.vdd)
+                found = stage_osc.node_capacitance(corner, {f"v{name}": holds[name] for name in HOLDS})
+                cnodes[temp] = {name: found[f"v{name}"] for name in HOLDS}
+                pumps[temp], unit, offset, rise, ratios[temp] = simulated_pump(corner, taps[temp], codes,
+                                                                               cnodes[temp])
+            say(f"unit_current_t{temp}_ua", unit * 1e6)
+            for name in HOLDS:
+                say(f"cnode_v{name}_t{temp}_pf", cnodes[temp][name] * 1e12)
+            say(f"static_offset_t{temp}_ps", offset * 1e12)
+            say(f"p0_rise_t{temp}_ps", rise * 1e12)
             for name, ratio in zip(HOLDS, ratios[temp]):
-                print(f"charge_gain_ratio_{name}_t{temp} = {ratio:.6g}")
+                say(f"charge_gain_ratio_{name}_t{temp}", ratio)
+            say(f"hold_mid_t{temp}_v", taps[temp]["mid"])
 
         results, record = [], []
         for case in cases(tables, steps, v_mid):
             trim = trims[(case.band, case.cold)]
             params = loop_at(tables[case.hot][case.band], pumps[case.hot], (case.band >> 2, trim),
-                             ratios[case.hot], networks[case.hot], cnodes[case.hot], case.target)
+                             ratios[case.hot], networks[case.hot], largest_node(cnodes[case.hot]), case.target)
             fc, pm = pll.open_loop(params, case.v_run)
             results.append((case, fc, pm))
             record.append(dict(case._asdict(), trim=trim, fc_hz=fc, pm_deg=pm, params={
                 key: np.asarray(getattr(params, key)).tolist() for key in
                 ("fref_hz", "v_table", "f_table", "icp_up_a", "icp_dn_a", "r1_ohm", "c1_f", "c2_f")}))
             name = f"band{case.band}_cal{'m40' if case.cold < 0 else case.cold}_{'low' if case.sign < 0 else 'high'}"
-            print(f"{name}_trim = {trim}")
-            print(f"{name}_vrun_v = {case.v_run:.6g}")
-            print(f"{name}_fc_mhz = {fc / 1e6:.6g}")
-            print(f"{name}_pm_deg = {pm:.6g}")
-        if args.json:
-            Path(args.json).write_text(json.dumps({"cases": record}, indent=1))
+            say(f"{name}_trim", trim)
+            say(f"{name}_vrun_v", case.v_run)
+            say(f"{name}_fc_mhz", fc / 1e6)
+            say(f"{name}_pm_deg", pm)
         offset, fc_min, fc_max, pm_min = worst(results, v_mid)
-        print(f"hold_mid_v = {taps[TEMPS[0]]['mid']:.6g}")
-        print(f"vctrl_offset_max_v = {offset:.6g}")
-        print(f"bw_min_mhz = {fc_min / 1e6:.6g}")
-        print(f"bw_max_mhz = {fc_max / 1e6:.6g}")
-        print(f"pm_min_deg = {pm_min:.6g}")
+        say("simulated_temperatures", sum(temp != own for temp in TEMPS))
+        say("offset_v", offset)
+        say("bw_min_mhz", fc_min / 1e6)
+        say("bw_max_mhz", fc_max / 1e6)
+        say("pm_min_deg", pm_min)
+        return (offset, fc_min, fc_max, pm_min), record
+    finally:
+        for temp, corner in corners.items():
+            if corner is not base:
+                corner.report_cpu(f"t{temp}_")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner")
+    parser.add_argument("--dir")
+    parser.add_argument("--json", help="also write every case and its loop parameters here")
+    args = parser.parse_args(argv)
+    base = Corner(args.corner, args.dir)
+    try:
+        _, record = run(base)
     except (SimulationError, MeasureError, ValueError, KeyError) as error:
         print(f"drift.py: {error}", file=sys.stderr)
         return 1
-    finally:
-        total = 0.0
-        for temp, corner in corners.items():
-            corner.report_cpu(f"t{temp}_")
-            total += sum(corner.cpu_seconds.values())
-        print(f"cpu_s = {total:.6g}")
+    if args.json:
+        Path(args.json).write_text(json.dumps({"cases": record}, indent=1))
     return 0
 
 

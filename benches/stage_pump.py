@@ -440,6 +440,22 @@ def pump_at_codes(corner, codes, taps):
             "icp_dn_a": {code: sides["dn"] for code, sides in currents.items()}}
 
 
+def pump_from_sweeps(sweeps, codes, taps):
+    """The same figures as pump_at_codes, read at the taps from the whole pump deck's sweeps."""
+    points = [taps[name] for name in HOLDS]
+    pump = {"hold_v": taps, "icp_up_a": {}, "icp_dn_a": {}}
+    for code in sorted(codes):
+        for side in ("up", "dn"):
+            key = (side,) + tuple(code)
+            if key not in sweeps:
+                raise MeasureError(f"pump_from_sweeps: no {side} sweep for band high {code[0]}, trim {code[1]}")
+            values = [current_at(*sweeps[key], point) for point in points]
+            if not all(value > 0 for value in values):
+                raise MeasureError(f"pump_from_sweeps: {side} current of the wrong sign at code {code}")
+            pump[f"icp_{side}_a"][tuple(code)] = values
+    return pump
+
+
 def charge_gains(corner, pump, cnodes, guess, fb_rise):
     """The pump's charge per unit phase error in open loop, VCTRL free on the filter,
     against its DC current, at the three holds and the detector's design code.
@@ -530,6 +546,7 @@ def run(corner):
         results[f"icp_{side}_a"] = {
             (high, trim): [current_at(*sweeps[(side, high, trim)], points[name]) for name in ("lo", "mid", "hi")]
             for high in BAND_HIGH for trim in TRIM}
+    results["sweeps"] = sweeps
     results["mismatch_pct"], results["flatness_pct"] = window_figures(sweeps)
     worst_step, least_span, monotonic = 0.0, None, True
     for high in BAND_HIGH:
@@ -572,6 +589,8 @@ def flat(results):
     """name = number pairs of the results, with codes and cases spelled out."""
     lines = []
     for name, value in results.items():
+        if name == "sweeps":
+            continue
         if isinstance(value, dict):
             for key, item in value.items():
                 if isinstance(key, tuple):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from benches import drift, stage_pump
+from benches import drift, stage_osc, stage_pump
 from benches.measure import MeasureError
 
 
@@ -200,3 +200,148 @@ def test_pump_at_codes_one_deck_a_code():
     assert pump["hold_v"] is taps
     assert pump["icp_up_a"][(2, 4)] == pytest.approx([1.0e-3, 1.1e-3, 1.2e-3])
     assert pump["icp_dn_a"][(1, 6)] == pytest.approx([0.9e-3, 1.0e-3, 1.3e-3])
+
+
+def flat_sweeps(volts=np.linspace(0.3, 1.4, 23)):
+    """Every code's sweep at a current that rises with the code and stays flat over VCTRL."""
+    sweeps = {}
+    for high in stage_pump.BAND_HIGH:
+        for trim in stage_pump.TRIM:
+            amps = np.full(volts.size, 0.5e-3 * (1 + 0.4 * high) * (1 + 0.08 * trim))
+            sweeps[("up", high, trim)] = (volts, amps)
+            sweeps[("dn", high, trim)] = (volts, 0.98 * amps)
+    return sweeps
+
+
+def test_pump_from_sweeps_reads_each_code_at_the_taps():
+    volts = np.array([0.4, 0.6, 0.8, 1.0, 1.2])
+    sweeps = {("up", 1, 6): (volts, 1e-3 + 0.1e-3 * volts), ("dn", 1, 6): (volts, 0.9e-3 + 0.2e-3 * volts)}
+    taps = {"lo": 0.5, "mid": 0.85, "hi": 1.15}
+    pump = stage_pump.pump_from_sweeps(sweeps, {(1, 6)}, taps)
+    assert pump["hold_v"] is taps
+    assert pump["icp_up_a"][(1, 6)] == pytest.approx([1.05e-3, 1.085e-3, 1.115e-3])
+    assert pump["icp_dn_a"][(1, 6)] == pytest.approx([1.0e-3, 1.07e-3, 1.13e-3])
+    with pytest.raises(MeasureError):
+        stage_pump.pump_from_sweeps(sweeps, {(1, 5)}, taps)
+    with pytest.raises(MeasureError):
+        stage_pump.pump_from_sweeps(sweeps, {(1, 6)}, {"lo": 0.3, "mid": 0.85, "hi": 1.15})
+    with pytest.raises(MeasureError):
+        stage_pump.pump_from_sweeps({**sweeps, ("dn", 1, 6): (volts, -1e-3 + 0 * volts)}, {(1, 6)}, taps)
+
+
+def test_shared_temperature_only_at_the_ends():
+    assert drift.shared_temperature(125.0) == 125
+    assert drift.shared_temperature(-40) == -40
+    assert drift.shared_temperature(27.0) is None
+
+
+def test_largest_node_in_either_order():
+    nodes = {"lo": 0.81e-12, "mid": 0.48e-12, "hi": 0.33e-12}
+    assert drift.largest_node(nodes) == 0.81e-12
+    assert drift.largest_node(dict(reversed(list(nodes.items())))) == 0.81e-12
+    assert drift.largest_node({"lo": 0.3e-12, "mid": 0.9e-12, "hi": 0.5e-12}) == 0.9e-12
+    with pytest.raises(MeasureError):
+        drift.largest_node({})
+    with pytest.raises(MeasureError):
+        drift.largest_node({"lo": math.nan, "mid": 0.5e-12})
+
+
+VDD = 1.8
+HOLD_LEVELS = {"lo": 0.278 * VDD, "mid": 0.472 * VDD, "hi": 0.667 * VDD}
+NETWORK = {"r1_ohm": 6.2e3, "c1_f": 64e-12, "c2_f": 1.4e-12}
+CNODES = {"lo": 0.81e-12, "mid": 0.48e-12, "hi": 0.33e-12}
+RATIOS = [0.80, 0.90, 0.92]
+
+
+def curve(band, temp, volts):
+    # a quadratic, which the not-a-knot spline reproduces from any set of points
+    offset = np.asarray(volts, dtype=float) - HOLD_LEVELS["mid"]
+    shift = -4e6 if temp > 0 else 0.0
+    return 2.4e9 + (7 - band) * 30e6 + shift + 55e6 * offset + 10e6 * offset ** 2
+
+
+class FakeCorner:
+    def __init__(self, name, workdir, temp):
+        self.name, self.workdir, self.temp, self.vdd = name, workdir, float(temp), VDD
+        self.cpu_seconds = {}
+
+    def report_cpu(self, prefix=""):
+        pass
+
+
+@pytest.fixture
+def benches(monkeypatch, tmp_path):
+    runs = []
+
+    def run_points(corner, band, levels, name):
+        runs.append((corner.temp, band, name))
+        volts = sorted(float(level) for level in levels)
+        return {"v": volts, "f_hz": curve(band, corner.temp, volts).tolist()}
+
+    def simulated_pump(corner, taps, codes, cnodes):
+        runs.append((corner.temp, None, "pump"))
+        pump = stage_pump.pump_from_sweeps(flat_sweeps(), codes | {stage_pump.PFD_CODE}, taps)
+        return stage_pump.at_unit_current(pump, 20e-6), 20e-6, 0.4e-12, 190e-12, list(RATIOS)
+
+    def run_hold(corner):
+        runs.append((corner.temp, None, "hold"))
+        return dict(HOLD_LEVELS), dict(NETWORK)
+
+    def node_capacitance(corner, levels, **_):
+        runs.append((corner.temp, None, "cnode"))
+        return {key: CNODES[key[1:]] for key in levels}
+
+    monkeypatch.setattr(drift, "Corner", lambda name, workdir, temp: FakeCorner(name, workdir, temp))
+    monkeypatch.setattr(drift, "run_points", run_points)
+    monkeypatch.setattr(drift, "simulated_pump", simulated_pump)
+    monkeypatch.setattr(drift.stage_pump, "run_hold", run_hold)
+    monkeypatch.setattr(drift.stage_osc, "node_capacitance", node_capacitance)
+    return runs, tmp_path
+
+
+def model_figures(temp):
+    levels = stage_osc.model_levels(VDD)
+    bands = set(drift.BANDS) | {drift.neighbour(band) for band in drift.BANDS}
+    return {"temp": temp, "taps": dict(HOLD_LEVELS), "network": dict(NETWORK),
+            "tables": {band: {"v": levels, "f_hz": curve(band, temp, levels).tolist()} for band in bands},
+            "sweeps": flat_sweeps(), "unit": 20e-6, "cnodes": dict(CNODES), "rise": 190e-12,
+            "static_offset": 0.4e-12, "ratios": list(RATIOS)}
+
+
+def test_run_reads_the_model_end_and_agrees_with_simulating_it(benches):
+    runs, folder = benches
+    printed = {}
+    alone, _ = drift.run(FakeCorner("ss_125C_1v71", folder, 125), None,
+                         lambda name, value: printed.setdefault("alone", {}).update({name: value}))
+    assert {temp for temp, _, _ in runs} == {-40.0, 125.0}
+    runs.clear()
+    shared, _ = drift.run(FakeCorner("ss_125C_1v71", folder, 125), model_figures(125),
+                          lambda name, value: printed.setdefault("shared", {}).update({name: value}))
+    # the model's own end runs only the levels beside each lock
+    assert runs and all("locks" in name for temp, _, name in runs if temp == 125.0)
+    assert any(name == "pump" for temp, _, name in runs if temp == -40.0)
+    assert printed["alone"]["simulated_temperatures"] == 2
+    assert printed["shared"]["simulated_temperatures"] == 1
+    assert shared == pytest.approx(alone, rel=1e-9)
+    # a part calibrated cold runs 4 MHz lower hot, so it locks about 0.07 V higher
+    assert 0.3 < shared[0] < 0.45
+
+
+def test_run_refuses_missing_or_misplaced_model_figures(benches):
+    _, folder = benches
+    base = FakeCorner("ff_m40C_1v89", folder, -40)
+    for key in drift.SHARED:
+        figures = model_figures(-40)
+        del figures[key]
+        with pytest.raises(MeasureError):
+            drift.run(base, figures, lambda name, value: None)
+    figures = model_figures(-40)
+    del figures["tables"][8]
+    with pytest.raises(MeasureError):
+        drift.run(base, figures, lambda name, value: None)
+    with pytest.raises(MeasureError):
+        drift.run(base, model_figures(125), lambda name, value: None)
+    figures = model_figures(-40)
+    figures["ratios"] = RATIOS[:2]
+    with pytest.raises(MeasureError):
+        drift.run(base, figures, lambda name, value: None)
