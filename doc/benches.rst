@@ -43,9 +43,10 @@ Which bench runs which points
      - V_mid of the bands that the logic's binary search asks for, then the model's levels in the chosen
        band, and the node capacitance at the fitted lock point alone
      - band, trim, the fitted oscillator
-   * - ``drift``
-     - bands 0, 7 and 15 at the three holds and 0.04 V either side of each predicted lock, and their
-       neighbours at V_mid, at −40 °C and 125 °C
+   * - ``model``, drift cases
+     - bands 0, 7 and 15 at the three holds and their neighbours at V_mid, at whichever of −40 °C and
+       125 °C the corner does not sit at (both at tt_27C_1v80), and 0.04 V either side of each predicted
+       lock at both temperatures
      - lock and bandwidth after a temperature change
    * - ``start`` (core)
      - every band at V_lo and V_hi, from a 1 mV kick
@@ -71,7 +72,7 @@ Pump currents and the unit current
 
 The pump bench feeds IUNIT from a 20 uA source. The bias block's own current follows VDD over the poly
 resistor, 15.8 uA at the res-high corners and 25.4 uA at the res-low ones, and every pump current is a
-mirror of it, so the model, loop and drift benches scale the pump bench's currents by the bias block's
+mirror of it, so the model and loop benches scale the pump bench's currents by the bias block's
 current at the corner and temperature. That current is read from an operating point of the bias block
 driving the enabled pump (``benches/unit.sp``). The loop bench sweeps the pump only at its own band and
 trim code and at the detector's design code, and takes the held levels and the filter from an operating
@@ -91,16 +92,20 @@ V_hi over the five corners (model bench, schematic, runs of the second recorded 
 bandwidth_low). The probes' FB edge rises in the counter's own P0 rise time at the corner, from the
 divider bench, since the detector's delay follows the edge rate.
 
-The drift bench runs the same probes at each of its two temperatures and scales its currents in the same
-way. It gives each probe the node capacitance at V_lo, the value that its model adds to C2, and starts
-the probes at zero error, since it does not run the detector's timing deck that gives the static offset
-(−0.1 to +1.1 ps in the model bench at the five corners, against kicks of 10 and 20 ps). The six probes
-take 495 to 605 of the bench's 776 to 896 CPU-seconds a corner, and the divider bench, run at both
-temperatures for the probes' FB edge, 77 to 117 (``signoff run`` of commit cd1f277, eight runs at once). A
-16-cycle probe instead of the 26-cycle one took about half as long and read the ratio 0.9 to 2.1 % away
-from it at ff_125C_1v71 and −40 °C. That is about the probe's own scatter: two runs of the whole bench
-whose circuits differed only in VB_TEMP's branch read 0.787 and 0.803 at V_lo there. The bench keeps the
-model bench's probe, so that both benches take the same measurement.
+The drift cases take the charge gain in the same way at both ends of the junction range. Each probe
+starts at the detector's static offset at that temperature and carries the oscillator's share of the node
+at its own hold, as the model's own probes do. At a corner whose temperature is one end of the range,
+that end's ratios are the model's own three probes. At the other end the drift cases run the detector's
+timing deck for the static offset and the node capacitance at the three holds, which take about 36 and 52
+CPU-seconds. The drift bench of commit dd79b62 did without both. It started its probes at zero error and
+gave each the node at V_lo.
+
+The probe can be sensitive to small changes of its inputs. At ss_125C_1v71 with the temperature set to
+−40 °C, at V_mid, the ratio read 1.006 with a node of 0.5150360 pF and 1.064 with 0.5150356 pF, the
+deck being otherwise the same, 1.027 with the node 1 % larger and 1.042 with the start 0.1 ps later
+(``FitDeck.pump_probe`` of ``benches/stage_loop.py`` on commit 0f8a8e6, outside signoff, schematic).
+The same inputs give the same ratio to every digit, so this is the fitted deck's own numerical scatter
+at that point, about ±3 % about its middle, not a change of the circuit.
 
 `benches/gain_probe.py` runs only the hold levels, the pump's DC currents and the three probes at one
 corner, about four CPU-minutes, with the oscillator's share of the node given rather than measured, so
@@ -130,28 +135,114 @@ At the corner's process and supply, bands 0, 7 and 15 are calibrated at −40 °
 band step either side of the band's V_mid frequency, then run at 125 °C with the band and trim code chosen
 cold, and the reverse. The lock voltage is where the running temperature's tuning curve, the model's
 spline through the points, reaches the target. The model then takes fc and phase margin there, with the
-running temperature's pump, filter and local slope. The bench prints the lock's largest distance from
-V_mid (at most 0.45 V is asked), the least and greatest fc and the least margin.
+running temperature's pump, filter and local slope. The model bench runs these cases after its own
+figures and prints the lock's largest distance from V_mid as ``drift_offset_v`` (at most 0.45 V is
+asked), the least and greatest fc as ``drift_bw_min_mhz`` and ``drift_bw_max_mhz``, and the least margin
+as ``drift_pm_min_deg``. ``benches/drift.py`` alone runs the same cases with both temperatures
+simulated.
 
-The bench runs only the points that these figures read. Each band runs at the three held levels, which
-is all that calibration counts, and its neighbour at V_mid gives the band step. The three points place
-each lock within about 7 mV at tt, and the bench then adds levels 0.04 V either side of it, so the lock
-and its slope come from points 0.08 V apart. A hold within 0.04 V of such a level stands in for it. The pump is
-swept only at the codes that calibration chose, the held levels come from an operating point of the
-hold and the filter from its admittance. The node capacitance is taken at V_lo alone, since the model
-adds the largest value to C2 and V_lo gives it at both temperatures (0.81 and 0.82 pF at tt against
-0.48 and 0.52 pF at V_mid and 0.33 and 0.37 pF at V_hi). The detector's timing is not run, because the
-open-loop figures do not read it. The pump is also swept at the detector's design code, whose charge
-gain in the loop the open-loop probes measure at the three holds.
+Four of the five corners sit at −40 °C or 125 °C. There the drift cases read that temperature from the
+model bench's own runs: the held levels and the filter, the tuning tables of bands 0, 7 and 15 and their
+neighbours at the model's levels, the pump at the chosen codes from the model's sweep of every code, the
+unit current, the node capacitance at the three holds, P0's rise, the detector's static offset and the
+three charge gain ratios. They simulate the other temperature, and at both temperatures the levels beside
+each lock. At tt_27C_1v80 both temperatures are simulated, since none of the model's runs is at either.
+
+A simulated temperature runs only the points that the figures read. Each band runs at the three held
+levels, which is all that calibration counts, and its neighbour at V_mid gives the band step. The table
+places each lock within about 7 mV at tt, and levels are then added 0.04 V either side of it, so the lock
+and its slope come from points 0.08 V apart. A level of the table within 0.04 V of such a level stands in
+for it. The pump is swept only at the codes that calibration chose and at the detector's design code, the
+held levels come from an operating point of the hold and the filter from its admittance. The model adds
+the largest node capacitance of the three holds to C2, as the model bench does, which is V_lo's at both
+temperatures.
+
+The drift bench of commit dd79b62 and the model bench of commit 0f8a8e6 were each run alone with
+``signoff sim signoff/giatank.toml BENCH --corner NAME`` (BENCH ``drift`` or ``model``), schematic, at
+most two runs at once on the machine. The figures are from the model on schematic benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80, dd79b62
+     - tt_27C_1v80, 0f8a8e6
+     - ss_125C_1v71, dd79b62
+     - ss_125C_1v71, 0f8a8e6
+     - ff_m40C_1v89, dd79b62
+     - ff_m40C_1v89, 0f8a8e6
+   * - lock offset (V)
+     - 0.3306
+     - 0.3306
+     - 0.2909
+     - 0.2902
+     - 0.3124
+     - 0.3118
+   * - least fc (MHz)
+     - 1.747
+     - 1.753
+     - 1.626
+     - 1.675
+     - 1.809
+     - 1.838
+   * - greatest fc (MHz)
+     - 2.783
+     - 2.777
+     - 2.569
+     - 2.600
+     - 2.802
+     - 2.759
+   * - least margin (°)
+     - 63.52
+     - 63.60
+     - 62.22
+     - 62.39
+     - 64.50
+     - 64.62
+
+At tt_27C_1v80 and ff_m40C_1v89 every figure moved by at most 1.6 %, and the margin by at most 0.12°.
+At ss_125C_1v71 the least fc moved by 3.0 %, in the case of band 15 calibrated at 125 °C and run at
+−40 °C, at 0.62 V. Its charge gain ratio at −40 °C and V_mid read 1.013 with the old probe and 1.064
+with the new. That is inside the scatter of that probe shown under the charge gain of the pump, but more
+than the 2 % by which the probes scatter elsewhere. Every row stays met at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CPU-seconds, wall seconds
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - ``drift``, dd79b62
+     - 468, 470
+     - 425, 428
+     - 441, 443
+   * - ``model``, 0f8a8e6, the model's own runs
+     - 480
+     - 439
+     - 545
+   * - ``model``, 0f8a8e6, the drift cases
+     - 612
+     - 306
+     - 313
+   * - ``model``, 0f8a8e6, all
+     - 1,092, 1,096
+     - 745, 748
+     - 858, 861
+
+The model's own runs are the same decks as the whole model bench of commit dd79b62. At tt_27C_1v80 the
+drift cases take 144 CPU-seconds more than the drift bench did, for the static offset and the node at all
+three holds at both temperatures. At the other two corners the drift bench and the model's own runs
+together took 864 and 986 CPU-seconds, against 745 and 858 now.
 
 ``make drift-vmid CORNER=...`` runs bands 0, 7 and 15 at V_mid alone at both temperatures and prints each
 band's move of frequency and VB_TEMP at both ends, against the plan's 6 MHz at a fixed VCTRL. It takes
 about 20 CPU-seconds a corner.
 
-Without the probes the bench takes 180 to 345 CPU-seconds a corner, the more with other runs sharing the
+Without the probes the drift bench took 180 to 345 CPU-seconds a corner, the more with other runs sharing the
 machine. A run of the same cases at tt_27C_1v80 on the model's seven levels, with every pump code, the
 pump and hold transients and the node at all three levels, took 1,033. Against that run the twelve locks
 differ by at most 5 mV, fc by −1.1 to +0.6 % and the margin by at most 0.05°, and the four figures moved
 from 0.307 V, 1.744 MHz, 2.381 MHz and 65.23° to 0.309 V, 1.724 MHz, 2.386 MHz and 65.20°. A 25-level run
-of the three bands at 125 °C puts the bench's slopes at the six hot locks within 1 % of the dense
+of the three bands at 125 °C puts the drift cases' slopes at the six hot locks within 1 % of the dense
 curve's, against 0.7 % for the seven levels.

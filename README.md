@@ -53,6 +53,10 @@ every row is in `signoff/pending` and in the report of `signoff run`.
 | drift_phase_margin (≥ 55°, project) | 63.5 | 62.2 | 64.5 | 58.9 | 64.3 | model on schematic benches, `drift` |
 | start_up of the core (≤ 8 ns) | 2.70 | 4.25 | 2.12 | 4.27 | 2.13 | schematic (not drawn yet), `start` of `signoff/osc_core.toml` |
 
+The drift rows of the table come from the drift bench of that commit. The model bench now runs the
+drift cases and prints them as `drift_offset_v`, `drift_bw_min_mhz`, `drift_bw_max_mhz` and
+`drift_pm_min_deg` (the bench methods, Drift over temperature).
+
 The fitted settling run agrees with the model within 2.5 to 6.1 % at every corner. The ten transistor
 cycles miss the model at the slow corners, where they correct less than the model over their first five
 cycles (`doc/failures.rst`, `doc/attempts/step_response_5.rst`).
@@ -108,7 +112,9 @@ The tests (a few seconds):
 
 `make deps` installs the Python packages of `requirements.txt` with pip; ngspice 45, the sky130A kit under
 `$PDK_ROOT`, and `signoff` must be on the machine. Other targets run one bench at `CORNER` (default
-`tt_27C_1v80`): `make osc`, `make model`, `make loop`, `make drift` and `make start` (the core's start-up).
+`tt_27C_1v80`): `make osc`, `make model`, `make loop` and `make start` (the core's start-up). The drift
+rows are the model bench's, which runs the drift cases after its own figures, so `make drift` runs the
+model bench. `python3 benches/drift.py --corner NAME` runs the drift cases alone.
 `python3 benches/cpu_table.py build/signoff/giatank build/signoff/osc_core` gives the CPU table below from a sign-off run.
 `make point-accuracy` compares a 10 ns tuning point with a 60 ns one, `make plots` redraws the tuning
 curves, and `make signoff` runs every configuration.
@@ -127,7 +133,8 @@ built yet.
 ## CPU time
 
 CPU seconds of the ngspice runs of each bench at each corner in the clean-clone `.ci/run` of commit
-ac04189 (eight runs at once), from `benches/cpu_table.py`.
+ac04189 (eight runs at once), from `benches/cpu_table.py`. The drift bench has since gone into the
+model bench, and the bench methods (Drift over temperature) give both benches' CPU alone at three corners.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
