@@ -235,8 +235,9 @@ def drift_inputs(corner, osc, div, pump, ratios):
 
 def run_drift(corner, osc, div, pump, ratios):
     """The drift cases, reading this corner's end of the junction range from the model's runs."""
-    shared = drift_inputs(corner, osc, div, pump, ratios) if drift.shared_temperature(corner.temp) is not None \
-        else None
+    shared = None
+    if drift.shared_temperature(corner.temp) is not None:
+        shared = drift_inputs(corner, osc, div, pump, ratios)
     drift.run(corner, shared, lambda name, value: say(f"drift_{name}", value))
 
 
