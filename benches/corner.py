@@ -226,7 +226,7 @@ def run_model(corner, osc, div, pump):
 def drift_inputs(corner, osc, div, pump, ratios):
     """The model bench's own figures at its temperature that the drift cases read."""
     bands = set(drift.BANDS) | {drift.neighbour(band) for band in drift.BANDS}
-    return {"temp": drift.shared_temperature(corner.temp), "taps": pump["hold_v"],
+    return {"temp": corner.temp, "taps": pump["hold_v"],
             "network": {key: pump[key] for key in ("r1_ohm", "c1_f", "c2_f")},
             "tables": {band: osc["bands"][band] for band in bands}, "sweeps": pump["sweeps"],
             "unit": pump["unit_a"], "cnodes": {name: osc["cnode_f"][f"v{name}"] for name in stage_pump.HOLDS},
@@ -234,11 +234,8 @@ def drift_inputs(corner, osc, div, pump, ratios):
 
 
 def run_drift(corner, osc, div, pump, ratios):
-    """The drift cases, reading this corner's end of the junction range from the model's runs."""
-    shared = None
-    if drift.shared_temperature(corner.temp) is not None:
-        shared = drift_inputs(corner, osc, div, pump, ratios)
-    drift.run(corner, shared, lambda name, value: say(f"drift_{name}", value))
+    """The drift cases, reading from the model's runs whatever they already hold."""
+    drift.run(corner, drift_inputs(corner, osc, div, pump, ratios), lambda name, value: say(f"drift_{name}", value))
 
 
 def cycles_to_settle(params, v_lock, start, limit=1e-12, margin=20, longest=200):

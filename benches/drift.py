@@ -193,8 +193,6 @@ def shared_inputs(shared):
     missing = [key for key in SHARED if key not in shared]
     if missing:
         raise MeasureError(f"drift: the model bench's figures lack {', '.join(missing)}")
-    if shared["temp"] not in TEMPS:
-        raise MeasureError(f"drift: the model bench ran at {shared['temp']} C, not at either end")
     bands = set(BANDS) | {neighbour(band) for band in BANDS}
     absent = sorted(bands - set(shared["tables"]))
     if absent:
@@ -233,6 +231,13 @@ def simulated_holds(corner, v_mid):
     return taps, network, tables, neighbours
 
 
+def simulated_gains(corner, taps, codes, cnodes, offset, rise):
+    """The pump at its codes and its charge gain ratios, probed from offset with P0's rise."""
+    unit = stage_pump.unit_current(corner)
+    pump = stage_pump.at_unit_current(stage_pump.pump_at_codes(corner, codes | {stage_pump.PFD_CODE}, taps), unit)
+    return pump, unit, stage_pump.charge_gains(corner, pump, cnodes, offset, rise)
+
+
 def simulated_pump(corner, taps, codes, cnodes):
     """The pump at its codes, the detector's static offset, P0's rise and the charge gain ratios."""
     unit = stage_pump.unit_current(corner)
@@ -247,18 +252,21 @@ def simulated_pump(corner, taps, codes, cnodes):
 def run(base, shared=None, say=None):
     """Every case at the corner's process and supply; returns the four figures and the cases.
 
-    Where the corner's own temperature is one end of the junction range and shared holds the
-    model bench's figures there, that end reads them and simulates only the extra levels near
-    each lock. Every figure is printed through say, named with a leading drift_.
+    shared holds the model bench's figures at the corner's own temperature. Where that is one end
+    of the junction range, that end reads them and simulates only the extra levels near each lock.
+    A simulated end takes its node capacitance, the probes' start and P0's rise from them too.
+    Without shared, every end is simulated whole. Every figure is printed through say, named with
+    a leading drift_.
     """
     say = say or (lambda name, value: print(f"drift_{name} = {value:.6g}", flush=True))
     v_mid = stage_osc.hold_levels(base.vdd)["mid"]
-    own = shared_temperature(base.temp) if shared is not None else None
-    if own is not None:
+    own = None
+    if shared is not None:
         shared = shared_inputs(shared)
-        if shared["temp"] != own:
+        if abs(float(shared["temp"]) - base.temp) > 1e-6:
             raise MeasureError(f"drift: the model bench's figures are for {shared['temp']} C, "
                                f"the corner runs at {base.temp:g} C")
+        own = shared_temperature(base.temp)
     corners = {temp: base if temp == own else Corner(base.name, Path(base.workdir) / f"t{temp}", temp=temp)
                for temp in TEMPS}
     try:
@@ -315,6 +323,13 @@ def run(base, shared=None, say=None):
                 pumps[temp] = stage_pump.at_unit_current(pump, unit)
                 cnodes[temp] = shared["cnodes"]
                 offset, rise, ratios[temp] = shared["static_offset"], shared["rise"], list(shared["ratios"])
+            elif shared is not None:
+                # the node, the detector's offset (the probes' start) and P0's rise move by a few
+                # percent over the range, so the model bench's own serve the other temperature
+                cnodes[temp] = dict(shared["cnodes"])
+                offset, rise = shared["static_offset"], shared["rise"]
+                pumps[temp], unit, ratios[temp] = simulated_gains(corner, taps[temp], codes, cnodes[temp],
+                                                                  offset, rise)
             else:
                 holds = stage_osc.hold_levels(corner.vdd)
                 found = stage_osc.node_capacitance(corner, {f"v{name}": holds[name] for name in HOLDS})

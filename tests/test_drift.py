@@ -293,7 +293,14 @@ def benches(monkeypatch, tmp_path):
 
     monkeypatch.setattr(drift, "Corner", lambda name, workdir, temp: FakeCorner(name, workdir, temp))
     monkeypatch.setattr(drift, "run_points", run_points)
+    def simulated_gains(corner, taps, codes, cnodes, offset, rise):
+        runs.append((corner.temp, None, "gains"))
+        assert cnodes == CNODES and offset == 0.4e-12 and rise == 190e-12
+        pump = stage_pump.pump_from_sweeps(flat_sweeps(), codes | {stage_pump.PFD_CODE}, taps)
+        return stage_pump.at_unit_current(pump, 20e-6), 20e-6, list(RATIOS)
+
     monkeypatch.setattr(drift, "simulated_pump", simulated_pump)
+    monkeypatch.setattr(drift, "simulated_gains", simulated_gains)
     monkeypatch.setattr(drift.stage_pump, "run_hold", run_hold)
     monkeypatch.setattr(drift.stage_osc, "node_capacitance", node_capacitance)
     return runs, tmp_path
@@ -319,7 +326,8 @@ def test_run_reads_the_model_end_and_agrees_with_simulating_it(benches):
                           lambda name, value: printed.setdefault("shared", {}).update({name: value}))
     # the model's own end runs only the levels beside each lock
     assert runs and all("locks" in name for temp, _, name in runs if temp == 125.0)
-    assert any(name == "pump" for temp, _, name in runs if temp == -40.0)
+    assert any(name == "gains" for temp, _, name in runs if temp == -40.0)
+    assert not any(name in ("pump", "cnode") for _, _, name in runs)
     assert printed["alone"]["simulated_temperatures"] == 2
     assert printed["shared"]["simulated_temperatures"] == 1
     assert shared == pytest.approx(alone, rel=1e-9)
@@ -345,3 +353,18 @@ def test_run_refuses_missing_or_misplaced_model_figures(benches):
     figures["ratios"] = RATIOS[:2]
     with pytest.raises(MeasureError):
         drift.run(base, figures, lambda name, value: None)
+
+
+def test_run_at_typical_simulates_both_ends_with_the_model_node(benches):
+    runs, folder = benches
+    printed = {}
+    typical, _ = drift.run(FakeCorner("tt_27C_1v80", folder, 27), model_figures(27),
+                           lambda name, value: printed.update({name: value}))
+    assert {temp for temp, _, name in runs if name == "gains"} == {-40.0, 125.0}
+    assert {temp for temp, _, name in runs if name == "hold"} == {-40.0, 125.0}
+    assert not any(name in ("pump", "cnode") for _, _, name in runs)
+    assert printed["simulated_temperatures"] == 2
+    runs.clear()
+    alone, _ = drift.run(FakeCorner("tt_27C_1v80", folder, 27), None, lambda name, value: None)
+    assert any(name == "cnode" for _, _, name in runs)
+    assert typical == pytest.approx(alone, rel=1e-9)
