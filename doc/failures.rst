@@ -140,11 +140,13 @@ Phase edges slowed by the route to the logic
    The divider and loop decks loaded each phase with the counter's clock pin alone, while the counter sits
    with the rest of the logic, about 125 um away. With that route (0.2 fF/um, 25 fF a phase) in the divider
    deck, P0 rose in 334 ps at tt against 189 ps without it, and the detector's delay follows its input's edge.
-   Every phase driver is now three times as strong (p 6 / n 3, fed by a p 2 / n 1 stage), and the divider and
-   loop decks carry the route on all twelve phases. P0 then rises in 121 ps at tt, 143 ps at ss_125C_1v71 and
-   106 ps at ff_m40C_1v89 (``benches/stage_div.py`` at each corner, schematic), and the divider draws 0.93 mW
-   at tt against 0.87 mW before. Self-correction from the three illegal states and division at 1.9 and
-   3.0 GHz were run again at ss_125C_1v71 and ff_m40C_1v89 and still hold.
+   Every phase driver is now 1.75 times as strong (p 3.5 / n 1.75), which puts P0's rise back near the edge
+   the loop was designed with, and the divider and loop decks carry the route on all twelve phases. P0 rises
+   in 197 ps at tt, 231 ps at ss_125C_1v71, 169 ps at ff_m40C_1v89, 205 ps at ss_m40C_1v89 and 193 ps at
+   ff_125C_1v71, and self-correction from the three illegal states and division at 1.9 and 3.0 GHz hold at
+   all five corners (``benches/stage_div.py`` at each corner, schematic). Drivers three times as strong
+   (121 ps at tt) were tried first. They lowered the pump's charge gain at V_lo by about 3 %, and
+   bandwidth_low fell to 1.495 MHz at ss_m40C_1v89 (``doc/attempts/step_response_7.rst``).
 
 Detector and pump
 -----------------

@@ -56,18 +56,18 @@ Cwire_q Q VSS 1f $ wire load
 * true path
 XMP1 t1 S3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise matches the later s3 rise
 XMN1 t1 S3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first splitter stage
-XMP2 t2 t1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second stage, taper to the driver
-XMN2 t2 t1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage, taper to the driver
-XMP3 PT t2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=7.74 ps=15.48 $ drives a flop clock pin and a 125 um route
-XMN3 PT t2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=4.74 ps=9.48 $ drives a flop clock pin and a 125 um route
+XMP2 t2 t1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage
+XMN2 t2 t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second stage
+XMP3 PT t2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ clock pin and 125 um route at the designed p0 edge
+XMN3 PT t2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ clock pin and 125 um route at the designed p0 edge
 
 * inverted path
 XMP4 c1 VSS S3 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pass gate, on always
 XMN4 c1 VDD S3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, on always
-XMP5 c2 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second stage, taper to the driver
-XMN5 c2 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage, taper to the driver
-XMP6 PC c2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=7.74 ps=15.48 $ drives a flop clock pin and a 125 um route
-XMN6 PC c2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=4.74 ps=9.48 $ drives a flop clock pin and a 125 um route
+XMP5 c2 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage
+XMN5 c2 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second stage
+XMP6 PC c2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ clock pin and 125 um route at the designed p0 edge
+XMN6 PC c2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ clock pin and 125 um route at the designed p0 edge
 
 * cross-coupled pair aligns the two paths
 XMP7 c2 t2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns the two paths
