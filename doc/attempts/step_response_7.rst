@@ -23,7 +23,7 @@ step_error_pct                           13.7         16.2          13.8        
 lock_error_ps                            0.30         0.36          0.50          0.34          0.62
 locked error of the fitted deck, ps      5.6          9.6           4.6           4.4           6.5
 bandwidth_low (model), MHz               1.70         1.73          1.62          1.77          1.495
-pump charge gain ratio at V_lo (model)   0.787        n/a           n/a           0.856         0.741
+pump charge gain ratio at V_lo (model)   0.787        0.807         0.779         0.856         0.741
 =======================================  ===========  ============  ============  ============  ============
 
 step_response was met at four corners and missed by 1.0 % at ss_m40C_1v89. But the pump's charge per
