@@ -123,12 +123,14 @@ bandwidth_low). The probes' FB edge rises in the counter's own P0 rise time at t
 divider bench, since the detector's delay follows the edge rate.
 
 The drift cases take the charge gain in the same way at both ends of the junction range. Each probe
-starts at the detector's static offset at that temperature and carries the oscillator's share of the node
-at its own hold, as the model's own probes do. At a corner whose temperature is one end of the range,
-that end's ratios are the model's own three probes. At the other end the drift cases run the detector's
-timing deck for the static offset and the node capacitance at the three holds, which take about 36 and 52
-CPU-seconds. The drift bench of commit dd79b62 did without both. It started its probes at zero error and
-gave each the node at V_lo.
+starts at the detector's static offset and carries the oscillator's share of the node at its own hold, as
+the model's own probes do. At a corner whose temperature is one end of the range, that end's ratios are
+the model's own three probes. At the other end the probes take the model bench's static offset, node
+capacitances and P0 rise at the corner's own temperature. Over the junction range these move by a few
+percent (the node at V_lo by 2 % at tt, P0's rise by 1.5 %), which is within the probe's own scatter
+below, and the runs that would measure them again (the detector's timing deck, the node at three holds,
+the divider) would cost about 110 CPU-seconds at each simulated end. The drift bench of commit dd79b62
+started its probes at zero error and gave each the node at V_lo.
 
 The probe can be sensitive to small changes of its inputs. At ss_125C_1v71 with the temperature set to
 −40 °C, at V_mid, the ratio read 1.006 with a node of 0.5150360 pF and 1.064 with 0.5150356 pF, the
@@ -177,6 +179,8 @@ neighbours at the model's levels, the pump at the chosen codes from the model's 
 unit current, the node capacitance at the three holds, P0's rise, the detector's static offset and the
 three charge gain ratios. They simulate the other temperature, and at both temperatures the levels beside
 each lock. At tt_27C_1v80 both temperatures are simulated, since none of the model's runs is at either.
+A simulated end runs its holds, its tuning points, the unit current, the pump at the chosen codes and
+the three charge-gain probes, and takes the node, the static offset and P0's rise from the model bench.
 
 A simulated temperature runs only the points that the figures read. Each band runs at the three held
 levels, which is all that calibration counts, and its neighbour at V_mid gives the band step. The table
@@ -187,7 +191,9 @@ held levels come from an operating point of the hold and the filter from its adm
 the largest node capacitance of the three holds to C2, as the model bench does, which is V_lo's at both
 temperatures.
 
-The drift bench of commit dd79b62 and the model bench of commit 0f8a8e6 were each run alone with
+The comparison below is of the first form of the merged bench (commit 0f8a8e6), which still ran the
+timing deck and the node at the simulated end. The drift bench of commit dd79b62 and the model bench of
+commit 0f8a8e6 were each run alone with
 ``signoff sim signoff/giatank.toml BENCH --corner NAME`` (BENCH ``drift`` or ``model``), schematic, at
 most two runs at once on the machine. The figures are from the model on schematic benches.
 
@@ -263,7 +269,9 @@ than the 2 % by which the probes scatter elsewhere. Every row stays met at the t
 The model's own runs are the same decks as the whole model bench of commit dd79b62. At tt_27C_1v80 the
 drift cases take 144 CPU-seconds more than the drift bench did, for the static offset and the node at all
 three holds at both temperatures. At the other two corners the drift bench and the model's own runs
-together took 864 and 986 CPU-seconds, against 745 and 858 now.
+together took 864 and 986 CPU-seconds, against 745 and 858 now. In the clean-clone run of commit f287d96,
+where a simulated end no longer runs the timing deck and the node, the model bench with its drift cases took
+717 to 835 CPU-seconds at the four corners at an end of the range and 981 at tt_27C_1v80.
 
 ``make drift-vmid CORNER=...`` runs bands 0, 7 and 15 at V_mid alone at both temperatures and prints each
 band's move of frequency and VB_TEMP at both ends, against the plan's 6 MHz at a fixed VCTRL. It takes

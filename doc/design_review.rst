@@ -202,9 +202,8 @@ figures for each covering run are in the README's results table, from the sign-o
        takes the pump's charge gain in the loop from open-loop probes at the three holds
        (``doc/benches.rst``). The pump's memory of VCTRL, the larger cause, is mended in the pump
        (``doc/failures.rst``), and the fitted settling run now agrees with the model within 2.5 to 6.1 %
-       at every corner. At ss_125C_1v71 the lock error is 0.17 ps and step_error_pct 30.3 % (commit
-       cd1f277), the ten transistor cycles still correcting more slowly than the model; that row stays
-       in ``signoff/pending`` with five recorded attempts.
+       at every corner. At ss_125C_1v71 the lock error was 0.17 ps and step_error_pct 30.3 % on commit
+       cd1f277, and is 0.13 ps and 19.1 % on commit f287d96 (see R26).
      - ``lock`` and ``step_response`` at every corner (bench ``loop``).
    * - R17
      - Reset pulse of 525 ps and DN 40 ps wider than UP, so REF led by 53 ps in lock.
@@ -219,11 +218,11 @@ figures for each covering run are in the README's results table, from the sign-o
      - A temperature varactor on its own bias (VB_TEMP), which comes from a weak-inversion loop of its
        own so that its rise over temperature does not follow the resistor corner; the tuning taps track
        Vth only.
-     - Bench ``drift`` of ``signoff/giatank.toml`` with the project's rows ``drift_offset``
-       (VCTRL within V_mid ± 0.45 V), ``drift_bandwidth_low``, ``drift_bandwidth_high`` and
-       ``drift_phase_margin``, at every corner, in 13 to 15 CPU-minutes a corner with the pump's
-       charge gain probed at both temperatures (``doc/benches.rst``). All four rows are met at the five
-       corners (lock within 0.34 V of V_mid, fc 1.63 to 2.92 MHz, margin at least 58.9°, commit cd1f277).
+     - The drift cases of the ``model`` bench (a bench of their own until R27) hold the project's rows
+       ``drift_offset`` (VCTRL within V_mid ± 0.45 V), ``drift_bandwidth_low``,
+       ``drift_bandwidth_high`` and ``drift_phase_margin`` at every corner, with the pump's charge gain
+       probed at both temperatures (``doc/benches.rst``). All four rows are met at the five corners (lock
+       within 0.34 V of V_mid, fc 1.62 to 2.84 MHz, margin at least 59.4°, clean-clone run of f287d96).
    * - R19
      - Bank switches saw 2.3 V off-state gate-to-drain at typical.
      - reliability
@@ -264,9 +263,100 @@ figures for each covering run are in the README's results table, from the sign-o
        swing (mended) and partly from the tail's slow settling, which the model now takes from a run
        of the held oscillator as long as the ten cycles. The fitted deck's feedback edge now rises in
        the counter's own P0 rise time at the corner, since the detector's delay follows the edge rate.
-       The row is met at tt, ff_m40C_1v89 and ff_125C_1v71 and missed at ss_125C_1v71 (30.3 %) and
-       ss_m40C_1v89 (26.7 %) (commit cd1f277); five attempts are recorded in ``doc/attempts/``.
+       The row was met at three corners and missed at ss_125C_1v71 (30.3 %) and ss_m40C_1v89
+       (26.7 %) on commit cd1f277; seven attempts are recorded in ``doc/attempts/``. After the bias
+       block's start step and VB_TEMP filter and the phases' route and drivers (R28, R29, R32) it is met
+       at all five corners, 10.7 to 19.1 % (clean-clone run of f287d96).
      - ``step_response`` at every corner (bench ``loop``).
+
+Review of the five corners
+--------------------------
+
+The landing that met the oscillator, model and loop rows at all five corners was run as CI runs it on a
+second machine of the same kind, and its netlists were read against the work still to come. The whole
+transistor loop was run to its end at two corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R27
+     - On the second machine every ngspice run took two to three times its CPU, the clean clone took
+       67.5 minutes and 405 CPU-minutes, and the drift bench hit its 20-minute limit at every corner.
+     - nothing lands on a slower machine
+     - Every bench's ``minutes`` is at least three times its slowest wall time in the clean-clone run.
+       The drift cases run inside the model bench, which already holds the corner's own end of the
+       junction range at four of the five corners; a simulated end takes the model bench's node
+       capacitance, detector offset and P0 rise, and runs only its holds, tuning points, pump codes and
+       charge-gain probes (``doc/benches.rst``).
+     - README CPU table from the clean-clone ``.ci/run`` of f287d96: 131 CPU-minutes for the benches
+       now built, 22.9 minutes in all, slowest bench run 16.4 minutes of wall time (the model bench at
+       tt_27C_1v80) against its limit of 60.
+   * - R28
+     - From enable, VB_VAR0 reached 0.25 V of 0.885 V at 1 µs at tt and VB_TEMP was 110 mV low at
+       1 µs at ff_125C_1v71, so band search and trim would run on a moving tuning curve.
+     - wrong trim after a cold start
+     - While the logic's START is high, copies of the tap string (32 times its current) and of the
+       temperature loop (80 times) run beside the block's own and are linked to VB_VAR0, VB_VAR1 and
+       VB_TEMP's raw node, at their own current densities, so the links carry no current once settled.
+       They draw about 2.5 mA during the 1 µs step and nothing after. Every operating-point level stays
+       within 0.71 mV and IUNIT within 0.013 % of the old block at all five corners
+       (``benches/bias_op.py``).
+     - Bench ``bias`` with the project's row ``bias_settle`` (at most 1.0 µs), the core's loads on every
+       tap: 0.85, 0.75, 0.64, 0.72 and 0.72 µs at tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89,
+       ff_125C_1v71 and ss_m40C_1v89 (schematic, clean-clone run of f287d96). The old block took 14.8 µs at tt and up to 19.6 µs hot. The tank's swing is not
+       in the bench; a run with the tank oscillating at tt kept the taps within 0.25 mV of the still run.
+   * - R29
+     - VB_TEMP carried 0.74 µV/√Hz at 100 kHz and 0.22 µV/√Hz at 1 MHz at tt, 0.3 to 1.0 ps of jitter
+       through the temperature varactor.
+     - blocks jitter
+     - VB_TEMP is fed from its raw level through 260 kOhm of res_xhigh_po into 27 pF (3.2 pF on the node,
+       24 pF behind 10 kOhm), a corner of 20 kHz at tt and 26 kHz cold with the core's load; START joins
+       the raw node to the 24 pF during the start step. Under the running tank the bank's compensation
+       varactors draw about 20 nA from VB_TEMP, so it now falls toward a level an estimated 8 mV under its
+       operating point over about 10 µs (0.8 mV by 1.45 µs at tt, simulated), against about 2 mV before.
+       That moves the tank by 0.25 to 0.8 MHz over calibration. It is left open for the cold start (R30).
+     - Bench ``bias`` at tt prints VB_TEMP's density: 113 nV/√Hz at 100 kHz and 18.5 nV/√Hz at 1 MHz,
+       against 724 and 152 before (.noise, schematic). The jitter estimate with VB_TEMP as its own line is
+       not built yet.
+   * - R30
+     - After the 1 µs release C1 is still 60 to 90 mV from VCTRL and the pump's slow sense node more
+       than 0.1 V off, 8 to 20 ps of offset decaying over a microsecond.
+     - acquisition starts from the wrong state
+     - Open. The cold start will start acquisition from the C1, VCTRL and vctrl_slow levels that hold,
+       filter and pump reach at release at each corner.
+     - The cold-start trace from release at each corner (model bench, ``cold_start``), not built yet.
+   * - R31
+     - Capacitance-only extraction drops the tank straps' resistance, which takes gm·Rp/2 at
+       ss_125C_1v71 band 15 from 2.22 to about 1.9.
+     - start-up margin on the drawn core
+     - Open. The layout script will compute the straps' resistance and the coil's pi model outside the
+       drawn cell will carry it, with gm·Rp/2 kept at 2 or more.
+     - The osc bench's least gm·Rp/2 on the extracted core with the strap resistance, not built yet.
+   * - R32
+     - The phases carried the counter's clock pin but no route to the logic, 15 to 25 fF that slow P0 by
+       about 100 ps, and the detector's delay follows its input's edge.
+     - moves lock and step_response
+     - The divider and loop decks carry a 125 µm route at 0.2 fF/µm (25 fF) on every phase, and the phase
+       drivers are 1.75 times as strong, which keeps P0's rise near the edge the loop was designed with.
+       Drivers three times as strong were tried and cost the pump charge gain at V_lo
+       (``doc/attempts/step_response_7.rst``).
+     - The model and loop benches print P0's rise with the route: 197, 231, 169, 193 and 205 ps in the
+       same order (schematic, clean-clone run of f287d96).
+       ``benches/stage_div.py`` run alone at each corner also holds self-correction and division at 1.9
+       and 3.0 GHz.
+   * - R33
+     - ``make build`` ran ``make lock``, which copies the lock from beside the clone, so the README's
+       set-up failed in a clone with nothing beside it.
+     - the README's set-up fails for a new user
+     - ``build`` no longer copies the lock; the committed copy serves and ``make lock`` stands alone.
+     - ``make deps build test`` and ``make deps build loop`` in a clone with nothing beside it
+       (ALONE_FIGURES).
    * - R34
      - The whole run locked at tt and ss_125C_1v71, but step_error_pct against it read 32.1 % and
        17.8 % where the ten-cycle form read 16.9 % and 30.3 %, with a tail of 5 to 10 ps at tt.

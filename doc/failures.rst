@@ -381,6 +381,15 @@ Drift slopes low from one level per lock
    read the hot slopes 1.5 to 3.6 % below a 25-level curve at tt. The bench now places levels 0.04 V
    either side of each lock, and the slopes agree within 1 %.
 
+Sign-off over its limits on a slower machine
+   On another machine of the same kind every ngspice run took two to three times its CPU, and the drift
+   bench, whose limit of 20 minutes was about 1.5 times its wall time here, stopped at every corner, so the
+   configuration failed. The drift bench also repeated, at whichever end of the junction range the corner
+   sits, the model bench's pump, tuning and probe runs. The drift cases now run inside the model bench,
+   reading the corner's own end from the model's runs, every bench's limit is at least three times its
+   slowest wall time, and the benches now built take 131 CPU-minutes and the whole ``.ci/run`` 22.9 minutes
+   (clean-clone run of commit f287d96).
+
 Set-up that needed the lock beside the clone
    ``make build`` copied the locked limits from the folder beside the clone before anything else, so the
    README's set-up failed in a clone with nothing beside it. The committed copy of the locked files now

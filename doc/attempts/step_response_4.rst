@@ -1,5 +1,5 @@
 step_response, fourth attempt: the transistor loop deck at a tighter tolerance
-=============================================================================
+==============================================================================
 
 What was tried
 --------------

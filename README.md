@@ -12,12 +12,15 @@ The varactor is split into three sections on staggered gate-bias taps to flatten
 a temperature varactor on its own bias (VB_TEMP) cancels the tank's drift, so a part calibrated at one end
 of the junction range stays locked at the other. An amplitude loop trims part of the tail once the tank has
 started, so the tail can be sized for start-up at the hot corners without overdriving the cold ones.
+While the logic holds START high in the 1 µs start step after enable, scaled copies of the bias block's tap
+string and temperature loop bring the varactor taps and VB_TEMP to their levels, and VB_TEMP's 20 kHz
+noise filter is bypassed, so band search and trim run on a settled tuning curve.
 
 ```
  REF 100 MHz ──► pfd ──UP/DN──► cp ──► VCTRL ──┬─► lpf (R1 + C1 ∥ C2)
                   ▲  └─LOCKWIN    ▲ BAND[3:2], TRIM[2:0]   ├─► hold (V_lo, V_mid, V_hi of one VDD ladder)
                   │ P0            │ IUNIT ∝ VDD/R           └─► osc_core ◄── BAND[3:0], VB_TEMP   coil (pi model)
-                  │             bias (beta multiplier, VDD/R unit current, varactor taps, VB_TEMP)
+                  │             bias (beta multiplier, VDD/R unit current, varactor taps, VB_TEMP) ◄── START
               div12 ◄── div2 ◄── buf_div ◄── TP/TN ──► buf_out ──► CLKP/CLKN (100 fF each)
             (Johnson, 12 phases P0..P11)
 ```
@@ -27,51 +30,51 @@ Every analog block is a hand-written ngspice subcircuit of kit devices in `spice
 
 ## Results
 
-All figures are from schematic simulation (no block is drawn yet), from `signoff run` of both
-configurations on commit cd1f277; the clean-clone `.ci/run` of commit ac04189 (30 minutes on eight cores,
-rc 0, both configurations SIGNOFF OPEN) read every figure the same. Rows marked "model" come from the
-edge-by-edge model with every parameter from that bench's own block runs at the corner. The state of
-every row is in `signoff/pending` and in the report of `signoff run`.
+All figures are from schematic simulation (no block is drawn yet), from the clean-clone `.ci/run` of commit
+f287d96 (both configurations, eight cores, rc 0, SIGNOFF OPEN for both). Rows marked "model" come from the
+edge-by-edge model with every parameter from that bench's own block runs at the corner. The state of every
+row is in `signoff/pending` and in the report of `signoff run`.
 
 | Row (limit) | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Source, bench |
 |---|---|---|---|---|---|---|
 | range_low (≤ 2.34 GHz) | 2.197 | 2.102 | 2.309 | 2.092 | 2.315 | schematic, `osc` |
-| range_high (≥ 2.46 GHz) | 2.625 | 2.519 | 2.737 | 2.517 | 2.735 | schematic, `osc` |
+| range_high (≥ 2.46 GHz) | 2.625 | 2.518 | 2.737 | 2.517 | 2.735 | schematic, `osc` |
 | band_overlap (≥ 30 %) | 45.2 | 42.8 | 46.9 | 39.9 | 49.9 | schematic, `osc` |
-| bandwidth_low (≥ 1.5 MHz) | 1.72 | 1.75 | 1.64 | 1.78 | 1.56 | model on schematic benches, `model` |
-| bandwidth_high (≤ 3 MHz) | 2.68 | 2.52 | 2.71 | 2.67 | 2.64 | model on schematic benches, `model` |
-| phase_margin (≥ 55°) | 63.8 | 61.9 | 64.7 | 60.0 | 64.7 | model on schematic benches, `model` |
-| lock_typical (≤ 1.0 ps) | 0.13 |  |  |  |  | schematic, fitted settling run, `loop` |
-| lock (≤ 1.0 ps) | 0.13 | 0.17 | 0.32 | 0.26 | 0.11 | schematic, fitted settling run, `loop` |
+| bandwidth_low (≥ 1.5 MHz) | 1.71 | 1.75 | 1.64 | 1.78 | 1.54 | model on schematic benches, `model` |
+| bandwidth_high (≤ 3 MHz) | 2.65 | 2.50 | 2.69 | 2.66 | 2.68 | model on schematic benches, `model` |
+| phase_margin (≥ 55°) | 64.0 | 62.0 | 64.8 | 60.0 | 64.6 | model on schematic benches, `model` |
+| lock_typical (≤ 1.0 ps) | 0.15 |  |  |  |  | schematic, fitted settling run, `loop` |
+| lock (≤ 1.0 ps) | 0.15 | 0.13 | 0.65 | 0.20 | 0.45 | schematic, fitted settling run, `loop` |
 | lock_count (0) | 0 | 0 | 0 | 0 | 0 | schematic, ten transistor cycles, `loop` |
 | lock_correction (1) | 1 | 1 | 1 | 1 | 1 | schematic, ten transistor cycles, `loop` |
-| step_response (≤ 20 %) | 16.9 | 30.3 (missed) | 13.5 | 13.5 | 26.7 (missed) | model against both runs, `loop` |
-| power (≤ 35 mW) | 16.7 |  |  |  |  | schematic, ten transistor cycles, `loop` |
-| drift_offset (≤ 0.45 V, project) | 0.331 | 0.291 | 0.312 | 0.337 | 0.301 | model on schematic benches, `drift` |
-| drift_bandwidth_low (≥ 1.5 MHz, project) | 1.75 | 1.63 | 1.81 | 1.86 | 1.68 | model on schematic benches, `drift` |
-| drift_bandwidth_high (≤ 3 MHz, project) | 2.78 | 2.57 | 2.80 | 2.92 | 2.73 | model on schematic benches, `drift` |
-| drift_phase_margin (≥ 55°, project) | 63.5 | 62.2 | 64.5 | 58.9 | 64.3 | model on schematic benches, `drift` |
+| step_response (≤ 20 %) | 18.7 | 19.1 | 13.4 | 10.7 | 17.8 | model against both runs, `loop` |
+| power (≤ 35 mW) | 16.9 |  |  |  |  | schematic, ten transistor cycles, `loop` |
+| drift_offset (≤ 0.45 V, project) | 0.328 | 0.288 | 0.315 | 0.339 | 0.298 | model on schematic benches, `model` |
+| drift_bandwidth_low (≥ 1.5 MHz, project) | 1.73 | 1.62 | 1.83 | 1.84 | 1.68 | model on schematic benches, `model` |
+| drift_bandwidth_high (≤ 3 MHz, project) | 2.77 | 2.41 | 2.74 | 2.84 | 2.61 | model on schematic benches, `model` |
+| drift_phase_margin (≥ 55°, project) | 63.7 | 62.5 | 64.7 | 59.4 | 65.1 | model on schematic benches, `model` |
+| bias_settle (≤ 1.0 µs, project) | 0.85 | 0.75 | 0.64 | 0.72 | 0.72 | schematic, `bias` |
 | start_up of the core (≤ 8 ns) | 2.70 | 4.25 | 2.12 | 4.27 | 2.13 | schematic (not drawn yet), `start` of `signoff/osc_core.toml` |
 
-The drift rows of the table come from the drift bench of that commit. The model bench now runs the
-drift cases and prints them as `drift_offset_v`, `drift_bw_min_mhz`, `drift_bw_max_mhz` and
-`drift_pm_min_deg` (the bench methods, Drift over temperature).
-
-The fitted settling run agrees with the model within 2.5 to 6.1 % at every corner. The ten transistor
-cycles miss the model at the slow corners, where they correct less than the model over their first five
-cycles (`doc/failures.rst`, `doc/attempts/step_response_5.rst`).
+The fitted settling run agrees with the model within 2.6 to 4.6 % at every corner, and the ten transistor
+cycles within 10.7 to 19.1 %, the margin thinnest at tt and ss_125C_1v71. Since commit cd1f277, where the
+slow corners read 30.3 and 26.7 %, the bias block gained its start step and VB_TEMP filter, and the phases
+their route to the logic and stronger drivers. Which of the two brought the slow corners within the row
+was not separated; the held tank's creep over the ten cycles at tt fell from 3.7 to 0.5 ps.
 
 Other figures of the same run: the least gm·Rp/2 over bands 0 and 15 is 3.86, 2.22, 6.15, 2.23 and 6.08 in
-the order of the table; the peak device stress is 1.82, 1.73, 1.95, 1.72 and 1.98 V; the pump's charge gain
-in the loop, against its DC current, is 0.78 to 0.86 at V_lo and 0.88 to 0.93 at V_mid and V_hi (model
-bench) and 0.91 to 0.94 at each loop bench's lock point; its open-loop memory is 0.07 to 0.15 pF; the fitted
-locked error is 5.7 to 15.2 ps; the held tank's creep over the ten cycles is −7.1 to +3.7 ps; the pre-run
-frequency error is −34 to −12 kHz. The pump stage of the `model` bench reads the reset pulse at 191, 248,
-155, 188 and 195 ps, UP and DN windows within 6.6 ps, the pump's turn-on at 40 to 60 ps, the static offset
-−0.7 to +0.7 ps, the UP/DN mismatch 0.27 to 1.58 % over the window and the hold's settling 60 to 109 ns.
+the order of the table, and the peak device stress 1.82, 1.73, 1.95, 1.72 and 1.98 V. The pump's charge
+gain in the loop, against its DC current, is 0.77 to 0.86 at V_lo and 0.88 to 0.93 at V_mid and V_hi
+(model bench), and 0.91 to 0.94 at each loop bench's lock point, with an open-loop memory of 0.07 to
+0.16 pF. The fitted locked error is 5.6 to 15.8 ps, the held tank's creep over the ten cycles −7.4 to
++0.5 ps and the pre-run frequency error −34 to −8 kHz. P0 rises in 197, 231, 169, 193 and 205 ps with its
+route to the logic. The pump stage of the `model` bench reads the reset pulse at 191, 248, 155, 188 and
+195 ps, the static offset −0.7 to +0.7 ps, the UP/DN mismatch 0.27 to 1.58 % over the window and the
+hold's settling 60 to 109 ns. At tt the bias bench reads VB_TEMP's noise at 113 nV/√Hz at 100 kHz and
+18.5 nV/√Hz at 1 MHz.
 
-The tuning curves at tt (schematic, 7 points a band, `make plots`) come from commit cd1f277, and the lock at
-tt from the loop bench of the signoff run of the results table:
+The tuning curves at tt (schematic, 7 points a band, `make plots`) come from commit cd1f277, whose
+oscillator figures the run above repeats, and the lock at tt from the loop bench of the run above:
 
 ![tuning](doc/tuning_tt.png)
 
@@ -105,8 +108,8 @@ it (7 to 9 CPU-minutes at tt).
 
 ## Use
 
-Set-up and the main job, the locked loop at typical (14.5 CPU-minutes alone on commit d7b77e7, 16.2 in the
-clean-clone run of the CPU table with eight runs at once):
+Set-up and the main job, the locked loop at typical (9.5 CPU-minutes in the clean-clone run of the CPU
+table, with eight runs at once):
 
     make deps build loop
 
@@ -115,8 +118,9 @@ The tests (a few seconds):
     make deps build test
 
 `make deps` installs the Python packages of `requirements.txt` with pip; ngspice 45, the sky130A kit under
-`$PDK_ROOT`, and `signoff` must be on the machine. Other targets run one bench at `CORNER` (default
-`tt_27C_1v80`): `make osc`, `make model`, `make loop` and `make start` (the core's start-up). The drift
+`$PDK_ROOT`, and `signoff` must be on the machine. Both commands work in a clone with nothing beside it.
+Other targets run one bench at `CORNER` (default `tt_27C_1v80`): `make osc`, `make model`, `make loop`,
+`make bias` (the bias block from enable) and `make start` (the core's start-up). The drift
 rows are the model bench's, which runs the drift cases after its own figures, so `make drift` runs the
 model bench. `python3 benches/drift.py --corner NAME` runs the drift cases alone.
 `python3 benches/cpu_table.py build/signoff/giatank build/signoff/osc_core` gives the CPU table below from a sign-off run.
@@ -129,7 +133,8 @@ The project needs `signoff`, the sign-off command installed on the machine. It h
 `signoff/giatank.toml` (kind models: every row of the specification, and the project's own drift rows) and
 `signoff/osc_core.toml` (kind analog: the oscillator core alone, with its start-up row; its layout is not
 drawn yet). `signoff run CONFIG` runs every bench of a configuration at every corner of its locked limits
-(copied from the lock by `make build`) and holds each figure to the specification. Its last line is the
+(the committed copy of the locked files, which `signoff run` compares with the lock itself; `make lock`
+refreshes it from the lock beside the clone and is never part of `build` or CI) and holds each figure to the specification. Its last line is the
 verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands
 in `signoff/pending`, the list of rows not met yet, each with its reason and best figure, and of parts not
 built yet.
@@ -137,23 +142,27 @@ built yet.
 ## CPU time
 
 CPU seconds of the ngspice runs of each bench at each corner in the clean-clone `.ci/run` of commit
-ac04189 (eight runs at once), from `benches/cpu_table.py`. The drift bench has since gone into the
-model bench, and the bench methods (Drift over temperature) give both benches' CPU alone at three corners.
+f287d96 (eight runs at once), from `benches/cpu_table.py`. The drift cases run inside the model bench.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `loop` | 973 | 890 | 977 | 841 | 875 | 4,557 |
-| `model` | 767 | 690 | 823 | 675 | 810 | 3,765 |
-| `drift` | 720 | 632 | 649 | 636 | 607 | 3,244 |
-| `osc` | 93 | 91 | 100 | 89 | 97 | 470 |
-| `start` (core) | 119 | 119 | 128 | 121 | 129 | 616 |
-| all | | | | | | 12,650 (211 CPU-minutes) |
+| `loop` | 572 | 544 | 612 | 541 | 573 | 2,842 |
+| `model` (with the drift cases) | 981 | 717 | 835 | 738 | 766 | 4,037 |
+| `osc` | 85 | 82 | 97 | 82 | 85 | 432 |
+| `bias` | 2 | 1 | 2 | 1 | 1 | 8 |
+| `start` (core) | 101 | 93 | 128 | 95 | 104 | 521 |
+| all | | | | | | 7,839 (131 CPU-minutes) |
 
-The sum is inside the plan's 320 CPU-minutes, and the slowest bench run, the loop at ff_m40C_1v89, takes
-16.3 CPU-minutes against its 25. The whole `.ci/run` took 30.5 minutes against the 45 asked. An earlier
-clean-clone run of commit 83be3ea, which ran the two configurations side by side, took 38 minutes and 272
-CPU-minutes, because the start bench's five runs slowed every other run while all eight cores were busy;
-`.ci/run` runs them one after the other.
+The sum is inside the plan's 150 CPU-minutes for the benches now built. The slowest bench run, the model
+bench at tt_27C_1v80, took 16.4 minutes of wall time against its limit of 60, and the loop bench's slowest
+about 10 minutes against 40. The whole `.ci/run` took 22.9 minutes against the 40 asked. The model bench
+at tt_27C_1v80 is the longest, because none of its own runs is at either end of the junction range and the
+drift cases simulate both. The bias block's start-step copies add about 40 transistors to every deck that
+carries the bias block; the oscillator bench went from 63 to 84 CPU-seconds at tt with them (`signoff sim`
+of the osc bench on commits dd79b62 and 90c2148, run side by side).
+The clean-clone run of commit ac04189 on another machine took 211 CPU-minutes and 30.5 minutes, and the
+same commit took 405 and 67.5 on a third, so a machine of the same kind can take two to three times these
+figures. Every bench's `minutes` is at least three times its slowest wall time here.
 
 ## Layout of the repository
 
