@@ -356,7 +356,8 @@ transistor loop was run to its end at two corners.
      - the README's set-up fails for a new user
      - ``build`` no longer copies the lock; the committed copy serves and ``make lock`` stands alone.
      - ``make deps build test`` and ``make deps build loop`` in a clone with nothing beside it
-       (ALONE_FIGURES).
+       (commit f287d96, empty HOME: the tests passed, 257 of 257, and the loop at tt ran to its end in
+       9.1 minutes with the same figures as the clean-clone run).
    * - R34
      - The whole run locked at tt and ss_125C_1v71, but step_error_pct against it read 32.1 % and
        17.8 % where the ten-cycle form read 16.9 % and 30.3 %, with a tail of 5 to 10 ps at tt.
