@@ -128,7 +128,8 @@ class Tuning:
     """Oscillator frequency against VCTRL for one band.
 
     A not-a-knot cubic spline through the table (exact for a linear or cubic
-    table), continued as a straight line with the end slope outside it.
+    table), continued as a straight line with the end slope outside it, and
+    moved by offset Hz.
     """
 
     def __init__(self, params):
@@ -138,6 +139,7 @@ class Tuning:
         self.slope_low = float(self.spline(self.low, 1))
         self.slope_high = float(self.spline(self.high, 1))
         self.floor = 1e-3 * float(np.min(params.f_table))
+        self.offset = 0.0
 
     def frequency(self, volts):
         volts = np.asarray(volts, dtype=float)
@@ -145,6 +147,8 @@ class Tuning:
         below = np.minimum(volts - self.low, 0.0) * self.slope_low
         above = np.maximum(volts - self.high, 0.0) * self.slope_high
         # the linear tail can reach zero far outside the table, so a floor keeps the phase rising
+        if self.offset:
+            return np.maximum(inside + below + above + self.offset, self.floor)
         return np.maximum(inside + below + above, self.floor)
 
     def slope(self, volts):
@@ -309,6 +313,180 @@ def trim_code(delta_counts, scale, m0_weights, target):
     return code, bool(saturated)
 
 
+class EdgeLoop:
+    """Detector, pump, filter and oscillator advanced from one event to the next.
+
+    simulate() runs it over a whole list of reference edges. The plant of the
+    logic benches runs it one reference cycle at a time, and between cycles
+    may change its parameters, stop the oscillator, turn the detector or the
+    pump off, or let the hold drive VCTRL.
+    """
+
+    def __init__(self, params, v0, vzero0, time=0.0):
+        self.use(params)
+        self.time = time
+        self.volts, self.zero = float(v0), float(vzero0)
+        self.references = []
+        self.end = math.inf
+        self.first_crossing = math.inf
+        self.pending = deque()
+        self.remaining = None
+        self.up = self.dn = False
+        self.up_off = self.dn_off = math.inf
+        self.clearing = False
+        self.running = True
+        self.detector = True
+        self.pump = True
+        self.hold = None
+
+        # the pump's memory of VCTRL, one update a pulse from the VCTRL of the cycle before
+        self.lagged = self.slow = float(v0)
+        self.sampled = deque([float(v0), float(v0)], maxlen=2)
+        self.pulse = 0
+        self.refs_seen = self.feedbacks_seen = 0
+
+        self.feedbacks = []
+        self.vctrl = []
+        self.vzero = []
+        self.up_s = []
+        self.dn_s = []
+        self.opened = None
+        self.closed = []
+        self.cycles_gained = 0.0
+
+    def use(self, params, parts=None):
+        """Take new parameters, keeping the state; parts may hold their tuning, network and oscillator."""
+        if parts is None:
+            tuning = Tuning(params)
+            network = Network(params)
+            parts = (tuning, network, Oscillator(params, tuning, network))
+        self.params = params
+        self.tuning, self.network, self.oscillator = parts
+        period = params.period_s
+        self.lag = 1.0 - math.exp(-period / params.pulse_lag_s) if params.pulse_lag_s > 0 else 1.0
+        self.highpass = 1.0 - math.exp(-period / params.pulse_highpass_s)
+
+    def stop_detector(self):
+        self.detector = False
+        self.up = self.dn = False
+        self.up_off = self.dn_off = math.inf
+        self.clearing = False
+        self.pending.clear()
+
+    def edge(self, index, is_reference):
+        # drop an edge that lands inside the reset pulse, because the flip-flops are held clear
+        if self.clearing or not self.detector:
+            return
+        if not (self.up or self.dn):
+            self.pulse = index
+            self.opened = (self.time, is_reference, self.refs_seen - 1)
+        if is_reference:
+            self.up = True
+        else:
+            self.dn = True
+        if self.up and self.dn:
+            params = self.params
+            self.clearing = True
+            self.up_off = self.time + params.reset_s + max(-params.dn_extra_s, 0.0)
+            self.dn_off = self.time + params.reset_s + max(params.dn_extra_s, 0.0)
+
+            # the pulse's error, reference minus divider edge, under the reference edge's index
+            start, by_reference, reference = self.opened
+            if by_reference:
+                self.closed.append((reference, start - self.time))
+            else:
+                self.closed.append((self.refs_seen - 1, self.time - start))
+
+    def record(self, values, index, span):
+        while len(values) <= index:
+            values.append(0.0)
+        values[index] += span
+
+    def run(self, cycles=None):
+        """Process events until the end time, or once cycles reference and divider edges
+        have passed and the detector is idle."""
+        params = self.params
+        references = self.references
+        while not (cycles is not None and self.refs_seen >= cycles and self.feedbacks_seen >= cycles
+                   and not (self.up or self.dn)):
+            events = [
+                (self.up_off, 0),
+                (self.dn_off, 1),
+                (self.first_crossing if self.remaining is None else math.inf, 2),
+                (self.pending[0] if self.pending else math.inf, 3),
+                (references[self.refs_seen] if self.refs_seen < len(references) else math.inf, 4),
+                (self.end, 5),
+            ]
+            at, kind = min(events)
+
+            volts = self.volts
+            current = params.leak_a
+            if self.pump and self.up:
+                current += params.kvco_sign * pump_current(params.icp_up_a, params, volts)
+            if self.pump and self.dn:
+                current -= params.kvco_sign * pump_current(params.icp_dn_a, params, volts)
+            network, oscillator = (self.network, self.oscillator) if self.hold is None else self.hold
+
+            span = at - self.time
+            crossed = False
+            if self.running and self.remaining is not None and span > 0:
+                gained = oscillator.phase(volts, self.zero, current, span)
+                if gained >= self.remaining and self.detector:
+                    span = oscillator.crossing(volts, self.zero, current, span, self.remaining, gained)
+                    crossed = True
+                    self.cycles_gained += self.remaining
+                elif gained >= self.remaining:
+                    # with the detector off no edge is needed, only the divider's count
+                    self.remaining = params.n - math.fmod(gained - self.remaining, params.n)
+                    self.cycles_gained += gained
+                else:
+                    self.remaining -= gained
+                    self.cycles_gained += gained
+
+            if span > 0:
+                self.volts, self.zero = (float(value) for value in network.advance(volts, self.zero, current, span))
+                if cycles is None or self.pulse < cycles:
+                    if self.up:
+                        self.record(self.up_s, self.pulse, span)
+                    if self.dn:
+                        self.record(self.dn_s, self.pulse, span)
+
+            if crossed:
+                self.time += span
+                self.pending.append(self.time + params.feedback_delay_s)
+                self.remaining = float(params.n)
+                continue
+            self.time = at
+
+            if kind == 5:
+                break
+            if kind == 0:
+                self.up = False
+                self.up_off = math.inf
+            elif kind == 1:
+                self.dn = False
+                self.dn_off = math.inf
+            elif kind == 2:
+                self.remaining = float(params.n)
+                self.pending.append(self.time + params.feedback_delay_s)
+            elif kind == 3:
+                self.pending.popleft()
+                self.feedbacks.append(self.time)
+                self.feedbacks_seen += 1
+                self.edge(self.feedbacks_seen - 1, is_reference=False)
+            else:
+                self.vctrl.append(self.volts)
+                self.vzero.append(self.zero)
+                self.sampled.append(self.volts)
+                self.refs_seen += 1
+                self.edge(self.refs_seen - 1, is_reference=True)
+            if self.clearing and self.up_off == math.inf and self.dn_off == math.inf:
+                self.clearing = False
+                self.lagged, self.slow = (self.lagged + (self.sampled[0] - self.lagged) * self.lag,
+                                          self.slow + (self.lagged - self.slow) * self.highpass)
+                self.volts += params.pulse_slope_f * (self.lagged - self.slow) / params.c2_f
+
+
 def simulate(params, v0, vzero0, phase_error0_s, cycles, reference_shift_s=None):
     """Edge-by-edge run of the loop from VCTRL = v0 and C1 node = vzero0.
 
@@ -332,10 +510,6 @@ def simulate(params, v0, vzero0, phase_error0_s, cycles, reference_shift_s=None)
 
     period = params.period_s
     delay = params.feedback_delay_s
-    tuning = Tuning(params)
-    network = Network(params)
-    oscillator = Oscillator(params, tuning, network)
-
     references = np.arange(cycles) * period
     if reference_shift_s is not None:
         shift = np.asarray(reference_shift_s, dtype=float)
@@ -344,114 +518,25 @@ def simulate(params, v0, vzero0, phase_error0_s, cycles, reference_shift_s=None)
         references = references + shift
         if np.any(np.diff(references) < period / 2):
             raise ValueError("reference_shift_s brings two reference edges within half a period")
-    feedbacks = np.full(cycles, np.nan)
-    vctrl = np.full(cycles, np.nan)
-    vzero = np.full(cycles, np.nan)
-    up_s = np.zeros(cycles)
-    dn_s = np.zeros(cycles)
 
     first_crossing = references[0] - phase_error0_s - delay
-    time = min(references[0], first_crossing)
-    end = references[-1] + 2 * period + abs(phase_error0_s) + delay
-    volts, zero = float(v0), float(vzero0)
-    pending = deque()
-    remaining = None
-    up = dn = False
-    up_off = dn_off = math.inf
-    clearing = False
+    loop = EdgeLoop(params, v0, vzero0, time=min(references[0], first_crossing))
+    loop.references = references
+    loop.first_crossing = first_crossing
+    loop.end = references[-1] + 2 * period + abs(phase_error0_s) + delay
+    loop.run(cycles)
 
-    # the pump's memory of VCTRL, one update a pulse from the VCTRL of the cycle before
-    lag = 1.0 - math.exp(-period / params.pulse_lag_s) if params.pulse_lag_s > 0 else 1.0
-    highpass = 1.0 - math.exp(-period / params.pulse_highpass_s)
-    lagged = slow = float(v0)
-    sampled = deque([float(v0), float(v0)], maxlen=2)
-    pulse = 0
-    refs_seen = feedbacks_seen = 0
-
-    def edge(index, is_reference):
-        nonlocal up, dn, pulse, up_off, dn_off, clearing
-        # drop an edge that lands inside the reset pulse, because the flip-flops are held clear
-        if clearing:
-            return
-        if not (up or dn):
-            pulse = index
-        if is_reference:
-            up = True
-        else:
-            dn = True
-        if up and dn:
-            clearing = True
-            up_off = time + params.reset_s + max(-params.dn_extra_s, 0.0)
-            dn_off = time + params.reset_s + max(params.dn_extra_s, 0.0)
-
-    while not (refs_seen >= cycles and feedbacks_seen >= cycles and not (up or dn)):
-        events = [
-            (up_off, 0),
-            (dn_off, 1),
-            (first_crossing if remaining is None else math.inf, 2),
-            (pending[0] if pending else math.inf, 3),
-            (references[refs_seen] if refs_seen < cycles else math.inf, 4),
-            (end, 5),
-        ]
-        at, kind = min(events)
-
-        current = params.leak_a
-        if up:
-            current += params.kvco_sign * pump_current(params.icp_up_a, params, volts)
-        if dn:
-            current -= params.kvco_sign * pump_current(params.icp_dn_a, params, volts)
-
-        span = at - time
-        crossed = False
-        if remaining is not None and span > 0:
-            gained = oscillator.phase(volts, zero, current, span)
-            if gained >= remaining:
-                span = oscillator.crossing(volts, zero, current, span, remaining, gained)
-                crossed = True
-            else:
-                remaining -= gained
-
-        if span > 0:
-            volts, zero = (float(value) for value in network.advance(volts, zero, current, span))
-            if pulse < cycles:
-                up_s[pulse] += span if up else 0.0
-                dn_s[pulse] += span if dn else 0.0
-
-        if crossed:
-            time += span
-            pending.append(time + delay)
-            remaining = float(params.n)
-            continue
-        time = at
-
-        if kind == 5:
-            break
-        if kind == 0:
-            up = False
-            up_off = math.inf
-        elif kind == 1:
-            dn = False
-            dn_off = math.inf
-        elif kind == 2:
-            remaining = float(params.n)
-            pending.append(time + delay)
-        elif kind == 3:
-            pending.popleft()
-            if feedbacks_seen < cycles:
-                feedbacks[feedbacks_seen] = time
-            feedbacks_seen += 1
-            edge(feedbacks_seen - 1, is_reference=False)
-        else:
-            vctrl[refs_seen] = volts
-            vzero[refs_seen] = zero
-            sampled.append(volts)
-            refs_seen += 1
-            edge(refs_seen - 1, is_reference=True)
-        if clearing and up_off == math.inf and dn_off == math.inf:
-            clearing = False
-            lagged, slow = lagged + (sampled[0] - lagged) * lag, slow + (lagged - slow) * highpass
-            volts += params.pulse_slope_f * (lagged - slow) / params.c2_f
-
+    feedbacks = np.full(cycles, np.nan)
+    seen = min(cycles, len(loop.feedbacks))
+    feedbacks[:seen] = loop.feedbacks[:seen]
+    vctrl = np.full(cycles, np.nan)
+    vzero = np.full(cycles, np.nan)
+    vctrl[:len(loop.vctrl)] = loop.vctrl
+    vzero[:len(loop.vzero)] = loop.vzero
+    up_s = np.zeros(cycles)
+    dn_s = np.zeros(cycles)
+    up_s[:len(loop.up_s)] = loop.up_s[:cycles]
+    dn_s[:len(loop.dn_s)] = loop.dn_s[:cycles]
     return {
         "error_s": references - feedbacks,
         "vctrl": vctrl,
