@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_27C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps lock test loop loop-whole creep-probe osc model drift drift-vmid start bias point-accuracy signoff plots clean
+.PHONY: all build lint deps lock test loop loop-whole creep-probe osc model drift drift-vmid start bias point-accuracy signoff plots clean
 
 all: build
 
@@ -13,7 +13,14 @@ deps:
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-build:
+# verilator and yosys (read_slang) on the logic, any warning fails
+lint:
+	verilator --lint-only -Wall --quiet --top-module giatank_logic $(wildcard rtl/*.sv)
+	mkdir -p build
+	yosys -q -e '.' -l build/lint_yosys.log -p "read_slang -Wextra -Wconversion -Werror $(wildcard rtl/*.sv) --top giatank_logic; proc; check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$sr" \
+		|| { grep -i -A4 "error\|warning" build/lint_yosys.log; exit 1; }
+
+build: lint
 	@command -v ngspice >/dev/null || { echo "ngspice not found"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff not found"; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "sky130A not found under PDK_ROOT"; exit 1; }
