@@ -189,7 +189,9 @@ class Plant:
 
     Hooks of the logic bench's cases: offset_hz moves every band, a drift moves
     them on from a given cycle, clamp holds VCTRL and the C1 node inside limits
-    while the pump drives them, dead_pump leaves the pump without charge,
+    while the pump drives them, and the tank's tuning with them (until the hold
+    next takes VCTRL), dead_pump
+    leaves the pump without charge, leak_a replaces the case's leak,
     hi_count_hz moves the frequency that the monitor sees while V_hi is held,
     and release_levels starts acquisition from the case's release levels.
     """
@@ -226,6 +228,7 @@ class Plant:
         self.error = []
         self.lockwin = []
         self.divider_edges = []
+        self.oscillator_cycles = []
         self.released = None
 
     def preset(self, controls, vctrl, zero, phase_error_s):
@@ -293,6 +296,7 @@ class Plant:
 
         if controls.hold:
             loop.hold = self.held(controls.band, controls.trim, controls.tap)
+            self.clamp = None
             if not before.hold or before.tap != controls.tap:
                 self.tap_before = before.tap if before.hold else None
                 self.tap_cycles = 0
@@ -341,10 +345,13 @@ class Plant:
         loop = self.loop
         first = self.cycle
         offset = self.shift_at(first)
+        window = self.clamp if loop.hold is None and loop.pump else None
         for tuning, _, _ in (parts for _, parts in self.parts.values()):
             tuning.offset = offset
+            tuning.window = window
         volts, zero = loop.volts, loop.zero
         gained = loop.cycles_gained
+        edges = len(loop.vctrl)
 
         # cycles taken together skip their reference edges, which meet only the idle detector
         loop.references.extend(first * self.period + index * self.period for index in range(cycles))
@@ -357,7 +364,13 @@ class Plant:
             low, high = self.clamp
             loop.volts = min(max(loop.volts, low), high)
             loop.zero = min(max(loop.zero, low), high)
+        if not loop.pump:
+            # a leak alone runs to a rail; the pump's own swing is left as pll.simulate has it
+            loop.volts = min(max(loop.volts, 0.0), self.case["vdd"])
+            loop.zero = min(max(loop.zero, 0.0), self.case["vdd"])
 
+        if len(loop.vctrl) > edges:
+            volts, zero = loop.vctrl[edges], loop.vzero[edges]
         mean = (loop.cycles_gained - gained) / (cycles * self.period)
         self.vctrl += [volts] + [loop.volts] * (cycles - 1)
         self.zero += [zero] + [loop.zero] * (cycles - 1)
@@ -371,8 +384,14 @@ class Plant:
         self.lockwin += [int(loop.detector and not abs(self.error[index]) <= window)
                          for index in range(first, first + cycles)]
         self.divider_edges += [loop.feedbacks_seen] * cycles
+        self.oscillator_cycles += [loop.cycles_gained] * cycles
         self.cycle += cycles
         self.tap_cycles += cycles
+
+    def slipped(self, first, last):
+        """Reference periods that the divider gained or lost between the ends of two cycles."""
+        gained = (self.oscillator_cycles[last] - self.oscillator_cycles[first]) / self.case["n"]
+        return gained - (last - first)
 
     def report(self):
         """The last cycle: the frequency that the monitor sees and the detector's LOCKWIN."""

@@ -129,7 +129,7 @@ class Tuning:
 
     A not-a-knot cubic spline through the table (exact for a linear or cubic
     table), continued as a straight line with the end slope outside it, and
-    moved by offset Hz.
+    moved by offset Hz. A window (low, high) holds the voltage inside it.
     """
 
     def __init__(self, params):
@@ -140,9 +140,12 @@ class Tuning:
         self.slope_high = float(self.spline(self.high, 1))
         self.floor = 1e-3 * float(np.min(params.f_table))
         self.offset = 0.0
+        self.window = None
 
     def frequency(self, volts):
         volts = np.asarray(volts, dtype=float)
+        if self.window is not None:
+            volts = np.clip(volts, *self.window)
         inside = self.spline(np.clip(volts, self.low, self.high))
         below = np.minimum(volts - self.low, 0.0) * self.slope_low
         above = np.maximum(volts - self.high, 0.0) * self.slope_high
