@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_27C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build lint deps lock test loop loop-whole creep-probe osc model drift drift-vmid start bias point-accuracy signoff plots clean
+.PHONY: all build lint deps lock test logic loop loop-whole creep-probe osc model drift drift-vmid start bias point-accuracy signoff plots clean
 
 all: build
 
@@ -28,6 +28,10 @@ build: lint
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the logic's cocotb cases around the model and its reset test; the bench has no corner of its own
+logic:
+	signoff sim signoff/giatank.toml logic --corner tt_27C_1v80
 
 loop:
 	signoff sim signoff/giatank.toml loop --corner $(CORNER)

@@ -171,7 +171,8 @@ async def check_calibration(pins, case, outcome, offset_hz=0.0, target=63, hi_co
     low = tap_frequency(case, band, "lo", offset_hz) * TRIM_WINDOW_S
     high = (tap_frequency(case, band, "hi", offset_hz) + hi_count_hz) * TRIM_WINDOW_S
     outcome.figures["delta_expected"] = round(high - low, 2)
-    outcome.check(abs(delta - (high - low)) < 1, f"DELTA {delta} against {high - low:.2f} from the plant")
+    # each of the two readings lies within a count of its true value
+    outcome.check(abs(delta - (high - low)) < 2, f"DELTA {delta} against {high - low:.2f} from the plant")
     code, saturated = trim_rule(delta, band, target)
     outcome.check(trim == code, f"TRIM {trim}, the rule gives {code} for dN {delta}")
     outcome.check(bool(status >> 2 & 1) == saturated,
@@ -197,6 +198,8 @@ async def cold_start_case(pins, case, path, run_dir):
     except coldstart.Undecided as error:
         outcome.check(False, f"cold start undecided: {error}")
 
+    outcome.figures["driver_cpu_s"] = round(driver.cpu_s, 3)
+    outcome.figures["driver_wakes"] = driver.wakes
     trace = driver.trace()
     trace = {key: values[enable:] for key, values in trace.items()}
     trace["enable_cycle"] = 0
