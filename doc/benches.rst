@@ -284,3 +284,81 @@ differ by at most 5 mV, fc by −1.1 to +0.6 % and the margin by at most 0.05°,
 from 0.307 V, 1.744 MHz, 2.381 MHz and 65.23° to 0.309 V, 1.724 MHz, 2.386 MHz and 65.20°. A 25-level run
 of the three bands at 125 °C puts the drift cases' slopes at the six hot locks within 1 % of the dense
 curve's, against 0.7 % for the seven levels.
+
+Logic bench
+-----------
+
+The logic bench (``benches/logic_bench.py``, ``make logic``) closes the RTL around the loop model in
+cocotb on Icarus. ``benches/logic/plant_top.sv`` holds ``giatank_logic`` and the phase source, whose
+period the plant sets so that the logic's own monitor counts the plant's frequency. The plant
+(``model/plant.py``) runs the same edge-by-edge loop as ``pll.simulate``, one reference cycle at a time.
+With HOLD high, VCTRL follows the selected tap with a first-order settling that reaches 1 % in the case's
+``hold_settle_s``, and the C1 node follows through R1. With the pump on, detector, pump, filter and
+oscillator run exactly as in ``pll.simulate``. LOCKWIN is high after a cycle whose phase error exceeded
+the case's ``lockwin_s``, or in which no detector pulse closed. At release the cold start takes the
+case's release levels, from the hold deck's transistor run.
+
+The driver wakes at the falling edge of REF, brings the plant to that cycle's reference edge under the
+controls it last saw, and steps one cycle under the present ones. While the hold has settled and the
+detector is off, it sleeps until an output changes and then takes the skipped cycles in one step. The
+bench takes its parameters from ``tests/cases/logic_CORNER.json``, one file for each corner, written by the
+model bench. Each file is read and checked before anything runs, and a missing or garbled one stops the
+bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Corners
+     - Passes when
+   * - cold start
+     - every case file
+     - LOCK with CAL_FAIL low; band, dN, trim code, search trials and COUNT agree with the plant
+       (below); the cold start time is printed
+   * - band sweep (R1)
+     - every case file
+     - the bank is moved so that 2.400 GHz lies 1, 3 and 5 MHz either side of each of the 15 boundaries
+       between neighbouring bands at V_mid; every point locks with CAL_FAIL low, in a band no more than
+       two 128-cycle counts (3.125 MHz) further from the goal than the nearest
+   * - trim ends (R3)
+     - tt
+     - TARGET 20 gives code 0 and TARGET 200 code 7, each with STATUS.TRIM_SAT
+   * - count error (R3)
+     - tt
+     - with the V_hi count read two low, the code is the model's rule for the logic's own dN, and the
+       open-loop bandwidth with it is 1.5 to 3 MHz from V_lo to V_hi
+   * - out of reach
+     - tt
+     - the bank 400 MHz above or below the goal ends in CAL_FAIL, PUMP_EN and PFD_EN low and VCTRL held at
+       V_mid; RECAL then clears CAL_FAIL and restarts the band search
+   * - drift (R8)
+     - tt
+     - after lock, the tank falls 10 MHz over 50 µs and its tuning is held at the VCTRL of that moment
+       until the hold next takes VCTRL; LOCK falls before the divider has slipped two reference periods,
+       and the logic calibrates and locks again
+   * - never acquires (R8)
+     - tt
+     - a pump without charge and a 20 µA leak to ground end in CAL_FAIL after exactly one retry
+   * - band table (R9)
+     - every case file
+     - every TABLE entry within one count of the plant's V_mid frequency over 256 cycles, then LOCK once
+       TEST is cleared
+   * - release (R11)
+     - tt
+     - the C1 node within 5 mV of VCTRL when the pump turns on
+   * - registers, manual, RECAL, reset
+     - tt
+     - reset values, writes, read-only bits and unlisted addresses; manual band and trim without search or
+       trim; RECAL and RUN from lock; a reset during the trim, then LOCK
+
+The checks against the plant allow for the monitor's reading of a window, which lies within one count of
+f·W·T/2. dN is two readings, so it may lie up to two counts from the plant's value. A band search trial
+is checked only where the 32-cycle count leaves no doubt of its direction.
+
+``failures`` counts the cases that fail, ``cal_fail_flag`` is 1 when both out-of-reach cases end as
+above, and ``unknown_outputs`` comes from the Icarus reset test (``benches/logic_reset.py``). A case that
+could not run counts as a failure, and the bench then exits non-zero.
+
+The cold start as the model bench runs it is ``benches.logic.coldstart.cold_start``. It measures from the
+reference edge that samples EN to the first cycle after which the phase error stays under 20 ps, in a run
+that goes at least 100 cycles past it, and it raises when the run cannot decide.

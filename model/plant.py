@@ -133,12 +133,6 @@ def params_for(case, band, trim):
         dn_extra_s=case["dn_extra_s"], feedback_delay_s=case["feedback_delay_s"])
 
 
-def f_vmid(case, band, offset_hz=0.0):
-    """Band frequency with VCTRL held at V_mid."""
-    params = params_for(case, band, 3)
-    return float(pll.Tuning(params).frequency(case["hold_v"]["mid"])) + offset_hz
-
-
 class Hold:
     """VCTRL driven to a tap with a first-order settling, the C1 node following through R1.
 
@@ -188,12 +182,11 @@ class Plant:
     (reference minus divider edge; NaN where no pulse closed within the cycle).
 
     Hooks of the logic bench's cases: offset_hz moves every band, a drift moves
-    them on from a given cycle, clamp holds VCTRL and the C1 node inside limits
-    while the pump drives them, and the tank's tuning with them (until the hold
-    next takes VCTRL), dead_pump
-    leaves the pump without charge, leak_a replaces the case's leak,
-    hi_count_hz moves the frequency that the monitor sees while V_hi is held,
-    and release_levels starts acquisition from the case's release levels.
+    them on from a given cycle, clamp holds VCTRL, the C1 node and the tank's
+    tuning inside limits while the pump drives them (until the hold next takes
+    VCTRL), dead_pump leaves the pump without charge, leak_a replaces the case's
+    leak, hi_count_hz moves the frequency that the monitor sees while V_hi is
+    held, and release_levels starts acquisition from the case's release levels.
     """
 
     def __init__(self, case, offset_hz=0.0, release_levels=False, dead_pump=False, hi_count_hz=0.0,

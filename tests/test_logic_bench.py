@@ -98,3 +98,23 @@ def test_case_lines_say_pass_fail_or_could_not_run():
     line = logic_bench.describe(result("drift", False, error="CaseError: no file"))
     assert line == "case drift: could not run (CaseError: no file)"
     assert " = " not in logic_bench.describe(result("cold_start_tt", band=7, trim=5))
+
+
+def test_results_must_be_whole(tmp_path):
+    from benches.logic import runner
+
+    path = tmp_path / "logic_results.jsonl"
+    with pytest.raises(runner.RunnerError):
+        runner.read_results(path)
+    lines = [json.dumps(result("drift")), json.dumps(result("manual", False))]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(runner.RunnerError):
+        runner.read_results(path)
+    path.write_text("\n".join(lines + [json.dumps({"name": runner.END})]) + "\n")
+    assert [entry["name"] for entry in runner.read_results(path)] == ["drift", "manual"]
+    path.write_text("\n".join([lines[0][:-5], json.dumps({"name": runner.END})]) + "\n")
+    with pytest.raises(runner.RunnerError):
+        runner.read_results(path)
+    path.write_text("\n".join([json.dumps({"name": "drift"}), json.dumps({"name": runner.END})]) + "\n")
+    with pytest.raises(runner.RunnerError):
+        runner.read_results(path)

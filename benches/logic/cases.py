@@ -16,7 +16,8 @@ from cocotb.triggers import FallingEdge
 from cocotb.utils import get_sim_time
 
 from benches.logic import coldstart
-from benches.logic.driver import (ACQUIRE, BAND, COUNT, CTRL, DELTA, FAILED, IDLE, LOCKED, MANUAL, PAIR, RECAL,
+from benches.logic.runner import END
+from benches.logic.driver import (ACQUIRE, BAND, COUNT, CTRL, DELTA, FAILED, IDLE, MANUAL, PAIR, RECAL,
                                   RELEASE, RUN, SEARCH, SEARCHING, START, STATUS, TABLE, TABLE_DATA,
                                   TABLE_INDEX, TARGET, TEST, TRIM, TRIMMING, LogicError, Pins)
 from model import calibration, pll
@@ -555,11 +556,15 @@ async def bench(dut):
                 work = routine(pins, case, path, run_dir)
                 if hasattr(work, "__aiter__"):
                     async for label, outcome in work:
+                        if pins.driver is not None and pins.driver.failure is not None:
+                            raise pins.driver.failure
                         write(result(label, outcome, None, time.process_time() - started,
                                      get_sim_time("us") - simulated))
                         started, simulated = time.process_time(), get_sim_time("us")
                     continue
                 outcome = await work
+                if pins.driver is not None and pins.driver.failure is not None:
+                    raise pins.driver.failure
                 write(result(label, outcome, None, time.process_time() - started, get_sim_time("us") - simulated))
             except LogicError as error:
                 outcome = Outcome()
@@ -569,3 +574,4 @@ async def bench(dut):
                 write(result(name, Outcome(), f"{type(error).__name__}: {error}", time.process_time() - started,
                              get_sim_time("us") - simulated))
         await pins.open()
+        write({"name": END})

@@ -73,16 +73,21 @@ class PlantDriver:
         self.lockwin = None
         self.wakes = 0
         self.cpu_s = 0.0
+        self.failure = None
 
     def cycle_now(self):
         return int(get_sim_time("fs")) // PERIOD_FS - self.first_cycle
 
     async def run(self):
-        while True:
-            if self.plant.settled():
-                await First(ValueChange(self.dut.watch), Timer(SETTLED_WAKE_CYCLES * PERIOD_NS, "ns"))
-            await FallingEdge(self.dut.REF)
-            self.update()
+        # a failure is kept for the case to report, because one raised here would end every case
+        try:
+            while True:
+                if self.plant.settled():
+                    await First(ValueChange(self.dut.watch), Timer(SETTLED_WAKE_CYCLES * PERIOD_NS, "ns"))
+                await FallingEdge(self.dut.REF)
+                self.update()
+        except Exception as error:
+            self.failure = error
 
     def update(self):
         started = time.process_time()

@@ -9,6 +9,7 @@ from cocotb_tools.runner import get_runner
 ROOT = Path(__file__).resolve().parent.parent.parent
 HERE = Path(__file__).resolve().parent
 TOP = "plant_top"
+END = "end of the cases"
 
 
 class RunnerError(RuntimeError):
@@ -50,12 +51,23 @@ def simulate(run_dir, case_paths, select, rtl_dir=None):
     except Exception as error:
         raise RunnerError(f"the cocotb run failed: {error} (see {run_dir / 'sim.log'})") from None
 
-    if not results_path.exists():
-        raise RunnerError(f"the cocotb run wrote no results (see {run_dir / 'sim.log'})")
+    return read_results(results_path)
+
+
+def read_results(path):
+    """The case results of a run, which must end with the closing line."""
+    path = Path(path)
+    if not path.exists():
+        raise RunnerError(f"the cocotb run wrote no results (see {path.parent / 'sim.log'})")
     results = []
-    for line in results_path.read_text().splitlines():
+    for line in path.read_text().splitlines():
         try:
             results.append(json.loads(line))
         except json.JSONDecodeError as error:
             raise RunnerError(f"garbled result line {line!r}: {error}") from None
-    return results
+    if not results or results[-1].get("name") != END:
+        raise RunnerError(f"the cocotb run stopped before its last case (see {path.parent / 'sim.log'})")
+    for entry in results[:-1]:
+        if not {"name", "passed", "error", "figures", "cpu_s", "sim_us"} <= set(entry):
+            raise RunnerError(f"result line without its fields: {entry}")
+    return results[:-1]

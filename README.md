@@ -124,7 +124,7 @@ Other targets run one bench at `CORNER` (default `tt_27C_1v80`): `make osc`, `ma
 rows are the model bench's, which runs the drift cases after its own figures, so `make drift` runs the
 model bench. `python3 benches/drift.py --corner NAME` runs the drift cases alone.
 `python3 benches/cpu_table.py build/signoff/giatank build/signoff/osc_core` gives the CPU table below from a sign-off run.
-`make point-accuracy` compares a 10 ns tuning point with a 60 ns one, `make plots` redraws the tuning
+`make logic` runs the logic bench, which has no corner. `make point-accuracy` compares a 10 ns tuning point with a 60 ns one, `make plots` redraws the tuning
 curves, and `make signoff` runs every configuration.
 
 ## Sign-off
