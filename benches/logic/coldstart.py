@@ -42,9 +42,10 @@ def cold_start_us(errors, enable_cycle, bound=BOUND_S, tail=TAIL_CYCLES):
 def cold_start(case_path, run_dir, rtl_dir=None):
     """Run the RTL from enable around the plant of one case file, in Icarus through cocotb.
 
-    Returns cold_start_us, the band and trim the logic chose, the CPU time, and a trace
-    with per cycle STATUS.STATE, BAND, TRIM, LOCK, VCTRL and phase error from EN rising.
-    Any run that fails or cannot decide raises.
+    Returns cold_start_us, the band and trim the logic chose, whether the bench's other
+    checks of the run passed (and what they found), the CPU time, and a trace with per
+    cycle STATUS.STATE, BAND, TRIM, LOCK, VCTRL and phase error from EN rising. A run
+    that fails, never locks or cannot decide raises.
     """
     from benches.logic import runner
 
@@ -54,8 +55,10 @@ def cold_start(case_path, run_dir, rtl_dir=None):
     result = results[0]
     if result.get("error"):
         raise Undecided(f"the cold start could not run: {result['error']}")
-    trace_path = Path(run_dir) / result["figures"]["trace_file"]
-    trace = json.loads(trace_path.read_text())
-    return {"cold_start_us": result["figures"]["cold_start_us"], "band": result["figures"]["band"],
-            "trim": result["figures"]["trim"], "locked": result["passed"], "cpu_s": result["cpu_s"],
+    figures = result["figures"]
+    if "cold_start_us" not in figures or "trace_file" not in figures:
+        raise Undecided(f"the cold start did not settle: {'; '.join(result['problems'])}")
+    trace = json.loads((Path(run_dir) / figures["trace_file"]).read_text())
+    return {"cold_start_us": figures["cold_start_us"], "band": figures["band"], "trim": figures["trim"],
+            "passed": result["passed"], "problems": result["problems"], "cpu_s": result["cpu_s"],
             "trace": trace}
