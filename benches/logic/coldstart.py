@@ -42,10 +42,10 @@ def cold_start_us(errors, enable_cycle, bound=BOUND_S, tail=TAIL_CYCLES):
 def cold_start(case_path, run_dir, rtl_dir=None):
     """Run the RTL from enable around the plant of one case file, in Icarus through cocotb.
 
-    Returns cold_start_us, the band and trim the logic chose, whether the bench's other
-    checks of the run passed (and what they found), the CPU time, and a trace with per
-    cycle STATUS.STATE, BAND, TRIM, LOCK, VCTRL and phase error from EN rising. A run
-    that fails, never locks or cannot decide raises.
+    Returns cold_start_us, the band and trim the logic chose, whether the run locked and
+    passed the bench's other checks (locked and passed alike) with what they found, the
+    CPU time, and a trace with per cycle STATUS.STATE, BAND, TRIM, LOCK, VCTRL and phase
+    error from EN rising. A run that fails, never locks or cannot decide raises.
     """
     from benches.logic import runner
 
@@ -60,5 +60,5 @@ def cold_start(case_path, run_dir, rtl_dir=None):
         raise Undecided(f"the cold start did not settle: {'; '.join(result['problems'])}")
     trace = json.loads((Path(run_dir) / figures["trace_file"]).read_text())
     return {"cold_start_us": figures["cold_start_us"], "band": figures["band"], "trim": figures["trim"],
-            "passed": result["passed"], "problems": result["problems"], "cpu_s": result["cpu_s"],
-            "trace": trace}
+            "locked": result["passed"], "passed": result["passed"], "problems": result["problems"],
+            "cpu_s": result["cpu_s"], "trace": trace}
