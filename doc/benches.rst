@@ -362,3 +362,38 @@ could not run counts as a failure, and the bench then exits non-zero.
 The cold start as the model bench runs it is ``benches.logic.coldstart.cold_start``. It measures from the
 reference edge that samples EN to the first cycle after which the phase error stays under 20 ps, in a run
 that goes at least 100 cycles past it, and it raises when the run cannot decide.
+
+The case files committed so far are synthetic: typed in from numbers like those of the model bench at
+tt_27C_1v80 and moved by hand for the other two corners, not simulated. On them the bench of commit
+515b8dc ran every case in 96 CPU-seconds (``python3 benches/logic_bench.py --dir DIR``), 23 ms of CPU for
+each simulated microsecond, of which the plant and its driver take about half. Every case passed except
+the release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt_27C_1v80
+     - ff_125C_1v71
+     - ss_m40C_1v89
+   * - cold start, band and trim
+     - 14.2 µs, 7, 4
+     - 14.6 µs, 6, 4
+     - 14.4 µs, 9, 3
+   * - band sweep, 90 points each
+     - all nearest, all locked
+     - all nearest, all locked
+     - all nearest, all locked
+   * - band table, worst entry
+     - 0.68 count
+     - 0.72 count
+     - 0.80 count
+   * - release, C1 node less VCTRL at pump turn-on
+     - 64.6 mV (fails, 5 mV allowed)
+     -
+     -
+
+The release fails because R1·C1 (0.59 µs in these files) leaves the C1 node about e^(−1/0.59) of the
+V_hi to V_mid step behind VCTRL after the 100-cycle release. The loop still locks, and the cold start
+above includes the recovery. The planted search fault (``tests/faults/search_last_two.patch``) raises the
+failures from 1 to 34, and the out-of-reach case above the bank then ends without CAL_FAIL.
