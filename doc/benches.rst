@@ -365,7 +365,7 @@ that goes at least 100 cycles past it, and it raises when the run cannot decide.
 
 The case files committed so far are synthetic: typed in from numbers like those of the model bench at
 tt_27C_1v80 and moved by hand for the other two corners, not simulated. On them the bench of commit
-515b8dc ran every case in 96 CPU-seconds (``python3 benches/logic_bench.py --dir DIR``), 23 ms of CPU for
+d648369 ran every case in 96 CPU-seconds (``python3 benches/logic_bench.py --dir DIR``), 23 ms of CPU for
 each simulated microsecond, of which the plant and its driver take about half. Every case passed except
 the release.
 
