@@ -150,7 +150,8 @@ module sequencer (
     trim_start          = 1'b0;
     table_write         = 1'b0;
 
-    // measuring steps open their window after the settle and two cycles of capture
+    // a window opens two cycles after the settle, so that it holds the phase edges of the
+    // count cycles and its done falls in the step's last cycle
     case (current)
       SEARCH:  count_length = 2'd0;
       PAIR:    count_length = 2'd1;
@@ -165,11 +166,13 @@ module sequencer (
     end
     if (measured) waiting_next = 1'b0;
 
+    // the trim code reaches TRIM in the tenth cycle of release, while the pump is still off
     if (trim_done && current == RELEASE) begin
       trim_next           = trim_code;
       trim_saturated_next = trim_code_saturated;
     end
 
+    // manual band and trim
     if (manual_run && (current == RELEASE || current == ACQUIRE || current == LOCKED)) begin
       band_next = manual_band;
       trim_next = manual_trim;
