@@ -5,7 +5,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 import rtl_sim
 from model import calibration, pll
 
-# one count of a 256-cycle window; the target 2.4 GHz is 3072 of them
+# one count of a 256-cycle window, so the target 2.4 GHz is 3072 counts
 UNIT_HZ = 781.25e3
 GOAL = 3072
 STEP = 32

@@ -1,7 +1,5 @@
 `timescale 1ns / 1fs
 
-// prints one "check" line a sample point, one "unknown" line for each output bit found X or Z
-// there (RDATA is read at every address), and a closing "summary" line
 module reset_tb;
   localparam int WIDTH = 32;
   localparam real PERIOD_NS = 1.0 / 2.4;
@@ -54,6 +52,7 @@ module reset_tb;
     endcase
   endfunction
 
+  // RDATA is read at every address. the reset bench parses the lines printed here, so their form is fixed
   task automatic check(string point);
     logic [WIDTH-1:0] unknown;
     unknown = '0;
