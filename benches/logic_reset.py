@@ -75,7 +75,7 @@ def run(build_dir, rtl_dir=RTL):
     if not sources:
         raise ResetTestError(f"no SystemVerilog sources in {rtl_dir}")
 
-    build = Path(build_dir)
+    build = Path(build_dir).resolve()
     build.mkdir(parents=True, exist_ok=True)
     image = build / "reset_tb.vvp"
     image.unlink(missing_ok=True)

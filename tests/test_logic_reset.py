@@ -25,8 +25,9 @@ def rtl_copy(tmp_path, file_name, old, new):
     return folder
 
 
-def test_rtl_outputs_known(tmp_path):
-    assert logic_reset.run(tmp_path) == 0
+def test_rtl_outputs_known(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert logic_reset.run("build") == 0
 
 
 def test_missing_reset_is_found(tmp_path):
