@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_27C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build lint deps lock test loop loop-whole creep-probe osc model drift drift-vmid start bias point-accuracy signoff plots clean
+.PHONY: all build lint deps lock test loop loop-whole creep-probe osc model monitor drift drift-vmid start bias point-accuracy signoff plots clean
 
 all: build
 
@@ -37,6 +37,10 @@ osc:
 
 model:
 	signoff sim signoff/giatank.toml model --corner $(CORNER)
+
+# the monitor's readings and the band table, then the eight mismatch samples of the divider
+monitor:
+	signoff sim signoff/giatank.toml monitor --corner $(CORNER)
 
 # the whole settling run on transistors, longer than the 30 minutes a corner of CI
 loop-whole:

@@ -2,8 +2,9 @@
 
     python3 benches/cpu_table.py RUN_FOLDER [RUN_FOLDER ...]
 
-Each command bench prints 'cpu NAME SECONDS s' for every ngspice run it makes; the
-table sums them per bench and corner (the benches' own Python time is not counted).
+Each command bench prints 'cpu NAME SECONDS s' for every simulator run it makes; the
+table sums them per bench and corner (the benches' own Python time is not counted), and
+a bench's mismatch samples at a corner in a row of their own.
 """
 
 import re
@@ -34,9 +35,12 @@ def collect(folders):
     for folder in folders:
         for log in sorted(Path(folder).glob("**/command.log")):
             corner, bench = log.parent.name, log.parent.parent.name
+            sample = re.fullmatch(r"(.+)_sample_\d+", corner)
+            if sample:
+                corner, bench = sample.group(1), f"{bench} samples"
             if corner not in CORNERS:
-                raise ValueError(f"{log}: unknown corner folder {corner}")
-            table[bench][corner] = bench_seconds(log.read_text())
+                raise ValueError(f"{log}: unknown corner folder {log.parent.name}")
+            table[bench][corner] = table[bench].get(corner, 0.0) + bench_seconds(log.read_text())
     if not table:
         raise ValueError("no command logs found")
     return table

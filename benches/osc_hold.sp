@@ -1,5 +1,5 @@
 oscillator at the hold block's mid level, one band a run
-* band and tmax come from the stage's parameters
+* band, tpoint and tmax come from the stage's parameters
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)} bit3={floor(band/8)}
 
@@ -63,7 +63,7 @@ Ikick tn tp pulse(0 2m 0.1n 50p 50p 0.3n 1)
 * point from about a minute of gmin and source stepping to seconds
 .option rshunt=1e12
 .nodeset v(xdiv2.s3)=0
-.tran 2p 25n 0 {tmax}
+.tran 2p {tpoint} 0 {tmax}
 .control
 run
 wrdata osc_hold_wave.txt v(tp) v(tn) v(vctrl) i(vcore) i(vload)

@@ -333,15 +333,8 @@ def run(corner, bands=range(16), skip=(), tpoint=TPOINT, settle=SETTLE, levels=P
     result["f_vmid_from_hold"] = bool(hold)
     for band in bands:
         if hold:
-            name = f"osc_hold{band:02d}"
-            (work / "osc_hold_wave.txt").unlink(missing_ok=True)
-            corner.run(BENCHES / "osc_hold.sp", name, {"band": band, "tmax": TMAX})
-            wave = measure.read_wrdata(work / "osc_hold_wave.txt", HOLD_WAVE)
-            start, stop = 15e-9, 25e-9
-            check_swing(wave["time"], wave["tp"], wave["tn"], start, stop)
-            edges = measure.differential_crossings(wave["time"], wave["tp"], wave["tn"])
-            result["f_vmid_hz"][band] = measure.frequency(edges, start, stop)
-            result["cpu_s"][name] = corner.cpu_seconds.get(name)
+            result["f_vmid_hz"][band] = hold_point(corner, band)
+            result["cpu_s"][f"osc_hold{band:02d}"] = corner.cpu_seconds.get(f"osc_hold{band:02d}")
         elif len(levels) == 1:
             if abs(levels[0] - v_mid) > 1e-3:
                 raise MeasureError(f"run: a single level must be V_mid ({v_mid:.3f} V)")
@@ -357,6 +350,18 @@ def run(corner, bands=range(16), skip=(), tpoint=TPOINT, settle=SETTLE, levels=P
     result["cnode_f"] = node_capacitance(corner, {f"v{name}": hold[name] for name in ("lo", "mid", "hi")})
     result["cpu_s"]["osc_cnode"] = corner.cpu_seconds.get("osc_cnode")
     return _startup(corner, work, bands, result, skip)
+
+
+def hold_point(corner, band, settle=15e-9, tpoint=25e-9):
+    """Frequency of one band with VCTRL on the hold block's own mid tap, counted from settle to tpoint."""
+    work = Path(corner.workdir)
+    name = f"osc_hold{band:02d}"
+    (work / "osc_hold_wave.txt").unlink(missing_ok=True)
+    corner.run(BENCHES / "osc_hold.sp", name, {"band": band, "tpoint": tpoint, "tmax": TMAX})
+    wave = measure.read_wrdata(work / "osc_hold_wave.txt", HOLD_WAVE)
+    check_swing(wave["time"], wave["tp"], wave["tn"], settle, tpoint)
+    edges = measure.differential_crossings(wave["time"], wave["tp"], wave["tn"])
+    return measure.frequency(edges, settle, tpoint)
 
 
 def node_capacitance(corner, levels, band=8, step=0.1, tsettle=20e-9, twin=50e-9):

@@ -38,3 +38,22 @@ def test_unknown_corner_fails(tmp_path):
     (folder / "command.log").write_text("cpu run 1 s\n")
     with pytest.raises(ValueError):
         cpu_table.collect([tmp_path])
+
+
+def test_samples_summed_in_their_own_row(tmp_path):
+    for corner, seconds in (("tt_27C_1v80", 90), ("tt_27C_1v80_sample_1", 25),
+                            ("tt_27C_1v80_sample_2", 27), ("ss_125C_1v71_sample_1", 30)):
+        folder = tmp_path / "spec" / "monitor" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"cpu div {seconds} s\n")
+    table = cpu_table.collect([tmp_path])
+    assert table["monitor"] == {"tt_27C_1v80": 90}
+    assert table["monitor samples"] == {"tt_27C_1v80": 52, "ss_125C_1v71": 30}
+
+
+def test_unknown_corner_of_a_sample_fails(tmp_path):
+    folder = tmp_path / "monitor" / "xx_0C_0v00_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("cpu run 1 s\n")
+    with pytest.raises(ValueError):
+        cpu_table.collect([tmp_path])
