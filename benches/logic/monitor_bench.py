@@ -8,7 +8,8 @@ from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Time
 
 REF_NS = 10.0
 LENGTH_CODES = {32: 0, 128: 1, 256: 2}
-FLUSH_CYCLES = 4
+# REF cycles before a window, so that the capture flops drop what they held while REF was stopped
+FLUSH_CYCLES = 8
 DONE_SLACK = 64
 
 # register map
