@@ -51,6 +51,10 @@ Which bench runs which points
    * - ``start`` (core)
      - every band at V_lo and V_hi, from a 1 mV kick
      - start-up time and gm·Rp/2
+   * - ``monitor``
+     - every band at V_mid through the hold block's own mid tap, one 10 ns point each (none under
+       mismatch)
+     - the frequencies that the logic's monitor and band table read
 
 The model's tuning table is a not-a-knot cubic spline through the points. Its slope at V_lo and V_hi is
 within 3 % of the true slope for a varactor whose C–V is a tanh of 0.3 V width or wider, which is
@@ -284,3 +288,84 @@ differ by at most 5 mV, fc by −1.1 to +0.6 % and the margin by at most 0.05°,
 from 0.307 V, 1.744 MHz, 2.381 MHz and 65.23° to 0.309 V, 1.724 MHz, 2.386 MHz and 65.20°. A 25-level run
 of the three bands at 125 °C puts the drift cases' slopes at the six hot locks within 1 % of the dense
 curve's, against 0.7 % for the seven levels.
+
+Frequency monitor and band table
+--------------------------------
+
+``benches/stage_monitor.py`` runs the logic's own RTL in Icarus through cocotb, with P0 to P11 from
+``benches/logic/phase_source.sv``. Each phase is delayed by its skew from even spacing, taken from the
+divider deck at 2.400 GHz with the detector on P0 and every phase's counter pin and route
+(``benches/div.sp``, the same run as the divider figures of the model bench). The skews are applied as
+fixed delays at every frequency.
+
+Each band is run at V_mid through the hold block's own mid tap (``benches/osc_hold.sp``) for 10 ns and
+counted from 4.5 ns, as a tuning point is. Against the same deck run for 25 ns and counted from 15 ns,
+bands 0, 8 and 15 at tt_27C_1v80 read 0.01 to 0.06 MHz lower.
+
+The monitor alone (``benches/logic/monitor_top.sv``) reads one 32-cycle window at each band's frequency,
+at 2.400 GHz and at 14 grid frequencies from 2.075 to 2.745 GHz, 8.25 counts apart so that the grid falls
+at four fractions of a count. Every frequency is read at 16 start phases. REF is stopped after each window
+and started again at a fixed delay after P0's edge, the delays stepping through P0's period by the golden
+ratio, and eight cycles pass before the window opens. ``error_mhz`` is the largest
+\|count × 6.25 MHz − f\| over every reading. The bench also checks that done comes the same number of
+cycles after start in every window.
+
+For the band table the whole ``giatank_logic`` (``benches/logic/table_top.sv``) is started in test mode
+(CTRL written to RUN and TEST, then EN raised) around a plant that runs the phase source at the V_mid
+frequency of the band on BAND while OSC_EN, HOLD and SEL = 00 are asserted, and stops it while OSC_EN is
+low. The oscillator on with any other hold setting ends the run as a failure, since the plant knows V_mid
+alone. Once STATUS.TABLE_DONE is set, the 16 entries are read through TABLE_INDEX and TABLE_DATA, and
+``table_error_mhz`` is the largest \|TABLE[k] × 2 fref / 256 − f_k\| against the bench's own points.
+
+Mismatch acts on the divider alone, so a mismatch sample runs only the divider deck and reads 2.400 GHz
+and the grid, which spans every corner's band range. A sample is recognised by SIGNOFF_SEED together with
+MC_MM_SWITCH = 1 in the corner's header, and the bench stops if the two disagree. It prints no
+``table_error_mhz``, which signoff accepts since band_table has no samples. Because the error is
+quantised and can repeat from sample to sample, every run also prints ``phase_skew_max_ps``, the largest
+skew from even spacing against P0.
+
+Figures of ``signoff sim -j 2 signoff/giatank.toml monitor --corner NAME`` on the schematic of commit
+19dd407 (each range is over the eight mismatch samples):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+   * - ``error_mhz``
+     - 6.25
+     - 6.15
+     - 6.10
+   * - ``error_mhz``, samples
+     - 4.69 to 6.25
+     - 4.69 to 6.25
+     - 4.69 to 6.25
+   * - ``table_error_mhz``
+     - 0.68
+     - 0.68
+     - 0.58
+   * - ``phase_skew_max_ps``
+     - 39.4
+     - 45.9
+     - 34.8
+   * - ``phase_skew_max_ps``, samples
+     - 36.0 to 58.9
+     - 43.8 to 69.7
+     - 32.2 to 49.3
+   * - CPU-seconds, nominal run
+     - 78
+     - 76
+     - 87
+   * - CPU-seconds, one sample
+     - 22 to 26
+     - 21 to 27
+     - 24 to 28
+
+Of a nominal run the divider deck takes about 22 CPU-seconds, the 16 band points 50 to 60 and Icarus 5.
+A sample takes the divider deck and 2 to 3 CPU-seconds of Icarus. The 17 frequencies read less than one
+count from their own frequency at all three corners. The grid's whole counts read one count either way at
+a few start phases (2.28125 GHz in 15 of the 288 readings of the ss_125C_1v71 and ff_m40C_1v89 runs,
+2.4875 GHz in one). With even phases a window a whole number of edge spacings long always holds that
+number of edges, while a skewed edge can fall just inside or just outside either end.

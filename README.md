@@ -120,7 +120,9 @@ The tests (a few seconds):
 `make deps` installs the Python packages of `requirements.txt` with pip; ngspice 45, the sky130A kit under
 `$PDK_ROOT`, and `signoff` must be on the machine. Both commands work in a clone with nothing beside it.
 Other targets run one bench at `CORNER` (default `tt_27C_1v80`): `make osc`, `make model`, `make loop`,
-`make bias` (the bias block from enable) and `make start` (the core's start-up). The drift
+`make bias` (the bias block from enable), `make start` (the core's start-up) and `make monitor` (the
+logic's frequency readings and band table on the divider's phase timing, then the divider's eight mismatch
+samples). The drift
 rows are the model bench's, which runs the drift cases after its own figures, so `make drift` runs the
 model bench. `python3 benches/drift.py --corner NAME` runs the drift cases alone.
 `python3 benches/cpu_table.py build/signoff/giatank build/signoff/osc_core` gives the CPU table below from a sign-off run.
