@@ -41,6 +41,7 @@ module giatank_logic (
   logic [3:0]  state;
   logic [15:0] delta;
   logic [15:0] search_codes;
+  logic [35:0] search_counts;
   logic        table_write;
   logic [3:0]  table_band;
 
@@ -103,6 +104,7 @@ module giatank_logic (
       .state         (state),
       .delta         (delta),
       .search_codes  (search_codes),
+      .search_counts (search_counts),
       .table_write   (table_write),
       .table_band    (table_band)
   );
@@ -132,6 +134,7 @@ module giatank_logic (
       .count         (count),
       .delta         (delta),
       .search_codes  (search_codes),
+      .search_counts (search_counts),
       .table_write   (table_write),
       .table_band    (table_band),
       .table_count   (count)

@@ -26,6 +26,7 @@ module registers (
     input  logic [15:0] count,
     input  logic [15:0] delta,
     input  logic [15:0] search_codes,
+    input  logic [35:0] search_counts,
     input  logic        table_write,
     input  logic [3:0]  table_band,
     input  logic [15:0] table_count
@@ -40,6 +41,10 @@ module registers (
   localparam logic [3:0] TARGET = 4'd7;
   localparam logic [3:0] DELTA = 4'd8;
   localparam logic [3:0] SEARCH = 4'd9;
+  localparam logic [3:0] SEARCH_COUNT0 = 4'd10;
+  localparam logic [3:0] SEARCH_COUNT1 = 4'd11;
+  localparam logic [3:0] SEARCH_COUNT2 = 4'd12;
+  localparam logic [3:0] SEARCH_COUNT3 = 4'd13;
 
   logic [3:0]  table_index;
   logic [15:0] band_table [16];
@@ -87,6 +92,10 @@ module registers (
       TARGET:      read_data = {8'd0, target};
       DELTA:       read_data = delta;
       SEARCH:      read_data = search_codes;
+      SEARCH_COUNT0: read_data = {7'd0, search_counts[8:0]};
+      SEARCH_COUNT1: read_data = {7'd0, search_counts[17:9]};
+      SEARCH_COUNT2: read_data = {7'd0, search_counts[26:18]};
+      SEARCH_COUNT3: read_data = {7'd0, search_counts[35:27]};
       default:     read_data = '0;
     endcase
 endmodule

@@ -30,6 +30,7 @@ module sequencer (
     output logic [3:0]  state,
     output logic [15:0] delta,
     output logic [15:0] search_codes,
+    output logic [35:0] search_counts,
     output logic        table_write,
     output logic [3:0]  table_band
 );
@@ -50,7 +51,7 @@ module sequencer (
   localparam logic [15:0] GOAL_128 = 16'd1536;
   localparam logic [15:0] GOAL_256 = 16'd3072;
   localparam logic [8:0] START_CYCLES = 9'd100;
-  localparam logic [8:0] RELEASE_CYCLES = 9'd100;
+  localparam logic [8:0] RELEASE_CYCLES = 9'd350;
   localparam logic [8:0] ACQUIRE_CYCLES = 9'd500;
   localparam logic [6:0] CLEAN_CYCLES = 7'd64;
   localparam logic [6:0] LOSS_FLAGS = 7'd4;
@@ -84,6 +85,7 @@ module sequencer (
   logic [3:0]  table_band_next;
   logic [15:0] delta_next;
   logic [15:0] search_codes_next;
+  logic [35:0] search_counts_next;
   logic        count_ok;
   logic        count_ok_next;
   logic        trim_start;
@@ -144,6 +146,7 @@ module sequencer (
     table_band_next     = table_band;
     delta_next          = delta;
     search_codes_next   = search_codes;
+    search_counts_next  = search_counts;
     count_ok_next       = count_ok;
     count_start         = 1'b0;
     count_length        = 2'd0;
@@ -194,7 +197,8 @@ module sequencer (
 
       SEARCH:
         if (measured) begin
-          search_codes_next[4*trial+:4] = band;
+          search_codes_next[4*trial+:4]  = band;
+          search_counts_next[9*trial+:9] = count[8:0];
           if (count >= GOAL_32) low_next = middle;
           else high_next = middle - 1'b1;
           cycle_next = '0;
@@ -359,6 +363,7 @@ module sequencer (
       table_band     <= '0;
       delta          <= '0;
       search_codes   <= '0;
+      search_counts  <= '0;
       count_ok       <= 1'b0;
       osc_en         <= 1'b0;
       start_step     <= 1'b0;
@@ -387,6 +392,7 @@ module sequencer (
       table_band     <= table_band_next;
       delta          <= delta_next;
       search_codes   <= search_codes_next;
+      search_counts  <= search_counts_next;
       count_ok       <= count_ok_next;
 
       // outputs decoded from the next state, so that none of them glitches

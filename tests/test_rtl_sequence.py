@@ -151,7 +151,7 @@ async def calibrate(dut, centres, half_span, pair=True):
     assert bool((await read(dut, STATUS)) & 0x4) == saturated
     assert await read(dut, STATUS) == (LOCKED << 8) | 0x1 | (0x4 if saturated else 0)
 
-    durations = [START, 100, SEARCH, 176] + ([PAIR, 280] if pair else []) + [TRIM, 580, RELEASE, 100]
+    durations = [START, 100, SEARCH, 176] + ([PAIR, 280] if pair else []) + [TRIM, 580, RELEASE, 350]
     visited = [value for visit in steps.visits[1:-2] for value in visit]
     assert visited == durations
     assert steps.visits[-2][0] == ACQUIRE and 64 < steps.visits[-2][1] < 140

@@ -18,8 +18,8 @@ from cocotb.utils import get_sim_time
 from benches.logic import coldstart
 from benches.logic.runner import END
 from benches.logic.driver import (ACQUIRE, BAND, COUNT, CTRL, DELTA, FAILED, IDLE, MANUAL, PAIR, RECAL,
-                                  RELEASE, RUN, SEARCH, SEARCHING, START, STATUS, TABLE, TABLE_DATA,
-                                  TABLE_INDEX, TARGET, TEST, TRIM, TRIMMING, LogicError, Pins)
+                                  RELEASE, RUN, SEARCH, SEARCH_COUNTS, SEARCHING, START, STATUS, TABLE,
+                                  TABLE_DATA, TABLE_INDEX, TARGET, TEST, TRIM, TRIMMING, LogicError, Pins)
 from model import calibration, pll
 from model import plant as plant_model
 
@@ -36,7 +36,7 @@ DRIFT_HZ = -10e6
 DRIFT_CYCLES = 5000
 REACH_HZ = 400e6
 ACQUIRE_CYCLES = 500
-CALIBRATION_CYCLES = 100 + 4 * 44 + 2 * 140 + 2 * 290 + 100
+CALIBRATION_CYCLES = 100 + 4 * 44 + 2 * 140 + 2 * 290 + 350
 LOCK_LIMIT = CALIBRATION_CYCLES + ACQUIRE_CYCLES + 200
 COLD_LIMIT = 4000
 TABLE_CYCLES = 100 + 16 * 268
@@ -110,6 +110,12 @@ def search_consistent(codes, frequencies):
     return True
 
 
+def counts_consistent(codes, counts, frequencies):
+    """Each kept trial count lies within a count of its band's reading over 32 cycles."""
+    trials = [(codes >> (4 * trial)) & 15 for trial in range(4)]
+    return all(abs(count - frequencies[code] * SEARCH_WINDOW_S) < 1 for code, count in zip(trials, counts))
+
+
 def boundaries(frequencies):
     return [0.5 * (frequencies[band] + frequencies[band + 1]) for band in range(plant_model.BANDS - 1)]
 
@@ -158,6 +164,7 @@ async def check_calibration(pins, case, outcome, offset_hz=0.0, target=63, hi_co
     trim = await pins.read(TRIM)
     delta = await pins.read(DELTA)
     codes = await pins.read(SEARCH)
+    counts = [await pins.read(address) for address in SEARCH_COUNTS]
     status = await pins.read(STATUS)
     watch = pins.watch()
     outcome.figures.update(band=band, trim=trim, delta=delta, search=codes)
@@ -168,6 +175,7 @@ async def check_calibration(pins, case, outcome, offset_hz=0.0, target=63, hi_co
                   f"band {band} at {frequencies[band] / 1e6:.2f} MHz, nearest {nearest_band(frequencies)} "
                   f"at {frequencies[nearest_band(frequencies)] / 1e6:.2f} MHz")
     outcome.check(search_consistent(codes, frequencies), f"search trials {codes:#06x} do not follow the counts")
+    outcome.check(counts_consistent(codes, counts, frequencies), f"kept trial counts {counts} against the plant")
 
     low = tap_frequency(case, band, "lo", offset_hz) * TRIM_WINDOW_S
     high = (tap_frequency(case, band, "hi", offset_hz) + hi_count_hz) * TRIM_WINDOW_S
