@@ -39,6 +39,6 @@ vhold vhold 0 {0.4722*vdd}
 .option method=trap reltol=1e-4
 .control
 tran 1p 215n 0 20p
-wrdata pump_pfd.txt v(REF) v(FB) v(UP) v(DN) v(UPB) v(DNB) v(LOCKWIN) i(vhold) i(vpfd_supply) i(vcp_supply)
+wrdata pump_pfd.txt v(REF) v(FB) v(UP) v(DN) v(UPB) v(DNB) v(LOCKWIN) i(vhold) i(vpfd_supply) i(vcp_supply) v(xpfd.refdly5) v(xpfd.fbdly5) v(xpfd.error)
 .endc
 .end

@@ -47,6 +47,10 @@ BENCH_UNIT_A = 20e-6
 LOAD_FREQUENCY = 10e6
 HOLD_STEPS = [(2e-6, 4e-6), (4e-6, 6e-6), (6e-6, 8e-6)]
 HOLD_SAMPLE = {"mid": 1.99e-6, "lo": 3.99e-6, "hi": 5.99e-6}
+# the hold deck's second V_hi to V_mid step, at 13.8 us, plus the logic's 100-cycle release
+RELEASE_READ = 14.8e-6
+PFD_WAVES = ["ref", "fb", "up", "dn", "upb", "dnb", "lockwin", "hold", "pfd", "cp",
+             "ref_sample", "fb_sample", "error"]
 
 
 def meas_values(log):
@@ -352,6 +356,53 @@ def lockwin_flags(time, lockwin, edges, cases, level, delay=LOCKWIN_READ):
     return flags
 
 
+def lockwin_window(time, ref_sample, fb_sample, error, refs, feedbacks, cycles=ONE_SIDED_CYCLES,
+                   level=0.9, limit=8e-9):
+    """Phase error above which LOCKWIN flags a cycle, the smaller of its late and early sides.
+
+    The detector's error node (UP or DN on) falls a clearing delay after the later edge, and
+    each side's flop takes it a sampling delay after the earlier edge, so a side's window is
+    its sampling delay less the clearing delay. The cycles are the one-sided ones (up: the
+    feedback late). The flops' own setup and hold, tens of ps, are left out.
+    """
+    time = np.asarray(time, dtype=float)
+
+    def after(value, direction, start):
+        hits = measure.crossings(time, value, level, direction)
+        hits = hits[(hits > start) & (hits < start + limit)]
+        if hits.size == 0:
+            raise MeasureError(f"lockwin_window: no {direction} within {limit * 1e9:.0f} ns of {start * 1e9:.2f} ns")
+        return float(hits[0])
+
+    sides = {}
+    for side, first, later, sample in (("up", refs, feedbacks, ref_sample), ("dn", feedbacks, refs, fb_sample)):
+        cycle = cycles[side]
+        if cycle >= min(len(refs), len(feedbacks)):
+            raise MeasureError(f"lockwin_window: cycle {cycle} not reached")
+        if not later[cycle] > first[cycle]:
+            raise MeasureError(f"lockwin_window: the {side} cycle's edges are in the wrong order")
+        sampled = after(sample, "rise", first[cycle]) - first[cycle]
+        cleared = after(error, "fall", later[cycle]) - later[cycle]
+        sides[side] = float(sampled - cleared)
+    if min(sides.values()) <= 0:
+        raise MeasureError(f"lockwin_window: a window of {min(sides.values()) * 1e12:.0f} ps")
+    return min(sides.values()), sides
+
+
+def release_levels(wave, at=RELEASE_READ):
+    """VCTRL, the C1 node and the pump's vctrl_slow at release, from the hold deck's waveform."""
+    time = np.asarray(wave["time"], dtype=float)
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"release_levels: {at * 1e6:.2f} us lies outside the waveform")
+    levels = {}
+    for name in ("vctrl", "zero", "vctrl_slow"):
+        value = np.asarray(wave[name], dtype=float)
+        if value.shape != time.shape or not np.all(np.isfinite(value)):
+            raise MeasureError(f"release_levels: {name} missing or not finite")
+        levels[name] = float(np.interp(at, time, value))
+    return levels
+
+
 def unit_current(corner):
     """The bias block's unit current into the enabled pump at this corner."""
     values = printed(corner.run(BENCHES / "unit.sp", "unit"))
@@ -490,8 +541,7 @@ def detector_timing(corner, icp_design_a):
     vdd = corner.vdd
     results = {"icp_design_a": icp_design_a}
     corner.run(BENCHES / "pump_pfd.sp", "pump_pfd")
-    wave = measure.read_wrdata(corner.workdir / "pump_pfd.txt",
-                               ["ref", "fb", "up", "dn", "upb", "dnb", "lockwin", "hold", "pfd", "cp"])
+    wave = measure.read_wrdata(corner.workdir / "pump_pfd.txt", PFD_WAVES)
     time = wave["time"]
     refs = measure.crossings(time, wave["ref"], vdd / 2, "rise")
     feedbacks = measure.crossings(time, wave["fb"], vdd / 2, "rise")
@@ -524,6 +574,15 @@ def detector_timing(corner, icp_design_a):
                                     turn_on_time(time, wave["hold"], dn_on, -1))
     results["dead_zone_margin_s"] = min(up_width, dn_width) - results["pump_turn_on_s"]
     results["lockwin"] = lockwin_flags(time, wave["lockwin"], refs, LOCKWIN_CASES, vdd / 2)
+    results["lockwin_s"], sides = lockwin_window(time, wave["ref_sample"], wave["fb_sample"], wave["error"],
+                                                 refs, feedbacks, level=vdd / 2)
+    results["lockwin_up_s"], results["lockwin_dn_s"] = sides["up"], sides["dn"]
+    # the deck's own flags at 0.2 ns and 3 ns must agree with the window
+    expected = {name: int(abs(CYCLE_ERRORS[cycle]) > sides["up" if CYCLE_ERRORS[cycle] > 0 else "dn"])
+                for name, cycle in LOCKWIN_CASES.items()}
+    if results["lockwin"] != expected:
+        raise MeasureError(f"pump_pfd: LOCKWIN flags {results['lockwin']} disagree with a window of "
+                           f"{results['lockwin_s'] * 1e12:.0f} ps")
     pfd_power = measure.mean_power(time, -wave["pfd"], vdd, *QUIET_SPAN)
     cp_power = measure.mean_power(time, -wave["cp"], vdd, *QUIET_SPAN)
     results["power_pfd_w"], results["power_cp_w"] = pfd_power, cp_power
@@ -558,6 +617,7 @@ def run(corner):
     results["trim_step_pct"], results["trim_span"], results["trim_monotonic"] = worst_step, least_span, int(monotonic)
     idle_volts, idle_amps, idle_dump = labelled_sweep(log, "idle", ("volts", "amps", "dump"))
     results["leak_a"] = float(np.max(np.abs(idle_amps)))
+    results["leak_mid_a"] = current_at(idle_volts, idle_amps, points["mid"])
     results["dump_offset_v"] = dump_offset(idle_volts, idle_dump)
     _, disabled_amps = labelled_sweep(log, "disabled")
     results["disabled_a"] = float(np.max(np.abs(disabled_amps)))
@@ -568,9 +628,10 @@ def run(corner):
 
     log = corner.run(BENCHES / "hold.sp", "hold")
     values = meas_values(log)
-    wave = measure.read_wrdata(corner.workdir / "hold.txt", ["vctrl", "zero"])
+    wave = measure.read_wrdata(corner.workdir / "hold.txt", ["vctrl", "zero", "vctrl_slow"])
     results["hold_v"] = {name: float(np.interp(at, wave["time"], wave["vctrl"])) for name, at in HOLD_SAMPLE.items()}
     results["hold_settle_s"] = max(settle_time(wave["time"], wave["vctrl"], begin, end) for begin, end in HOLD_STEPS)
+    results["release"] = release_levels(wave)
     results["hold_leak_a"] = max(abs(need(values, "leak_lo")), abs(need(values, "leak_hi")))
     results["hold_power_w"] = -need(values, "hold_supply_a") * vdd
     admittance = measure.read_wrdata(corner.workdir / "lpf_ac.txt", ["conductance", "susceptance"])

@@ -259,3 +259,55 @@ def test_load_capacitance_interpolates_and_refuses_outside():
     assert stage_pump.load_capacitance(frequency, susceptance, 1e6) == pytest.approx(0.8e-12)
     with pytest.raises(MeasureError):
         stage_pump.load_capacitance(frequency, susceptance, 1e10)
+
+
+def detector_waves(late=(2.30e-9, 0.62e-9), early=(2.31e-9, 0.63e-9)):
+    """Two one-sided cycles: feedback 3 ns late at 10 ns, then 3 ns early against the edge at 30 ns.
+
+    Each side gives its sampling delay after the earlier edge and the error node's clearing delay
+    after the later one.
+    """
+    time = np.linspace(0, 40e-9, 40001)
+    refs = np.array([10e-9, 30e-9])
+    feedbacks = np.array([13e-9, 27e-9])
+    ref_sample = square(time, refs + late[0], 1e-9)
+    fb_sample = square(time, feedbacks + early[0], 1e-9)
+    error = square(time, [10.4e-9], feedbacks[0] + late[1] - 10.4e-9) + \
+        square(time, [27.4e-9], refs[1] + early[1] - 27.4e-9)
+    return time, ref_sample, fb_sample, error, refs, feedbacks
+
+
+def test_lockwin_window_sample_less_clear_either_side():
+    cycles = {"up": 0, "dn": 1}
+    window, sides = stage_pump.lockwin_window(*detector_waves(), cycles=cycles)
+    assert sides["up"] == pytest.approx(1.68e-9, abs=2e-12)
+    assert sides["dn"] == pytest.approx(1.68e-9, abs=2e-12)
+    window, sides = stage_pump.lockwin_window(*detector_waves(late=(2.30e-9, 0.50e-9)), cycles=cycles)
+    assert window == pytest.approx(1.68e-9, abs=2e-12) and sides["up"] == pytest.approx(1.80e-9, abs=2e-12)
+    window, sides = stage_pump.lockwin_window(*detector_waves(early=(2.31e-9, 0.41e-9)), cycles=cycles)
+    assert window == pytest.approx(1.68e-9, abs=2e-12) and sides["dn"] == pytest.approx(1.90e-9, abs=2e-12)
+
+
+def test_lockwin_window_refuses_swapped_or_missing_edges():
+    time, ref_sample, fb_sample, error, refs, feedbacks = detector_waves()
+    with pytest.raises(MeasureError):
+        stage_pump.lockwin_window(time, ref_sample, fb_sample, error, feedbacks, refs, cycles={"up": 0, "dn": 1})
+    with pytest.raises(MeasureError):
+        stage_pump.lockwin_window(time, ref_sample, fb_sample, np.zeros_like(time), refs, feedbacks,
+                                  cycles={"up": 0, "dn": 1})
+    with pytest.raises(MeasureError):
+        stage_pump.lockwin_window(time, ref_sample, fb_sample, error, refs, feedbacks, cycles={"up": 0, "dn": 2})
+
+
+def test_release_levels_read_at_the_release():
+    time = np.linspace(0, 15e-6, 1501)
+    wave = {"time": time, "vctrl": np.full_like(time, 0.85), "zero": 0.85 + 0.1 * time / 15e-6,
+            "vctrl_slow": 0.9 + 0.2 * time / 15e-6}
+    levels = stage_pump.release_levels(wave, at=7.5e-6)
+    assert levels == pytest.approx({"vctrl": 0.85, "zero": 0.9, "vctrl_slow": 1.0})
+    with pytest.raises(MeasureError):
+        stage_pump.release_levels(wave, at=16e-6)
+    with pytest.raises(MeasureError):
+        stage_pump.release_levels({**wave, "zero": wave["zero"][:-1]}, at=7.5e-6)
+    with pytest.raises(KeyError):
+        stage_pump.release_levels({"time": time, "vctrl": wave["vctrl"]}, at=7.5e-6)
