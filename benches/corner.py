@@ -9,6 +9,7 @@ Inside signoff the corner comes from $SIGNOFF_CORNER; every figure is printed as
 import argparse
 import dataclasses
 import json
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -28,6 +29,8 @@ NODE_GUESS_F = 0.7e-12
 ROOT = Path(__file__).resolve().parent.parent
 F_TARGET = stage_loop.F_TARGET
 PFD_CODE = stage_pump.PFD_CODE
+STEP_OF_STATE = {0: "enable", 1: "start", 2: "search", 3: "pair", 4: "trim", 5: "release", 6: "acquisition",
+                 7: "acquisition"}
 
 
 def say(name, value):
@@ -285,6 +288,51 @@ def write_case(corner, case):
     return path
 
 
+def cold_start_steps(states, cold_start_us, period_us=1e6 / FREF):
+    """Microseconds in each step of the sequence from the edge that samples EN to the cold start's end.
+
+    states holds STATUS.STATE for every cycle from that edge. The enable entry is EN's synchroniser,
+    and the acquisition runs from pump on to the end, locked cycles included.
+    """
+    end = round(cold_start_us / period_us)
+    if abs(end * period_us - cold_start_us) > 1e-6 or not 0 < end <= len(states):
+        raise MeasureError(f"cold_start_steps: {cold_start_us} us does not fit a trace of {len(states)} cycles")
+    cycles = dict.fromkeys(dict.fromkeys(STEP_OF_STATE.values()), 0)
+    for state in states[:end]:
+        if state not in STEP_OF_STATE:
+            raise MeasureError(f"cold_start_steps: state {state} in a cold start")
+        cycles[STEP_OF_STATE[state]] += 1
+    missing = [name for name, count in cycles.items() if count == 0 and name != "enable"]
+    if missing:
+        raise MeasureError(f"cold_start_steps: no {', '.join(missing)} before the end")
+    return {name: count * period_us for name, count in cycles.items()}
+
+
+def run_cold_start(corner, osc, pump, path):
+    """The logic's RTL in Icarus, closed around the model of this corner's case from enable."""
+    from benches.logic import coldstart
+
+    band, trims = calibrate(osc, pump)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = coldstart.cold_start(path, Path(corner.workdir) / "logic")
+    except (RuntimeError, KeyError) as error:
+        raise MeasureError(f"cold start: {error!r}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    corner.cpu_seconds["cold_start"] = round(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, 1)
+
+    # the plant's tuning curves hold from enable; the bias_settle row (every tap within 5 mV by 1.0 us)
+    # keeps that true once the 1 us start step ends and the band search begins
+    say("cold_start_us", result["cold_start_us"])
+    for name, value in cold_start_steps(result["trace"]["state"], result["cold_start_us"]).items():
+        say(f"cold_start_{name}_us", value)
+    say("cold_start_checks_ok", int(result["locked"]))
+    say("logic_band", result["band"])
+    say("logic_trim", result["trim"])
+    say("calibration_band", band)
+    say("calibration_trim", trims[band][0])
+
+
 def drift_inputs(corner, osc, div, pump, ratios):
     """The model bench's own figures at its temperature that the drift cases read."""
     bands = set(drift.BANDS) | {drift.neighbour(band) for band in drift.BANDS}
@@ -494,7 +542,8 @@ def main():
             osc = run_tables(corner)
             div, pump = run_blocks(corner)
             ratios = run_model(corner, osc, div, pump)
-            write_case(corner, logic_case(corner, osc, div, pump, ratios))
+            case = write_case(corner, logic_case(corner, osc, div, pump, ratios))
+            run_cold_start(corner, osc, pump, case)
             run_drift(corner, osc, div, pump, ratios)
             return 0
         div, pump, osc, band, trims = loop_blocks(corner)

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import corner, logic_cases  # noqa: E402
 from benches.logic_cases import CaseError  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
 
 COMMIT = "0123456789abcdef0123456789abcdef01234567"
 
@@ -127,3 +128,37 @@ def test_copy_run_refuses_runs_it_cannot_vouch_for(monkeypatch, tmp_path, proble
     with pytest.raises(CaseError):
         logic_cases.copy_run(run, tmp_path / "cases")
     assert not (tmp_path / "cases").exists()
+
+
+def sequence(enable=2, acquire=186, locked=30, repeat=()):
+    states = [0] * enable + [1] * 100 + [2] * 176 + [3] * 280 + [4] * 580 + [5] * 100 + list(repeat)
+    return states + [6] * acquire + [7] * locked
+
+
+def test_cold_start_steps_add_up_to_the_cold_start():
+    steps = corner.cold_start_steps(sequence(), 14.24)
+    assert steps == pytest.approx({"enable": 0.02, "start": 1.0, "search": 1.76, "pair": 2.8, "trim": 5.8,
+                                   "release": 1.0, "acquisition": 1.86})
+    assert sum(steps.values()) == pytest.approx(14.24)
+    # a lock before the error settles counts to the acquisition
+    steps = corner.cold_start_steps(sequence(acquire=100, locked=100), 14.24)
+    assert steps["acquisition"] == pytest.approx(1.86)
+
+
+def test_cold_start_steps_count_a_retried_search():
+    retry = [6] * 500 + [2] * 176 + [3] * 280 + [4] * 580 + [5] * 100
+    steps = corner.cold_start_steps(sequence(repeat=retry), 30.6)
+    assert steps["search"] == pytest.approx(3.52) and steps["trim"] == pytest.approx(11.6)
+    assert steps["acquisition"] == pytest.approx(6.86)
+
+
+@pytest.mark.parametrize("states, end", [
+    (sequence(), 40.0),
+    (sequence(), 14.245),
+    (sequence()[:1000], 9.0),
+    ([9 if state == 4 else state for state in sequence()], 14.24),
+    ([state for state in sequence() if state != 3], 11.44),
+])
+def test_cold_start_steps_refuse_a_trace_that_does_not_fit(states, end):
+    with pytest.raises(MeasureError):
+        corner.cold_start_steps(states, end)
