@@ -148,7 +148,8 @@ def test_oscillator_off_reports_nothing(case):
 
 
 def test_lockwin_flags_only_a_wide_error(case):
-    for error, flagged in ((1.5e-9, 1), (-1.5e-9, 1), (0.4e-9, 0), (-0.4e-9, 0)):
+    window = case["lockwin_s"]
+    for error, flagged in ((1.5 * window, 1), (-1.5 * window, 1), (0.4 * window, 0), (-0.4 * window, 0)):
         plant = plant_model.Plant(case, dead_pump=True)
         controls = plant_model.Controls(osc_en=True, pump_en=True, pfd_en=True, band=7, trim=5)
         v_lock = pll.locked_state(plant_model.params_for(case, 7, 5)).vctrl
