@@ -297,7 +297,7 @@ def cold_start_steps(states, cold_start_us, period_us=1e6 / FREF):
     end = round(cold_start_us / period_us)
     if abs(end * period_us - cold_start_us) > 1e-6 or not 0 < end <= len(states):
         raise MeasureError(f"cold_start_steps: {cold_start_us} us does not fit a trace of {len(states)} cycles")
-    cycles = dict.fromkeys(dict.fromkeys(STEP_OF_STATE.values()), 0)
+    cycles = {name: 0 for name in STEP_OF_STATE.values()}
     for state in states[:end]:
         if state not in STEP_OF_STATE:
             raise MeasureError(f"cold_start_steps: state {state} in a cold start")
