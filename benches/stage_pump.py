@@ -47,8 +47,8 @@ BENCH_UNIT_A = 20e-6
 LOAD_FREQUENCY = 10e6
 HOLD_STEPS = [(2e-6, 4e-6), (4e-6, 6e-6), (6e-6, 8e-6)]
 HOLD_SAMPLE = {"mid": 1.99e-6, "lo": 3.99e-6, "hi": 5.99e-6}
-# the hold deck's second V_hi to V_mid step, at 13.8 us, plus the logic's 100-cycle release
-RELEASE_READ = 14.8e-6
+# the hold deck's second V_hi to V_mid step, at 13.8 us, plus the logic's 350-cycle release
+RELEASE_READ = 17.3e-6
 PFD_WAVES = ["ref", "fb", "up", "dn", "upb", "dnb", "lockwin", "hold", "pfd", "cp",
              "ref_sample", "fb_sample", "error"]
 
