@@ -81,10 +81,10 @@ def main():
     simulated = sum(result["sim_us"] for result in results)
     spent = sum(result["cpu_s"] for result in results)
     if simulated > 0:
-        print(f"cpu cocotb {spent:.1f} s for {simulated:.0f} us simulated, {1e3 * spent / simulated:.1f} ms a us")
+        print(f"cocotb cases: {spent:.1f} CPU-s for {simulated:.0f} us simulated, {1e3 * spent / simulated:.1f} ms a us")
     done = os.times()
-    print(f"cpu bench {done.children_user - cpu.children_user + done.children_system - cpu.children_system:.1f} s, "
-          f"wall {time.time() - started:.1f} s")
+    print(f"cpu icarus {done.children_user - cpu.children_user + done.children_system - cpu.children_system:.1f} s")
+    print(f"wall {time.time() - started:.1f} s")
 
     if results:
         print(f"failures = {sum(1 for result in results if not result['passed'])}")
