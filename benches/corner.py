@@ -326,7 +326,9 @@ def run_cold_start(corner, osc, pump, path):
     say("cold_start_us", result["cold_start_us"])
     for name, value in cold_start_steps(result["trace"]["state"], result["cold_start_us"]).items():
         say(f"cold_start_{name}_us", value)
-    say("cold_start_checks_ok", int(result["locked"]))
+    say("cold_start_checks_ok", int(result["passed"]))
+    for problem in result["problems"]:
+        print(f"cold start: {problem}", file=sys.stderr)
     say("logic_band", result["band"])
     say("logic_trim", result["trim"])
     say("calibration_band", band)
