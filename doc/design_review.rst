@@ -24,8 +24,11 @@ First review
      - blocks lock
      - Every trial's count is kept and the bracketing pair (k, k+1) is recounted over 128 cycles;
        codes 0 and 15 are ends.
-     - ``model/calibration.py`` band search, unit tests in ``tests/test_calibration.py``. The cocotb
-       sweep of the target across every band boundary is not run yet (the logic is not built).
+     - Logic bench case ``band_sweep`` (cocotb on the RTL, closed around the model): the bank moved so
+       that 2.400 GHz lies 1, 3 and 5 MHz either side of each of the 15 boundaries, on the model-bench
+       cases of tt_27C_1v80, ff_125C_1v71 and ss_m40C_1v89; all 270 points lock in the nearest band
+       with CAL_FAIL low. The planted fault ``tests/faults/search_last_two.patch`` brings back the old
+       rule and fails the bench.
    * - R2
      - Lock landing on the varactor's shoulder lowers the local Kvco to 0.64 to 0.72 of the trimmed
        slope, so fc falls to 1.3 to 1.45 MHz.
@@ -41,8 +44,10 @@ First review
      - Coarse pump scale from BAND[3:2] removes the f³ trend; the trim spans ≥ 1.6× in steps
        ≤ 8.5 %; saturation is a status, not a failure.
      - ``model`` bench prints the trim code and the count of saturated bands at each corner;
-       trim arithmetic in ``tests/test_model.py``. The cocotb case with ΔN read 2 counts low is not
-       run yet.
+       trim arithmetic in ``tests/test_model.py`` and, on the RTL, ``tests/test_rtl_trim.py``. Logic
+       bench cases ``trim_low`` and ``trim_high`` (TARGET 20 and 200 give codes 0 and 7 with TRIM_SAT)
+       and ``count_error`` (the V_hi count read two low: code 5 for ΔN 47 at tt, bandwidth 1.84 to
+       2.60 MHz by the model).
    * - R4
      - The oscillator's own VCTRL capacitance beside a small C2 cost phase margin (54° typical,
        45° at the RC-high corner).
@@ -82,14 +87,18 @@ First review
      - Lock detection saw frequency only, and acquisition had no timeout.
      - silent fault
      - LOCKWIN phase window from the PFD; acquisition timeout retries once, then CAL_FAIL.
-     - PFD bench cases of LOCKWIN. The cocotb drift and never-acquires cases are not run yet.
+     - PFD bench cases of LOCKWIN; the model bench measures the window (``lockwin_ns``). Logic bench
+       case ``drift`` (the tank falls 10 MHz over 50 µs with its tuning held at the window's edge:
+       LOCK falls 3.56 µs in, with 0.18 of a period slipped, and the logic calibrates and locks
+       again) and ``never_acquires`` (a pump without charge ends in CAL_FAIL after one retry).
    * - R9
      - The band table and the oscillator bench disagreed at the supply ends (V_mid quoted as a fixed
        0.85 V).
      - blocks band_table
      - The oscillator bench holds VCTRL through the hold block's own V_mid tap; test mode counts 256
        cycles a band.
-     - Oscillator bench's V_mid point. The ``band_table`` row is not run yet.
+     - Row ``band_table`` (bench ``monitor``, test mode of the RTL against the bench's own V_mid points
+       at every corner) and logic bench case ``band_table`` on each model-bench case.
    * - R10
      - An in-band line of −105 dBc/Hz alone used more than the pump's jitter share.
      - stretch margin
@@ -98,8 +107,11 @@ First review
    * - R11
      - At release C1 lags VCTRL through R1 (τ ≈ 0.33 µs).
      - acquisition time
-     - The hold keeps V_mid for 1 µs (3τ) before release.
-     - Hold bench settling into the real filter. The cold-start trace is not run yet.
+     - R1·C1 is 0.58 µs at tt and about 0.79 µs hot, so the release holds V_mid for 350 cycles
+       (3.5 µs, 4.4 to 6 τ), not 1 µs.
+     - The hold deck runs the logic's own trim and release; logic bench case ``release`` (the C1 node
+       within 5 mV of VCTRL at pump turn-on: 0.9 mV at tt) and the cold-start trace of the model
+       bench at every corner (row ``cold_start``).
 
 Second review
 -------------
@@ -309,7 +321,9 @@ transistor loop was run to its end at two corners.
        (``benches/bias_op.py``).
      - Bench ``bias`` with the project's row ``bias_settle`` (at most 1.0 µs), the core's loads on every
        tap: 0.85, 0.75, 0.64, 0.72 and 0.72 µs at tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89,
-       ff_125C_1v71 and ss_m40C_1v89 (schematic, clean-clone run of f287d96). The old block took 14.8 µs at tt and up to 19.6 µs hot. The tank's swing is not
+       ff_125C_1v71 and ss_m40C_1v89 (schematic, clean-clone run of f287d96). The old block took 14.8 µs at tt and up to 19.6 µs hot. The logic's start step
+       is 100 cycles, so the cold start's band search begins 1.0 µs after enable
+       (``cold_start_start_us``), after the row's 1.0 µs. The tank's swing is not
        in the bench; a run with the tank oscillating at tt kept the taps within 0.25 mV of the still run.
    * - R29
      - VB_TEMP carried 0.74 µV/√Hz at 100 kHz and 0.22 µV/√Hz at 1 MHz at tt, 0.3 to 1.0 ps of jitter
@@ -320,7 +334,8 @@ transistor loop was run to its end at two corners.
        the raw node to the 24 pF during the start step. Under the running tank the bank's compensation
        varactors draw about 20 nA from VB_TEMP, so it now falls toward a level an estimated 8 mV under its
        operating point over about 10 µs (0.8 mV by 1.45 µs at tt, simulated), against about 2 mV before.
-       That moves the tank by 0.25 to 0.8 MHz over calibration. It is left open for the cold start (R30).
+       That moves the tank by 0.25 to 0.8 MHz over calibration. The cold start's plant does not carry
+       this drift; it is less than a count of the trim's 256-cycle window and stays open.
      - Bench ``bias`` at tt prints VB_TEMP's density: 113 nV/√Hz at 100 kHz and 18.5 nV/√Hz at 1 MHz,
        against 724 and 152 before (.noise, schematic). The jitter estimate with VB_TEMP as its own line is
        not built yet.
@@ -328,9 +343,13 @@ transistor loop was run to its end at two corners.
      - After the 1 µs release C1 is still 60 to 90 mV from VCTRL and the pump's slow sense node more
        than 0.1 V off, 8 to 20 ps of offset decaying over a microsecond.
      - acquisition starts from the wrong state
-     - Open. The cold start will start acquisition from the C1, VCTRL and vctrl_slow levels that hold,
-       filter and pump reach at release at each corner.
-     - The cold-start trace from release at each corner (model bench, ``cold_start``), not built yet.
+     - The release is 3.5 µs (R11). The hold deck runs the logic's trim and release with the filter and
+       the idle pump, and the model bench reads VCTRL, the C1 node and vctrl_slow at the end of it
+       (0.848, 0.849 and 0.858 V at tt). The cold start starts acquisition from those levels. The model
+       bench's pump has no memory of VCTRL (the loop bench measures it, 0.07 to 0.16 pF), so the
+       remaining 10 mV on vctrl_slow does not act in the model.
+     - Row ``cold_start`` (model bench, the RTL through cocotb around the model, every corner), which
+       prints each step's time and the release levels.
    * - R31
      - Capacitance-only extraction drops the tank straps' resistance, which takes gm·Rp/2 at
        ss_125C_1v71 band 15 from 2.22 to about 1.9.
