@@ -395,3 +395,17 @@ Set-up that needed the lock beside the clone
    README's set-up failed in a clone with nothing beside it. The committed copy of the locked files now
    serves, ``signoff run`` compares it with the lock, and the copy is refreshed only by ``make lock``,
    which is not part of ``build`` or of CI.
+
+Release shorter than the filter's time constant
+   The plan's release held V_mid for 100 cycles, three times an R1·C1 of 0.33 µs. The filter's R1·C1 is
+   0.58 µs at tt and 0.79 µs at ff_125C_1v71, so after the trim's V_hi count the C1 node was still 64 mV
+   (tt), 92 mV (ff_125C_1v71) and 37 mV (ss_m40C_1v89) from VCTRL when the pump turned on, and the pump's
+   slow sense node 118 mV at tt (hold deck with the logic's timing, schematic). The loop still locked, but
+   it started from a state that the model's pump, which has no memory of VCTRL, could not follow. The
+   release now holds V_mid for 350 cycles; the C1 node is then within 0.9 mV of VCTRL at tt and 4 mV at
+   ff_125C_1v71, and the cold start is 2.5 µs longer.
+
+A real array of the phase source not writable from cocotb
+   cocotb on Icarus hands out a word of a SystemVerilog real array as a logic handle that takes no real
+   value, so the phase source's skews could not be set from the monitor bench. Its top holds one real a
+   phase and copies each into the source.
