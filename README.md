@@ -2,7 +2,7 @@
 
 giatank is a 2.400 GHz integer-N charge-pump PLL in SKY130 at 1.8 V. It clocks the sampler of a data
 converter: a 100 MHz reference, N = 24, an LC oscillator with a 4-bit MIM capacitor bank, and a
-differential output into the sampler's 100 fF inputs. Its own logic (still to be built) calibrates the band
+differential output into the sampler's 100 fF inputs. Its own logic calibrates the band
 and the loop gain at every start and reads the oscillator frequency through a 12-phase monitor.
 
 The design holds the loop gain by ratios. The pump's unit current is a fraction of VDD forced across a
@@ -28,10 +28,18 @@ noise filter is bypassed, so band search and trim run on a settled tuning curve.
 Every analog block is a hand-written ngspice subcircuit of kit devices in `spice/`, one block a file;
 `spice/pll.sp` wires them. The PFD uses sky130_fd_sc_hd flip-flops and gates from the kit's own SPICE.
 
+The logic is synthesisable SystemVerilog in `rtl/` (top `giatank_logic`, all on REF). At enable it holds
+VCTRL at V_mid through the start step, searches the 16 bands with the 12-phase monitor, recounts the
+bracketing pair, counts at V_lo and V_hi to set the pump trim, holds V_mid for 3.5 µs while C1 follows, and
+then turns the pump on and waits for lock (LOCKWIN clean for 64 cycles and the count within one of 384).
+Loss of lock restarts calibration, and a target outside the bank or a second acquisition time-out raises
+CAL_FAIL with the pump off. Its pins, registers, sequence and modes are in `doc/logic.rst`.
+
 ## Results
 
 All figures are from schematic simulation (no block is drawn yet), from the clean-clone `.ci/run` of commit
-f287d96 (both configurations, eight cores, rc 0, SIGNOFF OPEN for both). Rows marked "model" come from the
+57b6d09 (both configurations, eight cores, rc 0, SIGNOFF OPEN for both). Every figure that the earlier run
+of f287d96 also made is the same. Rows marked "model" come from the
 edge-by-edge model with every parameter from that bench's own block runs at the corner. The state of every
 row is in `signoff/pending` and in the report of `signoff run`.
 
@@ -54,7 +62,22 @@ row is in `signoff/pending` and in the report of `signoff run`.
 | drift_bandwidth_high (≤ 3 MHz, project) | 2.77 | 2.41 | 2.74 | 2.84 | 2.61 | model on schematic benches, `model` |
 | drift_phase_margin (≥ 55°, project) | 63.7 | 62.5 | 64.7 | 59.4 | 65.1 | model on schematic benches, `model` |
 | bias_settle (≤ 1.0 µs, project) | 0.85 | 0.75 | 0.64 | 0.72 | 0.72 | schematic, `bias` |
+| cold_start (≤ 20 µs) | 17.20 | 17.85 | 16.41 | 17.55 | 16.62 | model around the RTL (cocotb, Icarus), `model` |
+| monitor (≤ 12.5 MHz) | 6.25 | 6.15 | 6.10 | 6.25 | 6.25 | RTL on schematic divider timing, `monitor` |
+| monitor_mismatch (≤ 12.5 MHz, 8 samples) | 4.69 to 6.25 |  |  |  |  | RTL on schematic divider timing, `monitor` |
+| band_table (≤ 12.5 MHz) | 0.68 | 0.68 | 0.58 | 0.75 | 0.68 | RTL test mode on schematic points, `monitor` |
+| logic_bench (0 failures) | 0 |  |  |  |  | RTL around the model, `logic` |
+| calibration_fail (1) | 1 |  |  |  |  | RTL around the model, `logic` |
+| reset_unknowns (0) | 0 |  |  |  |  | RTL in Icarus, `logic` |
 | start_up of the core (≤ 8 ns) | 2.70 | 4.25 | 2.12 | 4.27 | 2.13 | schematic (not drawn yet), `start` of `signoff/osc_core.toml` |
+
+The cold start runs the RTL in Icarus through cocotb, closed around the edge-by-edge model with the
+corner's own parameters, from enable until the phase error stays under 20 ps. Its fixed steps take
+14.86 µs (1.0 start, 1.76 search, 2.8 pair, 5.8 trim, 3.5 release) and acquisition 1.53 to 2.97 µs. The
+logic chose the same band as the model's calibration rule at every corner, and the same trim except at
+ff_m40C_1v89 (2 against 1), where its ΔN read 46 against the rule's 47 from the exact 46.36. The
+bandwidth rows take the rule's code. The monitor reads every band's V_mid frequency and 2.400 GHz within
+one count (6.25 MHz) with the divider's phases up to 46 ps from even spacing (59 ps in the samples).
 
 The fitted settling run agrees with the model within 2.6 to 4.6 % at every corner, and the ten transistor
 cycles within 10.7 to 19.1 %, the margin thinnest at tt and ss_125C_1v71. Since commit cd1f277, where the
@@ -108,25 +131,29 @@ it (7 to 9 CPU-minutes at tt).
 
 ## Use
 
-Set-up and the main job, the locked loop at typical (9.5 CPU-minutes in the clean-clone run of the CPU
+Set-up and the main job, the locked loop at typical (16.6 CPU-minutes in the clean-clone run of the CPU
 table, with eight runs at once):
 
     make deps build loop
 
-The tests (a few seconds):
+The tests (about half a minute, with the RTL's own cocotb checks):
 
     make deps build test
 
 `make deps` installs the Python packages of `requirements.txt` with pip; ngspice 45, the sky130A kit under
-`$PDK_ROOT`, and `signoff` must be on the machine. Both commands work in a clone with nothing beside it.
+`$PDK_ROOT`, Icarus Verilog, Verilator, yosys with read_slang and `signoff` must be on the machine.
+`make build` lints the RTL (`make lint`: Verilator and yosys) and validates the configurations. Both
+commands work in a clone with nothing beside it.
+
 Other targets run one bench at `CORNER` (default `tt_27C_1v80`): `make osc`, `make model`, `make loop`,
 `make bias` (the bias block from enable), `make start` (the core's start-up) and `make monitor` (the
 logic's frequency readings and band table on the divider's phase timing, then the divider's eight mismatch
-samples). The drift
-rows are the model bench's, which runs the drift cases after its own figures, so `make drift` runs the
-model bench. `python3 benches/drift.py --corner NAME` runs the drift cases alone.
-`python3 benches/cpu_table.py build/signoff/giatank build/signoff/osc_core` gives the CPU table below from a sign-off run.
-`make logic` runs the logic bench, which has no corner. `make point-accuracy` compares a 10 ns tuning point with a 60 ns one, `make plots` redraws the tuning
+samples). `make logic` runs the logic bench, which has no corner. The drift rows are the model bench's,
+which runs the drift cases after its own figures, so `make drift` runs the model bench.
+`python3 benches/drift.py --corner NAME` runs the drift cases alone. `python3 benches/cpu_table.py
+build/signoff/giatank build/signoff/osc_core` gives the CPU table below from a sign-off run.
+`python3 benches/logic_cases.py RUN_FOLDER` copies a model-bench run's case file into `tests/cases/`.
+`make point-accuracy` compares a 10 ns tuning point with a 60 ns one, `make plots` redraws the tuning
 curves, and `make signoff` runs every configuration.
 
 ## Sign-off
@@ -143,36 +170,52 @@ built yet.
 
 ## CPU time
 
-CPU seconds of the ngspice runs of each bench at each corner in the clean-clone `.ci/run` of commit
-f287d96 (eight runs at once), from `benches/cpu_table.py`. The drift cases run inside the model bench.
+CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit 57b6d09 (eight runs at
+once), from `benches/cpu_table.py`: the ngspice runs of every bench, and the Icarus runs (with the cocotb
+plant inside them) of the logic bench, the monitor bench and the model bench's cold start. The drift cases
+run inside the model bench, and the monitor's mismatch samples are one row.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `loop` | 572 | 544 | 612 | 541 | 573 | 2,842 |
-| `model` (with the drift cases) | 981 | 717 | 835 | 738 | 766 | 4,037 |
-| `osc` | 85 | 82 | 97 | 82 | 85 | 432 |
-| `bias` | 2 | 1 | 2 | 1 | 1 | 8 |
-| `start` (core) | 101 | 93 | 128 | 95 | 104 | 521 |
-| all | | | | | | 7,839 (131 CPU-minutes) |
+| `loop` | 996 | 857 | 933 | 974 | 980 | 4,740 |
+| `model` (with the drift cases and the cold start) | 1,397 | 1,044 | 1,188 | 1,095 | 1,087 | 5,811 |
+| `osc` | 86 | 91 | 109 | 84 | 86 | 455 |
+| `monitor` | 95 | 92 | 104 | 88 | 92 | 472 |
+| `monitor` samples (8) | 273 |  |  |  |  | 273 |
+| `logic` | 240 |  |  |  |  | 240 |
+| `bias` | 4 | 2 | 2 | 2 | 2 | 12 |
+| `start` (core) | 140 | 126 | 177 | 122 | 135 | 701 |
+| all | | | | | | 12,703 (212 CPU-minutes) |
 
-The sum is inside the plan's 150 CPU-minutes for the benches now built. The slowest bench run, the model
-bench at tt_27C_1v80, took 16.4 minutes of wall time against its limit of 60, and the loop bench's slowest
-about 10 minutes against 40. The whole `.ci/run` took 22.9 minutes against the 40 asked. The model bench
-at tt_27C_1v80 is the longest, because none of its own runs is at either end of the junction range and the
-drift cases simulate both. The bias block's start-step copies add about 40 transistors to every deck that
-carries the bias block; the oscillator bench went from 63 to 84 CPU-seconds at tt with them (`signoff sim`
-of the osc bench on commits dd79b62 and 90c2148, run side by side).
-The clean-clone run of commit ac04189 on another machine took 211 CPU-minutes and 30.5 minutes, and the
-same commit took 405 and 67.5 on a third, so a machine of the same kind can take two to three times these
-figures. Every bench's `minutes` is at least three times its slowest wall time here.
+The logic fault reran the logic bench once more (97 s of wall time, not in the table). The whole `.ci/run`
+took 41.2 minutes, the sign-off of giatank.toml 36 minutes of it.
+
+This run is slower than the machine's earlier ones, and not because of what was added. Every ngspice deck
+that the earlier clean-clone run of f287d96 also ran took 1.6 to 1.8 times its CPU there (the loop bench's
+decks at ss_125C_1v71 one by one, for example the divider 38.2 against 21.4 CPU-seconds and the ten
+transistor cycles 198.3 against 121.2), so the benches built before came to 183 CPU-minutes against 131.
+The same divider deck run alone an hour later took 24 to 30 CPU-seconds, and eight copies at once took no
+longer each. On the earlier figures the loop, model and oscillator rows would take about 125 CPU-minutes
+and everything about 145, inside the plan's 150 and 240. In this run they exceed the plan's 150 for those
+rows and its 40 minutes for the whole `.ci/run`, which is written here as it stands.
+
+The model bench at tt_27C_1v80 is the longest run (23.4 minutes of wall time) and the loop bench's
+slowest took 16.7. Every bench's `minutes` is at least three times its slowest wall time in this run
+(loop 51, model 71, osc 10, monitor 6, logic 8, bias 10, start 10). Ten runs of 15 to 23 minutes (five
+model, five loop) on eight cores put two of them after the others, so the sign-off takes about the sum of
+one model and one loop run. The bias block's start-step copies add about 40 transistors to every deck
+that carries the bias block. The clean-clone run of commit ac04189 on another machine took 211
+CPU-minutes and 30.5 minutes, and the same commit took 405 and 67.5 on a third, so a machine of the same
+kind can take two to three times the earlier figures.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `pll.sp` above them |
-| `benches/` | ngspice decks, the stage scripts that run and measure them, and `corner.py`, the command bench |
-| `model/` | the edge-by-edge loop model and the calibration rules |
-| `tests/` | pytest tests of the measurement code, the model and the calibration |
+| `rtl/` | the logic, synthesisable SystemVerilog |
+| `benches/` | ngspice decks, the stage scripts that run and measure them, `corner.py`, the command bench, and the cocotb benches of the logic (`benches/logic/`) |
+| `model/` | the edge-by-edge loop model, the plant that the logic benches close around the RTL, and the calibration rules |
+| `tests/` | pytest tests of the measurement code, the model, the calibration and the RTL; case files (`cases/`) and planted faults (`faults/`) |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |
 | `doc/` | design review, design failures, bench methods, plots |
