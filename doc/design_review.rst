@@ -26,8 +26,8 @@ First review
        codes 0 and 15 are ends.
      - Logic bench case ``band_sweep`` (cocotb on the RTL, closed around the model): the bank moved so
        that 2.400 GHz lies 1, 3 and 5 MHz either side of each of the 15 boundaries, on the model-bench
-       cases of tt_27C_1v80, ff_125C_1v71 and ss_m40C_1v89; all 270 points lock in the nearest band
-       with CAL_FAIL low. The planted fault ``tests/faults/search_last_two.patch`` brings back the old
+       cases of tt_27C_1v80, ff_125C_1v71 and ss_m40C_1v89; all 270 points lock with CAL_FAIL low, in
+       a band no further from the goal than the nearest by more than two 128-cycle counts (3.1 MHz). The planted fault ``tests/faults/search_last_two.patch`` brings back the old
        rule and fails the bench.
    * - R2
      - Lock landing on the varactor's shoulder lowers the local Kvco to 0.64 to 0.72 of the trimmed

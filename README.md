@@ -38,8 +38,8 @@ CAL_FAIL with the pump off. Its pins, registers, sequence and modes are in `doc/
 ## Results
 
 All figures are from schematic simulation (no block is drawn yet), from the clean-clone `.ci/run` of commit
-57b6d09 (both configurations, eight cores, rc 0, SIGNOFF OPEN for both). Every figure that the earlier run
-of f287d96 also made is the same. Rows marked "model" come from the
+b55a330 (both configurations, eight cores, rc 0, SIGNOFF OPEN for both). The clean-clone run of 57b6d09
+gave every figure the same, and every figure that the earlier run of f287d96 also made is the same. Rows marked "model" come from the
 edge-by-edge model with every parameter from that bench's own block runs at the corner. The state of every
 row is in `signoff/pending` and in the report of `signoff run`.
 
@@ -131,7 +131,7 @@ it (7 to 9 CPU-minutes at tt).
 
 ## Use
 
-Set-up and the main job, the locked loop at typical (16.6 CPU-minutes in the clean-clone run of the CPU
+Set-up and the main job, the locked loop at typical (13.7 CPU-minutes in the clean-clone run of the CPU
 table, with eight runs at once):
 
     make deps build loop
@@ -170,43 +170,45 @@ built yet.
 
 ## CPU time
 
-CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit 57b6d09 (eight runs at
+CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit b55a330 (eight runs at
 once), from `benches/cpu_table.py`: the ngspice runs of every bench, and the Icarus runs (with the cocotb
 plant inside them) of the logic bench, the monitor bench and the model bench's cold start. The drift cases
 run inside the model bench, and the monitor's mismatch samples are one row.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `loop` | 996 | 857 | 933 | 974 | 980 | 4,740 |
-| `model` (with the drift cases and the cold start) | 1,397 | 1,044 | 1,188 | 1,095 | 1,087 | 5,811 |
-| `osc` | 86 | 91 | 109 | 84 | 86 | 455 |
-| `monitor` | 95 | 92 | 104 | 88 | 92 | 472 |
-| `monitor` samples (8) | 273 |  |  |  |  | 273 |
-| `logic` | 240 |  |  |  |  | 240 |
-| `bias` | 4 | 2 | 2 | 2 | 2 | 12 |
-| `start` (core) | 140 | 126 | 177 | 122 | 135 | 701 |
-| all | | | | | | 12,703 (212 CPU-minutes) |
+| `loop` | 824 | 747 | 841 | 638 | 652 | 3,703 |
+| `model` (with the drift cases and the cold start) | 1,262 | 902 | 1,077 | 937 | 1,008 | 5,186 |
+| `osc` | 98 | 96 | 114 | 97 | 99 | 504 |
+| `monitor` | 101 | 90 | 110 | 87 | 91 | 479 |
+| `monitor` samples (8) | 237 |  |  |  |  | 237 |
+| `logic` | 206 |  |  |  |  | 206 |
+| `bias` | 2 | 1 | 2 | 1 | 1 | 9 |
+| `start` (core) | 116 | 107 | 147 | 110 | 124 | 603 |
+| all | | | | | | 10,926 (182 CPU-minutes) |
 
-The logic fault reran the logic bench once more (97 s of wall time, not in the table). The whole `.ci/run`
-took 41.2 minutes, the sign-off of giatank.toml 36 minutes of it.
+The logic fault reran the logic bench once more (98 s of wall time, not in the table). The whole `.ci/run`
+took 32.8 minutes, against the plan's 40 and its aim of 30. The sum is inside the plan's 240 CPU-minutes,
+but the oscillator, model and loop rows take 157 CPU-minutes against the plan's 150 for them.
 
-This run is slower than the machine's earlier ones, and not because of what was added. Every ngspice deck
-that the earlier clean-clone run of f287d96 also ran took 1.6 to 1.8 times its CPU there (the loop bench's
-decks at ss_125C_1v71 one by one, for example the divider 38.2 against 21.4 CPU-seconds and the ten
-transistor cycles 198.3 against 121.2), so the benches built before came to 183 CPU-minutes against 131.
-The same divider deck run alone an hour later took 24 to 30 CPU-seconds, and eight copies at once took no
-longer each. On the earlier figures the loop, model and oscillator rows would take about 125 CPU-minutes
-and everything about 145, inside the plan's 150 and 240. In this run they exceed the plan's 150 for those
-rows and its 40 minutes for the whole `.ci/run`, which is written here as it stands.
+The machine's speed moved between runs, and what was added to those three benches does not explain the
+rise. The loop bench, whose decks changed only by the hold deck's longer release step (about 5
+CPU-seconds a corner), took 3,703 CPU-seconds here against 2,842 in the clean-clone run of f287d96. The
+clean-clone run of 57b6d09 an hour earlier, with the same decks as b55a330, took 212 CPU-minutes and 41.2
+minutes, its decks 0.8 to 1.6 times their CPU here (the loop bench's divider deck at ss_125C_1v71 38.2
+against 29.6 CPU-seconds, its pump and detector deck 60.7 against 37.0). Between those runs the same divider
+deck alone took 24 to 30 CPU-seconds, and eight copies at once took no longer each. On the figures of
+f287d96 the three benches would take about 125 CPU-minutes. The cold start (about 4 CPU-seconds a corner)
+and the hold deck's longer release step are all that the logic added to them.
 
-The model bench at tt_27C_1v80 is the longest run (23.4 minutes of wall time) and the loop bench's
-slowest took 16.7. Every bench's `minutes` is at least three times its slowest wall time in this run
-(loop 51, model 71, osc 10, monitor 6, logic 8, bias 10, start 10). Ten runs of 15 to 23 minutes (five
-model, five loop) on eight cores put two of them after the others, so the sign-off takes about the sum of
-one model and one loop run. The bias block's start-step copies add about 40 transistors to every deck
-that carries the bias block. The clean-clone run of commit ac04189 on another machine took 211
-CPU-minutes and 30.5 minutes, and the same commit took 405 and 67.5 on a third, so a machine of the same
-kind can take two to three times the earlier figures.
+The model bench at tt_27C_1v80 is the longest run (21.1 minutes of wall time here, 23.4 in the run of
+57b6d09), and the loop bench's slowest took 16.7 minutes in that run. Every bench's `minutes` is at least
+three times its slowest wall time in either run (loop 51, model 71, osc 10, monitor 6, logic 8, bias 10,
+start 10). Ten runs of 15 to 23 minutes (five model, five loop) on eight cores put two of them after the
+others, so the sign-off takes about the sum of one model and one loop run. The bias block's start-step
+copies add about 40 transistors to every deck that carries the bias block. The clean-clone run of commit
+ac04189 on another machine took 211 CPU-minutes and 30.5 minutes, and the same commit took 405 and 67.5 on
+a third, so a machine of the same kind can take two to three times these figures.
 
 ## Layout of the repository
 
