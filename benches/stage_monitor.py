@@ -227,7 +227,7 @@ def read_table(corner, bands_hz, skews):
     output.unlink(missing_ok=True)
     setup = {"skews_ns": source_delays_ns(skews), "bands_hz": [float(f) for f in bands_hz],
              "entries": str(output)}
-    icarus(corner, "table", "table_top", rtl_sources("table_top.sv"), "band_table", setup)
+    icarus(corner, "table", "logic_top", rtl_sources("logic_top.sv"), "band_table", setup)
     if not output.exists():
         raise MeasureError("the test-mode run wrote no table")
     return parse_table(output.read_text())

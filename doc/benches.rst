@@ -293,7 +293,7 @@ Logic bench
 -----------
 
 The logic bench (``benches/logic_bench.py``, ``make logic``) closes the RTL around the loop model in
-cocotb on Icarus. ``benches/logic/plant_top.sv`` holds ``giatank_logic`` and the phase source, whose
+cocotb on Icarus. ``benches/logic/logic_top.sv`` holds ``giatank_logic`` and the phase source, whose
 period the plant sets so that the logic's own monitor counts the plant's frequency. The plant
 (``model/plant.py``) runs the same edge-by-edge loop as ``pll.simulate``, one reference cycle at a time.
 With HOLD high, VCTRL follows the selected tap with a first-order settling that reaches 1 % in the case's
@@ -425,7 +425,7 @@ ratio, and eight cycles pass before the window opens. ``error_mhz`` is the large
 \|count × 6.25 MHz − f\| over every reading. The bench also checks that done comes the same number of
 cycles after start in every window.
 
-For the band table the whole ``giatank_logic`` (``benches/logic/table_top.sv``) is started in test mode
+For the band table the whole ``giatank_logic`` (``benches/logic/logic_top.sv``) is started in test mode
 (CTRL written to RUN and TEST, then EN raised) around a plant that runs the phase source at the V_mid
 frequency of the band on BAND while OSC_EN, HOLD and SEL = 00 are asserted, and stops it while OSC_EN is
 low. The oscillator on with any other hold setting ends the run as a failure, since the plant knows V_mid

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 HARNESS = ROOT / "tests" / "rtl"
 PHASE_SOURCE = ROOT / "benches" / "logic" / "phase_source.sv"
+LOGIC_TOP = ROOT / "benches" / "logic" / "logic_top.sv"
 
 
 def run(test_module, toplevel, sources, build_dir):

@@ -15,8 +15,8 @@ CTRL, STATUS, BAND, TRIM_REGISTER, COUNT, TABLE_INDEX, TABLE_DATA, TARGET, DELTA
 
 
 def test_sequence(tmp_path):
-    sources = [rtl_sim.HARNESS / "logic_harness.sv", rtl_sim.PHASE_SOURCE, *sorted(rtl_sim.RTL.glob("*.sv"))]
-    rtl_sim.run("test_rtl_sequence", "logic_harness", sources, tmp_path)
+    sources = [rtl_sim.LOGIC_TOP, rtl_sim.PHASE_SOURCE, *sorted(rtl_sim.RTL.glob("*.sv"))]
+    rtl_sim.run("test_rtl_sequence", "logic_top", sources, tmp_path)
 
 
 def bank(above_at, offset):

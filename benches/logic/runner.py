@@ -1,4 +1,4 @@
-"""Build plant_top with the logic's RTL in Icarus and run the plant's cases through cocotb."""
+"""Build logic_top with the logic's RTL in Icarus and run the plant's cases through cocotb."""
 
 import json
 import sys
@@ -8,7 +8,7 @@ from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 HERE = Path(__file__).resolve().parent
-TOP = "plant_top"
+TOP = "logic_top"
 END = "end of the cases"
 
 
@@ -30,7 +30,7 @@ def simulate(run_dir, case_paths, select, rtl_dir=None):
     runner = get_runner("icarus")
     build_dir = run_dir / "sim_build"
     try:
-        runner.build(sources=[*sources, HERE / "phase_source.sv", HERE / "plant_top.sv"], hdl_toplevel=TOP,
+        runner.build(sources=[*sources, HERE / "phase_source.sv", HERE / "logic_top.sv"], hdl_toplevel=TOP,
                      build_args=["-g2012"], build_dir=build_dir, timescale=("1ns", "1fs"), always=True,
                      log_file=run_dir / "build.log")
     except Exception as error:

@@ -1,8 +1,8 @@
 `timescale 1ns / 1fs
 
-// the logic between the cocotb plant and the phase source; watch gathers what the plant and
-// its trace follow, so that one value change wakes the driver
-module plant_top (
+// the logic on the phase source, for the cocotb benches and the RTL tests; watch gathers
+// what the plant and its trace follow, so that one value change wakes the plant's driver
+module logic_top (
     input  logic        REF,
     input  logic        RST_N,
     input  logic        EN,
@@ -21,14 +21,21 @@ module plant_top (
     output logic [2:0]  TRIM,
     output logic [1:0]  SEL,
     output logic        HOLD,
+    output logic [11:0] P,
     output logic [18:0] watch
 );
-  logic [11:0] P;
-  logic [3:0]  state;
+  logic [3:0] state;
+
+  // one real a skew, copied into the source: Icarus gives cocotb a word of a real array as a
+  // logic handle that takes no real value
+  for (genvar k = 0; k < 12; k++) begin : skew
+    real ns = 0.0;
+    always @(ns) source.skew_ns[k] = ns;
+  end
 
   phase_source source (.phase(P));
 
-  giatank_logic logic_under_test (.*);
+  giatank_logic dut (.*);
 
   // STATUS.STATE while ADDR selects STATUS, else 15
   assign state = (ADDR == 4'd1) ? RDATA[11:8] : 4'd15;
