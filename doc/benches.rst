@@ -164,6 +164,146 @@ frequency within 25 kHz of the target, then pre-runs of the loop deck (47 ns) co
 give P0's first edge after the hold, and one run of it as long as the ten-cycle run, at the final VCTRL,
 records the creep.
 
+Oscillator phase noise
+----------------------
+
+``benches/stage_oscnoise.py`` gives the free-running oscillator's phase noise at one band and control
+voltage, source by source, on the offset grid of the model's jitter integration. It is an estimate from
+device noise: ngspice has no periodic noise analysis and its devices are silent in transient, so the
+tank's sensitivity and the devices' noise are simulated apart and combined here. The model bench runs it
+at tt only, at its calibrated band and lock voltage. The figures below are from the schematic.
+
+The impulse sensitivity comes from ``benches/osc_isf.sp``, the tuning deck with its core, coil, bias
+block, buffers and divide-by-2, VCTRL held through 1 kOhm and C2, and trap at 200 steps a cycle (2 ps).
+A reference run without kicks is followed by two runs with 20 triangular kicks of +10 fC and −10 fC into
+TP, each 10 ps wide. The first kick falls after 7 ns, when the tank has settled, and the kicks are 5
+cycles apart so that the amplitude recovers, each 1/20 of a cycle later in phase than the last so that the
+train covers one cycle. A kick's phase step is the kicked run's phase against the reference, from
+differential zero crossings, averaged over the two crossings before the next kick, less the same before
+the kick. h(phase) in rad/C is the odd part of the two runs' steps divided by the charge. The even part
+measures nonlinearity and the numerical error that both kicked runs share. A kick is about 0.5 % of the
+1.8 pC that a tank node swings. The sensitivity to a kick into TN is taken as that into TP half a cycle
+later, which assumes a symmetric tank.
+
+The device noise comes from ``benches/osc_noise.sp``, the core and coil frozen at 20 instants of one
+reference cycle, at the kick phases. TP and TN are held by voltage sources at their instantaneous levels,
+and every inner net of the core is held at its level through a 1 MH inductor, so that the operating point
+is the instant's while the small-signal network around the net stays free. The core's inputs sit at their
+cycle means on ideal sources. The output of .noise is the instantaneous frequency noise
+h_TP·i(V_TP) + h_TN·i(V_TN), formed by two noiseless CCVSs whose gains are set for each instant. Each
+device's contribution is then its frequency-noise density at that instant, and a device that injects into
+both nodes adds with the right correlation. At each instant the deck runs:
+
+- .noise at the carrier frequency, for the white part,
+- .noise from 5 kHz to 158 MHz, for flicker,
+- an AC run for each pair and tail transistor, with a unit current across it at 100 kHz, for the sign of
+  its transfer.
+
+White noise is the mean over the instants of each device's squared density, which is the
+cyclostationary result for a source modulated over the cycle. Flicker is taken as one slow noise current a
+device, scaled at each instant by its density there. Pair and tail transistors add it coherently,
+|mean(sign · density)|², which is the part that the cycle's mean sensitivity passes. Every other device
+adds its mean square, an upper bound on that part.
+
+The tail mirror's gate and the amplitude loop (nets gate_tail, gate_ref, gate_sw, peak_hold, peak, rest
+and cmp_tail) are held still in the frozen runs. With TP and TN held the amplitude loop is open, and its
+peak node, refreshed at each peak, floats between peaks, so frozen instants would give it an unbounded
+gain. These nets count as slow nodes instead, as the bias block's outputs do. The phase noise of a slow
+node is (df/dV)² S_v / f². Its df/dV comes from 14 short tuning runs (50 steps a cycle, 16 ns, frequency
+counted from 8 ns) in which VB_TEMP, VB_VAR0 to VB_VAR2, NBIAS, gate_tail and rest are each held at their
+cycle means by a source, and one at a time is moved by ±10 mV. S_v of the bias block's outputs comes from
+.noise of ``benches/bias.sp`` as the bias bench has it. S_v of gate_tail comes from the frozen deck at the
+cycle's mean levels with gate_tail and gate_ref free. The amplitude loop's noise at its output (gate_sw) is
+referred to its reference (rest) through the gain between the two, since the loop sets the amplitude from
+the difference of its peak and rest.
+
+Devices are grouped by kind and terminal nets, never by instance name, so that the grouping holds for the
+extracted core, whose nets keep the schematic's names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Devices
+   * - ``pair``
+     - transistors whose gate is TP or TN and whose drain or source is the other tank node
+   * - ``varactor_bias``
+     - devices on a varp, varn or tcomp net: the varactors' bias feeds and the varactors
+   * - ``switches``
+     - devices on a bank, bank_off or pull net: the bank switches and their bias
+   * - ``tail``
+     - devices on tail, tail_var, gate_tail or gate_ref, and the tail mirror's gate as a slow node
+   * - ``coil``
+     - the coil's series resistance
+   * - ``other_core``
+     - the rest of the core, and the amplitude loop's reference as a slow node
+   * - ``vb_temp``, ``vb_var0`` to ``vb_var2``, ``nbias``
+     - the bias block's outputs as slow nodes
+
+The estimate rests on these approximations:
+
+- Each instant is quasi-static. The white transfer is taken at the carrier, where the sensitivity's
+  fundamental picks up its noise. The tail's sensitivity has even harmonics only, so for it the carrier's
+  transfer stands in for those at DC and twice the carrier.
+- A slow node's df/dV is static and applies at every offset. Above a node's own filter or loop corner this
+  is an upper bound (about 1.5 MHz for the tail mirror's gate, about 1 MHz for the varactor feeds). The
+  amplitude loop's bandwidth was not measured.
+- The bias block's noise is that of the bias deck, whose core is off.
+- The buffers' noise that reaches the tank through their input capacitance is left out.
+- h is read four cycles after each kick, so any slower response, such as the amplitude loop's, is not in
+  it.
+
+At tt_27C_1v80, band 8 at VCTRL = 0.85 V (2.3719 GHz, 0.81 V differential peak), the kicks' even part is
+1.0 % of the odd part and h has an rms of 207 Grad/C and a mean of 0.14 Grad/C. L(1 MHz) is −108.8 dBc/Hz
+against the plan's budget of −112 dBc/Hz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - L(1 MHz) (dBc/Hz)
+     - df/dV (MHz/V)
+   * - ``other_core`` (amplitude loop's reference)
+     - −111.3
+     - 10.0
+   * - ``nbias``
+     - −115.2
+     - 19.5
+   * - ``vb_temp``
+     - −118.3
+     - 93.4
+   * - ``tail`` (with the mirror's gate)
+     - −121.9
+     - 32.2
+   * - ``vb_var2``
+     - −124.4
+     - −90.2
+   * - ``pair``
+     - −127.5
+     -
+   * - ``coil``
+     - −129.5
+     -
+   * - ``vb_var0``
+     - −138.4
+     - −6.1
+   * - ``varactor_bias``
+     - −142.4
+     -
+   * - ``switches``
+     - −143.7
+     -
+   * - ``vb_var1``
+     - −146.1
+     - −6.2
+
+The white frequency noise in (rad/s)²/Hz is 14.1 for the pair, 14.8 for the tail, 8.8 for the coil, 0.45
+for the varactor feeds and 0.33 for the switches. About two thirds of the amplitude loop's noise at 1.6 MHz
+is the flicker of its offset sink (xmpeaksink, 0.42 µm by 0.5 µm), which sets the regulated amplitude
+through the 68 kOhm offset resistor, and a fifth that of its comparator. The runs took 138 CPU-seconds
+(three ISF runs of 29 to 31 s, the df/dV runs 45 s, the frozen deck 1.3 s and the bias deck's noise
+1.1 s).
+
 Drift over temperature
 ----------------------
 
