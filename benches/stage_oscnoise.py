@@ -1,5 +1,4 @@
-"""The free-running oscillator's phase noise at one band and control voltage, an estimate from device
-noise and the tank's impulse sensitivity."""
+"""The free-running oscillator's phase noise by source, an estimate from device noise and the ISF."""
 
 import argparse
 import json
