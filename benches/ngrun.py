@@ -203,3 +203,51 @@ if __name__ == "__main__":
         sys.exit(1)
     print(log)
     print(f"cpu seconds: {corner.cpu_seconds}")
+
+
+def netlist_text(path, seen=None):
+    """A netlist's text with its .include files read in, so a cell can be found wherever it lies."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path in seen:
+        return ""
+    seen.add(path)
+    parts = []
+    for line in path.read_text().splitlines():
+        found = re.match(r"^\s*\.include\s+\"?([^\"\s]+)\"?", line, re.I)
+        if found:
+            included = Path(found.group(1))
+            parts.append(netlist_text(included if included.is_absolute() else path.parent / included, seen))
+        else:
+            parts.append(line)
+    return "\n".join(parts)
+
+
+def subckt_body(text, cell):
+    """The instance lines of one subcircuit, continuation lines joined."""
+    joined = re.sub(r"\n\s*\+", " ", text)
+    found = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\s*\.ends\b", joined, re.M | re.S | re.I)
+    if not found:
+        raise SimulationError(f"no subcircuit {cell} in the netlist")
+    ports = found.group(1).split()
+    lines = [line.strip() for line in found.group(2).splitlines()
+             if line.strip() and not line.strip().startswith("*")]
+    return ports, lines
+
+
+def mos_devices(text, cell, model):
+    """(instance, drain, gate, source) of every instance of a kit MOS model inside cell."""
+    _, lines = subckt_body(text, cell)
+    devices = []
+    for line in lines:
+        tokens = line.split()
+        if not tokens[0].lower().startswith("x"):
+            continue
+        names = [token.lower() for token in tokens]
+        if model not in names:
+            continue
+        nodes = tokens[1:names.index(model)]
+        if len(nodes) != 4:
+            raise SimulationError(f"{tokens[0]}: {len(nodes)} terminals on a {model}")
+        devices.append((tokens[0].lower(), *nodes[:3]))
+    return devices

@@ -64,11 +64,9 @@ Iprobe tn tp dc 0 ac 1
 .option rshunt=1e12
 .control
 op
-let gm_pairp = @m.xosc.xmpairp.msky130_fd_pr__nfet_01v8[gm]
-let gm_pairn = @m.xosc.xmpairn.msky130_fd_pr__nfet_01v8[gm]
-let id_pair = @m.xosc.xmpairp.msky130_fd_pr__nfet_01v8[id]
+* pair probes
 let v_tail = v(xosc.tail)
-print gm_pairp gm_pairn id_pair v_tail
+print v_tail
 ac lin 561 1.6g 3.2g
 let vdiff = v(tp) - v(tn)
 let yreal = real(1/vdiff)

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
-from benches.ngrun import Corner, SimulationError  # noqa: E402
+from benches.ngrun import Corner, SimulationError, mos_devices, netlist_text  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 WINDOW = (0.35, 1.35)
@@ -27,6 +27,8 @@ WAVE = ["tp", "tn", "vctrl", "i_core", "i_load", "tail",
 HOLD_WAVE = ["tp", "tn", "vctrl", "i_core", "i_load"]
 START_BANDS = (0, 15)
 STRESS_BANDS = (0, 15)
+NFET = "sky130_fd_pr__nfet_01v8"
+TANK = ("TP", "TN")
 
 
 def read_blocks(path, names, count):
@@ -271,6 +273,43 @@ def band_summary(tables):
     return low, high, (min(shares) if shares else None)
 
 
+def pair_devices(text, cell="osc_core"):
+    """The cross-coupled pair's devices (fingers too) on each side, found by their nets.
+
+    An extracted netlist renumbers its devices, so the pair is taken as every nfet whose gate is one
+    tank node and whose drain or source is the other; dummies with their gate elsewhere drop out."""
+    sides = {node: [] for node in TANK}
+    for name, drain, gate, source in mos_devices(text, cell, NFET):
+        gate = gate.upper()
+        if gate not in TANK:
+            continue
+        other = TANK[1] if gate == TANK[0] else TANK[0]
+        if other in (drain.upper(), source.upper()):
+            sides[other].append(name)
+    if not sides["TP"] or not sides["TN"]:
+        raise MeasureError(f"pair_devices: no pair device on {'TP' if not sides['TP'] else 'TN'}")
+    return sides
+
+
+def pair_gm_lines(text, instance="xosc", indent=""):
+    """Control lines that sum the pair's gm on each side as gm_pairp and gm_pairn, and print them."""
+    lines = []
+    for tag, node in (("p", "TP"), ("n", "TN")):
+        lines.append(f"{indent}let gm_pair{tag} = 0")
+        for name in pair_devices(text)[node]:
+            lines.append(f"{indent}let gm_pair{tag} = gm_pair{tag} + @m.{instance}.{name}.m{NFET}[gm]")
+    lines.append(f"{indent}print gm_pairp gm_pairn")
+    return lines
+
+
+def with_pair_probes(deck, text):
+    """The start deck with its marked pair probe replaced by this netlist's devices."""
+    marker = "* pair probes\n"
+    if deck.count(marker) != 1:
+        raise MeasureError("the start deck has no single '* pair probes' line")
+    return deck.replace(marker, "\n".join(pair_gm_lines(text)) + "\n")
+
+
 def printed_value(log, name):
     match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
     if not match:
@@ -394,7 +433,8 @@ def _startup(corner, work, bands, result, skip):
         name = f"osc_start{band:02d}"
         for stale in ("osc_start_ac.txt", "osc_start_wave.txt"):
             (work / stale).unlink(missing_ok=True)
-        log = corner.run(BENCHES / "osc_start.sp", name, {"band": band, "kick": KICK})
+        deck = with_pair_probes((BENCHES / "osc_start.sp").read_text(), netlist_text(corner.netlist))
+        log = corner.run(deck, name, {"band": band, "kick": KICK})
         gm = 0.5 * (printed_value(log, "gm_pairp") + printed_value(log, "gm_pairn"))
         ac = np.loadtxt(_existing(work / "osc_start_ac.txt"), ndmin=2)
         if ac.shape[1] != 4:

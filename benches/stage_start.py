@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import stage_osc  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
-from benches.ngrun import Corner, SimulationError  # noqa: E402
+from benches.ngrun import Corner, SimulationError, netlist_text  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 LEVELS = (("lo", 0.278), ("hi", 0.667))
@@ -22,8 +22,10 @@ AC_FILE = "osc_start_ac.txt"
 WAVE_FILE = "osc_start_wave.txt"
 
 
-def control(bands, levels, tstop=TSTOP):
-    """The deck's control block: every band at every level, each from its own operating point."""
+def control(bands, levels, netlist, tstop=TSTOP):
+    """The deck's control block: every band at every level, each from its own operating point.
+
+    netlist is the text that holds the core, whose pair devices the gm probe sums."""
     if not bands or not levels:
         raise MeasureError("control: no bands or no levels")
     return "\n".join([
@@ -35,9 +37,7 @@ def control(bands, levels, tstop=TSTOP):
         "    alterparam vctrlset = $level",
         "    reset",
         "    op",
-        "    let gm_pairp = @m.xosc.xmpairp.msky130_fd_pr__nfet_01v8[gm]",
-        "    let gm_pairn = @m.xosc.xmpairn.msky130_fd_pr__nfet_01v8[gm]",
-        "    print gm_pairp gm_pairn",
+        *stage_osc.pair_gm_lines(netlist, indent="    "),
         "    ac lin 561 1.6g 3.2g",
         "    let yreal = real(1/(v(tp) - v(tn)))",
         "    let yimag = imag(1/(v(tp) - v(tn)))",
@@ -99,7 +99,8 @@ def run(corner, bands=range(16), levels=LEVELS, tstop=TSTOP):
     volts = [share * corner.vdd for _, share in levels]
     for stale in (AC_FILE, WAVE_FILE):
         (work / stale).unlink(missing_ok=True)
-    deck = with_control((BENCHES / "osc_start.sp").read_text(), control(bands, volts, tstop))
+    deck = with_control((BENCHES / "osc_start.sp").read_text(),
+                        control(bands, volts, netlist_text(corner.netlist), tstop))
     log = corner.run(deck, "osc_start_all", {"band": bands[0], "kick": KICK})
 
     count = len(bands) * len(levels)

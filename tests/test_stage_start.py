@@ -13,6 +13,7 @@ from benches.ngrun import Corner, SimulationError  # noqa: E402
 STEP = 1 / (2.4e9 * 50)
 FREQ = np.linspace(1.6e9, 3.2e9, 561)
 DECK = "title\nR1 a 0 1\n.control\nop\n.endc\n.end\n"
+CORE = (Path(__file__).resolve().parent.parent / "spice" / "osc_core.sp").read_text()
 
 
 def admittance(rp, gm, inductance=2e-9, capacitance=2.2e-12):
@@ -38,6 +39,7 @@ class FakeCorner:
         self.fail = fail
         self.cpu_seconds = {}
         self.decks = []
+        self.netlist = Path(__file__).resolve().parent.parent / "spice" / "osc_core.sp"
 
     report_cpu = Corner.report_cpu
 
@@ -70,7 +72,7 @@ class FakeCorner:
 
 
 def test_control_steps_every_band_and_level_from_its_own_operating_point():
-    block = stage_start.control([3, 9], [0.5004, 1.2006], tstop=15e-9)
+    block = stage_start.control([3, 9], [0.5004, 1.2006], CORE, tstop=15e-9)
     lines = block.splitlines()
     assert lines[0] == ".control" and lines[-1] == ".endc"
     assert "foreach code 3 9" in lines
@@ -78,8 +80,10 @@ def test_control_steps_every_band_and_level_from_its_own_operating_point():
     order = [lines.index(line) for line in ("  alterparam band = $code", "    alterparam vctrlset = $level",
                                             "    reset", "    op", "    tran 2p 15n 0 8.3p")]
     assert order == sorted(order)
+    assert "    let gm_pairp = gm_pairp + @m.xosc.xmpairp.msky130_fd_pr__nfet_01v8[gm]" in lines
+    assert "    let gm_pairn = gm_pairn + @m.xosc.xmpairn.msky130_fd_pr__nfet_01v8[gm]" in lines
     with pytest.raises(MeasureError):
-        stage_start.control([], [0.5])
+        stage_start.control([], [0.5], CORE)
 
 
 def test_with_control_needs_exactly_one_block():
