@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_27C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build lint deps lock test logic loop loop-whole creep-probe osc model monitor drift drift-vmid start bias point-accuracy signoff plots clean
+.PHONY: all build lint deps lock test logic loop loop-whole creep-probe osc model monitor drift drift-vmid start bias point-accuracy signoff plots clean bank-steps
 
 all: build
 
@@ -71,6 +71,11 @@ drift-vmid:
 
 start:
 	signoff sim signoff/osc_core.toml start --corner $(CORNER)
+
+# each code's frequency step and added capacitance; the extracted core with
+# CORE=build/extracted/osc_core.spice (from signoff extract signoff/osc_core.toml)
+bank-steps:
+	$(PYTHON) benches/bank_steps.py --corner $(CORNER) $(if $(CORE),--core $(CORE))
 
 # the bias block from enable with the core's loads, and at tt the noise of VB_TEMP and the taps
 bias:
