@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_27C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build lint deps lock test logic loop loop-whole creep-probe osc model monitor drift drift-vmid start bias point-accuracy signoff plots clean
+.PHONY: all build lint deps lock test logic loop loop-whole creep-probe osc model monitor drift drift-vmid start bias point-accuracy signoff plots noise-plot clean
 
 all: build
 
@@ -81,6 +81,11 @@ plots:
 	$(PYTHON) benches/stage_osc.py --corner tt_27C_1v80 --skip hold,cnode,start --json build/osc_tt.json
 	$(PYTHON) benches/plot_tuning.py build/osc_tt.json doc/tuning_tt.png
 	$(PYTHON) benches/plot_lock.py build/design/tt_27C_1v80/loop_errors.json doc/lock_tt.png
+
+# phase noise by source from the spectra that the model bench writes at tt
+NOISE_JSON ?= build/design/tt_27C_1v80/phase_noise.json
+noise-plot:
+	$(PYTHON) benches/plot_noise.py $(NOISE_JSON) doc/phase_noise.png
 
 clean:
 	rm -rf build
