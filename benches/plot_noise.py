@@ -47,7 +47,7 @@ def plot(data, output):
     freq = np.asarray(data["freq_hz"], dtype=float)
     spectra = {name: np.asarray(values, dtype=float) for name, values in data["s_phi"].items()}
     groups = grouped(spectra, data["jitter_ps"])
-    figure, axes = plt.subplots(1, 2, figsize=(10, 4), dpi=100, sharey=True)
+    figure, axes = plt.subplots(1, 2, figsize=(10, 4), dpi=80, sharey=True)
 
     axes[0].semilogx(freq, dbc(data["total"]), color="black", linewidth=1.6,
                      label=f"total, {data['rj_ps']:.2f} ps rms")

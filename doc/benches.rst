@@ -289,6 +289,122 @@ from 0.307 V, 1.744 MHz, 2.381 MHz and 65.23° to 0.309 V, 1.724 MHz, 2.386 MHz 
 of the three bands at 125 °C puts the drift cases' slopes at the six hot locks within 1 % of the dense
 curve's, against 0.7 % for the seven levels.
 
+Loop phase noise and jitter
+---------------------------
+
+The model bench estimates the locked loop's random jitter at tt_27C_1v80 only, where the jitter row is
+judged, after its own figures. It is an estimate from device noise: ngspice has no periodic noise
+analysis, so each source's density is simulated at the bias points where it acts and carried to the
+output through the linear loop. The loop is taken at the lock of the calibrated band and trim
+(``pll.locked_state``), with the mean of the UP and DN currents times the pump's charge gain, Kvco from
+the tuning spline's slope there, R1, C1 and C2 from the filter's admittance sweep, C2 plus the
+oscillator's share of the node interpolated at the lock voltage, N = 24 and the detector's sampling lag
+ωT/2 of the model's open loop. Every spectrum is single-sided, S_phi(f) in rad²/Hz with L(f) = S_phi/2.
+The jitter is the root of S_phi integrated from 10 kHz to 50 MHz over 241 logarithmic points, each
+interval as a power law, divided by 2π·f0 (``model/noise.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Enters as
+     - To the output phase
+   * - ``pair``, ``tail``, ``varactor_bias``, ``coil``, ``switches``, ``other_core``, ``vb_temp``,
+       ``vb_var0`` to ``vb_var2``, ``nbias``
+     - the free-running oscillator's phase noise (oscillator phase noise, above)
+     - \|1 − H\|²
+   * - ``pump``, ``iunit``
+     - current into VCTRL, averaged over the reference cycle
+     - \|(1 − H)·Z·2πKvco/s\|², (2πN/Icp)² in band
+   * - ``r1``
+     - 4kTR in series with R1
+     - \|(1 − H)·C1/(C1 + C2)/(1 + sτ)·2πKvco/s\|²
+   * - ``pfd``, ``buf_div``, ``div2``, ``div12``
+     - time of the edge at the detector
+     - (2π·fref)²·\|N·H\|²
+   * - ``buf_out``
+     - time of the output edge
+     - (2π·f0)²
+
+H is the closed loop from reference to divided phase and Z the filter's impedance at VCTRL.
+
+``benches/pump_noise.sp`` holds VCTRL at the lock with the pump at the loop's code, both UP and DN on,
+and IUNIT from the bias block (with the core's tail diode stand-in, as in the unit-current deck). The
+current through the hold is read as a voltage for .noise (default solver, 1 kHz to 10 GHz). One summary
+a point gives each device's share, and the bias block's devices form the ``iunit`` line. Because IUNIT
+feeds both sides, its noise cancels but for the pump's mismatch. The steered current reaches VCTRL only
+during the reset pulse (190.8 ps, a duty d of 1.9 %), so the bench multiplies the current by that window.
+The mean density is then the sum over k of \|c_k\|² S(\|f − k·fref\|) with c_k = d·sinc(k·d), which passes
+slow noise with d² and white noise with d. Above the sweep the density is taken as flat.
+
+The buffers, dividers and detector have no DC point that stands for a switching edge (div2 and div12 are
+dynamic flip-flops), so each node of their timed paths is measured at the bias of its own crossing.
+``benches/edge_paths.sp`` runs both buffers on the tank-like source of the buffer deck at its nominal
+0.6 V swing, with div2, div12, the counter's clock loads and the detector on P0, for 6.6 ns at a 4 ps
+step. The ring starts in state 111111, a reference edge at 2 ns sets UP, and P0 rises at 5.8 ns, after
+the coupling nodes have settled. Three paths are walked back from their last edge, each node taking its
+last mid-supply crossing before the next node's: the output (x1p to CLKP of buf_out), the feedback
+(x1p of buf_div through CK, div2's s2, s3 and Q, div12's clock, s3 and phase stages, to P0) and the
+detector (FB through the flip-flop's clock and output stages to DN). A second deck holds every recorded
+node at its level at that crossing and the node itself at mid-supply, one node after another, and .noise
+gives the current noise into the node while an operating point gives the current I that moves it. The
+node reaches mid-supply t = (VDD/2)/slope after it starts to move, so a slow noise current i moves the
+edge by t·i/I. White noise is independent from edge to edge and folds into the band, a variance of
+(S/2)·t/I² each edge at the rate of the edge that matters: fref for the feedback and detector paths,
+whose P0 edge samples them once a reference cycle, and f0 for buf_out. At every node the held current
+agreed with the node's capacitance (from an AC reading of the held node) times the slope within 20 %.
+The detector's reference side is taken as a copy of its feedback side, so ``pfd`` is twice the path.
+
+The noise of a held level between edges is left out: there the node sits on a device in triode with no
+current, which adds about kT/C (some 30 fs an edge at 10 fF, white) and no flicker. R1 carries no DC
+current at lock, so its line is 4kTR at the corner's temperature alone.
+
+The bench prints ``rj_ps`` (the row ``jitter``), ``jitter_<source>_ps`` for every source,
+``osc_pn_1mhz_dbc``, and the loop's L(f) at 100 kHz and 1 MHz (``inband_pn_100khz_dbc``,
+``inband_pn_1mhz_dbc``) with the highest between them (``inband_pn_dbc``, the plan's −110 dBc/Hz). It
+writes every spectrum to ``phase_noise.json`` in the corner's run folder, which ``make noise-plot
+NOISE_JSON=...`` draws as ``doc/phase_noise.png``. The pump and edge decks take about 20 CPU-seconds.
+
+At tt_27C_1v80 (band 7, trim 5, lock at 0.894 V, fc 2.43 MHz with 65.9° of margin), the model bench of
+commit eab1ad2 run with the oscillator phase-noise stage of commit 7de5b9f gave the figures below
+(schematic). Its whole run took 1,331 CPU-seconds, of which the pump and edge decks took 18 and the
+oscillator's stage 152.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sources
+     - rms jitter (ps)
+     - Plan's share (ps)
+   * - oscillator core
+     - ``other_core`` 0.189, ``tail`` 0.058, ``pair`` 0.036, ``coil`` 0.029, the rest under 0.01
+     - 0.204
+     - 0.25
+   * - bias nodes
+     - ``nbias`` 0.129, ``vb_temp`` 0.094, ``vb_var2`` 0.045, ``iunit`` 0.005, the rest under 0.01
+     - 0.166
+     - 0.3
+   * - pump and detector
+     - ``pump`` 0.115, ``pfd`` 0.098
+     - 0.151
+     - 0.6
+   * - R1
+     - ``r1`` 0.036
+     - 0.036
+     - 0.3
+   * - dividers and buffers
+     - ``div12`` 0.063, ``div2`` 0.035, ``buf_div`` 0.034, ``buf_out`` 0.030
+     - 0.085
+     - 0.4
+   * - all
+     -
+     - 0.317
+     - 0.87
+
+The loop's L(f) is −114.1 dBc/Hz at 100 kHz and −114.9 dBc/Hz at 1 MHz, at most −113.4 dBc/Hz
+between them.
+
 Logic bench
 -----------
 
