@@ -206,7 +206,7 @@ def test_the_oscillators_sources_pass_as_injected_at_the_oscillator():
     np.testing.assert_allclose(values, 1e-13 * (1e6 / FREQ) ** 2)
 
 
-def test_an_oscillator_result_off_the_interface_fails():
+def test_a_garbled_oscillator_result_fails():
     with pytest.raises(MeasureError, match="sum to"):
         stage.oscillator_sources(oscillator_result(scale=2.0), FREQ)
     result = oscillator_result()
