@@ -564,12 +564,13 @@ def mean_before(wave, first, names=("vctrl", "zero"), span=9e-9, gap=0.5e-9):
 class FitDeck:
     """Runs with the oscillator and dividers fitted to their benches."""
 
-    def __init__(self, corner, band, trim, fb_rise, deck=BENCHES / "loop_fit.sp"):
+    def __init__(self, corner, band, trim, fb_rise, deck=BENCHES / "loop_fit.sp", waves=FIT_WAVES):
         self.corner = corner
         self.band = band
         self.trim = trim
         self.sharpness = fb_sharpness(fb_rise)
         self.deck = deck
+        self.waves = waves
 
     def run(self, name, poly, centre, cnode, v_lock, reference, t_release, tail=0.5 / FREF):
         f0, k1, k2, k3 = poly
@@ -579,7 +580,7 @@ class FitDeck:
                       t_stop=f"{reference[-1] + tail:.6e}", f_nom=f"{F_TARGET:.6e}",
                       f0=f"{f0:.9e}", k1=f"{k1:.9e}", k2=f"{k2:.9e}", k3=f"{k3:.9e}",
                       v0=f"{centre:.6f}", cnode=f"{cnode:.6e}", fb_sharpness=f"{self.sharpness:.4f}")
-        data = run_with_reference(self.corner, self.deck, name, params, reference, FIT_WAVES)
+        data = run_with_reference(self.corner, self.deck, name, params, reference, self.waves)
         vdd = self.corner.vdd
         edges = measure.crossings(data["time"], data["ref"], vdd / 2)
         feedback = measure.crossings(data["time"], data["fb"], vdd / 2)

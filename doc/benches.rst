@@ -43,6 +43,11 @@ Which bench runs which points
      - V_mid of the bands that the logic's binary search asks for, then the model's levels in the chosen
        band, and the node capacitance at the fitted lock point alone
      - band, trim, the fitted oscillator
+   * - ``spur``
+     - V_mid of the bands that the logic's binary search asks for, then the chosen band at the hold
+       block's V_lo and V_hi and 0.1 V either side of V_mid, and the node capacitance at the fitted lock
+       over one reference period
+     - band, trim, lock, local Kvco, the fitted oscillator
    * - ``model``, drift cases
      - bands 0, 7 and 15 at the three holds and their neighbours at V_mid, at whichever of −40 °C and
        125 °C the corner does not sit at (both at tt_27C_1v80), and 0.04 V either side of each predicted
@@ -163,6 +168,164 @@ loop bench at tt_27C_1v80 it held the tank 26 kHz above the loop deck at the sam
 frequency within 25 kHz of the target, then pre-runs of the loop deck (47 ns) confirm it within 50 kHz and
 give P0's first edge after the hold, and one run of it as long as the ten-cycle run, at the final VCTRL,
 records the creep.
+
+Reference spur
+--------------
+
+``benches/spur.py`` is the spur bench. It closes the detector, the pump, the filter, the hold and the
+bias block on transistors around the oscillator and divider fitted to their benches at the corner, in
+the fitted deck of the loop bench (``benches/loop_fit.sp``), and reads the reference tone on VCTRL in
+lock. The spur rows are judged at ss_125C_1v71 on eight mismatch samples, and each sample is a bench run
+of its own that simulates everything again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - In the spur run
+     - Taken from
+   * - detector, pump, filter, hold, bias
+     - transistors
+     - the corner's netlist
+   * - oscillator
+     - the cubic f(VCTRL) through the chosen band's five points, and its capacitance on VCTRL
+     - tuning points and the node capacitance at the fitted lock
+   * - divider
+     - an edge at every 24th oscillator cycle, with P0's own rise time
+     - the divider deck, run to P0's first edge
+   * - reference
+     - PWL source with 50 ps edges through 50 Ohm
+     - the bench
+
+The band comes from the logic's binary search at V_mid. The chosen band is then run at the hold
+block's V_lo and V_hi, whose counts give the trim code by the logic's rule, and 0.1 V either side of
+V_mid. With the search's own V_mid point these five points give the lock voltage and the local Kvco on
+a not-a-knot spline, as the loop model takes them. The node capacitance is measured at the fitted lock
+over one reference period (10 ns after 10 ns of start), because the tone sees the node within the
+period. At ss_125C_1v71 it reads 0.583 pF, against 0.603 pF over the loop bench's 50 ns window. The
+divider deck runs only to P0's first edge, whose rise time lies within 0.03 ps of the later edges'.
+``pump_mismatch_pct`` is the largest difference of the chosen code's UP and DN currents over 0.35 to
+1.35 V, from the pump deck.
+
+The loop is started at its locked error, since it settles to it only over hundreds of nanoseconds.
+An open-loop probe holds VCTRL at the fitted lock and sets the reference −80, −40, 0, 40 and 80 ps from
+the feedback edge for two cycles each, and the pump's charge in the second cycle of each is read. The
+error at which that charge crosses zero, on the quadratic through the bracketing pair and the nearer of
+their neighbours, is where the closed-loop run places its reference. The closed loop runs two cycles
+and is read over the next eight. Its error then stays within 0.05 ps at the nominal point and within
+0.8 ps in every sample, and it lies within 1 ps of the probe's.
+
+The tone is the Fourier coefficient of VCTRL at 100 MHz over those eight whole reference cycles. The
+wave is taken as straight between the simulator's samples and integrated exactly on each piece. A
+straight drift, from the means of the first and last cycles, is removed, and neither the offset nor any
+harmonic of the reference reaches the coefficient. The loop counts as settled when the tone over the
+first four cycles and over the last four agree within 10 % or within 0.1 mV. The probe leaves the loop
+up to 1 ps from its own lock, and the charge of that approach puts up to about 0.1 mV on the tone, so
+the two halves can differ by that much while the loop is locked. A loop 20 ps from its lock carries a
+tone of more than 1 mV that changes from cycle to cycle. ``vctrl_tone_mv`` is the peak amplitude A of
+the tone. The oscillator's phase is then modulated with an index of Kvco·A / fref, and each sideband
+stands at half that index, so ``spur_dbc = 20 log10(Kvco A / (2 fref))``. A row of −40 dBc allows
+35 mV of tone at 57.6 MHz/V. ``pfd_reset_ps`` is the mean of the UP and DN steering windows in lock,
+each taken from the switch edges as the pump bench takes them.
+
+Under mismatch every deck of a sample draws its own devices, so the tuning points, the node and
+``pump_mismatch_pct`` come from other devices than the spur run's pump and detector. The probe and the
+closed-loop run share their netlist and therefore their draws, which is why the probe placed every
+sample's loop within 1 ps of a locked error that ranged from −38 to +59 ps over the samples.
+
+Figures of the bench at ss_125C_1v71 on the schematic, the nominal run as
+``python3 benches/spur.py --corner ss_125C_1v71`` and the samples as
+``signoff sim -j 2 signoff/giatank.toml spur --corner ss_125C_1v71``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Trim
+     - Kvco (MHz/V)
+     - Pump mismatch (%)
+     - Locked error (ps)
+     - Reset (ps)
+     - Tone (mV)
+     - Spur (dBc)
+   * - nominal
+     - 7
+     - 57.56
+     - 0.26
+     - 15.79
+     - 247.5
+     - 0.0230
+     - −103.6
+   * - sample 1
+     - 7 (saturated)
+     - 58.37
+     - 0.73
+     - −38.70
+     - 258.5
+     - 0.0866
+     - −92.0
+   * - sample 2
+     - 7 (saturated)
+     - 59.07
+     - 1.68
+     - 59.18
+     - 248.1
+     - 0.0508
+     - −96.5
+   * - sample 3
+     - 7 (saturated)
+     - 56.10
+     - 0.67
+     - 24.26
+     - 242.3
+     - 0.0089
+     - −112.1
+   * - sample 4
+     - 7 (saturated)
+     - 56.68
+     - 1.88
+     - 14.96
+     - 248.3
+     - 0.0235
+     - −103.5
+   * - sample 5
+     - 7
+     - 61.18
+     - 0.55
+     - 33.09
+     - 247.4
+     - 0.0653
+     - −94.0
+   * - sample 6
+     - 7
+     - 58.07
+     - 2.73
+     - 8.56
+     - 250.4
+     - 0.0128
+     - −108.6
+   * - sample 7
+     - 7
+     - 57.03
+     - 0.84
+     - 2.56
+     - 248.4
+     - 0.0307
+     - −101.2
+   * - sample 8
+     - 6
+     - 62.14
+     - 1.91
+     - 2.61
+     - 255.7
+     - 0.0628
+     - −94.2
+
+Every sample is band 3, and the worst lies 52 dB under the row. Four samples saturate the trim at
+code 7, which the logic flags in STATUS.TRIM_SAT, and the spur is read at that code. The nominal run
+took 72 CPU-seconds alone and a sample 73 to 89 with another sample beside it. Of these the two
+fitted runs take 40 to 54, the five tuning runs 18 to 21, the node 7 to 11 and the divider, pump and
+hold decks 4 to 8.
 
 Drift over temperature
 ----------------------
