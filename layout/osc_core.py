@@ -238,3 +238,525 @@ def mim(sheet, x0, y0, width, height, plate=0.2, side=None, reach=1.0):
     elif side == "top":
         landing = (x0, y1 + 0.2, x1, y1 + reach)
     return top, landing
+
+
+class Mirror:
+    """The same drawing calls, reflected about x = 0 when sign is -1."""
+
+    def __init__(self, sheet, sign):
+        self.sheet, self.sign = sheet, sign
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = self.sheet.rect(layer, self.sign * x0, y0, self.sign * x1, y1)
+        left, right = sorted((self.sign * box[0], self.sign * box[2]))
+        return (left, box[1], right, box[3])
+
+    def cuts(self, layer, size, space, x0, y0, x1, y1):
+        x0, x1 = sorted((self.sign * x0, self.sign * x1))
+        self.sheet.cuts(layer, size, space, x0, y0, x1, y1)
+
+    def via(self, lower, upper, x0, y0, x1, y1):
+        x0, x1 = sorted((self.sign * x0, self.sign * x1))
+        self.sheet.via(lower, upper, x0, y0, x1, y1)
+
+    def label(self, layer, text, x, y):
+        self.sheet.label(layer, text, self.sign * x, y)
+
+
+def halves(sheet):
+    """The TN half as drawn and the TP half as its mirror image, each with its own net names."""
+    return [(Mirror(sheet, 1), {"T": "TN", "x": "n", "other": "TP"}), (Mirror(sheet, -1), {"T": "TP", "x": "p", "other": "TN"})]
+
+
+# floorplan, in um; the TN half is drawn at positive x and mirrored for TP
+
+UNIT = (7.0, 6.765)
+UNIT_PITCH = 7.7
+BIT_GAP = 2.0
+BANK_INNER = 5.8
+CAP_INNER = 15.0
+SPINE = (13.2, 14.6)
+TRACK_FLOOR = -12.0
+BAND_X = {3: -1.2, 2: -0.4, 1: 0.4, 0: 1.2}
+BANK_TOP = 124.7
+
+
+def bank_track(bit):
+    return 2.2 + 0.8 * bit
+
+
+def bank_rows():
+    """(bit, unit, capm bottom) of every bank unit, bit 3 lowest."""
+    rows, height = [], sum(2 ** bit * UNIT_PITCH - (UNIT_PITCH - UNIT[1]) + BIT_GAP for bit in range(4)) - BIT_GAP
+    y = BANK_TOP - height
+    for bit in (3, 2, 1, 0):
+        for unit in range(2 ** bit):
+            rows.append((bit, unit, snap(y + unit * UNIT_PITCH)))
+        y += 2 ** bit * UNIT_PITCH - (UNIT_PITCH - UNIT[1]) + BIT_GAP
+    return rows
+
+
+def bank(s):
+    rows = bank_rows()
+    for bit, unit, y in rows:
+        # unit switch on the axis, bankp columns outermost
+        y0 = y + 1.135
+        switch = Mos(s, -1.905, y0, 4.0, 0.15, ["bankp", "bankn"] * 4 + ["bankp"], ["BAND"] * 8, ["top"] * 8)
+        switch.bus("bankp", y0 + 2.45, y0 + 3.65, -5.65, 1.905)
+        switch.bus("bankn", y0 + 0.35, y0 + 1.55, -1.905, 5.65)
+        for sign, bottom in ((-1, y0 + 2.45), (1, y0 + 0.35)):
+            Mirror(s, sign).cuts("via2", 0.2, 0.2, 4.95, bottom + 0.085, 5.55, bottom + 1.2 - 0.085)
+        x = BAND_X[bit]
+        bar = switch.bar["top"]
+        s.rect("met2", x - 0.185, bar[1] - 0.04, x + 0.185, bar[3] + 0.04)
+        s.cuts("via", 0.15, 0.17, x - 0.075, bar[1], x + 0.075, bar[3])
+        s.cuts("via2", 0.2, 0.2, x - 0.1, bar[1] - 0.04, x + 0.1, bar[3] + 0.04)
+        ring(s, -2.405, y0 - 0.5, 2.405, y0 + 4.0 + 0.99)
+
+        # one unit capacitor a side, its top plate out to the spine
+        for half, net in halves(s):
+            top, _ = mim(half, BANK_INNER, y, *UNIT)
+            half.rect("met4", top[2], top[1], SPINE[0] + 0.1, top[3])
+
+    for bit in range(4):
+        ys = [y for b, _, y in rows if b == bit]
+        for half, net in halves(s):
+            inner = bank_track(bit) - 0.2
+            half.rect("met3", inner, min(ys) - 0.2, BANK_INNER + UNIT[0] + 0.2, max(ys) + UNIT[1] + 0.2)
+            half.rect("met3", inner, TRACK_FLOOR, inner + 0.4, min(ys))
+            half.label("met3", f"bank{net['x']}{bit}", inner + 0.2, min(ys) - 1.0)
+        top = max(ys) + 1.135 + 4.0 + 0.37 + 0.29 + 0.04
+        s.rect("met3", BAND_X[bit] - 0.2, TRACK_FLOOR, BAND_X[bit] + 0.2, top)
+
+    # the switches' rings joined down both sides
+    low = min(y for _, _, y in rows) + 1.135 - 0.91
+    high = max(y for _, _, y in rows) + 1.135 + 4.99 + 0.41
+    for sign in (-1, 1):
+        s.rect("met1", sign * 2.405, TRACK_FLOOR, sign * 2.815, high)
+    return rows
+
+
+class Row:
+    """Small devices side by side in one tap ring, each terminal dropped on a met1 stub to a met2 track.
+
+    An element is ("mos", drain, gate, source, width, length, fingers), ("res", lower net, upper net, width,
+    length) or ("series", net, net, width, segment length, even count), whose two ends are both below.
+    Sources, drains and lower heads reach the tracks below the row; gates and upper heads those above it.
+    """
+
+    PITCH = 0.5
+
+    def __init__(self, sheet, x0, y0, elements, below, above, kind="n", gap=1.0, tallest=None):
+        s = self.sheet = sheet
+        self.track = {}
+        for index, net in enumerate(below):
+            if net:
+                self.track[net, "below"] = snap(y0 + 0.6 + index * self.PITCH)
+        base = self.base = snap(y0 + 0.6 + len(below) * self.PITCH + 0.6)
+        tallest = tallest or max(element[4] + 0.69 if element[0] == "mos" else element[4] + 4.16 for element in elements)
+        for index, net in enumerate(above):
+            if net:
+                self.track[net, "above"] = snap(base + tallest + 1.0 + index * self.PITCH)
+        self.parts, x = [], x0 + 1.0
+        for element in elements:
+            if element[0] == "mos":
+                _, drain, gate, source, width, length, fingers = element
+                columns = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+                mos = Mos(s, snap(x), base, width, length, columns, [gate] * fingers, ["top"] * fingers, kind)
+                self.parts.append(mos)
+                for column, net in zip(mos.x, columns):
+                    self.drop(column, base, net, "below")
+                bar = mos.bar["top"]
+                self.drop(snap((bar[0] + bar[2]) / 2), bar[1], gate, "above")
+                x = mos.x1 + gap
+            else:
+                kind_, first, second, width, length = element[:5]
+                count = element[5] if kind_ == "series" else 1
+                heads = []
+                for index in range(count):
+                    centre = snap(x + 0.635 + index * 2.2)
+                    heads.append(resistor(s, centre, base + 2.08, width, length))
+                for index in range(count - 1):
+                    low, high = heads[index][index % 2 == 0], heads[index + 1][index % 2 == 0]
+                    s.rect("met1", low[0], low[1], high[2], low[3])
+                self.parts.append(heads)
+                lower = heads[0][0]
+                self.drop(snap((lower[0] + lower[2]) / 2), lower[1], first, "below")
+                if kind_ == "series":
+                    far = heads[-1][0]
+                    self.drop(snap((far[0] + far[2]) / 2), far[1], second, "below")
+                else:
+                    upper = heads[0][1]
+                    self.drop(snap((upper[0] + upper[2]) / 2), upper[3], second, "above")
+                x += 1.27 + (count - 1) * 2.2 + gap
+        self.x0, self.x1 = x0, snap(x - gap + 1.0)
+        top = max(self.track.values()) + 0.16
+        self.box = (self.x0, y0, self.x1, snap(top + 0.5))
+        for (net, side), y in self.track.items():
+            s.rect("met2", self.x0 + 0.2, y - 0.16, self.x1 - 0.2, y + 0.16)
+        self.outer = ring(s, *self.box, kind="p" if kind == "n" else "n")
+
+    def drop(self, x, y, net, side):
+        """A met1 stub from (x, y) to the net's track, with its via."""
+        target = self.track[net, side]
+        self.sheet.rect("met1", x - 0.13, min(y, target - 0.16), x + 0.13, max(y, target + 0.16))
+        self.sheet.cuts("via", 0.15, 0.17, x - 0.075, target - 0.075, x + 0.075, target + 0.075)
+
+    def tie(self, net, side, place="left"):
+        """Join a track to its own ring, on the ring's left or right side."""
+        y = self.track[net, side]
+        if place == "left":
+            self.sheet.rect("met2", self.outer[0], y - 0.16, self.x0 + 0.3, y + 0.16)
+            edge = self.outer[0] + 0.13
+        else:
+            self.sheet.rect("met2", self.x1 - 0.3, y - 0.16, self.outer[2], y + 0.16)
+            edge = self.outer[2] - 0.28
+        self.sheet.cuts("via", 0.15, 0.17, edge, y - 0.075, edge + 0.15, y + 0.075)
+
+    def out(self, net, side, x):
+        """Carry a track out past the ring to x."""
+        y = self.track[net, side]
+        left, right = sorted((x, self.x0 + 0.5 if x < self.x0 else self.x1 - 0.5))
+        self.sheet.rect("met2", left, y - 0.16, right, y + 0.16)
+        return y
+
+
+# the coupled varactor sections, each under its own coupling capacitor
+
+CHANNEL = {"VSS": 51.6, "VCTRL": 52.4, "VB_VAR0": 53.2, "VB_VAR1": 54.0, "VB_VAR2": 54.8, "VB_TEMP": 55.6}
+LEFT_ONLY = {"VDD": 56.4, "enable_n": 57.2}
+SECTIONS = [  # name, capm bottom, side, finger width, fingers, channel net, bias feed
+    ("var{x}2", 0.0, 21.2, 6.25, 8, "VCTRL", "VB_VAR2"),
+    ("var{x}t", 23.2, 28.3, 8.6, 10, "VB_TEMP", "VB_VAR2"),
+    ("var{x}1", 53.5, 34.6, 0.75, 8, "VCTRL", "VB_VAR1"),
+    ("var{x}0", 90.1, 34.6, 4.5, 8, "VCTRL", "VB_VAR0"),
+]
+
+
+def stack(s, x, y, lower, upper):
+    """A small via stack centred on (x, y), with a pad on each metal between; the ends are the caller's."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    for level in range(first, last):
+        cut, size, *_ = CUTS[METALS[level]]
+        s.cuts(cut, size, 0.2, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        if level > first:
+            s.rect(METALS[level], x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def track_via(half, x, y):
+    """via2 from a met2 wire at height y up to the 0.4 um met3 track centred on x."""
+    half.cuts("via2", 0.2, 0.2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def sections(s):
+    for half, net in halves(s):
+        for name, y0, side, width, fingers, channel, feed in SECTIONS:
+            node = name.format(**net)
+            edge = CAP_INNER + side
+            top, landing = mim(half, CAP_INNER, y0, side, side, side="right", reach=1.0)
+            half.rect("met4", SPINE[1] - 0.1, top[1], top[0] + 0.1, top[3])
+
+            # bias feed beside the varactor, its upper head level with the gate bar
+            bar_y = snap(y0 + 14.9)
+            x_r = edge - 1.2
+            heads = resistor(half, x_r, bar_y - 11.8, 0.35, 10.8)
+
+            # varactor: source and drain both on the channel net, gate on the coupling node
+            x1 = x_r - 2.545
+            x0 = snap(x1 - fingers * 0.79 - 0.29)
+            y1 = bar_y - 0.515
+            var = Mos(half, x0, snap(y1 - width), width, 0.5, [channel] * (fingers + 1), [node] * fingers, ["top"] * fingers)
+            margin = 0.2 if width < 1.5 else 0.3
+            var.bus(channel, var.y0 + margin, var.y1 - margin)
+            mid = snap((var.y0 + var.y1) / 2)
+            half.rect("met2", var.x1 - 0.3, mid - 0.3, CHANNEL[channel] + 0.2, mid + 0.3)
+            track_via(half, CHANNEL[channel], mid)
+            outer = ring(half, x0 - 0.5, var.y0 - 0.5, var.x1 + 0.5, var.y1 + 0.99)
+
+            # gate bar, upper resistor head and the bottom plate on one met2 wire
+            bar = var.bar["top"]
+            half.rect("met2", bar[0] - 0.1, bar_y - 0.185, landing[2] - 0.1, bar_y + 0.185)
+            half.cuts("via", 0.15, 0.17, bar[0] + 0.1, bar[1], bar[2] - 0.1, bar[3])
+            half.cuts("via", 0.15, 0.17, x_r - 0.075, bar_y - 0.185, x_r + 0.075, bar_y + 0.185)
+            half.cuts("via2", 0.2, 0.2, edge + 0.4, bar_y - 0.1, edge + 0.8, bar_y + 0.1)
+            half.label("met2", node, landing[2] - 0.3, bar_y)
+
+            # lower head to its bias tap
+            low = (heads[0][1] + heads[0][3]) / 2
+            half.rect("met2", x_r - 0.185, low - 0.185, CHANNEL[feed] + 0.2, low + 0.185)
+            half.cuts("via", 0.15, 0.17, x_r - 0.075, low - 0.185, x_r + 0.075, low + 0.185)
+            track_via(half, CHANNEL[feed], low)
+
+            # ring to the channel's ground
+            tie = var.y0 - 0.705
+            half.rect("met2", outer[2] - 0.41, tie - 0.185, CHANNEL["VSS"] + 0.2, tie + 0.185)
+            half.cuts("via", 0.15, 0.17, outer[2] - 0.41 + 0.13, tie - 0.075, outer[2] - 0.13, tie + 0.075)
+            track_via(half, CHANNEL["VSS"], tie)
+
+        for net_name, x in CHANNEL.items():
+            half.rect("met3", x - 0.2, TRACK_FLOOR, x + 0.2, BANK_TOP - 5.0)
+
+        # the spine joins every top plate of the half
+        half.rect("met4", SPINE[0], 0.0, SPINE[1], BANK_TOP)
+
+
+# cross-coupled pair, fixed capacitors and the tail
+
+PAIR_Y = 127.7
+FIX = 17.55
+FIX_INNER = 27.6
+TAIL_Y = 136.0
+DETECT = (148.75, 149.45)
+AMP_Y = 150.4
+
+
+def pair(s):
+    """One row, ten units of A A B B B B A A between dummies, so both devices share one centroid."""
+    columns = ["tail", "tail"] + ["TP", "tail", "TN", "tail", "TN", "tail", "TP", "tail"] * 10 + ["tail"]
+    gates = ["dummy"] + ["TN", "TN", "TP", "TP", "TP", "TP", "TN", "TN"] * 10 + ["dummy"]
+    sides = [{"TN": "top", "TP": "bottom"}.get(net) for net in gates]
+    x0 = -snap((82 * 0.54 + 0.29) / 2)
+    row = Mos(s, x0, PAIR_Y, 5.0, 0.25, columns, gates, sides)
+    y0, y1 = row.y0, row.y1
+
+    # drains, sources and gates each as met2 and met3 plates across the row
+    plates = {"TP": (y0 - 1.36, y0 + 1.5), "tail": (y0 + 1.9, y0 + 3.1), "TN": (y0 + 3.5, y1 + 1.37)}
+    row.bus("TP", y0 + 0.3, y0 + 1.5)
+    row.bus("tail", y0 + 1.9, y0 + 3.1)
+    row.bus("TN", y0 + 3.5, y0 + 4.7)
+    for side, net in (("bottom", "TP"), ("top", "TN")):
+        bar = row.bar[side]
+        s.cuts("via", 0.15, 0.17, bar[0] + 0.1, bar[1], bar[2] - 0.1, bar[3])
+    for net, (bottom, top) in plates.items():
+        s.rect("met2", row.x0, bottom, row.x1, top)
+        s.rect("met3", row.x0, bottom, row.x1, top)
+        s.cuts("via2", 0.2, 0.2, row.x0 + 0.1, bottom + 0.1, row.x1 - 0.1, top - 0.1)
+    outer = ring(s, row.x0 - 0.5, y0 - 1.2, row.x1 + 0.5, y1 + 1.2)
+
+    # drains and gates down to the two seas
+    for half, net in halves(s):
+        bottom, top = plates[net["T"]]
+        half.rect("met4", 6.0, BANK_TOP - 0.3, -row.x0, top)
+        half.cuts("via3", 0.2, 0.2, 6.1, bottom + 0.1, -row.x0 - 0.1, top - 0.1)
+        half.label("met4", net["T"], 8.0, BANK_TOP + 0.5)
+
+    # the fixed capacitors beside the row, bottom plates reached by the far drain plate
+    for half, net in halves(s):
+        top, landing = mim(half, FIX_INNER, BANK_TOP + 2.0, FIX, FIX, side="left", reach=1.0)
+        half.rect("met4", top[0], BANK_TOP - 0.3, top[2], top[1])
+        bottom, high = plates[net["other"]]
+        half.rect("met3", -row.x0, bottom, landing[0] + 0.4, high)
+    return row, outer, plates
+
+
+def tail(s, plates):
+    """The mirror outputs as two mirrored halves with the reference between them, on one axis."""
+    half_columns = ["VSS", "VSS"] + ["tail_var", "VSS"] * 5 + ["tail", "VSS"] * 2 + ["VSS"]
+    half_gates = ["dummy"] + ["gate_tail"] * 14 + ["dummy"]
+    rows = []
+    for half, _ in halves(s):
+        columns = half_columns[::-1] if half.sign > 0 else half_columns
+        x0 = 1.57 if half.sign > 0 else -1.57 - 16 * 0.79 - 0.29
+        rows.append(Mos(s, snap(x0), TAIL_Y, 10.0, 0.5, columns, half_gates, ["top"] * 16))
+    steer = Mos(s, 15.2, TAIL_Y, 5.0, 0.15, ["tail", "tail_var"] * 2 + ["tail"], ["gate_sw"] * 4, ["top"] * 4)
+    diode = Mos(s, -0.54, TAIL_Y + 8.0, 2.0, 0.5, ["VSS", "NBIAS"], ["NBIAS"], ["bottom"])
+
+    buses = {"tail": (0.3, 1.5), "tail_var": (1.9, 3.1), "VSS": (3.5, 4.7)}
+    for net, (low, high) in buses.items():
+        for row in rows + [steer]:
+            row.bus(net, TAIL_Y + low, TAIL_Y + high)
+        right = steer.x1 if net != "VSS" else rows[1].x1
+        s.rect("met2", rows[0].x0, TAIL_Y + low, right, TAIL_Y + high)
+    # tail on met3 too, out to both ends of the pair
+    low, high = TAIL_Y + 0.3, TAIL_Y + 1.5
+    s.rect("met3", -23.5, low, 23.5, high)
+    s.cuts("via2", 0.2, 0.2, rows[0].x0 + 0.1, low + 0.1, steer.x1 - 0.1, high - 0.1)
+    s.rect("met2", -23.5, low, rows[0].x0, high)
+    s.rect("met2", steer.x1, low, 23.5, high)
+    bottom, top = plates["tail"]
+    for sign in (-1, 1):
+        Mirror(s, sign).rect("met2", 22.285, bottom, 23.5, top)
+        Mirror(s, sign).rect("met3", 22.285, bottom, 23.5, top)
+    s.rect("met3", 22.8, bottom, 23.5, high)
+    # on the left the TN plate runs out to its capacitor, so the tail steps over it on met4
+    s.rect("met3", -23.5, bottom, -22.8, plates["TN"][0] - 0.4)
+    s.rect("met3", -23.5, plates["TN"][1] + 0.4, -22.8, high)
+    s.rect("met4", -23.5, plates["TN"][0] - 1.0, -22.8, plates["TN"][1] + 1.0)
+    s.cuts("via3", 0.2, 0.2, -23.41, plates["TN"][0] - 0.91, -22.89, plates["TN"][0] - 0.49)
+    s.cuts("via3", 0.2, 0.2, -23.41, plates["TN"][1] + 0.49, -22.89, plates["TN"][1] + 0.91)
+
+    # gate_tail bars joined across the row on met2 and met3
+    bars = [row.bar["top"] for row in rows]
+    for bar in bars:
+        s.cuts("via", 0.15, 0.17, bar[0] + 0.1, bar[1], bar[2] - 0.1, bar[3])
+    strip = (min(bar[0] for bar in bars), bars[0][1], max(bar[2] for bar in bars), bars[0][1] + 1.0)
+    s.rect("met2", *strip)
+    s.rect("met3", *strip)
+    s.cuts("via2", 0.2, 0.2, strip[0] + 0.1, strip[1] + 0.1, strip[2] - 0.1, strip[3] - 0.1)
+
+    # peak detectors at both ends, gates straight from the fixed capacitors' top plates
+    for half, net in halves(s):
+        det = Mos(half, 20.47, TAIL_Y + 4.0, 2.0, 0.15, ["peak_hold", "VDD"], [net["T"]], ["bottom"])
+        bar = det.bar["bottom"]
+        cx, cy = snap((bar[0] + bar[2]) / 2), snap((bar[1] + bar[3]) / 2)
+        half.cuts("via", 0.15, 0.17, cx - 0.075, cy - 0.075, cx + 0.075, cy + 0.075)
+        for layer, cut in (("met2", "via2"), ("met3", "via3")):
+            half.rect(layer, cx - 0.25, cy - 0.25, cx + 0.25, cy + 0.25)
+            half.cuts(cut, 0.2, 0.2, cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
+        half.rect("met4", cx - 0.25, cy - 0.3, FIX_INNER + 0.4, cy + 0.3)
+        for x, level in ((det.x[0], DETECT[0]), (det.x[1], DETECT[1])):
+            half.rect("met1", x - 0.13, det.y1, x + 0.13, TAIL_Y + 10.9)
+            half.cuts("via", 0.15, 0.17, x - 0.075, TAIL_Y + 10.65, x + 0.075, TAIL_Y + 10.8)
+            half.rect("met2", x - 0.15, TAIL_Y + 10.55, x + 0.15, level + 0.15)
+    for index, net in enumerate(("peak_hold", "VDD")):
+        reach = 20.765 if net == "peak_hold" else 21.205
+        s.rect("met2", -reach, DETECT[index] - 0.15, reach, DETECT[index] + 0.15)
+
+    # the reference: drain to its own gate, source up to the ring
+    x_d, x_s = diode.x[1], diode.x[0]
+    s.rect("met1", -0.1, diode.bar["bottom"][1], x_d + 0.13, diode.y0)
+    ring_box = (-21.7, TAIL_Y - 0.5, 21.7, TAIL_Y + 11.2)
+    s.rect("met1", x_s - 0.13, diode.y1, x_s + 0.13, ring_box[3])
+    outer = ring(s, *ring_box)
+    return rows, steer, diode, outer
+
+
+AMP_BELOW = ["NBIAS", "gate_ref", "gate_tail", "VSS", "enable_n", "peak", "rest", "cmp_tail", "gate_sw", "VDD", "peak_hold"]
+AMP_ABOVE = ["EN", "enable_n", "NBIAS", "peak", "rest", "VDD", "gate_sw"]
+
+
+def amp(s):
+    """The amplitude loop, the tail's reference switch and filter, and the enable inverter."""
+    elements = [
+        ("mos", "NBIAS", "EN", "gate_ref", 1.0, 0.15, 1),
+        ("mos", "gate_tail", "enable_n", "VSS", 1.0, 0.15, 1),
+        ("mos", "enable_n", "EN", "VSS", 0.5, 0.15, 1),
+        ("mos", "peak", "NBIAS", "VSS", 0.42, 0.5, 1),
+        ("mos", "rest", "NBIAS", "VSS", 0.42, 0.5, 1),
+        ("mos", "cmp_tail", "NBIAS", "VSS", 3.2, 0.5, 2),
+        ("mos", "gate_sw", "peak", "cmp_tail", 2.0, 0.5, 1),
+        ("mos", "VDD", "rest", "cmp_tail", 2.0, 0.5, 1),
+        ("mos", "VDD", "VDD", "rest", 2.0, 0.15, 1),
+        ("series", "gate_ref", "gate_tail", 0.69, 10.0, 4),
+        ("res", "peak_hold", "peak", 0.35, 12.0),
+        ("res", "VDD", "gate_sw", 0.35, 10.0),
+    ]
+    row = Row(s, -21.5, AMP_Y, elements, AMP_BELOW, AMP_ABOVE)
+    row.tie("VSS", "below")
+
+    # nets on both sides of the row meet on met1 risers beyond its left end
+    for index, net in enumerate(["enable_n", "NBIAS", "peak", "rest", "VDD", "gate_sw"]):
+        x = row.outer[0] - 0.6 - index * 0.5
+        low, high = row.out(net, "below", x - 0.2), row.out(net, "above", x - 0.2)
+        s.rect("met1", x - 0.13, low - 0.16, x + 0.13, high + 0.16)
+        for y in (low, high):
+            s.cuts("via", 0.15, 0.17, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    # the enable inverter's pfet in its own well, on the same track levels
+    pfet = Row(s, row.outer[2] + 7.0, AMP_Y, [("mos", "enable_n", "EN", "VDD", 1.0, 0.15, 1)],
+               [net if net in ("enable_n", "VDD") else None for net in AMP_BELOW],
+               [net if net == "EN" else None for net in AMP_ABOVE], kind="p", tallest=row.track["EN", "above"] - row.base - 1.0)
+    for net, side in (("enable_n", "below"), ("VDD", "below"), ("EN", "above")):
+        y = row.track[net, side]
+        s.rect("met2", row.x1 - 0.5, y - 0.16, pfet.x0 + 0.5, y + 0.16)
+    pfet.tie("VDD", "below", "right")
+
+    # the filter capacitor over the row, its bottom plate down onto the ring
+    top, landing = mim(s, -20.7, 157.5, 20.0, 20.0, side="left", reach=1.2)
+    stack(s, -21.705, 167.0, "met1", "met3")
+
+    # the reference's gate and drain up to the row
+    diode_bar = (0.0, TAIL_Y + 8.0 - 0.515)
+    stack(s, *diode_bar, "met1", "met4")
+    s.rect("met4", -0.25, diode_bar[1] - 0.25, 1.25, diode_bar[1] + 0.25)
+    s.rect("met4", 0.75, diode_bar[1] - 0.25, 1.25, row.track["NBIAS", "below"] + 0.25)
+    stack(s, 1.0, row.track["NBIAS", "below"], "met2", "met4")
+    s.label("met4", "NBIAS", 1.0, 146.0)
+
+    # gate_tail from the strip over the tail row to the row's track and the capacitor's top plate
+    gate_tail = row.track["gate_tail", "below"]
+    s.rect("met3", 1.8, TAIL_Y + 10.47, 2.2, gate_tail + 0.25)
+    stack(s, 2.0, gate_tail, "met2", "met4")
+    s.rect("met4", 1.75, gate_tail - 0.25, 2.25, top[1] + 1.0)
+    s.rect("met4", top[2] - 0.5, top[1], 2.25, top[1] + 1.0)
+
+    # peak_hold: detectors, row track and the hold capacitor
+    hold = row.track["peak_hold", "below"]
+    s.rect("met3", 2.8, DETECT[0] - 0.25, 3.2, hold + 0.25)
+    stack(s, 3.0, DETECT[0], "met2", "met3")
+    stack(s, 3.0, hold, "met2", "met4")
+    peak_top, _ = mim(s, 5.5, 163.0, 5.0, 5.0, side="right", reach=0.9)
+    stack(s, 11.225, 165.5, "met1", "met3")
+    s.rect("met4", 2.75, hold - 0.25, 3.25, peak_top[1] + 1.0)
+    s.rect("met4", 2.75, peak_top[1], peak_top[0] + 0.5, peak_top[1] + 1.0)
+
+    # VDD: detectors' line, the row and the pin above
+    vdd = row.track["VDD", "below"]
+    s.rect("met3", 3.8, DETECT[1] - 0.25, 4.2, vdd + 0.25)
+    stack(s, 4.0, DETECT[1], "met2", "met3")
+    stack(s, 4.0, vdd, "met2", "met3")
+    stack(s, 1.0, row.track["VDD", "above"], "met2", "met4")
+
+    # msteer's gate from the row's gate_sw track
+    steer_gate = (16.2, TAIL_Y + 5.0 + 0.515)
+    stack(s, *steer_gate, "met1", "met3")
+    gate_sw = row.out("gate_sw", "below", 16.45)
+    s.rect("met3", 16.0, steer_gate[1] - 0.25, 16.4, gate_sw + 0.25)
+    stack(s, 16.2, gate_sw, "met2", "met3")
+
+    # enable_n and VDD out to the left channel, for the bank's off bias below
+    for net in ("enable_n", "VDD"):
+        y = row.out(net, "below", -LEFT_ONLY[net] - 0.2)
+        track_via(Mirror(s, -1), LEFT_ONLY[net], y)
+        Mirror(s, -1).rect("met3", LEFT_ONLY[net] - 0.2, TRACK_FLOOR, LEFT_ONLY[net] + 0.2, y + 0.25)
+    s.label("met2", "EN", -20.0, row.track["EN", "above"])
+    return row, pfet
+
+
+# the coil's pins and straps
+
+TOP = 181.0
+STRAP = (28.3, 44.5)
+FIX_TOP = BANK_TOP + 2.0 + FIX
+
+
+def strap_squares(top=TOP, strap=STRAP, landing_edge=FIX_TOP):
+    """Squares of met5 in one tank strap, from the pin edge down to the fixed capacitor's top plate."""
+    return (top - landing_edge) / (strap[1] - strap[0])
+
+
+def strap_ohms():
+    return SHEET["met5"] * strap_squares()
+
+
+def straps(s):
+    for half, net in halves(s):
+        # the via4 array stays off the capacitor, whose via3 array Magic would cut where the two overlap
+        half.rect("met4", FIX_INNER + 0.2, FIX_TOP - 0.2, FIX_INNER + FIX - 0.2, FIX_TOP + 5.0)
+        half.rect("met5", STRAP[0], FIX_TOP, STRAP[1], TOP)
+        half.cuts("via4", 0.8, 0.8, STRAP[0] + 0.31, FIX_TOP + 0.31, STRAP[1] - 0.31, FIX_TOP + 5.0 - 0.19)
+        pin = half.rect("met5", STRAP[0], TOP - 2.0, STRAP[1], TOP)
+        s.label("met5", net["T"], half.sign * (STRAP[0] + STRAP[1]) / 2, TOP - 1.0, pin=(half.sign * pin[0], pin[1], half.sign * pin[2], pin[3]))
+    # the centre tap's pin, down to the row's VDD track
+    y = AMP_VDD_TOP
+    s.rect("met4", 0.2, y - 0.8, 1.8, y + 0.8)
+    s.cuts("via4", 0.8, 0.8, 0.6, y - 0.4, 1.4, y + 0.4)
+    s.rect("met5", -1.0, y - 0.8, 3.0, TOP)
+    s.label("met5", "VDD", 1.0, TOP - 1.0, pin=(-1.0, TOP - 2.0, 3.0, TOP))
+
+
+def main():
+    s = Sheet("osc_core")
+    bank(s)
+    sections(s)
+    row, _, plates = pair(s)
+    tail(s, plates)
+    row, _ = amp(s)
+    global AMP_VDD_TOP
+    AMP_VDD_TOP = row.track["VDD", "above"]
+    straps(s)
+    s.write(Path(__file__).resolve().parent.parent / "build" / "layout" / "osc_core.gds")
+
+
+if __name__ == "__main__":
+    main()

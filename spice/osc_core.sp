@@ -69,10 +69,10 @@ xroffn bank_off VSS VSS sky130_fd_pr__res_high_po w=0.69 l=19.4 $ 9 kohm, half t
 xmoffsw bank_off_p enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 ua divider off when disabled
 xcoff bank_off VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pf, holds the bias against the nodes' ripple
 
-* binary bank, code k adds capacitance
-xcbankp0 TP bankp0 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.763 $ 1 unit
-xcbankn0 TN bankn0 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.763 $ 1 unit
-xmswitch0 bankp0 BAND0 bankn0 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ switch q near 60
+* binary bank, code k adds capacitance, bit k is 2^k units of one capacitor and one switch
+xcbankp0 TP bankp0 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankn0 TN bankn0 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xmswitch0 bankp0 BAND0 bankn0 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
 xmbinvp0 band_n0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmbinvn0 band_n0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmdownp0 bankp0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
@@ -87,9 +87,12 @@ xrtcp0 tcompp0 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, l
 xmtcn0 tcompn0 TN tcompn0 VSS sky130_fd_pr__nfet_01v8 w=3.375 l=0.5 nf=1 ad=0.9788 as=0.9788 pd=7.185 ps=7.185 $ bank share of the drift, on with its bit
 xctcn0 tcompn0 bankn0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=4.875 $ four times the varactor
 xrtcn0 tcompn0 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xcbankp1 TP bankp1 sky130_fd_pr__cap_mim_m3_1 w=7 l=13.667 $ 2 units
-xcbankn1 TN bankn1 sky130_fd_pr__cap_mim_m3_1 w=7 l=13.667 $ 2 units
-xmswitch1 bankp1 BAND1 bankn1 VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ switch q near 60
+xcbankp1_0 TP bankp1 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankp1_1 TP bankp1 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankn1_0 TN bankn1 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankn1_1 TN bankn1 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xmswitch1_0 bankp1 BAND1 bankn1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
+xmswitch1_1 bankp1 BAND1 bankn1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
 xmbinvp1 band_n1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmbinvn1 band_n1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmdownp1 bankp1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
@@ -104,9 +107,18 @@ xrtcp1 tcompp1 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, l
 xmtcn1 tcompn1 TN tcompn1 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=0.5 nf=2 ad=0.9788 as=1.958 pd=7.185 ps=14.37 $ bank share of the drift, on with its bit
 xctcn1 tcompn1 bankn1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=9.75 $ four times the varactor
 xrtcn1 tcompn1 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xcbankp2 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=27.476 $ 4 units
-xcbankn2 TN bankn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=27.476 $ 4 units
-xmswitch2 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ switch q near 60
+xcbankp2_0 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankp2_1 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankp2_2 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankp2_3 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankn2_0 TN bankn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankn2_1 TN bankn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankn2_2 TN bankn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankn2_3 TN bankn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xmswitch2_0 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
+xmswitch2_1 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
+xmswitch2_2 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
+xmswitch2_3 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
 xmbinvp2 band_n2 BAND2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmbinvn2 band_n2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmdownp2 bankp2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
@@ -121,9 +133,30 @@ xrtcp2 tcompp2 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, l
 xmtcn2 tcompn2 TN tcompn2 VSS sky130_fd_pr__nfet_01v8 w=13.5 l=0.5 nf=4 ad=1.958 as=2.936 pd=14.37 ps=21.55 $ bank share of the drift, on with its bit
 xctcn2 tcompn2 bankn2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=19.5 $ four times the varactor
 xrtcn2 tcompn2 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xcbankp3 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=55.093 $ 8 units
-xcbankn3 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=55.093 $ 8 units
-xmswitch3 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=256 l=0.15 nf=32 ad=37.12 as=39.44 pd=265.3 ps=281.9 $ switch q near 60
+xcbankp3_0 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankp3_1 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankp3_2 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankp3_3 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankp3_4 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankp3_5 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankp3_6 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankp3_7 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankn3_0 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankn3_1 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankn3_2 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankn3_3 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankn3_4 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankn3_5 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankn3_6 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xcbankn3_7 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
+xmswitch3_0 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
+xmswitch3_1 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
+xmswitch3_2 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
+xmswitch3_3 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
+xmswitch3_4 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
+xmswitch3_5 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
+xmswitch3_6 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
+xmswitch3_7 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
 xmbinvp3 band_n3 BAND3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmbinvn3 band_n3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmdownp3 bankp3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
@@ -142,39 +175,4 @@ xrtcn3 tcompn3 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, l
 * fixed tank capacitance, two halves with plates swapped
 xcfixa TP TN sky130_fd_pr__cap_mim_m3_1 w=17.55 l=17.55 $ sets the top band
 xcfixb TN TP sky130_fd_pr__cap_mim_m3_1 w=17.55 l=17.55 $ sets the top band
-
-* wire load
-cwiretp TP VSS 15f $ wire load
-cwiretn TN VSS 15f $ wire load
-cwiretail tail VSS 5f $ wire load
-cwiregate gate_tail VSS 3f $ wire load
-cwireoff bank_off VSS 5f $ wire load
-cwiretailvar tail_var VSS 5f $ wire load
-cwiresw gate_sw VSS 3f $ wire load
-cwirepeak peak_hold VSS 2f $ wire load
-cwirectrl VCTRL VSS 10f $ wire load
-cwirevp0 varp0 VSS 2f $ wire load
-cwirevn0 varn0 VSS 2f $ wire load
-cwirevp1 varp1 VSS 2f $ wire load
-cwirevn1 varn1 VSS 2f $ wire load
-cwirevp2 varp2 VSS 2f $ wire load
-cwirevn2 varn2 VSS 2f $ wire load
-cwirevpt varpt VSS 2f $ wire load
-cwirevnt varnt VSS 2f $ wire load
-cwirebp0 bankp0 VSS 2f $ wire load
-cwirebn0 bankn0 VSS 2f $ wire load
-cwirebp1 bankp1 VSS 2f $ wire load
-cwirebn1 bankn1 VSS 2f $ wire load
-cwirebp2 bankp2 VSS 2f $ wire load
-cwirebn2 bankn2 VSS 2f $ wire load
-cwirebp3 bankp3 VSS 2f $ wire load
-cwirebn3 bankn3 VSS 2f $ wire load
-cwiretcp0 tcompp0 VSS 2f $ wire load
-cwiretcn0 tcompn0 VSS 2f $ wire load
-cwiretcp1 tcompp1 VSS 2f $ wire load
-cwiretcn1 tcompn1 VSS 2f $ wire load
-cwiretcp2 tcompp2 VSS 2f $ wire load
-cwiretcn2 tcompn2 VSS 2f $ wire load
-cwiretcp3 tcompp3 VSS 2f $ wire load
-cwiretcn3 tcompn3 VSS 2f $ wire load
 .ends osc_core
