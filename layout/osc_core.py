@@ -373,8 +373,9 @@ class Row:
                 kind_, first, second, width, length = element[:5]
                 count = element[5] if kind_ == "series" else 1
                 heads = []
+                pitch = 1.0 if width < 0.5 else 2.2
                 for index in range(count):
-                    centre = snap(x + 0.635 + index * 2.2)
+                    centre = snap(x + 0.635 + index * pitch)
                     heads.append(resistor(s, centre, base + 2.08, width, length))
                 for index in range(count - 1):
                     low, high = heads[index][index % 2 == 0], heads[index + 1][index % 2 == 0]
@@ -388,7 +389,7 @@ class Row:
                 else:
                     upper = heads[0][1]
                     self.drop(snap((upper[0] + upper[2]) / 2), upper[3], second, "above")
-                x += 1.27 + (count - 1) * 2.2 + gap
+                x += 1.27 + (count - 1) * pitch + max(gap, 0.9)
         self.x0, self.x1 = x0, snap(x - gap + 1.0)
         top = max(self.track.values()) + 0.16
         self.box = (self.x0, y0, self.x1, snap(top + 0.5))
@@ -565,8 +566,8 @@ def tail(s, plates):
     for net, (low, high) in buses.items():
         for row in rows + [steer]:
             row.bus(net, TAIL_Y + low, TAIL_Y + high)
-        right = steer.x1 if net != "VSS" else rows[1].x1
-        s.rect("met2", rows[0].x0, TAIL_Y + low, right, TAIL_Y + high)
+        right = steer.x1 if net != "VSS" else max(row.x1 for row in rows)
+        s.rect("met2", min(row.x0 for row in rows), TAIL_Y + low, right, TAIL_Y + high)
     # tail on met3 too, out to both ends of the pair
     low, high = TAIL_Y + 0.3, TAIL_Y + 1.5
     s.rect("met3", -23.5, low, 23.5, high)
@@ -618,6 +619,16 @@ def tail(s, plates):
     ring_box = (-21.7, TAIL_Y - 0.5, 21.7, TAIL_Y + 11.2)
     s.rect("met1", x_s - 0.13, diode.y1, x_s + 0.13, ring_box[3])
     outer = ring(s, *ring_box)
+
+    # sources straight down into the ring, and the ring joined to its neighbours
+    for row in rows:
+        for x, net in zip(row.x, row.columns):
+            if net == "VSS":
+                s.rect("met1", x - 0.13, ring_box[1] - 0.1, x + 0.13, row.y0)
+    for x in (-3.0, 3.0):
+        s.rect("met1", x - 0.2, PAIR_Y + 6.2, x + 0.2, ring_box[1])
+        s.rect("met1", x - 0.2, ring_box[3], x + 0.2, AMP_Y)
+        s.rect("met1", x - 0.2, BANK_TOP - 1.0, x + 0.2, PAIR_Y - 1.2)
     return rows, steer, diode, outer
 
 
@@ -653,7 +664,7 @@ def amp(s):
             s.cuts("via", 0.15, 0.17, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
     # the enable inverter's pfet in its own well, on the same track levels
-    pfet = Row(s, row.outer[2] + 7.0, AMP_Y, [("mos", "enable_n", "EN", "VDD", 1.0, 0.15, 1)],
+    pfet = Row(s, row.outer[2] + 9.0, AMP_Y, [("mos", "enable_n", "EN", "VDD", 1.0, 0.15, 1)],
                [net if net in ("enable_n", "VDD") else None for net in AMP_BELOW],
                [net if net == "EN" else None for net in AMP_ABOVE], kind="p", tallest=row.track["EN", "above"] - row.base - 1.0)
     for net, side in (("enable_n", "below"), ("VDD", "below"), ("EN", "above")):
@@ -685,8 +696,8 @@ def amp(s):
     s.rect("met3", 2.8, DETECT[0] - 0.25, 3.2, hold + 0.25)
     stack(s, 3.0, DETECT[0], "met2", "met3")
     stack(s, 3.0, hold, "met2", "met4")
-    peak_top, _ = mim(s, 5.5, 163.0, 5.0, 5.0, side="right", reach=0.9)
-    stack(s, 11.225, 165.5, "met1", "met3")
+    peak_top, _ = mim(s, row.box[2] - 5.2, 163.0, 5.0, 5.0, side="right", reach=0.9)
+    stack(s, row.box[2] + 0.205, 165.5, "met1", "met3")
     s.rect("met4", 2.75, hold - 0.25, 3.25, peak_top[1] + 1.0)
     s.rect("met4", 2.75, peak_top[1], peak_top[0] + 0.5, peak_top[1] + 1.0)
 
@@ -711,6 +722,147 @@ def amp(s):
         Mirror(s, -1).rect("met3", LEFT_ONLY[net] - 0.2, TRACK_FLOOR, LEFT_ONLY[net] + 0.2, y + 0.25)
     s.label("met2", "EN", -20.0, row.track["EN", "above"])
     return row, pfet
+
+
+# the bank's per-bit parts below the bank: temperature capacitors, feeds, pulls and inverters
+
+TC_TOP = -14.0
+SUPPORT_Y = -89.0
+CENTRE_Y = -124.4
+BUS_Y = -126.0
+BUS = {"VSS": -124.6, "VCTRL": -125.3, "VB_VAR0": -125.9, "VB_VAR1": -126.5, "VB_VAR2": -127.1, "VB_TEMP": -127.7}
+PULL_X = 5.4
+
+
+def tc_rows():
+    """(bit, capm bottom, width) of the temperature capacitors, bit 3 on top, each right of the bank tracks."""
+    rows, y = [], TC_TOP
+    for bit in (3, 2, 1, 0):
+        y -= 6.5
+        rows.append((bit, snap(y), 4.875 * 2 ** bit))
+        y -= 2.0
+    return rows
+
+
+def support(s):
+    centre_below = (["VSS", "bank_off", "bank_off_p"] + [f"bank{x}{bit}" for x in "pn" for bit in range(4)]
+                    + [f"pull{x}{bit}" for x in "pn" for bit in range(4)] + [f"band_n{bit}" for bit in range(4)] + ["VDD"])
+    centre_above = [f"BAND{bit}" for bit in range(4)] + [f"band_n{bit}" for bit in range(4)] + ["enable_n"]
+    feed_y = {}
+    for half, net in halves(s):
+        x = net["x"]
+        drops = {}
+        for bit, y, width in tc_rows():
+            # bottom plate on the bank's own track; the track then goes on down on met2
+            mim(half, BANK_INNER, y, width, 6.5)
+            track = bank_track(bit)
+            half.rect("met3", track - 0.2, y - 0.2, BANK_INNER, y + 6.7)
+            half.rect("met3", track - 0.2, y + 6.5, track + 0.2, TRACK_FLOOR)
+            half.cuts("via2", 0.2, 0.2, track - 0.1, y + 0.1, track + 0.1, y + 0.3)
+            half.rect("met2", track - 0.15, SUPPORT_Y + 40.75, track + 0.15, y + 0.4)
+            stack(half, track, SUPPORT_Y + 41.0, "met2", "met3")
+            # top plate out to a stack beyond the capacitor's far end
+            far = BANK_INNER + width + 1.8
+            half.rect("met4", BANK_INNER + width - 0.2, y + 2.75, far + 0.25, y + 3.75)
+            stack(half, far, y + 3.25, "met3", "met4")
+            half.rect("met3", far - 0.25, SUPPORT_Y, far + 0.25, y + 3.5)
+            drops[bit] = far
+            half.label("met4", f"tcomp{x}{bit}", far, y + 3.25)
+
+        # feeds to VB_TEMP, pulls ahead of the switch, and the bank share of the drift varactors
+        elements = ([("series", f"tcomp{x}{bit}", "VB_TEMP", 0.35, 25.0, 4) for bit in range(4)]
+                    + [("series", f"bank{x}{bit}", f"pull{x}{bit}", 0.35, 27.5, 2) for bit in range(4)]
+                    + [("mos", f"tcomp{x}{bit}", net["T"], f"tcomp{x}{bit}", 3.375 * (2 ** bit if bit < 2 else 2), 0.5, max(1, 2 ** bit // 2)) for bit in range(4)])
+        below = [f"tcomp{x}{bit}" for bit in range(4)] + [f"bank{x}{bit}" for bit in range(4)] + [f"pull{x}{bit}" for bit in range(4)] + ["VB_TEMP"]
+        row = Row(half, 2.9, SUPPORT_Y, elements, below, [net["T"]], gap=0.9)
+        for bit in range(4):
+            y = row.out(f"bank{x}{bit}", "below", bank_track(bit) - 0.2)
+            track_via(half, bank_track(bit), y)
+            y = row.track[f"tcomp{x}{bit}", "below"]
+            track_via(half, drops[bit], y)
+            y = row.out(f"pull{x}{bit}", "below", PULL_X + 0.8 * bit - 0.2)
+            track_via(half, PULL_X + 0.8 * bit, y)
+            half.rect("met3", PULL_X + 0.8 * bit - 0.2, CENTRE_Y + 0.3, PULL_X + 0.8 * bit + 0.2, y + 0.25)
+            half.rect("met3", bank_track(bit) - 0.2, CENTRE_Y + 0.3, bank_track(bit) + 0.2, SUPPORT_Y + 41.25)
+        y = row.out("VB_TEMP", "below", CHANNEL["VB_TEMP"] + 0.2)
+        track_via(half, CHANNEL["VB_TEMP"], y)
+        # the ring to the channel's ground
+        tie = SUPPORT_Y + 20.0
+        half.rect("met2", row.box[2] - 0.3, tie - 0.16, CHANNEL["VSS"] + 0.2, tie + 0.16)
+        half.cuts("via", 0.15, 0.17, row.outer[2] - 0.28, tie - 0.075, row.outer[2] - 0.13, tie + 0.075)
+        track_via(half, CHANNEL["VSS"], tie)
+
+        # the varactors' gates from the spine, around the capacitors
+        y_tp, drop = row.track[net["T"], "above"], row.box[2] - 0.8
+        half.rect("met4", SPINE[0], -1.5, drop + 0.3, -0.5)
+        half.rect("met4", drop - 0.3, y_tp - 0.3, drop + 0.3, -0.5)
+        half.rect("met4", SPINE[0], -1.5, SPINE[1], 0.5)
+        stack(half, drop, y_tp, "met2", "met4")
+        for name in CHANNEL:
+            half.rect("met3", CHANNEL[name] - 0.2, BUS_Y - 3.6, CHANNEL[name] + 0.2, TRACK_FLOOR)
+
+    # shared row: inverters, pull-downs and pulls to the off bias, and the off-bias divider
+    elements = ([("mos", f"pull{x}{bit}", f"band_n{bit}", "bank_off", 1.0, 0.15, 1) for x in "p" for bit in (3, 2, 1, 0)]
+                + [("mos", f"bank{x}{bit}", f"BAND{bit}", "VSS", 0.42, 0.15, 1) for x in "p" for bit in (3, 2, 1, 0)]
+                + [("mos", f"band_n{bit}", f"BAND{bit}", "VSS", 0.42, 0.15, 1) for bit in range(4)]
+                + [("mos", f"bank{x}{bit}", f"BAND{bit}", "VSS", 0.42, 0.15, 1) for x in "n" for bit in range(4)]
+                + [("mos", f"pull{x}{bit}", f"band_n{bit}", "bank_off", 1.0, 0.15, 1) for x in "n" for bit in range(4)]
+                + [("series", "bank_off_p", "bank_off", 0.69, 9.7, 2), ("series", "bank_off", "VSS", 0.69, 9.7, 2)])
+    below = [net if net != "VDD" else None for net in centre_below]
+    above = [net if net != "enable_n" else None for net in centre_above]
+    centre = Row(s, -21.6, CENTRE_Y, elements, below, above, gap=0.75)
+    centre.tie("VSS", "below", "right")
+    for half, net in halves(s):
+        for bit in range(4):
+            for name, x in ((f"bank{net['x']}{bit}", bank_track(bit)), (f"pull{net['x']}{bit}", PULL_X + 0.8 * bit)):
+                track_via(half, x, centre.track[name, "below"])
+    for bit in range(4):
+        track_via(s, BAND_X[bit], centre.track[f"BAND{bit}", "above"])
+        s.rect("met3", BAND_X[bit] - 0.2, BUS_Y - 3.6, BAND_X[bit] + 0.2, TRACK_FLOOR)
+    for sign in (-1, 1):
+        Mirror(s, sign).rect("met1", 2.405, centre.outer[3] - 0.41, 2.815, TRACK_FLOOR)
+
+    # the inverters' pfets and the divider's switch in a well left of the row, on the same track levels
+    tallest = centre.track["BAND0", "above"] - centre.base - 1.0
+    elements = [("mos", f"band_n{bit}", f"BAND{bit}", "VDD", 0.42, 0.15, 1) for bit in range(4)] + [("mos", "bank_off_p", "enable_n", "VDD", 2.0, 0.15, 1)]
+    pfets = Row(s, -35.0, CENTRE_Y, elements, [net if net in ("VDD", "bank_off_p") or net.startswith("band_n") else None for net in centre_below],
+                [net if net.startswith("BAND") or net == "enable_n" else None for net in centre_above], kind="p", tallest=tallest)
+    pfets.tie("VDD", "below", "left")
+    for net in ["bank_off_p"] + [f"band_n{bit}" for bit in range(4)]:
+        y = centre.track[net, "below"]
+        s.rect("met2", pfets.x1 - 0.5, y - 0.16, centre.x0 + 0.5, y + 0.16)
+    for bit in range(4):
+        y = centre.track[f"BAND{bit}", "above"]
+        s.rect("met2", pfets.x1 - 0.5, y - 0.16, centre.x0 + 0.5, y + 0.16)
+        # each inverter output meets the pulls' gates on a riser between the wells
+        x = centre.outer[0] - 0.6 - bit * 0.5
+        low, high = centre.track[f"band_n{bit}", "below"], centre.out(f"band_n{bit}", "above", x - 0.2)
+        s.rect("met1", x - 0.13, low - 0.16, x + 0.13, high + 0.16)
+        for y in (low, high):
+            s.cuts("via", 0.15, 0.17, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    for net, side in (("VDD", "below"), ("enable_n", "above")):
+        y = pfets.out(net, side, -LEFT_ONLY[net] - 0.2)
+        track_via(Mirror(s, -1), LEFT_ONLY[net], y)
+        Mirror(s, -1).rect("met3", LEFT_ONLY[net] - 0.2, y - 0.25, LEFT_ONLY[net] + 0.2, TRACK_FLOOR)
+
+    # the off bias's hold capacitor beside the row
+    top, landing = mim(s, 18.0, -122.2, 31.6, 31.6, side="bottom", reach=1.0)
+    stack(s, 16.0, centre.track["bank_off", "below"], "met2", "met4")
+    s.rect("met4", 15.75, centre.track["bank_off", "below"] - 0.25, top[0] + 0.5, top[1] + 1.0)
+    s.rect("met4", 15.75, top[1], top[0] + 0.5, top[1] + 1.0)
+    s.cuts("via2", 0.2, 0.2, 30.0, landing[1] + 0.1, 31.0, landing[3] - 0.1)
+    s.rect("met2", 29.9, BUS["VSS"] - 0.16, 31.1, landing[3])
+
+    # ports along the bottom edge: the varactors' controls and biases, VSS and the band bits
+    for name, y in BUS.items():
+        s.rect("met2", -CHANNEL[name] - 0.3, y - 0.16, CHANNEL[name] + 0.3, y + 0.16)
+        for sign in (-1, 1):
+            track_via(Mirror(s, sign), CHANNEL[name], y)
+        s.label("met2", name, -CHANNEL[name], y)
+    s.cuts("via", 0.15, 0.17, centre.x0 - 0.3, BUS["VSS"] - 0.075, centre.x1 + 0.3, BUS["VSS"] + 0.075)
+    for bit in range(4):
+        s.label("met3", f"BAND{bit}", BAND_X[bit], BUS_Y - 3.4)
+    return centre
 
 
 # the coil's pins and straps
@@ -743,6 +895,16 @@ def straps(s):
     s.cuts("via4", 0.8, 0.8, 0.6, y - 0.4, 1.4, y + 0.4)
     s.rect("met5", -1.0, y - 0.8, 3.0, TOP)
     s.label("met5", "VDD", 1.0, TOP - 1.0, pin=(-1.0, TOP - 2.0, 3.0, TOP))
+    # ground pin beside it, straight down onto the tail's source bus
+    y = TAIL_Y + 4.1
+    s.rect("met2", -5.3, y - 0.6, -3.7, y + 0.6)
+    s.rect("met3", -5.3, y - 0.8, -3.7, y + 0.8)
+    s.rect("met4", -5.3, y - 0.8, -3.7, y + 0.8)
+    s.cuts("via2", 0.2, 0.2, -5.2, y - 0.5, -3.8, y + 0.5)
+    s.cuts("via3", 0.2, 0.2, -5.2, y - 0.7, -3.8, y + 0.7)
+    s.cuts("via4", 0.8, 0.8, -4.9, y - 0.4, -4.1, y + 0.4)
+    s.rect("met5", -6.0, y - 0.8, -3.0, TOP)
+    s.label("met5", "VSS", -4.5, TOP - 1.0, pin=(-6.0, TOP - 2.0, -3.0, TOP))
 
 
 def main():
@@ -755,6 +917,7 @@ def main():
     global AMP_VDD_TOP
     AMP_VDD_TOP = row.track["VDD", "above"]
     straps(s)
+    support(s)
     s.write(Path(__file__).resolve().parent.parent / "build" / "layout" / "osc_core.gds")
 
 

@@ -101,10 +101,10 @@ xmupp1 pullp1 band_n1 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.
 xmdownn1 bankn1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
 xrpulln1 bankn1 pulln1 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead of the switch, so the switch sees little swing and does not rectify
 xmupn1 pulln1 band_n1 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
-xmtcp1 tcompp1 TP tcompp1 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=0.5 nf=2 ad=0.9788 as=1.958 pd=7.185 ps=14.37 $ bank share of the drift, on with its bit
+xmtcp1 tcompp1 TP tcompp1 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=0.5 nf=1 ad=1.958 as=1.958 pd=14.08 ps=14.08 $ bank share of the drift, on with its bit
 xctcp1 tcompp1 bankp1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=9.75 $ four times the varactor
 xrtcp1 tcompp1 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xmtcn1 tcompn1 TN tcompn1 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=0.5 nf=2 ad=0.9788 as=1.958 pd=7.185 ps=14.37 $ bank share of the drift, on with its bit
+xmtcn1 tcompn1 TN tcompn1 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=0.5 nf=1 ad=1.958 as=1.958 pd=14.08 ps=14.08 $ bank share of the drift, on with its bit
 xctcn1 tcompn1 bankn1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=9.75 $ four times the varactor
 xrtcn1 tcompn1 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 xcbankp2_0 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
@@ -127,10 +127,10 @@ xmupp2 pullp2 band_n2 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.
 xmdownn2 bankn2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
 xrpulln2 bankn2 pulln2 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead of the switch, so the switch sees little swing and does not rectify
 xmupn2 pulln2 band_n2 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
-xmtcp2 tcompp2 TP tcompp2 VSS sky130_fd_pr__nfet_01v8 w=13.5 l=0.5 nf=4 ad=1.958 as=2.936 pd=14.37 ps=21.55 $ bank share of the drift, on with its bit
+xmtcp2 tcompp2 TP tcompp2 VSS sky130_fd_pr__nfet_01v8 w=13.5 l=0.5 nf=2 ad=1.958 as=3.915 pd=14.08 ps=28.16 $ bank share of the drift, on with its bit
 xctcp2 tcompp2 bankp2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=19.5 $ four times the varactor
 xrtcp2 tcompp2 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xmtcn2 tcompn2 TN tcompn2 VSS sky130_fd_pr__nfet_01v8 w=13.5 l=0.5 nf=4 ad=1.958 as=2.936 pd=14.37 ps=21.55 $ bank share of the drift, on with its bit
+xmtcn2 tcompn2 TN tcompn2 VSS sky130_fd_pr__nfet_01v8 w=13.5 l=0.5 nf=2 ad=1.958 as=3.915 pd=14.08 ps=28.16 $ bank share of the drift, on with its bit
 xctcn2 tcompn2 bankn2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=19.5 $ four times the varactor
 xrtcn2 tcompn2 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 xcbankp3_0 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
@@ -165,10 +165,10 @@ xmupp3 pullp3 band_n3 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.
 xmdownn3 bankn3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
 xrpulln3 bankn3 pulln3 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead of the switch, so the switch sees little swing and does not rectify
 xmupn3 pulln3 band_n3 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
-xmtcp3 tcompp3 TP tcompp3 VSS sky130_fd_pr__nfet_01v8 w=27 l=0.5 nf=8 ad=3.915 as=4.894 pd=28.74 ps=35.92 $ bank share of the drift, on with its bit
+xmtcp3 tcompp3 TP tcompp3 VSS sky130_fd_pr__nfet_01v8 w=27 l=0.5 nf=4 ad=3.915 as=5.873 pd=28.16 ps=42.24 $ bank share of the drift, on with its bit
 xctcp3 tcompp3 bankp3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=39 $ four times the varactor
 xrtcp3 tcompp3 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xmtcn3 tcompn3 TN tcompn3 VSS sky130_fd_pr__nfet_01v8 w=27 l=0.5 nf=8 ad=3.915 as=4.894 pd=28.74 ps=35.92 $ bank share of the drift, on with its bit
+xmtcn3 tcompn3 TN tcompn3 VSS sky130_fd_pr__nfet_01v8 w=27 l=0.5 nf=4 ad=3.915 as=5.873 pd=28.16 ps=42.24 $ bank share of the drift, on with its bit
 xctcn3 tcompn3 bankn3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=39 $ four times the varactor
 xrtcn3 tcompn3 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 
