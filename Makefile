@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt_27C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build lint deps lock test logic loop loop-whole creep-probe osc model monitor drift drift-vmid start bias point-accuracy signoff plots clean
+.PHONY: all build layout layout-png lint deps lock test logic loop loop-whole creep-probe osc model monitor drift drift-vmid start bias point-accuracy signoff plots clean
 
 all: build
 
@@ -20,7 +21,7 @@ lint:
 	yosys -q -e '.' -l build/lint_yosys.log -p "read_slang -Wextra -Wconversion -Werror $(wildcard rtl/*.sv) --top giatank_logic; proc; check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$sr" \
 		|| { grep -i -A4 "error\|warning" build/lint_yosys.log; exit 1; }
 
-build: lint
+build: lint layout
 	@command -v ngspice >/dev/null || { echo "ngspice not found"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff not found"; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "sky130A not found under PDK_ROOT"; exit 1; }
@@ -28,6 +29,13 @@ build: lint
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the oscillator core's drawing, build/layout/osc_core.gds; it prints the tank straps' resistance that spice/coil.sp carries
+layout:
+	$(PYTHON_EXE) layout/osc_core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/osc_core.gds doc/osc_core_layout.png
 
 # the logic's cocotb cases around the model and its reset test; the bench has no corner of its own
 logic:

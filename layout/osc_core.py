@@ -213,11 +213,11 @@ def resistor(sheet, x, y, width, length):
 
 # MIM capacitor
 
-def mim(sheet, x0, y0, width, height, plate=0.2, side=None, reach=1.0):
+def mim(sheet, x0, y0, width, height, plate=0.2, side=None, reach=1.0, stripes=None, along="x"):
     """cap_mim_m3_1 with its lower-left capm corner at (x0, y0).
 
     The met3 plate surrounds capm by plate, and by reach on side ("left", "right", "top", "bottom") where the
-    bottom plate is taken down through via2. Returns the met4 top plate and that via2 landing.
+    bottom plate is taken down through via2. Returns the met4 top plate's outline and that via2 landing.
     """
     s = sheet
     x1, y1 = x0 + width, y0 + height
@@ -226,8 +226,21 @@ def mim(sheet, x0, y0, width, height, plate=0.2, side=None, reach=1.0):
     if side:
         grow[side] = reach
     s.rect("met3", x0 - grow["left"], y0 - grow["bottom"], x1 + grow["right"], y1 + grow["top"])
-    s.cuts("via3", 0.2, 0.2, x0 + 0.3, y0 + 0.3, x1 - 0.3, y1 - 0.3)
-    top = s.rect("met4", x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2)
+    top = (x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2)
+    if stripes is None:
+        s.rect("met4", *top)
+        s.cuts("via3", 0.2, 0.2, x0 + 0.3, y0 + 0.3, x1 - 0.3, y1 - 0.3)
+    else:
+        # Magic takes met4 over capm for capacitance between the plates, which the model already holds,
+        # so the top plate is contacted through a few met4 stripes; the caller's bar joins them
+        low, high = (top[1], top[3]) if along == "x" else (top[0], top[2])
+        starts = [(low + high) / 2 - 0.8] if stripes == 1 else [low + index * (high - low - 1.6) / (stripes - 1) for index in range(stripes)]
+        for start in starts:
+            start = snap(start)
+            box = (top[0], start, top[2], start + 1.6) if along == "x" else (start, top[1], start + 1.6, top[3])
+            s.rect("met4", *box)
+            s.cuts("via3", 0.2, 0.2, max(box[0] + 0.09, x0 + 0.3), max(box[1] + 0.09, y0 + 0.3),
+                   min(box[2] - 0.09, x1 - 0.3), min(box[3] - 0.09, y1 - 0.3))
     landing = None
     if side == "left":
         landing = (x0 - reach, y0, x0 - 0.2, y1)
@@ -315,7 +328,7 @@ def bank(s):
 
         # one unit capacitor a side, its top plate out to the spine
         for half, net in halves(s):
-            top, _ = mim(half, BANK_INNER, y, *UNIT)
+            top, _ = mim(half, BANK_INNER, y, *UNIT, stripes=1)
             half.rect("met4", top[2], top[1], SPINE[0] + 0.1, top[3])
 
     for bit in range(4):
@@ -454,7 +467,7 @@ def sections(s):
         for name, y0, side, width, fingers, channel, feed in SECTIONS:
             node = name.format(**net)
             edge = CAP_INNER + side
-            top, landing = mim(half, CAP_INNER, y0, side, side, side="right", reach=1.0)
+            top, landing = mim(half, CAP_INNER, y0, side, side, side="right", reach=1.0, stripes=math.ceil(side / 9.0))
             half.rect("met4", SPINE[1] - 0.1, top[1], top[0] + 0.1, top[3])
 
             # bias feed beside the varactor, its upper head level with the gate bar
@@ -534,16 +547,16 @@ def pair(s):
         s.cuts("via2", 0.2, 0.2, row.x0 + 0.1, bottom + 0.1, row.x1 - 0.1, top - 0.1)
     outer = ring(s, row.x0 - 0.5, y0 - 1.2, row.x1 + 0.5, y1 + 1.2)
 
-    # drains and gates down to the two seas
+    # drains and gates down to the spines; TN's strap crosses the tail and TP plates, so it is kept narrow
     for half, net in halves(s):
         bottom, top = plates[net["T"]]
-        half.rect("met4", 6.0, BANK_TOP - 0.3, -row.x0, top)
-        half.cuts("via3", 0.2, 0.2, 6.1, bottom + 0.1, -row.x0 - 0.1, top - 0.1)
-        half.label("met4", net["T"], 8.0, BANK_TOP + 0.5)
+        half.rect("met4", SPINE[0] - 0.4, BANK_TOP - 0.3, SPINE[1] + 0.4, top)
+        half.cuts("via3", 0.2, 0.2, SPINE[0] - 0.3, bottom + 0.1, SPINE[1] + 0.3, top - 0.1)
+        half.label("met4", net["T"], (SPINE[0] + SPINE[1]) / 2, BANK_TOP + 0.5)
 
     # the fixed capacitors beside the row, bottom plates reached by the far drain plate
     for half, net in halves(s):
-        top, landing = mim(half, FIX_INNER, BANK_TOP + 2.0, FIX, FIX, side="left", reach=1.0)
+        top, landing = mim(half, FIX_INNER, BANK_TOP + 2.0, FIX, FIX, side="left", reach=1.0, stripes=3, along="y")
         half.rect("met4", top[0], BANK_TOP - 0.3, top[2], top[1])
         bottom, high = plates[net["other"]]
         half.rect("met3", -row.x0, bottom, landing[0] + 0.4, high)
@@ -754,7 +767,7 @@ def support(s):
         drops = {}
         for bit, y, width in tc_rows():
             # bottom plate on the bank's own track; the track then goes on down on met2
-            mim(half, BANK_INNER, y, width, 6.5)
+            mim(half, BANK_INNER, y, width, 6.5, stripes=1)
             track = bank_track(bit)
             half.rect("met3", track - 0.2, y - 0.2, BANK_INNER, y + 6.7)
             half.rect("met3", track - 0.2, y + 6.5, track + 0.2, TRACK_FLOOR)
@@ -872,20 +885,22 @@ STRAP = (28.3, 44.5)
 FIX_TOP = BANK_TOP + 2.0 + FIX
 
 
-def strap_squares(top=TOP, strap=STRAP, landing_edge=FIX_TOP):
-    """Squares of met5 in one tank strap, from the pin edge down to the fixed capacitor's top plate."""
-    return (top - landing_edge) / (strap[1] - strap[0])
+TANK_STRAP = (STRAP[0], FIX_TOP, STRAP[1], TOP)
 
 
-def strap_ohms():
-    return SHEET["met5"] * strap_squares()
+def strap_ohms(box=TANK_STRAP, metal="met5"):
+    """A straight strap's resistance from its drawn box, current along y: sheet resistance times squares."""
+    x0, y0, x1, y1 = box
+    if metal not in SHEET or not x1 > x0 or not y1 > y0:
+        raise ValueError(f"{box} on {metal} is no strap")
+    return SHEET[metal] * (y1 - y0) / (x1 - x0)
 
 
 def straps(s):
     for half, net in halves(s):
         # the via4 array stays off the capacitor, whose via3 array Magic would cut where the two overlap
         half.rect("met4", FIX_INNER + 0.2, FIX_TOP - 0.2, FIX_INNER + FIX - 0.2, FIX_TOP + 5.0)
-        half.rect("met5", STRAP[0], FIX_TOP, STRAP[1], TOP)
+        half.rect("met5", *TANK_STRAP)
         half.cuts("via4", 0.8, 0.8, STRAP[0] + 0.31, FIX_TOP + 0.31, STRAP[1] - 0.31, FIX_TOP + 5.0 - 0.19)
         pin = half.rect("met5", STRAP[0], TOP - 2.0, STRAP[1], TOP)
         s.label("met5", net["T"], half.sign * (STRAP[0] + STRAP[1]) / 2, TOP - 1.0, pin=(half.sign * pin[0], pin[1], half.sign * pin[2], pin[3]))
@@ -918,7 +933,12 @@ def main():
     AMP_VDD_TOP = row.track["VDD", "above"]
     straps(s)
     support(s)
-    s.write(Path(__file__).resolve().parent.parent / "build" / "layout" / "osc_core.gds")
+    path = Path(__file__).resolve().parent.parent / "build" / "layout" / "osc_core.gds"
+    s.write(path)
+    box = s.cell.dbbox()
+    squares = (TANK_STRAP[3] - TANK_STRAP[1]) / (TANK_STRAP[2] - TANK_STRAP[0])
+    print(f"wrote {path}, {box.width():.2f} x {box.height():.2f} um")
+    print(f"tank strap, TP and TN each: {strap_ohms():.4f} ohm ({squares:.3f} squares of met5 at {SHEET['met5']} ohm)")
 
 
 if __name__ == "__main__":
