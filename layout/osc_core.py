@@ -359,7 +359,7 @@ class Row:
 
     PITCH = 0.5
 
-    def __init__(self, sheet, x0, y0, elements, below, above, kind="n", gap=1.0, tallest=None):
+    def __init__(self, sheet, x0, y0, elements, below, above, kind="n", gap=1.0, tallest=None, reach=None):
         s = self.sheet = sheet
         self.track = {}
         for index, net in enumerate(below):
@@ -407,7 +407,8 @@ class Row:
         top = max(self.track.values()) + 0.16
         self.box = (self.x0, y0, self.x1, snap(top + 0.5))
         for (net, side), y in self.track.items():
-            s.rect("met2", self.x0 + 0.2, y - 0.16, self.x1 - 0.2, y + 0.16)
+            left, right = (reach or {}).get(net, (self.x0 + 0.2, self.x1 - 0.2))
+            s.rect("met2", left, y - 0.16, right, y + 0.16)
         self.outer = ring(s, *self.box, kind="p" if kind == "n" else "n")
 
     def drop(self, x, y, net, side):
@@ -577,13 +578,14 @@ def tail(s, plates):
 
     buses = {"tail": (0.3, 1.5), "tail_var": (1.9, 3.1), "VSS": (3.5, 4.7)}
     for net, (low, high) in buses.items():
-        for row in rows + [steer]:
+        for row in rows + [steer] * (net != "VSS"):
             row.bus(net, TAIL_Y + low, TAIL_Y + high)
         right = steer.x1 if net != "VSS" else max(row.x1 for row in rows)
         s.rect("met2", min(row.x0 for row in rows), TAIL_Y + low, right, TAIL_Y + high)
     # tail on met3 too, out to both ends of the pair
     low, high = TAIL_Y + 0.3, TAIL_Y + 1.5
     s.rect("met3", -23.5, low, 23.5, high)
+    s.label("met3", "tail", 18.0, (low + high) / 2)
     s.cuts("via2", 0.2, 0.2, rows[0].x0 + 0.1, low + 0.1, steer.x1 - 0.1, high - 0.1)
     s.rect("met2", -23.5, low, rows[0].x0, high)
     s.rect("met2", steer.x1, low, 23.5, high)
@@ -727,6 +729,9 @@ def amp(s):
     gate_sw = row.out("gate_sw", "below", 16.45)
     s.rect("met3", 16.0, steer_gate[1] - 0.25, 16.4, gate_sw + 0.25)
     stack(s, 16.2, gate_sw, "met2", "met3")
+    s.label("met3", "gate_sw", 16.2, steer_gate[1] + 2.0)
+    s.label("met3", "gate_tail", 2.0, TAIL_Y + 11.0)
+    s.label("met2", "peak_hold", 10.0, DETECT[0])
 
     # enable_n and VDD out to the left channel, for the bank's off bias below
     for net in ("enable_n", "VDD"):
@@ -783,11 +788,12 @@ def support(s):
             half.label("met4", f"tcomp{x}{bit}", far, y + 3.25)
 
         # feeds to VB_TEMP, pulls ahead of the switch, and the bank share of the drift varactors
-        elements = ([("series", f"tcomp{x}{bit}", "VB_TEMP", 0.35, 25.0, 4) for bit in range(4)]
-                    + [("series", f"bank{x}{bit}", f"pull{x}{bit}", 0.35, 27.5, 2) for bit in range(4)]
-                    + [("mos", f"tcomp{x}{bit}", net["T"], f"tcomp{x}{bit}", 3.375 * (2 ** bit if bit < 2 else 2), 0.5, max(1, 2 ** bit // 2)) for bit in range(4)])
+        varactors = [("mos", f"tcomp{x}{bit}", net["T"], f"tcomp{x}{bit}", 3.375 * (2 ** bit if bit < 2 else 2), 0.5, max(1, 2 ** bit // 2)) for bit in range(4)]
+        elements = (varactors + [("series", f"tcomp{x}{bit}", "VB_TEMP", 0.35, 25.0, 4) for bit in range(4)]
+                    + [("series", f"bank{x}{bit}", f"pull{x}{bit}", 0.35, 27.5, 2) for bit in range(4)])
         below = [f"tcomp{x}{bit}" for bit in range(4)] + [f"bank{x}{bit}" for bit in range(4)] + [f"pull{x}{bit}" for bit in range(4)] + ["VB_TEMP"]
-        row = Row(half, 2.9, SUPPORT_Y, elements, below, [net["T"]], gap=0.9)
+        # the varactors come first, so that their gates' track stays short under the spine's drop
+        row = Row(half, 2.9, SUPPORT_Y, elements, below, [net["T"]], gap=0.9, reach={net["T"]: (3.1, SPINE[1] + 0.4)})
         for bit in range(4):
             y = row.out(f"bank{x}{bit}", "below", bank_track(bit) - 0.2)
             track_via(half, bank_track(bit), y)
@@ -805,11 +811,12 @@ def support(s):
         half.cuts("via", 0.15, 0.17, row.outer[2] - 0.28, tie - 0.075, row.outer[2] - 0.13, tie + 0.075)
         track_via(half, CHANNEL["VSS"], tie)
 
-        # the varactors' gates from the spine, around the capacitors
-        y_tp, drop = row.track[net["T"], "above"], row.box[2] - 0.8
-        half.rect("met4", SPINE[0], -1.5, drop + 0.3, -0.5)
-        half.rect("met4", drop - 0.3, y_tp - 0.3, drop + 0.3, -0.5)
-        half.rect("met4", SPINE[0], -1.5, SPINE[1], 0.5)
+        # the varactors' gates from the spine's foot, on met5 over the temperature capacitors
+        y_tp, drop = row.track[net["T"], "above"], (SPINE[0] + SPINE[1]) / 2
+        half.cuts("via4", 0.8, 0.8, drop - 0.4, 0.3, drop + 0.4, 1.1)
+        half.rect("met5", drop - 0.8, y_tp - 0.8, drop + 0.8, 1.41)
+        half.rect("met4", drop - 0.8, y_tp - 0.8, drop + 0.8, y_tp + 0.8)
+        half.cuts("via4", 0.8, 0.8, drop - 0.4, y_tp - 0.4, drop + 0.4, y_tp + 0.4)
         stack(half, drop, y_tp, "met2", "met4")
         for name in CHANNEL:
             half.rect("met3", CHANNEL[name] - 0.2, BUS_Y - 3.6, CHANNEL[name] + 0.2, TRACK_FLOOR)
@@ -825,6 +832,7 @@ def support(s):
     above = [net if net != "enable_n" else None for net in centre_above]
     centre = Row(s, -21.6, CENTRE_Y, elements, below, above, gap=0.75)
     centre.tie("VSS", "below", "right")
+    s.label("met2", "bank_off", centre.x0 + 0.5, centre.track["bank_off", "below"])
     for half, net in halves(s):
         for bit in range(4):
             for name, x in ((f"bank{net['x']}{bit}", bank_track(bit)), (f"pull{net['x']}{bit}", PULL_X + 0.8 * bit)):
@@ -908,8 +916,8 @@ def straps(s):
     y = AMP_VDD_TOP
     s.rect("met4", 0.2, y - 0.8, 1.8, y + 0.8)
     s.cuts("via4", 0.8, 0.8, 0.6, y - 0.4, 1.4, y + 0.4)
-    s.rect("met5", -1.0, y - 0.8, 3.0, TOP)
-    s.label("met5", "VDD", 1.0, TOP - 1.0, pin=(-1.0, TOP - 2.0, 3.0, TOP))
+    s.rect("met5", -1.0, y - 0.8, 7.0, TOP)
+    s.label("met5", "VDD", 3.0, TOP - 1.0, pin=(-1.0, TOP - 2.0, 7.0, TOP))
     # ground pin beside it, straight down onto the tail's source bus
     y = TAIL_Y + 4.1
     s.rect("met2", -5.3, y - 0.6, -3.7, y + 0.6)
