@@ -1,5 +1,4 @@
 import math
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -11,7 +10,7 @@ LAYERS = {
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20), "polyres": (66, 13),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-    "met5": (72, 20), "capm": (89, 44), "boundary": (235, 4),
+    "met5": (72, 20), "capm": (89, 44),
 }
 TEXT = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
 
@@ -53,7 +52,7 @@ class Sheet:
             self.cell.shapes(self.layout.layer(number, 16)).insert(db.DBox(*pin))
 
     def cuts(self, layer, size, space, x0, y0, x1, y1):
-        """A centred array of square cuts that fits inside the box."""
+        # a centred array that fits inside the box
         pitch = size + space
         columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
         rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
@@ -64,16 +63,6 @@ class Sheet:
                 x, y = left + column * pitch, bottom + row * pitch
                 self.rect(layer, x, y, x + size, y + size)
 
-    def via(self, lower, upper, x0, y0, x1, y1):
-        """Metal from lower to upper over the box, with cut arrays between each pair."""
-        first, last = METALS.index(lower), METALS.index(upper)
-        for level in range(first, last + 1):
-            self.rect(METALS[level], x0, y0, x1, y1)
-        for level in range(first, last):
-            cut, size, space, below, above = CUTS[METALS[level]]
-            margin = max(below, above)
-            self.cuts(cut, size, space, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
-
     def write(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
@@ -81,13 +70,11 @@ class Sheet:
 
 # nfet and pfet finger arrays
 
-class Mos:
-    """Vertical fingers over one diffusion, left to right.
+# vertical fingers over one diffusion: columns holds each source or drain column's net, gates each finger's,
+# and sides puts a gate on the bar above ("top") or below ("bottom"); a "dummy" finger's gate is tied to
+# the column on its outer side
 
-    columns names the net of each source or drain column (one more than the fingers); gates names each
-    finger's net, and sides says whether that gate joins the bar above ("top") or below ("bottom").
-    A finger whose net is "dummy" is tied to the column beside it through its own poly head.
-    """
+class Mos:
 
     def __init__(self, sheet, x0, y0, width, length, columns, gates, sides, kind="n"):
         self.sheet, self.width, self.length = sheet, width, length
@@ -142,7 +129,6 @@ class Mos:
             self.bar[side] = (left, bottom + 0.03, right, top - 0.03)
 
     def dummy(self, index, left, right):
-        """A dummy finger held off by tying its gate to the column on its outer side."""
         s = self.sheet
         outer = index if index == 0 else index + 1
         x = self.x[outer]
@@ -156,7 +142,6 @@ class Mos:
         s.rect("li", x - 0.085, self.y1 - 0.1, x + 0.085, self.y1 + 0.45)
 
     def bus(self, net, y0, y1, left=None, right=None):
-        """A met2 bar across the fingers, with a via on each column of net."""
         s = self.sheet
         s.rect("met2", self.x0 if left is None else left, y0, self.x1 if right is None else right, y1)
         for x, name in zip(self.x, self.columns):
@@ -166,8 +151,8 @@ class Mos:
 
 # substrate and well rings
 
+# inner edge on the box; an n ring draws its well too
 def ring(sheet, x0, y0, x1, y1, kind="p", width=0.41):
-    """A tap ring whose inner edge is the box; p ties the substrate, n ties an n-well that it also draws."""
     s = sheet
     outer = (x0 - width, y0 - width, x1 + width, y1 + width)
     implant = "psdm" if kind == "p" else "nsdm"
@@ -187,10 +172,9 @@ def ring(sheet, x0, y0, x1, y1, kind="p", width=0.41):
     return outer
 
 
-# precision poly resistor
+# precision poly resistor, body upward from its lower centre (x, y); returns the heads' met1, lower first
 
 def resistor(sheet, x, y, width, length):
-    """res_high_po of body length along y from (x, y), the body's lower centre; returns the two heads' met1 boxes."""
     s = sheet
     half = width / 2
     head = 2.08
@@ -211,14 +195,10 @@ def resistor(sheet, x, y, width, length):
     return heads
 
 
-# MIM capacitor
+# MIM capacitor from its lower-left capm corner; the bottom plate reaches out on one side for its via2s.
+# Returns the top plate's outline and that landing.
 
 def mim(sheet, x0, y0, width, height, plate=0.2, side=None, reach=1.0, stripes=None, along="x"):
-    """cap_mim_m3_1 with its lower-left capm corner at (x0, y0).
-
-    The met3 plate surrounds capm by plate, and by reach on side ("left", "right", "top", "bottom") where the
-    bottom plate is taken down through via2. Returns the met4 top plate's outline and that via2 landing.
-    """
     s = sheet
     x1, y1 = x0 + width, y0 + height
     s.rect("capm", x0, y0, x1, y1)
@@ -253,8 +233,9 @@ def mim(sheet, x0, y0, width, height, plate=0.2, side=None, reach=1.0, stripes=N
     return top, landing
 
 
+# the same calls reflected about x = 0 when sign is -1
+
 class Mirror:
-    """The same drawing calls, reflected about x = 0 when sign is -1."""
 
     def __init__(self, sheet, sign):
         self.sheet, self.sign = sheet, sign
@@ -268,16 +249,11 @@ class Mirror:
         x0, x1 = sorted((self.sign * x0, self.sign * x1))
         self.sheet.cuts(layer, size, space, x0, y0, x1, y1)
 
-    def via(self, lower, upper, x0, y0, x1, y1):
-        x0, x1 = sorted((self.sign * x0, self.sign * x1))
-        self.sheet.via(lower, upper, x0, y0, x1, y1)
-
     def label(self, layer, text, x, y):
         self.sheet.label(layer, text, self.sign * x, y)
 
 
 def halves(sheet):
-    """The TN half as drawn and the TP half as its mirror image, each with its own net names."""
     return [(Mirror(sheet, 1), {"T": "TN", "x": "n", "other": "TP"}), (Mirror(sheet, -1), {"T": "TP", "x": "p", "other": "TN"})]
 
 
@@ -298,8 +274,8 @@ def bank_track(bit):
     return 2.2 + 0.8 * bit
 
 
+# (bit, unit, capm bottom), bit 3 lowest
 def bank_rows():
-    """(bit, unit, capm bottom) of every bank unit, bit 3 lowest."""
     rows, height = [], sum(2 ** bit * UNIT_PITCH - (UNIT_PITCH - UNIT[1]) + BIT_GAP for bit in range(4)) - BIT_GAP
     y = BANK_TOP - height
     for bit in (3, 2, 1, 0):
@@ -349,13 +325,12 @@ def bank(s):
     return rows
 
 
-class Row:
-    """Small devices side by side in one tap ring, each terminal dropped on a met1 stub to a met2 track.
+# small devices side by side in one tap ring, each terminal on a met1 stub down to a met2 track below the
+# row (sources, drains, lower heads) or up to one above it (gates, upper heads); an element is
+# ("mos", drain, gate, source, width, length, fingers), ("res", lower, upper, width, length) or
+# ("series", net, net, width, segment length, even count), both of whose ends are below
 
-    An element is ("mos", drain, gate, source, width, length, fingers), ("res", lower net, upper net, width,
-    length) or ("series", net, net, width, segment length, even count), whose two ends are both below.
-    Sources, drains and lower heads reach the tracks below the row; gates and upper heads those above it.
-    """
+class Row:
 
     PITCH = 0.5
 
@@ -383,8 +358,8 @@ class Row:
                 self.drop(snap((bar[0] + bar[2]) / 2), bar[1], gate, "above")
                 x = mos.x1 + gap
             else:
-                kind_, first, second, width, length = element[:5]
-                count = element[5] if kind_ == "series" else 1
+                form, first, second, width, length = element[:5]
+                count = element[5] if form == "series" else 1
                 heads = []
                 pitch = 1.0 if width < 0.5 else 2.2
                 for index in range(count):
@@ -396,7 +371,7 @@ class Row:
                 self.parts.append(heads)
                 lower = heads[0][0]
                 self.drop(snap((lower[0] + lower[2]) / 2), lower[1], first, "below")
-                if kind_ == "series":
+                if form == "series":
                     far = heads[-1][0]
                     self.drop(snap((far[0] + far[2]) / 2), far[1], second, "below")
                 else:
@@ -412,13 +387,11 @@ class Row:
         self.outer = ring(s, *self.box, kind="p" if kind == "n" else "n")
 
     def drop(self, x, y, net, side):
-        """A met1 stub from (x, y) to the net's track, with its via."""
         target = self.track[net, side]
         self.sheet.rect("met1", x - 0.13, min(y, target - 0.16), x + 0.13, max(y, target + 0.16))
         self.sheet.cuts("via", 0.15, 0.17, x - 0.075, target - 0.075, x + 0.075, target + 0.075)
 
     def tie(self, net, side, place="left"):
-        """Join a track to its own ring, on the ring's left or right side."""
         y = self.track[net, side]
         if place == "left":
             self.sheet.rect("met2", self.outer[0], y - 0.16, self.x0 + 0.3, y + 0.16)
@@ -429,7 +402,6 @@ class Row:
         self.sheet.cuts("via", 0.15, 0.17, edge, y - 0.075, edge + 0.15, y + 0.075)
 
     def out(self, net, side, x):
-        """Carry a track out past the ring to x."""
         y = self.track[net, side]
         left, right = sorted((x, self.x0 + 0.5 if x < self.x0 else self.x1 - 0.5))
         self.sheet.rect("met2", left, y - 0.16, right, y + 0.16)
@@ -448,8 +420,8 @@ SECTIONS = [  # name, capm bottom, side, finger width, fingers, channel net, bia
 ]
 
 
+# pads on the metals between; the end metals are the caller's
 def stack(s, x, y, lower, upper):
-    """A small via stack centred on (x, y), with a pad on each metal between; the ends are the caller's."""
     first, last = METALS.index(lower), METALS.index(upper)
     for level in range(first, last):
         cut, size, *_ = CUTS[METALS[level]]
@@ -459,7 +431,6 @@ def stack(s, x, y, lower, upper):
 
 
 def track_via(half, x, y):
-    """via2 from a met2 wire at height y up to the 0.4 um met3 track centred on x."""
     half.cuts("via2", 0.2, 0.2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
@@ -473,11 +444,11 @@ def sections(s):
 
             # bias feed beside the varactor, its upper head level with the gate bar
             bar_y = snap(y0 + 14.9)
-            x_r = edge - 1.2
-            heads = resistor(half, x_r, bar_y - 11.8, 0.35, 10.8)
+            feed_x = edge - 1.2
+            heads = resistor(half, feed_x, bar_y - 11.8, 0.35, 10.8)
 
             # varactor: source and drain both on the channel net, gate on the coupling node
-            x1 = x_r - 2.545
+            x1 = feed_x - 2.545
             x0 = snap(x1 - fingers * 0.79 - 0.29)
             y1 = bar_y - 0.515
             var = Mos(half, x0, snap(y1 - width), width, 0.5, [channel] * (fingers + 1), [node] * fingers, ["top"] * fingers)
@@ -492,14 +463,14 @@ def sections(s):
             bar = var.bar["top"]
             half.rect("met2", bar[0] - 0.1, bar_y - 0.185, landing[2] - 0.1, bar_y + 0.185)
             half.cuts("via", 0.15, 0.17, bar[0] + 0.1, bar[1], bar[2] - 0.1, bar[3])
-            half.cuts("via", 0.15, 0.17, x_r - 0.075, bar_y - 0.185, x_r + 0.075, bar_y + 0.185)
+            half.cuts("via", 0.15, 0.17, feed_x - 0.075, bar_y - 0.185, feed_x + 0.075, bar_y + 0.185)
             half.cuts("via2", 0.2, 0.2, edge + 0.4, bar_y - 0.1, edge + 0.8, bar_y + 0.1)
             half.label("met2", node, landing[2] - 0.3, bar_y)
 
             # lower head to its bias tap
             low = (heads[0][1] + heads[0][3]) / 2
-            half.rect("met2", x_r - 0.185, low - 0.185, CHANNEL[feed] + 0.2, low + 0.185)
-            half.cuts("via", 0.15, 0.17, x_r - 0.075, low - 0.185, x_r + 0.075, low + 0.185)
+            half.rect("met2", feed_x - 0.185, low - 0.185, CHANNEL[feed] + 0.2, low + 0.185)
+            half.cuts("via", 0.15, 0.17, feed_x - 0.075, low - 0.185, feed_x + 0.075, low + 0.185)
             track_via(half, CHANNEL[feed], low)
 
             # ring to the channel's ground
@@ -508,7 +479,7 @@ def sections(s):
             half.cuts("via", 0.15, 0.17, outer[2] - 0.41 + 0.13, tie - 0.075, outer[2] - 0.13, tie + 0.075)
             track_via(half, CHANNEL["VSS"], tie)
 
-        for net_name, x in CHANNEL.items():
+        for x in CHANNEL.values():
             half.rect("met3", x - 0.2, TRACK_FLOOR, x + 0.2, BANK_TOP - 5.0)
 
         # the spine joins every top plate of the half
@@ -525,8 +496,8 @@ DETECT = (148.75, 149.45)
 AMP_Y = 150.4
 
 
+# one row of ten A A B B B B A A units between dummies, one centroid for both devices
 def pair(s):
-    """One row, ten units of A A B B B B A A between dummies, so both devices share one centroid."""
     columns = ["tail", "tail"] + ["TP", "tail", "TN", "tail", "TN", "tail", "TP", "tail"] * 10 + ["tail"]
     gates = ["dummy"] + ["TN", "TN", "TP", "TP", "TP", "TP", "TN", "TN"] * 10 + ["dummy"]
     sides = [{"TN": "top", "TP": "bottom"}.get(net) for net in gates]
@@ -564,8 +535,8 @@ def pair(s):
     return row, outer, plates
 
 
+# the mirror's outputs in two mirrored halves with the reference between them, on one axis
 def tail(s, plates):
-    """The mirror outputs as two mirrored halves with the reference between them, on one axis."""
     half_columns = ["VSS", "VSS"] + ["tail_var", "VSS"] * 5 + ["tail", "VSS"] * 2 + ["VSS"]
     half_gates = ["dummy"] + ["gate_tail"] * 14 + ["dummy"]
     rows = []
@@ -614,12 +585,12 @@ def tail(s, plates):
     for half, net in halves(s):
         det = Mos(half, 20.47, TAIL_Y + 4.0, 2.0, 0.15, ["peak_hold", "VDD"], [net["T"]], ["bottom"])
         bar = det.bar["bottom"]
-        cx, cy = snap((bar[0] + bar[2]) / 2), snap((bar[1] + bar[3]) / 2)
-        half.cuts("via", 0.15, 0.17, cx - 0.075, cy - 0.075, cx + 0.075, cy + 0.075)
+        mid_x, mid_y = snap((bar[0] + bar[2]) / 2), snap((bar[1] + bar[3]) / 2)
+        half.cuts("via", 0.15, 0.17, mid_x - 0.075, mid_y - 0.075, mid_x + 0.075, mid_y + 0.075)
         for layer, cut in (("met2", "via2"), ("met3", "via3")):
-            half.rect(layer, cx - 0.25, cy - 0.25, cx + 0.25, cy + 0.25)
-            half.cuts(cut, 0.2, 0.2, cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
-        half.rect("met4", cx - 0.25, cy - 0.3, FIX_INNER + 0.4, cy + 0.3)
+            half.rect(layer, mid_x - 0.25, mid_y - 0.25, mid_x + 0.25, mid_y + 0.25)
+            half.cuts(cut, 0.2, 0.2, mid_x - 0.1, mid_y - 0.1, mid_x + 0.1, mid_y + 0.1)
+        half.rect("met4", mid_x - 0.25, mid_y - 0.3, FIX_INNER + 0.4, mid_y + 0.3)
         for x, level in ((det.x[0], DETECT[0]), (det.x[1], DETECT[1])):
             half.rect("met1", x - 0.13, det.y1, x + 0.13, TAIL_Y + 10.9)
             half.cuts("via", 0.15, 0.17, x - 0.075, TAIL_Y + 10.65, x + 0.075, TAIL_Y + 10.8)
@@ -629,10 +600,10 @@ def tail(s, plates):
         s.rect("met2", -reach, DETECT[index] - 0.15, reach, DETECT[index] + 0.15)
 
     # the reference: drain to its own gate, source up to the ring
-    x_d, x_s = diode.x[1], diode.x[0]
-    s.rect("met1", -0.1, diode.bar["bottom"][1], x_d + 0.13, diode.y0)
+    drain_x, source_x = diode.x[1], diode.x[0]
+    s.rect("met1", -0.1, diode.bar["bottom"][1], drain_x + 0.13, diode.y0)
     ring_box = (-21.7, TAIL_Y - 0.5, 21.7, TAIL_Y + 11.2)
-    s.rect("met1", x_s - 0.13, diode.y1, x_s + 0.13, ring_box[3])
+    s.rect("met1", source_x - 0.13, diode.y1, source_x + 0.13, ring_box[3])
     outer = ring(s, *ring_box)
 
     # sources straight down into the ring, and the ring joined to its neighbours
@@ -651,8 +622,8 @@ AMP_BELOW = ["NBIAS", "gate_ref", "gate_tail", "VSS", "enable_n", "peak", "rest"
 AMP_ABOVE = ["EN", "enable_n", "NBIAS", "peak", "rest", "VDD", "gate_sw"]
 
 
+# amplitude loop, the tail's reference switch and filter, enable inverter
 def amp(s):
-    """The amplitude loop, the tail's reference switch and filter, and the enable inverter."""
     elements = [
         ("mos", "NBIAS", "EN", "gate_ref", 1.0, 0.15, 1),
         ("mos", "gate_tail", "enable_n", "VSS", 1.0, 0.15, 1),
@@ -752,8 +723,8 @@ BUS = {"VSS": -124.6, "VCTRL": -125.3, "VB_VAR0": -125.9, "VB_VAR1": -126.5, "VB
 PULL_X = 5.4
 
 
+# (bit, capm bottom, width), bit 3 on top
 def tc_rows():
-    """(bit, capm bottom, width) of the temperature capacitors, bit 3 on top, each right of the bank tracks."""
     rows, y = [], TC_TOP
     for bit in (3, 2, 1, 0):
         y -= 6.5
@@ -766,7 +737,6 @@ def support(s):
     centre_below = (["VSS", "bank_off", "bank_off_p"] + [f"bank{x}{bit}" for x in "pn" for bit in range(4)]
                     + [f"pull{x}{bit}" for x in "pn" for bit in range(4)] + [f"band_n{bit}" for bit in range(4)] + ["VDD"])
     centre_above = [f"BAND{bit}" for bit in range(4)] + [f"band_n{bit}" for bit in range(4)] + ["enable_n"]
-    feed_y = {}
     for half, net in halves(s):
         x = net["x"]
         drops = {}
@@ -812,12 +782,12 @@ def support(s):
         track_via(half, CHANNEL["VSS"], tie)
 
         # the varactors' gates from the spine's foot, on met5 over the temperature capacitors
-        y_tp, drop = row.track[net["T"], "above"], (SPINE[0] + SPINE[1]) / 2
+        tp_y, drop = row.track[net["T"], "above"], (SPINE[0] + SPINE[1]) / 2
         half.cuts("via4", 0.8, 0.8, drop - 0.4, 0.3, drop + 0.4, 1.1)
-        half.rect("met5", drop - 0.8, y_tp - 0.8, drop + 0.8, 1.41)
-        half.rect("met4", drop - 0.8, y_tp - 0.8, drop + 0.8, y_tp + 0.8)
-        half.cuts("via4", 0.8, 0.8, drop - 0.4, y_tp - 0.4, drop + 0.4, y_tp + 0.4)
-        stack(half, drop, y_tp, "met2", "met4")
+        half.rect("met5", drop - 0.8, tp_y - 0.8, drop + 0.8, 1.41)
+        half.rect("met4", drop - 0.8, tp_y - 0.8, drop + 0.8, tp_y + 0.8)
+        half.cuts("via4", 0.8, 0.8, drop - 0.4, tp_y - 0.4, drop + 0.4, tp_y + 0.4)
+        stack(half, drop, tp_y, "met2", "met4")
         for name in CHANNEL:
             half.rect("met3", CHANNEL[name] - 0.2, BUS_Y - 3.6, CHANNEL[name] + 0.2, TRACK_FLOOR)
 
@@ -891,20 +861,18 @@ def support(s):
 TOP = 181.0
 STRAP = (28.3, 44.5)
 FIX_TOP = BANK_TOP + 2.0 + FIX
-
-
 TANK_STRAP = (STRAP[0], FIX_TOP, STRAP[1], TOP)
 
 
+# a straight strap's resistance from its drawn box, current along y
 def strap_ohms(box=TANK_STRAP, metal="met5"):
-    """A straight strap's resistance from its drawn box, current along y: sheet resistance times squares."""
     x0, y0, x1, y1 = box
     if metal not in SHEET or not x1 > x0 or not y1 > y0:
         raise ValueError(f"{box} on {metal} is no strap")
     return SHEET[metal] * (y1 - y0) / (x1 - x0)
 
 
-def straps(s):
+def straps(s, vdd):
     for half, net in halves(s):
         # the via4 array stays off the capacitor, whose via3 array Magic would cut where the two overlap
         half.rect("met4", FIX_INNER + 0.2, FIX_TOP - 0.2, FIX_INNER + FIX - 0.2, FIX_TOP + 5.0)
@@ -913,7 +881,7 @@ def straps(s):
         pin = half.rect("met5", STRAP[0], TOP - 2.0, STRAP[1], TOP)
         s.label("met5", net["T"], half.sign * (STRAP[0] + STRAP[1]) / 2, TOP - 1.0, pin=(half.sign * pin[0], pin[1], half.sign * pin[2], pin[3]))
     # the centre tap's pin, down to the row's VDD track
-    y = AMP_VDD_TOP
+    y = vdd
     s.rect("met4", 0.2, y - 0.8, 1.8, y + 0.8)
     s.cuts("via4", 0.8, 0.8, 0.6, y - 0.4, 1.4, y + 0.4)
     s.rect("met5", -1.0, y - 0.8, 7.0, TOP)
@@ -937,9 +905,7 @@ def main():
     row, _, plates = pair(s)
     tail(s, plates)
     row, _ = amp(s)
-    global AMP_VDD_TOP
-    AMP_VDD_TOP = row.track["VDD", "above"]
-    straps(s)
+    straps(s, row.track["VDD", "above"])
     support(s)
     path = Path(__file__).resolve().parent.parent / "build" / "layout" / "osc_core.gds"
     s.write(path)
