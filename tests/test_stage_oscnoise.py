@@ -163,7 +163,7 @@ def test_groups_of_the_schematic_core():
     assert sorted(name for name, group in groups.items() if group == "pair") == ["xmpairn", "xmpairp"]
     assert {groups[name] for name in ("xmtail", "xmtailvar", "xmsteer", "xrtailf")} == {"tail"}
     assert {groups[name] for name in ("xrvarp0", "xrvarn2", "xrvarpt", "xrtcp3")} == {"varactor_bias"}
-    assert {groups[name] for name in ("xmswitch0", "xmswitch3", "xrpullp1", "xroffp")} == {"switches"}
+    assert {groups[name] for name in ("xmswitch0", "xmswitch3_0", "xrpullp1", "xroffp")} == {"switches"}
     assert {groups[name] for name in ("xmcmpa", "xmpeaksink", "xmdetp", "xminvn")} == {"other_core"}
     inner = oscnoise.inner_nets(ports, devices)
     assert "tail" in inner and "tp" not in inner and "vss" not in inner
