@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt_27C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout layout-png lint deps lock test logic loop loop-whole creep-probe osc model monitor drift drift-vmid start bias point-accuracy signoff plots noise-plot clean bank-steps
+.PHONY: all build layout layout-png extracted lint deps lock test logic loop loop-whole creep-probe osc model monitor drift drift-vmid start bias point-accuracy signoff plots noise-plot clean bank-steps
 
 all: build
 
@@ -21,7 +21,7 @@ lint:
 	yosys -q -e '.' -l build/lint_yosys.log -p "read_slang -Wextra -Wconversion -Werror $(wildcard rtl/*.sv) --top giatank_logic; proc; check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$sr" \
 		|| { grep -i -A4 "error\|warning" build/lint_yosys.log; exit 1; }
 
-build: lint layout
+build: lint layout extracted
 	@command -v ngspice >/dev/null || { echo "ngspice not found"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff not found"; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "sky130A not found under PDK_ROOT"; exit 1; }
@@ -33,6 +33,12 @@ test:
 # the oscillator core's drawing, build/layout/osc_core.gds; it prints the tank straps' resistance that spice/coil.sp carries
 layout:
 	$(PYTHON_EXE) layout/osc_core.py
+
+# the drawn core as Magic extracts it, then with its parallel fingers merged (the netlist that the
+# benches simulate; Magic writes every finger as its own device, about three times the CPU)
+extracted: layout
+	signoff extract layout/extract.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/osc_core.spice build/extracted/osc_core_merged.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/osc_core.gds doc/osc_core_layout.png
@@ -81,7 +87,7 @@ start:
 	signoff sim signoff/osc_core.toml start --corner $(CORNER)
 
 # each code's frequency step and added capacitance; the extracted core with
-# CORE=build/extracted/osc_core.spice (from signoff extract signoff/osc_core.toml)
+# CORE=build/extracted/osc_core_merged.spice (from make extracted)
 bank-steps:
 	$(PYTHON) benches/bank_steps.py --corner $(CORNER) $(if $(CORE),--core $(CORE))
 
