@@ -76,7 +76,7 @@ class Sheet:
 
 class Mos:
 
-    def __init__(self, sheet, x0, y0, width, length, columns, gates, sides, kind="n"):
+    def __init__(self, sheet, x0, y0, width, length, columns, gates, sides, kind="n", spans=None):
         self.sheet, self.width, self.length = sheet, width, length
         self.columns, self.gates = columns, gates
         self.pitch = snap(length + 0.29)
@@ -89,12 +89,13 @@ class Mos:
         s.rect("diff", x0, y0, self.x1, self.y1)
         s.rect("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
 
-        # source and drain columns
-        for x in self.x:
+        # source and drain columns; spans can stop a net's met1 short of the full finger, li going on alone
+        for x, net in zip(self.x, columns):
+            low, high = (spans or {}).get(net, (0.0, width))
             s.rect("li", x - 0.085, y0 + 0.06 - 0.08, x + 0.085, self.y1 - 0.06 + 0.08)
             s.cuts("licon", 0.17, 0.17, x - 0.085, y0 + 0.06, x + 0.085, self.y1 - 0.06)
-            s.rect("met1", x - 0.13, y0, x + 0.13, self.y1)
-            s.cuts("mcon", 0.17, 0.19, x - 0.085, y0 + 0.06, x + 0.085, self.y1 - 0.06)
+            s.rect("met1", x - 0.13, y0 + low, x + 0.13, y0 + high)
+            s.cuts("mcon", 0.17, 0.19, x - 0.085, y0 + low + 0.06, x + 0.085, y0 + high - 0.06)
 
         # gates and their bars
         self.bar = {}
@@ -259,26 +260,30 @@ def halves(sheet):
 
 # floorplan, in um; the TN half is drawn at positive x and mirrored for TP
 
-UNIT = (7.0, 6.765)
-UNIT_PITCH = 7.7
+UNIT = (7.0, 7.17)
+UNIT_PITCH = 8.1
 BIT_GAP = 2.0
 BANK_INNER = 5.8
 CAP_INNER = 15.0
 SPINE = (13.2, 14.6)
 TRACK_FLOOR = -12.0
-BAND_X = {3: -1.2, 2: -0.4, 1: 0.4, 0: 1.2}
+BAND_X = {0: -0.96, 2: -0.32, 3: 0.32, 1: 0.96}
+BAND_HALF = 0.17
 BANK_TOP = 124.7
+SWITCH_FINGER = 4.25
+SWITCH_CUT = 1.0
 
 
+# the top bit's track innermost, so that every track passes the bits below it
 def bank_track(bit):
-    return 2.2 + 0.8 * bit
+    return 2.2 + 0.8 * (3 - bit)
 
 
-# (bit, unit, capm bottom), bit 3 lowest
+# (bit, unit, capm bottom), bit 0 lowest, so that the small bits' tracks stay short
 def bank_rows():
     rows, height = [], sum(2 ** bit * UNIT_PITCH - (UNIT_PITCH - UNIT[1]) + BIT_GAP for bit in range(4)) - BIT_GAP
     y = BANK_TOP - height
-    for bit in (3, 2, 1, 0):
+    for bit in (0, 1, 2, 3):
         for unit in range(2 ** bit):
             rows.append((bit, unit, snap(y + unit * UNIT_PITCH)))
         y += 2 ** bit * UNIT_PITCH - (UNIT_PITCH - UNIT[1]) + BIT_GAP
@@ -288,19 +293,24 @@ def bank_rows():
 def bank(s):
     rows = bank_rows()
     for bit, unit, y in rows:
-        # unit switch on the axis, bankp columns outermost
+        # unit switch on the axis, bankp columns outermost. The two nets' met1 overlap only in the middle
+        # of the fingers and each bus lies beyond the other net's met1, because the coupling between
+        # bankp and bankn inside the switch costs tuning range; the li alone carries the last um.
         y0 = y + 1.135
-        switch = Mos(s, -1.905, y0, 4.0, 0.15, ["bankp", "bankn"] * 4 + ["bankp"], ["BAND"] * 8, ["top"] * 8)
-        switch.bus("bankp", y0 + 2.45, y0 + 3.65, -5.65, 1.905)
-        switch.bus("bankn", y0 + 0.35, y0 + 1.55, -1.905, 5.65)
-        for sign, bottom in ((-1, y0 + 2.45), (1, y0 + 0.35)):
-            Mirror(s, sign).cuts("via2", 0.2, 0.2, 4.95, bottom + 0.085, 5.55, bottom + 1.2 - 0.085)
+        spans = {"bankp": (SWITCH_CUT, SWITCH_FINGER), "bankn": (0.0, SWITCH_FINGER - SWITCH_CUT)}
+        switch = Mos(s, -1.905, y0, SWITCH_FINGER, 0.15, ["bankp", "bankn"] * 4 + ["bankp"], ["BAND"] * 8, ["top"] * 8,
+                     spans=spans)
+        buses = {"bankp": (y0 + SWITCH_FINGER - 0.9, -5.65, 1.905), "bankn": (y0, -1.905, 5.65)}
+        for net, (bottom, left, right) in buses.items():
+            switch.bus(net, bottom, bottom + 0.9, left, right)
+        for sign, bottom in ((-1, buses["bankp"][0]), (1, buses["bankn"][0])):
+            Mirror(s, sign).cuts("via2", 0.2, 0.2, 4.95, bottom + 0.085, 5.55, bottom + 0.9 - 0.085)
         x = BAND_X[bit]
         bar = switch.bar["top"]
         s.rect("met2", x - 0.185, bar[1] - 0.04, x + 0.185, bar[3] + 0.04)
         s.cuts("via", 0.15, 0.17, x - 0.075, bar[1], x + 0.075, bar[3])
         s.cuts("via2", 0.2, 0.2, x - 0.1, bar[1] - 0.04, x + 0.1, bar[3] + 0.04)
-        ring(s, -2.405, y0 - 0.5, 2.405, y0 + 4.0 + 0.99)
+        ring(s, -2.405, y0 - 0.5, 2.405, y0 + SWITCH_FINGER + 0.99)
 
         # one unit capacitor a side, its top plate out to the spine
         for half, net in halves(s):
@@ -314,12 +324,12 @@ def bank(s):
             half.rect("met3", inner, min(ys) - 0.2, BANK_INNER + UNIT[0] + 0.2, max(ys) + UNIT[1] + 0.2)
             half.rect("met3", inner, TRACK_FLOOR, inner + 0.4, min(ys))
             half.label("met3", f"bank{net['x']}{bit}", inner + 0.2, min(ys) - 1.0)
-        top = max(ys) + 1.135 + 4.0 + 0.37 + 0.29 + 0.04
-        s.rect("met3", BAND_X[bit] - 0.2, TRACK_FLOOR, BAND_X[bit] + 0.2, top)
+        top = max(ys) + 1.135 + SWITCH_FINGER + 0.37 + 0.29 + 0.04
+        s.rect("met3", BAND_X[bit] - BAND_HALF, TRACK_FLOOR, BAND_X[bit] + BAND_HALF, top)
 
     # the switches' rings joined down both sides
     low = min(y for _, _, y in rows) + 1.135 - 0.91
-    high = max(y for _, _, y in rows) + 1.135 + 4.99 + 0.41
+    high = max(y for _, _, y in rows) + 1.135 + SWITCH_FINGER + 0.99 + 0.41
     for sign in (-1, 1):
         s.rect("met1", sign * 2.405, TRACK_FLOOR, sign * 2.815, high)
     return rows
@@ -413,10 +423,10 @@ class Row:
 CHANNEL = {"VSS": 51.6, "VCTRL": 52.4, "VB_VAR0": 53.2, "VB_VAR1": 54.0, "VB_VAR2": 54.8, "VB_TEMP": 55.6}
 LEFT_ONLY = {"VDD": 56.4, "enable_n": 57.2}
 SECTIONS = [  # name, capm bottom, side, finger width, fingers, channel net, bias feed
-    ("var{x}2", 0.0, 21.2, 6.25, 8, "VCTRL", "VB_VAR2"),
+    ("var{x}2", 0.0, 21.2, 7.375, 8, "VCTRL", "VB_VAR2"),
     ("var{x}t", 23.2, 28.3, 8.6, 10, "VB_TEMP", "VB_VAR2"),
-    ("var{x}1", 53.5, 34.6, 0.75, 8, "VCTRL", "VB_VAR1"),
-    ("var{x}0", 90.1, 34.6, 4.5, 8, "VCTRL", "VB_VAR0"),
+    ("var{x}1", 53.5, 34.6, 0.885, 8, "VCTRL", "VB_VAR1"),
+    ("var{x}0", 90.1, 34.6, 5.31, 8, "VCTRL", "VB_VAR0"),
 ]
 
 
@@ -489,7 +499,7 @@ def sections(s):
 # cross-coupled pair, fixed capacitors and the tail
 
 PAIR_Y = 127.7
-FIX = 17.55
+FIX = 15.8
 FIX_INNER = 27.6
 TAIL_Y = 136.0
 DETECT = (148.75, 149.45)
@@ -721,6 +731,8 @@ CENTRE_Y = -124.4
 BUS_Y = -126.0
 BUS = {"VSS": -124.6, "VCTRL": -125.3, "VB_VAR0": -125.9, "VB_VAR1": -126.5, "VB_VAR2": -127.1, "VB_TEMP": -127.7}
 PULL_X = 5.4
+TC_CAP = 5.17
+TC_VARACTOR = 3.58
 
 
 # (bit, capm bottom, width), bit 3 on top
@@ -728,26 +740,29 @@ def tc_rows():
     rows, y = [], TC_TOP
     for bit in (3, 2, 1, 0):
         y -= 6.5
-        rows.append((bit, snap(y), 4.875 * 2 ** bit))
+        rows.append((bit, snap(y), TC_CAP * 2 ** bit))
         y -= 2.0
     return rows
 
 
 def support(s):
-    centre_below = (["VSS", "bank_off", "bank_off_p"] + [f"bank{x}{bit}" for x in "pn" for bit in range(4)]
-                    + [f"pull{x}{bit}" for x in "pn" for bit in range(4)] + [f"band_n{bit}" for bit in range(4)] + ["VDD"])
+    # the bank tracks kept together and a slot apart from the DC nets, which would load them when off, and
+    # from the other side's group; VDD, a track of the pfets' row alone, takes that slot's level
+    centre_below = (["VSS", "bank_off", "bank_off_p"] + [f"pull{x}{bit}" for x in "pn" for bit in range(4)]
+                    + [f"band_n{bit}" for bit in range(4)] + [None] + [f"bankp{bit}" for bit in range(4)] + ["VDD"]
+                    + [f"bankn{bit}" for bit in (3, 2, 1, 0)])
     centre_above = [f"BAND{bit}" for bit in range(4)] + [f"band_n{bit}" for bit in range(4)] + ["enable_n"]
     for half, net in halves(s):
         x = net["x"]
         drops = {}
         for bit, y, width in tc_rows():
-            # bottom plate on the bank's own track; the track then goes on down on met2
+            # the tracks pass the capacitors on met2, each bottom plate reached over the others on a met3 strap
             mim(half, BANK_INNER, y, width, 6.5, stripes=1)
             track = bank_track(bit)
-            half.rect("met3", track - 0.2, y - 0.2, BANK_INNER, y + 6.7)
-            half.rect("met3", track - 0.2, y + 6.5, track + 0.2, TRACK_FLOOR)
-            half.cuts("via2", 0.2, 0.2, track - 0.1, y + 0.1, track + 0.1, y + 0.3)
-            half.rect("met2", track - 0.15, SUPPORT_Y + 40.75, track + 0.15, y + 0.4)
+            half.rect("met2", track - 0.15, SUPPORT_Y + 40.75, track + 0.15, TRACK_FLOOR + 0.4)
+            half.cuts("via2", 0.2, 0.2, track - 0.1, TRACK_FLOOR + 0.1, track + 0.1, TRACK_FLOOR + 0.3)
+            half.rect("met3", track - 0.2, y + 2.75, BANK_INNER, y + 3.75)
+            half.cuts("via2", 0.2, 0.2, track - 0.1, y + 3.15, track + 0.1, y + 3.35)
             stack(half, track, SUPPORT_Y + 41.0, "met2", "met3")
             # top plate out to a stack beyond the capacitor's far end
             far = BANK_INNER + width + 1.8
@@ -758,16 +773,17 @@ def support(s):
             half.label("met4", f"tcomp{x}{bit}", far, y + 3.25)
 
         # feeds to VB_TEMP, pulls ahead of the switch, and the bank share of the drift varactors
-        varactors = [("mos", f"tcomp{x}{bit}", net["T"], f"tcomp{x}{bit}", 3.375 * (2 ** bit if bit < 2 else 2), 0.5, max(1, 2 ** bit // 2)) for bit in range(4)]
+        varactors = [("mos", f"tcomp{x}{bit}", net["T"], f"tcomp{x}{bit}", TC_VARACTOR * (2 ** bit if bit < 2 else 2), 0.5, max(1, 2 ** bit // 2)) for bit in range(4)]
         elements = (varactors + [("series", f"tcomp{x}{bit}", "VB_TEMP", 0.35, 25.0, 4) for bit in range(4)]
                     + [("series", f"bank{x}{bit}", f"pull{x}{bit}", 0.35, 27.5, 2) for bit in range(4)])
-        below = [f"tcomp{x}{bit}" for bit in range(4)] + [f"bank{x}{bit}" for bit in range(4)] + [f"pull{x}{bit}" for bit in range(4)] + ["VB_TEMP"]
+        # each bank track between drift nodes, which follow the bank nodes, rather than beside another bit
+        below = [name for bit in range(4) for name in (f"tcomp{x}{bit}", f"bank{x}{bit}")] + [f"pull{x}{bit}" for bit in range(4)] + ["VB_TEMP"]
         # the varactors come first, so that their gates' track stays short under the spine's drop
         row = Row(half, 2.9, SUPPORT_Y, elements, below, [net["T"]], gap=0.9, reach={net["T"]: (3.1, SPINE[1] + 0.4)})
         for bit in range(4):
             y = row.out(f"bank{x}{bit}", "below", bank_track(bit) - 0.2)
             track_via(half, bank_track(bit), y)
-            y = row.track[f"tcomp{x}{bit}", "below"]
+            y = row.out(f"tcomp{x}{bit}", "below", drops[bit] + 0.2)
             track_via(half, drops[bit], y)
             y = row.out(f"pull{x}{bit}", "below", PULL_X + 0.8 * bit - 0.2)
             track_via(half, PULL_X + 0.8 * bit, y)
@@ -809,14 +825,14 @@ def support(s):
                 track_via(half, x, centre.track[name, "below"])
     for bit in range(4):
         track_via(s, BAND_X[bit], centre.track[f"BAND{bit}", "above"])
-        s.rect("met3", BAND_X[bit] - 0.2, BUS_Y - 3.6, BAND_X[bit] + 0.2, TRACK_FLOOR)
+        s.rect("met3", BAND_X[bit] - BAND_HALF, BUS_Y - 3.6, BAND_X[bit] + BAND_HALF, TRACK_FLOOR)
     for sign in (-1, 1):
         Mirror(s, sign).rect("met1", 2.405, centre.outer[3] - 0.41, 2.815, TRACK_FLOOR)
 
     # the inverters' pfets and the divider's switch in a well left of the row, on the same track levels
     tallest = centre.track["BAND0", "above"] - centre.base - 1.0
     elements = [("mos", f"band_n{bit}", f"BAND{bit}", "VDD", 0.42, 0.15, 1) for bit in range(4)] + [("mos", "bank_off_p", "enable_n", "VDD", 2.0, 0.15, 1)]
-    pfets = Row(s, -35.0, CENTRE_Y, elements, [net if net in ("VDD", "bank_off_p") or net.startswith("band_n") else None for net in centre_below],
+    pfets = Row(s, -35.0, CENTRE_Y, elements, [net if net and (net in ("VDD", "bank_off_p") or net.startswith("band_n")) else None for net in centre_below],
                 [net if net.startswith("BAND") or net == "enable_n" else None for net in centre_above], kind="p", tallest=tallest)
     pfets.tie("VDD", "below", "left")
     for net in ["bank_off_p"] + [f"band_n{bit}" for bit in range(4)]:
@@ -877,7 +893,8 @@ def straps(s, vdd):
         # the via4 array stays off the capacitor, whose via3 array Magic would cut where the two overlap
         half.rect("met4", FIX_INNER + 0.2, FIX_TOP - 0.2, FIX_INNER + FIX - 0.2, FIX_TOP + 5.0)
         half.rect("met5", *TANK_STRAP)
-        half.cuts("via4", 0.8, 0.8, STRAP[0] + 0.31, FIX_TOP + 0.31, STRAP[1] - 0.31, FIX_TOP + 5.0 - 0.19)
+        half.cuts("via4", 0.8, 0.8, STRAP[0] + 0.31, FIX_TOP + 0.31, min(STRAP[1] - 0.31, FIX_INNER + FIX - 0.39),
+                  FIX_TOP + 5.0 - 0.19)
         pin = half.rect("met5", STRAP[0], TOP - 2.0, STRAP[1], TOP)
         s.label("met5", net["T"], half.sign * (STRAP[0] + STRAP[1]) / 2, TOP - 1.0, pin=(half.sign * pin[0], pin[1], half.sign * pin[2], pin[3]))
     # the centre tap's pin, down to the row's VDD track

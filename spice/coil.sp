@@ -10,8 +10,8 @@ rn xn CT coil_metal 1.371
 .model coil_metal r (tc1=0.0039 tc2=0 tnom=27)
 
 * the drawn core's tank straps
-rstrapp TP tp_coil coil_metal 0.0658
-rstrapn TN tn_coil coil_metal 0.0658
+rstrapp TP tp_coil coil_metal 0.0689
+rstrapn TN tn_coil coil_metal 0.0689
 
 * interwinding and substrate capacitance
 cw tp_coil tn_coil 8f

@@ -35,22 +35,22 @@ xminvn enable_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as
 
 * varactor sections on staggered gate-bias taps
 xcvarp0 TP varp0 sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 $ 2.4 pf coupling, most of the step reaches the tank
-xmvarp0 VCTRL varp0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ outer section heavier, flat kvco
+xmvarp0 VCTRL varp0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=42.48 l=0.5 nf=8 ad=6.1596 as=7.6995 pd=44.8 ps=56 $ outer section heavier, flat kvco
 xrvarp0 varp0 VB_VAR0 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
 xcvarn0 TN varn0 sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 $ 2.4 pf coupling, most of the step reaches the tank
-xmvarn0 VCTRL varn0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ outer section heavier, flat kvco
+xmvarn0 VCTRL varn0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=42.48 l=0.5 nf=8 ad=6.1596 as=7.6995 pd=44.8 ps=56 $ outer section heavier, flat kvco
 xrvarn0 varn0 VB_VAR0 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
 xcvarp1 TP varp1 sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 $ 2.4 pf coupling, most of the step reaches the tank
-xmvarp1 VCTRL varp1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=8 ad=0.87 as=1.0875 pd=8.32 ps=10.4 $ light middle section fills the dip between the outer two
+xmvarp1 VCTRL varp1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=7.08 l=0.5 nf=8 ad=1.0266 as=1.28325 pd=9.4 ps=11.75 $ light middle section fills the dip between the outer two
 xrvarp1 varp1 VB_VAR1 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
 xcvarn1 TN varn1 sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 $ 2.4 pf coupling, most of the step reaches the tank
-xmvarn1 VCTRL varn1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=8 ad=0.87 as=1.0875 pd=8.32 ps=10.4 $ light middle section fills the dip between the outer two
+xmvarn1 VCTRL varn1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=7.08 l=0.5 nf=8 ad=1.0266 as=1.28325 pd=9.4 ps=11.75 $ light middle section fills the dip between the outer two
 xrvarn1 varn1 VB_VAR1 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
 xcvarp2 TP varp2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ 900 ff coupling, less swing on the gate
-xmvarp2 VCTRL varp2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=8 ad=7.25 as=9.0625 pd=52.32 ps=65.4 $ outer section heavier, flat kvco
+xmvarp2 VCTRL varp2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=59 l=0.5 nf=8 ad=8.555 as=10.69375 pd=61.32 ps=76.65 $ outer section heavier, flat kvco
 xrvarp2 varp2 VB_VAR2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
 xcvarn2 TN varn2 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ 900 ff coupling, less swing on the gate
-xmvarn2 VCTRL varn2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=8 ad=7.25 as=9.0625 pd=52.32 ps=65.4 $ outer section heavier, flat kvco
+xmvarn2 VCTRL varn2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=59 l=0.5 nf=8 ad=8.555 as=10.69375 pd=61.32 ps=76.65 $ outer section heavier, flat kvco
 xrvarn2 varn2 VB_VAR2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.8 $ bias feed, light tank load
 
 * temperature varactor: its channel rides on VB_TEMP, which rises with temperature, so it
@@ -70,9 +70,9 @@ xmoffsw bank_off_p enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0
 xcoff bank_off VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pf, holds the bias against the nodes' ripple
 
 * binary bank, code k adds capacitance, bit k is 2^k units of one capacitor and one switch
-xcbankp0 TP bankp0 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankn0 TN bankn0 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xmswitch0 bankp0 BAND0 bankn0 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
+xcbankp0 TP bankp0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankn0 TN bankn0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xmswitch0 bankp0 BAND0 bankn0 VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=6.1625 as=4.93 pd=45.4 ps=36.32 $ unit switch, q near 60
 xmbinvp0 band_n0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmbinvn0 band_n0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmdownp0 bankp0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
@@ -81,18 +81,18 @@ xmupp0 pullp0 band_n0 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.
 xmdownn0 bankn0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
 xrpulln0 bankn0 pulln0 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead of the switch, so the switch sees little swing and does not rectify
 xmupn0 pulln0 band_n0 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
-xmtcp0 tcompp0 TP tcompp0 VSS sky130_fd_pr__nfet_01v8 w=3.375 l=0.5 nf=1 ad=0.9788 as=0.9788 pd=7.185 ps=7.185 $ bank share of the drift, on with its bit
-xctcp0 tcompp0 bankp0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=4.875 $ four times the varactor
+xmtcp0 tcompp0 TP tcompp0 VSS sky130_fd_pr__nfet_01v8 w=3.58 l=0.5 nf=1 ad=1.0382 as=1.0382 pd=7.74 ps=7.74 $ bank share of the drift, on with its bit
+xctcp0 tcompp0 bankp0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=5.17 $ four times the varactor
 xrtcp0 tcompp0 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xmtcn0 tcompn0 TN tcompn0 VSS sky130_fd_pr__nfet_01v8 w=3.375 l=0.5 nf=1 ad=0.9788 as=0.9788 pd=7.185 ps=7.185 $ bank share of the drift, on with its bit
-xctcn0 tcompn0 bankn0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=4.875 $ four times the varactor
+xmtcn0 tcompn0 TN tcompn0 VSS sky130_fd_pr__nfet_01v8 w=3.58 l=0.5 nf=1 ad=1.0382 as=1.0382 pd=7.74 ps=7.74 $ bank share of the drift, on with its bit
+xctcn0 tcompn0 bankn0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=5.17 $ four times the varactor
 xrtcn0 tcompn0 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xcbankp1_0 TP bankp1 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankp1_1 TP bankp1 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankn1_0 TN bankn1 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankn1_1 TN bankn1 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xmswitch1_0 bankp1 BAND1 bankn1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
-xmswitch1_1 bankp1 BAND1 bankn1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
+xcbankp1_0 TP bankp1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankp1_1 TP bankp1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankn1_0 TN bankn1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankn1_1 TN bankn1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xmswitch1_0 bankp1 BAND1 bankn1 VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=6.1625 as=4.93 pd=45.4 ps=36.32 $ unit switch, q near 60
+xmswitch1_1 bankp1 BAND1 bankn1 VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=6.1625 as=4.93 pd=45.4 ps=36.32 $ unit switch, q near 60
 xmbinvp1 band_n1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmbinvn1 band_n1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmdownp1 bankp1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
@@ -101,24 +101,24 @@ xmupp1 pullp1 band_n1 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.
 xmdownn1 bankn1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
 xrpulln1 bankn1 pulln1 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead of the switch, so the switch sees little swing and does not rectify
 xmupn1 pulln1 band_n1 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
-xmtcp1 tcompp1 TP tcompp1 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=0.5 nf=1 ad=1.958 as=1.958 pd=14.08 ps=14.08 $ bank share of the drift, on with its bit
-xctcp1 tcompp1 bankp1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=9.75 $ four times the varactor
+xmtcp1 tcompp1 TP tcompp1 VSS sky130_fd_pr__nfet_01v8 w=7.16 l=0.5 nf=1 ad=2.0764 as=2.0764 pd=14.9 ps=14.9 $ bank share of the drift, on with its bit
+xctcp1 tcompp1 bankp1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=10.34 $ four times the varactor
 xrtcp1 tcompp1 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xmtcn1 tcompn1 TN tcompn1 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=0.5 nf=1 ad=1.958 as=1.958 pd=14.08 ps=14.08 $ bank share of the drift, on with its bit
-xctcn1 tcompn1 bankn1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=9.75 $ four times the varactor
+xmtcn1 tcompn1 TN tcompn1 VSS sky130_fd_pr__nfet_01v8 w=7.16 l=0.5 nf=1 ad=2.0764 as=2.0764 pd=14.9 ps=14.9 $ bank share of the drift, on with its bit
+xctcn1 tcompn1 bankn1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=10.34 $ four times the varactor
 xrtcn1 tcompn1 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xcbankp2_0 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankp2_1 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankp2_2 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankp2_3 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankn2_0 TN bankn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankn2_1 TN bankn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankn2_2 TN bankn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankn2_3 TN bankn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xmswitch2_0 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
-xmswitch2_1 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
-xmswitch2_2 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
-xmswitch2_3 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
+xcbankp2_0 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankp2_1 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankp2_2 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankp2_3 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankn2_0 TN bankn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankn2_1 TN bankn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankn2_2 TN bankn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankn2_3 TN bankn2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xmswitch2_0 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=6.1625 as=4.93 pd=45.4 ps=36.32 $ unit switch, q near 60
+xmswitch2_1 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=6.1625 as=4.93 pd=45.4 ps=36.32 $ unit switch, q near 60
+xmswitch2_2 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=6.1625 as=4.93 pd=45.4 ps=36.32 $ unit switch, q near 60
+xmswitch2_3 bankp2 BAND2 bankn2 VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=6.1625 as=4.93 pd=45.4 ps=36.32 $ unit switch, q near 60
 xmbinvp2 band_n2 BAND2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmbinvn2 band_n2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmdownp2 bankp2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
@@ -127,36 +127,36 @@ xmupp2 pullp2 band_n2 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.
 xmdownn2 bankn2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
 xrpulln2 bankn2 pulln2 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead of the switch, so the switch sees little swing and does not rectify
 xmupn2 pulln2 band_n2 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
-xmtcp2 tcompp2 TP tcompp2 VSS sky130_fd_pr__nfet_01v8 w=13.5 l=0.5 nf=2 ad=1.958 as=3.915 pd=14.08 ps=28.16 $ bank share of the drift, on with its bit
-xctcp2 tcompp2 bankp2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=19.5 $ four times the varactor
+xmtcp2 tcompp2 TP tcompp2 VSS sky130_fd_pr__nfet_01v8 w=14.32 l=0.5 nf=2 ad=2.0764 as=4.1528 pd=14.9 ps=29.8 $ bank share of the drift, on with its bit
+xctcp2 tcompp2 bankp2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=20.68 $ four times the varactor
 xrtcp2 tcompp2 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xmtcn2 tcompn2 TN tcompn2 VSS sky130_fd_pr__nfet_01v8 w=13.5 l=0.5 nf=2 ad=1.958 as=3.915 pd=14.08 ps=28.16 $ bank share of the drift, on with its bit
-xctcn2 tcompn2 bankn2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=19.5 $ four times the varactor
+xmtcn2 tcompn2 TN tcompn2 VSS sky130_fd_pr__nfet_01v8 w=14.32 l=0.5 nf=2 ad=2.0764 as=4.1528 pd=14.9 ps=29.8 $ bank share of the drift, on with its bit
+xctcn2 tcompn2 bankn2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=20.68 $ four times the varactor
 xrtcn2 tcompn2 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xcbankp3_0 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankp3_1 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankp3_2 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankp3_3 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankp3_4 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankp3_5 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankp3_6 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankp3_7 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankn3_0 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankn3_1 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankn3_2 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankn3_3 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankn3_4 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankn3_5 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankn3_6 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xcbankn3_7 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=6.765 $ one unit
-xmswitch3_0 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
-xmswitch3_1 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
-xmswitch3_2 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
-xmswitch3_3 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
-xmswitch3_4 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
-xmswitch3_5 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
-xmswitch3_6 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
-xmswitch3_7 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=4.64 pd=42.9 ps=34.32 $ unit switch, q near 60
+xcbankp3_0 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankp3_1 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankp3_2 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankp3_3 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankp3_4 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankp3_5 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankp3_6 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankp3_7 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankn3_0 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankn3_1 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankn3_2 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankn3_3 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankn3_4 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankn3_5 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankn3_6 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xcbankn3_7 TN bankn3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
+xmswitch3_0 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=6.1625 as=4.93 pd=45.4 ps=36.32 $ unit switch, q near 60
+xmswitch3_1 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=6.1625 as=4.93 pd=45.4 ps=36.32 $ unit switch, q near 60
+xmswitch3_2 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=6.1625 as=4.93 pd=45.4 ps=36.32 $ unit switch, q near 60
+xmswitch3_3 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=6.1625 as=4.93 pd=45.4 ps=36.32 $ unit switch, q near 60
+xmswitch3_4 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=6.1625 as=4.93 pd=45.4 ps=36.32 $ unit switch, q near 60
+xmswitch3_5 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=6.1625 as=4.93 pd=45.4 ps=36.32 $ unit switch, q near 60
+xmswitch3_6 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=6.1625 as=4.93 pd=45.4 ps=36.32 $ unit switch, q near 60
+xmswitch3_7 bankp3 BAND3 bankn3 VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=6.1625 as=4.93 pd=45.4 ps=36.32 $ unit switch, q near 60
 xmbinvp3 band_n3 BAND3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmbinvn3 band_n3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 xmdownp3 bankp3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
@@ -165,14 +165,14 @@ xmupp3 pullp3 band_n3 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.
 xmdownn3 bankn3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets on-state dc
 xrpulln3 bankn3 pulln3 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead of the switch, so the switch sees little swing and does not rectify
 xmupn3 pulln3 band_n3 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
-xmtcp3 tcompp3 TP tcompp3 VSS sky130_fd_pr__nfet_01v8 w=27 l=0.5 nf=4 ad=3.915 as=5.873 pd=28.16 ps=42.24 $ bank share of the drift, on with its bit
-xctcp3 tcompp3 bankp3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=39 $ four times the varactor
+xmtcp3 tcompp3 TP tcompp3 VSS sky130_fd_pr__nfet_01v8 w=28.64 l=0.5 nf=4 ad=4.1528 as=6.2292 pd=29.8 ps=44.7 $ bank share of the drift, on with its bit
+xctcp3 tcompp3 bankp3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=41.36 $ four times the varactor
 xrtcp3 tcompp3 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
-xmtcn3 tcompn3 TN tcompn3 VSS sky130_fd_pr__nfet_01v8 w=27 l=0.5 nf=4 ad=3.915 as=5.873 pd=28.16 ps=42.24 $ bank share of the drift, on with its bit
-xctcn3 tcompn3 bankn3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=39 $ four times the varactor
+xmtcn3 tcompn3 TN tcompn3 VSS sky130_fd_pr__nfet_01v8 w=28.64 l=0.5 nf=4 ad=4.1528 as=6.2292 pd=29.8 ps=44.7 $ bank share of the drift, on with its bit
+xctcn3 tcompn3 bankn3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=41.36 $ four times the varactor
 xrtcn3 tcompn3 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 
 * fixed tank capacitance, two halves with plates swapped
-xcfixa TP TN sky130_fd_pr__cap_mim_m3_1 w=17.55 l=17.55 $ sets the top band
-xcfixb TN TP sky130_fd_pr__cap_mim_m3_1 w=17.55 l=17.55 $ sets the top band
+xcfixa TP TN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ sets the top band
+xcfixb TN TP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ sets the top band
 .ends osc_core
