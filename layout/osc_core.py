@@ -89,7 +89,7 @@ class Mos:
         s.rect("diff", x0, y0, self.x1, self.y1)
         s.rect("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
 
-        # source and drain columns; spans can stop a net's met1 short of the full finger, li going on alone
+        # source and drain columns, a net's met1 only over its span of the finger when spans gives one
         for x, net in zip(self.x, columns):
             low, high = (spans or {}).get(net, (0.0, width))
             s.rect("li", x - 0.085, y0 + 0.06 - 0.08, x + 0.085, self.y1 - 0.06 + 0.08)
@@ -293,9 +293,9 @@ def bank_rows():
 def bank(s):
     rows = bank_rows()
     for bit, unit, y in rows:
-        # unit switch on the axis, bankp columns outermost. The two nets' met1 overlap only in the middle
-        # of the fingers and each bus lies beyond the other net's met1, because the coupling between
-        # bankp and bankn inside the switch costs tuning range; the li alone carries the last um.
+        # unit switch on the axis, bankp columns outermost
+        # The coupling between bankp and bankn in an off switch costs tuning range, so each net's met1
+        # stops short of the other net's bus and the li alone carries the last um of the finger.
         y0 = y + 1.135
         spans = {"bankp": (SWITCH_CUT, SWITCH_FINGER), "bankn": (0.0, SWITCH_FINGER - SWITCH_CUT)}
         switch = Mos(s, -1.905, y0, SWITCH_FINGER, 0.15, ["bankp", "bankn"] * 4 + ["bankp"], ["BAND"] * 8, ["top"] * 8,
@@ -638,8 +638,8 @@ def amp(s):
         ("mos", "NBIAS", "EN", "gate_ref", 1.0, 0.15, 1),
         ("mos", "gate_tail", "enable_n", "VSS", 1.0, 0.15, 1),
         ("mos", "enable_n", "EN", "VSS", 0.5, 0.15, 1),
-        ("mos", "peak", "NBIAS", "VSS", 0.42, 0.5, 1),
-        ("mos", "rest", "NBIAS", "VSS", 0.42, 0.5, 1),
+        ("mos", "peak", "NBIAS", "VSS", 1.45, 2.5, 1),
+        ("mos", "rest", "NBIAS", "VSS", 1.45, 2.5, 1),
         ("mos", "cmp_tail", "NBIAS", "VSS", 3.2, 0.5, 2),
         ("mos", "gate_sw", "peak", "cmp_tail", 2.0, 0.5, 1),
         ("mos", "VDD", "rest", "cmp_tail", 2.0, 0.5, 1),
@@ -660,7 +660,7 @@ def amp(s):
             s.cuts("via", 0.15, 0.17, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
     # the enable inverter's pfet in its own well, on the same track levels
-    pfet = Row(s, row.outer[2] + 9.0, AMP_Y, [("mos", "enable_n", "EN", "VDD", 1.0, 0.15, 1)],
+    pfet = Row(s, row.outer[2] + 1.5, AMP_Y, [("mos", "enable_n", "EN", "VDD", 1.0, 0.15, 1)],
                [net if net in ("enable_n", "VDD") else None for net in AMP_BELOW],
                [net if net == "EN" else None for net in AMP_ABOVE], kind="p", tallest=row.track["EN", "above"] - row.base - 1.0)
     for net, side in (("enable_n", "below"), ("VDD", "below"), ("EN", "above")):
@@ -746,8 +746,8 @@ def tc_rows():
 
 
 def support(s):
-    # the bank tracks kept together and a slot apart from the DC nets, which would load them when off, and
-    # from the other side's group; VDD, a track of the pfets' row alone, takes that slot's level
+    # The bank tracks are kept together, a slot away from the DC nets, which would load an off bank node,
+    # and from the other side's group. VDD, a track of the pfets' row alone, takes that slot's level.
     centre_below = (["VSS", "bank_off", "bank_off_p"] + [f"pull{x}{bit}" for x in "pn" for bit in range(4)]
                     + [f"band_n{bit}" for bit in range(4)] + [None] + [f"bankp{bit}" for bit in range(4)] + ["VDD"]
                     + [f"bankn{bit}" for bit in (3, 2, 1, 0)])

@@ -21,9 +21,9 @@ xmdetp VDD TP peak_hold VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0
 xmdetn VDD TN peak_hold VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ peak detector
 xcpeak peak_hold VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 ff hold
 xroffset peak_hold peak VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ offset sets the regulated amplitude
-xmpeaksink peak NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 10 ua
+xmpeaksink peak NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=2.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ about 10 ua, long for low flicker
 xmrep VDD VDD rest VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the detector at rest
-xmrestsink rest NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 10 ua
+xmrestsink rest NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=2.5 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ about 10 ua, long for low flicker
 xmcmpa gate_sw peak cmp_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ comparator pair
 xmcmpb VDD rest cmp_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ comparator pair
 xmcmptail cmp_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=2 ad=0.928 as=1.856 pd=7.04 ps=14.08 $ about 160 ua
