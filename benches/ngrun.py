@@ -20,6 +20,7 @@ COMBINED = KIT / "libs.tech" / "combined"
 STDCELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 LIMITS = ROOT / "signoff" / "giatank.limits.toml"
 
+RESCAP_NAMES = {"nom": "typical"}
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
@@ -55,10 +56,14 @@ def corner_header(name, temp=None):
         lines.append(f".include {cont}/models_{part}.spice")
     lines += [f".include {COMBINED}/corners/{process}.spice",
               f".include {COMBINED}/corners/{process}/specialized_cells.spice"]
-    rescap = COMBINED / "rescap" / f"res_{res}__cap_{cap}.spice"
-    if rescap.exists():
+    # the kit names the nominal res and cap files "typical"; the extracted core's fixed-width
+    # res_high_po models live only there
+    res_name, cap_name = (RESCAP_NAMES.get(value, value) for value in (res, cap))
+    for suffix in ("", "__lin"):
+        rescap = COMBINED / "rescap" / f"res_{res_name}__cap_{cap_name}{suffix}.spice"
+        if not rescap.exists():
+            raise SimulationError(f"{rescap}: no such file in the kit")
         lines.append(f".include {rescap}")
-        lines.append(f".include {COMBINED}/rescap/res_{res}__cap_{cap}__lin.spice")
     lines += [".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"
 
