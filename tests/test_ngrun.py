@@ -64,3 +64,16 @@ def test_report_cpu_prints_one_parsable_line_a_deck(capsys):
     lines = capsys.readouterr().err.splitlines()
     assert lines == ["cpu t125_osc_band00 12.5 s", "cpu t125_fit_pump_lo 80.0 s"]
     assert cpu_table.bench_seconds("\n".join(lines)) == pytest.approx(92.5)
+
+
+def test_nominal_corner_takes_the_kits_typical_res_and_cap_files():
+    header = ngrun.corner_header("tt_27C_1v80")
+    assert "rescap/res_typical__cap_typical.spice" in header
+    assert "rescap/res_typical__cap_typical__lin.spice" in header
+    assert "rescap/res_high__cap_high.spice" in ngrun.corner_header("ss_125C_1v71")
+
+
+def test_a_missing_res_and_cap_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngrun, "COMBINED", tmp_path)
+    with pytest.raises(ngrun.SimulationError, match="no such file"):
+        ngrun.corner_header("tt_27C_1v80")
