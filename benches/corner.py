@@ -496,6 +496,7 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
     say("cnode_lock_pf", cnode * 1e12)
     params = loop_params(osc, div, pump, band, trim, node_f=cnode)
     kvco = pll.kvco_at(params, v_lock)
+    say("kvco_lock_mhz_per_v", kvco / 1e6)
 
     # locked error, charge gain and memory of detector and pump, open loop around the fit
     fit = stage_loop.FitDeck(corner, band, trim, div["rise_p0_s"])
@@ -517,7 +518,7 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
     say("loop_cycles", cycles)
 
     # the settling run with the fitted oscillator, and the model from its start
-    _, settling, state = fit.settle(poly, v_lock, cnode, v_fit, cycles, offset)
+    fit_wave, settling, state = fit.settle(poly, v_lock, cnode, v_fit, cycles, offset)
     fitted_params = fitted_oscillator(params, poly, v_lock)
     fitted = pll.simulate(fitted_params, state["vctrl"], state["zero"], settling[0],
                           settling.size)["error_s"]
@@ -552,11 +553,19 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
     say("first_error_transistor_ps", record["first_error_s"] * 1e12)
     say("transistor_runs", record["runs"])
 
+    # the detector answers the divider's own P0 a little later or sooner than the fitted deck's
+    # edge of the same rise time, which moves the transistors' locked error by that skew
+    dn_loop, up_loop = stage_loop.detector_delays(wave, "p0", corner.vdd)
+    dn_fit, up_fit = stage_loop.detector_delays(fit_wave, "fb", corner.vdd)
+    skew = (dn_loop - dn_fit) - (up_loop - up_fit)
+    say("detector_skew_ps", skew * 1e12)
+
     # the model from the transistor run's own start, its oscillator where the deck's was held
     vctrl, zero = start_state(wave, reference, divider, params.feedback_delay_s)
     held = held_oscillator(params, record["v_start"], record["held_freq_hz"])
-    predicted = pll.simulate(held, vctrl, zero, errors[0], errors.size,
-                             reference_shift_s=shifts)["error_s"]
+    held = with_locked_error(held, offset + skew, v_lock)
+    predicted_run = pll.simulate(held, vctrl, zero, errors[0], errors.size, reference_shift_s=shifts)
+    predicted = predicted_run["error_s"]
     if whole:
         settled = errors[:cycles]
         say("first_error_ps", (settled[0] - np.median(settled[-20:])) * 1e12)
@@ -566,7 +575,7 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
         locked = np.median(settled[-20:])
     else:
         step_transistor = 100 * float(np.max(np.abs(errors - predicted))) / stage_loop.START_ERROR
-        locked = offset
+        locked = offset + skew
     say("step_error_transistor_pct", step_transistor)
     say("step_error_pct", max(step_fit, step_transistor))
 
@@ -584,7 +593,16 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
     trace = {"corner": corner.name, "band": band, "trim": trim, "whole": whole,
              "settling_ps": list(settling * 1e12), "model_ps": list(fitted * 1e12),
              "model_no_memory_ps": list(forgetful * 1e12),
-             "transistor_ps": list(errors * 1e12), "transistor_model_ps": list(predicted * 1e12)}
+             "transistor_ps": list(errors * 1e12), "transistor_model_ps": list(predicted * 1e12),
+             "transistor_model_vctrl": list(predicted_run["vctrl"]),
+             "transistor_model_up_s": list(predicted_run["up_s"]), "transistor_model_dn_s": list(predicted_run["dn_s"]),
+             "transistor_model_feedback_s": list(predicted_run["feedback_s"]),
+             "transistor_model_reference_s": list(predicted_run["reference_s"]),
+             "transistor_model_start": [vctrl, zero, float(errors[0])],
+             "transistor_model_params": {key: (value.tolist() if isinstance(value, np.ndarray) else value)
+                                         for key, value in dataclasses.asdict(held).items()},
+             "transistor_vctrl": [stage_loop.mean_before(wave, edge, names=("vctrl",), span=2e-9, gap=0.0)[0]
+                                  for edge in reference[:errors.size]]}
     (Path(corner.workdir) / "loop_errors.json").write_text(json.dumps(trace))
 
 

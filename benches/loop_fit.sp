@@ -62,12 +62,12 @@ bpreset vctrl 0 i={(v(vctrl) - v_start) / 10 * (time < t_release ? 1 : (time > t
 .option rshunt=1e12
 .options method=trap reltol=1e-4
 .tran 2p {t_stop} 0 200p
-.save v(ref) v(fb) v(vctrl) v(dev) v(lockwin) v(xlpf.zero) i(vpump) i(viunit)
+.save v(ref) v(fb) v(vctrl) v(dev) v(lockwin) v(xlpf.zero) i(vpump) i(viunit) v(up) v(dn)
 
 .control
 run
 rusage all
 set wr_singlescale
-wrdata loop_wave.txt v(ref) v(fb) v(vctrl) v(dev) v(lockwin) v(xlpf.zero) i(vpump) i(viunit)
+wrdata loop_wave.txt v(ref) v(fb) v(vctrl) v(dev) v(lockwin) v(xlpf.zero) i(vpump) i(viunit) v(up) v(dn)
 .endc
 .end

@@ -57,8 +57,8 @@ TEMP_NODE = "vb_temp"
 TEMP_TIE_STOP = 300e-9
 TEMP_TIE_WINDOW = (220e-9, 300e-9)
 TEMP_TIE_STEP = 3e-3
-WAVES = ["ref", "p0", "tp", "tn", "vctrl", "i_vdd", "lockwin", "zero"]
-FIT_WAVES = ["ref", "fb", "vctrl", "dev", "lockwin", "zero", "i_pump", "i_unit"]
+WAVES = ["ref", "p0", "tp", "tn", "vctrl", "i_vdd", "lockwin", "zero", "up", "dn"]
+FIT_WAVES = ["ref", "fb", "vctrl", "dev", "lockwin", "zero", "i_pump", "i_unit", "up", "dn"]
 
 
 def settle_holds(release, prefix="", nodes=SETTLE_NODES, levels=None):
@@ -163,6 +163,27 @@ def step_error_pct(measured, predicted, step, last=20):
     measured = measured[:cycles] - np.median(measured[cycles - last:cycles])
     predicted = predicted[:cycles] - np.median(predicted[cycles - last:cycles])
     return float(100.0 * np.max(np.abs(measured - predicted)) / abs(step))
+
+
+def detector_delays(wave, feedback, vdd, least=3):
+    """Mean delay from each feedback edge to the detector's DN rise and from each reference
+    edge to its UP rise, at half the supply, over the edges whose output rises within half a
+    reference period."""
+    time = wave["time"]
+    delays = []
+    for start_name, output in ((feedback, "dn"), ("ref", "up")):
+        starts = measure.crossings(time, wave[start_name], vdd / 2)
+        rises = measure.crossings(time, wave[output], vdd / 2)
+        found = []
+        for start in starts:
+            later = rises[(rises > start) & (rises < start + 0.5 / FREF)]
+            if later.size:
+                found.append(later[0] - start)
+        if len(found) < least:
+            raise MeasureError(f"detector_delays: {len(found)} {output.upper()} rises after "
+                               f"{start_name}, fewer than {least}")
+        delays.append(float(np.mean(found)))
+    return tuple(delays)
 
 
 def fb_sharpness(rise_s, f_divided=FREF):

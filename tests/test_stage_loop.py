@@ -413,3 +413,45 @@ def test_null_level_refuses_bad_points():
         stage_loop.null_level((0.887, 0.890), (-10e-9, 19e-9))
     with pytest.raises(MeasureError):
         stage_loop.null_level((0.887, float("nan")), (19e-9, -10e-9))
+
+
+def pulse_train(time, edges, width=2e-9, vdd=1.8, ramp=20e-12):
+    """Square pulses rising at the given mid-points."""
+    wave = np.zeros_like(time)
+    for edge in edges:
+        wave += np.clip((time - edge) / ramp + 0.5, 0, 1) - np.clip((time - edge - width) / ramp + 0.5, 0, 1)
+    return vdd * wave
+
+
+def detector_wave(dn_delay, up_delay, error=15e-12, cycles=6):
+    time = np.arange(0, cycles * 10e-9 + 5e-9, 1e-12)
+    feedback = 2e-9 + np.arange(cycles) * 10e-9
+    reference = feedback + error
+    return {"time": time, "p0": pulse_train(time, feedback, 5e-9), "ref": pulse_train(time, reference, 5e-9),
+            "dn": pulse_train(time, feedback + dn_delay, 0.3e-9),
+            "up": pulse_train(time, reference + up_delay, 0.3e-9)}
+
+
+@pytest.mark.parametrize("dn_delay, up_delay", [(480e-12, 520e-12), (520e-12, 480e-12)])
+def test_detector_delays_known_answer(dn_delay, up_delay):
+    dn, up = stage_loop.detector_delays(detector_wave(dn_delay, up_delay), "p0", 1.8)
+    assert dn == pytest.approx(dn_delay, abs=0.2e-12)
+    assert up == pytest.approx(up_delay, abs=0.2e-12)
+
+
+def test_detector_delays_skip_edges_without_an_answer():
+    wave = detector_wave(480e-12, 520e-12)
+    # the detector held off for the first two edges: no pulse there
+    wave["dn"][wave["time"] < 21e-9] = 0.0
+    wave["up"][wave["time"] < 21e-9] = 0.0
+    dn, up = stage_loop.detector_delays(wave, "p0", 1.8)
+    assert (dn, up) == (pytest.approx(480e-12, abs=0.2e-12), pytest.approx(520e-12, abs=0.2e-12))
+
+
+def test_detector_delays_refuse_a_silent_output():
+    wave = detector_wave(480e-12, 520e-12)
+    wave["up"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError):
+        stage_loop.detector_delays(wave, "p0", 1.8)
+    with pytest.raises(KeyError):
+        stage_loop.detector_delays({key: value for key, value in wave.items() if key != "dn"}, "p0", 1.8)
