@@ -95,16 +95,20 @@ bank-steps:
 bias:
 	signoff sim signoff/giatank.toml bias --corner $(CORNER)
 
+# tuning curves at tt (CORE= an extracted core netlist) and the lock from a loop bench's trace
+LOCK_JSON ?= build/design/tt_27C_1v80/loop_errors.json
+# what the plotted runs simulated, for the titles
+SOURCE ?= schematic
 plots:
 	mkdir -p build
-	$(PYTHON) benches/stage_osc.py --corner tt_27C_1v80 --skip hold,cnode,start --json build/osc_tt.json
-	$(PYTHON) benches/plot_tuning.py build/osc_tt.json doc/tuning_tt.png
-	$(PYTHON) benches/plot_lock.py build/design/tt_27C_1v80/loop_errors.json doc/lock_tt.png
+	$(PYTHON) benches/stage_osc.py --corner tt_27C_1v80 --skip hold,cnode,start --json build/osc_tt.json $(if $(CORE),--core $(CORE))
+	$(PYTHON) benches/plot_tuning.py build/osc_tt.json doc/tuning_tt.png --title "oscillator tuning at tt_27C_1v80 ($(SOURCE))"
+	$(PYTHON) benches/plot_lock.py $(LOCK_JSON) doc/lock_tt.png --source "$(SOURCE)"
 
 # phase noise by source from the spectra that the model bench writes at tt
 NOISE_JSON ?= build/design/tt_27C_1v80/phase_noise.json
 noise-plot:
-	$(PYTHON) benches/plot_noise.py $(NOISE_JSON) doc/phase_noise.png
+	$(PYTHON) benches/plot_noise.py $(NOISE_JSON) doc/phase_noise.png --source "$(SOURCE)"
 
 clean:
 	rm -rf build

@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def plot(trace, output):
+def plot(trace, output, source="schematic"):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.6), dpi=100,
                                 gridspec_kw={"width_ratios": [3, 1]})
     settling = trace["settling_ps"]
@@ -40,7 +40,7 @@ def plot(trace, output):
     axes[1].set_title("whole loop on transistors", fontsize=9)
     axes[1].legend(fontsize=7)
     axes[1].grid(True, linewidth=0.3)
-    figure.suptitle(f"lock at {trace['corner']} (schematic)", fontsize=10)
+    figure.suptitle(f"lock at {trace['corner']} ({source})", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
@@ -50,8 +50,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="plot the loop bench's phase error")
     parser.add_argument("trace", help="loop_errors.json written by benches/corner.py loop")
     parser.add_argument("output", help="png to write")
+    parser.add_argument("--source", default="schematic", help="what was simulated, for the title")
     args = parser.parse_args(argv)
-    plot(json.loads(Path(args.trace).read_text()), args.output)
+    plot(json.loads(Path(args.trace).read_text()), args.output, args.source)
     return 0
 
 

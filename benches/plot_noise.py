@@ -43,7 +43,7 @@ def grouped(spectra, jitter):
             for group, names in GROUPS.items()}
 
 
-def plot(data, output):
+def plot(data, output, source="schematic"):
     freq = np.asarray(data["freq_hz"], dtype=float)
     spectra = {name: np.asarray(values, dtype=float) for name, values in data["s_phi"].items()}
     groups = grouped(spectra, data["jitter_ps"])
@@ -72,7 +72,7 @@ def plot(data, output):
     axes[1].legend(fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5), frameon=False)
     axes[0].set_ylim(bottom=max(float(np.min(dbc(data["total"]))) - 60, -220))
     figure.suptitle(f"phase noise at {data['corner']}, band {data['band']}, VCTRL {data['vctrl_v']:.3f} V: "
-                    "an estimate from device noise (schematic)", fontsize=10)
+                    f"an estimate from device noise ({source})", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
@@ -82,8 +82,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="plot the model bench's phase noise by source")
     parser.add_argument("spectra", help="phase_noise.json written by benches/corner.py model at tt")
     parser.add_argument("output", help="png to write")
+    parser.add_argument("--source", default="schematic", help="what was simulated, for the title")
     args = parser.parse_args(argv)
-    plot(json.loads(Path(args.spectra).read_text()), args.output)
+    plot(json.loads(Path(args.spectra).read_text()), args.output, args.source)
     return 0
 
 

@@ -506,10 +506,14 @@ def main(argv=None):
     parser.add_argument("--tpoint", type=float, default=TPOINT, help="seconds a point")
     parser.add_argument("--settle", type=float, default=SETTLE, help="seconds before counting")
     parser.add_argument("--levels", help="comma list of control voltages (default seven over the window)")
+    parser.add_argument("--core", help="an extracted osc_core netlist in place of the schematic")
     args = parser.parse_args(argv)
     bands = band_list(args.bands)
     corner = Corner(args.corner, args.dir)
     try:
+        if args.core:
+            from benches.bank_steps import with_core
+            with_core(corner, args.core)
         levels = [float(v) for v in args.levels.split(",")] if args.levels else PLOT_LEVELS
         result = run(corner, bands, [part for part in args.skip.split(",") if part],
                      args.tpoint, args.settle, levels)

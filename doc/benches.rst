@@ -169,6 +169,14 @@ frequency within 25 kHz of the target, then pre-runs of the loop deck (47 ns) co
 give P0's first edge after the hold, and one run of it as long as the ten-cycle run, at the final VCTRL,
 records the creep.
 
+The model of the transistor runs starts from the fitted deck's locked error plus the detector's skew. Both
+decks write the detector's UP and DN, and ``stage_loop.detector_delays`` takes the mean delay from each
+feedback edge (P0, or the fitted deck's divided edge) to the rise of DN and from each reference edge to
+the rise of UP, at half the supply. The skew is the DN delay less the UP delay of the transistor run, less
+the same of the fitted settling run (``detector_skew_ps``). The divider's own P0 is slower at its top than
+the fitted edge of the same 10-90 % rise, so the detector answers it a little later and the transistor
+loop locks 0.6 to 4.0 ps later than the fitted deck (``doc/attempts/step_response_8.rst``).
+
 Oscillator phase noise
 ----------------------
 

@@ -103,7 +103,10 @@ First review
      - An in-band line of −105 dBc/Hz alone used more than the pump's jitter share.
      - stretch margin
      - In-band line ≤ −110 dBc/Hz.
-     - Not run yet (the jitter estimate belongs to the full model).
+     - The jitter estimate of the ``model`` bench at tt (extracted core) prints the in-band phase noise
+       from every source shaped by the loop: −113.4 dBc/Hz at 100 kHz, −114.7 dBc/Hz at 1 MHz, and
+       rj_ps 0.307 ps in all, of which the pump 0.119 ps and the detector 0.091 ps (sign-off run of
+       commit c2b425c).
    * - R11
      - At release C1 lags VCTRL through R1 (τ ≈ 0.33 µs).
      - acquisition time
@@ -222,7 +225,9 @@ figures for each covering run are in the README's results table, from the sign-o
      - spur
      - Shorter reset path and matched UP and DN paths in the detector.
      - Pump stage of the ``model`` bench: reset width, static phase offset and the slope of the net
-       charge against phase error over ±50 ps at every corner (README).
+       charge against phase error over ±50 ps at every corner (README). Row ``spur`` (bench ``spur``, eight
+       mismatch samples at ss_125C_1v71 on the extracted core): −92.0 to −106.8 dBc (sign-off run of
+       commit c2b425c).
    * - R18, R20
      - A part calibrated cold moved 0.41 V of VCTRL by 125 °C; a CTAT slope on the tuning taps would
        have pushed lock onto the varactor's shoulder.
@@ -239,8 +244,11 @@ figures for each covering run are in the README's results table, from the sign-o
      - Bank switches saw 2.3 V off-state gate-to-drain at typical.
      - reliability
      - Off nodes of the bank biased near half the supply.
-     - ``osc`` bench prints the peak stress of pair, switches and varactors at every corner: 1.72 to
-       1.98 V over the five corners (commit cd1f277), the highest at ss_m40C_1v89 (1.89 V supply).
+     - ``osc`` bench prints the peak stress of pair, switches and varactors at every corner. On the
+       extracted core the bank switches stay at or under 1.93 V at every corner, but the varactor reaches
+       2.01 V at ff_m40C_1v89 and 2.07 V at ss_m40C_1v89, above the plan's 1.98 V (sign-off run of
+       commit c2b425c). This is listed and not mended
+       (``doc/failures.rst``).
    * - R21
      - Three points per band overstate fc at the window's ends by 7 to 18 %.
      - bandwidth rows pass while the loop misses them
@@ -337,8 +345,10 @@ transistor loop was run to its end at two corners.
        That moves the tank by 0.25 to 0.8 MHz over calibration. The cold start's plant does not carry
        this drift; it is less than a count of the trim's 256-cycle window and stays open.
      - Bench ``bias`` at tt prints VB_TEMP's density: 113 nV/√Hz at 100 kHz and 18.5 nV/√Hz at 1 MHz,
-       against 724 and 152 before (.noise, schematic). The jitter estimate with VB_TEMP as its own line is
-       not built yet.
+       against 724 and 152 before (.noise, schematic). The jitter estimate of the ``model`` bench at tt
+       carries every slow node as its own line (extracted core): VB_TEMP 0.105 ps, NBIAS 0.136 ps,
+       VB_VAR0 to VB_VAR2 0.032, 0.006 and 0.043 ps, IUNIT 0.005 ps, 0.18 ps together against the plan's
+       0.3 ps for the bias (sign-off run of commit c2b425c).
    * - R30
      - After the 1 µs release C1 is still 60 to 90 mV from VCTRL and the pump's slow sense node more
        than 0.1 V off, 8 to 20 ps of offset decaying over a microsecond.
@@ -354,9 +364,11 @@ transistor loop was run to its end at two corners.
      - Capacitance-only extraction drops the tank straps' resistance, which takes gm·Rp/2 at
        ss_125C_1v71 band 15 from 2.22 to about 1.9.
      - start-up margin on the drawn core
-     - Open. The layout script will compute the straps' resistance and the coil's pi model outside the
-       drawn cell will carry it, with gm·Rp/2 kept at 2 or more.
-     - The osc bench's least gm·Rp/2 on the extracted core with the strap resistance, not built yet.
+     - ``layout/osc_core.py`` computes the straps' resistance from their drawn squares, 0.0689 Ω a side
+       (2.377 squares of met5), and ``spice/coil.sp`` carries it in series with each coil terminal; a
+       test checks that the two agree.
+     - The osc bench's least gm·Rp/2 on the extracted core with the strap resistance: 2.13 at
+       ss_125C_1v71 and 2.10 at ff_125C_1v71, 3.68 at tt (sign-off run of commit c2b425c).
    * - R32
      - The phases carried the counter's clock pin but no route to the logic, 15 to 25 fF that slow P0 by
        about 100 ps, and the detector's delay follows its input's edge.

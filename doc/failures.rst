@@ -113,6 +113,26 @@ VB_TEMP noise on the tank (R29)
    and the point then reads within 0.04 MHz of the old block. A transmission gate joins the raw node
    to the capacitor during the start step.
 
+Bands lowered by the drawn wiring
+   The drawn core's wiring, about 2.9 pF in all and 0.35 pF on each tank node, lowered every band by 3 to
+   7 % and narrowed the tuning ratio on its first extraction (osc bench on commit 5a7bd90). In the bank
+   switches the bankp and bankn fingers ran side by side on met1, a capacitance that the bank cannot
+   switch out. The switch now keeps the two nets apart except at mid-finger, bit 0 sits lowest in the
+   bank, and the bank's tracks keep away from the band and DC tracks. The bank unit and its switch are
+   6 % larger, the varactor sections 18 % larger and the fixed capacitors 15.8 µm a side. range_low,
+   range_high and band_overlap are met at every corner on the extracted core.
+
+Flicker of the amplitude loop's sinks
+   The amplitude loop's offset sinks were short devices, and their flicker noise moved the regulated
+   amplitude and with it the tank's frequency. They are now 1.45 µm by 2.5 µm at the same 10 µA, with
+   the same regulated amplitude.
+
+Varactor stress above the plan at the cold corners
+   With the larger varactor sections of the drawn core, the varactor's peak gate-to-channel voltage is
+   2.01 V at ff_m40C_1v89 and 2.07 V at ss_m40C_1v89 against the plan's 1.98 V (osc bench, extracted
+   core), where the coil loses least and the swing is largest. It is listed, not mended: the amplitude
+   loop regulates the swing, and a lower regulated amplitude would cost the phase noise.
+
 Dividers
 --------
 
@@ -336,6 +356,14 @@ Missing last edge
    The edge-by-edge simulation stopped when no event was pending, so the last divider edge was never
    found. An end-of-run event now bounds the integration.
 
+Detector's delay on the divider's own edge
+   With the extracted core, the ten transistor cycles missed the model by 21.6 % and 25.6 % at the slow
+   corners. The detector's DN rose about 2.3 ps later after the divider's own P0 than after the fitted
+   deck's edge of the same 10-90 % rise, whose shape is symmetric where the real edge is slow at its top,
+   and UP about 0.9 ps sooner, so the transistor loop locks 0.6 to 4.0 ps later than the fitted deck. The
+   loop bench now measures that skew from the detector's outputs in both runs and starts the model of the
+   ten cycles from the fitted locked error plus the skew (``doc/attempts/step_response_8.rst``).
+
 Benches
 -------
 
@@ -409,3 +437,14 @@ A real array of the phase source not writable from cocotb
    cocotb on Icarus hands out a word of a SystemVerilog real array as a logic handle that takes no real
    value, so the phase source's skews could not be set from the monitor bench. Its top holds one real a
    phase and copies each into the source.
+
+Every finger a transistor in the extracted core
+   Magic's extraction writes every finger as a device of its own, 361 in the core against 65 in the
+   schematic, and the oscillator bench took 293 against 118 CPU-seconds at tt with the same figures.
+   ``layout/merge_fingers.py`` merges parallel fingers of the same gate, bulk, length and nets before the
+   benches read the netlist.
+
+Design-mode runs without the kit's typical resistor and capacitor files
+   The corner header of runs outside sign-off named no resistor and capacitor corner at the nominal corner,
+   so such runs took the kit's defaults. The header now takes the kit's typical files there and fails where
+   a named file is missing.

@@ -37,73 +37,119 @@ CAL_FAIL with the pump off. Its pins, registers, sequence and modes are in `doc/
 
 ## Results
 
-All figures are from schematic simulation (no block is drawn yet), from the clean-clone `.ci/run` of commit
-b55a330 (both configurations, eight cores, rc 0, SIGNOFF OPEN for both). The clean-clone run of 57b6d09
-gave every figure the same, and every figure that the earlier run of f287d96 also made is the same. Rows marked "model" come from the
-edge-by-edge model with every parameter from that bench's own block runs at the corner. The state of every
-row is in `signoff/pending` and in the report of `signoff run`.
+Every figure below is from the sign-off run of commit c2b425c (`signoff run` of both configurations at once
+on eight cores; SIGNOFF OPEN for `giatank`, whose only open rows are the logic flow's, and SIGNOFF PASS for
+`osc_core`). The oscillator core is drawn: every bench that holds it simulates its extracted netlist
+(capacitance only, the tank straps' resistance in the coil model), and every other block is schematic.
+"extracted" below means the extracted core with schematic blocks around it. Rows marked "model" come from
+the edge-by-edge model with every parameter from that bench's own block runs at the corner. The state of
+every row is in `signoff/pending` and in the report of `signoff run`.
 
 | Row (limit) | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Source, bench |
 |---|---|---|---|---|---|---|
-| range_low (≤ 2.34 GHz) | 2.197 | 2.102 | 2.309 | 2.092 | 2.315 | schematic, `osc` |
-| range_high (≥ 2.46 GHz) | 2.625 | 2.518 | 2.737 | 2.517 | 2.735 | schematic, `osc` |
-| band_overlap (≥ 30 %) | 45.2 | 42.8 | 46.9 | 39.9 | 49.9 | schematic, `osc` |
-| bandwidth_low (≥ 1.5 MHz) | 1.71 | 1.75 | 1.64 | 1.78 | 1.54 | model on schematic benches, `model` |
-| bandwidth_high (≤ 3 MHz) | 2.65 | 2.50 | 2.69 | 2.66 | 2.68 | model on schematic benches, `model` |
-| phase_margin (≥ 55°) | 64.0 | 62.0 | 64.8 | 60.0 | 64.6 | model on schematic benches, `model` |
-| lock_typical (≤ 1.0 ps) | 0.15 |  |  |  |  | schematic, fitted settling run, `loop` |
-| lock (≤ 1.0 ps) | 0.15 | 0.13 | 0.65 | 0.20 | 0.45 | schematic, fitted settling run, `loop` |
-| lock_count (0) | 0 | 0 | 0 | 0 | 0 | schematic, ten transistor cycles, `loop` |
-| lock_correction (1) | 1 | 1 | 1 | 1 | 1 | schematic, ten transistor cycles, `loop` |
-| step_response (≤ 20 %) | 18.7 | 19.1 | 13.4 | 10.7 | 17.8 | model against both runs, `loop` |
-| power (≤ 35 mW) | 16.9 |  |  |  |  | schematic, ten transistor cycles, `loop` |
-| drift_offset (≤ 0.45 V, project) | 0.328 | 0.288 | 0.315 | 0.339 | 0.298 | model on schematic benches, `model` |
-| drift_bandwidth_low (≥ 1.5 MHz, project) | 1.73 | 1.62 | 1.83 | 1.84 | 1.68 | model on schematic benches, `model` |
-| drift_bandwidth_high (≤ 3 MHz, project) | 2.77 | 2.41 | 2.74 | 2.84 | 2.61 | model on schematic benches, `model` |
-| drift_phase_margin (≥ 55°, project) | 63.7 | 62.5 | 64.7 | 59.4 | 65.1 | model on schematic benches, `model` |
-| bias_settle (≤ 1.0 µs, project) | 0.85 | 0.75 | 0.64 | 0.72 | 0.72 | schematic, `bias` |
-| cold_start (≤ 20 µs) | 17.20 | 17.85 | 16.41 | 17.55 | 16.62 | model around the RTL (cocotb, Icarus), `model` |
-| monitor (≤ 12.5 MHz) | 6.25 | 6.15 | 6.10 | 6.25 | 6.25 | RTL on schematic divider timing, `monitor` |
+| range_low (≤ 2.34 GHz) | 2.196 | 2.104 | 2.302 | 2.093 | 2.308 | extracted, `osc` |
+| range_high (≥ 2.46 GHz) | 2.603 | 2.515 | 2.698 | 2.512 | 2.689 | extracted, `osc` |
+| band_overlap (≥ 30 %) | 48.2 | 43.8 | 51.3 | 40.3 | 55.0 | extracted, `osc` |
+| bandwidth_low (≥ 1.5 MHz) | 1.76 | 1.82 | 1.63 | 1.79 | 1.59 | model on extracted benches, `model` |
+| bandwidth_high (≤ 3 MHz) | 2.69 | 2.46 | 2.76 | 2.67 | 2.66 | model on extracted benches, `model` |
+| phase_margin (≥ 55°) | 60.5 | 58.7 | 62.4 | 57.3 | 62.5 | model on extracted benches, `model` |
+| jitter (≤ 1.5 ps; stretch ≤ 1.2 ps) | 0.307 |  |  |  |  | estimate from device noise, model on extracted benches, `model` |
+| cold_start (≤ 20 µs) | 15.98 | 17.03 | 16.58 | 17.57 | 16.56 | model around the RTL (cocotb, Icarus), `model` |
+| spur (≤ −40 dBc; stretch ≤ −45 dBc), 8 samples |  | −106.8 to −92.0 |  |  |  | extracted, fitted oscillator and divider, `spur` |
+| monitor (≤ 12.5 MHz) | 6.25 | 5.32 | 5.80 | 6.25 | 6.25 | RTL on schematic divider timing, `monitor` |
 | monitor_mismatch (≤ 12.5 MHz, 8 samples) | 4.69 to 6.25 |  |  |  |  | RTL on schematic divider timing, `monitor` |
-| band_table (≤ 12.5 MHz) | 0.68 | 0.68 | 0.58 | 0.75 | 0.68 | RTL test mode on schematic points, `monitor` |
+| band_table (≤ 12.5 MHz) | 0.63 | 0.74 | 0.60 | 0.53 | 0.60 | RTL test mode on extracted points, `monitor` |
+| lock_typical (≤ 1.0 ps) | 0.15 |  |  |  |  | extracted, fitted settling run, `loop` |
+| lock (≤ 1.0 ps) | 0.15 | 0.11 | 0.41 | 0.47 | 0.18 | extracted, fitted settling run, `loop` |
+| lock_count (0) | 0 | 0 | 0 | 0 | 0 | extracted, ten transistor cycles, `loop` |
+| lock_correction (1) | 1 | 1 | 1 | 1 | 1 | extracted, ten transistor cycles, `loop` |
+| step_response (≤ 20 %) | 6.7 | 7.2 | 11.6 | 4.7 | 13.9 | model against both runs, `loop` |
+| power (≤ 35 mW) | 16.4 |  |  |  |  | extracted, ten transistor cycles, `loop` |
 | logic_bench (0 failures) | 0 |  |  |  |  | RTL around the model, `logic` |
 | calibration_fail (1) | 1 |  |  |  |  | RTL around the model, `logic` |
 | reset_unknowns (0) | 0 |  |  |  |  | RTL in Icarus, `logic` |
-| start_up of the core (≤ 8 ns) | 2.70 | 4.25 | 2.12 | 4.27 | 2.13 | schematic (not drawn yet), `start` of `signoff/osc_core.toml` |
+| drift_offset (≤ 0.45 V, project) | 0.267 | 0.252 | 0.316 | 0.343 | 0.236 | model on extracted benches, `model` |
+| drift_bandwidth_low (≥ 1.5 MHz, project) | 1.83 | 1.71 | 1.72 | 1.71 | 1.83 | model on extracted benches, `model` |
+| drift_bandwidth_high (≤ 3 MHz, project) | 2.91 | 2.49 | 2.78 | 2.83 | 2.66 | model on extracted benches, `model` |
+| drift_phase_margin (≥ 55°, project) | 59.1 | 59.5 | 62.6 | 57.3 | 62.4 | model on extracted benches, `model` |
+| bias_settle (≤ 1.0 µs, project) | 0.87 | 0.77 | 0.67 | 0.73 | 0.74 | schematic bias with the extracted core's loads, `bias` |
+| start_up of the core (≤ 8 ns) | 2.71 | 4.26 | 1.70 | 4.28 | 1.70 | extracted, `start` of `signoff/osc_core.toml` |
+
+The rows of the logic's OpenROAD flow (setup_slack, hold_slack, route_violations, antenna_violations,
+logic_power) and the goal ip_power_mw are not built yet and stand in `signoff/pending`. The divider
+timing of the monitor rows comes from the divider bench, whose blocks are all schematic.
 
 The cold start runs the RTL in Icarus through cocotb, closed around the edge-by-edge model with the
 corner's own parameters, from enable until the phase error stays under 20 ps. Its fixed steps take
-14.86 µs (1.0 start, 1.76 search, 2.8 pair, 5.8 trim, 3.5 release) and acquisition 1.53 to 2.97 µs. The
-logic chose the same band as the model's calibration rule at every corner, and the same trim except at
-ff_m40C_1v89 (2 against 1), where its ΔN read 46 against the rule's 47 from the exact 46.36. The
-bandwidth rows take the rule's code. The monitor reads every band's V_mid frequency and 2.400 GHz within
-one count (6.25 MHz) with the divider's phases up to 46 ps from even spacing (59 ps in the samples).
+14.86 µs (1.0 start, 1.76 search, 2.8 pair, 5.8 trim, 3.5 release) and acquisition 1.1 to 2.69 µs. The
+monitor reads every band's V_mid frequency and 2.400 GHz within one count (6.25 MHz).
 
-The fitted settling run agrees with the model within 2.6 to 4.6 % at every corner, and the ten transistor
-cycles within 10.7 to 19.1 %, the margin thinnest at tt and ss_125C_1v71. Since commit cd1f277, where the
-slow corners read 30.3 and 26.7 %, the bias block gained its start step and VB_TEMP filter, and the phases
-their route to the logic and stronger drivers. Which of the two brought the slow corners within the row
-was not separated; the held tank's creep over the ten cycles at tt fell from 3.7 to 0.5 ps.
+The fitted settling run agrees with the model within 2.3 to 4.7 % at every corner, and the ten transistor
+cycles within 3.8 to 13.9 %. The model of the ten cycles starts from the fitted deck's locked error plus
+the detector's skew on the divider's own P0, 0.6 to 4.0 ps, measured from the detector's outputs in both
+runs (`doc/attempts/step_response_8.rst`).
 
-Other figures of the same run: the least gm·Rp/2 over bands 0 and 15 is 3.86, 2.22, 6.15, 2.23 and 6.08 in
-the order of the table, and the peak device stress 1.82, 1.73, 1.95, 1.72 and 1.98 V. The pump's charge
-gain in the loop, against its DC current, is 0.77 to 0.86 at V_lo and 0.88 to 0.93 at V_mid and V_hi
-(model bench), and 0.91 to 0.94 at each loop bench's lock point, with an open-loop memory of 0.07 to
-0.16 pF. The fitted locked error is 5.6 to 15.8 ps, the held tank's creep over the ten cycles −7.4 to
-+0.5 ps and the pre-run frequency error −34 to −8 kHz. P0 rises in 197, 231, 169, 193 and 205 ps with its
-route to the logic. The pump stage of the `model` bench reads the reset pulse at 191, 248, 155, 188 and
-195 ps, the static offset −0.7 to +0.7 ps, the UP/DN mismatch 0.27 to 1.58 % over the window and the
-hold's settling 60 to 109 ns. At tt the bias bench reads VB_TEMP's noise at 113 nV/√Hz at 100 kHz and
-18.5 nV/√Hz at 1 MHz.
+The jitter is an estimate from device noise, and the model bench prints it with its breakdown by source:
+the oscillator core 0.18 ps (of which the tail 0.066 ps), the slow bias nodes that tune the tank 0.18 ps
+(NBIAS 0.136 ps, VB_TEMP 0.105 ps), the pump and detector 0.15 ps, R1 0.036 ps and the dividers and buffers
+0.08 ps. The free-running oscillator's phase noise at 1 MHz is −110.5 dBc/Hz, against the plan's
+−112 dBc/Hz (missed by 1.5 dB, listed rather than mended, since the jitter row holds with a wide margin).
+The in-band phase noise is −113.4 dBc/Hz at 100 kHz and −114.7 dBc/Hz at 1 MHz, inside the plan's
+−110 dBc/Hz. The spur is the sideband of VCTRL's 100 MHz content through the local Kvco; the method is in
+`doc/benches.rst`.
 
-The tuning curves at tt (schematic, 7 points a band, `make plots`) come from commit cd1f277, whose
-oscillator figures the run above repeats, and the lock at tt from the loop bench of the run above:
+Other figures of the same run: the least gm·Rp/2 over bands 0 and 15 (with the straps' resistance) is
+3.68, 2.13, 5.87, 2.10 and 5.85 in the order of the table, and the peak device stress 1.87, 1.73, 2.01,
+1.73 and 2.07 V, the varactor's at the two cold corners, above the plan's 1.98 V (listed in
+`doc/failures.rst`). The pump's charge gain in the loop, against its DC current, is 0.80 to 0.89 at V_lo
+and 0.90 to 0.95 at V_mid and V_hi (model bench), and 0.86 to 0.95 at each loop bench's lock point, with an
+open-loop memory of 0.10 to 0.17 pF. The fitted locked error is 4.6 to 15.1 ps, the held tank's creep
+over the ten cycles −7.2 to +7.9 ps and the pre-run frequency error −36 to +0.5 kHz. P0 rises in 197,
+231, 169, 193 and 205 ps with its route to the logic. The pump stage of the `model` bench reads the reset
+pulse at 191, 248, 155, 188 and 195 ps, the static offset −0.7 to +0.7 ps, the UP/DN mismatch 0.27 to
+1.58 % over the window and the hold's settling 60 to 109 ns.
+
+The tuning curves at tt on the extracted core (`make plots CORE=build/extracted/osc_core_merged.spice
+SOURCE="extracted core"`, 7 points a band, run on commit c2b425c), the lock at tt from the loop bench and
+the phase noise by source from the model bench of the sign-off run above:
 
 ![tuning](doc/tuning_tt.png)
 
 ![lock](doc/lock_tt.png)
 
-How each bench takes its points, the node capacitance and the drift rows is in `doc/benches.rst`.
+![phase noise](doc/phase_noise.png)
+
+How each bench takes its points, the node capacitance, the drift rows, the spur and the noise estimate is
+in `doc/benches.rst`.
+
+### Bank steps
+
+`make bank-steps CORE=build/extracted/osc_core_merged.spice` at tt on commit c2b425c (extracted core,
+VCTRL at V_mid) gives each code's step against the step of an ideal binary bank through the same end
+codes, and each code's added differential capacitance in units of a fifteenth of code 15's (42.86 fF).
+The largest step is 1.42 times the mean step, the ratios to the binary step lie between 0.81 and 1.28,
+and no code's capacitance departs from its count of units by more than 0.43 units.
+
+| Code | f at V_mid (GHz) | Step (MHz) | Binary step (MHz) | Ratio | Added C (units) |
+|---:|---:|---:|---:|---:|---:|
+| 0 | 2.5661 |  |  |  | 0.000 |
+| 1 | 2.5369 | 29.2 | 28.4 | 1.028 | 1.044 |
+| 2 | 2.5054 | 31.5 | 27.5 | 1.148 | 2.217 |
+| 3 | 2.4837 | 21.7 | 26.6 | 0.816 | 3.048 |
+| 4 | 2.4507 | 32.9 | 25.8 | 1.277 | 4.343 |
+| 5 | 2.4255 | 25.2 | 25.0 | 1.010 | 5.361 |
+| 6 | 2.4031 | 22.4 | 24.2 | 0.922 | 6.294 |
+| 7 | 2.3839 | 19.2 | 23.5 | 0.815 | 7.115 |
+| 8 | 2.3583 | 25.6 | 22.9 | 1.120 | 8.236 |
+| 9 | 2.3354 | 22.9 | 22.2 | 1.031 | 9.261 |
+| 10 | 2.3104 | 25.0 | 21.6 | 1.157 | 10.430 |
+| 11 | 2.2934 | 17.1 | 21.0 | 0.813 | 11.244 |
+| 12 | 2.2726 | 20.8 | 20.5 | 1.017 | 12.256 |
+| 13 | 2.2525 | 20.1 | 19.9 | 1.007 | 13.255 |
+| 14 | 2.2340 | 18.5 | 19.4 | 0.951 | 14.196 |
+| 15 | 2.2187 | 15.4 | 18.9 | 0.813 | 15.000 |
+
+### Loop bench
 
 The loop bench at a corner runs in two parts, as the specification allows when the whole transistor
 loop would take over 30 minutes a corner:
@@ -112,27 +158,36 @@ loop would take over 30 minutes a corner:
   replaced by a fit to their benches at the same corner (cubic f(VCTRL) of the chosen band, the measured
   VCTRL node capacitance), started 20 ps from the locked error, which open-loop probes of the same deck
   measure first; it gives `lock_error_ps` and `first_error_ps`;
-- ten reference cycles with every analog block on transistors, started in lock after pre-runs that
-  bring the held oscillator within 50 kHz of 2.400 GHz: five cycles with the reference 20 ps late, then
-  five with it 20 ps early; they give `count_error`, `correction_ok`, `power_mw` and
+- ten reference cycles with every analog block on transistors (the core extracted), started in lock after
+  pre-runs that bring the held oscillator within 50 kHz of 2.400 GHz: five cycles with the reference 20 ps
+  late, then five with it 20 ps early; they give `count_error`, `correction_ok`, `power_mw` and
   `prerun_freq_error_khz`. The held tank's slow creep over the run is recorded on the same deck without its
   counter, detector and pump (`benches/osc_creep.sp`).
 
 `step_error_pct` is the worse of the model against the settling run and against the ten transistor cycles,
 each simulated by the model from that run's own start state (VCTRL and the C1 node), with the pump's charge
-gain, locked error and memory measured in open loop at the corner, and the held tank's creep.
+gain, locked error and memory measured in open loop at the corner, the held tank's creep, and for the ten
+cycles the detector's skew.
 
 The whole-transistor settling run is `make loop-whole CORNER=...`; its recorded results are in
-`doc/loop_whole.rst`. It starts from a settled tank. The bench holds the tail mirror's gate and the bias
-block's varactor and temperature outputs until 60 ns, VB_TEMP at its level under the swing, and enables
-the detector after 80 ns. The model takes the held tank's remaining creep, as for the ten cycles.
-`make creep-probe CORNER=...` measures the held tank's creep after the kick and each slow node's share of
-it (7 to 9 CPU-minutes at tt).
+`doc/loop_whole.rst` (on the schematic core). `make creep-probe CORNER=...` measures the held tank's creep
+after the kick and each slow node's share of it.
+
+## Layout
+
+The oscillator core is drawn by `layout/osc_core.py` (klayout.db, `make layout`), 113.3 µm by 310.6 µm, and
+signed off by `signoff/osc_core.toml`: DRC clean in KLayout's and Magic's rules, LVS matched, capacitance
+extracted, and start_up met at every corner on the extracted netlist. The planted layout fault
+(`tests/faults/bank_unit_open.patch`, a bank unit left off its switch) fails LVS. `make extracted` extracts
+it with Magic and merges the parallel fingers into the netlist that the benches read. Its floorplan, pins,
+straps and extraction are in `doc/layout.rst`.
+
+![layout](doc/osc_core_layout.png)
 
 ## Use
 
-Set-up and the main job, the locked loop at typical (13.7 CPU-minutes in the clean-clone run of the CPU
-table, with eight runs at once):
+Set-up and the main job, the locked loop at typical (about 12 CPU-minutes for the loop bench at tt in the
+sign-off run of the CPU table, after about a minute of drawing and extracting the core):
 
     make deps build loop
 
@@ -141,74 +196,66 @@ The tests (about half a minute, with the RTL's own cocotb checks):
     make deps build test
 
 `make deps` installs the Python packages of `requirements.txt` with pip; ngspice 45, the sky130A kit under
-`$PDK_ROOT`, Icarus Verilog, Verilator, yosys with read_slang and `signoff` must be on the machine.
-`make build` lints the RTL (`make lint`: Verilator and yosys) and validates the configurations. Both
-commands work in a clone with nothing beside it.
+`$PDK_ROOT`, Icarus Verilog, Verilator, yosys with read_slang, Magic, KLayout's Python (`$PYTHON_EXE`,
+default `/opt/eda/bin/python`) and `signoff` must be on the machine. `make build` lints the RTL (`make
+lint`: Verilator and yosys), draws the core (`make layout`), extracts it (`make extracted`) and validates
+the configurations. Both commands work in a clone with nothing beside it.
 
 Other targets run one bench at `CORNER` (default `tt_27C_1v80`): `make osc`, `make model`, `make loop`,
 `make bias` (the bias block from enable), `make start` (the core's start-up) and `make monitor` (the
 logic's frequency readings and band table on the divider's phase timing, then the divider's eight mismatch
 samples). `make logic` runs the logic bench, which has no corner. The drift rows are the model bench's,
 which runs the drift cases after its own figures, so `make drift` runs the model bench.
-`python3 benches/drift.py --corner NAME` runs the drift cases alone. `python3 benches/cpu_table.py
-build/signoff/giatank build/signoff/osc_core` gives the CPU table below from a sign-off run.
-`python3 benches/logic_cases.py RUN_FOLDER` copies a model-bench run's case file into `tests/cases/`.
-`make point-accuracy` compares a 10 ns tuning point with a 60 ns one, `make plots` redraws the tuning
-curves, and `make signoff` runs every configuration.
+`python3 benches/drift.py --corner NAME` runs the drift cases alone. `make bank-steps CORE=...` gives the
+bank-step table, `make layout-png` redraws the layout picture, `make plots` the tuning curves and the lock
+plot, and `make noise-plot` the phase noise by source (`SOURCE=` names what was simulated in their titles).
+`python3 benches/cpu_table.py build/signoff/giatank build/signoff/osc_core` gives the CPU table below from
+a sign-off run. `python3 benches/logic_cases.py RUN_FOLDER` copies a model-bench run's case file into
+`tests/cases/`. `make point-accuracy` compares a 10 ns tuning point with a 60 ns one, and `make signoff`
+runs every configuration.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine. It has two configurations:
 `signoff/giatank.toml` (kind models: every row of the specification, and the project's own drift rows) and
-`signoff/osc_core.toml` (kind analog: the oscillator core alone, with its start-up row; its layout is not
-drawn yet). `signoff run CONFIG` runs every bench of a configuration at every corner of its locked limits
-(the committed copy of the locked files, which `signoff run` compares with the lock itself; `make lock`
-refreshes it from the lock beside the clone and is never part of `build` or CI) and holds each figure to the specification. Its last line is the
-verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands
-in `signoff/pending`, the list of rows not met yet, each with its reason and best figure, and of parts not
-built yet.
+`signoff/osc_core.toml` (kind analog: the drawn oscillator core alone, with DRC, LVS, extraction, its
+start-up row and the layout fault). `signoff run CONFIG` runs every bench of a configuration at every
+corner of its locked limits (the committed copy of the locked files, which `signoff run` compares with the
+lock itself; `make lock` refreshes it from the lock beside the clone and is never part of `build` or CI)
+and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` means
+signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows
+not met yet, each with its reason and best figure, and of parts not built yet.
 
 ## CPU time
 
-CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit b55a330 (eight runs at
-once), from `benches/cpu_table.py`: the ngspice runs of every bench, and the Icarus runs (with the cocotb
-plant inside them) of the logic bench, the monitor bench and the model bench's cold start. The drift cases
-run inside the model bench, and the monitor's mismatch samples are one row.
+CPU seconds of each bench at each corner in the sign-off run of commit c2b425c (both configurations at once
+on eight cores), from `benches/cpu_table.py`: the ngspice runs of every bench, and the Icarus runs (with the
+cocotb plant inside them) of the logic bench, the monitor bench and the model bench's cold start. The drift
+cases and, at tt, the noise and ISF runs of the jitter estimate run inside the model bench. The monitor's
+and the spur's mismatch samples are one row each.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `loop` | 824 | 747 | 841 | 638 | 652 | 3,703 |
-| `model` (with the drift cases and the cold start) | 1,262 | 902 | 1,077 | 937 | 1,008 | 5,186 |
-| `osc` | 98 | 96 | 114 | 97 | 99 | 504 |
-| `monitor` | 101 | 90 | 110 | 87 | 91 | 479 |
-| `monitor` samples (8) | 237 |  |  |  |  | 237 |
-| `logic` | 206 |  |  |  |  | 206 |
-| `bias` | 2 | 1 | 2 | 1 | 1 | 9 |
-| `start` (core) | 116 | 107 | 147 | 110 | 124 | 603 |
-| all | | | | | | 10,926 (182 CPU-minutes) |
+| `loop` | 684 | 534 | 643 | 573 | 673 | 3,108 |
+| `model` (with the drift cases, the cold start and, at tt, the jitter estimate) | 1,226 | 784 | 908 | 797 | 844 | 4,558 |
+| `osc` | 96 | 88 | 112 | 89 | 98 | 483 |
+| `spur` samples (8) |  | 583 |  |  |  | 583 |
+| `monitor` | 81 | 82 | 94 | 80 | 82 | 419 |
+| `monitor` samples (8) | 176 |  |  |  |  | 176 |
+| `logic` | 190 |  |  |  |  | 190 |
+| `bias` | 3 | 2 | 2 | 2 | 2 | 10 |
+| `start` (core) | 127 | 117 | 160 | 119 | 131 | 653 |
+| all | | | | | | 10,179 (170 CPU-minutes) |
 
-The logic fault reran the logic bench once more (98 s of wall time, not in the table). The whole `.ci/run`
-took 32.8 minutes, against the plan's 40 and its aim of 30. The sum is inside the plan's 240 CPU-minutes,
-but the oscillator, model and loop rows take 157 CPU-minutes against the plan's 150 for them.
-
-The machine's speed moved between runs, and what was added to those three benches does not explain the
-rise. The loop bench, whose decks changed only by the hold deck's longer release step (about 5
-CPU-seconds a corner), took 3,703 CPU-seconds here against 2,842 in the clean-clone run of f287d96. The
-clean-clone run of 57b6d09 an hour earlier, with the same decks as b55a330, took 212 CPU-minutes and 41.2
-minutes, its decks 0.8 to 1.6 times their CPU here (the loop bench's divider deck at ss_125C_1v71 38.2
-against 29.6 CPU-seconds, its pump and detector deck 60.7 against 37.0). Between those runs the same divider
-deck alone took 24 to 30 CPU-seconds, and eight copies at once took no longer each. On the figures of
-f287d96 the three benches would take about 125 CPU-minutes. The cold start (about 4 CPU-seconds a corner)
-and the hold deck's longer release step are all that the logic added to them.
-
-The model bench at tt_27C_1v80 is the longest run (21.1 minutes of wall time here, 23.4 in the run of
-57b6d09), and the loop bench's slowest took 16.7 minutes in that run. Every bench's `minutes` is at least
-three times its slowest wall time in either run (loop 51, model 71, osc 10, monitor 6, logic 8, bias 10,
-start 10). Ten runs of 15 to 23 minutes (five model, five loop) on eight cores put two of them after the
-others, so the sign-off takes about the sum of one model and one loop run. The bias block's start-step
-copies add about 40 transistors to every deck that carries the bias block. The clean-clone run of commit
-ac04189 on another machine took 211 CPU-minutes and 30.5 minutes, and the same commit took 405 and 67.5 on
-a third, so a machine of the same kind can take two to three times these figures.
+The oscillator, model and loop rows take 136 CPU-minutes against the plan's 150, and the sum is inside the
+plan's 240 and its aim of 180. The faults' runs are not in the table: the logic fault reran the logic bench
+(92 s of wall time) and the layout fault one LVS (4 s). The user time of the two `signoff run` commands,
+with the benches' own Python, was 169 CPU-minutes; `giatank` took 29.2 minutes of wall time and `osc_core`
+4.4. The model bench at tt is the longest run (22.0 minutes of wall time), and the loop bench's slowest
+took 11.5 minutes. Every bench's `minutes` is at least three times its slowest wall time (loop 51, model
+71, osc 10, spur 20, monitor 6, logic 8, bias 10, start 13). A machine of the same kind can take two to
+three times these figures: the clean-clone run of commit ac04189 on another machine took 211 CPU-minutes
+and 30.5 minutes, and the same commit took 405 and 67.5 on a third.
 
 ## Layout of the repository
 
@@ -216,6 +263,7 @@ a third, so a machine of the same kind can take two to three times these figures
 |---|---|
 | `spice/` | one subcircuit a block, and `pll.sp` above them |
 | `rtl/` | the logic, synthesisable SystemVerilog |
+| `layout/` | the core's drawing script, its extraction set-up, the finger merge and the layout picture's renderer |
 | `benches/` | ngspice decks, the stage scripts that run and measure them, `corner.py`, the command bench, and the cocotb benches of the logic (`benches/logic/`) |
 | `model/` | the edge-by-edge loop model, the plant that the logic benches close around the RTL, and the calibration rules |
 | `tests/` | pytest tests of the measurement code, the model, the calibration and the RTL; case files (`cases/`) and planted faults (`faults/`) |
