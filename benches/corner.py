@@ -600,9 +600,7 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
              "transistor_model_reference_s": list(predicted_run["reference_s"]),
              "transistor_model_start": [vctrl, zero, float(errors[0])],
              "transistor_model_params": {key: (value.tolist() if isinstance(value, np.ndarray) else value)
-                                         for key, value in dataclasses.asdict(held).items()},
-             "transistor_vctrl": [stage_loop.mean_before(wave, edge, names=("vctrl",), span=2e-9, gap=0.0)[0]
-                                  for edge in reference[:errors.size]]}
+                                         for key, value in dataclasses.asdict(held).items()}}
     (Path(corner.workdir) / "loop_errors.json").write_text(json.dumps(trace))
 
 
