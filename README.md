@@ -248,7 +248,11 @@ and the spur's mismatch samples are one row each.
 | all | | | | | | 10,179 (170 CPU-minutes) |
 
 The oscillator, model and loop rows take 136 CPU-minutes against the plan's 150, and the sum is inside the
-plan's 240 and its aim of 180. The faults' runs are not in the table: the logic fault reran the logic bench
+plan's 240 and its aim of 180. The clean-clone `.ci/run` of commit 4d7aaf2 (a clone with nothing beside
+it, empty HOME, the two configurations one after the other) passed in 33.2 minutes, against the plan's 40
+and its aim of 30; there the same table summed 184 CPU-minutes, with the oscillator, model and loop rows at
+148.5, just inside the plan's 150, and the whole run took 184 CPU-minutes of user time with pip, the
+build and the tests. Its slowest benches took 22.3 (model, tt) and 12.6 minutes (loop, tt). The faults' runs are not in the table: the logic fault reran the logic bench
 (92 s of wall time) and the layout fault one LVS (4 s). The user time of the two `signoff run` commands,
 with the benches' own Python, was 169 CPU-minutes; `giatank` took 29.2 minutes of wall time and `osc_core`
 4.4. The model bench at tt is the longest run (22.0 minutes of wall time), and the loop bench's slowest
