@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import stage_osc  # noqa: E402
 from benches.measure import MeasureError, read_wrdata  # noqa: E402
-from benches.ngrun import Corner, SimulationError, own_cells  # noqa: E402
+from benches.ngrun import Corner, SimulationError, with_core  # noqa: E402
 
 CODES = range(16)
 F_AC = 2.4e9
@@ -125,15 +125,6 @@ def report(freqs, caps):
                "step_ratio_min": float(np.min(ratios)), "step_ratio_max": float(np.max(ratios)),
                "departure_max_units": float(np.max(np.abs(departures))), "unit_ff": unit * 1e15}
     return "\n".join(lines), summary
-
-
-def with_core(corner, core):
-    """The corner's cells with the core taken from an extracted netlist."""
-    text = Path(core).read_text()
-    if "osc_core" not in text.lower():
-        raise MeasureError(f"{core}: no osc_core subcircuit")
-    Path(corner.netlist).write_text(own_cells(leave_out={"osc_core"}) + "\n" + text)
-    return corner
 
 
 def main(argv=None):

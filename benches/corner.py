@@ -564,8 +564,8 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
     vctrl, zero = start_state(wave, reference, divider, params.feedback_delay_s)
     held = held_oscillator(params, record["v_start"], record["held_freq_hz"])
     held = with_locked_error(held, offset + skew, v_lock)
-    predicted_run = pll.simulate(held, vctrl, zero, errors[0], errors.size, reference_shift_s=shifts)
-    predicted = predicted_run["error_s"]
+    predicted = pll.simulate(held, vctrl, zero, errors[0], errors.size,
+                             reference_shift_s=shifts)["error_s"]
     if whole:
         settled = errors[:cycles]
         say("first_error_ps", (settled[0] - np.median(settled[-20:])) * 1e12)
@@ -593,14 +593,7 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
     trace = {"corner": corner.name, "band": band, "trim": trim, "whole": whole,
              "settling_ps": list(settling * 1e12), "model_ps": list(fitted * 1e12),
              "model_no_memory_ps": list(forgetful * 1e12),
-             "transistor_ps": list(errors * 1e12), "transistor_model_ps": list(predicted * 1e12),
-             "transistor_model_vctrl": list(predicted_run["vctrl"]),
-             "transistor_model_up_s": list(predicted_run["up_s"]), "transistor_model_dn_s": list(predicted_run["dn_s"]),
-             "transistor_model_feedback_s": list(predicted_run["feedback_s"]),
-             "transistor_model_reference_s": list(predicted_run["reference_s"]),
-             "transistor_model_start": [vctrl, zero, float(errors[0])],
-             "transistor_model_params": {key: (value.tolist() if isinstance(value, np.ndarray) else value)
-                                         for key, value in dataclasses.asdict(held).items()}}
+             "transistor_ps": list(errors * 1e12), "transistor_model_ps": list(predicted * 1e12)}
     (Path(corner.workdir) / "loop_errors.json").write_text(json.dumps(trace))
 
 

@@ -96,6 +96,16 @@ def own_cells(leave_out=()):
     return "\n".join(parts)
 
 
+def with_core(corner, core):
+    """The corner's cells with the oscillator core taken from an extracted netlist (runs outside
+    sign-off, which puts the extracted core into the netlist itself)."""
+    text = Path(core).read_text()
+    if "osc_core" not in subckt_names(text):
+        raise SimulationError(f"{core}: no osc_core subcircuit")
+    Path(corner.netlist).write_text(own_cells(leave_out={"osc_core"}) + "\n" + text)
+    return corner
+
+
 class Corner:
     """Where a corner's models and cells come from."""
 

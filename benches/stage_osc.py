@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
-from benches.ngrun import Corner, SimulationError, mos_devices, netlist_text  # noqa: E402
+from benches.ngrun import Corner, SimulationError, mos_devices, netlist_text, with_core  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 WINDOW = (0.35, 1.35)
@@ -512,7 +512,6 @@ def main(argv=None):
     corner = Corner(args.corner, args.dir)
     try:
         if args.core:
-            from benches.bank_steps import with_core
             with_core(corner, args.core)
         levels = [float(v) for v in args.levels.split(",")] if args.levels else PLOT_LEVELS
         result = run(corner, bands, [part for part in args.skip.split(",") if part],

@@ -77,3 +77,24 @@ def test_a_missing_res_and_cap_file_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ngrun, "COMBINED", tmp_path)
     with pytest.raises(ngrun.SimulationError, match="no such file"):
         ngrun.corner_header("tt_27C_1v80")
+
+
+def test_with_core_puts_the_extracted_core_in_place_of_the_schematic(tmp_path):
+    corner = ngrun.Corner("tt_27C_1v80", tmp_path / "run")
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt osc_core TP TN\nc1 TP TN 1f\n.ends\n")
+    ngrun.with_core(corner, core)
+    text = Path(corner.netlist).read_text()
+    assert text.lower().count(".subckt osc_core") == 1
+    assert "c1 TP TN 1f" in text
+    assert "coil" in ngrun.subckt_names(text)
+
+
+def test_with_core_refuses_a_netlist_without_the_core(tmp_path):
+    corner = ngrun.Corner("tt_27C_1v80", tmp_path / "run")
+    other = tmp_path / "other.spice"
+    other.write_text("* osc_core named only in a comment\n.subckt coil A B\n.ends\n")
+    with pytest.raises(ngrun.SimulationError):
+        ngrun.with_core(corner, other)
+    with pytest.raises(FileNotFoundError):
+        ngrun.with_core(corner, tmp_path / "missing.spice")
