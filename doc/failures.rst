@@ -448,3 +448,14 @@ Design-mode runs without the kit's typical resistor and capacitor files
    The corner header of runs outside sign-off named no resistor and capacitor corner at the nominal corner,
    so such runs took the kit's defaults. The header now takes the kit's typical files there and fails where
    a named file is missing.
+
+Bench limits sized for this machine alone
+   Every bench's time limit was three times its slowest wall time here, so a machine of the same kind
+   running at half the speed could have stopped the model bench at tt (22.3 minutes here against a limit
+   of 71). The limits are now at least six times the slowest wall time seen here, three times that of a
+   machine twice as slow.
+
+Plots titled schematic
+   The tuning, lock and phase-noise plots carried "schematic" in their titles whatever the netlist, so a
+   plot of the extracted core was misnamed. The plot scripts and ``make plots`` now take what was
+   simulated (``SOURCE=``) for the title.
