@@ -79,29 +79,29 @@ The rows of the logic's OpenROAD flow (setup_slack, hold_slack, route_violations
 logic_power) and the goal ip_power_mw are not built yet and stand in `signoff/pending`. The divider
 timing of the monitor rows comes from the divider bench, whose blocks are all schematic.
 
-The cold start runs the RTL in Icarus through cocotb, closed around the edge-by-edge model with the
-corner's own parameters, from enable until the phase error stays under 20 ps. Its fixed steps take
-14.86 µs (1.0 start, 1.76 search, 2.8 pair, 5.8 trim, 3.5 release) and acquisition 1.1 to 2.69 µs. The
-monitor reads every band's V_mid frequency and 2.400 GHz within one count (6.25 MHz).
+The cold start (model around the RTL, `model` bench) runs the RTL in Icarus through cocotb, closed around the
+edge-by-edge model with the corner's own parameters, from enable until the phase error stays under 20 ps. Its
+fixed steps take 14.86 µs (1.0 start, 1.76 search, 2.8 pair, 5.8 trim, 3.5 release) and acquisition 1.1 to
+2.69 µs. The monitor reads every band's V_mid frequency and 2.400 GHz within one count (6.25 MHz).
 
-The fitted settling run agrees with the model within 2.3 to 4.7 % at every corner, and the ten transistor
-cycles within 3.8 to 13.9 %. The model of the ten cycles starts from the fitted deck's locked error plus
-the detector's skew on the divider's own P0, 0.6 to 4.0 ps, measured from the detector's outputs in both
-runs (`doc/attempts/step_response_8.rst`).
+In the `loop` bench (extracted core), the fitted settling run agrees with the model within 2.3 to 4.7 % at
+every corner, and the ten transistor cycles within 3.8 to 13.9 %. The model of the ten cycles starts from the
+fitted deck's locked error plus the detector's skew on the divider's own P0, 0.6 to 4.0 ps, measured from the
+detector's outputs in both runs (`doc/attempts/step_response_8.rst`).
 
-The jitter is an estimate from device noise, and the model bench prints it with its breakdown by source:
-the oscillator core 0.18 ps (of which the tail 0.066 ps), the slow bias nodes that tune the tank 0.18 ps
-(NBIAS 0.136 ps, VB_TEMP 0.105 ps), the pump and detector 0.15 ps, R1 0.036 ps and the dividers and buffers
-0.08 ps. The free-running oscillator's phase noise at 1 MHz is −110.5 dBc/Hz, against the plan's
-−112 dBc/Hz (missed by 1.5 dB, listed rather than mended, since the jitter row holds with a wide margin).
-The in-band phase noise is −113.4 dBc/Hz at 100 kHz and −114.7 dBc/Hz at 1 MHz, inside the plan's
+The jitter is an estimate from device noise (model on extracted benches), and the model bench prints it with
+its breakdown by source: the oscillator core 0.18 ps (of which the tail 0.066 ps), the slow bias nodes that
+tune the tank 0.18 ps (NBIAS 0.136 ps, VB_TEMP 0.105 ps), the pump and detector 0.15 ps, R1 0.036 ps and the
+dividers and buffers 0.08 ps. The free-running oscillator's phase noise at 1 MHz is −110.5 dBc/Hz, against the
+plan's −112 dBc/Hz (missed by 1.5 dB and listed in `signoff/pending`; the jitter row holds with a wide
+margin). The in-band phase noise is −113.4 dBc/Hz at 100 kHz and −114.7 dBc/Hz at 1 MHz, inside the plan's
 −110 dBc/Hz. The spur is the sideband of VCTRL's 100 MHz content through the local Kvco; the method is in
 `doc/benches.rst`.
 
 Other figures of the same run: the least gm·Rp/2 over bands 0 and 15 (with the straps' resistance) is
 3.68, 2.13, 5.87, 2.10 and 5.85 in the order of the table, and the peak device stress 1.87, 1.73, 2.01,
 1.73 and 2.07 V, the varactor's at the two cold corners, above the plan's 1.98 V (listed in
-`doc/failures.rst`). The pump's charge gain in the loop, against its DC current, is 0.80 to 0.89 at V_lo
+`doc/failures.rst` and `signoff/pending`). The pump's charge gain in the loop, against its DC current, is 0.80 to 0.89 at V_lo
 and 0.90 to 0.95 at V_mid and V_hi (model bench), and 0.86 to 0.95 at each loop bench's lock point, with an
 open-loop memory of 0.10 to 0.17 pF. The fitted locked error is 4.6 to 15.1 ps, the held tank's creep
 over the ten cycles −7.2 to +7.9 ps and the pre-run frequency error −36 to +0.5 kHz. P0 rises in 197,
@@ -186,7 +186,7 @@ straps and extraction are in `doc/layout.rst`.
 
 ## Use
 
-Set-up and the main job, the locked loop at typical (about 12 CPU-minutes for the loop bench at tt in the
+Set-up and the main job, the locked loop at typical (about 13 CPU-minutes for the loop bench at tt in the
 sign-off run of the CPU table, after about a minute of drawing and extracting the core):
 
     make deps build loop
@@ -228,38 +228,39 @@ not met yet, each with its reason and best figure, and of parts not built yet.
 
 ## CPU time
 
-CPU seconds of each bench at each corner in the sign-off run of commit c2b425c (both configurations at once
-on eight cores), from `benches/cpu_table.py`: the ngspice runs of every bench, and the Icarus runs (with the
-cocotb plant inside them) of the logic bench, the monitor bench and the model bench's cold start. The drift
-cases and, at tt, the noise and ISF runs of the jitter estimate run inside the model bench. The monitor's
-and the spur's mismatch samples are one row each.
+CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit 674c12a (a clone with a copy
+of the shared lock beside it, an empty HOME, `CI=true`, eight cores), from `benches/cpu_table.py`: the
+ngspice runs of every bench, and the Icarus runs (with the cocotb plant inside them) of the logic bench, the
+monitor bench and the model bench's cold start. The drift cases and, at tt, the noise and ISF runs of the
+jitter estimate run inside the model bench. The monitor's and the spur's mismatch samples are one row each.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `loop` | 684 | 534 | 643 | 573 | 673 | 3,108 |
-| `model` (with the drift cases, the cold start and, at tt, the jitter estimate) | 1,226 | 784 | 908 | 797 | 844 | 4,558 |
-| `osc` | 96 | 88 | 112 | 89 | 98 | 483 |
-| `spur` samples (8) |  | 583 |  |  |  | 583 |
-| `monitor` | 81 | 82 | 94 | 80 | 82 | 419 |
-| `monitor` samples (8) | 176 |  |  |  |  | 176 |
-| `logic` | 190 |  |  |  |  | 190 |
-| `bias` | 3 | 2 | 2 | 2 | 2 | 10 |
-| `start` (core) | 127 | 117 | 160 | 119 | 131 | 653 |
-| all | | | | | | 10,179 (170 CPU-minutes) |
+| `loop` | 759 | 597 | 695 | 640 | 710 | 3,400 |
+| `model` (with the drift cases, the cold start and, at tt, the jitter estimate) | 1,312 | 831 | 963 | 843 | 893 | 4,842 |
+| `osc` | 91 | 85 | 105 | 87 | 93 | 461 |
+| `spur` samples (8) |  | 610 |  |  |  | 610 |
+| `monitor` | 83 | 82 | 93 | 80 | 94 | 431 |
+| `monitor` samples (8) | 208 |  |  |  |  | 208 |
+| `logic` | 230 |  |  |  |  | 230 |
+| `bias` | 4 | 2 | 2 | 2 | 2 | 11 |
+| `start` (core) | 124 | 115 | 158 | 115 | 128 | 640 |
+| all | | | | | | 10,833 (181 CPU-minutes) |
 
-The oscillator, model and loop rows take 136 CPU-minutes against the plan's 150, and the sum is inside the
-plan's 240 and its aim of 180. The clean-clone `.ci/run` of commit 4d7aaf2 (a clone with nothing beside
-it, empty HOME, the two configurations one after the other) passed in 33.2 minutes, against the plan's 40
-and its aim of 30; there the same table summed 184 CPU-minutes, with the oscillator, model and loop rows at
-148.5, just inside the plan's 150, and the whole run took 184 CPU-minutes of user time with pip, the
-build and the tests. Its slowest benches took 22.3 (model, tt) and 12.6 minutes (loop, tt). The faults' runs are not in the table: the logic fault reran the logic bench
-(92 s of wall time) and the layout fault one LVS (4 s). The user time of the two `signoff run` commands,
-with the benches' own Python, was 169 CPU-minutes; `giatank` took 29.2 minutes of wall time and `osc_core`
-4.4. The model bench at tt is the longest run (22.0 minutes of wall time), and the loop bench's slowest
-took 11.5 minutes. Every bench's `minutes` is at least three times its slowest wall time (loop 51, model
-71, osc 10, spur 20, monitor 6, logic 8, bias 10, start 13). A machine of the same kind can take two to
-three times these figures: the clean-clone run of commit ac04189 on another machine took 211 CPU-minutes
-and 30.5 minutes, and the same commit took 405 and 67.5 on a third.
+The whole `.ci/run` passed in 32.7 minutes of wall time, against the plan's 40 and its aim of 30, with 180
+CPU-minutes of user time including pip, the build, the tests and the benches' own Python. The oscillator,
+model and loop rows take 145 CPU-minutes against the plan's 150, and the sum is inside the plan's 240. The
+faults' runs are not in the table: the logic fault reran the logic bench (112 s of wall time) and the layout
+fault one LVS (3 s). Both configurations compared their copy of the locked files with the lock beside the
+clone and passed that check. The same commit in a clone with nothing beside it passed in 32.9 minutes with
+181 CPU-minutes by the table, and the sign-off run of commit c2b425c (both configurations at once) took 170.
+
+The slowest wall times of any of these runs were 22.3 minutes for the model bench at tt, 12.8 for the loop
+bench at tt, 4.3 for the core's start bench, 3.1 for the osc bench, 2.0 for the logic bench, 1.8 for the
+monitor bench, 1.7 for a spur sample and under 0.1 for the bias bench. A machine of the same kind may run
+twice as slow (the clean-clone run of commit ac04189 took 211 CPU-minutes and 30.5 minutes on one machine
+and 405 and 67.5 on another), so every bench's `minutes` is at least six times its slowest wall time here:
+model 134, loop 78, start 26, osc 19, logic 13, monitor 11, spur 11 and bias 10.
 
 ## Layout of the repository
 
