@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt_27C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout layout-png extracted lint deps lock test logic loop loop-whole creep-probe osc model monitor drift drift-vmid start bias point-accuracy signoff plots noise-plot clean bank-steps
+.PHONY: all build layout layout-png extracted lint deps lock test logic loop loop-whole creep-probe osc model monitor drift drift-vmid start release bias point-accuracy signoff plots noise-plot clean bank-steps
 
 all: build
 
@@ -85,6 +85,11 @@ drift-vmid:
 
 start:
 	signoff sim signoff/osc_core.toml start --corner $(CORNER)
+
+# the release deck alone with the pump enabled at acquire, as the sequencer once did (TIMING=new for today's)
+TIMING ?= old
+release:
+	$(PYTHON) benches/stage_pump.py --corner $(CORNER) --release $(TIMING)
 
 # each code's frequency step and added capacitance; the extracted core with
 # CORE=build/extracted/osc_core_merged.spice (from make extracted)

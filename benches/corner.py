@@ -129,6 +129,10 @@ def run_blocks(corner):
     say("release_vctrl_v", pump["release"]["vctrl"])
     say("release_zero_v", pump["release"]["zero"])
     say("release_slow_v", pump["release"]["vctrl_slow"])
+    say("acquire_c1_move_mv", pump["acquire"]["first_v"] * 1e3)
+    say("acquire_drift_mv", pump["acquire"]["drift_v"] * 1e3)
+    say("acquire_kick_signed_mv", pump["acquire"]["kick_v"] * 1e3)
+    say("acquire_kick_mv", abs(pump["acquire"]["kick_v"]) * 1e3)
     say("lockwin_ns", pump["lockwin_s"] * 1e9)
     return div, pump
 

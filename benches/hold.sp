@@ -2,9 +2,9 @@ hold: tap voltages, settling into the filter, off-state leakage, filter admittan
 vsupply VDD 0 {vdd}
 
 * select and hold from kit inverters, 100 ps edges
-* mid, lo, hi and mid for the checks, then the logic's trim and release (2.9 us lo, 2.9 us hi, 3.5 us mid)
-vsel0 sel0_drive 0 pwl(0 {vdd} 2u {vdd} 2.0001u 0 4u 0 4.0001u {vdd} 8u {vdd} 8.0001u 0 10.9u 0 10.9001u {vdd})
-vsel1 sel1_drive 0 pwl(0 {vdd} 4u {vdd} 4.0001u 0 6u 0 6.0001u {vdd} 10.9u {vdd} 10.9001u 0 13.8u 0 13.8001u {vdd})
+* mid, lo, hi and mid
+vsel0 sel0_drive 0 pwl(0 {vdd} 2u {vdd} 2.0001u 0 4u 0 4.0001u {vdd})
+vsel1 sel1_drive 0 pwl(0 {vdd} 4u {vdd} 4.0001u 0 6u 0 6.0001u {vdd})
 vhold hold_drive 0 0
 xsel0 sel0_drive 0 0 VDD VDD SEL0 sky130_fd_sc_hd__inv_1
 xsel1 sel1_drive 0 0 VDD VDD SEL1 sky130_fd_sc_hd__inv_1
@@ -35,7 +35,7 @@ xload_pump 0 0 VDD VDD 0 VDD 0 0 VDD iunit_load load VDD VDD 0 cp
 xload_hold load 0 0 0 VDD 0 hold
 
 .option method=trap
-.tran 5n 17.4u
+.tran 5n 8.05u
 .meas tran leak_lo find i(vpin_lo) at=7.9u
 .meas tran leak_hi find i(vpin_hi) at=7.9u
 .meas tran hold_supply_a avg i(vhold_supply) from=7u to=8u
@@ -44,7 +44,7 @@ xload_hold load 0 0 0 VDD 0 hold
 .meas tran hold_hi_v find v(VCTRL) at=5.99u
 .control
 run
-wrdata hold.txt v(VCTRL) v(xfilter.zero) v(xpump.vctrl_slow)
+wrdata hold.txt v(VCTRL)
 ac dec 1 1k 1g
 let conductance = -real(i(vprobe))
 let susceptance = -imag(i(vprobe))

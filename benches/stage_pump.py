@@ -47,8 +47,25 @@ BENCH_UNIT_A = 20e-6
 LOAD_FREQUENCY = 10e6
 HOLD_STEPS = [(2e-6, 4e-6), (4e-6, 6e-6), (6e-6, 8e-6)]
 HOLD_SAMPLE = {"mid": 1.99e-6, "lo": 3.99e-6, "hi": 5.99e-6}
-# the hold deck's second V_hi to V_mid step, at 13.8 us, plus the logic's 350-cycle release
-RELEASE_READ = 17.3e-6
+# the logic's steps from EN in the release deck: start and search with its pair at V_mid, the trim's
+# V_lo and V_hi counts, release at V_mid and acquire; the kick is read over the first microsecond of
+# acquire, and the settled pump's drift over the next 200 ns
+ENABLE_AT = 10e-9
+STEP_SPANS = {"t_lo": 5.56e-6, "t_hi": 2.9e-6, "t_release": 2.9e-6, "t_acquire": 3.5e-6}
+KICK_SPAN = 1e-6
+DRIFT_SPAN = 0.2e-6
+
+
+def release_timing(old=False):
+    """Step times of the release deck; the old timing enables the pump at acquire."""
+    times = {"t_en": ENABLE_AT}
+    at = ENABLE_AT
+    for name, span in STEP_SPANS.items():
+        at += span
+        times[name] = at
+    times["t_pump"] = times["t_acquire"] if old else times["t_release"]
+    times["t_stop"] = times["t_acquire"] + KICK_SPAN + DRIFT_SPAN + 50e-9
+    return times
 PFD_WAVES = ["ref", "fb", "up", "dn", "upb", "dnb", "lockwin", "hold", "pfd", "cp",
              "ref_sample", "fb_sample", "error"]
 
@@ -389,8 +406,8 @@ def lockwin_window(time, ref_sample, fb_sample, error, refs, feedbacks, cycles=O
     return min(sides.values()), sides
 
 
-def release_levels(wave, at=RELEASE_READ):
-    """VCTRL, the C1 node and the pump's vctrl_slow at release, from the hold deck's waveform."""
+def release_levels(wave, at):
+    """VCTRL, the C1 node and the pump's vctrl_slow at the end of release, from the release deck's waveform."""
     time = np.asarray(wave["time"], dtype=float)
     if not time[0] <= at <= time[-1]:
         raise MeasureError(f"release_levels: {at * 1e6:.2f} us lies outside the waveform")
@@ -401,6 +418,30 @@ def release_levels(wave, at=RELEASE_READ):
             raise MeasureError(f"release_levels: {name} missing or not finite")
         levels[name] = float(np.interp(at, time, value))
     return levels
+
+
+def acquire_kick(wave, at, span=KICK_SPAN, after=DRIFT_SPAN):
+    """The C1 node's move over the first span of acquire beyond the steady drift that the settled
+    pump gives the same edges, taken over the next after seconds and scaled to span: the pump's
+    turn-on kick, in volts."""
+    time = np.asarray(wave["time"], dtype=float)
+    zero = np.asarray(wave["zero"], dtype=float)
+    if zero.shape != time.shape or not np.all(np.isfinite(zero)):
+        raise MeasureError("acquire_kick: the C1 node is missing or not finite")
+    if not (time[0] <= at and at + span + after <= time[-1]):
+        raise MeasureError(f"acquire_kick: {at * 1e6:.2f} us and the spans after it lie outside the waveform")
+    start, middle, end = np.interp([at, at + span, at + span + after], time, zero)
+    first, drift = float(middle - start), float(end - middle) * span / after
+    return {"kick_v": first - drift, "first_v": first, "drift_v": drift}
+
+
+def run_release(corner, old=False):
+    """Release levels and the acquire kick from the release deck."""
+    timing = release_timing(old)
+    name = "release_old" if old else "release"
+    corner.run(BENCHES / "release.sp", name, {key: f"{value:.6e}" for key, value in timing.items()})
+    wave = measure.read_wrdata(corner.workdir / "release.txt", ["vctrl", "zero", "vctrl_slow", "up", "dn"])
+    return release_levels(wave, timing["t_acquire"]), acquire_kick(wave, timing["t_acquire"])
 
 
 def unit_current(corner):
@@ -628,10 +669,10 @@ def run(corner):
 
     log = corner.run(BENCHES / "hold.sp", "hold")
     values = meas_values(log)
-    wave = measure.read_wrdata(corner.workdir / "hold.txt", ["vctrl", "zero", "vctrl_slow"])
+    wave = measure.read_wrdata(corner.workdir / "hold.txt", ["vctrl"])
     results["hold_v"] = {name: float(np.interp(at, wave["time"], wave["vctrl"])) for name, at in HOLD_SAMPLE.items()}
     results["hold_settle_s"] = max(settle_time(wave["time"], wave["vctrl"], begin, end) for begin, end in HOLD_STEPS)
-    results["release"] = release_levels(wave)
+    results["release"], results["acquire"] = run_release(corner)
     results["hold_leak_a"] = max(abs(need(values, "leak_lo")), abs(need(values, "leak_hi")))
     results["hold_power_w"] = -need(values, "hold_supply_a") * vdd
     admittance = measure.read_wrdata(corner.workdir / "lpf_ac.txt", ["conductance", "susceptance"])
@@ -669,10 +710,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="detector, pump, filter and hold at one corner")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--dir", default=None)
+    parser.add_argument("--release", choices=["new", "old"],
+                        help="the release deck alone, with the pump enabled at release (new) or at acquire (old)")
     args = parser.parse_args(argv)
     corner = Corner(args.corner, args.dir)
     try:
-        results = run(corner)
+        if args.release:
+            levels, kick = run_release(corner, old=args.release == "old")
+            results = {"release": levels, "acquire": kick, "cpu_s": sum(corner.cpu_seconds.values())}
+        else:
+            results = run(corner)
     except (SimulationError, MeasureError) as error:
         print(f"stage_pump: {error}", file=sys.stderr)
         return 1

@@ -459,3 +459,19 @@ Plots titled schematic
    The tuning, lock and phase-noise plots carried "schematic" in their titles whatever the netlist, so a
    plot of the extracted core was misnamed. The plot scripts and ``make plots`` now take what was
    simulated (``SOURCE=``) for the title.
+
+The pump switched on from its disabled state as the detector started
+   The sequencer raised PUMP_EN and PFD_EN in the same cycle at acquire. Until then the pump's sink gate
+   is held at ground, its source gate at VDD and its 8 pF replica node floats, so the first pulses ran
+   while the replica loop found its level. The release deck run with that timing (``python3
+   benches/stage_pump.py --release old`` at tt, schematic) moves the C1 node 129 mV down over the first
+   microsecond of acquire with coincident edges, 146 mV beyond the 17 mV that the settled pump gives the
+   same edges, and pulls VCTRL to about 0.3 V, a kick of several MHz that the model and the cold start
+   never saw. PUMP_EN now rises at the start of release with the detector off, so both currents run to
+   dump and the replica loop settles under the hold. The same run with the new timing reads 0.4 mV.
+
+Charge balance of the pulses lost at the default tolerance
+   The first release deck read the C1 node's drift with coincident edges as +2.2 mV, -2.4 mV or
+   +7.0 mV over ten cycles at tt depending on the tolerance (default, reltol 3e-3, trtol 40), because a
+   few femtocoulombs a cycle are left of two pulses of about 250 fC. At reltol 3e-4 it reads 1.39 mV and
+   at 1e-4 1.33 mV, and the release deck runs at 3e-4.

@@ -101,7 +101,9 @@ The sequence starts when EN and CTRL.RUN are both high.
    * - release
      - 350
      - 3.5 µs
-     - V_mid held while C1 follows VCTRL through R1; then HOLD falls and PUMP_EN and PFD_EN rise
+     - PUMP_EN rises with the detector still off, so both currents run to dump and the pump's replica
+       loop settles while the hold keeps V_mid and C1 follows VCTRL through R1; then HOLD falls and
+       PFD_EN rises
    * - acquire
      - ≤ 500
      - ≤ 5 µs

@@ -169,7 +169,7 @@ module sequencer (
     end
     if (measured) waiting_next = 1'b0;
 
-    // the trim code reaches TRIM in the tenth cycle of release, while the pump is still off
+    // the trim code reaches TRIM in the tenth cycle of release, while the detector is still off
     if (trim_done && current == RELEASE) begin
       trim_next           = trim_code;
       trim_saturated_next = trim_code_saturated;
@@ -399,7 +399,8 @@ module sequencer (
       osc_en     <= current_next != IDLE;
       start_step <= current_next == START;
       pfd_en     <= current_next == ACQUIRE || current_next == LOCKED;
-      pump_en    <= current_next == ACQUIRE || current_next == LOCKED;
+      // the pump starts with release, its currents on dump, so its replica loop settles under the hold
+      pump_en    <= current_next == RELEASE || current_next == ACQUIRE || current_next == LOCKED;
       hold       <= current_next != IDLE && current_next != ACQUIRE && current_next != LOCKED;
       lock       <= current_next == LOCKED;
       if (current_next == TRIM) sel <= second_next ? 2'b10 : 2'b01;

@@ -173,8 +173,8 @@ def test_drift_moves_the_tank_at_its_rate(case):
 
 def test_release_takes_the_case_levels_after_v_hi(case):
     plant = plant_model.Plant(case, release_levels=True)
-    for sel, cycles in ((0, 100), (1, 290), (2, 290), (0, 100)):
-        plant.step(plant_model.Controls(osc_en=True, hold=True, sel=sel, band=7, trim=5), cycles)
+    for sel, cycles, pump in ((0, 100, False), (1, 290, False), (2, 290, False), (0, 100, True)):
+        plant.step(plant_model.Controls(osc_en=True, hold=True, sel=sel, pump_en=pump, band=7, trim=5), cycles)
     plant.step(plant_model.Controls(osc_en=True, pump_en=True, pfd_en=True, band=7, trim=5))
     own = plant.released
     assert own["from"] == "hi" and own["cycles_at_tap"] == 100 and own["from_case"]
@@ -182,6 +182,17 @@ def test_release_takes_the_case_levels_after_v_hi(case):
                                                        * math.exp(-1e-6 / (case["r1_ohm"] * case["c1_f"])), rel=0.02)
     assert plant.vctrl[-1] == pytest.approx(case["release"]["vctrl"], abs=1e-12)
     assert plant.zero[-1] == pytest.approx(case["release"]["zero"], abs=1e-12)
+
+
+def test_pump_on_under_the_hold_with_the_detector_off_moves_nothing(case):
+    traces = []
+    for pump in (False, True):
+        plant = plant_model.Plant(case)
+        plant.step(plant_model.Controls(osc_en=True, hold=True, sel=2, band=7, trim=5), 290)
+        plant.step(plant_model.Controls(osc_en=True, hold=True, sel=0, pump_en=pump, band=7, trim=5), 350)
+        traces.append((plant.vctrl, plant.zero, plant.error))
+    assert traces[1][0] == traces[0][0] and traces[1][1] == traces[0][1]
+    assert all(math.isnan(error) for error in traces[1][2])
 
 
 # parameters against the model bench's own

@@ -58,16 +58,19 @@ class Plant:
 
 
 class Steps:
-    """Cycles spent in each visited state, in order."""
+    """Cycles spent in each visited state, in order, and the enables seen in each state."""
 
     def __init__(self, dut):
         self.dut = dut
         self.visits = []
+        self.enables = {}
 
     async def run(self):
         while True:
             await RisingEdge(self.dut.REF)
             state = int(self.dut.dut.state.value)
+            enables = tuple(int(signal.value) for signal in (self.dut.PUMP_EN, self.dut.PFD_EN, self.dut.HOLD))
+            self.enables.setdefault(state, set()).add(enables)
             if self.visits and self.visits[-1][0] == state:
                 self.visits[-1][1] += 1
             else:
@@ -156,6 +159,11 @@ async def calibrate(dut, centres, half_span, pair=True):
     assert visited == durations
     assert steps.visits[-2][0] == ACQUIRE and 64 < steps.visits[-2][1] < 140
     assert int(dut.PUMP_EN.value) == 1 and int(dut.PFD_EN.value) == 1 and int(dut.HOLD.value) == 0
+
+    # pump on through release with the detector off under the hold, detector on at acquire
+    assert steps.enables[TRIM] == {(0, 0, 1)}
+    assert steps.enables[RELEASE] == {(1, 0, 1)}
+    assert steps.enables[ACQUIRE] == {(1, 1, 0)}
     return plant
 
 

@@ -311,3 +311,38 @@ def test_release_levels_read_at_the_release():
         stage_pump.release_levels({**wave, "zero": wave["zero"][:-1]}, at=7.5e-6)
     with pytest.raises(KeyError):
         stage_pump.release_levels({"time": time, "vctrl": wave["vctrl"]}, at=7.5e-6)
+
+
+def test_acquire_kick_beyond_the_steady_drift():
+    time = np.linspace(14e-6, 16.5e-6, 25001)
+    after = np.clip(time - 14.87e-6, 0, None)
+    drift = 0.85 + 3e-3 * after / 1e-6
+    kicked = drift - 0.012 * (1 - np.exp(-after / 100e-9))
+    result = stage_pump.acquire_kick({"time": time, "zero": kicked}, 14.87e-6)
+    assert result["kick_v"] == pytest.approx(-0.012, abs=2e-5)
+    assert result["drift_v"] == pytest.approx(3e-3, abs=2e-5)
+    assert result["first_v"] == pytest.approx(3e-3 - 0.012, abs=2e-5)
+    mirrored = stage_pump.acquire_kick({"time": time, "zero": 2 * 0.85 - kicked}, 14.87e-6)
+    assert mirrored["kick_v"] == pytest.approx(0.012, abs=2e-5)
+    assert stage_pump.acquire_kick({"time": time, "zero": drift}, 14.87e-6)["kick_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_acquire_kick_needs_the_c1_node_past_both_spans():
+    time = np.linspace(14e-6, 16.0e-6, 2001)
+    with pytest.raises(MeasureError):
+        stage_pump.acquire_kick({"time": time, "zero": np.full_like(time, 0.85)}, 14.87e-6)
+    time = np.linspace(14e-6, 16.5e-6, 2501)
+    with pytest.raises(MeasureError):
+        stage_pump.acquire_kick({"time": time, "zero": np.full(time.size - 1, 0.85)}, 14.87e-6)
+    with pytest.raises(MeasureError):
+        stage_pump.acquire_kick({"time": time, "zero": np.where(time > 15e-6, np.nan, 0.85)}, 14.87e-6)
+    with pytest.raises(KeyError):
+        stage_pump.acquire_kick({"time": time}, 14.87e-6)
+
+
+def test_release_timing_follows_the_logic():
+    new, old = stage_pump.release_timing(), stage_pump.release_timing(old=True)
+    assert new["t_release"] == pytest.approx(11.37e-6) and new["t_acquire"] == pytest.approx(14.87e-6)
+    assert new["t_hi"] - new["t_lo"] == pytest.approx(2.9e-6)
+    assert new["t_pump"] == new["t_release"] and old["t_pump"] == old["t_acquire"]
+    assert new["t_stop"] > new["t_acquire"] + 1.2e-6

@@ -19,7 +19,7 @@ from benches.logic import coldstart
 from benches.logic.runner import END
 from benches.logic.driver import (ACQUIRE, BAND, COUNT, CTRL, DELTA, FAILED, IDLE, MANUAL, PAIR, RECAL,
                                   RELEASE, RUN, SEARCH, SEARCH_COUNTS, SEARCHING, START, STATUS, TABLE,
-                                  TABLE_DATA, TABLE_INDEX, TARGET, TEST, TRIM, TRIMMING, LogicError, Pins)
+                                  TABLE_DATA, TABLE_INDEX, TARGET, TEST, TRIM, TRIMMING, LogicError, Pins, Watch)
 from model import calibration, pll
 from model import plant as plant_model
 
@@ -228,6 +228,11 @@ async def release_case(pins, case, path, run_dir):
     if plant.released is None:
         return outcome
     release = plant.released
+    enables = {(seen.state, seen.pump_en, seen.pfd_en, seen.hold)
+               for seen in (Watch(raw) for _, raw in driver.changes)
+               if seen.state in (RELEASE, ACQUIRE)}
+    outcome.check(enables == {(RELEASE, True, False, True), (ACQUIRE, True, True, False)},
+                  f"release and acquire enables (state, PUMP_EN, PFD_EN, HOLD) {sorted(enables)}")
     own = release["zero"] - release["vctrl"]
     outcome.figures["c1_minus_vctrl_mv"] = round(own * 1e3, 2)
     outcome.figures["release_cycles_at_mid"] = release["cycles_at_tap"]
@@ -235,7 +240,7 @@ async def release_case(pins, case, path, run_dir):
     transistor = levels["zero"] - levels["vctrl"]
     outcome.figures["case_c1_minus_vctrl_mv"] = round(transistor * 1e3, 2)
     outcome.check(abs(own) <= C1_TOLERANCE_V,
-                  f"C1 node {own * 1e3:.1f} mV from VCTRL at pump turn-on, limit {C1_TOLERANCE_V * 1e3:.0f} mV")
+                  f"C1 node {own * 1e3:.1f} mV from VCTRL at the detector's start, limit {C1_TOLERANCE_V * 1e3:.0f} mV")
     outcome.check(abs(transistor) <= C1_TOLERANCE_V,
                   f"the case's release levels leave C1 {transistor * 1e3:.1f} mV from VCTRL")
     return outcome
