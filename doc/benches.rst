@@ -153,6 +153,63 @@ corner, about four CPU-minutes, with the oscillator's share of the node given ra
 its ratios differ from the model bench's by a few percent. It can put other subcircuits in place of the
 project's (`--cells`) and write the pump's inner nodes and switch currents (`--trace`).
 
+Release and acquire
+-------------------
+
+The model bench's release deck (``benches/release.sp``) runs bias, hold, pump, filter and detector on
+transistors from their disabled state through the logic's own steps: EN at 10 ns, the start step and the
+search with its pair at V_mid (5.56 µs), the trim's V_lo and V_hi counts (2.9 µs each), release at V_mid
+(3.5 µs) and acquire. PUMP_EN rises at the start of release and PFD_EN at acquire, when the hold lets go.
+From 5 ns after acquire the reference (50 ps edges behind 50 Ω) and a divider edge with P0's rise
+(250 ps ramps behind 50 Ω into the 25 fF route) cross half the supply together every cycle. The pump runs
+at the design code from the bias block's own unit current.
+
+VCTRL, the C1 node and the pump's vctrl_slow at acquire are the release levels that the cold start takes.
+The kick is the C1 node's move over the first microsecond of acquire less the drift that the settled
+pump gives the same edges, read over the next 200 ns and scaled to a microsecond. With open-loop
+coincident edges the settled pump nets a few femtocoulombs a cycle, which a closed loop takes up as its
+locked error. The deck runs at reltol 3e-4, because the default tolerance gets the sign of that charge
+wrong. It takes about 170 CPU-seconds a corner, most of it in the 120 cycles of acquire.
+
+.. list-table:: Release deck, schematic, model bench run of commit b2df7b2
+   :header-rows: 1
+
+   * - Corner
+     - VCTRL at acquire (V)
+     - C1 node (V)
+     - Drift (mV/µs)
+     - Kick (mV)
+   * - tt_27C_1v80
+     - 0.8479
+     - 0.8488
+     - 17.9
+     - −0.39
+   * - ss_125C_1v71
+     - 0.8049
+     - 0.8087
+     - 17.8
+     - −0.63
+   * - ff_m40C_1v89
+     - 0.8904
+     - 0.8905
+     - 13.8
+     - −0.12
+   * - ff_125C_1v71
+     - 0.8027
+     - 0.8067
+     - 15.4
+     - −0.40
+   * - ss_m40C_1v89
+     - 0.8916
+     - 0.8917
+     - 24.7
+     - −0.69
+
+``make release CORNER=...`` runs the deck alone with the pump enabled at acquire, as the sequencer once
+did (``TIMING=new`` for the present timing). At tt the C1 node then falls 129 mV in the first
+microsecond, a kick of −146 mV, and VCTRL is pulled to about 0.3 V. The kick reads −140 mV at ff_125C_1v71
+and −18.5 mV at ss_m40C_1v89 (schematic blocks, commit b2df7b2, run once outside CI).
+
 Transistor runs and the held tank's creep
 -----------------------------------------
 
@@ -727,7 +784,8 @@ With HOLD high, VCTRL follows the selected tap with a first-order settling that 
 ``hold_settle_s``, and the C1 node follows through R1. With the pump on, detector, pump, filter and
 oscillator run exactly as in ``pll.simulate``. LOCKWIN is high after a cycle whose phase error exceeded
 the case's ``lockwin_s``, or in which no detector pulse closed. At release the cold start takes the
-case's release levels, from the hold deck's transistor run.
+case's release levels, from the release deck's transistor run. PUMP_EN high with the detector off moves
+no charge in the plant, as in the circuit, where both currents run to dump.
 
 The driver wakes at the falling edge of REF, brings the plant to that cycle's reference edge under the
 controls it last saw, and steps one cycle under the present ones. While the hold has settled and the
@@ -776,8 +834,9 @@ bench.
        TEST is cleared
    * - release (R11)
      - tt
-     - the C1 node within 5 mV of VCTRL when the pump turns on (5 mV moves the tank by about 0.3 MHz,
-       less than a count of the trim's 256-cycle window)
+     - the C1 node within 5 mV of VCTRL when the detector starts (5 mV moves the tank by about 0.3 MHz,
+       less than a count of the trim's 256-cycle window), and PUMP_EN high with PFD_EN low under the hold
+       through release
    * - registers, manual, RECAL, reset
      - tt
      - reset values, writes, read-only bits and unlisted addresses; manual band and trim without search or

@@ -467,8 +467,9 @@ The pump switched on from its disabled state as the detector started
    benches/stage_pump.py --release old`` at tt, schematic) moves the C1 node 129 mV down over the first
    microsecond of acquire with coincident edges, 146 mV beyond the 17 mV that the settled pump gives the
    same edges, and pulls VCTRL to about 0.3 V, a kick of several MHz that the model and the cold start
-   never saw. PUMP_EN now rises at the start of release with the detector off, so both currents run to
-   dump and the replica loop settles under the hold. The same run with the new timing reads 0.4 mV.
+   never saw. The same run reads a kick of −140 mV at ff_125C_1v71 and −18.5 mV at ss_m40C_1v89. PUMP_EN
+   now rises at the start of release with the detector off, so both currents run to dump and the replica
+   loop settles under the hold. The same runs with the new timing read −0.39, −0.40 and −0.69 mV.
 
 Charge balance of the pulses lost at the default tolerance
    The first release deck read the C1 node's drift with coincident edges as +2.2 mV, -2.4 mV or
