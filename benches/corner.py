@@ -219,7 +219,7 @@ def run_model(corner, osc, div, pump):
     hold = pump["hold_v"]
     levels = [hold[name] for name in ("lo", "mid", "hi")]
     cnodes = {name: osc["cnode_f"][f"v{name}"] for name in stage_pump.HOLDS}
-    ratios = stage_pump.charge_gains(corner, pump, cnodes, pump["static_offset_s"], div["rise_p0_s"])
+    ratios = stage_pump.charge_gains(corner, pump, cnodes, pump["static_offset_s"], div["p0_period"])
     for name, ratio in zip(("lo", "mid", "hi"), ratios):
         say(f"charge_gain_ratio_{name}", ratio)
     worst = dict(fc_min=np.inf, fc_max=-np.inf, pm_min=np.inf)
@@ -401,7 +401,7 @@ def drift_inputs(corner, osc, div, pump, ratios):
             "network": {key: pump[key] for key in ("r1_ohm", "c1_f", "c2_f")},
             "tables": {band: osc["bands"][band] for band in bands}, "sweeps": pump["sweeps"],
             "unit": pump["unit_a"], "cnodes": {name: osc["cnode_f"][f"v{name}"] for name in stage_pump.HOLDS},
-            "rise": div["rise_p0_s"], "static_offset": pump["static_offset_s"], "ratios": ratios}
+            "p0": div["p0_period"], "static_offset": pump["static_offset_s"], "ratios": ratios}
 
 
 def run_drift(corner, osc, div, pump, ratios):
@@ -475,10 +475,34 @@ def held_oscillator(params, vctrl, frequency):
     return dataclasses.replace(params, f_table=params.f_table + shift)
 
 
-def start_state(wave, reference, divider, delay):
-    """VCTRL and the C1 node over the cycle before the first comparison's earlier edge."""
-    first = min(reference[0], divider[divider > reference[0] - 5e-9][0] - delay)
-    return stage_loop.mean_before(wave, first)
+def start_state(prerun, reference, edge, delay):
+    """VCTRL and the C1 node over the cycle before the first comparison's earlier edge, from the
+    pre-run, which is the run itself until the detector is enabled."""
+    first = min(reference[0], edge - delay)
+    if not (prerun["time"][0] <= first - 9.5e-9 and first - 0.5e-9 <= prerun["time"][-1]):
+        raise MeasureError("start_state: the pre-run does not cover the cycle before the first comparison")
+    return stage_loop.mean_before(prerun, first)
+
+
+def transistor_model(params, offset, v_lock, record):
+    """The model's errors over a transistor run, and the held tank's creep, from block runs alone.
+
+    params comes from the corner's benches and offset from the fitted deck's probes. record is a
+    LoopDeck run's: the start state and held frequency come from its last pre-run, the reference
+    edges and the first error are as programmed, and the creep is the held oscillator's. No wave
+    of the run that the model is compared with enters.
+    """
+    reference = np.asarray(record["reference_s"], dtype=float)
+    cycles = reference.size
+    held_edges = record["held_tank_edges"]
+    creep = stage_loop.drift_shift(held_edges, measure.frequency(held_edges, *record["freq_window"]), reference)
+    steps = reference - reference[0] - np.arange(cycles) / FREF
+    vctrl, zero = start_state(record["prerun"], reference, record["t_edge_s"], params.feedback_delay_s)
+    held = held_oscillator(params, record["v_start"], record["held_freq_hz"])
+    held = with_locked_error(held, offset, v_lock)
+    first = reference[0] - record["t_edge_s"]
+    predicted = pll.simulate(held, vctrl, zero, first, cycles, reference_shift_s=steps + creep)["error_s"]
+    return predicted, creep
 
 
 def run_loop(corner, osc, div, pump, band, trims, whole=False):
@@ -499,7 +523,7 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
     say("kvco_lock_mhz_per_v", kvco / 1e6)
 
     # locked error, charge gain and memory of detector and pump, open loop around the fit
-    fit = stage_loop.FitDeck(corner, band, trim, div["rise_p0_s"])
+    fit = stage_loop.FitDeck(corner, band, trim, div["p0_period"])
     centre = fit.held_probe(v_lock, cnode, v_fit, model_error)["error_s"]
     say("locked_error_held_ps", centre * 1e12)
     probe = fit.pump_probe(v_lock, cnode, v_fit, centre)
@@ -518,7 +542,7 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
     say("loop_cycles", cycles)
 
     # the settling run with the fitted oscillator, and the model from its start
-    fit_wave, settling, state = fit.settle(poly, v_lock, cnode, v_fit, cycles, offset)
+    _, settling, state = fit.settle(poly, v_lock, cnode, v_fit, cycles, offset)
     fitted_params = fitted_oscillator(params, poly, v_lock)
     fitted = pll.simulate(fitted_params, state["vctrl"], state["zero"], settling[0],
                           settling.size)["error_s"]
@@ -534,39 +558,20 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
         record, wave, errors, steps = deck.settle(v_lock, kvco, cycles, offset)
         starts, step_cycles = sorted(steps), stage_loop.STEP_CYCLES
         counted = (cycles - 11, cycles - 1)
-        shifts = stage_loop.reference_edges(0.0, steps, errors.size) - np.arange(errors.size) / FREF
     else:
         record, wave, errors, half = deck.ten_cycles(v_lock, kvco, offset)
         starts, step_cycles = (0, half), half
         counted = (0, stage_loop.STEP_CYCLES - 1)
-        shifts = np.where(np.arange(errors.size) >= half, -2 * stage_loop.START_ERROR, 0.0)
-    held_edges = record["held_tank_edges"]
-    creep = stage_loop.drift_shift(held_edges, measure.frequency(held_edges, *deck.start.freq_window),
-                                   deck.reference_edges(wave)[:errors.size])
+    say("prerun_freq_error_khz", record["prerun_freq_error_khz"])
+    say("first_error_transistor_ps", (errors[0] - offset) * 1e12)
+    say("transistor_runs", record["runs"])
+
+    # the model from the last pre-run's state and the programmed reference, its oscillator where
+    # the deck's was held and its locked error the fitted deck's
+    predicted, creep = transistor_model(params, offset, v_lock, record)
     say("held_creep_ps", creep[-1] * 1e12)
     if whole:
         say("held_creep_max_ps", float(np.max(np.abs(creep))) * 1e12)
-    shifts = shifts + creep
-    reference = deck.reference_edges(wave)
-    divider = deck.divider_edges(wave)
-    say("prerun_freq_error_khz", record["prerun_freq_error_khz"])
-    say("first_error_transistor_ps", record["first_error_s"] * 1e12)
-    say("transistor_runs", record["runs"])
-
-    # the detector answers the divider's own P0 a little later or sooner than the fitted deck's
-    # edge of the same rise time, which moves the transistors' locked error by that skew
-    dn_loop, up_loop = stage_loop.detector_delays(wave, "p0", corner.vdd)
-    dn_fit, up_fit = stage_loop.detector_delays(fit_wave, "fb", corner.vdd)
-    skew = (dn_loop - dn_fit) - (up_loop - up_fit)
-    say("detector_skew_ps", skew * 1e12)
-
-    # the model from the transistor run's own start, its oscillator where the deck's was held
-    vctrl, zero = start_state(wave, reference, divider, params.feedback_delay_s)
-    held = held_oscillator(params, record["v_start"], record["held_freq_hz"])
-    held = with_locked_error(held, offset + skew, v_lock)
-    predicted = pll.simulate(held, vctrl, zero, errors[0], errors.size,
-                             reference_shift_s=shifts)["error_s"]
-    if whole:
         settled = errors[:cycles]
         say("first_error_ps", (settled[0] - np.median(settled[-20:])) * 1e12)
         say("lock_error_ps", measure.settled_error(settled, 20) * 1e12)
@@ -575,10 +580,13 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
         locked = np.median(settled[-20:])
     else:
         step_transistor = 100 * float(np.max(np.abs(errors - predicted))) / stage_loop.START_ERROR
-        locked = offset + skew
+        locked = offset
     say("step_error_transistor_pct", step_transistor)
     say("step_error_pct", max(step_fit, step_transistor))
 
+    # the rows of the run itself
+    reference = deck.reference_edges(wave)
+    divider = deck.divider_edges(wave)
     first, last = counted
     span = divider[(divider > reference[first] - 5e-9) & (divider < reference[last] + 5e-9)]
     say("count_error", stage_loop.count_error(deck.tank_edges(wave), span))

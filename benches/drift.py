@@ -184,7 +184,7 @@ def loop_at(table, pump, code, ratios, network, cnode_f, target):
     return stage_pump.with_charge_gain(params, points, ratios)
 
 
-SHARED = ("temp", "taps", "network", "tables", "sweeps", "unit", "cnodes", "rise", "static_offset",
+SHARED = ("temp", "taps", "network", "tables", "sweeps", "unit", "cnodes", "p0", "static_offset",
           "ratios")
 
 
@@ -231,22 +231,22 @@ def simulated_holds(corner, v_mid):
     return taps, network, tables, neighbours
 
 
-def simulated_gains(corner, taps, codes, cnodes, offset, rise):
-    """The pump at its codes and its charge gain ratios, probed from offset with P0's rise."""
+def simulated_gains(corner, taps, codes, cnodes, offset, p0):
+    """The pump at its codes and its charge gain ratios, probed from offset with P0's own wave."""
     unit = stage_pump.unit_current(corner)
     pump = stage_pump.at_unit_current(stage_pump.pump_at_codes(corner, codes | {stage_pump.PFD_CODE}, taps), unit)
-    return pump, unit, stage_pump.charge_gains(corner, pump, cnodes, offset, rise)
+    return pump, unit, stage_pump.charge_gains(corner, pump, cnodes, offset, p0)
 
 
 def simulated_pump(corner, taps, codes, cnodes):
-    """The pump at its codes, the detector's static offset, P0's rise and the charge gain ratios."""
+    """The pump at its codes, the detector's static offset, P0's wave and the charge gain ratios."""
     unit = stage_pump.unit_current(corner)
     pump = stage_pump.at_unit_current(stage_pump.pump_at_codes(corner, codes | {stage_pump.PFD_CODE}, taps), unit)
     design = float(np.mean([pump[key][stage_pump.PFD_CODE][1] for key in ("icp_up_a", "icp_dn_a")]))
     offset = stage_pump.detector_timing(corner, design)["static_offset_s"]
-    rise = stage_div.run(corner, full=False)["rise_p0_s"]
-    ratios = stage_pump.charge_gains(corner, pump, cnodes, offset, rise)
-    return pump, unit, offset, rise, ratios
+    p0 = stage_div.run(corner, full=False)["p0_period"]
+    ratios = stage_pump.charge_gains(corner, pump, cnodes, offset, p0)
+    return pump, unit, offset, p0, ratios
 
 
 def run(base, shared=None, say=None):
@@ -254,7 +254,7 @@ def run(base, shared=None, say=None):
 
     shared holds the model bench's figures at the corner's own temperature. Where that is one end
     of the junction range, that end reads them and simulates only the extra levels near each lock.
-    A simulated end takes its node capacitance, the probes' start and P0's rise from them too.
+    A simulated end takes its node capacitance, the probes' start and P0's wave from them too.
     Without shared, every end is simulated whole. Every figure is printed through say, named with
     a leading drift_.
     """
@@ -322,25 +322,25 @@ def run(base, shared=None, say=None):
                 pump = stage_pump.pump_from_sweeps(shared["sweeps"], codes | {stage_pump.PFD_CODE}, taps[temp])
                 pumps[temp] = stage_pump.at_unit_current(pump, unit)
                 cnodes[temp] = shared["cnodes"]
-                offset, rise, ratios[temp] = shared["static_offset"], shared["rise"], list(shared["ratios"])
+                offset, p0, ratios[temp] = shared["static_offset"], shared["p0"], list(shared["ratios"])
             elif shared is not None:
-                # the node, the detector's offset (the probes' start) and P0's rise move by a few
+                # the node, the detector's offset (the probes' start) and P0's edge move by a few
                 # percent over the range, so the model bench's own serve the other temperature
                 cnodes[temp] = dict(shared["cnodes"])
-                offset, rise = shared["static_offset"], shared["rise"]
+                offset, p0 = shared["static_offset"], shared["p0"]
                 pumps[temp], unit, ratios[temp] = simulated_gains(corner, taps[temp], codes, cnodes[temp],
-                                                                  offset, rise)
+                                                                  offset, p0)
             else:
                 holds = stage_osc.hold_levels(corner.vdd)
                 found = stage_osc.node_capacitance(corner, {f"v{name}": holds[name] for name in HOLDS})
                 cnodes[temp] = {name: found[f"v{name}"] for name in HOLDS}
-                pumps[temp], unit, offset, rise, ratios[temp] = simulated_pump(corner, taps[temp], codes,
+                pumps[temp], unit, offset, p0, ratios[temp] = simulated_pump(corner, taps[temp], codes,
                                                                                cnodes[temp])
             say(f"unit_current_t{temp}_ua", unit * 1e6)
             for name in HOLDS:
                 say(f"cnode_v{name}_t{temp}_pf", cnodes[temp][name] * 1e12)
             say(f"static_offset_t{temp}_ps", offset * 1e12)
-            say(f"p0_rise_t{temp}_ps", rise * 1e12)
+            say(f"p0_rise_t{temp}_ps", p0.rise_s * 1e12)
             for name, ratio in zip(HOLDS, ratios[temp]):
                 say(f"charge_gain_ratio_{name}_t{temp}", ratio)
             say(f"hold_mid_t{temp}_v", taps[temp]["mid"])

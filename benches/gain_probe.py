@@ -67,8 +67,10 @@ def slow_inputs(corner, cached):
     currents = stage_pump.run_pump(corner, {PFD_CODE}, taps)[PFD_CODE]
     design = float(np.mean([currents["up"][1], currents["dn"][1]]))
     timing = stage_pump.detector_timing(corner, design)
-    rise = stage_div.run(corner, full=False)["rise_p0_s"]
-    inputs = {"unit_a": unit, "hold_v": taps, "rise_p0_s": rise, "static_offset_s": timing["static_offset_s"],
+    p0 = stage_div.run(corner, full=False)["p0_period"]
+    inputs = {"unit_a": unit, "hold_v": taps, "p0_period": {key: np.asarray(value).tolist()
+                                                             for key, value in p0._asdict().items()},
+              "static_offset_s": timing["static_offset_s"],
               "reset_pulse_s": timing["reset_pulse_s"], "reset_mismatch_s": timing["reset_mismatch_s"],
               "pump_turn_on_s": timing["pump_turn_on_s"], "power_w": timing["power_w"]}
     path.write_text(json.dumps(inputs, indent=1))
@@ -90,6 +92,8 @@ def main():
         if args.cells:
             with_cells(corner, Path(args.cells).read_text())
         inputs = slow_inputs(corner, args.cached)
+        p0 = stage_div.PeriodTable(**{key: np.asarray(value) if key in ("cycles", "volts") else value
+                                      for key, value in inputs["p0_period"].items()})
         taps = stage_pump.run_hold(corner)[0]
         currents = stage_pump.run_pump(corner, {PFD_CODE}, taps)[PFD_CODE]
         scale = inputs["unit_a"] / stage_pump.BENCH_UNIT_A
@@ -100,7 +104,7 @@ def main():
             index = stage_pump.HOLDS.index(name)
             level = taps[name]
             deck = traced_deck(name) if args.trace else stage_loop.BENCHES / "loop_fit.sp"
-            fit = stage_loop.FitDeck(corner, high << 2, trim, inputs["rise_p0_s"], deck=deck)
+            fit = stage_loop.FitDeck(corner, high << 2, trim, p0, deck=deck)
             probe = fit.pump_probe(level, args.cnode * 1e-12, level, inputs["static_offset_s"],
                                    name=f"fit_pump_{name}")
             up, down = (currents[side][index] * scale for side in ("up", "dn"))

@@ -94,7 +94,7 @@ ikick tn tp pulse(0 2m 0.1n 50p 50p 0.3n 1)
 * default reltol, as in the oscillator bench, so that both see the same trap error at 50 steps a cycle
 .options method=trap
 .tran 2p {t_stop} 0 {t_max}
-.save v(ref) v(p0) v(tp) v(tn) v(vctrl) i(vdd) v(lockwin) v(xpll.xlpf.zero) v(xpll.up) v(xpll.dn)
+.save v(ref) v(p0) v(tp) v(tn) v(vctrl) i(vdd) v(lockwin) v(xpll.xlpf.zero)
 .save v(vdd) v(xpll.xdiv2.s3) v(xpll.xdiv12.s3_0) v(xpll.xdiv12.s3_1) v(xpll.xdiv12.s3_2)
 + v(xpll.xdiv12.s3_3) v(xpll.xdiv12.s3_4) v(xpll.xdiv12.s3_5)
 
@@ -116,6 +116,6 @@ if ic_miss > 0.01
 end
 
 set wr_singlescale
-wrdata loop_wave.txt v(ref) v(p0) v(tp) v(tn) v(vctrl) i(vdd) v(lockwin) v(xpll.xlpf.zero) v(xpll.up) v(xpll.dn)
+wrdata loop_wave.txt v(ref) v(p0) v(tp) v(tn) v(vctrl) i(vdd) v(lockwin) v(xpll.xlpf.zero)
 .endc
 .end

@@ -44,15 +44,14 @@ xlpf vctrl vss lpf
 xhold vctrl sel0 sel1 hold vdd vss hold
 
 * oscillator and dividers as the fit: dev integrates f(vctrl) - f_nom in oscillator cycles,
-* and the divided edge rises each time the phase passes a multiple of 24 cycles. Its sharpness
-* gives the counter's own P0 rise time into the detector, whose delay follows the edge rate.
+* and FB is one period of the divider deck's own P0 at the corner, repeated every 24 cycles and
+* rising through vdd/2 where the phase passes a multiple of 24 (fb_source.inc, written by the
+* bench). The detector's delay follows the whole shape of its input edge, not its rise time alone.
 bphase 0 dev i={f0 - f_nom + k1*(v(vctrl) - v0) + k2*(v(vctrl) - v0)**2 + k3*(v(vctrl) - v0)**3}
 cphase dev 0 1
 rphase dev 0 1e15
 cnode vctrl 0 {cnode}
-bdiv fbs 0 v={vdd/2*(1 + tanh(fb_sharpness*sin(2*pi*(f_nom*time + v(dev))/24)))}
-rdiv fbs fb 100
-cfb fb 0 3f
+.include fb_source.inc
 
 * preset of the control voltage through 10 ohm, let go over 1 ns at t_release; held through the
 * whole run it opens the loop, and the pump's charge per cycle is read at set phase errors
@@ -62,12 +61,12 @@ bpreset vctrl 0 i={(v(vctrl) - v_start) / 10 * (time < t_release ? 1 : (time > t
 .option rshunt=1e12
 .options method=trap reltol=1e-4
 .tran 2p {t_stop} 0 200p
-.save v(ref) v(fb) v(vctrl) v(dev) v(lockwin) v(xlpf.zero) i(vpump) i(viunit) v(up) v(dn)
+.save v(ref) v(fb) v(vctrl) v(dev) v(lockwin) v(xlpf.zero) i(vpump) i(viunit)
 
 .control
 run
 rusage all
 set wr_singlescale
-wrdata loop_wave.txt v(ref) v(fb) v(vctrl) v(dev) v(lockwin) v(xlpf.zero) i(vpump) i(viunit) v(up) v(dn)
+wrdata loop_wave.txt v(ref) v(fb) v(vctrl) v(dev) v(lockwin) v(xlpf.zero) i(vpump) i(viunit)
 .endc
 .end

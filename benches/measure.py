@@ -219,3 +219,34 @@ def cycle_means(time, value, edges, windows):
         grid = np.concatenate(([begin], time[keep], [end]))
         means.append(np.trapezoid(np.interp(grid, time, value), grid) / (end - begin))
     return np.array(means)
+
+
+def thinned(x, y, tolerance, keep=()):
+    """Indices of the points that a straight-line path through them needs to stay within
+    tolerance of every point (Ramer-Douglas-Peucker), with both ends and keep always in."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise MeasureError("thinned: x and y must be equal-length vectors")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))) or np.any(np.diff(x) <= 0):
+        raise MeasureError("thinned: x must be finite and rising, y finite")
+    if not tolerance > 0:
+        raise MeasureError("thinned: the tolerance must be positive")
+    chosen = np.zeros(x.size, dtype=bool)
+    chosen[[0, -1]] = True
+    chosen[list(keep)] = True
+    anchors = np.nonzero(chosen)[0]
+    spans = list(zip(anchors[:-1], anchors[1:]))
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = slice(first + 1, last)
+        line = y[first] + (y[last] - y[first]) * (x[inner] - x[first]) / (x[last] - x[first])
+        distance = np.abs(y[inner] - line)
+        worst = int(np.argmax(distance))
+        if distance[worst] > tolerance:
+            split = first + 1 + worst
+            chosen[split] = True
+            spans += [(first, split), (split, last)]
+    return np.nonzero(chosen)[0]

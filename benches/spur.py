@@ -22,8 +22,9 @@ from model import calibration  # noqa: E402
 BENCHES = Path(__file__).resolve().parent
 FREF = 100e6
 F_TARGET = stage_loop.F_TARGET
-# P0's first edge from the legal start rises within 0.03 ps of the later ones
-DIVIDER_STOP = 2e-9
+# P0's first edge from the legal start rises within 0.03 ps of the later ones; the fitted deck
+# takes the whole period that ends a quarter period after the second
+DIVIDER_STOP = 15e-9
 LOCK_REACH = 0.1
 # the node over one reference period, as the tone sees it (the loop bench's 50 ns window reads about
 # 3 % more)
@@ -216,9 +217,10 @@ def say(name, value):
 
 
 def divider_rise(corner):
-    """P0's 10-90 % rise time into the detector from the divider deck, up to its first edge."""
+    """P0's 10-90 % rise time into the detector from the divider deck, and its wave over a period."""
     data = stage_div.run_divider(corner, stage_div.F_IN, "div_edge", DIVIDER_STOP, 0)
-    return measure.rise_time(data["time"], data["p0"], 0.1 * corner.vdd, 0.9 * corner.vdd)
+    return (measure.rise_time(data["time"], data["p0"], 0.1 * corner.vdd, 0.9 * corner.vdd),
+            stage_div.period_table(data["time"], data["p0"], corner.vdd))
 
 
 def band_table(corner, band, taps, f_mid):
@@ -295,12 +297,12 @@ def run(corner):
     cnode = stage_osc.node_capacitance(corner, {"lock": v_fit}, band=band, tsettle=NODE_SETTLE,
                                        twin=NODE_WINDOW)["lock"]
     say("cnode_lock_pf", cnode * 1e12)
-    rise = divider_rise(corner)
+    rise, p0 = divider_rise(corner)
     say("p0_rise_ps", rise * 1e12)
     say("pump_mismatch_pct", pump_mismatch(corner, band >> 2, trim))
 
     # closed loop from the probe's locked error
-    fit = stage_loop.FitDeck(corner, band, trim, rise, deck=spur_deck(),
+    fit = stage_loop.FitDeck(corner, band, trim, p0, deck=spur_deck(),
                              waves=stage_loop.FIT_WAVES + PULSE_WAVES)
     locked, placed = locked_error(fit, v_lock, cnode, v_fit)
     say("locked_error_held_ps", locked * 1e12)

@@ -1,6 +1,7 @@
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -23,6 +24,22 @@ WAVES = ["ck", "q", "qb"] + [f"p{k}" for k in range(PHASES)] + ["i_div2", "i_div
 # illegal starts, Q0..Q5; the last is the slowest of all 52 to correct
 ILLEGAL_STARTS = ("101010", "110100", "011001")
 SETTLED_TRANSITIONS = 12
+RATIO = 2 * PHASES
+# the table's period opens three quarters of a period before a rise, in the middle of the high
+# part, so that the fitted deck's wrap from one period to the next falls where P0 is flat
+TABLE_LEAD = 0.75
+TABLE_TOLERANCE = 0.2e-3
+TABLE_POINTS = 300
+
+
+class PeriodTable(NamedTuple):
+    """One whole period of a divided wave against oscillator cycles from its rise at half the
+    supply: cycles run from -TABLE_LEAD of the ratio to the rest of it, and volts[-1] is volts[0]."""
+    cycles: np.ndarray
+    volts: np.ndarray
+    period_s: float
+    crossing_s: float
+    rise_s: float
 
 
 def last_before(triggers, times):
@@ -202,6 +219,53 @@ def correction_cycles(states, settled=SETTLED_TRANSITIONS):
     return good_from
 
 
+def period_table(time, wave, vdd, ratio=RATIO, tolerance=TABLE_TOLERANCE, most=TABLE_POINTS):
+    """The last whole period of wave that opens TABLE_LEAD of a period before a rise, as a table
+    against oscillator cycles (ratio to the period) from that rise, thinned to at most most points.
+
+    The rise at half the supply is a point of the table at zero cycles. The tolerance doubles until
+    the table fits. A record without such a period, rises spaced unevenly, or a period whose ends
+    differ by more than a twentieth of the supply is refused.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 4:
+        raise MeasureError("period_table: time and wave must be equal-length vectors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))) or np.any(np.diff(time) <= 0):
+        raise MeasureError("period_table: time must be finite and rising, the wave finite")
+    rises = measure.crossings(time, wave, vdd / 2, "rise")
+    if rises.size < 2:
+        raise MeasureError(f"period_table: {rises.size} rising edges, no whole period")
+    spacings = np.diff(rises)
+    period = float(np.mean(spacings))
+    if np.max(np.abs(spacings - period)) > 0.01 * period:
+        raise MeasureError("period_table: the rises are not evenly spaced")
+    lead = TABLE_LEAD * period
+    fits = rises[(rises - lead >= time[0]) & (rises - lead + period <= time[-1])]
+    if fits.size == 0:
+        raise MeasureError("period_table: no whole period from three quarters of one before a rise")
+    crossing = float(fits[-1])
+    start, stop = crossing - lead, crossing - lead + period
+    inside = time[(time > start) & (time < stop) & (time != crossing)]
+    moments = np.sort(np.concatenate(([start, crossing, stop], inside)))
+    volts = np.interp(moments, time, wave)
+    volts[moments == crossing] = vdd / 2
+    if abs(volts[-1] - volts[0]) > vdd / 20:
+        raise MeasureError("period_table: the wave does not repeat over the period")
+    volts[[0, -1]] = 0.5 * (volts[0] + volts[-1])
+    cycles = (moments - crossing) * ratio / period
+    cycles[[0, -1]] = -TABLE_LEAD * ratio, (1 - TABLE_LEAD) * ratio
+    centre = int(np.nonzero(moments == crossing)[0][0])
+    while True:
+        kept = measure.thinned(cycles, volts, tolerance, keep=[centre])
+        if kept.size <= most:
+            break
+        tolerance *= 2
+    window = (time >= start) & (time <= stop)
+    rise = measure.rise_time(time[window], wave[window], 0.1 * vdd, 0.9 * vdd)
+    return PeriodTable(cycles[kept], volts[kept], period, crossing, rise)
+
+
 def with_params(text, **values):
     """Deck text with the values put into its first .param line."""
     lines = text.splitlines()
@@ -323,7 +387,9 @@ def run_illegal(corner, start):
 
 def run(corner, full=True):
     # every run starts from a legal state, so three P0 periods follow the first
-    results = measure_main(run_divider(corner, F_IN, "div", 35e-9, 5e-9), corner.vdd)
+    data = run_divider(corner, F_IN, "div", 35e-9, 5e-9)
+    results = measure_main(data, corner.vdd)
+    results["p0_period"] = period_table(data["time"], data["p0"], corner.vdd)
     if not full:
         results["cpu_s"] = float(sum(corner.cpu_seconds.values()))
         return results
@@ -346,7 +412,9 @@ def run(corner, full=True):
 def report(results):
     lines = []
     for key, value in results.items():
-        if isinstance(value, dict):
+        if isinstance(value, PeriodTable):
+            lines.append(f"{key}_points = {value.cycles.size}")
+        elif isinstance(value, dict):
             for start, count in value.items():
                 lines.append(f"{key}_{start} = {count}")
         elif isinstance(value, list):

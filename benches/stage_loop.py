@@ -57,8 +57,8 @@ TEMP_NODE = "vb_temp"
 TEMP_TIE_STOP = 300e-9
 TEMP_TIE_WINDOW = (220e-9, 300e-9)
 TEMP_TIE_STEP = 3e-3
-WAVES = ["ref", "p0", "tp", "tn", "vctrl", "i_vdd", "lockwin", "zero", "up", "dn"]
-FIT_WAVES = ["ref", "fb", "vctrl", "dev", "lockwin", "zero", "i_pump", "i_unit", "up", "dn"]
+WAVES = ["ref", "p0", "tp", "tn", "vctrl", "i_vdd", "lockwin", "zero"]
+FIT_WAVES = ["ref", "fb", "vctrl", "dev", "lockwin", "zero", "i_pump", "i_unit"]
 
 
 def settle_holds(release, prefix="", nodes=SETTLE_NODES, levels=None):
@@ -165,32 +165,25 @@ def step_error_pct(measured, predicted, step, last=20):
     return float(100.0 * np.max(np.abs(measured - predicted)) / abs(step))
 
 
-def detector_delays(wave, feedback, vdd, least=3):
-    """Mean delay from each feedback edge to the detector's DN rise and from each reference
-    edge to its UP rise, at half the supply, over the edges whose output rises within half a
-    reference period."""
-    time = wave["time"]
-    delays = []
-    for start_name, output in ((feedback, "dn"), ("ref", "up")):
-        starts = measure.crossings(time, wave[start_name], vdd / 2)
-        rises = measure.crossings(time, wave[output], vdd / 2)
-        found = []
-        for start in starts:
-            later = rises[(rises > start) & (rises < start + 0.5 / FREF)]
-            if later.size:
-                found.append(later[0] - start)
-        if len(found) < least:
-            raise MeasureError(f"detector_delays: {len(found)} {output.upper()} rises after "
-                               f"{start_name}, fewer than {least}")
-        delays.append(float(np.mean(found)))
-    return tuple(delays)
-
-
-def fb_sharpness(rise_s, f_divided=FREF):
-    """Gain k of the fitted divider's vdd/2 (1 + tanh(k sin(2 pi f t))) for a 10-90 % rise time."""
-    if not 0 < rise_s < 0.1 / f_divided:
-        raise MeasureError(f"fb_sharpness: rise time {rise_s:.3e} s out of range")
-    return 2 * np.arctanh(0.8) / (2 * np.pi * f_divided * rise_s)
+def feedback_source(table, ratio=N, per_line=6):
+    """B source that drives FB with a divided wave's table (stage_div.PeriodTable) against the
+    fitted phase, f_nom * time + v(dev) oscillator cycles, folded into the table's one period."""
+    cycles = np.asarray(table.cycles, dtype=float)
+    volts = np.asarray(table.volts, dtype=float)
+    if cycles.ndim != 1 or cycles.shape != volts.shape or cycles.size < 4:
+        raise MeasureError("feedback_source: the table needs at least four points")
+    if not (np.all(np.isfinite(cycles)) and np.all(np.isfinite(volts))) or np.any(np.diff(cycles) <= 0):
+        raise MeasureError("feedback_source: the table's cycles must be finite and rising")
+    if abs(cycles[-1] - cycles[0] - ratio) > 1e-9 or volts[-1] != volts[0]:
+        raise MeasureError(f"feedback_source: the table is not one period of {ratio} cycles")
+    phase = "(time*{f_nom} + v(dev))"
+    pairs = [f"{cycle:.9g}, {volt:.6g}" for cycle, volt in zip(cycles, volts)]
+    lines = ["* the divider's own P0 over one period, against the fitted phase",
+             f"bdiv fb 0 v=pwl({phase} - {ratio}*floor(({phase} - ({cycles[0]:.9g}))/{ratio}),"]
+    for first in range(0, len(pairs), per_line):
+        ending = "," if first + per_line < len(pairs) else ")"
+        lines.append("+ " + ", ".join(pairs[first:first + per_line]) + ending)
+    return "\n".join(lines) + "\n"
 
 
 def reference_source(edges, ramp=50e-12, period=1 / FREF):
@@ -384,6 +377,11 @@ class LoopDeck:
         the run, records how the tank creeps while its bias settles; the model takes that
         creep. The run itself uses the last pre-run's VCTRL unchanged, because a new
         VCTRL can move the dividers' start by whole tank cycles.
+
+        The record holds what the model of the run starts from, all of it from the held
+        oscillator and the last pre-run, which is the same deck as the run until the detector
+        is enabled: the programmed reference edges, P0's first edge, the held frequency, the
+        pre-run's waves and the held oscillator's edges. The run itself gives only its errors.
         """
         long_stop = (self.start.enable_after + (cycles + 1.5) / FREF + abs(offset) + START_ERROR
                      + sum(abs(shift) for shift in steps.values()) + 1e-9)
@@ -395,8 +393,8 @@ class LoopDeck:
 
         history = []
         for attempt in range(attempts):
-            wave = self.run(f"prerun{attempt}", v_run, v_run, self.start.prerun_stop)
-            freq, edge = self.held(wave)
+            prerun = self.run(f"prerun{attempt}", v_run, v_run, self.start.prerun_stop)
+            freq, edge = self.held(prerun)
             history.append((v_run, freq))
             if abs(freq - F_TARGET) < prerun_limit_hz or attempt == attempts - 1:
                 break
@@ -406,13 +404,15 @@ class LoopDeck:
         reference = reference_edges(edge + offset + START_ERROR, steps, cycles)
         wave = self.run(name, v_run, v_run, reference[-1] + 0.5 / FREF, t_en=edge - 5e-9,
                         edges=reference)
-        freq_run, edge_run = self.held(wave)
+        _, edge_run = self.held(wave)
         if abs(edge_run - edge) > 1e-12:
             raise MeasureError(f"{name}: P0 started {(edge_run - edge) * 1e12:.1f} ps off its pre-run")
         errors = measure.pair_edges(self.reference_edges(wave), self.divider_edges(wave))
+        if errors.size != cycles:
+            raise MeasureError(f"{name}: {errors.size} errors for {cycles} reference edges")
         record = {"prerun_freq_error_khz": (freq - F_TARGET) / 1e3, "v_start": v_run,
-                  "v_zero": v_run, "t_edge_s": edge, "runs": len(history) + 1,
-                  "first_error_s": errors[0] - offset, "held_freq_hz": freq_run,
+                  "t_edge_s": edge, "runs": len(history) + 1, "held_freq_hz": freq,
+                  "reference_s": reference, "prerun": prerun, "freq_window": self.start.freq_window,
                   "held_tank_edges": held_edges, "hold_levels": levels}
         return record, wave, errors
 
@@ -585,11 +585,11 @@ def mean_before(wave, first, names=("vctrl", "zero"), span=9e-9, gap=0.5e-9):
 class FitDeck:
     """Runs with the oscillator and dividers fitted to their benches."""
 
-    def __init__(self, corner, band, trim, fb_rise, deck=BENCHES / "loop_fit.sp", waves=FIT_WAVES):
+    def __init__(self, corner, band, trim, p0, deck=BENCHES / "loop_fit.sp", waves=FIT_WAVES):
         self.corner = corner
         self.band = band
         self.trim = trim
-        self.sharpness = fb_sharpness(fb_rise)
+        self.source = feedback_source(p0)
         self.deck = deck
         self.waves = waves
 
@@ -600,7 +600,8 @@ class FitDeck:
                       t_en=f"{reference[0] - 5e-9:.6e}", t_release=f"{t_release:.6e}",
                       t_stop=f"{reference[-1] + tail:.6e}", f_nom=f"{F_TARGET:.6e}",
                       f0=f"{f0:.9e}", k1=f"{k1:.9e}", k2=f"{k2:.9e}", k3=f"{k3:.9e}",
-                      v0=f"{centre:.6f}", cnode=f"{cnode:.6e}", fb_sharpness=f"{self.sharpness:.4f}")
+                      v0=f"{centre:.6f}", cnode=f"{cnode:.6e}")
+        (Path(self.corner.workdir) / "fb_source.inc").write_text(self.source)
         data = run_with_reference(self.corner, self.deck, name, params, reference, self.waves)
         vdd = self.corner.vdd
         edges = measure.crossings(data["time"], data["ref"], vdd / 2)

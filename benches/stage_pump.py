@@ -507,16 +507,16 @@ def pump_from_sweeps(sweeps, codes, taps):
     return pump
 
 
-def charge_gains(corner, pump, cnodes, guess, fb_rise):
+def charge_gains(corner, pump, cnodes, guess, p0):
     """The pump's charge per unit phase error in open loop, VCTRL free on the filter,
     against its DC current, at the three holds and the detector's design code.
 
     pump holds the DC currents at the bias block's own unit current, which the open-loop
-    deck runs on; cnodes gives the oscillator's share of VCTRL at each hold, and fb_rise the
-    counter's P0 rise time into the detector.
+    deck runs on; cnodes gives the oscillator's share of VCTRL at each hold, and p0 the
+    counter's own P0 into the detector over one period (stage_div.PeriodTable).
     """
     high, trim = PFD_CODE
-    fit = stage_loop.FitDeck(corner, high << 2, trim, fb_rise)
+    fit = stage_loop.FitDeck(corner, high << 2, trim, p0)
     ratios = []
     for index, name in enumerate(HOLDS):
         level = pump["hold_v"][name]

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from benches import drift, stage_osc, stage_pump
+from benches import drift, stage_div, stage_osc, stage_pump
 from benches.measure import MeasureError
 
 
@@ -250,6 +250,7 @@ VDD = 1.8
 HOLD_LEVELS = {"lo": 0.278 * VDD, "mid": 0.472 * VDD, "hi": 0.667 * VDD}
 NETWORK = {"r1_ohm": 6.2e3, "c1_f": 64e-12, "c2_f": 1.4e-12}
 CNODES = {"lo": 0.81e-12, "mid": 0.48e-12, "hi": 0.33e-12}
+P0 = stage_div.PeriodTable(np.array([-18.0, 0.0, 6.0]), np.array([1.8, 0.9, 1.8]), 10e-9, 30e-9, 190e-12)
 RATIOS = [0.80, 0.90, 0.92]
 
 
@@ -281,7 +282,7 @@ def benches(monkeypatch, tmp_path):
     def simulated_pump(corner, taps, codes, cnodes):
         runs.append((corner.temp, None, "pump"))
         pump = stage_pump.pump_from_sweeps(flat_sweeps(), codes | {stage_pump.PFD_CODE}, taps)
-        return stage_pump.at_unit_current(pump, 20e-6), 20e-6, 0.4e-12, 190e-12, list(RATIOS)
+        return stage_pump.at_unit_current(pump, 20e-6), 20e-6, 0.4e-12, P0, list(RATIOS)
 
     def run_hold(corner):
         runs.append((corner.temp, None, "hold"))
@@ -293,9 +294,9 @@ def benches(monkeypatch, tmp_path):
 
     monkeypatch.setattr(drift, "Corner", lambda name, workdir, temp: FakeCorner(name, workdir, temp))
     monkeypatch.setattr(drift, "run_points", run_points)
-    def simulated_gains(corner, taps, codes, cnodes, offset, rise):
+    def simulated_gains(corner, taps, codes, cnodes, offset, p0):
         runs.append((corner.temp, None, "gains"))
-        assert cnodes == CNODES and offset == 0.4e-12 and rise == 190e-12
+        assert cnodes == CNODES and offset == 0.4e-12 and p0 is P0
         pump = stage_pump.pump_from_sweeps(flat_sweeps(), codes | {stage_pump.PFD_CODE}, taps)
         return stage_pump.at_unit_current(pump, 20e-6), 20e-6, list(RATIOS)
 
@@ -311,7 +312,7 @@ def model_figures(temp):
     bands = set(drift.BANDS) | {drift.neighbour(band) for band in drift.BANDS}
     return {"temp": temp, "taps": dict(HOLD_LEVELS), "network": dict(NETWORK),
             "tables": {band: {"v": levels, "f_hz": curve(band, temp, levels).tolist()} for band in bands},
-            "sweeps": flat_sweeps(), "unit": 20e-6, "cnodes": dict(CNODES), "rise": 190e-12,
+            "sweeps": flat_sweeps(), "unit": 20e-6, "cnodes": dict(CNODES), "p0": P0,
             "static_offset": 0.4e-12, "ratios": list(RATIOS)}
 
 

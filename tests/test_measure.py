@@ -128,3 +128,34 @@ def test_rise_time_needs_a_whole_edge():
         measure.rise_time(time, np.linspace(0, 0.5, 11), 0.1, 0.9)
     with pytest.raises(MeasureError):
         measure.rise_time(time, np.linspace(0, 1, 11), 0.9, 0.1)
+
+
+def test_thinned_keeps_the_corners_of_a_polyline():
+    corners_x = np.array([0.0, 1.0, 1.2, 3.0, 3.5, 5.0])
+    corners_y = np.array([0.0, 0.0, 1.8, 1.8, 0.2, 0.2])
+    x = np.linspace(0.0, 5.0, 5001)
+    y = np.interp(x, corners_x, corners_y)
+    kept = measure.thinned(x, y, 1e-6)
+    assert x[kept] == pytest.approx(corners_x, abs=1e-12)
+    forced = measure.thinned(x, y, 1e-6, keep=[2500])
+    assert sorted(set(x[forced])) == pytest.approx(sorted(set(corners_x) | {2.5}), abs=1e-12)
+
+
+def test_thinned_stays_within_its_tolerance():
+    x = np.linspace(0.0, 1.0, 2001)
+    y = np.sin(7 * x) + 0.01 * np.sin(300 * x)
+    for tolerance in (1e-2, 1e-3):
+        kept = measure.thinned(x, y, tolerance)
+        assert np.max(np.abs(np.interp(x, x[kept], y[kept]) - y)) <= tolerance
+    assert measure.thinned(x, y, 1e-3).size > measure.thinned(x, y, 1e-2).size
+
+
+@pytest.mark.parametrize("x, y, tolerance", [
+    ([0.0, 1.0, 1.0, 2.0], [0.0, 1.0, 1.0, 0.0], 1e-3),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 0.0], 1e-3),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], 1e-3),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 0.0),
+])
+def test_thinned_refuses_garbled_input(x, y, tolerance):
+    with pytest.raises(MeasureError):
+        measure.thinned(x, y, tolerance)

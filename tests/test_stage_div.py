@@ -275,3 +275,74 @@ def test_measure_illegal_checks_the_start_state():
     assert stage_div.measure_illegal(data, VDD, "110100") == 10
     with pytest.raises(MeasureError):
         stage_div.measure_illegal(data, VDD, "101010")
+
+
+def p0_record(stop=35e-9, start=0.0, first=0.8e-9, period=T_OUT, high=T_OUT / 2):
+    time = np.arange(start, stop, 1e-12)
+    return time, square(time, first, period, high)
+
+
+def test_period_table_known_wave():
+    time, wave = p0_record()
+    table = stage_div.period_table(time, wave, VDD)
+    # the last rise whose period, from three quarters of one before it, fits the record
+    assert table.crossing_s == pytest.approx(30.8e-9, abs=1e-15)
+    assert table.period_s == pytest.approx(T_OUT, rel=1e-9)
+    half_edge = EDGE / 2 / T_CK
+    assert table.cycles == pytest.approx([-18.0, -12.0 - half_edge, -12.0 + half_edge, -half_edge, 0.0,
+                                          half_edge, 6.0], abs=1e-6)
+    assert table.volts == pytest.approx([VDD, VDD, 0.0, 0.0, VDD / 2, VDD, VDD], abs=1e-9)
+    assert table.rise_s == pytest.approx(0.8 * EDGE, rel=1e-3)
+
+
+def test_period_table_takes_the_rise_not_the_fall():
+    time, wave = p0_record(high=0.3 * T_OUT)
+    table = stage_div.period_table(time, VDD - wave, VDD)
+    # the inverted wave rises where the original falls, 3 ns after each of its rises
+    assert table.crossing_s == pytest.approx(23.8e-9, abs=1e-15)
+    low = table.cycles[table.volts < 0.1]
+    assert low.min() == pytest.approx(-7.2 + EDGE / 2 / T_CK, abs=1e-6)
+    assert low.max() == pytest.approx(-EDGE / 2 / T_CK, abs=1e-6)
+
+
+def test_period_table_in_the_divider_run_and_the_short_spur_run():
+    # the divider bench keeps 5 to 35 ns, the spur bench runs to 15 ns from the start
+    for start, stop, crossing in ((5e-9, 35e-9, 30.8e-9), (0.0, 15e-9, 10.8e-9)):
+        time, wave = p0_record(stop=stop, start=start)
+        assert stage_div.period_table(time, wave, VDD).crossing_s == pytest.approx(crossing, abs=1e-15)
+
+
+def test_period_table_thins_a_rippled_wave_to_its_limit():
+    time, wave = p0_record()
+    rippled = wave + 2e-3 * np.sin(2 * np.pi * 7.3e9 * time)
+    assert stage_div.period_table(time, rippled, VDD).cycles.size > 60
+    table = stage_div.period_table(time, rippled, VDD, most=60)
+    assert table.cycles.size <= 60
+    assert 0.0 in table.cycles and table.volts[0] == table.volts[-1]
+    assert table.cycles[0] == -18.0 and table.cycles[-1] == 6.0
+
+
+def test_period_table_refuses_a_record_without_a_whole_period():
+    for stop in (13e-9, 1.5e-9):
+        time, wave = p0_record(stop=stop)
+        with pytest.raises(MeasureError):
+            stage_div.period_table(time, wave, VDD)
+
+
+def test_period_table_refuses_a_garbled_wave():
+    time, wave = p0_record()
+    glitch = wave.copy()
+    glitch[(time > 17e-9) & (time < 17.1e-9)] = VDD
+    ramp = wave + 0.02 * time / 1e-9
+    broken = wave.copy()
+    broken[1000] = np.nan
+    for bad_time, bad_wave in ((time, glitch), (time, ramp), (time, broken), (time[::-1], wave),
+                               (time[:-1], wave)):
+        with pytest.raises(MeasureError):
+            stage_div.period_table(bad_time, bad_wave, VDD)
+
+
+def test_report_gives_the_table_size():
+    time, wave = p0_record()
+    text = stage_div.report({"p0_period": stage_div.period_table(time, wave, VDD), "duty": 0.5})
+    assert text.splitlines() == ["p0_period_points = 7", "duty = 0.5"]

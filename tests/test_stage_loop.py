@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import corner, measure, stage_loop
+from benches import corner, measure, stage_div, stage_loop
 from benches.measure import MeasureError
 
 
@@ -270,15 +270,23 @@ def test_start_state_averages_the_cycle_before_the_earlier_edge():
     ripple = 10e-3 * np.sin(2 * np.pi * 2.4e9 * time)
     wave = {"time": time, "vctrl": 0.8 + ripple + 1e6 * np.maximum(time - 100e-9, 0),
             "zero": np.full_like(time, 0.79)}
-    divider = np.array([90.05e-9, 100.05e-9, 110.05e-9])
     # the divider edge less its delay comes first, and the ramp starts after the window
-    vctrl, zero = corner.start_state(wave, np.array([100.0e-9]), divider, 0.6e-9)
+    vctrl, zero = corner.start_state(wave, np.array([100.0e-9]), 100.05e-9, 0.6e-9)
     assert vctrl == pytest.approx(0.8, abs=0.2e-3) and zero == pytest.approx(0.79)
     # the reference comes first at 120 ns: the window 110.5 to 119.5 ns sits on the 1 mV/ns ramp
-    vctrl, _ = corner.start_state(wave, np.array([120.0e-9]), divider + 30.2e-9, 0.0)
+    vctrl, _ = corner.start_state(wave, np.array([120.0e-9]), 120.25e-9, 0.0)
     assert vctrl == pytest.approx(0.815, abs=0.2e-3)
     with pytest.raises(MeasureError):
         stage_loop.mean_before({"time": time[:3], "vctrl": time[:3], "zero": time[:3]}, 100e-9)
+
+
+def test_start_state_refuses_a_prerun_that_ends_too_soon():
+    time = np.linspace(0, 47e-9, 47001)
+    wave = {"time": time, "vctrl": np.full_like(time, 0.8), "zero": np.full_like(time, 0.79)}
+    assert corner.start_state(wave, np.array([45.0e-9]), 45.1e-9, 0.5e-9)[0] == pytest.approx(0.8)
+    for first in (48.0e-9, 9.0e-9):
+        with pytest.raises(MeasureError):
+            corner.start_state(wave, np.array([first]), first + 0.1e-9, 0.0)
 
 
 def test_loop_deck_operating_point_keeps_the_start_state():
@@ -340,19 +348,60 @@ def test_drift_shift_refuses_garbled_input(edges, times, held):
         stage_loop.drift_shift(edges, held, times)
 
 
-def test_fb_sharpness_gives_the_rise_time_it_was_asked_for():
-    for rise in (90e-12, 190e-12):
-        sharpness = stage_loop.fb_sharpness(rise)
-        time = np.arange(0, 30e-9, 0.5e-12)
-        wave = 0.9 * (1 + np.tanh(sharpness * np.sin(2 * np.pi * stage_loop.FREF * time)))
-        assert measure.rise_time(time, wave, 0.18, 1.62) == pytest.approx(rise, rel=0.01)
-    assert stage_loop.fb_sharpness(90e-12) == pytest.approx(2 * stage_loop.fb_sharpness(180e-12))
+def trapezoid_period():
+    """One period of a 24-cycle wave: high until 6, falling over 1 cycle at 11.5, low, rising
+    over 1 cycle through half the supply at 0."""
+    cycles = np.array([-18.0, -12.5, -11.5, -0.5, 0.0, 0.5, 6.0])
+    volts = np.array([1.8, 1.8, 0.0, 0.0, 0.9, 1.8, 1.8])
+    return stage_div.PeriodTable(cycles, volts, 10e-9, 30e-9, 0.8 / 2.4e9)
 
 
-def test_fb_sharpness_refuses_a_rise_out_of_range():
-    for rise in (0.0, -1e-12, 2e-9, float("nan")):
-        with pytest.raises(MeasureError):
-            stage_loop.fb_sharpness(rise)
+def source_function(text):
+    """The generated B source as a function of the fitted phase, read back from its text."""
+    joined = " ".join(line[1:] if line.startswith("+") else line for line in text.splitlines()
+                      if not line.startswith("*"))
+    match = re.fullmatch(r"bdiv fb 0 v=pwl\((.*) - 24\*floor\(\((.*) - \((\S+)\)\)/24\),(.*)\)\s*", joined)
+    assert match and match.group(1) == match.group(2) == "(time*{f_nom} + v(dev))"
+    start = float(match.group(3))
+    numbers = np.array([float(item) for item in match.group(4).split(",")])
+    cycles, volts = numbers[0::2], numbers[1::2]
+    return lambda phase: np.interp(phase - 24 * np.floor((phase - start) / 24), cycles, volts)
+
+
+def test_feedback_source_repeats_the_table_every_24_cycles():
+    table = trapezoid_period()
+    wave = source_function(stage_loop.feedback_source(table, per_line=2))
+    phase = np.arange(-30.0, 80.0, 0.01)
+    values = wave(phase)
+    rises = measure.crossings(phase, values, 0.9, "rise")
+    falls = measure.crossings(phase, values, 0.9, "fall")
+    assert rises == pytest.approx([-24.0, 0.0, 24.0, 48.0, 72.0], abs=1e-9)
+    assert falls == pytest.approx([-12.0, 12.0, 36.0, 60.0], abs=1e-9)
+    assert wave(np.array([3.0, 27.0, -15.0])) == pytest.approx([1.8, 1.8, 1.8])
+    assert wave(np.array([-6.0, 18.0, 0.25])) == pytest.approx([0.0, 0.0, 1.35])
+
+
+@pytest.mark.parametrize("change", ["short", "not_a_period", "unequal_ends", "falling", "nan"])
+def test_feedback_source_refuses_a_garbled_table(change):
+    cycles, volts = trapezoid_period().cycles.copy(), trapezoid_period().volts.copy()
+    if change == "short":
+        cycles, volts = cycles[:3], volts[:3]
+    elif change == "not_a_period":
+        cycles[-1] = 5.0
+    elif change == "unequal_ends":
+        volts[-1] = 1.7
+    elif change == "falling":
+        cycles[[2, 3]] = cycles[[3, 2]]
+    else:
+        volts[3] = np.nan
+    with pytest.raises(MeasureError):
+        stage_loop.feedback_source(stage_div.PeriodTable(cycles, volts, 10e-9, 30e-9, 1e-10))
+
+
+def test_fitted_deck_takes_the_source_and_no_output_stage():
+    text = (stage_loop.BENCHES / "loop_fit.sp").read_text()
+    assert ".include fb_source.inc" in text
+    assert not re.search(r"^[rc]\w* fb\b", text, re.M | re.I) and "tanh" not in text
 
 
 def test_settle_holds_tie_each_node_until_the_release():
@@ -415,43 +464,82 @@ def test_null_level_refuses_bad_points():
         stage_loop.null_level((0.887, float("nan")), (19e-9, -10e-9))
 
 
-def pulse_train(time, edges, width=2e-9, vdd=1.8, ramp=20e-12):
-    """Square pulses rising at the given mid-points."""
+def edge_train(time, rises, width=5e-9, ramp=20e-12, vdd=1.8):
+    """Pulses of the given width rising through vdd/2 at the given times."""
     wave = np.zeros_like(time)
-    for edge in edges:
-        wave += np.clip((time - edge) / ramp + 0.5, 0, 1) - np.clip((time - edge - width) / ramp + 0.5, 0, 1)
+    for rise in rises:
+        wave += np.clip((time - rise) / ramp + 0.5, 0, 1) - np.clip((time - rise - width) / ramp + 0.5, 0, 1)
     return vdd * wave
 
 
-def detector_wave(dn_delay, up_delay, error=15e-12, cycles=6):
-    time = np.arange(0, cycles * 10e-9 + 5e-9, 1e-12)
-    feedback = 2e-9 + np.arange(cycles) * 10e-9
-    reference = feedback + error
-    return {"time": time, "p0": pulse_train(time, feedback, 5e-9), "ref": pulse_train(time, reference, 5e-9),
-            "dn": pulse_train(time, feedback + dn_delay, 0.3e-9),
-            "up": pulse_train(time, reference + up_delay, 0.3e-9)}
+class FakeTank:
+    """The held oscillator of a LoopDeck run: on target at once, creeping 1 kHz a nanosecond."""
+
+    def __init__(self, corner, band, start):
+        self.start = start
+
+    def hold_at(self, levels):
+        pass
+
+    def near_target(self, v_start, kvco, limit_hz, attempts):
+        return v_start
+
+    def edges(self, v_start, t_stop):
+        time = np.linspace(0, t_stop, 200001)
+        cycles = stage_loop.F_TARGET * time + 0.5e12 * time**2
+        return measure.crossings(time, np.sin(2 * np.pi * cycles), 0.0)
 
 
-@pytest.mark.parametrize("dn_delay, up_delay", [(480e-12, 520e-12), (520e-12, 480e-12)])
-def test_detector_delays_known_answer(dn_delay, up_delay):
-    dn, up = stage_loop.detector_delays(detector_wave(dn_delay, up_delay), "p0", 1.8)
-    assert dn == pytest.approx(dn_delay, abs=0.2e-12)
-    assert up == pytest.approx(up_delay, abs=0.2e-12)
+def fake_loop_run(variant):
+    """LoopDeck.run on synthetic waves. Every pre-run is the same; the compared run's P0, tank,
+    VCTRL and C1 node after the detector's enable change with variant."""
+    def run(self, name, v_start, v_zero, t_stop, t_en=None, edges=()):
+        time = np.arange(0, t_stop, 2e-12)
+        tank_hz = stage_loop.F_TARGET + 10e3
+        p0 = 35.4e-9 + (np.arange(-4, 20) * 24 / tank_hz)
+        p0 = p0[(p0 > 0) & (p0 < t_stop)]
+        vctrl = np.full_like(time, v_start)
+        zero = np.full_like(time, v_zero - 1e-3)
+        if name.startswith("ten_cycles"):
+            after = time > t_en
+            late = p0 > t_en + 6e-9
+            p0[late] += variant * 0.4e-12 * np.cumsum(late)[late]
+            vctrl[after] += variant * 20e-3
+            zero[after] -= variant * 5e-3
+            tank_hz += variant * 2e6 * (time > t_en)
+        cycles = np.cumsum(np.concatenate(([0.0], np.diff(time) * (tank_hz if np.isscalar(tank_hz)
+                                                                   else tank_hz[1:]))))
+        return {"time": time, "ref": edge_train(time, edges), "p0": edge_train(time, p0),
+                "tp": 0.5 * np.sin(2 * np.pi * cycles), "tn": -0.5 * np.sin(2 * np.pi * cycles),
+                "vctrl": vctrl, "zero": zero}
+    return run
 
 
-def test_detector_delays_skip_edges_without_an_answer():
-    wave = detector_wave(480e-12, 520e-12)
-    # the detector held off for the first two edges: no pulse there
-    wave["dn"][wave["time"] < 21e-9] = 0.0
-    wave["up"][wave["time"] < 21e-9] = 0.0
-    dn, up = stage_loop.detector_delays(wave, "p0", 1.8)
-    assert (dn, up) == (pytest.approx(480e-12, abs=0.2e-12), pytest.approx(520e-12, abs=0.2e-12))
+def test_transistor_model_reads_nothing_of_the_compared_run(monkeypatch):
+    from model import pll
+    params = dataclasses.replace(pll.typical_params(), feedback_delay_s=0.45e-9)
+    v_lock = pll.locked_state(params).vctrl
+    offset = 4e-12
+    monkeypatch.setattr(stage_loop, "HeldTank", FakeTank)
 
+    found = {}
+    for variant in (0, 1, -2):
+        monkeypatch.setattr(stage_loop.LoopDeck, "run", fake_loop_run(variant))
+        deck = stage_loop.LoopDeck(type("Corner", (), {"vdd": 1.8})(), 6, 3)
+        record, wave, errors, half = deck.ten_cycles(v_lock, 55e6, offset)
+        assert all(value is not wave for value in record.values())
+        predicted, creep = corner.transistor_model(params, offset, v_lock, record)
+        found[variant] = errors, predicted, creep, record
 
-def test_detector_delays_refuse_a_silent_output():
-    wave = detector_wave(480e-12, 520e-12)
-    wave["up"] = np.zeros_like(wave["time"])
-    with pytest.raises(MeasureError):
-        stage_loop.detector_delays(wave, "p0", 1.8)
-    with pytest.raises(KeyError):
-        stage_loop.detector_delays({key: value for key, value in wave.items() if key != "dn"}, "p0", 1.8)
+    (errors, predicted, creep, record), others = found[0], [found[1], found[-2]]
+    for other_errors, other_predicted, other_creep, _ in others:
+        assert np.max(np.abs(other_errors - errors)) > 1e-12
+        assert np.array_equal(other_predicted, predicted) and np.array_equal(other_creep, creep)
+
+    # the first error and the step as programmed, about the fitted deck's locked error
+    assert predicted[0] == pytest.approx(offset + stage_loop.START_ERROR, abs=1e-15)
+    assert record["reference_s"][0] - record["t_edge_s"] == pytest.approx(offset + stage_loop.START_ERROR)
+    assert np.diff(record["reference_s"])[half - 1] == pytest.approx(10e-9 - 2 * stage_loop.START_ERROR)
+    assert creep[0] == 0.0 and creep[-1] > 0
+    moved, _ = corner.transistor_model(params, offset + 5e-12, v_lock, record)
+    assert np.max(np.abs(moved - predicted)) > 1e-12

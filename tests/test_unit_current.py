@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import stage_pump  # noqa: E402
+from benches import stage_div, stage_pump  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 
 
@@ -77,14 +77,17 @@ def test_pump_without_detector_figures_scales_its_currents():
     assert "charge_offset_c" not in scaled and scaled["hold_v"] == pump["hold_v"]
 
 
+P0 = stage_div.PeriodTable(np.array([-18.0, 0.0, 6.0]), np.array([1.8, 0.9, 1.8]), 10e-9, 30e-9, 190e-12)
+
+
 class Probes:
     """The open-loop deck as seen by charge_gains: a fixed charge gain at each hold."""
     gains = {0.5: 0.6e-3, 0.85: 0.9e-3, 1.2: 1.1e-3}
     seen = []
 
-    def __init__(self, corner, band, trim, fb_rise):
+    def __init__(self, corner, band, trim, p0):
         assert (band, trim) == (stage_pump.PFD_CODE[0] << 2, stage_pump.PFD_CODE[1])
-        assert fb_rise == 190e-12
+        assert p0 is P0
 
     def pump_probe(self, centre, cnode, v_lock, guess, name):
         Probes.seen.append((centre, cnode, guess))
@@ -98,8 +101,8 @@ def test_charge_gains_are_probe_over_direct_current(monkeypatch):
             "icp_up_a": {stage_pump.PFD_CODE: [0.9e-3, 1.0e-3, 1.1e-3]},
             "icp_dn_a": {stage_pump.PFD_CODE: [0.7e-3, 1.0e-3, 1.1e-3]}}
     cnodes = {"lo": 0.8e-12, "mid": 0.5e-12, "hi": 0.3e-12}
-    ratios = stage_pump.charge_gains(None, pump, cnodes, 1e-12, 190e-12)
+    ratios = stage_pump.charge_gains(None, pump, cnodes, 1e-12, P0)
     assert ratios == pytest.approx([0.75, 0.9, 1.0])
     assert Probes.seen == [(0.5, 0.8e-12, 1e-12), (0.85, 0.5e-12, 1e-12), (1.2, 0.3e-12, 1e-12)]
     with pytest.raises(KeyError):
-        stage_pump.charge_gains(None, pump, {"lo": 0.8e-12}, 0.0, 190e-12)
+        stage_pump.charge_gains(None, pump, {"lo": 0.8e-12}, 0.0, P0)
