@@ -484,13 +484,14 @@ def start_state(prerun, reference, edge, delay):
     return stage_loop.mean_before(prerun, first)
 
 
-def transistor_model(params, offset, v_lock, record):
+def transistor_model(params, offset, v_lock, record, reference_delay):
     """The model's errors over a transistor run, and the held tank's creep, from block runs alone.
 
-    params comes from the corner's benches and offset from the fitted deck's probes. record is a
-    LoopDeck run's: the start state and held frequency come from its last pre-run, the reference
-    edges and the first error are as programmed, and the creep is the held oscillator's. No wave
-    of the run that the model is compared with enters.
+    params comes from the corner's benches, and offset and reference_delay (programmed reference
+    edge to its crossing at the detector) from the fitted deck's probe. record is a LoopDeck run's:
+    the start state and held frequency come from its last pre-run, the reference edges are as
+    programmed, the first error is the first of them less the pre-run's P0 edge, and the creep is
+    the held oscillator's. No wave of the run that the model is compared with enters.
     """
     reference = np.asarray(record["reference_s"], dtype=float)
     cycles = reference.size
@@ -500,7 +501,7 @@ def transistor_model(params, offset, v_lock, record):
     vctrl, zero = start_state(record["prerun"], reference, record["t_edge_s"], params.feedback_delay_s)
     held = held_oscillator(params, record["v_start"], record["held_freq_hz"])
     held = with_locked_error(held, offset, v_lock)
-    first = reference[0] - record["t_edge_s"]
+    first = reference[0] + reference_delay - record["t_edge_s"]
     predicted = pll.simulate(held, vctrl, zero, first, cycles, reference_shift_s=steps + creep)["error_s"]
     return predicted, creep
 
@@ -535,6 +536,7 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
     say("pump_memory_lag_ns", probe["lag_s"] * 1e9)
     say("pump_memory_highpass_ns", probe["highpass_s"] * 1e9)
     say("pump_probe_spread_fc", probe["spread_c"] * 1e15)
+    say("reference_delay_ps", probe["reference_delay_s"] * 1e12)
     params, scale = with_pump(params, probe, v_lock)
     say("pump_gain_ratio", scale)
     params = with_locked_error(params, offset, v_lock)
@@ -568,7 +570,7 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
 
     # the model from the last pre-run's state and the programmed reference, its oscillator where
     # the deck's was held and its locked error the fitted deck's
-    predicted, creep = transistor_model(params, offset, v_lock, record)
+    predicted, creep = transistor_model(params, offset, v_lock, record, probe["reference_delay_s"])
     say("held_creep_ps", creep[-1] * 1e12)
     if whole:
         say("held_creep_max_ps", float(np.max(np.abs(creep))) * 1e12)

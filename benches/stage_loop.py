@@ -204,6 +204,22 @@ def reference_source(edges, ramp=50e-12, period=1 / FREF):
     return "\n".join(lines) + "\n"
 
 
+def reference_delay(measured, programmed, spread=0.5e-12):
+    """Mean delay of the reference's crossings at the detector after their programmed edges, which
+    must all lie within spread of it."""
+    measured = np.asarray(measured, dtype=float)
+    programmed = np.asarray(programmed, dtype=float)
+    if measured.ndim != 1 or measured.shape != programmed.shape or measured.size == 0:
+        raise MeasureError(f"reference_delay: {measured.size} crossings for {programmed.size} edges")
+    delays = measured - programmed
+    if not np.all(np.isfinite(delays)):
+        raise MeasureError("reference_delay: non-finite edge")
+    mean = float(np.mean(delays))
+    if np.max(np.abs(delays - mean)) > spread:
+        raise MeasureError("reference_delay: the crossings do not follow the programmed edges")
+    return mean
+
+
 def reference_edges(first, steps, cycles, period=1 / FREF):
     """Reference edges from first, with phase steps {cycle: shift} applied from that cycle on."""
     shift = np.zeros(cycles)
@@ -631,7 +647,8 @@ class FitDeck:
         cycles of +-20 ps and +-10 ps among cycles at guess show the pump's charge
         gain, its locked error and its memory of VCTRL (pump_response). The guess
         must be near lock, since the charge also follows a slow drift of VCTRL
-        that the memory does not hold."""
+        that the memory does not hold. The reference's own delay from its programmed edges to
+        the detector's input (50 Ohm into REF) is the same in every deck that drives REF so."""
         steps = np.asarray(PUMP_PROBE)
         reference = FIT_START + guess + steps + np.arange(steps.size) / FREF
         data, edges, feedback = self.run(name, (F_TARGET, 0.0, 0.0, 0.0), centre, cnode,
@@ -643,6 +660,7 @@ class FitDeck:
         result = pump_response(errors[skip:], charges[skip:], samples[skip:])
         quiet = data["time"] < FIT_START - 25e-9
         result["unit_a"] = float(np.mean(data["i_unit"][quiet]))
+        result["reference_delay_s"] = reference_delay(edges, reference)
         return result
 
     def settle(self, poly, centre, cnode, v_lock, cycles, offset=0.0, name="fit_settle",

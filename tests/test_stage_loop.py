@@ -213,6 +213,23 @@ def test_pump_response_recovers_a_known_pump(locked, slope):
                                  np.array(samples[:-1]))
 
 
+def test_reference_delay_known_answer_and_sign():
+    programmed = 30e-9 + np.arange(26) * 10e-9 + np.array(stage_loop.PUMP_PROBE)
+    measured = programmed + 1.25e-12 + 0.01e-12 * np.sin(np.arange(26))
+    assert stage_loop.reference_delay(measured, programmed) == pytest.approx(1.25e-12, abs=0.01e-12)
+    assert stage_loop.reference_delay(programmed, measured) == pytest.approx(-1.25e-12, abs=0.01e-12)
+
+
+def test_reference_delay_refuses_garbled_edges():
+    programmed = 30e-9 + np.arange(10) * 10e-9
+    for measured, against in ((programmed[:9] + 1e-12, programmed),
+                              (programmed + np.where(np.arange(10) == 3, 20e-12, 1e-12), programmed),
+                              (np.where(np.arange(10) == 3, np.nan, programmed), programmed),
+                              (np.array([]), np.array([]))):
+        with pytest.raises(MeasureError):
+            stage_loop.reference_delay(measured, against)
+
+
 def test_held_edge():
     assert stage_loop.held_edge([95e-9, 99e-9, 109e-9, 119e-9], 100e-9) == pytest.approx(109e-9)
     with pytest.raises(MeasureError):
@@ -528,7 +545,7 @@ def test_transistor_model_reads_nothing_of_the_compared_run(monkeypatch):
         deck = stage_loop.LoopDeck(type("Corner", (), {"vdd": 1.8})(), 6, 3)
         record, wave, errors, half = deck.ten_cycles(v_lock, 55e6, offset)
         assert all(value is not wave for value in record.values())
-        predicted, creep = corner.transistor_model(params, offset, v_lock, record)
+        predicted, creep = corner.transistor_model(params, offset, v_lock, record, 1.2e-12)
         found[variant] = errors, predicted, creep, record
 
     (errors, predicted, creep, record), others = found[0], [found[1], found[-2]]
@@ -536,10 +553,12 @@ def test_transistor_model_reads_nothing_of_the_compared_run(monkeypatch):
         assert np.max(np.abs(other_errors - errors)) > 1e-12
         assert np.array_equal(other_predicted, predicted) and np.array_equal(other_creep, creep)
 
-    # the first error and the step as programmed, about the fitted deck's locked error
-    assert predicted[0] == pytest.approx(offset + stage_loop.START_ERROR, abs=1e-15)
+    # the first error and the step as programmed, about the fitted deck's locked error and with the
+    # reference's own delay to the detector
+    assert predicted[0] == pytest.approx(offset + stage_loop.START_ERROR + 1.2e-12, abs=1e-15)
     assert record["reference_s"][0] - record["t_edge_s"] == pytest.approx(offset + stage_loop.START_ERROR)
     assert np.diff(record["reference_s"])[half - 1] == pytest.approx(10e-9 - 2 * stage_loop.START_ERROR)
     assert creep[0] == 0.0 and creep[-1] > 0
-    moved, _ = corner.transistor_model(params, offset + 5e-12, v_lock, record)
-    assert np.max(np.abs(moved - predicted)) > 1e-12
+    for moved_offset, delay in ((offset + 5e-12, 1.2e-12), (offset, 3.2e-12)):
+        moved, _ = corner.transistor_model(params, moved_offset, v_lock, record, delay)
+        assert np.max(np.abs(moved - predicted)) > 1e-12
