@@ -37,6 +37,10 @@ READ_CYCLES = 8
 # hundreds of nanoseconds puts up to 0.1 mV on the tone (a sideband near -90 dBc)
 SETTLED_FLOOR = 0.1e-3
 PULSE_WAVES = ["up", "upb", "dn", "dnb"]
+# drain currents of the pump's two output switches; ngspice gives each one positive in the
+# direction that it conducts, so UP's is the charge into VCTRL and DN's the charge out of it
+SWITCH_CURRENTS = {"i_up_switch": "@m.xcp.xupon.msky130_fd_pr__pfet_01v8[id]",
+                   "i_dn_switch": "@m.xcp.xdnon.msky130_fd_pr__nfet_01v8[id]"}
 # a linear piece across a quarter of a period would flatten the tone, so the wave must be denser
 LEAST_SAMPLES_PER_CYCLE = 20
 
@@ -211,6 +215,45 @@ def lock_pulses(wave, edges, level):
     return float(np.mean(widths[:, 0])), float(np.mean(widths[:, 1]))
 
 
+def switch_balance(wave, reference, feedback, level):
+    """Each side of the pump over the locked cycles, read from the switches themselves.
+
+    For every pair of reference and feedback edges the steering windows come from the switch
+    edges, and each output switch's charge from its drain current over the cycle. The current of
+    a side is its charge over its own window. The path skew is the UP path's delay less the DN
+    path's, each from its input edge to its switch opening. Returns the means over the cycles.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size == 0 or reference.shape != feedback.shape:
+        raise MeasureError("switch_balance: need equal, non-empty lists of reference and feedback edges")
+    missing = [name for name in ["time", *PULSE_WAVES, *SWITCH_CURRENTS] if name not in wave]
+    if missing:
+        raise MeasureError(f"switch_balance: no {', '.join(missing)} in the wave")
+    time = np.asarray(wave["time"], dtype=float)
+    currents = {name: np.asarray(wave[name], dtype=float) for name in SWITCH_CURRENTS}
+    for name, current in currents.items():
+        if current.shape != time.shape or not np.all(np.isfinite(current)):
+            raise MeasureError(f"switch_balance: {name} is garbled")
+
+    edges = np.minimum(reference, feedback)
+    windows = np.array([stage_pump.switch_windows(time, wave["up"], wave["upb"], wave["dn"], wave["dnb"],
+                                                  edge, level) for edge in edges])
+    up_charge = stage_loop.cycle_charges(time, currents["i_up_switch"], edges)
+    dn_charge = stage_loop.cycle_charges(time, currents["i_dn_switch"], edges)
+    if np.any(up_charge <= 0) or np.any(dn_charge <= 0):
+        raise MeasureError("switch_balance: a switch carries no charge in its conducting direction")
+
+    up_current = up_charge / windows[:, 0]
+    dn_current = dn_charge / windows[:, 1]
+    up, down = float(np.mean(up_current)), float(np.mean(dn_current))
+    return {"up_width_s": float(np.mean(windows[:, 0])), "dn_width_s": float(np.mean(windows[:, 1])),
+            "up_charge_c": float(np.mean(up_charge)), "dn_charge_c": float(np.mean(dn_charge)),
+            "up_current_a": up, "dn_current_a": down,
+            "mismatch_pct": 200 * (up - down) / (up + down),
+            "path_skew_s": float(np.mean(windows[:, 2] - (reference - feedback)))}
+
+
 def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
@@ -258,9 +301,9 @@ def locked_error(fit, centre, cnode, v_lock):
 
 
 def spur_deck():
-    """The fitted loop deck, writing the detector's outputs as well."""
+    """The fitted loop deck, writing the detector's outputs and the pump's output switches as well."""
     text = (BENCHES / "loop_fit.sp").read_text()
-    extra = " " + " ".join(f"v({name})" for name in PULSE_WAVES)
+    extra = " " + " ".join([f"v({name})" for name in PULSE_WAVES] + list(SWITCH_CURRENTS.values()))
     for start in (".save v(ref)", "wrdata loop_wave.txt"):
         lines = [line for line in text.splitlines() if line.startswith(start)]
         if len(lines) != 1:
@@ -301,7 +344,7 @@ def run(corner):
 
     # closed loop from the probe's locked error
     fit = stage_loop.FitDeck(corner, band, trim, rise, deck=spur_deck(),
-                             waves=stage_loop.FIT_WAVES + PULSE_WAVES)
+                             waves=stage_loop.FIT_WAVES + PULSE_WAVES + list(SWITCH_CURRENTS))
     locked, placed = locked_error(fit, v_lock, cnode, v_fit)
     say("locked_error_held_ps", locked * 1e12)
     wave, errors, _ = fit.settle(poly, v_lock, cnode, v_fit, SETTLE_CYCLES + READ_CYCLES + 1, placed,
@@ -310,13 +353,27 @@ def run(corner):
     reference = measure.crossings(wave["time"], wave["ref"], vdd / 2)
     feedback = reference - errors
     read = slice(SETTLE_CYCLES, SETTLE_CYCLES + READ_CYCLES)
-    say("locked_error_ps", float(np.mean(errors[read])) * 1e12)
+    lock_mean = float(np.mean(errors[read]))
+    say("locked_error_ps", lock_mean * 1e12)
+    say("locked_error_abs_ps", abs(lock_mean) * 1e12)
     say("lock_error_spread_ps", float(np.ptp(errors[read])) * 1e12)
 
     # detector pulses in lock
     up, down = lock_pulses(wave, np.minimum(reference, feedback)[read], vdd / 2)
     say("pfd_reset_ps", 0.5 * (up + down) * 1e12)
     say("pfd_up_minus_dn_ps", (up - down) * 1e12)
+
+    # this run's own switches in lock
+    balance = switch_balance(wave, reference[read], feedback[read], vdd / 2)
+    say("lock_up_width_ps", balance["up_width_s"] * 1e12)
+    say("lock_dn_width_ps", balance["dn_width_s"] * 1e12)
+    say("lock_up_charge_fc", balance["up_charge_c"] * 1e15)
+    say("lock_dn_charge_fc", balance["dn_charge_c"] * 1e15)
+    say("lock_up_current_ua", balance["up_current_a"] * 1e6)
+    say("lock_dn_current_ua", balance["dn_current_a"] * 1e6)
+    say("lock_current_mismatch_pct", balance["mismatch_pct"])
+    say("lock_current_mismatch_abs_pct", abs(balance["mismatch_pct"]))
+    say("pfd_path_skew_ps", balance["path_skew_s"] * 1e12)
 
     # the window opens half a period before a reference edge, between the cycles' pulses
     start = reference[SETTLE_CYCLES] - 0.5 / FREF

@@ -234,9 +234,68 @@ def test_lock_pulses_keep_the_sides_apart(up_width, dn_width):
         spur.lock_pulses(wave, [], 0.9)
 
 
-def test_spur_deck_writes_the_detector_outputs():
+def switch_wave(base, up_start, up_width, dn_start, dn_width, up_amps, dn_amps):
+    wave = pulse_wave(base, up_start, up_width, dn_start, dn_width)
+    time = wave["time"]
+
+    def during(opens, width):
+        inside = np.zeros(time.size, dtype=bool)
+        for edge in base:
+            inside |= (time >= edge + opens - 1e-15) & (time < edge + opens + width - 1e-15)
+        return inside
+
+    wave["i_up_switch"] = np.where(during(up_start, up_width), up_amps, 1e-12)
+    wave["i_dn_switch"] = np.where(during(dn_start, dn_width), dn_amps, 1e-12)
+    return wave
+
+
+@pytest.mark.parametrize("up_amps, dn_amps, up_width, dn_width",
+                         [(0.72e-3, 0.70e-3, 240e-12, 250e-12), (0.70e-3, 0.72e-3, 250e-12, 240e-12)])
+def test_switch_balance_reads_each_side(up_amps, dn_amps, up_width, dn_width):
+    base = 10e-9 + np.arange(4) * 10e-9
+    # the feedback edge 15 ps ahead of the reference, the dn switch opening 20 ps after the up switch;
+    # the last pulse only extends the wave past the read cycles
+    reference, feedback = base[:3], base[:3] - 15e-12
+    wave = switch_wave(base, 0.30e-9, up_width, 0.32e-9, dn_width, up_amps, dn_amps)
+    found = spur.switch_balance(wave, reference, feedback, 0.9)
+    # the edges fall between grid points by up to 1 ps, so widths and currents read within 0.3 %
+    assert found["up_width_s"] == pytest.approx(up_width, abs=1e-12)
+    assert found["dn_width_s"] == pytest.approx(dn_width, abs=1e-12)
+    assert found["up_charge_c"] == pytest.approx(up_amps * up_width, rel=3e-3)
+    assert found["dn_charge_c"] == pytest.approx(dn_amps * dn_width, rel=3e-3)
+    assert found["up_current_a"] == pytest.approx(up_amps, rel=3e-3)
+    assert found["dn_current_a"] == pytest.approx(dn_amps, rel=3e-3)
+    assert found["mismatch_pct"] == pytest.approx(200 * (up_amps - dn_amps) / (up_amps + dn_amps), abs=0.3)
+    # the up path takes 300 ps from its edge and the dn path 335 ps from its own
+    assert found["path_skew_s"] == pytest.approx(-35e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("change", ["missing", "nan", "sign", "edges", "none"])
+def test_switch_balance_refuses(change):
+    base = 10e-9 + np.arange(3) * 10e-9
+    wave = switch_wave(base, 0.30e-9, 250e-12, 0.31e-9, 250e-12, 0.7e-3, 0.7e-3)
+    reference, feedback = base[:2], base[:2]
+    if change == "missing":
+        del wave["i_dn_switch"]
+    elif change == "nan":
+        wave["i_up_switch"][5000] = np.nan
+    elif change == "sign":
+        wave["i_dn_switch"] = -wave["i_dn_switch"]
+    elif change == "edges":
+        feedback = base[:1]
+    elif change == "none":
+        reference, feedback = base[:0], base[:0]
+    with pytest.raises(MeasureError):
+        spur.switch_balance(wave, reference, feedback, 0.9)
+
+
+def test_spur_deck_writes_the_detector_outputs_and_switch_currents():
     text = spur.spur_deck()
     for start in (".save v(ref)", "wrdata loop_wave.txt"):
         lines = [line for line in text.splitlines() if line.startswith(start)]
         assert len(lines) == 1
-        assert lines[0].endswith("v(up) v(upb) v(dn) v(dnb)")
+        assert lines[0].endswith("v(up) v(upb) v(dn) v(dnb) " + " ".join(spur.SWITCH_CURRENTS.values()))
+    cells = (spur.BENCHES.parent / "spice" / "cp.sp").read_text()
+    for device in ("xupon VCTRL UPB source VDD sky130_fd_pr__pfet_01v8 ",
+                   "xdnon VCTRL DN sink VSS sky130_fd_pr__nfet_01v8 "):
+        assert device in cells
