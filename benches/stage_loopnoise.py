@@ -40,14 +40,12 @@ PATHS = {
                  ["xbuf.x1p", "xbuf.x2p", "xbuf.x3", "ck", "xdiv2.s2", "xdiv2.s3", "xdiv2.qn", "q",
                   "xdiv12.ckb", "xdiv12.clk", "xdiv12.s3_0", "xdiv12.xphase0.t1", "xdiv12.xphase0.t2", "p0"]),
     "detector": ("dn", "rise", None,
-                 ["xdetector.fb_m", "xdetector.fb_c", "xdetector.xflopdn.a_27_47#",
-                  "xdetector.xflopdn.a_193_47#", "xdetector.xflopdn.a_1108_47#",
-                  "xdetector.xflopdn.a_1283_21#", "xdetector.dnq", "xdetector.dn_n", "xdetector.dn_b", "dn"]),
+                 ["xdetector.fb_m", "xdetector.fb_c", "xdetector.dn_n", "xdetector.dn_b", "dn"]),
 }
 # nodes that set the bias of the timed ones and are held with them
 STATE = ["xout.inp", "xout.inn", "xout.x1n", "xout.x2n", "xout.x3n", "xbuf.inp", "xdiv2.s1",
          "xdiv12.xflop0.s1", "xdiv12.xflop0.s2", "xdiv12.xphase0.c1", "xdiv12.xphase0.c2",
-         "xdetector.reset_d", "xdetector.dn_a", "dnb"]
+         "xdetector.reset_d", "xdetector.reset_m", "xdetector.arm_dn", "xdetector.dnq", "xdetector.dn_a", "dnb"]
 # each block's nodes, where its jitter enters the loop, and how many like it the edge passes
 BLOCKS = {
     "buf_div": ("reference", ["xbuf.x1p", "xbuf.x2p", "xbuf.x3", "ck"], 1),

@@ -1,37 +1,66 @@
 .subckt pfd REF FB EN UP DN UPB DNB LOCKWIN VDD VSS
 * input buffers
-* a flop's clock delay grows with the edge time at its input, by about 12 ps between a 50 ps
-* and a 110 ps edge at tt. Each input meets a strong inverter first, with its threshold a
-* little below mid-supply, which halves that
+* the set stack's delay grows with the edge time at its input. Each input meets a strong
+* inverter first, with its threshold a little below mid-supply, which keeps that small
 xrefinn ref_m REF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ fast output against a slow input edge
 xrefinp ref_m REF VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ twice the nfet, threshold below mid-supply
-xrefbuf ref_m VSS VSS VDD VDD ref_c sky130_fd_sc_hd__inv_2 $ one sharp edge into the flop clock
+xrefbufn ref_c ref_m VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one sharp edge into the set stack
+xrefbufp ref_c ref_m VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one sharp edge into the set stack
 xfbinn fb_m FB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ matches the reference side
 xfbinp fb_m FB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ matches the reference side
-xfbbuf fb_m VSS VSS VDD VDD fb_c sky130_fd_sc_hd__inv_2 $ one sharp edge into the flop clock
+xfbbufn fb_c fb_m VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the reference side
+xfbbufp fb_c fb_m VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches the reference side
 
-* phase flip-flops
-xflopup ref_c VDD reset_d VSS VSS VDD VDD upq sky130_fd_sc_hd__dfrtp_4
-xflopdn fb_c VDD reset_d VSS VSS VDD VDD dnq sky130_fd_sc_hd__dfrtp_4
+* edge latches
+* each side is set by its input edge through one sized stack and holds through its own
+* output. The kit's flip-flops took 420 to 490 ps from clock to q at ss_125C_1v71, and their
+* minimum devices moved the two sides 40 to 50 ps apart under mismatch, which the loop took
+* up as locked error. arm is set while the input is low and cleared by q or the reset, so an
+* input that is still high after the reset cannot set its side again. The clock device sits
+* at the output, so the stack's lower nodes wait discharged
+xuparm upq up_arm_x reset_m VSS VSS VDD VDD arm_up sky130_fd_sc_hd__nor3_1
+xuparmx ref_m arm_up VSS VSS VDD VDD up_arm_x sky130_fd_sc_hd__nor2_1
+xupsetclk up_n ref_c up_set_a VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 12 um for a 30 ps fall into the output stage, 2.5 mv sigma of vth
+xupsetarm up_set_a arm_up up_set_b VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as wide as the clock device
+xupsetrst up_set_b reset_d VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as wide as the clock device
+xupholdn up_n upq up_hold VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds a set side, never timed
+xupholdrst up_hold reset_d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds a set side, never timed
+xupresetp up_n reset_d VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ sharp end of the pulse
+xupclkp up_pull ref_c VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds a reset side, never timed
+xuparmp up_pull arm_up VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds a reset side, never timed
+xupholdp up_n upq up_pull VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds a reset side, never timed
+xupqn upq up_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ state to the arm gate and the hold pair
+xupqp upq up_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ state to the arm gate and the hold pair
 
-* reset when both are high or while disabled
-* the outputs end on reset_d through the gates below, not on the flops' reset to q: that
-* path takes about 0.3 ns and depends on how recently the flop was clocked, which bent the
-* charge against phase error near lock
-xenableinv EN VSS VSS VDD VDD enable_n sky130_fd_sc_hd__inv_1
-xreset upq dnq enable_n VSS VSS VDD VDD reset_n sky130_fd_sc_hd__a21oi_2
-xresetbufn reset_m reset_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets the pulse with the gates below
-xresetbufp reset_m reset_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the pulse with the gates below
-xresetdrvn reset_d reset_m VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ drives four gates and both resets
-xresetdrvp reset_d reset_m VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ drives four gates and both resets
+xdnarm dnq dn_arm_x reset_m VSS VSS VDD VDD arm_dn sky130_fd_sc_hd__nor3_1
+xdnarmx fb_m arm_dn VSS VSS VDD VDD dn_arm_x sky130_fd_sc_hd__nor2_1
+xdnsetclk dn_n fb_c dn_set_a VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matches the up side
+xdnsetarm dn_set_a arm_dn dn_set_b VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matches the up side
+xdnsetrst dn_set_b reset_d VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matches the up side
+xdnholdn dn_n dnq dn_hold VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the up side
+xdnholdrst dn_hold reset_d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the up side
+xdnresetp dn_n reset_d VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matches the up side
+xdnclkp dn_pull fb_c VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the up side
+xdnarmp dn_pull arm_dn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the up side
+xdnholdp dn_n dnq dn_pull VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the up side
+xdnqn dnq dn_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the up side
+xdnqp dnq dn_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches the up side
+
+* reset when both are set or while disabled
+* the reset gate reads the latches' outputs, so the pulse is three stages long, and each
+* output ends on reset_d through its latch's pull-up
+xresetpa reset_p up_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ series pair, 8 um for about 200 ps of pulse at tt
+xresetpb reset_m dn_n reset_p VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ series pair, 8 um for about 200 ps of pulse at tt
+xresetpen reset_m EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the reset while disabled
+xresetna reset_m up_n reset_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends the reset, not timed
+xresetnb reset_m dn_n reset_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends the reset, not timed
+xresetnen reset_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ends the reset, not timed
+xresetdrvn reset_d reset_m VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ drives both latches' resets
+xresetdrvp reset_d reset_m VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ drives both latches' resets
 
 * up outputs
 * upb comes from the inverter path and up from the pass gate; the drivers pull down harder
 * than up, so upb falls before up rises and up falls before upb rises (make before break)
-xupgatena up_n upq up_m VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ nand with reset_d, drives both paths
-xupgatenb up_m reset_d VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ nand with reset_d, drives both paths
-xupgatepa up_n upq VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ sharp end of the pulse
-xupgatepb up_n reset_d VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ sharp end of the pulse
 xupinvn up_a up_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ inverter path
 xupinvp up_a up_n VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ inverter path
 xuptgn up_n VDD up_b VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ pass gate, sized for equal up and dn windows
@@ -48,10 +77,6 @@ xupbkp UPB UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.
 * down outputs
 * the same stages; these drivers pull up harder, so dn rises before dnb falls and dnb rises
 * before dn falls
-xdngatena dn_n dnq dn_m VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ nand with reset_d, drives both paths
-xdngatenb dn_m reset_d VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ nand with reset_d, drives both paths
-xdngatepa dn_n dnq VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ sharp end of the pulse
-xdngatepb dn_n reset_d VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ sharp end of the pulse
 xdninvn dn_a dn_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ inverter path
 xdninvp dn_a dn_n VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ inverter path
 xdntgn dn_n VDD dn_b VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ pass gate, sized for equal up and dn windows

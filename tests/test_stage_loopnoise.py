@@ -177,8 +177,8 @@ def test_each_block_adds_its_nodes_at_the_rate_of_its_edge():
     assert kind == "reference"
     np.testing.assert_allclose(div2, 4 * one, rtol=1e-12)
     np.testing.assert_allclose(blocks["div12"][1], 6 * one, rtol=1e-12)
-    # both detector inputs, ten nodes each
-    np.testing.assert_allclose(blocks["pfd"][1], 20 * one, rtol=1e-12)
+    # both detector inputs, five nodes each
+    np.testing.assert_allclose(blocks["pfd"][1], 10 * one, rtol=1e-12)
     kind, buffer = blocks["buf_out"]
     assert kind == "output"
     np.testing.assert_allclose(buffer, 4 * one / 24, rtol=1e-12)
