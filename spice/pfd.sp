@@ -1,13 +1,14 @@
 .subckt pfd REF FB EN UP DN UPB DNB LOCKWIN VDD VSS
 * input buffers
-* the set stack's delay grows with the edge time at its input. Each input meets a strong
-* inverter first, with its threshold a little below mid-supply, which keeps that small
+* the set stack's delay grows with the edge time at its input. Each input meets an inverter
+* whose threshold sits well below mid-supply, so a slow rising edge trips it early, which
+* takes back most of that growth; only rising edges are timed
 xrefinn ref_m REF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ fast output against a slow input edge
-xrefinp ref_m REF VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ twice the nfet, threshold below mid-supply
+xrefinp ref_m REF VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the nfet, low threshold and a light load on p0
 xrefbufn ref_c ref_m VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one sharp edge into the set stack
 xrefbufp ref_c ref_m VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one sharp edge into the set stack
 xfbinn fb_m FB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ matches the reference side
-xfbinp fb_m FB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ matches the reference side
+xfbinp fb_m FB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the reference side
 xfbbufn fb_c fb_m VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the reference side
 xfbbufp fb_c fb_m VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches the reference side
 
