@@ -376,104 +376,160 @@ stands at half that index, so ``spur_dbc = 20 log10(Kvco A / (2 fref))``. A row 
 35 mV of tone at 57.6 MHz/V. ``pfd_reset_ps`` is the mean of the UP and DN steering windows in lock,
 each taken from the switch edges as the pump bench takes them.
 
+The same run reads the pump's two sides in lock from its own devices, over the eight read cycles. The
+drain currents of the output switches (``xupon`` and ``xdnon`` in the pump) are saved from inside the
+pump as device vectors, which leaves the run itself unchanged. Each switch's charge per cycle is its
+drain current over the cycle, and a side's current is that charge over its own steering window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``locked_error_ps``, ``locked_error_abs_ps``
+     - mean reference edge less feedback edge over the read cycles, and its size
+   * - ``lock_up_width_ps``, ``lock_dn_width_ps``
+     - steering windows, from UP's rise to UPB's rise and from DNB's fall to DN's fall
+   * - ``lock_up_charge_fc``, ``lock_dn_charge_fc``
+     - charge through each output switch in one cycle
+   * - ``lock_up_current_ua``, ``lock_dn_current_ua``
+     - each side's charge over its own window
+   * - ``lock_current_mismatch_pct``, ``lock_current_mismatch_abs_pct``
+     - UP current less DN current over their mean, and its size
+   * - ``pfd_path_skew_ps``
+     - UP opening less DN opening less the locked error: the UP path's delay from its input edge to its
+       switch less the DN path's
+
+In lock the two charges agree, so the locked error is the negative of the path skew, plus the
+difference of the two windows' ends (about 4 ps), less the window difference that balances the
+currents. The current in lock differs from the DC current of the pump deck. At the nominal point the UP
+side carries 3.4 % more than DN through the pulse (0.25 % in DC), which the UP switch's opening 9.9 ps
+after DN's with equal edges (pump bench) balances.
+
 Under mismatch every deck of a sample draws its own devices, so the tuning points, the node and
 ``pump_mismatch_pct`` come from other devices than the spur run's pump and detector. The probe and the
-closed-loop run share their netlist and therefore their draws, which is why the probe placed every
-sample's loop within 1 ps of a locked error that ranged from −38 to +59 ps over the samples.
+closed-loop run share their netlist and therefore their draws. The detector precedes the pump in the
+deck, so a change of the detector's device count gives the pump other draws. Under mismatch the locked
+error follows the path skew and the current in lock. With the kit flip-flops of the earlier detector
+the skew spread over −48 to +49 ps and the samples locked at −39.4 to +57.3 ps. With the edge latches
+the skew is −15.0 to −7.5 ps, so every sample locks late (the detector's response to the bench's 50 ps
+reference against P0's slower edge), and the current mismatch in lock of −1.1 to +5.3 % spreads the
+samples over +7.3 to +26.9 ps. That spread comes mostly from the pump's replica source
+(``doc/failures.rst``, locked error under mismatch).
 
-Figures of the bench at ss_125C_1v71 on the schematic, the nominal run as
-``python3 benches/spur.py --corner ss_125C_1v71`` and the samples as
-``signoff sim -j 2 signoff/giatank.toml spur --corner ss_125C_1v71``:
+Figures of the bench at ss_125C_1v71, commit a090432, the nominal run on the schematic as
+``python3 benches/spur.py --corner ss_125C_1v71`` and the samples on the extracted core as
+``signoff sim -j 3 signoff/giatank.toml spur --corner ss_125C_1v71``:
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Trim
-     - Kvco (MHz/V)
-     - Pump mismatch (%)
+     - Band, trim
      - Locked error (ps)
-     - Reset (ps)
+     - Path skew (ps)
+     - UP, DN window (ps)
+     - UP, DN current (uA)
+     - Mismatch in lock (%)
+     - Pump deck (%)
      - Tone (mV)
      - Spur (dBc)
    * - nominal
-     - 7
-     - 57.56
-     - 0.26
-     - 15.79
-     - 247.5
-     - 0.0230
-     - −103.6
+     - 7, 2
+     - 20.20
+     - −15.29
+     - 253.4, 262.6
+     - 592.3, 572.6
+     - 3.38
+     - 0.25
+     - 0.0463
+     - −96.6
    * - sample 1
-     - 7 (saturated)
-     - 58.37
-     - 0.73
-     - −38.70
-     - 258.5
-     - 0.0866
-     - −92.0
+     - 3, 6
+     - 16.72
+     - −8.75
+     - 253.6, 258.4
+     - 638.2, 625.4
+     - 2.02
+     - 0.74
+     - 0.0723
+     - −92.3
    * - sample 2
-     - 7 (saturated)
-     - 59.07
-     - 1.68
-     - 59.18
-     - 248.1
-     - 0.0508
-     - −96.5
+     - 3, 5
+     - 14.39
+     - −9.37
+     - 258.6, 256.7
+     - 620.6, 624.2
+     - −0.58
+     - 1.74
+     - 0.0884
+     - −90.5
    * - sample 3
-     - 7 (saturated)
-     - 56.10
-     - 0.67
-     - 24.26
-     - 242.3
-     - 0.0089
-     - −112.1
+     - 3, 6
+     - 7.28
+     - −7.50
+     - 259.8, 256.6
+     - 642.0, 649.3
+     - −1.12
+     - 0.69
+     - 0.0328
+     - −99.4
    * - sample 4
-     - 7 (saturated)
-     - 56.68
-     - 1.88
-     - 14.96
-     - 248.3
-     - 0.0235
-     - −103.5
-   * - sample 5
-     - 7
-     - 61.18
-     - 0.55
-     - 33.09
-     - 247.4
-     - 0.0653
-     - −94.0
-   * - sample 6
-     - 7
-     - 58.07
-     - 2.73
-     - 8.56
-     - 250.4
-     - 0.0128
-     - −108.6
-   * - sample 7
-     - 7
-     - 57.03
-     - 0.84
-     - 2.56
-     - 248.4
-     - 0.0307
-     - −101.2
-   * - sample 8
-     - 6
-     - 62.14
+     - 3, 6
+     - 23.87
+     - −9.11
+     - 253.3, 262.4
+     - 685.9, 661.0
+     - 3.68
      - 1.91
-     - 2.61
-     - 255.7
-     - 0.0628
-     - −94.2
+     - 0.1062
+     - −89.1
+   * - sample 5
+     - 2, 5
+     - 14.68
+     - −14.95
+     - 254.3, 257.6
+     - 624.6, 617.4
+     - 1.17
+     - 0.44
+     - 0.0319
+     - −100.0
+   * - sample 6
+     - 3, 5
+     - 20.80
+     - −10.22
+     - 253.7, 260.2
+     - 609.9, 594.3
+     - 2.58
+     - 2.88
+     - 0.0805
+     - −91.4
+   * - sample 7
+     - 3, 5
+     - 26.88
+     - −9.63
+     - 251.0, 264.2
+     - 662.8, 628.6
+     - 5.30
+     - 0.86
+     - 0.0903
+     - −90.5
+   * - sample 8
+     - 2, 5
+     - 17.99
+     - −12.38
+     - 255.2, 262.1
+     - 596.4, 581.5
+     - 2.53
+     - 1.97
+     - 0.0302
+     - −100.3
 
-Every sample is band 3, and the worst lies 52 dB under the row. Four samples saturate the trim at
-code 7, which the logic flags in STATUS.TRIM_SAT, and the spur is read at that code. The nominal run
-took 72 CPU-seconds alone and a sample 73 to 89 with another sample beside it. Of these the two
-fitted runs take 40 to 54, the five tuning runs 18 to 21, the node 7 to 11 and the divider, pump and
-hold decks 4 to 8.
+Every sample is band 2 or 3 with trim 5 or 6, and none saturates the trim. The nominal run on the
+schematic core lands in band 7. The worst sample lies 49 dB under the row. The nominal run took 79
+CPU-seconds and a sample 74 to 85 with two others beside it. The same samples took 86 to 112 CPU-seconds on
+the kit flip-flops (commit 496b781, the same command), and the two fitted runs account for most of
+the difference.
 
 Drift over temperature
 ----------------------
@@ -644,7 +700,8 @@ and IUNIT from the bias block (with the core's tail diode stand-in, as in the un
 current through the hold is read as a voltage for .noise (default solver, 1 kHz to 10 GHz). One summary
 a point gives each device's share, and the bias block's devices form the ``iunit`` line. Because IUNIT
 feeds both sides, its noise cancels but for the pump's mismatch. The steered current reaches VCTRL only
-during the reset pulse (190.8 ps, a duty d of 1.9 %), so the bench multiplies the current by that window.
+during the reset pulse (206 ps at tt in the pump bench of commit a090432, a duty d of 2.1 %), so the
+bench multiplies the current by that window.
 The mean density is then the sum over k of \|c_k\|² S(\|f − k·fref\|) with c_k = d·sinc(k·d), which passes
 slow noise with d² and white noise with d. Above the sweep the density is taken as flat.
 
@@ -656,7 +713,7 @@ step. The ring starts in state 111111, a reference edge at 2 ns sets UP, and P0 
 the coupling nodes have settled. Three paths are walked back from their last edge, each node taking its
 last mid-supply crossing before the next node's: the output (x1p to CLKP of buf_out), the feedback
 (x1p of buf_div through CK, div2's s2, s3 and Q, div12's clock, s3 and phase stages, to P0) and the
-detector (FB through the flip-flop's clock and output stages to DN). A second deck holds every recorded
+detector (FB through the input inverters, the edge latch's set stack and the output stage to DN). A second deck holds every recorded
 node at its level at that crossing and the node itself at mid-supply, one node after another, and .noise
 gives the current noise into the node while an operating point gives the current I that moves it. The
 node reaches mid-supply t = (VDD/2)/slope after it starts to move, so a slow noise current i moves the

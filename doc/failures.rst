@@ -173,9 +173,9 @@ Detector and pump
 
 Net charge slope 14 to 40 % high
    The detector's outputs ended on the flops' reset-to-Q, which takes about 0.3 ns and depends on how
-   recently the flop was clocked, and slow driver edges did not settle within the pulse. The outputs now end
-   on a buffered reset through a NAND on each side, which brought the slope to 1.02 to 1.05 of the pump
-   current.
+   recently the flop was clocked, and slow driver edges did not settle within the pulse. The outputs were
+   made to end on a buffered reset, which brought the slope to 1.02 to 1.05 of the pump current. The
+   edge latches that later replaced the flops end them the same way, through each latch's own pull-up.
 
 Pump output jumped at each switch edge
    The source and sink nodes moved whenever both switches were briefly off, and the switch gates' charge was
@@ -205,7 +205,27 @@ UP gate kick without the node caps
 Detector delay follows the input edge
    The flops' clock delay grew by 12.5 ps between the loop bench's 50 ps reference edge and the
    divider's 110 ps edge, which showed as a locked error of about 12 ps. Strong input inverters ahead of
-   the flops, with a threshold a little below mid-supply, halve it.
+   the flops, with a threshold a little below mid-supply, halved it. With the edge latches the input
+   inverters carry a 3 um pfet against a 6 um nfet, whose lower threshold trips early on a slow rising
+   edge and loads P0 less. On its 50 ps reference and P0's 194 to 198 ps rise the spur bench still
+   reads the UP path 7.5 to 15 ps faster than the DN path at ss_125C_1v71, where the pump bench with
+   equal edges reads it 9.9 ps slower.
+
+Locked error under mismatch (R41)
+   The spur bench's eight samples at ss_125C_1v71 locked at −39.4 to +57.3 ps while their UP and DN
+   windows stayed within 7 ps of each other. The spur run's own switch edges put the detector's path
+   skew at −48.4 to +48.5 ps, and probes of the sample decks placed it in the two kit flip-flops, whose
+   clock-to-q delay of 421 to 488 ps came from minimum devices. Sized edge latches, set through one
+   stack of 12 um nfets from each input, replaced them, with a three-stage reset from the latches'
+   outputs, and a lower input threshold followed. The samples now lock at +7.3 to +26.9 ps with a skew
+   of −15.0 to −7.5 ps (spur bench on the extracted core, commit a090432). The detector's estimated
+   jitter density fell about tenfold at tt with the flops gone (edge paths of the jitter bench, outside
+   the project). Two parts remain and stand. The skew leans on the bench's unequal edges (previous
+   entry), so every sample locks late. The pump's current mismatch in lock, −1.1 to +5.3 % against
+   +3.4 % at the nominal point, comes mostly from the replica source (60/1 um lvt at a gm/Id of 9, a
+   1.3 % sigma), and a larger replica or a standard-threshold source did not mend it
+   (`doc/attempts/spur_locked_error_1.rst` to `spur_locked_error_3.rst`). The spur row is 49 dB inside
+   its limit at the worst sample.
 
 Charge gain lost at V_lo
    At V_lo the pump gave 0.66 to 0.69 of its DC current per unit phase error in the open-loop probe at

@@ -26,7 +26,8 @@ noise filter is bypassed, so band search and trim run on a settled tuning curve.
 ```
 
 Every analog block is a hand-written ngspice subcircuit of kit devices in `spice/`, one block a file;
-`spice/pll.sp` wires them. The PFD uses sky130_fd_sc_hd flip-flops and gates from the kit's own SPICE.
+`spice/pll.sp` wires them. The PFD sets each side through a sized edge latch of kit devices, and takes
+the small gates of its arming and phase window from sky130_fd_sc_hd in the kit's own SPICE.
 
 The logic is synthesisable SystemVerilog in `rtl/` (top `giatank_logic`, all on REF). At enable it holds
 VCTRL at V_mid through the start step, searches the 16 bands with the 12-phase monitor, recounts the
@@ -74,6 +75,15 @@ every row is in `signoff/pending` and in the report of `signoff run`.
 | drift_phase_margin (≥ 55°, project) | 59.1 | 59.5 | 62.6 | 57.3 | 62.4 | model on extracted benches, `model` |
 | bias_settle (≤ 1.0 µs, project) | 0.87 | 0.77 | 0.67 | 0.73 | 0.74 | schematic bias with the extracted core's loads, `bias` |
 | start_up of the core (≤ 8 ns) | 2.71 | 4.26 | 1.70 | 4.28 | 1.70 | extracted, `start` of `signoff/osc_core.toml` |
+
+The detector was rebuilt after that run (commit a090432): edge latches in place of the kit flip-flops,
+whose mismatch had moved the spur samples' locked error over −39.4 to +57.3 ps, and a lower input
+threshold. Since then only the spur bench (eight samples at ss_125C_1v71, −100.3 to −89.1 dBc, locked
+error +7.3 to +26.9 ps, `doc/benches.rst`) and the pump stage at tt_27C_1v80 and ss_125C_1v71 have been
+run. Every other figure of the table predates it, and the model, loop and drift rows and P0's rise can
+move with it. The pump stage reads the reset pulse at 206 and 258 ps (191 and 248 before), the static
+offset at −1.9 and −0.8 ps (−0.05 and +0.3), the charge slope 2.6 and 1.0 % lower and the phase window
+of LOCKWIN at 1.95 and 1.40 ns (1.68 and 0.99), and the detector draws 0.03 mW more.
 
 The rows of the logic's OpenROAD flow (setup_slack, hold_slack, route_violations, antenna_violations,
 logic_power) and the goal ip_power_mw are not built yet and stand in `signoff/pending`. The divider
