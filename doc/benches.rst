@@ -117,6 +117,40 @@ driving the enabled pump (``benches/unit.sp``). The loop bench sweeps the pump o
 trim code and at the detector's design code, and takes the held levels and the filter from an operating
 point and an admittance sweep, since the hold's settling time is the model bench's figure.
 
+Feedback edge of the fitted deck
+--------------------------------
+
+The fitted deck (``benches/loop_fit.sp``) drives the detector's FB input with one period of the counter's
+own P0 at the corner, repeated every 24 oscillator cycles, so that the detector answers the same edge as in
+the transistor loop. The detector's delay follows the whole shape of its input edge and not its 10-90 %
+rise alone. The divider's P0 is slower at its top than a symmetric edge of the same rise, and with a tanh
+edge of that rise the transistor loop locked 0.6 to 4.0 ps later than the fitted deck
+(``doc/attempts/step_response_8.rst``).
+
+The period comes from the divider deck (``benches/div.sp``) that the model and loop benches already run.
+That deck loads P0 with the detector's feedback input, the counter's clock pin and the 25 fF route, so the
+table carries the detector's own load and the deck drives FB without an output impedance.
+``stage_div.period_table`` takes the last whole period of the record that opens three quarters of a period
+before a rise, which puts the wrap from one period to the next in the middle of P0's high part. Time is
+counted in oscillator cycles from the rise at half the supply, 24 to the measured period, and that rise is
+a point of the table at zero. The table keeps only the points that a straight-line path needs to stay
+within 0.2 mV of every simulated sample, and the tolerance is doubled until at most 300 points remain (113
+to 151 points at the five corners). A record without such a period, with unevenly spaced rises, or whose
+period does not end within a twentieth of the supply of where it began is refused.
+
+The B source reads the table with ``pwl()`` at the fitted phase, f_nom·t + v(dev) oscillator cycles,
+folded into the table's period with ``floor()``. In the loop bench's open-loop probe and settling run FB
+crosses half the supply within 0.08 ps of each multiple of 24 cycles on average, and within 0.36 ps where
+the simulator's step across the edge reaches 31 ps. At tt_27C_1v80 the former tanh edge behind 100 Ohm and
+3 fF crossed 3.2 to 3.3 ps after it. In the held probe at tt_27C_1v80 (band 6, trim 3, 0.85 V) the locked
+error read 9.96 ps with P0's own wave and 8.00 ps with the tanh edge (``FitDeck.held_probe`` outside
+sign-off, on commit f7dc7ad and on commit 496b781 before it).
+
+The reference reaches the detector's REF input from its PWL source through 50 Ohm in both decks. Its
+crossing at half the supply lags the programmed edge by 1.18 to 1.38 ps over the five corners, and the two
+decks agree on it within 0.05 ps. The loop bench takes it from the fitted deck's open-loop probe
+(``reference_delay_ps``).
+
 Charge gain of the pump in the loop
 -----------------------------------
 
@@ -126,16 +160,16 @@ two drain voltages, so whatever moves VCTRL or dump within that hand-over change
 model bench measures it in the fitted deck at the detector's design code with VCTRL free on the filter
 (single-cycle kicks of ±20 ps and ±10 ps, the loop bench's open-loop probe), at each of the three holds,
 and scales the model's pump currents by the ratio of that charge gain to the DC current, interpolated
-over VCTRL. With 8 pF on the dump node the ratio is 0.75 to 0.86 at V_lo and 0.88 to 0.93 at V_mid and
-V_hi over the five corners (model bench, schematic, runs of the second recorded attempt at
-bandwidth_low). The probes' FB edge rises in the counter's own P0 rise time at the corner, from the
-divider bench, since the detector's delay follows the edge rate.
+over VCTRL. The probes' FB is the counter's own P0 at the corner, as described above. With 8 pF on the
+dump node the ratio is 0.78 to 0.89 at V_lo and 0.90 to 0.93 at V_mid and V_hi over the five corners (model
+bench on commit dbe2acc, extracted core). With the former tanh edge it was 0.75 to 0.86 and 0.88 to 0.93
+(model bench, schematic, runs of the second recorded attempt at bandwidth_low).
 
 The drift cases take the charge gain in the same way at both ends of the junction range. Each probe
 starts at the detector's static offset and carries the oscillator's share of the node at its own hold, as
 the model's own probes do. At a corner whose temperature is one end of the range, that end's ratios are
 the model's own three probes. At the other end the probes take the model bench's static offset, node
-capacitances and P0 rise at the corner's own temperature. Over the junction range these move by a few
+capacitances and P0 wave at the corner's own temperature. Over the junction range these move by a few
 percent (the node at V_lo by 2 % at tt, P0's rise by 1.5 %), which is within the probe's own scatter
 below, and the runs that would measure them again (the detector's timing deck, the node at three holds,
 the divider) would cost about 110 CPU-seconds at each simulated end. The drift bench of commit dd79b62
@@ -169,13 +203,71 @@ frequency within 25 kHz of the target, then pre-runs of the loop deck (47 ns) co
 give P0's first edge after the hold, and one run of it as long as the ten-cycle run, at the final VCTRL,
 records the creep.
 
-The model of the transistor runs starts from the fitted deck's locked error plus the detector's skew. Both
-decks write the detector's UP and DN, and ``stage_loop.detector_delays`` takes the mean delay from each
-feedback edge (P0, or the fitted deck's divided edge) to the rise of DN and from each reference edge to
-the rise of UP, at half the supply. The skew is the DN delay less the UP delay of the transistor run, less
-the same of the fitted settling run (``detector_skew_ps``). The divider's own P0 is slower at its top than
-the fitted edge of the same 10-90 % rise, so the detector answers it a little later and the transistor
-loop locks 0.6 to 4.0 ps later than the fitted deck (``doc/attempts/step_response_8.rst``).
+The model of a transistor run takes nothing from the run it is compared with
+(``corner.transistor_model``). Its start state, the mean VCTRL and C1 node over the cycle before the first
+comparison, and its held frequency come from the last pre-run, which is the same deck at the same VCTRL
+until the detector is enabled. The bench checks that P0's first edge in the run lies within 1 ps of the
+pre-run's (0.02 to 0.13 ps at the five corners in the runs below). The reference edges are the programmed
+ones, and the first error is the first of them, less the pre-run's P0 edge, plus the reference delay of
+the fitted deck's probe. The locked error is that probe's, and the creep is the held oscillator's at the
+programmed edges. The run itself gives only the errors that are compared and the count, correction and
+power rows. A test runs ``LoopDeck.ten_cycles`` on synthetic waves whose P0, tank, VCTRL and C1 node after
+the detector's enable differ, and the model's errors do not change.
+
+The figures below are from ``signoff sim signoff/giatank.toml loop --corner NAME`` on commit dbe2acc
+(extracted core). ``first_error_transistor_ps`` is the transistor run's first error less the fitted
+locked error, and the model starts from 20 ps plus the reference delay. The last row is the ten-cycle
+figure of ``doc/attempts/step_response_8.rst``, whose model took the skew from the compared run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_m40C_1v89
+     - ff_125C_1v71
+     - ss_m40C_1v89
+   * - ``locked_error_ps`` (fitted deck)
+     - 10.07
+     - 18.90
+     - 5.04
+     - 13.39
+     - 12.27
+   * - ``reference_delay_ps``
+     - 1.25
+     - 1.20
+     - 1.36
+     - 1.27
+     - 1.18
+   * - ``first_error_transistor_ps``
+     - 21.29
+     - 21.24
+     - 21.41
+     - 21.33
+     - 21.07
+   * - ``step_error_fit_pct``
+     - 4.2
+     - 5.4
+     - 2.1
+     - 9.2
+     - 5.2
+   * - ``step_error_transistor_pct``
+     - 10.8
+     - 8.5
+     - 12.5
+     - 6.3
+     - 16.1
+   * - ``step_error_transistor_pct``, skew from the compared run (c2b425c)
+     - 6.7
+     - 7.2
+     - 11.6
+     - 3.8
+     - 13.9
+
+Over the first five cycles the model removes the error 0.25 to 0.6 ps a cycle faster than the
+transistors. The difference is largest at or just after the step's reversal, 1.3 to 2.5 ps, except at
+ss_m40C_1v89, where it reaches 3.2 ps and stays near 3 ps to the end.
 
 Oscillator phase noise
 ----------------------
@@ -339,8 +431,8 @@ of its own that simulates everything again.
      - the cubic f(VCTRL) through the chosen band's five points, and its capacitance on VCTRL
      - tuning points and the node capacitance at the fitted lock
    * - divider
-     - an edge at every 24th oscillator cycle, with P0's own rise time
-     - the divider deck, run to P0's first edge
+     - one period of P0 at every 24th oscillator cycle
+     - the divider deck, run to 15 ns
    * - reference
      - PWL source with 50 ps edges through 50 Ohm
      - the bench
@@ -351,7 +443,8 @@ V_mid. With the search's own V_mid point these five points give the lock voltage
 a not-a-knot spline, as the loop model takes them. The node capacitance is measured at the fitted lock
 over one reference period (10 ns after 10 ns of start), because the tone sees the node within the
 period. At ss_125C_1v71 it reads 0.583 pF, against 0.603 pF over the loop bench's 50 ns window. The
-divider deck runs only to P0's first edge, whose rise time lies within 0.03 ps of the later edges'.
+divider deck runs to 15 ns, which holds the whole period that ends a quarter period after P0's second
+edge. P0's first edge from the legal start rises within 0.03 ps of the later edges.
 ``pump_mismatch_pct`` is the largest difference of the chosen code's UP and DN currents over 0.35 to
 1.35 V, from the pump deck.
 
@@ -491,11 +584,11 @@ simulated.
 Four of the five corners sit at −40 °C or 125 °C. There the drift cases read that temperature from the
 model bench's own runs: the held levels and the filter, the tuning tables of bands 0, 7 and 15 and their
 neighbours at the model's levels, the pump at the chosen codes from the model's sweep of every code, the
-unit current, the node capacitance at the three holds, P0's rise, the detector's static offset and the
+unit current, the node capacitance at the three holds, P0's wave, the detector's static offset and the
 three charge gain ratios. They simulate the other temperature, and at both temperatures the levels beside
 each lock. At tt_27C_1v80 both temperatures are simulated, since none of the model's runs is at either.
 A simulated end runs its holds, its tuning points, the unit current, the pump at the chosen codes and
-the three charge-gain probes, and takes the node, the static offset and P0's rise from the model bench.
+the three charge-gain probes, and takes the node, the static offset and P0's wave from the model bench.
 
 A simulated temperature runs only the points that the figures read. Each band runs at the three held
 levels, which is all that calibration counts, and its neighbour at V_mid gives the band step. The table

@@ -361,8 +361,22 @@ Detector's delay on the divider's own edge
    corners. The detector's DN rose about 2.3 ps later after the divider's own P0 than after the fitted
    deck's edge of the same 10-90 % rise, whose shape is symmetric where the real edge is slow at its top,
    and UP about 0.9 ps sooner, so the transistor loop locks 0.6 to 4.0 ps later than the fitted deck. The
-   loop bench now measures that skew from the detector's outputs in both runs and starts the model of the
-   ten cycles from the fitted locked error plus the skew (``doc/attempts/step_response_8.rst``).
+   loop bench then measured that skew from the detector's outputs in both runs and started the model of the
+   ten cycles from the fitted locked error plus the skew (``doc/attempts/step_response_8.rst``), which the
+   next entry replaces.
+
+Detector skew taken from the judged run
+   The skew of the entry above came from the UP and DN waves of the ten transistor cycles themselves, the
+   run that step_response judges, and the model of those cycles also took its start state, held frequency,
+   first error and reference edges from that run's waves. The model's parameters must come from block
+   runs. The fitted deck's FB is now one period of the divider deck's own P0 at the corner
+   (``stage_div.period_table``), so the fitted deck's locked error already carries the detector's answer
+   to the real edge. The model of a transistor run (``corner.transistor_model``) starts from the last
+   pre-run, which is the same deck until the detector is enabled, and from the programmed reference edges,
+   each delayed by the reference's own 1.2 to 1.4 ps to the detector's input as the fitted deck's probe
+   measures it. Without that delay the model started about 1.2 ps short of the transistors' first error, and
+   step_error_transistor_pct read 14.3, 11.7 and 17.8 % at tt_27C_1v80, ss_125C_1v71 and ss_m40C_1v89
+   (loop bench on commit f7dc7ad, extracted core), against 10.8, 8.5 and 16.1 % with it (commit dbe2acc).
 
 Benches
 -------

@@ -39,39 +39,43 @@ CAL_FAIL with the pump off. Its pins, registers, sequence and modes are in `doc/
 
 Every figure below is from the sign-off run of commit c2b425c (`signoff run` of both configurations at once
 on eight cores; SIGNOFF OPEN for `giatank`, whose only open rows are the logic flow's, and SIGNOFF PASS for
-`osc_core`). The oscillator core is drawn: every bench that holds it simulates its extracted netlist
-(capacitance only, the tank straps' resistance in the coil model), and every other block is schematic.
-"extracted" below means the extracted core with schematic blocks around it. Rows marked "model" come from
-the edge-by-edge model with every parameter from that bench's own block runs at the corner. The state of
-every row is in `signoff/pending` and in the report of `signoff run`.
+`osc_core`), except the rows of the `model` and `loop` benches. Those are from runs of each bench alone at
+each corner (`signoff sim signoff/giatank.toml BENCH --corner NAME`) on commit dbe2acc, where the fitted
+deck's feedback input takes the divider's own P0. The spur's eight samples were not run again on that
+commit; its nominal run there (`--samples 0`) read −98.3 dBc at ss_125C_1v71. The oscillator core is drawn:
+every bench that holds it simulates its extracted netlist (capacitance only, the tank straps' resistance in
+the coil model), and every other block is schematic. "extracted" below means the extracted core with
+schematic blocks around it. Rows marked "model" come from the edge-by-edge model with every parameter from
+that bench's own block runs at the corner. The state of every row is in `signoff/pending` and in the report
+of `signoff run`.
 
 | Row (limit) | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Source, bench |
 |---|---|---|---|---|---|---|
 | range_low (≤ 2.34 GHz) | 2.196 | 2.104 | 2.302 | 2.093 | 2.308 | extracted, `osc` |
 | range_high (≥ 2.46 GHz) | 2.603 | 2.515 | 2.698 | 2.512 | 2.689 | extracted, `osc` |
 | band_overlap (≥ 30 %) | 48.2 | 43.8 | 51.3 | 40.3 | 55.0 | extracted, `osc` |
-| bandwidth_low (≥ 1.5 MHz) | 1.76 | 1.82 | 1.63 | 1.79 | 1.59 | model on extracted benches, `model` |
-| bandwidth_high (≤ 3 MHz) | 2.69 | 2.46 | 2.76 | 2.67 | 2.66 | model on extracted benches, `model` |
-| phase_margin (≥ 55°) | 60.5 | 58.7 | 62.4 | 57.3 | 62.5 | model on extracted benches, `model` |
-| jitter (≤ 1.5 ps; stretch ≤ 1.2 ps) | 0.307 |  |  |  |  | estimate from device noise, model on extracted benches, `model` |
-| cold_start (≤ 20 µs) | 15.98 | 17.03 | 16.58 | 17.57 | 16.56 | model around the RTL (cocotb, Icarus), `model` |
+| bandwidth_low (≥ 1.5 MHz) | 1.75 | 1.79 | 1.65 | 1.79 | 1.56 | model on extracted benches, `model` |
+| bandwidth_high (≤ 3 MHz) | 2.72 | 2.42 | 2.81 | 2.66 | 2.64 | model on extracted benches, `model` |
+| phase_margin (≥ 55°) | 60.3 | 59.0 | 62.2 | 57.4 | 62.6 | model on extracted benches, `model` |
+| jitter (≤ 1.5 ps; stretch ≤ 1.2 ps) | 0.308 |  |  |  |  | estimate from device noise, model on extracted benches, `model` |
+| cold_start (≤ 20 µs) | 15.98 | 17.04 | 16.58 | 17.57 | 16.57 | model around the RTL (cocotb, Icarus), `model` |
 | spur (≤ −40 dBc; stretch ≤ −45 dBc), 8 samples |  | −106.8 to −92.0 |  |  |  | extracted, fitted oscillator and divider, `spur` |
 | monitor (≤ 12.5 MHz) | 6.25 | 5.32 | 5.80 | 6.25 | 6.25 | RTL on schematic divider timing, `monitor` |
 | monitor_mismatch (≤ 12.5 MHz, 8 samples) | 4.69 to 6.25 |  |  |  |  | RTL on schematic divider timing, `monitor` |
 | band_table (≤ 12.5 MHz) | 0.63 | 0.74 | 0.60 | 0.53 | 0.60 | RTL test mode on extracted points, `monitor` |
-| lock_typical (≤ 1.0 ps) | 0.15 |  |  |  |  | extracted, fitted settling run, `loop` |
-| lock (≤ 1.0 ps) | 0.15 | 0.11 | 0.41 | 0.47 | 0.18 | extracted, fitted settling run, `loop` |
+| lock_typical (≤ 1.0 ps) | 0.23 |  |  |  |  | extracted, fitted settling run, `loop` |
+| lock (≤ 1.0 ps) | 0.23 | 0.10 | 0.18 | 0.36 | 0.20 | extracted, fitted settling run, `loop` |
 | lock_count (0) | 0 | 0 | 0 | 0 | 0 | extracted, ten transistor cycles, `loop` |
 | lock_correction (1) | 1 | 1 | 1 | 1 | 1 | extracted, ten transistor cycles, `loop` |
-| step_response (≤ 20 %) | 6.7 | 7.2 | 11.6 | 4.7 | 13.9 | model against both runs, `loop` |
+| step_response (≤ 20 %) | 10.8 | 8.5 | 12.5 | 9.2 | 16.1 | model against both runs, `loop` |
 | power (≤ 35 mW) | 16.4 |  |  |  |  | extracted, ten transistor cycles, `loop` |
 | logic_bench (0 failures) | 0 |  |  |  |  | RTL around the model, `logic` |
 | calibration_fail (1) | 1 |  |  |  |  | RTL around the model, `logic` |
 | reset_unknowns (0) | 0 |  |  |  |  | RTL in Icarus, `logic` |
 | drift_offset (≤ 0.45 V, project) | 0.267 | 0.252 | 0.316 | 0.343 | 0.236 | model on extracted benches, `model` |
-| drift_bandwidth_low (≥ 1.5 MHz, project) | 1.83 | 1.71 | 1.72 | 1.71 | 1.83 | model on extracted benches, `model` |
-| drift_bandwidth_high (≤ 3 MHz, project) | 2.91 | 2.49 | 2.78 | 2.83 | 2.66 | model on extracted benches, `model` |
-| drift_phase_margin (≥ 55°, project) | 59.1 | 59.5 | 62.6 | 57.3 | 62.4 | model on extracted benches, `model` |
+| drift_bandwidth_low (≥ 1.5 MHz, project) | 1.82 | 1.68 | 1.73 | 1.70 | 1.84 | model on extracted benches, `model` |
+| drift_bandwidth_high (≤ 3 MHz, project) | 2.90 | 2.56 | 2.83 | 2.87 | 2.65 | model on extracted benches, `model` |
+| drift_phase_margin (≥ 55°, project) | 59.2 | 59.0 | 62.4 | 57.0 | 62.4 | model on extracted benches, `model` |
 | bias_settle (≤ 1.0 µs, project) | 0.87 | 0.77 | 0.67 | 0.73 | 0.74 | schematic bias with the extracted core's loads, `bias` |
 | start_up of the core (≤ 8 ns) | 2.71 | 4.26 | 1.70 | 4.28 | 1.70 | extracted, `start` of `signoff/osc_core.toml` |
 
@@ -84,17 +88,18 @@ edge-by-edge model with the corner's own parameters, from enable until the phase
 fixed steps take 14.86 µs (1.0 start, 1.76 search, 2.8 pair, 5.8 trim, 3.5 release) and acquisition 1.1 to
 2.69 µs. The monitor reads every band's V_mid frequency and 2.400 GHz within one count (6.25 MHz).
 
-In the `loop` bench (extracted core), the fitted settling run agrees with the model within 2.3 to 4.7 % at
-every corner, and the ten transistor cycles within 3.8 to 13.9 %. The model of the ten cycles starts from the
-fitted deck's locked error plus the detector's skew on the divider's own P0, 0.6 to 4.0 ps, measured from the
-detector's outputs in both runs (`doc/attempts/step_response_8.rst`).
+In the `loop` bench (extracted core, runs of commit dbe2acc), the fitted settling run agrees with the model
+within 2.1 to 9.2 % at every corner, and the ten transistor cycles within 6.3 to 16.1 %. The fitted deck's
+feedback input is driven with one period of the divider deck's own P0 at the corner, so its locked error
+carries the detector's answer to the real edge, and the model of the ten cycles takes nothing from the run
+it is compared with: it starts from the last pre-run and the programmed reference edges (`doc/benches.rst`).
 
 The jitter is an estimate from device noise (model on extracted benches), and the model bench prints it with
 its breakdown by source: the oscillator core 0.18 ps (of which the tail 0.066 ps), the slow bias nodes that
 tune the tank 0.18 ps (NBIAS 0.136 ps, VB_TEMP 0.105 ps), the pump and detector 0.15 ps, R1 0.036 ps and the
 dividers and buffers 0.08 ps. The free-running oscillator's phase noise at 1 MHz is −110.5 dBc/Hz, against the
 plan's −112 dBc/Hz (missed by 1.5 dB and listed in `signoff/pending`; the jitter row holds with a wide
-margin). The in-band phase noise is −113.4 dBc/Hz at 100 kHz and −114.7 dBc/Hz at 1 MHz, inside the plan's
+margin). The in-band phase noise is −113.4 dBc/Hz at 100 kHz and −114.6 dBc/Hz at 1 MHz, inside the plan's
 −110 dBc/Hz. The spur is the sideband of VCTRL's 100 MHz content through the local Kvco; the method is in
 `doc/benches.rst`.
 
@@ -165,9 +170,9 @@ loop would take over 30 minutes a corner:
   counter, detector and pump (`benches/osc_creep.sp`).
 
 `step_error_pct` is the worse of the model against the settling run and against the ten transistor cycles,
-each simulated by the model from that run's own start state (VCTRL and the C1 node), with the pump's charge
-gain, locked error and memory measured in open loop at the corner, the held tank's creep, and for the ten
-cycles the detector's skew.
+with the pump's charge gain, locked error and memory measured in open loop on the fitted deck at the corner
+and the held tank's creep. The model of the settling run starts from that run's VCTRL and C1 node, and the
+model of the ten cycles from the last pre-run's, with the programmed reference edges.
 
 The whole-transistor settling run is `make loop-whole CORNER=...`; its recorded results are in
 `doc/loop_whole.rst` (on the schematic core). `make creep-probe CORNER=...` measures the held tank's creep
