@@ -548,12 +548,13 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
     say("loop_cycles", cycles)
 
     # the settling run with the fitted oscillator, and the model from its start
-    _, settling, state = fit.settle(poly, v_lock, cnode, v_fit, cycles, offset)
+    # the model starts from the deck's preset and its programmed first error, not from the run's waves
+    _, settling, _ = fit.settle(poly, v_lock, cnode, v_fit, cycles, offset)
     fitted_params = fitted_oscillator(params, poly, v_lock)
-    fitted = pll.simulate(fitted_params, state["vctrl"], state["zero"], settling[0],
-                          settling.size)["error_s"]
-    forgetful = pll.simulate(dataclasses.replace(fitted_params, pulse_slope_f=0.0), state["vctrl"],
-                             state["zero"], settling[0], settling.size)["error_s"]
+    first = offset + stage_loop.START_ERROR + probe["reference_delay_s"]
+    fitted = pll.simulate(fitted_params, v_fit, v_fit, first, settling.size)["error_s"]
+    forgetful = pll.simulate(dataclasses.replace(fitted_params, pulse_slope_f=0.0), v_fit, v_fit, first,
+                             settling.size)["error_s"]
     step_fit = stage_loop.step_error_pct(settling, fitted, stage_loop.START_ERROR)
     fitted_run = "_fit" if whole else ""
     say(f"first_error{fitted_run}_ps", (settling[0] - np.median(settling[-20:])) * 1e12)
