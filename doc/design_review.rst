@@ -418,10 +418,19 @@ to its end on the extracted core at tt, ss_125C_1v71 and ss_m40C_1v89 locked wit
      - Fix
      - Test or run
    * - R35
-     - R35_CASE
-     - R35_SEVERITY
-     - R35_FIX
-     - R35_RUN
+     - The loop bench measured the detector's skew from the ten transistor cycles' own UP and DN waves and
+       started the model of those cycles from the fitted locked error plus that skew; without it
+       step_response read 21.6 % at ss_125C_1v71 and 25.6 % at ss_m40C_1v89.
+     - the row behind bandwidth, margin, cold start and jitter passed on a fitted offset
+     - The fitted deck's FB is one period of the divider deck's own P0 at the corner, with its route and
+       the detector's input as load, so the fitted locked error carries the detector's answer to the real
+       edge. The model of the ten cycles (``corner.transistor_model``) takes its start state and held
+       frequency from the last pre-run and the programmed reference edges, delayed by the reference's own
+       path to the detector as the fitted deck's probe measures it; the model of the fitted settling run
+       starts from the deck's preset and programmed first error.
+     - A test runs the ten cycles on made-up waves that differ only in the compared run and finds the
+       prediction unchanged. step_response STEP_FIGURES (loop bench, extracted core, sign-off run of
+       SIGNOFF_COMMIT).
    * - R36
      - The sequencer raised PUMP_EN and PFD_EN in the same cycle at acquire, so the pump left its disabled
        state (sink gate at ground, source gate at VDD, replica node floating) as the detector started.
@@ -464,10 +473,18 @@ to its end on the extracted core at tt, ss_125C_1v71 and ss_m40C_1v89 locked wit
      - Open; ``varactor_stress`` stands in ``signoff/pending``.
      - Not run yet.
    * - R41
-     - R41_CASE
-     - R41_SEVERITY
-     - R41_FIX
-     - R41_RUN
+     - Under mismatch the spur bench's eight samples at ss_125C_1v71 locked at −38.7 to +59.2 ps, far more
+       than the pump's mismatch explains.
+     - static phase error and its drift; a leakier pump would turn it into spur
+     - The spur run's own switch edges put the detector's path skew at −48.4 to +48.5 ps, from the kit
+       flip-flops' minimum devices (421 to 488 ps clock to q). The detector now sets sized edge latches
+       through one stack from each input, with a three-stage reset and a low input threshold
+       (``doc/failures.rst``). The pump's current mismatch in lock, up to 5.3 % from its replica source,
+       stays after three attempts (``doc/attempts/spur_locked_error_1.rst`` to ``_3.rst``) and stands in
+       ``signoff/pending``.
+     - The spur bench prints each sample's locked error beside its own switch windows, output-switch
+       charges and currents and the detector's path skew, all read in the spur run: SPUR_FIGURES
+       (extracted core, sign-off run of SIGNOFF_COMMIT).
    * - R42
      - A fault aimed at the jitter row would rerun the whole model bench at tt.
      - no CI margin for the circuit faults

@@ -86,3 +86,8 @@ the schematic locked at tt_27C_1v80 (lock error 0.19 ps, count error 0, correcti
 ss_125C_1v71 (0.28 ps, 0, 1, 15.9 mW, 103 CPU-minutes). step_error_pct against it read 32.1 % and 17.8 %.
 The settled start above replaced it. The recorded whole run with the settled start is still to come at
 both corners.
+
+Since then the detector's flip-flops have given way to edge latches, the fitted deck's feedback input has
+taken the divider's own P0, and the model of a transistor run has started from the last pre-run and the
+programmed reference. ``make loop-whole`` takes the same code and was not run on it. Its recorded run on
+the present design belongs with the crossings, outside CI.
