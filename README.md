@@ -78,10 +78,14 @@ every row is in `signoff/pending` and in the report of `signoff run`.
 
 The detector was rebuilt after that run (commit a090432): edge latches in place of the kit flip-flops,
 whose mismatch had moved the spur samples' locked error over −39.4 to +57.3 ps, and a lower input
-threshold. Since then only the spur bench (eight samples at ss_125C_1v71, −100.3 to −89.1 dBc, locked
-error +7.3 to +26.9 ps, `doc/benches.rst`) and the pump stage at tt_27C_1v80 and ss_125C_1v71 have been
-run. Every other figure of the table predates it, and the model, loop and drift rows and P0's rise can
-move with it. The pump stage reads the reset pulse at 206 and 258 ps (191 and 248 before), the static
+threshold. Since then the spur bench (eight samples at ss_125C_1v71, −100.3 to −89.1 dBc, locked error
++7.3 to +26.9 ps, `doc/benches.rst`), the pump stage at tt_27C_1v80 and ss_125C_1v71, and the `model`
+and `loop` benches at tt_27C_1v80 alone have been run on it (`signoff sim ... --corner tt_27C_1v80`,
+extracted core). At tt they read bandwidth 1.67 to 2.57 MHz, phase margin 61.3°, jitter 0.309 ps, cold
+start 16.04 µs, drift_offset 0.267 V, drift bandwidth 1.76 to 2.68 MHz and drift margin 60.6°, and lock
+0.10 ps, count 0, correction 1, step_response 3.4 % and power 16.4 mW, with P0 rising in 166 ps. Every
+other figure of the table, and every corner but tt, predates the new detector and can move with it. The
+pump stage reads the reset pulse at 206 and 258 ps (191 and 248 before), the static
 offset at −1.9 and −0.8 ps (−0.05 and +0.3), the charge slope 2.6 and 1.0 % lower and the phase window
 of LOCKWIN at 1.95 and 1.40 ns (1.68 and 0.99), and the detector draws 0.03 mW more.
 
