@@ -1,6 +1,6 @@
 .subckt lpf VCTRL VSS
 * series branch
-xr1 VCTRL zero VSS sky130_fd_pr__res_high_po w=2.85 l=67.25 $ r1 about 7.75 kohm, 1.25 times the dc design, because the pump gives less charge per unit error in the loop than its dc current; the bias resistor's width so icp*r1 tracks vdd
+xr1 VCTRL zero VSS sky130_fd_pr__res_high_po w=2.85 l=69.95 $ r1 about 8.06 kohm, 1.3 times the dc design, because the pump gives less charge per unit error in the loop than its dc current; the bias resistor's width so icp*r1 tracks vdd
 xc1_0 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15 $ c1, twenty units of 3.75 pf
 xc1_1 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
 xc1_2 zero VSS sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
