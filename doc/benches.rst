@@ -205,7 +205,7 @@ coincident edges the settled pump nets a few femtocoulombs a cycle, which a clos
 locked error. The deck runs at reltol 3e-4, because the default tolerance gets the sign of that charge
 wrong. It takes about 170 CPU-seconds a corner, most of it in the 120 cycles of acquire.
 
-.. list-table:: Release deck, schematic, model bench run of commit b2df7b2
+.. list-table:: Release deck, schematic blocks, sign-off run of commit 169fd29
    :header-rows: 1
 
    * - Corner
@@ -215,34 +215,35 @@ wrong. It takes about 170 CPU-seconds a corner, most of it in the 120 cycles of 
      - Kick (mV)
    * - tt_27C_1v80
      - 0.8479
-     - 0.8488
-     - 17.9
-     - −0.39
+     - 0.8490
+     - 28.5
+     - −1.01
    * - ss_125C_1v71
      - 0.8049
-     - 0.8087
-     - 17.8
-     - −0.63
+     - 0.8094
+     - 24.8
+     - −1.05
    * - ff_m40C_1v89
      - 0.8904
      - 0.8905
-     - 13.8
-     - −0.12
+     - 26.0
+     - −0.86
    * - ff_125C_1v71
      - 0.8027
-     - 0.8067
-     - 15.4
-     - −0.40
+     - 0.8073
+     - 16.2
+     - −0.53
    * - ss_m40C_1v89
      - 0.8916
-     - 0.8917
-     - 24.7
-     - −0.69
+     - 0.8918
+     - 41.6
+     - −1.43
 
 ``make release CORNER=...`` runs the deck alone with the pump enabled at acquire, as the sequencer once
 did (``TIMING=new`` for the present timing). At tt the C1 node then falls 129 mV in the first
 microsecond, a kick of −146 mV, and VCTRL is pulled to about 0.3 V. The kick reads −140 mV at ff_125C_1v71
-and −18.5 mV at ss_m40C_1v89 (schematic blocks, commit b2df7b2, run once outside CI).
+and −18.5 mV at ss_m40C_1v89 (schematic blocks with the kit flip-flops of the earlier detector, commit
+b2df7b2, run once outside CI; not run again on the edge latches).
 
 Transistor runs and the held tank's creep
 -----------------------------------------

@@ -429,8 +429,8 @@ to its end on the extracted core at tt, ss_125C_1v71 and ss_m40C_1v89 locked wit
        path to the detector as the fitted deck's probe measures it; the model of the fitted settling run
        starts from the deck's preset and programmed first error.
      - A test runs the ten cycles on made-up waves that differ only in the compared run and finds the
-       prediction unchanged. step_response STEP_FIGURES (loop bench, extracted core, sign-off run of
-       SIGNOFF_COMMIT).
+       prediction unchanged. step_response 6.5, 13.0, 12.5, 12.8 and 5.8 % at tt, ss_125C_1v71, ff_m40C_1v89,
+       ff_125C_1v71 and ss_m40C_1v89 (loop bench, extracted core, sign-off run of commit 169fd29).
    * - R36
      - The sequencer raised PUMP_EN and PFD_EN in the same cycle at acquire, so the pump left its disabled
        state (sink gate at ground, source gate at VDD, replica node floating) as the detector started.
@@ -442,9 +442,9 @@ to its end on the extracted core at tt, ss_125C_1v71 and ss_m40C_1v89 locked wit
        gives the cold start its release levels (``doc/benches.rst``, Release and acquire).
      - The RTL test of the sequence checks the enables in trim, release and acquire, and the logic
        bench's release case checks them around the plant. The project row acquire_kick (at most 10 mV)
-       reads −0.39, −0.63, −0.12, −0.40 and −0.69 mV at tt, ss_125C_1v71, ff_m40C_1v89, ff_125C_1v71 and
-       ss_m40C_1v89, and cold_start stays at 15.98, 17.03, 16.58, 17.57 and 16.56 µs from the new levels
-       (model bench, schematic blocks, run of commit b2df7b2). The old timing (``make release``) reads
+       reads 1.01, 1.05, 0.86, 0.53 and 1.43 mV at tt, ss_125C_1v71, ff_m40C_1v89, ff_125C_1v71 and
+       ss_m40C_1v89, and cold_start 16.06, 17.11, 16.67, 17.71 and 16.65 µs from the new levels (model
+       bench, schematic blocks around the extracted core, sign-off run of commit 169fd29). The old timing (``make release``) reads
        −146, −140 and −18.5 mV at tt, ff_125C_1v71 and ss_m40C_1v89 (``doc/failures.rst``).
    * - R37
      - Every bank unit and varactor coupler reaches TP or TN through a 1.4 µm met4 spine about 4.2 Ω long,
@@ -483,8 +483,9 @@ to its end on the extracted core at tt, ss_125C_1v71 and ss_m40C_1v89 locked wit
        stays after three attempts (``doc/attempts/spur_locked_error_1.rst`` to ``_3.rst``) and stands in
        ``signoff/pending``.
      - The spur bench prints each sample's locked error beside its own switch windows, output-switch
-       charges and currents and the detector's path skew, all read in the spur run: SPUR_FIGURES
-       (extracted core, sign-off run of SIGNOFF_COMMIT).
+       charges and currents and the detector's path skew, all read in the spur run: locked error +10.6 to +30.0 ps, path
+       skew −18.3 to −10.8 ps, current mismatch in lock −1.1 to +5.3 %, spur −103.1 to −89.2 dBc
+       (extracted core, sign-off run of commit 169fd29).
    * - R42
      - A fault aimed at the jitter row would rerun the whole model bench at tt.
      - no CI margin for the circuit faults

@@ -503,10 +503,20 @@ The pump switched on from its disabled state as the detector started
    same edges, and pulls VCTRL to about 0.3 V, a kick of several MHz that the model and the cold start
    never saw. The same run reads a kick of −140 mV at ff_125C_1v71 and −18.5 mV at ss_m40C_1v89. PUMP_EN
    now rises at the start of release with the detector off, so both currents run to dump and the replica
-   loop settles under the hold. The same runs with the new timing read −0.39, −0.40 and −0.69 mV.
+   loop settles under the hold. The same runs with the new timing read −0.39, −0.40 and −0.69 mV, all on
+   the kit flip-flops of the earlier detector (commit b2df7b2).
 
 Charge balance of the pulses lost at the default tolerance
    The first release deck read the C1 node's drift with coincident edges as +2.2 mV, -2.4 mV or
    +7.0 mV over ten cycles at tt depending on the tolerance (default, reltol 3e-3, trtol 40), because a
    few femtocoulombs a cycle are left of two pulses of about 250 fC. At reltol 3e-4 it reads 1.39 mV and
    at 1e-4 1.33 mV, and the release deck runs at 3e-4.
+
+Less charge gain from the edge latches
+   With the edge latches in the detector the model bench read bandwidth_low at 1.499 MHz at ss_m40C_1v89
+   and 1.543 MHz at ff_m40C_1v89, against 1.56 and 1.65 MHz with the kit flip-flops, and the drift
+   cases' bandwidths fell by about 4 % as well (sign-off run of commit 2824c90, stopped after the model
+   bench). The pump stage reads the charge slope against phase error 2.6 % lower at tt and 1.0 % lower at
+   ss_125C_1v71 with the latches, and the model's unity-gain frequencies fell about 4 % at each corner
+   read. R1 is 4 % longer (8.06 kΩ), which moves every unity-gain frequency up by about as much and the
+   zero down, so the margin rises a little.

@@ -31,67 +31,60 @@ the small gates of its arming and phase window from sky130_fd_sc_hd in the kit's
 
 The logic is synthesisable SystemVerilog in `rtl/` (top `giatank_logic`, all on REF). At enable it holds
 VCTRL at V_mid through the start step, searches the 16 bands with the 12-phase monitor, recounts the
-bracketing pair, counts at V_lo and V_hi to set the pump trim, holds V_mid for 3.5 µs while C1 follows, and
-then turns the pump on and waits for lock (LOCKWIN clean for 64 cycles and the count within one of 384).
+bracketing pair, counts at V_lo and V_hi to set the pump trim, and holds V_mid for 3.5 µs while C1 follows
+and the pump, enabled with the detector off, settles. It then lets the hold go, starts the detector and
+waits for lock (LOCKWIN clean for 64 cycles and the count within one of 384).
 Loss of lock restarts calibration, and a target outside the bank or a second acquisition time-out raises
 CAL_FAIL with the pump off. Its pins, registers, sequence and modes are in `doc/logic.rst`.
 
 ## Results
 
-Every figure below is from the sign-off run of commit c2b425c (`signoff run` of both configurations at once
-on eight cores; SIGNOFF OPEN for `giatank`, whose only open rows are the logic flow's, and SIGNOFF PASS for
-`osc_core`), except the rows of the `model` and `loop` benches. Those are from runs of each bench alone at
-each corner (`signoff sim signoff/giatank.toml BENCH --corner NAME`) on commit dbe2acc, where the fitted
-deck's feedback input takes the divider's own P0. The spur's eight samples were not run again on that
-commit; its nominal run there (`--samples 0`) read −98.3 dBc at ss_125C_1v71. The oscillator core is drawn:
-every bench that holds it simulates its extracted netlist (capacitance only, the tank straps' resistance in
-the coil model), and every other block is schematic. "extracted" below means the extracted core with
-schematic blocks around it. Rows marked "model" come from the edge-by-edge model with every parameter from
-that bench's own block runs at the corner. The state of every row is in `signoff/pending` and in the report
-of `signoff run`.
+Every figure below is from the sign-off run of commit 169fd29 (`signoff run signoff/giatank.toml` on eight
+cores, SIGNOFF OPEN with only the logic flow's rows open) except start_up, which comes from the sign-off run
+of `signoff/osc_core.toml` on commit c2b425c (SIGNOFF PASS); the drawn core has not changed since. The
+oscillator core is drawn: every bench that holds it simulates its extracted netlist (capacitance only, the
+tank straps' resistance in the coil model), and every other block is schematic. "extracted" below means the
+extracted core with schematic blocks around it. Rows marked "model" come from the edge-by-edge model with
+every parameter from that bench's own block runs at the corner. The state of every row is in
+`signoff/pending` and in the report of `signoff run`.
 
 | Row (limit) | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Source, bench |
 |---|---|---|---|---|---|---|
 | range_low (≤ 2.34 GHz) | 2.196 | 2.104 | 2.302 | 2.093 | 2.308 | extracted, `osc` |
 | range_high (≥ 2.46 GHz) | 2.603 | 2.515 | 2.698 | 2.512 | 2.689 | extracted, `osc` |
 | band_overlap (≥ 30 %) | 48.2 | 43.8 | 51.3 | 40.3 | 55.0 | extracted, `osc` |
-| bandwidth_low (≥ 1.5 MHz) | 1.75 | 1.79 | 1.65 | 1.79 | 1.56 | model on extracted benches, `model` |
-| bandwidth_high (≤ 3 MHz) | 2.72 | 2.42 | 2.81 | 2.66 | 2.64 | model on extracted benches, `model` |
-| phase_margin (≥ 55°) | 60.3 | 59.0 | 62.2 | 57.4 | 62.6 | model on extracted benches, `model` |
-| jitter (≤ 1.5 ps; stretch ≤ 1.2 ps) | 0.308 |  |  |  |  | estimate from device noise, model on extracted benches, `model` |
-| cold_start (≤ 20 µs) | 15.98 | 17.04 | 16.58 | 17.57 | 16.57 | model around the RTL (cocotb, Icarus), `model` |
-| spur (≤ −40 dBc; stretch ≤ −45 dBc), 8 samples |  | −106.8 to −92.0 |  |  |  | extracted, fitted oscillator and divider, `spur` |
-| monitor (≤ 12.5 MHz) | 6.25 | 5.32 | 5.80 | 6.25 | 6.25 | RTL on schematic divider timing, `monitor` |
+| bandwidth_low (≥ 1.5 MHz) | 1.74 | 1.85 | 1.60 | 1.78 | 1.55 | model on extracted benches, `model` |
+| bandwidth_high (≤ 3 MHz) | 2.66 | 2.44 | 2.71 | 2.64 | 2.61 | model on extracted benches, `model` |
+| phase_margin (≥ 55°) | 60.2 | 58.2 | 62.4 | 57.0 | 62.5 | model on extracted benches, `model` |
+| jitter (≤ 1.5 ps; stretch ≤ 1.2 ps) | 0.303 |  |  |  |  | estimate from device noise, model on extracted benches, `model` |
+| cold_start (≤ 20 µs) | 16.06 | 17.11 | 16.67 | 17.71 | 16.65 | model around the RTL (cocotb, Icarus), `model` |
+| spur (≤ −40 dBc; stretch ≤ −45 dBc), 8 samples |  | −103.1 to −89.2 |  |  |  | extracted, fitted oscillator and divider, `spur` |
+| monitor (≤ 12.5 MHz) | 6.25 | 5.32 | 6.25 | 6.25 | 6.25 | RTL on schematic divider timing, `monitor` |
 | monitor_mismatch (≤ 12.5 MHz, 8 samples) | 4.69 to 6.25 |  |  |  |  | RTL on schematic divider timing, `monitor` |
 | band_table (≤ 12.5 MHz) | 0.63 | 0.74 | 0.60 | 0.53 | 0.60 | RTL test mode on extracted points, `monitor` |
-| lock_typical (≤ 1.0 ps) | 0.23 |  |  |  |  | extracted, fitted settling run, `loop` |
-| lock (≤ 1.0 ps) | 0.23 | 0.10 | 0.18 | 0.36 | 0.20 | extracted, fitted settling run, `loop` |
+| lock_typical (≤ 1.0 ps) | 0.22 |  |  |  |  | extracted, fitted settling run, `loop` |
+| lock (≤ 1.0 ps) | 0.22 | 0.18 | 0.25 | 0.09 | 0.21 | extracted, fitted settling run, `loop` |
 | lock_count (0) | 0 | 0 | 0 | 0 | 0 | extracted, ten transistor cycles, `loop` |
 | lock_correction (1) | 1 | 1 | 1 | 1 | 1 | extracted, ten transistor cycles, `loop` |
-| step_response (≤ 20 %) | 10.8 | 8.5 | 12.5 | 9.2 | 16.1 | model against both runs, `loop` |
+| step_response (≤ 20 %) | 6.5 | 13.0 | 12.5 | 12.8 | 5.8 | model against both runs, `loop` |
 | power (≤ 35 mW) | 16.4 |  |  |  |  | extracted, ten transistor cycles, `loop` |
 | logic_bench (0 failures) | 0 |  |  |  |  | RTL around the model, `logic` |
 | calibration_fail (1) | 1 |  |  |  |  | RTL around the model, `logic` |
 | reset_unknowns (0) | 0 |  |  |  |  | RTL in Icarus, `logic` |
 | drift_offset (≤ 0.45 V, project) | 0.267 | 0.252 | 0.316 | 0.343 | 0.236 | model on extracted benches, `model` |
-| drift_bandwidth_low (≥ 1.5 MHz, project) | 1.82 | 1.68 | 1.73 | 1.70 | 1.84 | model on extracted benches, `model` |
-| drift_bandwidth_high (≤ 3 MHz, project) | 2.90 | 2.56 | 2.83 | 2.87 | 2.65 | model on extracted benches, `model` |
-| drift_phase_margin (≥ 55°, project) | 59.2 | 59.0 | 62.4 | 57.0 | 62.4 | model on extracted benches, `model` |
+| drift_bandwidth_low (≥ 1.5 MHz, project) | 1.83 | 1.68 | 1.70 | 1.69 | 1.86 | model on extracted benches, `model` |
+| drift_bandwidth_high (≤ 3 MHz, project) | 2.77 | 2.52 | 2.73 | 2.79 | 2.61 | model on extracted benches, `model` |
+| drift_phase_margin (≥ 55°, project) | 59.5 | 58.7 | 62.6 | 56.9 | 62.4 | model on extracted benches, `model` |
+| acquire_kick (≤ 10 mV, project) | 1.01 | 1.05 | 0.86 | 0.53 | 1.43 | schematic bias, hold, pump, filter and detector, `model` |
 | bias_settle (≤ 1.0 µs, project) | 0.87 | 0.77 | 0.67 | 0.73 | 0.74 | schematic bias with the extracted core's loads, `bias` |
-| start_up of the core (≤ 8 ns) | 2.71 | 4.26 | 1.70 | 4.28 | 1.70 | extracted, `start` of `signoff/osc_core.toml` |
+| start_up of the core (≤ 8 ns) | 2.71 | 4.26 | 1.70 | 4.28 | 1.70 | extracted, `start` of `signoff/osc_core.toml`, commit c2b425c |
 
-The detector was rebuilt after that run (commit a090432): edge latches in place of the kit flip-flops,
-whose mismatch had moved the spur samples' locked error over −39.4 to +57.3 ps, and a lower input
-threshold. Since then the spur bench (eight samples at ss_125C_1v71, −100.3 to −89.1 dBc, locked error
-+7.3 to +26.9 ps, `doc/benches.rst`), the pump stage at tt_27C_1v80 and ss_125C_1v71, and the `model`
-and `loop` benches at tt_27C_1v80 alone have been run on it (`signoff sim ... --corner tt_27C_1v80`,
-extracted core). At tt they read bandwidth 1.67 to 2.57 MHz, phase margin 61.3°, jitter 0.309 ps, cold
-start 16.04 µs, drift_offset 0.267 V, drift bandwidth 1.76 to 2.68 MHz and drift margin 60.6°, and lock
-0.10 ps, count 0, correction 1, step_response 3.4 % and power 16.4 mW, with P0 rising in 166 ps. Every
-other figure of the table, and every corner but tt, predates the new detector and can move with it. The
-pump stage reads the reset pulse at 206 and 258 ps (191 and 248 before), the static
-offset at −1.9 and −0.8 ps (−0.05 and +0.3), the charge slope 2.6 and 1.0 % lower and the phase window
-of LOCKWIN at 1.95 and 1.40 ns (1.68 and 0.99), and the detector draws 0.03 mW more.
+The detector sets each side through a sized edge latch (commit a324958), in place of the kit flip-flops
+whose minimum devices moved the spur samples' locked error over −39.4 to +57.3 ps. Its inputs carry a low
+threshold, and R1 is 4 % longer for the latches' slightly lower charge gain (`doc/failures.rst`). The
+release deck of the `model` bench runs bias, hold, pump, filter and detector from their disabled state
+through the logic's steps, with the pump enabled at the start of release. The acquire kick beyond the
+settled pump's drift is the project's row acquire_kick.
 
 The rows of the logic's OpenROAD flow (setup_slack, hold_slack, route_violations, antenna_violations,
 logic_power) and the goal ip_power_mw are not built yet and stand in `signoff/pending`. The divider
@@ -99,38 +92,41 @@ timing of the monitor rows comes from the divider bench, whose blocks are all sc
 
 The cold start (model around the RTL, `model` bench) runs the RTL in Icarus through cocotb, closed around the
 edge-by-edge model with the corner's own parameters, from enable until the phase error stays under 20 ps. Its
-fixed steps take 14.86 µs (1.0 start, 1.76 search, 2.8 pair, 5.8 trim, 3.5 release) and acquisition 1.1 to
-2.69 µs. The monitor reads every band's V_mid frequency and 2.400 GHz within one count (6.25 MHz).
+fixed steps take 14.86 µs (1.0 start, 1.76 search, 2.8 pair, 5.8 trim, 3.5 release) and acquisition 1.18 to
+2.83 µs. The monitor reads every band's V_mid frequency and 2.400 GHz within one count (6.25 MHz).
 
-In the `loop` bench (extracted core, runs of commit dbe2acc), the fitted settling run agrees with the model
-within 2.1 to 9.2 % at every corner, and the ten transistor cycles within 6.3 to 16.1 %. The fitted deck's
-feedback input is driven with one period of the divider deck's own P0 at the corner, so its locked error
-carries the detector's answer to the real edge, and the model of the ten cycles takes nothing from the run
-it is compared with: it starts from the last pre-run and the programmed reference edges (`doc/benches.rst`).
+In the `loop` bench (extracted core), the fitted settling run agrees with the model within 2.7 to 8.9 % at
+every corner, and the ten transistor cycles within 5.8 to 13.0 %. The fitted deck's feedback input is driven
+with one period of the divider deck's own P0 at the corner, so its locked error carries the detector's answer
+to the real edge, and the model of either run takes nothing from the run it is compared with
+(`doc/benches.rst`).
 
 The jitter is an estimate from device noise (model on extracted benches), and the model bench prints it with
-its breakdown by source: the oscillator core 0.18 ps (of which the tail 0.066 ps), the slow bias nodes that
-tune the tank 0.18 ps (NBIAS 0.136 ps, VB_TEMP 0.105 ps), the pump and detector 0.15 ps, R1 0.036 ps and the
-dividers and buffers 0.08 ps. The free-running oscillator's phase noise at 1 MHz is −110.5 dBc/Hz, against the
-plan's −112 dBc/Hz (missed by 1.5 dB and listed in `signoff/pending`; the jitter row holds with a wide
-margin). The in-band phase noise is −113.4 dBc/Hz at 100 kHz and −114.6 dBc/Hz at 1 MHz, inside the plan's
-−110 dBc/Hz. The spur is the sideband of VCTRL's 100 MHz content through the local Kvco; the method is in
-`doc/benches.rst`.
+its breakdown by source: the oscillator core's tail 0.066 ps, pair 0.037 ps and coil 0.033 ps, the slow bias
+nodes that tune the tank (NBIAS 0.137 ps, VB_TEMP 0.107 ps), the pump 0.131 ps and the detector 0.031 ps,
+R1 0.037 ps and the dividers and buffers 0.03 to 0.06 ps each. The free-running oscillator's phase noise at
+1 MHz is −110.5 dBc/Hz, against the plan's −112 dBc/Hz (missed by 1.5 dB and listed in `signoff/pending`;
+the jitter row holds with a wide margin). The in-band phase noise is −113.5 dBc/Hz at 100 kHz and
+−114.8 dBc/Hz at 1 MHz, inside the plan's −110 dBc/Hz. The spur is the sideband of VCTRL's 100 MHz content
+through the local Kvco; the method is in `doc/benches.rst`.
 
 Other figures of the same run: the least gm·Rp/2 over bands 0 and 15 (with the straps' resistance) is
 3.68, 2.13, 5.87, 2.10 and 5.85 in the order of the table, and the peak device stress 1.87, 1.73, 2.01,
 1.73 and 2.07 V, the varactor's at the two cold corners, above the plan's 1.98 V (listed in
-`doc/failures.rst` and `signoff/pending`). The pump's charge gain in the loop, against its DC current, is 0.80 to 0.89 at V_lo
-and 0.90 to 0.95 at V_mid and V_hi (model bench), and 0.86 to 0.95 at each loop bench's lock point, with an
-open-loop memory of 0.10 to 0.17 pF. The fitted locked error is 4.6 to 15.1 ps, the held tank's creep
-over the ten cycles −7.2 to +7.9 ps and the pre-run frequency error −36 to +0.5 kHz. P0 rises in 197,
-231, 169, 193 and 205 ps with its route to the logic. The pump stage of the `model` bench reads the reset
-pulse at 191, 248, 155, 188 and 195 ps, the static offset −0.7 to +0.7 ps, the UP/DN mismatch 0.27 to
-1.58 % over the window and the hold's settling 60 to 109 ns.
+`doc/failures.rst` and `signoff/pending`). The pump's charge gain in the loop, against its DC current, is
+0.75 to 0.85 at V_lo and 0.85 to 0.91 at V_mid and V_hi (model bench), and 0.83 to 0.92 at each loop bench's
+lock point, with an open-loop memory of 0.09 to 0.19 pF. The fitted locked error is 11.7 to 22.9 ps, the
+held tank's creep over the ten cycles −7.2 to +7.9 ps and the pre-run frequency error −36.6 to +0.8 kHz.
+P0 rises in 166, 195, 143, 162 and 174 ps with its route to the logic. The pump stage of the `model` bench
+reads the reset pulse at 206, 258, 163, 198 and 212 ps, the static offset −2.1 to −0.4 ps, the UP/DN
+mismatch 0.27 to 1.58 % over the window and the hold's settling 60 to 109 ns. Under mismatch the spur
+bench's samples lock 10.6 to 30.0 ps late, with the detector's path skew at −18.3 to −10.8 ps and the
+pump's UP/DN current mismatch in lock at −1.1 to +5.3 %, above the plan's 2 % in five samples (listed in
+`signoff/pending`).
 
 The tuning curves at tt on the extracted core (`make plots CORE=build/extracted/osc_core_merged.spice
 SOURCE="extracted core"`, 7 points a band, run on commit c2b425c), the lock at tt from the loop bench and
-the phase noise by source from the model bench of the sign-off run above:
+the phase noise by source from the model bench of the sign-off run of commit c2b425c:
 
 ![tuning](doc/tuning_tt.png)
 
@@ -185,8 +181,9 @@ loop would take over 30 minutes a corner:
 
 `step_error_pct` is the worse of the model against the settling run and against the ten transistor cycles,
 with the pump's charge gain, locked error and memory measured in open loop on the fitted deck at the corner
-and the held tank's creep. The model of the settling run starts from that run's VCTRL and C1 node, and the
-model of the ten cycles from the last pre-run's, with the programmed reference edges.
+and the held tank's creep. The model of the settling run starts from the deck's preset and its programmed
+first error, and the model of the ten cycles from the last pre-run's VCTRL and C1 node, with the programmed
+reference edges; neither reads the waves of the run it is compared with.
 
 The whole-transistor settling run is `make loop-whole CORNER=...`; its recorded results are in
 `doc/loop_whole.rst` (on the schematic core). `make creep-probe CORNER=...` measures the held tank's creep
@@ -247,39 +244,31 @@ not met yet, each with its reason and best figure, and of parts not built yet.
 
 ## CPU time
 
-CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit 674c12a (a clone with a copy
-of the shared lock beside it, an empty HOME, `CI=true`, eight cores), from `benches/cpu_table.py`: the
-ngspice runs of every bench, and the Icarus runs (with the cocotb plant inside them) of the logic bench, the
-monitor bench and the model bench's cold start. The drift cases and, at tt, the noise and ISF runs of the
-jitter estimate run inside the model bench. The monitor's and the spur's mismatch samples are one row each.
+CPU seconds of each bench at each corner in the sign-off run of commit 169fd29 (`signoff run
+signoff/giatank.toml` in the working tree on eight cores, the machine otherwise idle), from
+`benches/cpu_table.py`: the ngspice runs of every bench, and the Icarus runs (with the cocotb plant inside
+them) of the logic bench, the monitor bench and the model bench's cold start. The drift cases, the release
+deck and, at tt, the noise and ISF runs of the jitter estimate run inside the model bench. The monitor's and
+the spur's mismatch samples are one row each. The core's `start` bench is that of the clean-clone run of
+commit 674c12a, since the core has not changed.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `loop` | 759 | 597 | 695 | 640 | 710 | 3,400 |
-| `model` (with the drift cases, the cold start and, at tt, the jitter estimate) | 1,312 | 831 | 963 | 843 | 893 | 4,842 |
-| `osc` | 91 | 85 | 105 | 87 | 93 | 461 |
-| `spur` samples (8) |  | 610 |  |  |  | 610 |
-| `monitor` | 83 | 82 | 93 | 80 | 94 | 431 |
-| `monitor` samples (8) | 208 |  |  |  |  | 208 |
-| `logic` | 230 |  |  |  |  | 230 |
-| `bias` | 4 | 2 | 2 | 2 | 2 | 11 |
+| `loop` | 900 | 768 | 854 | 676 | 758 | 3,955 |
+| `model` (with the drift cases, the release deck, the cold start and, at tt, the jitter estimate) | 1,616 | 1,128 | 1,350 | 1,145 | 1,220 | 6,459 |
+| `osc` | 102 | 100 | 124 | 95 | 104 | 525 |
+| `spur` samples (8) |  | 731 |  |  |  | 731 |
+| `monitor` | 95 | 96 | 118 | 103 | 108 | 520 |
+| `monitor` samples (8) | 224 |  |  |  |  | 224 |
+| `logic` | 225 |  |  |  |  | 225 |
+| `bias` | 4 | 2 | 3 | 2 | 3 | 13 |
 | `start` (core) | 124 | 115 | 158 | 115 | 128 | 640 |
-| all | | | | | | 10,833 (181 CPU-minutes) |
+| all | | | | | | 13,293 (222 CPU-minutes) |
 
-The whole `.ci/run` passed in 32.7 minutes of wall time, against the plan's 40 and its aim of 30, with 180
-CPU-minutes of user time including pip, the build, the tests and the benches' own Python. The oscillator,
-model and loop rows take 145 CPU-minutes against the plan's 150, and the sum is inside the plan's 240. The
-faults' runs are not in the table: the logic fault reran the logic bench (112 s of wall time) and the layout
-fault one LVS (3 s). Both configurations compared their copy of the locked files with the lock beside the
-clone and passed that check. The same commit in a clone with nothing beside it passed in 32.9 minutes with
-181 CPU-minutes by the table, and the sign-off run of commit c2b425c (both configurations at once) took 170.
-
-The slowest wall times of any of these runs were 22.3 minutes for the model bench at tt, 12.8 for the loop
-bench at tt, 4.3 for the core's start bench, 3.1 for the osc bench, 2.0 for the logic bench, 1.8 for the
-monitor bench, 1.7 for a spur sample and under 0.1 for the bias bench. A machine of the same kind may run
-twice as slow (the clean-clone run of commit ac04189 took 211 CPU-minutes and 30.5 minutes on one machine
-and 405 and 67.5 on another), so every bench's `minutes` is at least six times its slowest wall time here:
-model 134, loop 78, start 26, osc 19, logic 13, monitor 11, spur 11 and bias 10.
+The oscillator, model and loop benches take 182 CPU-minutes of it, over the plan's 150 (listed in
+`signoff/pending`), and the whole is inside the plan's 240. The planted faults rerun the logic bench
+(107 CPU-seconds) and the core's LVS. The slowest bench runs took 27 minutes of wall time (model at tt)
+and 15 (loop at tt), against limits of 162 and 90 minutes, six times as long.
 
 ## Layout of the repository
 
