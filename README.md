@@ -266,7 +266,10 @@ commit 674c12a, since the core has not changed.
 | all | | | | | | 13,293 (222 CPU-minutes) |
 
 The oscillator, model and loop benches take 182 CPU-minutes of it, over the plan's 150 (listed in
-`signoff/pending`), and the whole is inside the plan's 240. The planted faults rerun the logic bench
+`signoff/pending`), and the whole is inside the plan's 240. The clean-clone `.ci/run` of commit 8b0e18d (a
+copy of the shared lock beside the clone, an empty HOME, `CI=true`) passed in 42.9 minutes, over the plan's
+40, with both configurations as above; the README's two commands ran beside it in a clone with nothing
+beside it for its first 20 minutes, and its table read 240 CPU-minutes, 196 of them in those three benches. The planted faults rerun the logic bench
 (107 CPU-seconds) and the core's LVS. The slowest bench runs took 27 minutes of wall time (model at tt)
 and 15 (loop at tt), against limits of 162 and 90 minutes, six times as long.
 
