@@ -520,3 +520,10 @@ Less charge gain from the edge latches
    ss_125C_1v71 with the latches, and the model's unity-gain frequencies fell about 4 % at each corner
    read. R1 is 4 % longer (8.06 kΩ), which moves every unity-gain frequency up by about as much and the
    zero down, so the margin rises a little.
+
+Bench limits behind the model bench's new runs
+   The model and loop limits had been set at six times the slowest wall time of a sign-off run in the
+   working tree (27 and 15 minutes). The clean-clone run of commit 8b0e18d, with the README's two commands
+   beside it for 20 minutes, took 32.1 minutes for the model bench at tt, 16.9 for the loop bench, and
+   2.4 and 2.2 minutes for a monitor and a spur run, so four limits were under six times their slowest wall
+   time. The limits now follow that run: model 193, loop 102, monitor 15 and spur 14 minutes.

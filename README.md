@@ -244,34 +244,37 @@ not met yet, each with its reason and best figure, and of parts not built yet.
 
 ## CPU time
 
-CPU seconds of each bench at each corner in the sign-off run of commit 169fd29 (`signoff run
-signoff/giatank.toml` in the working tree on eight cores, the machine otherwise idle), from
-`benches/cpu_table.py`: the ngspice runs of every bench, and the Icarus runs (with the cocotb plant inside
-them) of the logic bench, the monitor bench and the model bench's cold start. The drift cases, the release
-deck and, at tt, the noise and ISF runs of the jitter estimate run inside the model bench. The monitor's and
-the spur's mismatch samples are one row each. The core's `start` bench is that of the clean-clone run of
-commit 674c12a, since the core has not changed.
+CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit 8b0e18d (a clone with a copy
+of the shared lock beside it, an empty HOME, `CI=true`, eight cores), from `benches/cpu_table.py`: the
+ngspice runs of every bench, and the Icarus runs (with the cocotb plant inside them) of the logic bench, the
+monitor bench and the model bench's cold start. The drift cases, the release deck and, at tt, the noise and
+ISF runs of the jitter estimate run inside the model bench. The monitor's and the spur's mismatch samples
+are one row each. The README's two commands ran beside it, in a clone with nothing beside it, for its first
+20 minutes, which raises every run's CPU by roughly a tenth against the same commit's sign-off run in the
+working tree on an otherwise idle machine (222 CPU-minutes there, 182 of them in the oscillator, model and
+loop benches).
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `loop` | 900 | 768 | 854 | 676 | 758 | 3,955 |
-| `model` (with the drift cases, the release deck, the cold start and, at tt, the jitter estimate) | 1,616 | 1,128 | 1,350 | 1,145 | 1,220 | 6,459 |
-| `osc` | 102 | 100 | 124 | 95 | 104 | 525 |
-| `spur` samples (8) |  | 731 |  |  |  | 731 |
-| `monitor` | 95 | 96 | 118 | 103 | 108 | 520 |
-| `monitor` samples (8) | 224 |  |  |  |  | 224 |
-| `logic` | 225 |  |  |  |  | 225 |
-| `bias` | 4 | 2 | 3 | 2 | 3 | 13 |
-| `start` (core) | 124 | 115 | 158 | 115 | 128 | 640 |
-| all | | | | | | 13,293 (222 CPU-minutes) |
+| `loop` | 970 | 774 | 895 | 681 | 744 | 4,064 |
+| `model` (with the drift cases, the release deck, the cold start and, at tt, the jitter estimate) | 1,788 | 1,232 | 1,475 | 1,237 | 1,318 | 7,051 |
+| `osc` | 132 | 124 | 152 | 126 | 130 | 664 |
+| `spur` samples (8) |  | 861 |  |  |  | 861 |
+| `monitor` | 113 | 102 | 126 | 108 | 114 | 563 |
+| `monitor` samples (8) | 247 |  |  |  |  | 247 |
+| `logic` | 221 |  |  |  |  | 221 |
+| `bias` | 3 | 2 | 2 | 2 | 2 | 11 |
+| `start` (core) | 133 | 124 | 168 | 126 | 138 | 689 |
+| all | | | | | | 14,372 (240 CPU-minutes) |
 
-The oscillator, model and loop benches take 182 CPU-minutes of it, over the plan's 150 (listed in
-`signoff/pending`), and the whole is inside the plan's 240. The clean-clone `.ci/run` of commit 8b0e18d (a
-copy of the shared lock beside the clone, an empty HOME, `CI=true`) passed in 42.9 minutes, over the plan's
-40, with both configurations as above; the README's two commands ran beside it in a clone with nothing
-beside it for its first 20 minutes, and its table read 240 CPU-minutes, 196 of them in those three benches. The planted faults rerun the logic bench
-(107 CPU-seconds) and the core's LVS. The slowest bench runs took 27 minutes of wall time (model at tt)
-and 15 (loop at tt), against limits of 162 and 90 minutes, six times as long.
+The oscillator, model and loop benches take 196 CPU-minutes of it, over the plan's 150, and the whole
+reaches the plan's 240. The run passed in 42.9 minutes, over the plan's 40, with both configurations as
+above (both listed in `signoff/pending`). The planted faults rerun the logic bench
+(99 seconds in that run) and the core's LVS. In the clean-clone run the slowest bench runs took 32.1 minutes of
+wall time (model at tt), 16.9 (loop at tt), 2.8 (osc and the core's start), 2.4 (a monitor sample or
+corner), 2.2 (a spur sample) and 2.1 (logic). Every bench's `minutes` is at least six times its slowest
+wall time there, three times that of a machine twice as slow: model 193, loop 102, osc 19, start 26,
+monitor 15, spur 14, logic 13 and bias 10.
 
 ## Layout of the repository
 
