@@ -30,7 +30,8 @@ build: lint layout extracted
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the oscillator core's drawing, build/layout/osc_core.gds; it prints the tank straps' resistance that spice/coil.sp carries
+# the oscillator core's drawing, build/layout/osc_core.gds; it prints every tank path's resistance and
+# writes spice/coil.sp with each side's worst
 layout:
 	$(PYTHON_EXE) layout/osc_core.py
 

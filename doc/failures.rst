@@ -35,6 +35,16 @@ Hot start-up margin
    as the hot coil, so gm·Rp/2 was 1.27 at ss_125C_1v71. The pair is now 200/0.25 um, the switches are
    twice as wide and the tail is 7 mA at start. gm·Rp/2 is at least 2.17 at both hot corners.
 
+Tank paths on a narrow spine
+   Every bank unit and varactor section reached its tank pin through a 1.4 um met4 spine, 124.7 um long,
+   and the pair and the fixed capacitors through a 1.6 um stripe of the top section's plate. Extraction
+   is capacitance only and the coil model carried the met5 strap alone (0.0689 Ohm a side), so the start-up
+   margin on the drawn core was overstated: about 4.2 Ohm end to end on the spine, some 1.4 kOhm across
+   the tank at band 15. Each tank net is now one met5 sheet from its pin over the pair, the fixed capacitor
+   and the bank and section column, with via4 arrays on every element's feed, and the coil model carries
+   each side's worst path from the layout script (0.1715 Ohm, bank bit 0). gm·Rp/2 at band 15 is still
+   under 2 at the hot corners, see the attempts.
+
 Cold swing past the oxide limit
    With the tail sized for the hot corners, the cold corners' low-loss coil drove the tank to 1.0 V a side,
    and the top varactor section reached 2.34 V against its channel. An amplitude loop now trims the upper

@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import klayout.db as db
@@ -24,8 +25,36 @@ CUTS = {
     "met4": ("via4", 0.8, 0.8, 0.19, 0.31),
 }
 
-# sheet resistance in ohm per square, as the kit's extraction rules give it
-SHEET = {"met3": 0.047, "met4": 0.047, "met5": 0.029}
+TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+KIT_LAYERS = {"met3": "(allm3)/metal3", "met4": "(allm4)/metal4", "met5": "(allm5)/metal5"}
+KIT_CUTS = ("via3", "via4")
+
+
+def kit_resistance(tech=TECH):
+    """Ohms a square of met3 to met5 and ohms a cut of via3 and via4, from the kit's Magic tech file."""
+    # the typical values: the extract section's first variants block with resist and contact lines
+    # ("resist (allm4)/metal4 47", "contact via4 380", in milliohms), the one its comment ties to trtc.cor
+    lines = Path(tech).read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == "extract"]
+    if not starts:
+        raise ValueError(f"{tech}: no extract section")
+    found = {}
+    for line in lines[starts[0] + 1:]:
+        words = line.split()
+        if words[:1] == ["variants"] and found:
+            break
+        if words[:1] == ["end"]:
+            break
+        if len(words) == 3 and words[0] == "resist":
+            for layer, key in KIT_LAYERS.items():
+                if words[1] == key:
+                    found[layer] = float(words[2]) / 1000
+        if len(words) == 3 and words[0] == "contact" and words[1] in KIT_CUTS:
+            found[words[1]] = float(words[2]) / 1000
+    missing = [name for name in list(KIT_LAYERS) + list(KIT_CUTS) if name not in found]
+    if missing:
+        raise ValueError(f"{tech}: no typical resistance for {', '.join(missing)}")
+    return found
 
 
 def snap(value):
@@ -38,6 +67,8 @@ class Sheet:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.feeds = {}
+        self.stub_cuts = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -62,6 +93,8 @@ class Sheet:
             for row in range(rows):
                 x, y = left + column * pitch, bottom + row * pitch
                 self.rect(layer, x, y, x + size, y + size)
+        return [(snap(left + column * pitch + size / 2), snap(bottom + row * pitch + size / 2))
+                for column in range(columns) for row in range(rows)]
 
     def write(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -215,9 +248,7 @@ def mim(sheet, x0, y0, width, height, plate=0.2, side=None, reach=1.0, stripes=N
         # Magic takes met4 over capm for capacitance between the plates, which the model already holds,
         # so the top plate is contacted through a few met4 stripes; the caller's bar joins them
         low, high = (top[1], top[3]) if along == "x" else (top[0], top[2])
-        starts = [(low + high) / 2 - 0.8] if stripes == 1 else [low + index * (high - low - 1.6) / (stripes - 1) for index in range(stripes)]
-        for start in starts:
-            start = snap(start)
+        for start in stripe_starts(low, high, stripes):
             box = (top[0], start, top[2], start + 1.6) if along == "x" else (start, top[1], start + 1.6, top[3])
             s.rect("met4", *box)
             s.cuts("via3", 0.2, 0.2, max(box[0] + 0.09, x0 + 0.3), max(box[1] + 0.09, y0 + 0.3),
@@ -234,6 +265,12 @@ def mim(sheet, x0, y0, width, height, plate=0.2, side=None, reach=1.0, stripes=N
     return top, landing
 
 
+def stripe_starts(low, high, stripes):
+    if stripes == 1:
+        return [snap((low + high) / 2 - 0.8)]
+    return [snap(low + index * (high - low - 1.6) / (stripes - 1)) for index in range(stripes)]
+
+
 # the same calls reflected about x = 0 when sign is -1
 
 class Mirror:
@@ -248,7 +285,11 @@ class Mirror:
 
     def cuts(self, layer, size, space, x0, y0, x1, y1):
         x0, x1 = sorted((self.sign * x0, self.sign * x1))
-        self.sheet.cuts(layer, size, space, x0, y0, x1, y1)
+        return [(self.sign * x, y) for x, y in self.sheet.cuts(layer, size, space, x0, y0, x1, y1)]
+
+    def placed(self, box):
+        x0, x1 = sorted((self.sign * box[0], self.sign * box[2]))
+        return (x0, box[1], x1, box[3])
 
     def label(self, layer, text, x, y):
         self.sheet.label(layer, text, self.sign * x, y)
@@ -273,6 +314,15 @@ BANK_TOP = 124.7
 SWITCH_FINGER = 4.25
 SWITCH_CUT = 1.0
 
+# tank feeds: a via4 column on the units' stubs, which the sections share through the spine, and a rail
+# at the units' inner ends. Magic takes a via4 as its cut grown by 0.19 um and a via3 on a capacitor as its
+# cut grown by 0.06 um, and cuts the via3 where the two meet, so every via4 keeps 0.25 um clear of the
+# capacitors' via3 arrays.
+FEED_FLOOR = 2.0
+STUB_VIAS = (12.8, 13.6)
+RAIL = (4.5, 6.1)
+COLUMN = (12.6, 14.6)
+
 
 # the top bit's track innermost, so that every track passes the bits below it
 def bank_track(bit):
@@ -288,6 +338,19 @@ def bank_rows():
             rows.append((bit, unit, snap(y + unit * UNIT_PITCH)))
         y += 2 ** bit * UNIT_PITCH - (UNIT_PITCH - UNIT[1]) + BIT_GAP
     return rows
+
+
+# one element's via4 group: each cut along the column to the stripe's level, then across to the stripe's end
+def feed_group(half, cuts, column, stripe, edge):
+    branches = []
+    for x, y in cuts:
+        branch = [("cuts", "via4", half.placed((x - 0.4, y - 0.4, x + 0.4, y + 0.4)), 1)]
+        if not stripe[0] <= y <= stripe[1]:
+            low, high = sorted((y, stripe[0] if y < stripe[0] else stripe[1]))
+            branch.append(("leg", "met4", half.placed((column[0], low, column[1], high)), "y"))
+        branches.append(branch)
+    x = cuts[0][0]
+    return [("parallel", branches), ("leg", "met4", half.placed((min(x, edge), stripe[0], max(x, edge), stripe[1])), "x")]
 
 
 def bank(s):
@@ -312,10 +375,22 @@ def bank(s):
         s.cuts("via2", 0.2, 0.2, x - 0.1, bar[1] - 0.04, x + 0.1, bar[3] + 0.04)
         ring(s, -2.405, y0 - 0.5, 2.405, y0 + SWITCH_FINGER + 0.99)
 
-        # one unit capacitor a side, its top plate out to the spine
+        # one unit capacitor a side, its stripe fed from the stub at one end and the rail at the other
         for half, net in halves(s):
             top, _ = mim(half, BANK_INNER, y, *UNIT, stripes=1)
             half.rect("met4", top[2], top[1], SPINE[0] + 0.1, top[3])
+            stripe = stripe_starts(top[1], top[3], 1)[0]
+            stripe = (stripe, stripe + 1.6)
+            span = (max(y + 0.3, FEED_FLOOR), y + UNIT[1] - 0.3)
+            stub = half.cuts("via4", 0.8, 0.8, STUB_VIAS[0], span[0], STUB_VIAS[1], span[1])
+            rail = half.cuts("via4", 0.8, 0.8, RAIL[0], span[0], RAIL[1], span[1])
+            s.stub_cuts.setdefault(net["T"], []).extend(stub)
+            groups = [(stub, COLUMN, top[2]), (rail, RAIL, top[0])]
+            s.feeds[net["T"], f"bank{bit}", unit] = (y + UNIT[1] / 2, [("parallel", [
+                feed_group(half, cuts, column, stripe, edge) for cuts, column, edge in groups])])
+
+    for half, net in halves(s):
+        half.rect("met4", RAIL[0], min(y for _, _, y in rows), RAIL[1], BANK_TOP)
 
     for bit in range(4):
         ys = [y for b, _, y in rows if b == bit]
@@ -449,8 +524,18 @@ def sections(s):
         for name, y0, side, width, fingers, channel, feed in SECTIONS:
             node = name.format(**net)
             edge = CAP_INNER + side
-            top, landing = mim(half, CAP_INNER, y0, side, side, side="right", reach=1.0, stripes=math.ceil(side / 9.0))
+            stripes = math.ceil(side / 9.0)
+            top, landing = mim(half, CAP_INNER, y0, side, side, side="right", reach=1.0, stripes=stripes)
             half.rect("met4", SPINE[1] - 0.1, top[1], top[0] + 0.1, top[3])
+            cuts = [cut for cut in s.stub_cuts[net["T"]] if top[1] <= cut[1] <= top[3]]
+            # each cut feeds its nearest stripe
+            starts = stripe_starts(top[1], top[3], stripes)
+            nearest = {start: [] for start in starts}
+            for cut in cuts:
+                nearest[min(starts, key=lambda start: abs(start + 0.8 - cut[1]))].append(cut)
+            groups = [feed_group(half, group, SPINE, (start, start + 1.6), top[0])
+                      for start, group in nearest.items() if group]
+            s.feeds[net["T"], node[:3] + node[4:], 0] = (y0 + side / 2, [("parallel", groups)])
 
             # bias feed beside the varactor, its upper head level with the gate bar
             bar_y = snap(y0 + 14.9)
@@ -494,6 +579,7 @@ def sections(s):
 
         # the spine joins every top plate of the half
         half.rect("met4", SPINE[0], 0.0, SPINE[1], BANK_TOP)
+        half.label("met4", net["T"], (SPINE[0] + SPINE[1]) / 2, BANK_TOP - 1.0)
 
 
 # cross-coupled pair, fixed capacitors and the tail
@@ -529,17 +615,21 @@ def pair(s):
         s.cuts("via2", 0.2, 0.2, row.x0 + 0.1, bottom + 0.1, row.x1 - 0.1, top - 0.1)
     outer = ring(s, row.x0 - 0.5, y0 - 1.2, row.x1 + 0.5, y1 + 1.2)
 
-    # drains and gates down to the spines; TN's strap crosses the tail and TP plates, so it is kept narrow
+    # each drain plate up to its own sheet through a pad over the plate's half of the row
     for half, net in halves(s):
         bottom, top = plates[net["T"]]
-        half.rect("met4", SPINE[0] - 0.4, BANK_TOP - 0.3, SPINE[1] + 0.4, top)
-        half.cuts("via3", 0.2, 0.2, SPINE[0] - 0.3, bottom + 0.1, SPINE[1] + 0.3, top - 0.1)
-        half.label("met4", net["T"], (SPINE[0] + SPINE[1]) / 2, BANK_TOP + 0.5)
+        pad = half.rect("met4", SHEET_LEFT, bottom, -row.x0, top)
+        lower = half.cuts("via3", 0.2, 0.2, pad[0] + 0.1, bottom + 0.1, pad[2] - 0.1, top - 0.1)
+        upper = half.cuts("via4", 0.8, 0.8, pad[0] + 0.19, bottom + 0.19, pad[2] - 0.19, top - 0.19)
+        s.feeds[net["T"], "pair", 0] = ((bottom + top) / 2, [("cuts", "via4", half.placed(pad), len(upper)),
+                                                           ("cuts", "via3", half.placed(pad), len(lower))])
 
     # the fixed capacitors beside the row, bottom plates reached by the far drain plate
     for half, net in halves(s):
         top, landing = mim(half, FIX_INNER, BANK_TOP + 2.0, FIX, FIX, side="left", reach=1.0, stripes=3, along="y")
-        half.rect("met4", top[0], BANK_TOP - 0.3, top[2], top[1])
+        bar = half.rect("met4", top[0], BANK_TOP - 0.3, top[2], top[1])
+        # the via4 row stays between the section's and the capacitor's via3 arrays
+        half.cuts("via4", 0.8, 0.8, bar[0] + 0.19, BANK_TOP + 0.1, bar[2] - 0.19, bar[3] - 0.3)
         bottom, high = plates[net["other"]]
         half.rect("met3", -row.x0, bottom, landing[0] + 0.4, high)
     return row, outer, plates
@@ -872,31 +962,106 @@ def support(s):
     return centre
 
 
-# the coil's pins and straps
+# the coil's pins and the tank sheets
 
 TOP = 181.0
-STRAP = (28.3, 44.5)
 FIX_TOP = BANK_TOP + 2.0 + FIX
-TANK_STRAP = (STRAP[0], FIX_TOP, STRAP[1], TOP)
+SHEET_LEFT = 2.9
+SHEET_RIGHT = 55.9
+STRAP_LEFT = 22.6
+BRIDGE_TOP = PAIR_Y + 5.0 + 1.37 + 0.5
+
+# one met5 sheet a side: the strap from the pin beside the tail and amplitude rows, a bridge over the pair,
+# and the column over the bank and the sections
+SLABS = [(STRAP_LEFT, BRIDGE_TOP, SHEET_RIGHT, TOP), (SHEET_LEFT, BANK_TOP, SHEET_RIGHT, BRIDGE_TOP),
+         (SHEET_LEFT, 0.0, SHEET_RIGHT, BANK_TOP)]
+
+COIL = """* generated by layout/osc_core.py (make layout); edit the script, not this file
+.subckt coil TP TN CT
+* two coupled halves, 2.0 nH differential (0.8 nH each, k 0.25 aiding)
+lp tp_coil xp 0.8n
+ln xn tn_coil 0.8n
+kpn lp ln 0.25
+
+* series loss of the winding, aluminium tempco, q 11 at 2.4 GHz and 27 c
+rp xp CT coil_metal 1.371
+rn xn CT coil_metal 1.371
+.model coil_metal r (tc1=0.0039 tc2=0 tnom=27)
+
+* the drawn core's worst tank path, coil pin to element, on each side
+rpathp TP tp_coil coil_metal {TP:.4f}
+rpathn TN tn_coil coil_metal {TN:.4f}
+
+* interwinding and substrate capacitance
+cw tp_coil tn_coil 8f
+csp tp_coil 0 20f
+csn tn_coil 0 20f
+.ends coil
+"""
 
 
-# a straight strap's resistance from its drawn box, current along y
-def strap_ohms(box=TANK_STRAP, metal="met5"):
+def squares(box, axis):
     x0, y0, x1, y1 = box
-    if metal not in SHEET or not x1 > x0 or not y1 > y0:
-        raise ValueError(f"{box} on {metal} is no strap")
-    return SHEET[metal] * (y1 - y0) / (x1 - x0)
+    if not (x1 > x0 and y1 > y0) or axis not in ("x", "y"):
+        raise ValueError(f"{box} along {axis} is no leg")
+    return (x1 - x0) / (y1 - y0) if axis == "x" else (y1 - y0) / (x1 - x0)
+
+
+def route_ohms(steps, kit):
+    total = 0.0
+    for step in steps:
+        if step[0] == "leg":
+            total += kit[step[1]] * squares(step[2], step[3])
+        elif step[0] == "cuts":
+            if step[3] < 1:
+                raise ValueError(f"no {step[1]} cuts in {step[2]}")
+            total += kit[step[1]] / step[3]
+        elif step[0] == "parallel":
+            if not step[1]:
+                raise ValueError("a parallel step with no branch")
+            total += 1.0 / sum(1.0 / route_ohms(branch, kit) for branch in step[1])
+        else:
+            raise ValueError(f"unknown step {step[0]}")
+    return total
+
+
+# the sheet from the pin's top edge down to a height
+def sheet_legs(sign, height):
+    legs = []
+    for x0, y0, x1, y1 in SLABS:
+        low = max(y0, height)
+        if y1 > low:
+            left, right = sorted((sign * x0, sign * x1))
+            legs.append(("leg", "met5", (left, low, right, y1), "y"))
+    return legs
+
+
+# every tank path a side, pin to element; a bank bit's path is its worst unit's
+def tank_routes(s, kit):
+    routes = {}
+    for (net, element, _), (height, feed) in s.feeds.items():
+        steps = sheet_legs(-1 if net == "TP" else 1, height) + feed
+        if (net, element) not in routes or route_ohms(steps, kit) > route_ohms(routes[net, element], kit):
+            routes[net, element] = steps
+    return routes
+
+
+def write_coil(path, worst):
+    Path(path).write_text(COIL.format(**worst))
 
 
 def straps(s, vdd):
     for half, net in halves(s):
-        # the via4 array stays off the capacitor, whose via3 array Magic would cut where the two overlap
-        half.rect("met4", FIX_INNER + 0.2, FIX_TOP - 0.2, FIX_INNER + FIX - 0.2, FIX_TOP + 5.0)
-        half.rect("met5", *TANK_STRAP)
-        half.cuts("via4", 0.8, 0.8, STRAP[0] + 0.31, FIX_TOP + 0.31, min(STRAP[1] - 0.31, FIX_INNER + FIX - 0.39),
-                  FIX_TOP + 5.0 - 0.19)
-        pin = half.rect("met5", STRAP[0], TOP - 2.0, STRAP[1], TOP)
-        s.label("met5", net["T"], half.sign * (STRAP[0] + STRAP[1]) / 2, TOP - 1.0, pin=(half.sign * pin[0], pin[1], half.sign * pin[2], pin[3]))
+        for slab in SLABS:
+            half.rect("met5", *slab)
+        pin = half.rect("met5", STRAP_LEFT, TOP - 2.0, SHEET_RIGHT, TOP)
+        s.label("met5", net["T"], half.sign * (pin[0] + pin[2]) / 2, TOP - 1.0, pin=half.placed(pin))
+
+        # the fixed capacitor's top bar, its via4 array off the capacitor, whose via3 array Magic would cut
+        # where the two overlap
+        bar = half.rect("met4", FIX_INNER + 0.2, FIX_TOP - 0.2, FIX_INNER + FIX - 0.2, FIX_TOP + 5.0)
+        cuts = half.cuts("via4", 0.8, 0.8, bar[0] + 0.19, bar[1] + 0.19, bar[2] - 0.19, bar[3] - 0.19)
+        s.feeds[net["T"], "fixed", 0] = ((bar[1] + bar[3]) / 2, [("cuts", "via4", half.placed(bar), len(cuts))])
     # the centre tap's pin, down to the row's VDD track
     y = vdd
     s.rect("met4", 0.2, y - 0.8, 1.8, y + 0.8)
@@ -915,7 +1080,11 @@ def straps(s, vdd):
     s.label("met5", "VSS", -4.5, TOP - 1.0, pin=(-6.0, TOP - 2.0, -3.0, TOP))
 
 
+ELEMENTS = ["pair", "fixed", "var0", "var1", "vart", "var2", "bank3", "bank2", "bank1", "bank0"]
+
+
 def main():
+    kit = kit_resistance()
     s = Sheet("osc_core")
     bank(s)
     sections(s)
@@ -924,12 +1093,22 @@ def main():
     row, _ = amp(s)
     straps(s, row.track["VDD", "above"])
     support(s)
-    path = Path(__file__).resolve().parent.parent / "build" / "layout" / "osc_core.gds"
+    root = Path(__file__).resolve().parent.parent
+    path = root / "build" / "layout" / "osc_core.gds"
     s.write(path)
     box = s.cell.dbbox()
-    squares = (TANK_STRAP[3] - TANK_STRAP[1]) / (TANK_STRAP[2] - TANK_STRAP[0])
     print(f"wrote {path}, {box.width():.2f} x {box.height():.2f} um")
-    print(f"tank strap, TP and TN each: {strap_ohms():.4f} ohm ({squares:.3f} squares of met5 at {SHEET['met5']} ohm)")
+
+    routes = tank_routes(s, kit)
+    if sorted(routes) != sorted((net, element) for net in ("TP", "TN") for element in ELEMENTS):
+        raise ValueError(f"tank paths drawn: {sorted(routes)}")
+    print(f"tank paths, coil pin to element (ohm; {', '.join(f'{key} {value:g}' for key, value in kit.items())})")
+    print(f"{'element':8} {'TP':>8} {'TN':>8}")
+    for element in ELEMENTS:
+        print(f"{element:8} {route_ohms(routes['TP', element], kit):8.4f} {route_ohms(routes['TN', element], kit):8.4f}")
+    worst = {net: max(route_ohms(routes[net, element], kit) for element in ELEMENTS) for net in ("TP", "TN")}
+    write_coil(root / "spice" / "coil.sp", worst)
+    print(f"spice/coil.sp: {worst['TP']:.4f} ohm on TP, {worst['TN']:.4f} ohm on TN")
 
 
 if __name__ == "__main__":
