@@ -15,7 +15,7 @@ Figure and run
 --------------
 
 Osc bench (``signoff sim signoff/giatank.toml osc``) on the extracted core of this layout with the
-generated coil model, working tree on commit b3ba861 with the redrawn core:
+generated coil model of commit 0131582:
 
 =====================  ===========  ============  ============  ============  ============
 Figure                 tt_27C_1v80  ss_125C_1v71  ff_m40C_1v89  ff_125C_1v71  ss_m40C_1v89
