@@ -266,3 +266,21 @@ def mos_devices(text, cell, model):
             raise SimulationError(f"{tokens[0]}: {len(nodes)} terminals on a {model}")
         devices.append((tokens[0].lower(), *nodes[:3]))
     return devices
+
+
+def mos_terminals(text, cell, pattern=r"sky130_fd_pr__[np]fet_\w+"):
+    """(instance, model, drain, gate, source, bulk) of every MOS instance inside cell, any kit flavour."""
+    _, lines = subckt_body(text, cell)
+    devices = []
+    for line in lines:
+        tokens = line.split()
+        if not tokens[0].lower().startswith("x"):
+            continue
+        found = [index for index, token in enumerate(tokens) if re.fullmatch(pattern, token, re.I)]
+        if not found:
+            continue
+        nodes = tokens[1:found[0]]
+        if len(nodes) != 4:
+            raise SimulationError(f"{tokens[0]}: {len(nodes)} terminals on a {tokens[found[0]]}")
+        devices.append((tokens[0].lower(), tokens[found[0]].lower(), *nodes))
+    return devices

@@ -73,6 +73,7 @@ foreach level LEVELS
   reset
   tran 2p $&tpoint 0 $&tmax
   wrdata osc_wave.txt v(tp) v(tn) v(vctrl) i(vcore) i(vload) v(xosc.tail) v(xosc.bankp0) v(xosc.bankn0) v(xosc.bankp3) v(xosc.bankn3) v(xosc.varp0) v(xosc.varp2)
+  * stress probes
 end
 .endc
 .end

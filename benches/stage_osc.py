@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
-from benches.ngrun import Corner, SimulationError, mos_devices, netlist_text, with_core  # noqa: E402
+from benches.ngrun import (Corner, SimulationError, mos_devices, mos_terminals, netlist_text,  # noqa: E402
+                          subckt_body, with_core)
 
 BENCHES = Path(__file__).resolve().parent
 WINDOW = (0.35, 1.35)
@@ -27,6 +28,12 @@ WAVE = ["tp", "tn", "vctrl", "i_core", "i_load", "tail",
 HOLD_WAVE = ["tp", "tn", "vctrl", "i_core", "i_load"]
 START_BANDS = (0, 15)
 STRESS_BANDS = (0, 15)
+BANK_NODE = re.compile(r"bank[pn]\d+$")
+PULL_NODE = re.compile(r"pull[pn]\d+$")
+START_MARGIN = 0.01
+STRESS_MARKER = "* stress probes\n"
+STRESS_GROUPS = ("pair", "tail", "varactor", "temp_varactor", "comp_varactor", "switch", "pull", "detector",
+                 "other")
 NFET = "sky130_fd_pr__nfet_01v8"
 TANK = ("TP", "TN")
 
@@ -230,30 +237,157 @@ def loop_gain(freq, y_real, y_imag, gm):
     return (gm / 2) / g_tank, 1 / g_tank, float(f_res)
 
 
-def device_stress(wave, band_bits, vdd):
-    """Peak |Vds| and |Vgd| of the pair, the bank switches of bits 0 and 3, and the varactors."""
-    tp, tn, tail = wave["tp"], wave["tn"], wave["tail"]
-    vctrl = wave["vctrl"]
-    stress = {
-        "pair_vds": float(np.max(np.maximum(tp, tn) - tail)),
-        "pair_vgd": float(np.max(np.abs(tp - tn))),
-        "varactor_vgd": float(max(np.max(np.abs(wave["varp0"] - vctrl)),
-                                  np.max(np.abs(wave["varp2"] - vctrl)))),
-    }
-    for bit in (0, 3):
-        gate = vdd if band_bits[bit] else 0.0
-        positive, negative = wave[f"bankp{bit}"], wave[f"bankn{bit}"]
-        stress[f"switch{bit}_vds"] = float(np.max(np.abs(positive - negative)))
-        stress[f"switch{bit}_vgd"] = float(max(np.max(np.abs(positive - gate)),
-                                               np.max(np.abs(negative - gate))))
-    return stress
+def device_group(drain, gate, source):
+    """The part of the core a MOS device belongs to, from its nets alone (an extracted netlist
+    renumbers its devices)."""
+    drain, gate, source = (node.lower() for node in (drain, gate, source))
+    ends = {drain, source}
+    tank = {node.lower() for node in TANK}
+    if gate in tank and ends & tank:
+        return "pair"
+    if drain == source == "vctrl":
+        return "varactor"
+    if drain == source == "vb_temp":
+        return "temp_varactor"
+    if drain == source and gate in tank:
+        return "comp_varactor"
+    if gate in tank:
+        return "detector"
+    if len(ends) == 2 and all(BANK_NODE.match(node) for node in ends):
+        return "switch"
+    if any(BANK_NODE.match(node) or PULL_NODE.match(node) for node in ends):
+        return "pull"
+    if ends & {"tail", "tail_var"}:
+        return "tail"
+    return "other"
 
 
-def worst_stress(points):
-    """Largest value of every stress figure over a set of points."""
-    if not points:
-        raise MeasureError("worst_stress: no points")
-    return {key: max(point[key] for point in points) for key in points[0]}
+def core_devices(text, cell="osc_core"):
+    """Every MOS device of the core as (name, group, drain, gate, source, bulk)."""
+    devices = [(name, device_group(drain, gate, source), drain, gate, source, bulk)
+               for name, _, drain, gate, source, bulk in mos_terminals(text, cell)]
+    if not devices:
+        raise MeasureError(f"core_devices: no MOS device in {cell}")
+    return devices
+
+
+def deck_nets(deck, instance="xosc"):
+    """The nets that a deck's instance line ties to the core's ports, in port order."""
+    for line in deck.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() == instance:
+            return [token.lower() for token in tokens[1:-1]]
+    raise MeasureError(f"the deck has no instance {instance}")
+
+
+def stress_vectors(text, deck, devices, cell="osc_core", instance="xosc"):
+    """The deck's vector for every terminal net of the devices; ground maps to None."""
+    ports, _ = subckt_body(text, cell)
+    nets = deck_nets(deck, instance)
+    if len(nets) != len(ports):
+        raise MeasureError(f"{instance} has {len(nets)} nets for the {len(ports)} ports of {cell}")
+    outside = {port.lower(): net for port, net in zip(ports, nets)}
+    vectors = {}
+    for device in devices:
+        for node in device[2:]:
+            node = node.lower()
+            net = outside.get(node, f"{instance}.{node}")
+            vectors[node] = None if net in ("0", "gnd") else net
+    return vectors
+
+
+def terminal_peaks(wave, device, vectors, start=0.0):
+    """Peak |Vgs|, |Vgd| and |Vds| of one device from a point's waveforms, and |Vgb| where its
+    bulk is not ground, each with the time of its peak."""
+    name, _, drain, gate, source, bulk = device
+    time = wave["time"]
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"terminal_peaks: no samples after {start:.3g} s")
+
+    def level(node):
+        node = node.lower()
+        if node not in vectors:
+            raise MeasureError(f"terminal_peaks: {name} net {node} has no probe")
+        if vectors[node] is None:
+            return np.zeros(np.count_nonzero(keep))
+        if vectors[node] not in wave:
+            raise MeasureError(f"terminal_peaks: {name} net {node} missing from the waveforms")
+        return np.asarray(wave[vectors[node]], dtype=float)[keep]
+
+    pairs = {"vgs": (gate, source), "vgd": (gate, drain), "vds": (drain, source)}
+    if vectors.get(bulk.lower(), 0) is not None:
+        pairs["vgb"] = (gate, bulk)
+    peaks = {}
+    for key, (first, second) in pairs.items():
+        across = np.abs(level(first) - level(second))
+        index = int(np.argmax(across))
+        peaks[key] = (float(across[index]), float(time[keep][index]))
+    return peaks
+
+
+def core_stress(points, devices, vectors, levels, start=0.0):
+    """Worst terminal pair of every device over a band's points, from start in each point on."""
+    worst = {}
+    for level, wave in zip(levels, points):
+        for device in devices:
+            for key, (value, when) in terminal_peaks(wave, device, vectors, start).items():
+                name = device[0]
+                if name not in worst or value > worst[name]["value"]:
+                    worst[name] = {"value": value, "pair": key, "group": device[1],
+                                   "nets": " ".join(device[2:]), "vctrl": level, "time_s": when}
+    return worst
+
+
+def stress_groups(worst):
+    """Largest peak of each group and the device that sets the largest of all."""
+    if not worst:
+        raise MeasureError("stress_groups: no devices")
+    groups = {}
+    for record in worst.values():
+        groups[record["group"]] = max(groups.get(record["group"], 0.0), record["value"])
+    name = max(worst, key=lambda each: worst[each]["value"])
+    return groups, dict(worst[name], device=name)
+
+
+def worst_stress(bands):
+    """Worst record of every device over several bands' core_stress tables, with its band."""
+    if not bands:
+        raise MeasureError("worst_stress: no bands")
+    worst = {}
+    for band, table in bands.items():
+        for name, record in table.items():
+            if name not in worst or record["value"] > worst[name]["value"]:
+                worst[name] = dict(record, band=band)
+    return worst
+
+
+def stress_line(worst, settled):
+    """One line of text naming the worst device, and whether the start of its point sets its peak."""
+    name = worst["device"]
+    if name not in settled:
+        raise MeasureError(f"stress_line: {name} has no settled figure")
+    later = settled[name]["value"]
+    where = "the start of the point" if worst["value"] > later + START_MARGIN else "the settled tank"
+    return (f"stress: worst device {name} ({worst['group']}, d g s b {worst['nets']}), "
+            f"|{worst['pair']}| {worst['value']:.3f} V in band {worst['band']} at VCTRL {worst['vctrl']:.2f} V, "
+            f"{worst['time_s'] * 1e9:.2f} ns into the point; {later:.3f} V after settling, so {where} "
+            f"sets its peak")
+
+
+def stress_probe(corner, deck):
+    """The core's devices, their nets' vectors in the deck, and the vectors to write."""
+    text = netlist_text(corner.netlist)
+    devices = core_devices(text)
+    vectors = stress_vectors(text, deck, devices)
+    return devices, vectors, sorted({vector for vector in vectors.values() if vector})
+
+
+def with_stress_probes(deck, names, path="osc_stress.txt"):
+    """The tuning deck writing every stress vector to path, in place of its marker."""
+    if deck.count(STRESS_MARKER) != 1:
+        raise MeasureError("the tuning deck has no single '* stress probes' line")
+    return deck.replace(STRESS_MARKER, f"wrdata {path} " + " ".join(f"v({name})" for name in names) + "\n")
 
 
 def band_summary(tables):
@@ -317,11 +451,7 @@ def printed_value(log, name):
     return float(match.group(1))
 
 
-def bits(band):
-    return [(band >> bit) & 1 for bit in range(4)]
-
-
-def run(corner, bands=range(16), skip=(), tpoint=TPOINT, settle=SETTLE, levels=PLOT_LEVELS):
+def run(corner, bands=range(16), skip=(), tpoint=TPOINT, settle=SETTLE, levels=PLOT_LEVELS, deck_name="osc_band"):
     bands = list(bands)
     levels = sorted(float(level) for level in levels)
     if not levels:
@@ -330,12 +460,19 @@ def run(corner, bands=range(16), skip=(), tpoint=TPOINT, settle=SETTLE, levels=P
     result = {"bands": {}, "kvco_hz_per_v": {}, "f_vmid_hz": {}, "cpu_s": {}, "stress_v": {},
               "kvco_flatness": {}, "startup": {}}
     v_mid = MID * corner.vdd
+    template = (BENCHES / "osc.sp").read_text()
+    if any(band in STRESS_BANDS for band in bands):
+        devices, vectors, probed = stress_probe(corner, template)
 
     for band in bands:
-        name = f"osc_band{band:02d}"
+        name = f"{deck_name}{band:02d}"
         wave_path = work / "osc_wave.txt"
-        wave_path.unlink(missing_ok=True)
-        deck = (BENCHES / "osc.sp").read_text().replace("LEVELS", " ".join(f"{v:.4f}" for v in levels))
+        stress_path = work / "osc_stress.txt"
+        for stale in (wave_path, stress_path):
+            stale.unlink(missing_ok=True)
+        deck = template.replace("LEVELS", " ".join(f"{v:.4f}" for v in levels))
+        if band in STRESS_BANDS:
+            deck = with_stress_probes(deck, probed)
         corner.run(deck, name, {"band": band, "tpoint": tpoint, "tmax": TMAX})
         points = read_blocks(wave_path, WAVE, len(levels))
         pairs = [point_frequency(wave, settle, tpoint) for wave in points]
@@ -352,8 +489,11 @@ def run(corner, bands=range(16), skip=(), tpoint=TPOINT, settle=SETTLE, levels=P
             result["kvco_hz_per_v"][band] = slopes
             result["kvco_flatness"][band] = {"low": low, "high": high, "mean_hz_per_v": mean}
         if band in STRESS_BANDS:
-            result["stress_v"][band] = worst_stress(
-                [device_stress(wave, bits(band), corner.vdd) for wave in points])
+            probes = read_blocks(stress_path, probed, len(levels))
+            result["stress_v"][band] = {
+                "whole": core_stress(probes, devices, vectors, levels),
+                "settled": core_stress(probes, devices, vectors, levels, settle)}
+            stress_path.unlink()
         if band == 8:
             wave = points[int(np.argmin(np.abs(np.asarray(volts) - v_mid)))]
             current = wave["i_core"] + wave["i_load"]
@@ -491,7 +631,8 @@ def summary(result):
                   (f"gm_rp_half_band{band}", start["gm_rp_half"]),
                   (f"rp_band{band}_ohm", start["rp_ohm"])]
     for band, stress in sorted(result["stress_v"].items()):
-        lines += [(f"stress_band{band}_{key}", value) for key, value in stress.items()]
+        groups, _ = stress_groups(stress["whole"])
+        lines += [(f"stress_band{band}_{group}_v", groups[group]) for group in STRESS_GROUPS if group in groups]
     lines += [(f"cpu_{name}_s", value) for name, value in result["cpu_s"].items() if value is not None]
     return lines
 

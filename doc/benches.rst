@@ -34,7 +34,7 @@ Which bench runs which points
      - Points
      - For
    * - ``osc``
-     - every band at 0.35 V and 1.35 V
+     - every band at 0.35 V and 1.35 V, and bands 0 and 15 at V_mid
      - range, overlap, device stress (bands 0 and 15), start-up and gm·Rp/2 (bands 0 and 15)
    * - ``model``
      - every band from V_lo − 0.1 V to V_hi + 0.1 V, through the three holds, at most 0.2 V apart
@@ -64,6 +64,65 @@ Which bench runs which points
 The model's tuning table is a not-a-knot cubic spline through the points. Its slope at V_lo and V_hi is
 within 3 % of the true slope for a varactor whose C–V is a tanh of 0.3 V width or wider, which is
 sharper than any band of this oscillator. Three points alone (the holds) miss it by more than 7 %.
+
+Device stress
+-------------
+
+The ``osc`` bench reads the stress of every MOS device of the core that the run simulates, the
+extracted netlist in sign-off. The devices are parsed from the core's subcircuit with their drain, gate,
+source and bulk nets, and the tuning deck writes every one of those nets in bands 0 and 15. Each device's
+peak |Vgs|, |Vgd| and |Vds| over a point is taken, and its peak |Vgb| where the bulk is not ground. An
+extracted netlist renumbers its devices, so each device is put into a group by its nets alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+   * - ``pair``
+     - gate on one tank node, drain or source on the other
+   * - ``tail``
+     - drain or source on ``tail`` or ``tail_var`` (mirror and steering switch)
+   * - ``varactor``
+     - drain and source on VCTRL
+   * - ``temp_varactor``
+     - drain and source on VB_TEMP
+   * - ``comp_varactor``
+     - gate on a tank node, drain and source on one net (the bank's compensation varactors)
+   * - ``detector``
+     - any other device with its gate on a tank node
+   * - ``switch``
+     - drain and source on two bank nodes
+   * - ``pull``
+     - drain or source on a bank node or its pull node (pull-downs and pulls to the off bias)
+   * - ``other``
+     - the rest (amplitude comparator, references, logic inverters, dummies)
+
+The bench prints the worst peak of each group (``stress_GROUP_v``) and of all devices
+(``stress_max_v``), and a line of text that names the worst device, its nets and terminal pair, its band,
+level and time. Three further figures separate the start of a point from the running tank:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Taken over
+   * - ``stress_max_v``
+     - the whole 10 ns of every point at 0.35 V and 1.35 V, the start included
+   * - ``stress_settled_max_v``
+     - the same points from 4.5 ns on, the amplitude loop settled
+   * - ``stress_start_vmid_v``
+     - a point at V_mid, started exactly as the others, the whole 10 ns
+   * - ``stress_in_use_max_v``
+     - the larger of the last two
+
+Each point starts the tank from rest with the whole tail on, and the amplitude loop trims the upper part
+of the tail only after the swing has overshot. At the cold corners the swing reaches about 0.71 V a side
+near 2 ns against 0.54 V settled (ss_m40C_1v89, band 0), so the start of the point sets the peak at
+every corner where the varactor is the worst device. The part starts only with VCTRL held at V_mid by
+the hold block, and a running loop reaches the window's ends with the amplitude loop settled, so
+``stress_in_use_max_v`` is the stress of the part in use. ``stress_max_v`` is kept as the bench's
+bound, since it needs no argument about how the part starts.
 
 Bias block from enable
 ----------------------

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import stage_osc  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
+from benches.ngrun import SimulationError  # noqa: E402
 
 STEP = 1 / (2.4e9 * 50)
 
@@ -121,29 +122,158 @@ def test_band_summary_skips_missing_neighbours():
     assert stage_osc.band_summary(tables)[2] is None
 
 
-def test_worst_stress_in_either_order():
-    first, second = {"pair_vds": 1.2, "switch0_vgd": 2.1}, {"pair_vds": 1.5, "switch0_vgd": 1.9}
-    for points in ([first, second], [second, first]):
-        assert stage_osc.worst_stress(points) == {"pair_vds": 1.5, "switch0_vgd": 2.1}
+CORE = """* extracted
+.subckt osc_core TP TN VCTRL VB_VAR2 BAND0 VDD VSS
+X0 TN TP tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25
+X1 VCTRL varp2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5
+X2 bankp0 BAND0 bankn0 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X3 band_n0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X4 TP varp2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends
+"""
+DECK = "title\nXosc tp tn vctrl vb_var2 band0 vdd_core 0 osc_core\n.end\n"
+
+
+def probe():
+    devices = stage_osc.core_devices(CORE)
+    return devices, stage_osc.stress_vectors(CORE, DECK, devices)
+
+
+def constant(time, level):
+    return np.full_like(time, level)
+
+
+def stress_wave(tank_amplitude=0.5, gate=1.8, vctrl=0.35):
+    """Tank about VDD, the top varactor's gate riding on its tap with 0.8 of the swing."""
+    wave = tank(2.4e9, amplitude=tank_amplitude, vctrl=vctrl)
+    time = wave["time"]
+    swing = wave["tp"] - 1.8
+    probes = {"tp": wave["tp"], "tn": wave["tn"], "vctrl": wave["vctrl"], "vdd_core": constant(time, 1.8),
+              "band0": constant(time, 0.0), "xosc.tail": constant(time, 0.6),
+              "xosc.varp2": gate + 0.8 * swing, "xosc.bankp0": 0.9 + 0.9 * swing,
+              "xosc.bankn0": 0.9 - 0.9 * swing, "xosc.band_n0": constant(time, 1.8)}
+    return dict(probes, time=time)
+
+
+def test_devices_are_grouped_by_their_nets():
+    devices, vectors = probe()
+    assert [(device[0], device[1]) for device in devices] == [
+        ("x0", "pair"), ("x1", "varactor"), ("x2", "switch"), ("x3", "other")]
+    assert vectors["tp"] == "tp" and vectors["vss"] is None and vectors["varp2"] == "xosc.varp2"
+    assert vectors["vdd"] == "vdd_core" and vectors["band0"] == "band0"
+    assert stage_osc.device_group("bankp3", "BAND3", "VSS") == "pull"
+    assert stage_osc.device_group("pullp1", "band_n1", "bank_off") == "pull"
+    assert stage_osc.device_group("tcompp0", "TP", "tcompp0") == "comp_varactor"
+    assert stage_osc.device_group("VB_TEMP", "varpt", "VB_TEMP") == "temp_varactor"
+    assert stage_osc.device_group("VDD", "TP", "peak_hold") == "detector"
+    assert stage_osc.device_group("tail", "gate_tail", "VSS") == "tail"
+
+
+def test_varactor_peak_is_gate_to_channel():
+    devices, vectors = probe()
+    peaks = stage_osc.terminal_peaks(stress_wave(), devices[1], vectors)
+    # gate 1.8 + 0.8 * 0.5 against a channel at 0.35 V
+    assert peaks["vgd"][0] == pytest.approx(1.85, abs=5e-3)
+    assert peaks["vgs"][0] == pytest.approx(1.85, abs=5e-3)
+    assert peaks["vds"][0] == pytest.approx(0.0)
+    assert "vgb" not in peaks
+
+
+def test_pair_peak_sits_on_the_right_terminals():
+    devices, vectors = probe()
+    peaks = stage_osc.terminal_peaks(stress_wave(), devices[0], vectors)
+    # drain TN reaches 2.3 V over a tail at 0.6 V; gate to drain is the full differential swing
+    assert peaks["vds"][0] == pytest.approx(1.7, abs=5e-3)
+    assert peaks["vgd"][0] == pytest.approx(1.0, abs=5e-3)
+    assert peaks["vgs"][0] == pytest.approx(1.7, abs=5e-3)
+
+
+def test_gate_to_bulk_only_off_ground():
+    devices, vectors = probe()
+    wave = stress_wave()
+    peaks = stage_osc.terminal_peaks(wave, devices[3], vectors)
+    assert peaks["vgb"][0] == pytest.approx(1.8)
+    assert peaks["vgs"][0] == pytest.approx(1.8)
+    assert peaks["vds"][0] == pytest.approx(0.0)
+
+
+def test_late_window_drops_an_early_peak():
+    devices, vectors = probe()
+    wave = stress_wave()
+    wave["xosc.varp2"] = np.where(wave["time"] < 1e-9, 2.4, 1.8)
+    early = stage_osc.core_stress([wave], devices, vectors, [0.35])
+    late = stage_osc.core_stress([wave], devices, vectors, [0.35], start=2e-9)
+    assert early["x1"]["value"] == pytest.approx(2.05) and early["x1"]["time_s"] < 1e-9
+    assert late["x1"]["value"] == pytest.approx(1.45)
+
+
+def test_worst_of_unequal_points_and_bands_in_either_order():
+    devices, vectors = probe()
+    low, high = stress_wave(gate=1.7), stress_wave(gate=1.9)
+    for points, levels, at in (([low, high], [0.35, 1.35], 1.35), ([high, low], [1.35, 0.35], 1.35)):
+        worst = stage_osc.core_stress(points, devices, vectors, levels)
+        assert worst["x1"]["value"] == pytest.approx(1.95, abs=5e-3)
+        assert worst["x1"]["vctrl"] == at
+    small = stage_osc.core_stress([low], devices, vectors, [0.35])
+    large = stage_osc.core_stress([high], devices, vectors, [0.35])
+    for bands in ({0: small, 15: large}, {0: large, 15: small}):
+        worst = stage_osc.worst_stress(bands)
+        assert worst["x1"]["value"] == pytest.approx(1.95, abs=5e-3)
+        assert worst["x1"]["band"] == (15 if bands[15] is large else 0)
+        groups, top = stage_osc.stress_groups(worst)
+        assert top["device"] == "x1" and top["group"] == "varactor"
+        assert groups["pair"] == pytest.approx(1.7, abs=5e-3)
     with pytest.raises(MeasureError):
-        stage_osc.worst_stress([])
+        stage_osc.worst_stress({})
 
 
-def test_device_stress_reads_the_right_nodes():
-    wave = tank(2.4e9, amplitude=0.5)
-    wave["tail"] = np.full_like(wave["time"], 0.9)
-    wave["varp0"] = 1.0 + 0.4 * np.sin(2 * np.pi * 2.4e9 * wave["time"])
-    wave["varp2"] = np.full_like(wave["time"], 1.7)
-    for bit in (0, 3):
-        wave[f"bankp{bit}"] = wave["tp"].copy()
-        wave[f"bankn{bit}"] = wave["tn"].copy()
-    stress = stage_osc.device_stress(wave, [0, 0, 0, 1], 1.8)
-    assert stress["pair_vds"] == pytest.approx(2.3 - 0.9, abs=5e-3)
-    assert stress["pair_vgd"] == pytest.approx(1.0, abs=5e-3)
-    assert stress["varactor_vgd"] == pytest.approx(1.7 - 0.85)
-    assert stress["switch0_vgd"] == pytest.approx(2.3, abs=5e-3)
-    assert stress["switch3_vgd"] == pytest.approx(0.5, abs=5e-3)
-    assert stress["switch0_vds"] == pytest.approx(1.0, abs=5e-3)
+def test_stress_line_names_the_device_and_the_start():
+    devices, vectors = probe()
+    wave = stress_wave()
+    wave["xosc.varp2"] = np.where(wave["time"] < 1e-9, 2.4, 1.8)
+    whole = stage_osc.worst_stress({0: stage_osc.core_stress([wave], devices, vectors, [0.35])})
+    settled = stage_osc.worst_stress({0: stage_osc.core_stress([wave], devices, vectors, [0.35], 2e-9)})
+    line = stage_osc.stress_line(stage_osc.stress_groups(whole)[1], settled)
+    assert "x1 (varactor" in line and "2.050 V" in line and "the start of the point" in line
+    assert "=" not in line
+
+
+def test_a_few_millivolts_of_start_do_not_count_as_the_start():
+    devices, vectors = probe()
+    wave = stress_wave()
+    wave["xosc.varp2"] = np.where(wave["time"] < 1e-9, 1.802, 1.8)
+    whole = stage_osc.worst_stress({0: stage_osc.core_stress([wave], devices, vectors, [0.35])})
+    settled = stage_osc.worst_stress({0: stage_osc.core_stress([wave], devices, vectors, [0.35], 2e-9)})
+    line = stage_osc.stress_line(stage_osc.stress_groups(whole)[1], settled)
+    assert "the settled tank" in line
+
+
+def test_missing_node_or_probe_fails():
+    devices, vectors = probe()
+    wave = stress_wave()
+    del wave["xosc.varp2"]
+    with pytest.raises(MeasureError, match="varp2"):
+        stage_osc.terminal_peaks(wave, devices[1], vectors)
+    del vectors["bankn0"]
+    with pytest.raises(MeasureError, match="no probe"):
+        stage_osc.terminal_peaks(stress_wave(), devices[2], vectors)
+    with pytest.raises(SimulationError, match="terminals"):
+        stage_osc.core_devices(CORE.replace("X1 VCTRL varp2 VCTRL VSS", "X1 VCTRL varp2 VCTRL"))
+    with pytest.raises(MeasureError, match="no MOS"):
+        stage_osc.core_devices(CORE.replace("sky130_fd_pr__nfet_01v8", "r").replace("sky130_fd_pr__pfet_01v8", "r"))
+    with pytest.raises(MeasureError, match="ports"):
+        stage_osc.stress_vectors(CORE, DECK.replace(" 0 osc_core", " osc_core"), devices)
+    with pytest.raises(MeasureError, match="instance"):
+        stage_osc.stress_vectors(CORE, "title\n.end\n", devices)
+
+
+def test_stress_probes_replace_the_marker_once():
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "osc.sp").read_text()
+    probed = stage_osc.with_stress_probes(deck, ["tp", "xosc.varp2"])
+    assert "wrdata osc_stress.txt v(tp) v(xosc.varp2)" in probed and "* stress probes" not in probed
+    with pytest.raises(MeasureError):
+        stage_osc.with_stress_probes(probed, ["tp"])
+    assert stage_osc.deck_nets(deck)[:3] == ["tp", "tn", "vctrl"]
 
 
 def capacitor_runs(cap=0.5e-12, step=0.1, drift=True, shift=2e-3):
