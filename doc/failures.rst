@@ -128,10 +128,16 @@ Flicker of the amplitude loop's sinks
    the same regulated amplitude.
 
 Varactor stress above the plan at the cold corners
-   With the larger varactor sections of the drawn core, the varactor's peak gate-to-channel voltage is
-   2.01 V at ff_m40C_1v89 and 2.07 V at ss_m40C_1v89 against the plan's 1.98 V (osc bench, extracted
-   core), where the coil loses least and the swing is largest. It is listed, not mended: the amplitude
-   loop regulates the swing, and a lower regulated amplitude would cost the phase noise.
+   With the larger varactor sections of the drawn core, the top section's peak gate-to-channel voltage
+   is 2.01 V at ff_m40C_1v89 and 2.07 V at ss_m40C_1v89 against the plan's 1.98 V (osc bench, extracted
+   core), at 0.35 V of VCTRL, where the coil loses least and the swing is largest. The bench now reads
+   every MOS device of the core, and the peak comes from the start of each point: the tank starts from
+   rest with the whole tail on and overshoots to about 0.71 V a side before the amplitude loop trims the
+   tail, against 0.54 V settled. From 4.5 ns on, and for a start at V_mid, where the hold keeps VCTRL
+   whenever the part starts, every device stays within 1.96 V at every corner (``stress_in_use_max_v``).
+   A lower top tap and a lower regulated amplitude each moved the whole-point figure by 0.03 to 0.05 V
+   (``doc/attempts/varactor_stress_1.rst`` and ``_2.rst``), so no circuit was changed, and
+   ``stress_max_v``, which keeps the start at the window's ends, still misses at the two cold corners.
 
 Dividers
 --------
