@@ -1,6 +1,6 @@
 """Command bench: block benches, the loop model and the closed loop at one corner.
 
-    python3 benches/corner.py osc|model|loop|loop_whole [--corner NAME]
+    python3 benches/corner.py osc|model|loop|loop_whole|jitter [--corner NAME]
 
 Inside signoff the corner comes from $SIGNOFF_CORNER; every figure is printed as
 'name = number'. Any failed simulation or measurement exits non-zero.
@@ -68,7 +68,46 @@ def run_tables(corner):
     slopes = [osc["kvco_flatness"][band]["mean_hz_per_v"] / 1e6 for band in sorted(osc["bands"])]
     say("kvco_min_mhz_per_v", min(slopes))
     say("kvco_max_mhz_per_v", max(slopes))
+
+    flat = kvco_flatness(osc["kvco_flatness"])
+    for band, figures in sorted(flat["bands"].items()):
+        say(f"band{band}_kvco_low_pct", 100 * figures["low"])
+        say(f"band{band}_kvco_high_pct", 100 * figures["high"])
+        say(f"band{band}_kvco_mean_mhz_per_v", figures["mean_hz_per_v"] / 1e6)
+    say("kvco_flat_low_pct", 100 * flat["low"])
+    say("kvco_flat_low_band", flat["low_band"])
+    say("kvco_flat_high_pct", 100 * flat["high"])
+    say("kvco_flat_high_band", flat["high_band"])
+    say("kvco_band8_mhz_per_v", flat["reference_hz_per_v"] / 1e6)
     return osc
+
+
+def kvco_flatness(flatness, reference_band=8):
+    """Each band's least and greatest local Kvco against its mean over V_mid +- 0.4 V, and the worst
+    of each over the bands.
+
+    flatness maps a band code to the osc stage's low, high (fractions of the mean) and mean_hz_per_v.
+    """
+    if not isinstance(flatness, dict) or not flatness:
+        raise MeasureError("kvco_flatness: no bands")
+    bands = {}
+    for band, figures in flatness.items():
+        if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band <= 15:
+            raise MeasureError(f"kvco_flatness: band {band!r}")
+        try:
+            low, high, mean = (float(figures[key]) for key in ("low", "high", "mean_hz_per_v"))
+        except (KeyError, TypeError, ValueError) as error:
+            raise MeasureError(f"kvco_flatness: band {band} garbled ({error!r})") from None
+        if not all(np.isfinite([low, high, mean])) or not mean > 0 or not low <= 0 <= high:
+            raise MeasureError(f"kvco_flatness: band {band} has low {low!r}, high {high!r}, mean {mean!r}")
+        bands[int(band)] = {"low": low, "high": high, "mean_hz_per_v": mean}
+    if reference_band not in bands:
+        raise MeasureError(f"kvco_flatness: no band {reference_band}")
+    low_band = min(bands, key=lambda band: bands[band]["low"])
+    high_band = max(bands, key=lambda band: bands[band]["high"])
+    return {"bands": bands, "low": bands[low_band]["low"], "low_band": low_band,
+            "high": bands[high_band]["high"], "high_band": high_band,
+            "reference_hz_per_v": bands[reference_band]["mean_hz_per_v"]}
 
 
 class Bands(dict):
@@ -265,13 +304,71 @@ def inband(freq_hz, s_phi, band=INBAND_HZ):
 
 
 def run_noise(corner, osc, div, pump, ratios):
-    """Phase noise and jitter by source at the calibrated band's lock, an estimate from device noise."""
-    from benches import stage_oscnoise
-
+    """The model bench's jitter: the band and trim of its own calibration over every band."""
     band, trims = calibrate(osc, pump)
     trim = trims[band][0]
     params, v_lock = lock_params(osc, div, pump, ratios, band, trim)
+    noise_estimate(corner, "model", params, v_lock, band, trim, pump)
+
+
+def lock_charge_gain(corner, pump, cnode, v_lock, p0):
+    """The pump's charge gain against its DC current at the lock alone, as charge_gains takes it at the holds."""
+    high, trim = PFD_CODE
+    fit = stage_loop.FitDeck(corner, high << 2, trim, p0)
+    probe = fit.pump_probe(v_lock, cnode, v_lock, pump["static_offset_s"], name="fit_pump_lock")
+    levels = [pump["hold_v"][name] for name in stage_pump.HOLDS]
+    direct = np.mean([np.interp(v_lock, levels, pump[key][PFD_CODE]) for key in ("icp_up_a", "icp_dn_a")])
+    return probe["gain_a"] / direct
+
+
+def jitter_params(corner, osc, div, pump, band, trim):
+    """The model at the lock of one band and trim, with the oscillator's share of VCTRL and the pump's
+    charge gain measured at that lock rather than at the three holds."""
+    v_lock, _ = pll.locked_state(loop_params(osc, div, pump, band, trim, node_f=NODE_GUESS_F))
+    cnode = stage_osc.node_capacitance(corner, {"lock": v_lock}, band=band)["lock"]
+    say("cnode_lock_pf", cnode * 1e12)
+    ratio = lock_charge_gain(corner, pump, cnode, v_lock, div["p0_period"])
+    say("charge_gain_ratio_lock", ratio)
+    params = stage_pump.with_charge_gain(loop_params(osc, div, pump, band, trim, node_f=cnode), [v_lock], [ratio])
+    return params, v_lock
+
+
+def run_jitter(corner):
+    """Band and trim as the loop bench finds them, then the jitter estimate at their lock."""
+    div, pump, osc, band, trims = loop_blocks(corner)
+    trim = trims[band][0]
+    say("band", band)
+    say("trim", trim)
+    params, v_lock = jitter_params(corner, osc, div, pump, band, trim)
+    noise_estimate(corner, "jitter", params, v_lock, band, trim, pump)
+
+
+def source_levels(freq_hz, spectra, offset=1e6):
+    """L(offset) in dBc/Hz of each source's spectrum at the output."""
+    freq = np.asarray(freq_hz, dtype=float)
+    if not freq[0] <= offset <= freq[-1]:
+        raise MeasureError(f"source_levels: {offset:g} Hz lies outside the grid")
+    levels = {}
+    for name, values in spectra.items():
+        try:
+            _, values = noise.check_spectrum(freq, values, name)
+        except ValueError as error:
+            raise MeasureError(f"source_levels: {error}") from None
+        if np.any(values <= 0):
+            raise MeasureError(f"source_levels: {name} has no noise somewhere on the grid")
+        levels[name] = float(noise.dbc(np.exp(np.interp(np.log(offset), np.log(freq), np.log(values)))))
+    return levels
+
+
+def noise_estimate(corner, stage, params, v_lock, band, trim, pump):
+    """Phase noise and jitter by source at one band's lock, an estimate from device noise."""
+    from benches import stage_oscnoise
+
     loop = noise.Loop.at_lock(params, v_lock)
+    say("noise_vctrl_v", v_lock)
+    say("noise_kvco_mhz_per_v", loop.kvco_hz_per_v / 1e6)
+    say("noise_icp_ma", loop.icp_a * 1e3)
+    say("noise_c2_pf", loop.c2_f * 1e12)
     freq = noise.FREQ_HZ
     oscillator = stage_oscnoise.oscillator_noise(corner, band, v_lock, freq)
     sources = stage_loopnoise.run(corner, band, trim, v_lock, pump["reset_pulse_s"], pump["r1_ohm"], FREF,
@@ -282,6 +379,8 @@ def run_noise(corner, osc, div, pump, ratios):
     say("rj_ps", result["rj_s"] * 1e12)
     for name, seconds in result["jitter_s"].items():
         say(f"jitter_{name}_ps", seconds * 1e12)
+    for name, level in source_levels(freq, result["spectra"]).items():
+        say(f"locked_pn_1mhz_{name}_dbc", level)
     say("osc_pn_1mhz_dbc", oscillator["pn_1mhz_dbc"])
     low, high, worst = inband(freq, result["total"])
     say("inband_pn_100khz_dbc", low)
@@ -289,7 +388,7 @@ def run_noise(corner, osc, div, pump, ratios):
     say("inband_pn_dbc", worst)
 
     spectra = {
-        "generated_by": f"generated by benches/corner.py model at {corner.name}, {source_commit()}",
+        "generated_by": f"generated by benches/corner.py {stage} at {corner.name}, {source_commit()}",
         "estimate": "phase noise estimated from device noise (.noise at the bias points and the ISF)",
         "corner": corner.name, "band": band, "trim": trim, "vctrl_v": v_lock, "f0_hz": loop.f0_hz,
         "freq_hz": freq.tolist(), "kinds": {name: kind for name, (kind, _) in sources.items()},
@@ -614,7 +713,7 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("stage", choices=["osc", "model", "loop", "loop_whole"])
+    parser.add_argument("stage", choices=["osc", "model", "loop", "loop_whole", "jitter"])
     parser.add_argument("--corner")
     parser.add_argument("--dir", help="run folder outside signoff (default build/design/CORNER)")
     args = parser.parse_args()
@@ -632,6 +731,9 @@ def main():
             case = write_case(corner, logic_case(corner, osc, div, pump, ratios))
             run_cold_start(corner, osc, pump, case)
             run_drift(corner, osc, div, pump, ratios)
+            return 0
+        if args.stage == "jitter":
+            run_jitter(corner)
             return 0
         div, pump, osc, band, trims = loop_blocks(corner)
         say("band", band)
