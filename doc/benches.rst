@@ -38,11 +38,14 @@ Which bench runs which points
      - range, overlap, device stress (bands 0 and 15), start-up and gm·Rp/2 (bands 0 and 15)
    * - ``model``
      - every band from V_lo − 0.1 V to V_hi + 0.1 V, through the three holds, at most 0.2 V apart
-     - trim, and fc and phase margin with the local slope
+     - trim, fc and phase margin with the local slope, Kvco flatness
    * - ``loop``
      - V_mid of the bands that the logic's binary search asks for, then the model's levels in the chosen
        band, and the node capacitance at the fitted lock point alone
      - band, trim, the fitted oscillator
+   * - ``jitter``
+     - the same as ``loop``, with the node capacitance at the model's lock point in the chosen band
+     - band, trim, lock and local Kvco of the jitter estimate
    * - ``spur``
      - V_mid of the bands that the logic's binary search asks for, then the chosen band at the hold
        block's V_lo and V_hi and 0.1 V either side of V_mid, and the node capacitance at the fitted lock
@@ -64,6 +67,70 @@ Which bench runs which points
 The model's tuning table is a not-a-knot cubic spline through the points. Its slope at V_lo and V_hi is
 within 3 % of the true slope for a varactor whose C–V is a tanh of 0.3 V width or wider, which is
 sharper than any band of this oscillator. Three points alone (the holds) miss it by more than 7 %.
+
+Kvco flatness
+-------------
+
+The plan asks for Kvco within ±10 % of its mean over V_mid ± 0.4 V in every band. The model bench takes it
+from its own tuning points, with no run of its own. Each band's local slope is the central difference of
+f(V) at every point (one-sided at the two outer points), and the points that lie within 0.4 V of V_mid
+(0.472·VDD) are compared with their mean. These are the five points from V_lo to V_hi. The slope at V_lo
+and V_hi reaches the points 0.1 V outside them, and the last 0.03 to 0.07 V of the window at each end,
+beyond V_lo and V_hi, has no point of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``band<N>_kvco_low_pct``, ``band<N>_kvco_high_pct``
+     - least and greatest local slope of band N, against its mean
+   * - ``band<N>_kvco_mean_mhz_per_v``
+     - the mean itself
+   * - ``kvco_flat_low_pct``, ``kvco_flat_high_pct``
+     - the lowest and the highest of those over the bands, with the band in ``kvco_flat_low_band`` and
+       ``kvco_flat_high_band``
+   * - ``kvco_band8_mhz_per_v``
+     - the mean of band 8, the plan's 55 MHz/V
+
+The model bench was run on commit 3a28bd4 (extracted core, the other blocks schematic) at the five
+corners. The plan's ±10 % holds at the two hot corners alone. At tt_27C_1v80 and at both cold corners
+every band is over +10 % on its high side, and at ss_m40C_1v89 every band is also under −10 % on its low
+side, so the local slope spreads further as the junction cools.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``kvco_flat_low_pct`` (band)
+     - ``kvco_flat_high_pct`` (band)
+     - High side over the bands (%)
+     - ``kvco_band8_mhz_per_v``
+   * - tt_27C_1v80
+     - −9.1 (9)
+     - +13.5 (9)
+     - +10.7 to +13.5
+     - 56.5
+   * - ss_125C_1v71
+     - −6.2 (0)
+     - +8.5 (4)
+     - +6.9 to +8.5
+     - 53.8
+   * - ss_m40C_1v89
+     - −15.0 (0)
+     - +14.5 (0)
+     - +10.6 to +14.5
+     - 59.0
+   * - ff_125C_1v71
+     - −9.7 (13)
+     - +8.8 (15)
+     - +7.0 to +8.8
+     - 51.4
+   * - ff_m40C_1v89
+     - −12.9 (15)
+     - +16.8 (15)
+     - +14.2 to +16.8
+     - 57.5
 
 Bias block from enable
 ----------------------
@@ -333,8 +400,8 @@ Oscillator phase noise
 ``benches/stage_oscnoise.py`` gives the free-running oscillator's phase noise at one band and control
 voltage, source by source, on the offset grid of the model's jitter integration. It is an estimate from
 device noise: ngspice has no periodic noise analysis and its devices are silent in transient, so the
-tank's sensitivity and the devices' noise are simulated apart and combined here. The model bench runs it
-at tt only, at its calibrated band and lock voltage. The figures below are from the schematic.
+tank's sensitivity and the devices' noise are simulated apart and combined here. The model and jitter
+benches run it at tt only, at their calibrated band and lock voltage. The figures below are from the schematic.
 
 The impulse sensitivity comes from ``benches/osc_isf.sp``, the tuning deck with its core, coil, bias
 block, buffers and divide-by-2, VCTRL held through 1 kOhm and C2, and trap at 200 steps a cycle (2 ps).
@@ -811,7 +878,7 @@ Loop phase noise and jitter
 ---------------------------
 
 The model bench estimates the locked loop's random jitter at tt_27C_1v80 only, where the jitter row is
-judged, after its own figures. It is an estimate from device noise: ngspice has no periodic noise
+judged, after its own figures. The jitter bench (below) runs the same estimate on its own. It is an estimate from device noise: ngspice has no periodic noise
 analysis, so each source's density is simulated at the bias points where it acts and carried to the
 output through the linear loop. The loop is taken at the lock of the calibrated band and trim
 (``pll.locked_state``), with the mean of the UP and DN currents times the pump's charge gain, Kvco from
@@ -878,10 +945,13 @@ The noise of a held level between edges is left out: there the node sits on a de
 current, which adds about kT/C (some 30 fs an edge at 10 fF, white) and no flicker. R1 carries no DC
 current at lock, so its line is 4kTR at the corner's temperature alone.
 
-The bench prints ``rj_ps`` (the row ``jitter``), ``jitter_<source>_ps`` for every source,
-``osc_pn_1mhz_dbc``, and the loop's L(f) at 100 kHz and 1 MHz (``inband_pn_100khz_dbc``,
-``inband_pn_1mhz_dbc``) with the highest between them (``inband_pn_dbc``, the plan's −110 dBc/Hz). It
-writes every spectrum to ``phase_noise.json`` in the corner's run folder, which ``make noise-plot
+The bench prints ``rj_ps`` (the row ``jitter``), ``jitter_<source>_ps`` for every source, each
+source's share of the locked output's L(1 MHz) (``locked_pn_1mhz_<source>_dbc``), the free-running
+oscillator's L(1 MHz) (``osc_pn_1mhz_dbc``), and the loop's L(f) at 100 kHz and 1 MHz
+(``inband_pn_100khz_dbc``, ``inband_pn_1mhz_dbc``) with the highest between them (``inband_pn_dbc``, the
+plan's −110 dBc/Hz). The loop that shapes the sources is printed as its lock voltage, Kvco, pump current
+with the charge gain, and C2 with the oscillator's share (``noise_vctrl_v``, ``noise_kvco_mhz_per_v``,
+``noise_icp_ma``, ``noise_c2_pf``). It writes every spectrum to ``phase_noise.json`` in the corner's run folder, which ``make noise-plot
 NOISE_JSON=...`` draws as ``doc/phase_noise.png``. The pump and edge decks take about 20 CPU-seconds.
 
 At tt_27C_1v80 (band 7, trim 5, lock at 0.894 V, fc 2.43 MHz with 65.9° of margin), the model bench of
@@ -923,6 +993,83 @@ oscillator's stage 152.
 
 The loop's L(f) is −114.1 dBc/Hz at 100 kHz and −114.9 dBc/Hz at 1 MHz, at most −113.4 dBc/Hz
 between them.
+
+Jitter bench
+------------
+
+The ``jitter`` bench (``python3 benches/corner.py jitter``) runs the jitter estimate alone, so that a
+circuit fault aimed at jitter reruns this bench and not the whole model bench. Its row
+``jitter_estimate`` holds ``jitter.rj_ps`` to the specification's 1.5 ps at tt_27C_1v80. The model bench
+keeps its own estimate at tt, because the specification's jitter row reads ``model.rj_ps``. Both call the
+same code from the loop at its lock onward.
+
+The bench finds its band and trim as the loop bench does. It runs the divider deck, the unit current, the
+holds and filter at DC, V_mid of the bands that the logic's binary search asks for, the model's levels in
+the chosen band, the pump at that code and at the detector's design code, and the detector deck. The lock
+voltage is where the chosen band's table reaches 2.400 GHz, which depends on the tuning table alone. Two
+figures that the model bench interpolates between its three holds are measured at the lock instead:
+
+- the oscillator's share of the VCTRL node, in the chosen band (the model bench takes band 8),
+- the pump's charge gain at the design code, from one open-loop probe of the fitted deck.
+
+Then the oscillator's ISF and noise runs and the pump and edge decks run as in the model bench.
+
+At tt_27C_1v80 both benches were run on commit 3a28bd4 (extracted core, the other blocks schematic). They
+calibrate to the same band and trim and lock at the same voltage, and the free-running oscillator's
+phase noise is the same. The jitter bench's loop is 1.8 % lower in pump current, because the charge gain
+drops sooner below V_mid than the model bench's straight line between its holds, and 3.4 % higher in C2,
+because the oscillator's share of the node is larger in band 6 at the lock than the line through band 8's
+values at V_lo and V_mid. Its narrower loop leaves a little more of the oscillator and pump noise, and
+``rj_ps`` reads 1.3 % higher.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``model``
+     - ``jitter``
+   * - band, trim
+     - 6, 3
+     - 6, 3
+   * - lock voltage (V)
+     - 0.7932
+     - 0.7932
+   * - Kvco at the lock (MHz/V)
+     - 53.45
+     - 53.45
+   * - charge gain at the lock
+     - 0.878 (between the holds)
+     - 0.862 (measured)
+   * - oscillator's share of VCTRL (pF)
+     - 0.868 (band 8, between the holds)
+     - 0.950 (band 6, measured)
+   * - pump current with charge gain (mA)
+     - 0.714
+     - 0.701
+   * - C2 with the oscillator's share (pF)
+     - 2.375
+     - 2.457
+   * - ``rj_ps``
+     - 0.3030
+     - 0.3069
+   * - ``jitter_other_core_ps``, ``jitter_nbias_ps``, ``jitter_pump_ps``
+     - 0.161, 0.137, 0.131
+     - 0.163, 0.139, 0.132
+   * - ``osc_pn_1mhz_dbc``
+     - −110.46
+     - −110.46
+   * - ``inband_pn_dbc``
+     - −113.20
+     - −113.03
+
+The jitter bench's decks took 359 CPU-seconds and the bench 6.1 minutes of wall time. A second run of the
+same code beside two model benches gave the same figures in 402 CPU-seconds and 6.8 minutes. Of the 359
+CPU-seconds the oscillator's ISF and noise runs took 176, the pump probe at the lock 46, the detector deck
+40, the node capacitance at the lock 31, the search points and the chosen band's table 27, the divider
+deck 20, the pump and edge noise decks 15, and the unit current, holds and pump sweeps 5. The model bench
+at tt took 1,499 CPU-seconds and 26.5 minutes in the same session, so a fault aimed at
+``jitter_estimate`` costs about a quarter of one aimed at the model's jitter row. Every sign-off run pays
+the jitter bench on top of the model bench, whose own estimate stays.
 
 Logic bench
 -----------
