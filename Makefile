@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt_27C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout layout-png extracted lint deps lock test logic loop loop-whole creep-probe osc model monitor drift drift-vmid start release bias point-accuracy signoff plots noise-plot clean bank-steps
+.PHONY: all build layout layout-png extracted lint deps lock test logic loop loop-whole creep-probe osc model jitter monitor drift drift-vmid start release bias point-accuracy signoff plots noise-plot clean bank-steps
 
 all: build
 
@@ -56,6 +56,10 @@ osc:
 
 model:
 	signoff sim signoff/giatank.toml model --corner $(CORNER)
+
+# the jitter estimate alone at tt: the calibrated band's loop and the noise and ISF runs
+jitter:
+	signoff sim signoff/giatank.toml jitter --corner tt_27C_1v80
 
 # the monitor's readings and the band table, then the eight mismatch samples of the divider
 monitor:
