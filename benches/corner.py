@@ -43,9 +43,7 @@ def say(name, value):
 def run_osc(corner):
     """Range and overlap at the window's ends, start-up margin and device stress."""
     osc = stage_osc.run(corner, skip=("hold", "cnode"), levels=stage_osc.WINDOW)
-    # the part starts with VCTRL held at V_mid, never at a window end as the points above do
-    from_rest = stage_osc.run(corner, bands=stage_osc.STRESS_BANDS, skip=("hold", "cnode", "start"),
-                          levels=[stage_osc.hold_levels(corner.vdd)["mid"]], deck_name="osc_vmid")
+    enabled = stage_osc.enable_start(corner)
     say("f_low_ghz", osc["f_low_ghz"])
     say("f_high_ghz", osc["f_high_ghz"])
     say("overlap_min_pct", osc["overlap_min_pct"])
@@ -56,21 +54,23 @@ def run_osc(corner):
         say(f"startup_band{band}_ns", start["t90_s"] * 1e9)
         say(f"gm_rp_half_band{band}", start["gm_rp_half"])
     say("gm_rp_half_min", min(start["gm_rp_half"] for start in osc["startup"].values()))
-    whole = stage_osc.worst_stress({band: stress["whole"] for band, stress in osc["stress_v"].items()})
+
+    # the row: the settled tank at the window's ends and a start from EN there
     settled = stage_osc.worst_stress({band: stress["settled"] for band, stress in osc["stress_v"].items()})
-    groups, worst = stage_osc.stress_groups(whole)
+    started = stage_osc.worst_stress(enabled["stress_v"])
+    bound = stage_osc.worst_stress({band: stress["whole"] for band, stress in osc["stress_v"].items()})
+    row = stage_osc.row_stress({"settled tuning point": settled, "start from EN": started})
+    groups, worst = stage_osc.stress_groups(row)
     for group in stage_osc.STRESS_GROUPS:
         if group in groups:
             say(f"stress_{group}_v", groups[group])
     say("stress_max_v", worst["value"])
     say("stress_settled_max_v", stage_osc.stress_groups(settled)[1]["value"])
-    print(stage_osc.stress_line(worst, settled), flush=True)
-    from_mid = stage_osc.worst_stress({band: stress["whole"] for band, stress in from_rest["stress_v"].items()})
-    say("stress_start_vmid_v", stage_osc.stress_groups(from_mid)[1]["value"])
-    say("stress_in_use_max_v", max(stage_osc.stress_groups(settled)[1]["value"],
-                                   stage_osc.stress_groups(from_mid)[1]["value"]))
+    say("stress_enable_max_v", stage_osc.stress_groups(started)[1]["value"])
+    say("stress_start_op_v", stage_osc.stress_groups(bound)[1]["value"])
+    print(stage_osc.stress_line(worst), flush=True)
     (Path(corner.workdir) / "stress.json").write_text(
-        json.dumps({"whole": whole, "settled": settled, "start_vmid": from_mid}, indent=1))
+        json.dumps({"row": row, "settled": settled, "start_enable": started, "start_op": bound}, indent=1))
     return osc
 
 

@@ -30,12 +30,16 @@ START_BANDS = (0, 15)
 STRESS_BANDS = (0, 15)
 BANK_NODE = re.compile(r"bank[pn]\d+$")
 PULL_NODE = re.compile(r"pull[pn]\d+$")
-START_MARGIN = 0.01
 STRESS_MARKER = "* stress probes\n"
 STRESS_GROUPS = ("pair", "tail", "varactor", "temp_varactor", "comp_varactor", "switch", "pull", "detector",
                  "other")
 NFET = "sky130_fd_pr__nfet_01v8"
 TANK = ("TP", "TN")
+ENABLE_AT = 1e-9
+ENABLE_TSTOP = 300e-9
+ENABLE_TMAX = 16.6e-12
+ENABLE_WINDOW = 10e-9
+ENABLE_GROWTH = 0.02
 
 
 def read_blocks(path, names, count):
@@ -362,17 +366,70 @@ def worst_stress(bands):
     return worst
 
 
-def stress_line(worst, settled):
-    """One line of text naming the worst device, and whether the start of its point sets its peak."""
-    name = worst["device"]
-    if name not in settled:
-        raise MeasureError(f"stress_line: {name} has no settled figure")
-    later = settled[name]["value"]
-    where = "the start of the point" if worst["value"] > later + START_MARGIN else "the settled tank"
-    return (f"stress: worst device {name} ({worst['group']}, d g s b {worst['nets']}), "
+def row_stress(runs):
+    """Worst record of every device over several kinds of run, each a worst_stress table, with
+    the kind of run that sets it."""
+    if not runs or not all(runs.values()):
+        raise MeasureError("row_stress: a kind of run with no devices")
+    names = [set(table) for table in runs.values()]
+    if any(found != names[0] for found in names):
+        raise MeasureError("row_stress: the runs hold different devices")
+    worst = {}
+    for kind, table in runs.items():
+        for name, record in table.items():
+            if name not in worst or record["value"] > worst[name]["value"]:
+                worst[name] = dict(record, run=kind)
+    return worst
+
+
+def stress_line(worst):
+    """One line of text naming the worst device, its terminal pair and the run that sets it."""
+    return (f"stress: worst device {worst['device']} ({worst['group']}, d g s b {worst['nets']}), "
             f"|{worst['pair']}| {worst['value']:.3f} V in band {worst['band']} at VCTRL {worst['vctrl']:.2f} V, "
-            f"{worst['time_s'] * 1e9:.2f} ns into the point; {later:.3f} V after settling, so {where} "
-            f"sets its peak")
+            f"{worst['time_s'] * 1e9:.2f} ns into the {worst['run']}")
+
+
+def start_settled(time, diff, window=ENABLE_WINDOW, growth=ENABLE_GROWTH):
+    """Peak differential swing over the last window of a start from EN. The tank must run, and its
+    swing over the last window may exceed that of the window before by no more than growth, so
+    that the run has passed the start and the amplitude loop's first answer."""
+    time = np.asarray(time, dtype=float)
+    diff = np.abs(np.asarray(diff, dtype=float))
+    end = time[-1]
+    if end - time[0] < 2 * window:
+        raise MeasureError(f"start_settled: the run is shorter than {2 * window * 1e9:.3g} ns")
+    last = float(np.max(diff[time > end - window]))
+    before = float(np.max(diff[(time > end - 2 * window) & (time <= end - window)]))
+    if last < MIN_SWING:
+        raise MeasureError(f"start_settled: the tank did not start (differential peak {last:.3f} V)")
+    if last > before * (1 + growth):
+        raise MeasureError(f"start_settled: the swing still grows at the end of the run "
+                           f"({before:.3f} V, then {last:.3f} V)")
+    return last
+
+
+def enable_start(corner, bands=STRESS_BANDS, levels=WINDOW, tstop=ENABLE_TSTOP):
+    """Every device's peak over a start from the core's EN with the bias settled, at each level."""
+    work = Path(corner.workdir)
+    template = (BENCHES / "osc_enable.sp").read_text()
+    devices, vectors, probed = stress_probe(corner, template)
+    result = {"stress_v": {}, "swing_v": {}, "cpu_s": {}}
+    wave_path, stress_path = work / "osc_enable_wave.txt", work / "osc_enable_stress.txt"
+    for band in bands:
+        name = f"osc_enable{band:02d}"
+        for stale in (wave_path, stress_path):
+            stale.unlink(missing_ok=True)
+        deck = with_stress_probes(template.replace("LEVELS", " ".join(f"{v:.4f}" for v in levels)), probed,
+                                  stress_path.name)
+        corner.run(deck, name, {"band": band, "tstop": tstop, "tmax": ENABLE_TMAX, "ten": ENABLE_AT})
+        waves = read_blocks(wave_path, ["tp", "tn"], len(levels))
+        result["swing_v"][band] = [start_settled(wave["time"], wave["tp"] - wave["tn"]) for wave in waves]
+        probes = read_blocks(stress_path, probed, len(levels))
+        result["stress_v"][band] = core_stress(probes, devices, vectors, levels)
+        result["cpu_s"][name] = corner.cpu_seconds.get(name)
+        for stale in (wave_path, stress_path):
+            stale.unlink()
+    return result
 
 
 def stress_probe(corner, deck):

@@ -34,7 +34,7 @@ Which bench runs which points
      - Points
      - For
    * - ``osc``
-     - every band at 0.35 V and 1.35 V, and bands 0 and 15 at V_mid
+     - every band at 0.35 V and 1.35 V, and bands 0 and 15 at both levels from the core's EN
      - range, overlap, device stress (bands 0 and 15), start-up and gm·Rp/2 (bands 0 and 15)
    * - ``model``
      - every band from V_lo − 0.1 V to V_hi + 0.1 V, through the three holds, at most 0.2 V apart
@@ -98,9 +98,16 @@ extracted netlist renumbers its devices, so each device is put into a group by i
    * - ``other``
      - the rest (amplitude comparator, references, logic inverters, dummies)
 
-The bench prints the worst peak of each group (``stress_GROUP_v``) and of all devices
-(``stress_max_v``), and a line of text that names the worst device, its nets and terminal pair, its band,
-level and time. Three further figures separate the start of a point from the running tank:
+Each device's row figure is the larger of two kinds of run at 0.35 V and 1.35 V in bands 0 and 15. The
+first is the tuning point itself from 4.5 ns on, the amplitude loop settled. The second is a start from
+the core's EN (``benches/osc_enable.sp``). The bias block runs from its operating point, and the core's
+EN rises at 1 ns, so the tail's gate leaves its clamp and charges through the 40 µm res_high_po filter.
+The bias's own start only slows NBIAS further, so this is the harsher of the two ways the part starts.
+A kick of about 50 µV every 2 ns stands in for the noise that starts the tank. Each run lasts 300 ns
+with a maximum step of 16.6 ps. Its swing over the last 10 ns may exceed that of the 10 ns before by no
+more than 2 %, otherwise the bench fails, so every run has passed the start and the amplitude loop's
+first answer. A part can be enabled again with VCTRL left anywhere in the window, which is why the
+window's ends are used.
 
 .. list-table::
    :header-rows: 1
@@ -108,21 +115,24 @@ level and time. Three further figures separate the start of a point from the run
    * - Figure
      - Taken over
    * - ``stress_max_v``
-     - the whole 10 ns of every point at 0.35 V and 1.35 V, the start included
+     - the larger of the next two, for every device (``stress_GROUP_v`` by group)
    * - ``stress_settled_max_v``
-     - the same points from 4.5 ns on, the amplitude loop settled
-   * - ``stress_start_vmid_v``
-     - a point at V_mid, started exactly as the others, the whole 10 ns
-   * - ``stress_in_use_max_v``
-     - the larger of the last two
+     - the tuning points from 4.5 ns on
+   * - ``stress_enable_max_v``
+     - the starts from EN, the whole run
+   * - ``stress_start_op_v``
+     - the tuning points' whole 10 ns
 
-Each point starts the tank from rest with the whole tail on, and the amplitude loop trims the upper part
-of the tail only after the swing has overshot. At the cold corners the swing reaches about 0.71 V a side
-near 2 ns against 0.54 V settled (ss_m40C_1v89, band 0), so the start of the point sets the peak at
-every corner where the varactor is the worst device. The part starts only with VCTRL held at V_mid by
-the hold block, and a running loop reaches the window's ends with the amplitude loop settled, so
-``stress_in_use_max_v`` is the stress of the part in use. ``stress_max_v`` is kept as the bench's
-bound, since it needs no argument about how the part starts.
+A line of text names the device that sets ``stress_max_v``, its nets, terminal pair, band, level, run and
+time.
+
+A start from EN brings the tail up over some 100 ns, and the amplitude loop follows the swing as it
+grows. Its swing then creeps towards the tuning point's settled swing at the rate of the tail's gate
+filter, so the settled figure covers what remains after the run. The tuning point instead starts the tank
+from its operating point with the whole tail already on, and the amplitude loop trims the upper part of
+the tail only after the swing has overshot. At the cold corners the swing reaches about 0.71 V a side
+near 2 ns against 0.54 V settled (ss_m40C_1v89, band 0). No enabled part starts this way, so
+``stress_start_op_v`` is printed as the deck's harsher bound and the row does not read it.
 
 Bias block from enable
 ----------------------

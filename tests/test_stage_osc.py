@@ -227,25 +227,64 @@ def test_worst_of_unequal_points_and_bands_in_either_order():
         stage_osc.worst_stress({})
 
 
-def test_stress_line_names_the_device_and_the_start():
+def test_row_takes_the_larger_run_in_either_order():
+    devices, vectors = probe()
+    low = stage_osc.worst_stress({0: stage_osc.core_stress([stress_wave(gate=1.7)], devices, vectors, [0.35])})
+    high = stage_osc.worst_stress({15: stage_osc.core_stress([stress_wave(gate=1.9)], devices, vectors, [1.35])})
+    for runs, kind in (({"settled": low, "start": high}, "start"), ({"settled": high, "start": low}, "settled")):
+        row = stage_osc.row_stress(runs)
+        assert row["x1"]["value"] == pytest.approx(1.95, abs=5e-3)
+        assert row["x1"]["run"] == kind and row["x1"]["band"] == 15
+    with pytest.raises(MeasureError):
+        stage_osc.row_stress({"settled": low, "start": {}})
+    with pytest.raises(MeasureError, match="different devices"):
+        stage_osc.row_stress({"settled": low, "start": {"x1": high["x1"]}})
+
+
+def test_stress_line_names_the_device_and_its_run():
     devices, vectors = probe()
     wave = stress_wave()
     wave["xosc.varp2"] = np.where(wave["time"] < 1e-9, 2.4, 1.8)
-    whole = stage_osc.worst_stress({0: stage_osc.core_stress([wave], devices, vectors, [0.35])})
+    started = stage_osc.worst_stress({0: stage_osc.core_stress([wave], devices, vectors, [0.35])})
     settled = stage_osc.worst_stress({0: stage_osc.core_stress([wave], devices, vectors, [0.35], 2e-9)})
-    line = stage_osc.stress_line(stage_osc.stress_groups(whole)[1], settled)
-    assert "x1 (varactor" in line and "2.050 V" in line and "the start of the point" in line
+    row = stage_osc.row_stress({"settled tuning point": settled, "start from EN": started})
+    line = stage_osc.stress_line(stage_osc.stress_groups(row)[1])
+    assert "x1 (varactor" in line and "2.050 V" in line and "into the start from EN" in line
     assert "=" not in line
 
 
-def test_a_few_millivolts_of_start_do_not_count_as_the_start():
-    devices, vectors = probe()
-    wave = stress_wave()
-    wave["xosc.varp2"] = np.where(wave["time"] < 1e-9, 1.802, 1.8)
-    whole = stage_osc.worst_stress({0: stage_osc.core_stress([wave], devices, vectors, [0.35])})
-    settled = stage_osc.worst_stress({0: stage_osc.core_stress([wave], devices, vectors, [0.35], 2e-9)})
-    line = stage_osc.stress_line(stage_osc.stress_groups(whole)[1], settled)
-    assert "the settled tank" in line
+def growing(final=0.5, rise=20e-9, duration=100e-9, dead=False):
+    """A tank from EN: quiet, then an envelope that rises to final with time constant rise."""
+    time = np.arange(0, duration, STEP)
+    envelope = np.where(time > 10e-9, final * (1 - np.exp(-(time - 10e-9) / rise)), 0.0)
+    return time, (0.0 if dead else 1.0) * envelope * np.sin(2 * np.pi * 2.4e9 * time)
+
+
+def test_start_settled_reads_the_last_swing():
+    time, diff = growing()
+    assert stage_osc.start_settled(time, diff) == pytest.approx(0.5 * (1 - np.exp(-4.5)), rel=5e-3)
+
+
+def test_start_still_growing_dead_or_short_fails():
+    with pytest.raises(MeasureError, match="still grows"):
+        stage_osc.start_settled(*growing(duration=40e-9))
+    with pytest.raises(MeasureError, match="did not start"):
+        stage_osc.start_settled(*growing(dead=True))
+    with pytest.raises(MeasureError, match="shorter"):
+        stage_osc.start_settled(*growing(duration=15e-9))
+
+
+def test_an_overshoot_that_has_come_down_passes():
+    time, diff = growing()
+    envelope = 1 + 0.3 * np.exp(-((time - 60e-9) / 5e-9) ** 2)
+    assert stage_osc.start_settled(time, diff * envelope) == pytest.approx(0.4945, rel=5e-3)
+
+
+def test_enable_deck_carries_the_markers():
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "osc_enable.sp").read_text()
+    assert "foreach level LEVELS" in deck and deck.count(stage_osc.STRESS_MARKER) == 1
+    nets = stage_osc.deck_nets(deck)
+    assert nets[12] == "en_core" and nets[11] == "nbias"
 
 
 def test_missing_node_or_probe_fails():
