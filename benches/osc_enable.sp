@@ -1,8 +1,10 @@
 oscillator core enabled with the bias settled, one band a run
-* band, tstop, tmax and ten come from the stage's parameters, the control levels from its LEVELS list
+* band, tstop, tmax, ten and the checks' times come from the stage's parameters, the control levels from its LEVELS list
 .param vpoint=0.85
 .csparam tstop={tstop}
 .csparam tmax={tmax}
+.csparam tcheck={tcheck}
+.csparam tgap={tgap}
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)} bit3={floor(band/8)}
 
@@ -53,10 +55,34 @@ Ikick tn tp pulse(0 1.5u 0.2n 20p 20p 0.1n 2n)
 .nodeset v(xdiv2.s3)=0
 .control
 set appendwrite
+* each run stops at the first check whose last 10 ns swing exceeds the 10 ns before by no more than
+* 2 %, a rule the stage checks again on the written waves
 foreach level LEVELS
   alterparam vpoint = $level
   reset
+  delete all
+  let next = tcheck
+  stop when time > $&next
   tran 5p $&tstop 0 $&tmax
+  while next < tstop
+    let early = 0
+    let late = 0
+    let first = next - 20e-9
+    let middle = next - 10e-9
+    let swing = v(tp) - v(tn)
+    meas tran early max swing from=$&first to=$&middle
+    meas tran late max swing from=$&middle to=$&next
+    if (late > 0.2) and (late <= 1.02 * early)
+      break
+    end
+    let next = next + tgap
+    delete all
+    if next < tstop
+      stop when time > $&next
+    end
+    resume
+  end
+  delete all
   wrdata osc_enable_wave.txt v(tp) v(tn)
   * stress probes
 end

@@ -40,6 +40,7 @@ ENABLE_TSTOP = 300e-9
 ENABLE_TMAX = 16.6e-12
 ENABLE_WINDOW = 10e-9
 ENABLE_GROWTH = 0.02
+ENABLE_CHECKS = (60e-9, 20e-9)
 
 
 def read_blocks(path, names, count):
@@ -394,7 +395,7 @@ def start_settled(time, diff, window=ENABLE_WINDOW, growth=ENABLE_GROWTH):
     swing over the last window may exceed that of the window before by no more than growth, so
     that the run has passed the start and the amplitude loop's first answer."""
     time = np.asarray(time, dtype=float)
-    diff = np.abs(np.asarray(diff, dtype=float))
+    diff = np.asarray(diff, dtype=float)
     end = time[-1]
     if end - time[0] < 2 * window:
         raise MeasureError(f"start_settled: the run is shorter than {2 * window * 1e9:.3g} ns")
@@ -421,7 +422,8 @@ def enable_start(corner, bands=STRESS_BANDS, levels=WINDOW, tstop=ENABLE_TSTOP):
             stale.unlink(missing_ok=True)
         deck = with_stress_probes(template.replace("LEVELS", " ".join(f"{v:.4f}" for v in levels)), probed,
                                   stress_path.name)
-        corner.run(deck, name, {"band": band, "tstop": tstop, "tmax": ENABLE_TMAX, "ten": ENABLE_AT})
+        corner.run(deck, name, {"band": band, "tstop": tstop, "tmax": ENABLE_TMAX, "ten": ENABLE_AT,
+                                "tcheck": ENABLE_CHECKS[0], "tgap": ENABLE_CHECKS[1]})
         waves = read_blocks(wave_path, ["tp", "tn"], len(levels))
         result["swing_v"][band] = [start_settled(wave["time"], wave["tp"] - wave["tn"]) for wave in waves]
         probes = read_blocks(stress_path, probed, len(levels))

@@ -103,11 +103,12 @@ first is the tuning point itself from 4.5 ns on, the amplitude loop settled. The
 the core's EN (``benches/osc_enable.sp``). The bias block runs from its operating point, and the core's
 EN rises at 1 ns, so the tail's gate leaves its clamp and charges through the 40 µm res_high_po filter.
 The bias's own start only slows NBIAS further, so this is the harsher of the two ways the part starts.
-A kick of about 50 µV every 2 ns stands in for the noise that starts the tank. Each run lasts 300 ns
-with a maximum step of 16.6 ps. Its swing over the last 10 ns may exceed that of the 10 ns before by no
-more than 2 %, otherwise the bench fails, so every run has passed the start and the amplitude loop's
-first answer. A part can be enabled again with VCTRL left anywhere in the window, which is why the
-window's ends are used.
+A kick of about 50 µV every 2 ns stands in for the noise that starts the tank. The maximum step is
+16.6 ps. The deck halts the transient every 20 ns from 60 ns on and stops at the first halt where the
+differential peak of the last 10 ns exceeds that of the 10 ns before by no more than 2 %, and at 300 ns
+at the latest. The stage applies the same rule to the written waves and fails the bench where it does not
+hold, so every run has passed the start and the amplitude loop's first answer. A part can be enabled
+again with VCTRL left anywhere in the window, which is why the window's ends are used.
 
 .. list-table::
    :header-rows: 1
