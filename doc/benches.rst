@@ -125,7 +125,12 @@ again with VCTRL left anywhere in the window, which is why the window's ends are
      - the tuning points' whole 10 ns
 
 A line of text names the device that sets ``stress_max_v``, its nets, terminal pair, band, level, run and
-time.
+time. At every corner that device is the core's enable inverter or a device on its output: at the edge
+of EN (0.1 ns through 1 kOhm in the deck) the output overshoots the supply by about 80 mV before it
+falls, 1.968 V at ss_m40C_1v89. The tank begins to swing 50 to 70 ns after EN at the cold corners and
+160 to 180 ns after it at ss_125C_1v71, against start_up's 4.3 ns from a settled operating point, so the
+starts from EN take 72 to 84 CPU-seconds at tt and the cold corners and 102 to 108 at the hot ones, about
+half of the bench (osc bench on the extracted core, commit f04a692).
 
 A start from EN brings the tail up over some 100 ns, and the amplitude loop follows the swing as it
 grows. Its swing then creeps towards the tuning point's settled swing at the rate of the tail's gate

@@ -42,8 +42,20 @@ Tank paths on a narrow spine
    margin on the drawn core was overstated: about 4.2 Ohm end to end on the spine, some 1.4 kOhm across
    the tank at band 15. Each tank net is now one met5 sheet from its pin over the pair, the fixed capacitor
    and the bank and section column, with via4 arrays on every element's feed, and the coil model carries
-   each side's worst path from the layout script (0.1715 Ohm, bank bit 0). gm·Rp/2 at band 15 is still
-   under 2 at the hot corners, see the attempts.
+   each side's worst path from the layout script (0.1715 Ohm, bank bit 0). The start margin that this
+   cost is the next entry.
+
+Start margin lost to the tank paths
+   With every tank path's resistance in the coil model, gm·Rp/2 at band 15 fell to 1.97 at ss_125C_1v71
+   and 1.94 at ff_125C_1v71 (osc bench, extracted core of commit 0131582). Band 15 runs about 17 % lower
+   than band 0, and the coil's parallel resistance goes as f², which accounts for most of the gap. The
+   bank switches take only about 4 % of band 15's loss, and switches twice as wide gained 0.04 while
+   range_high fell to 2.440 GHz, so they were kept. The tail's reference in the bias block is now six
+   units (60 µA) where it was five, which raises the whole tail by a fifth. gm·Rp/2 at band 15 is 2.08
+   at ss_125C_1v71 and 2.07 at ff_125C_1v71 (osc bench), and the least over every band at V_lo and V_hi
+   is 2.06 and 2.05, band 15 at V_lo (core's start bench), both on the extracted core of commit 883b3d6.
+   The oscillator core draws 8.72 mW at tt against 8.09 mW with five units (band 8 at V_mid, design-mode
+   runs on the extracted core).
 
 Cold swing past the oxide limit
    With the tail sized for the hot corners, the cold corners' low-loss coil drove the tank to 1.0 V a side,
@@ -139,15 +151,18 @@ Flicker of the amplitude loop's sinks
 
 Varactor stress above the plan at the cold corners
    With the larger varactor sections of the drawn core, the top section's peak gate-to-channel voltage
-   is 2.01 V at ff_m40C_1v89 and 2.07 V at ss_m40C_1v89 against the plan's 1.98 V (osc bench, extracted
-   core), at 0.35 V of VCTRL, where the coil loses least and the swing is largest. The bench now reads
-   every MOS device of the core, and the peak comes from the start of each point: the tank starts from
-   rest with the whole tail on and overshoots to about 0.71 V a side before the amplitude loop trims the
-   tail, against 0.54 V settled. From 4.5 ns on, and for a start at V_mid, where the hold keeps VCTRL
-   whenever the part starts, every device stays within 1.96 V at every corner (``stress_in_use_max_v``).
-   A lower top tap and a lower regulated amplitude each moved the whole-point figure by 0.03 to 0.05 V
-   (``doc/attempts/varactor_stress_1.rst`` and ``_2.rst``), so no circuit was changed, and
-   ``stress_max_v``, which keeps the start at the window's ends, still misses at the two cold corners.
+   read 2.01 V at ff_m40C_1v89 and 2.07 V at ss_m40C_1v89 against the plan's 1.98 V (osc bench, extracted
+   core), at 0.35 V of VCTRL, where the coil loses least and the swing is largest. The peak came from the
+   start of each tuning point, which starts the tank from its operating point with the whole tail on, so
+   the swing overshoots to about 0.71 V a side before the amplitude loop trims the tail, against 0.54 V
+   settled. No enabled part starts that way. The core's EN closes the tail's reference switch and the
+   tail's gate charges through its filter over some 100 ns, and the amplitude loop follows the swing as it
+   grows. The bench's row now takes every device's peak over the settled tuning points and over a start
+   from EN at both ends of the window, and keeps the old figure as ``stress_start_op_v``. A lower top tap
+   and a lower regulated amplitude had each moved the old figure by only 0.03 to 0.05 V
+   (varactor_stress attempts 1 and 2), so no circuit was changed for it.
+   The row's largest figure is now the core's enable inverter at the edge of EN (1.968 V at ss_m40C_1v89),
+   whose output overshoots the supply by about 80 mV.
 
 Dividers
 --------
