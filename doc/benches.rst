@@ -127,8 +127,8 @@ again with VCTRL left anywhere in the window, which is why the window's ends are
 A line of text names the device that sets ``stress_max_v``, its nets, terminal pair, band, level, run and
 time. At every corner that device is the core's enable inverter or a device on its output: at the edge
 of EN (0.1 ns through 1 kOhm in the deck) the output overshoots the supply by about 80 mV before it
-falls, 1.968 V at ss_m40C_1v89. The tank begins to swing 50 to 70 ns after EN at the cold corners and
-160 to 180 ns after it at ss_125C_1v71, against start_up's 4.3 ns from a settled operating point, so the
+falls, 1.968 V at ss_m40C_1v89. The tank begins to swing 50 to 90 ns after EN at the cold corners and
+120 to 180 ns after it at the hot ones, against start_up's 4.3 ns from a settled operating point, so the
 starts from EN take 72 to 84 CPU-seconds at tt and the cold corners and 102 to 108 at the hot ones, about
 half of the bench (osc bench on the extracted core, commit f04a692).
 
