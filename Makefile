@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt_27C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout layout-png extracted lint deps lock test logic loop loop-whole creep-probe osc model monitor drift drift-vmid start release bias point-accuracy signoff plots noise-plot clean bank-steps
+.PHONY: all build layout layout-png extracted lint deps lock test logic loop loop-whole creep-probe osc model monitor drift drift-vmid start release bias point-accuracy signoff plots noise-plot clean bank-steps band-kick band-search-kick
 
 all: build
 
@@ -95,6 +95,16 @@ release:
 # CORE=build/extracted/osc_core_merged.spice (from make extracted)
 bank-steps:
 	$(PYTHON) benches/bank_steps.py --corner $(CORNER) $(if $(CORE),--core $(CORE))
+
+# VB_TEMP's move after single bits step both ways, against runs that hold their code (about 15
+# CPU-minutes a corner with all four bits); CORE= another osc_core netlist, BITS= a subset such as 0,3
+BITS ?= 0,1,2,3
+band-kick:
+	$(PYTHON) benches/band_kick.py --corner $(CORNER) --bits $(BITS) $(if $(CORE),--core $(CORE))
+
+# core, coil and bias through the band search's codes and the trim's holds (about 20 CPU-minutes)
+band-search-kick:
+	$(PYTHON) benches/band_kick.py --corner $(CORNER) --sequence $(if $(CORE),--core $(CORE))
 
 # the bias block from enable with the core's loads, and at tt the noise of VB_TEMP and the taps
 bias:

@@ -733,6 +733,8 @@ BUS = {"VSS": -124.6, "VCTRL": -125.3, "VB_VAR0": -125.9, "VB_VAR1": -126.5, "VB
 PULL_X = 5.4
 TC_CAP = 5.17
 TC_VARACTOR = 3.58
+FOLLOWER_Y = -147.0
+FEED_X = 58.4
 
 
 # (bit, capm bottom, width), bit 3 on top
@@ -752,6 +754,7 @@ def support(s):
                     + [f"band_n{bit}" for bit in range(4)] + [None] + [f"bankp{bit}" for bit in range(4)] + ["VDD"]
                     + [f"bankn{bit}" for bit in (3, 2, 1, 0)])
     centre_above = [f"BAND{bit}" for bit in range(4)] + [f"band_n{bit}" for bit in range(4)] + ["enable_n"]
+    feeds = {}
     for half, net in halves(s):
         x = net["x"]
         drops = {}
@@ -774,10 +777,10 @@ def support(s):
 
         # feeds to VB_TEMP, pulls ahead of the switch, and the bank share of the drift varactors
         varactors = [("mos", f"tcomp{x}{bit}", net["T"], f"tcomp{x}{bit}", TC_VARACTOR * (2 ** bit if bit < 2 else 2), 0.5, max(1, 2 ** bit // 2)) for bit in range(4)]
-        elements = (varactors + [("series", f"tcomp{x}{bit}", "VB_TEMP", 0.35, 25.0, 4) for bit in range(4)]
+        elements = (varactors + [("series", f"tcomp{x}{bit}", "tfeed", 0.35, 25.0, 4) for bit in range(4)]
                     + [("series", f"bank{x}{bit}", f"pull{x}{bit}", 0.35, 27.5, 2) for bit in range(4)])
         # each bank track between drift nodes, which follow the bank nodes, rather than beside another bit
-        below = [name for bit in range(4) for name in (f"tcomp{x}{bit}", f"bank{x}{bit}")] + [f"pull{x}{bit}" for bit in range(4)] + ["VB_TEMP"]
+        below = [name for bit in range(4) for name in (f"tcomp{x}{bit}", f"bank{x}{bit}")] + [f"pull{x}{bit}" for bit in range(4)] + ["tfeed"]
         # the varactors come first, so that their gates' track stays short under the spine's drop
         row = Row(half, 2.9, SUPPORT_Y, elements, below, [net["T"]], gap=0.9, reach={net["T"]: (3.1, SPINE[1] + 0.4)})
         for bit in range(4):
@@ -789,8 +792,8 @@ def support(s):
             track_via(half, PULL_X + 0.8 * bit, y)
             half.rect("met3", PULL_X + 0.8 * bit - 0.2, CENTRE_Y + 0.3, PULL_X + 0.8 * bit + 0.2, y + 0.25)
             half.rect("met3", bank_track(bit) - 0.2, CENTRE_Y + 0.3, bank_track(bit) + 0.2, SUPPORT_Y + 41.25)
-        y = row.out("VB_TEMP", "below", CHANNEL["VB_TEMP"] + 0.2)
-        track_via(half, CHANNEL["VB_TEMP"], y)
+        feeds[half.sign] = row.out("tfeed", "below", FEED_X + 0.2)
+        track_via(half, FEED_X, feeds[half.sign])
         # the ring to the channel's ground
         tie = SUPPORT_Y + 20.0
         half.rect("met2", row.box[2] - 0.3, tie - 0.16, CHANNEL["VSS"] + 0.2, tie + 0.16)
@@ -869,7 +872,62 @@ def support(s):
     s.cuts("via", 0.15, 0.17, centre.x0 - 0.3, BUS["VSS"] - 0.075, centre.x1 + 0.3, BUS["VSS"] + 0.075)
     for bit in range(4):
         s.label("met3", f"BAND{bit}", BAND_X[bit], BUS_Y - 3.4)
+    follower(s, feeds, pfets.track["VDD", "below"])
     return centre
+
+
+# VB_TEMP's follower for the tcomp feeds, below the ports: its load pfets, then the pair and its tail, then
+# the hold capacitor on tfeed
+def follower(s, feeds, vdd_y):
+    below = ["VSS", "tbtail", "tbmir", "tfeed", "VDD"]
+    above = ["VB_TEMP", "tfeed", "tbmir"]
+    tallest = 5.0 + 4.16
+    loads = [("mos", "tbmir", "tbmir", "VDD", 4.0, 1.0, 4), ("mos", "tfeed", "tbmir", "VDD", 4.0, 1.0, 4)]
+    pfets = Row(s, -30.0, FOLLOWER_Y, loads, [net if net in ("tbmir", "tfeed", "VDD") else None for net in below],
+                [net if net == "tbmir" else None for net in above], kind="p", tallest=tallest)
+    pfets.tie("VDD", "below", "left")
+    pair = [("mos", "tbmir", "VB_TEMP", "tbtail", 5.0, 1.0, 8), ("mos", "tfeed", "tfeed", "tbtail", 5.0, 1.0, 8),
+            ("series", "tbtail", "VSS", 0.35, 5.0, 4)]
+    nfets = Row(s, pfets.outer[2] + 1.5, FOLLOWER_Y, pair, [net if net != "VDD" else None for net in below],
+                [net if net != "tbmir" else None for net in above], tallest=tallest)
+    nfets.tie("VSS", "below", "right")
+    for net in ("tbmir", "tfeed"):
+        y = nfets.track[net, "below"]
+        s.rect("met2", pfets.x1 - 0.5, y - 0.16, nfets.x0 + 0.5, y + 0.16)
+
+    # gate and drain of the same net meet on met1 risers beyond the rows' outer ends
+    for row, net, x in ((pfets, "tbmir", pfets.outer[0] - 0.6), (nfets, "tfeed", nfets.outer[2] + 0.6)):
+        low, high = row.out(net, "below", x + 0.2 if x > row.x1 else x - 0.2), row.out(net, "above", x + 0.2 if x > row.x1 else x - 0.2)
+        s.rect("met1", x - 0.13, low - 0.16, x + 0.13, high + 0.16)
+        for y in (low, high):
+            s.cuts("via", 0.15, 0.17, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    # VDD from the left channel, VSS and VB_TEMP from the port buses above
+    y = pfets.out("VDD", "below", -LEFT_ONLY["VDD"] - 0.2)
+    track_via(Mirror(s, -1), LEFT_ONLY["VDD"], y)
+    Mirror(s, -1).rect("met3", LEFT_ONLY["VDD"] - 0.2, y - 0.25, LEFT_ONLY["VDD"] + 0.2, vdd_y + 0.25)
+    for net, x in (("VSS", nfets.x0 + 0.6), ("VB_TEMP", nfets.x0 + 1.4)):
+        y = nfets.track[net, "below" if net == "VSS" else "above"]
+        track_via(s, x, y)
+        track_via(s, x, BUS[net])
+        s.rect("met3", x - 0.2, y - 0.25, x + 0.2, BUS[net] + 0.25)
+
+    # the hold capacitor right of the pair, its bottom plate on the VSS track, its top plate on tfeed
+    x0 = nfets.outer[2] + 3.0
+    top, landing = mim(s, x0, FOLLOWER_Y, 20.0, 20.0, side="left", reach=1.0)
+    y = nfets.out("VSS", "below", landing[2] - 0.1)
+    s.cuts("via2", 0.2, 0.2, landing[0] + 0.2, y - 0.1, landing[2] - 0.2, y + 0.1)
+    y = nfets.track["tfeed", "below"]
+    stack(s, x0 - 1.8, y, "met2", "met4")
+    s.rect("met4", x0 - 2.05, y - 0.25, top[0] + 0.5, y + 0.25)
+    s.label("met4", "tfeed", x0 + 10.0, y)
+
+    # tfeed out to both sides and up to the support rows' feeds
+    for half, _ in halves(s):
+        row = nfets if half.sign > 0 else pfets
+        low = row.out("tfeed", "below", half.sign * (FEED_X + 0.2))
+        track_via(half, FEED_X, low)
+        half.rect("met3", FEED_X - 0.2, low - 0.25, FEED_X + 0.2, feeds[half.sign] + 0.25)
 
 
 # the coil's pins and straps

@@ -83,10 +83,10 @@ xrpulln0 bankn0 pulln0 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead
 xmupn0 pulln0 band_n0 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
 xmtcp0 tcompp0 TP tcompp0 VSS sky130_fd_pr__nfet_01v8 w=3.58 l=0.5 nf=1 ad=1.0382 as=1.0382 pd=7.74 ps=7.74 $ bank share of the drift, on with its bit
 xctcp0 tcompp0 bankp0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=5.17 $ four times the varactor
-xrtcp0 tcompp0 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
+xrtcp0 tcompp0 tfeed VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 xmtcn0 tcompn0 TN tcompn0 VSS sky130_fd_pr__nfet_01v8 w=3.58 l=0.5 nf=1 ad=1.0382 as=1.0382 pd=7.74 ps=7.74 $ bank share of the drift, on with its bit
 xctcn0 tcompn0 bankn0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=5.17 $ four times the varactor
-xrtcn0 tcompn0 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
+xrtcn0 tcompn0 tfeed VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 xcbankp1_0 TP bankp1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
 xcbankp1_1 TP bankp1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
 xcbankn1_0 TN bankn1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
@@ -103,10 +103,10 @@ xrpulln1 bankn1 pulln1 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead
 xmupn1 pulln1 band_n1 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
 xmtcp1 tcompp1 TP tcompp1 VSS sky130_fd_pr__nfet_01v8 w=7.16 l=0.5 nf=1 ad=2.0764 as=2.0764 pd=14.9 ps=14.9 $ bank share of the drift, on with its bit
 xctcp1 tcompp1 bankp1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=10.34 $ four times the varactor
-xrtcp1 tcompp1 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
+xrtcp1 tcompp1 tfeed VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 xmtcn1 tcompn1 TN tcompn1 VSS sky130_fd_pr__nfet_01v8 w=7.16 l=0.5 nf=1 ad=2.0764 as=2.0764 pd=14.9 ps=14.9 $ bank share of the drift, on with its bit
 xctcn1 tcompn1 bankn1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=10.34 $ four times the varactor
-xrtcn1 tcompn1 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
+xrtcn1 tcompn1 tfeed VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 xcbankp2_0 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
 xcbankp2_1 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
 xcbankp2_2 TP bankp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
@@ -129,10 +129,10 @@ xrpulln2 bankn2 pulln2 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead
 xmupn2 pulln2 band_n2 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
 xmtcp2 tcompp2 TP tcompp2 VSS sky130_fd_pr__nfet_01v8 w=14.32 l=0.5 nf=2 ad=2.0764 as=4.1528 pd=14.9 ps=29.8 $ bank share of the drift, on with its bit
 xctcp2 tcompp2 bankp2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=20.68 $ four times the varactor
-xrtcp2 tcompp2 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
+xrtcp2 tcompp2 tfeed VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 xmtcn2 tcompn2 TN tcompn2 VSS sky130_fd_pr__nfet_01v8 w=14.32 l=0.5 nf=2 ad=2.0764 as=4.1528 pd=14.9 ps=29.8 $ bank share of the drift, on with its bit
 xctcn2 tcompn2 bankn2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=20.68 $ four times the varactor
-xrtcn2 tcompn2 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
+xrtcn2 tcompn2 tfeed VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 xcbankp3_0 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
 xcbankp3_1 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
 xcbankp3_2 TP bankp3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7.17 $ one unit
@@ -167,10 +167,23 @@ xrpulln3 bankn3 pulln3 VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm ahead
 xmupn3 pulln3 band_n3 bank_off VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull to the off bias
 xmtcp3 tcompp3 TP tcompp3 VSS sky130_fd_pr__nfet_01v8 w=28.64 l=0.5 nf=4 ad=4.1528 as=6.2292 pd=29.8 ps=44.7 $ bank share of the drift, on with its bit
 xctcp3 tcompp3 bankp3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=41.36 $ four times the varactor
-xrtcp3 tcompp3 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
+xrtcp3 tcompp3 tfeed VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
 xmtcn3 tcompn3 TN tcompn3 VSS sky130_fd_pr__nfet_01v8 w=28.64 l=0.5 nf=4 ad=4.1528 as=6.2292 pd=29.8 ps=44.7 $ bank share of the drift, on with its bit
 xctcn3 tcompn3 bankn3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=41.36 $ four times the varactor
-xrtcn3 tcompn3 VB_TEMP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
+xrtcn3 tcompn3 tfeed VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bias feed, light load when off
+
+* the tcomp feeds hang from a follower of VB_TEMP rather than from VB_TEMP itself. A bit that
+* switches moves its bank node by the off bias, and its tcomp capacitors would pass about 60 fc a
+* unit and side through the feeds into VB_TEMP's filter, which holds it for microseconds; the
+* follower takes that charge and restores tfeed within tens of ns. Its tail is poly rather than a
+* mirror, because NBIAS does not reach this corner of the core and the cold corners leave the tail
+* node near 0.1 v
+xmtbinp tbmir VB_TEMP tbtail VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=6.525 pd=42.32 ps=47.61 $ wide pair near weak inversion, low vgs for the cold corners
+xmtbinn tfeed tfeed tbtail VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=6.525 pd=42.32 ps=47.61 $ matched to mtbinp, unity feedback
+xmtbdio tbmir tbmir VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ wide load, keeps tbmir near 0.7 v so the pair stays saturated hot
+xmtbout tfeed tbmir VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matched to mtbdio
+xrtbtail tbtail VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm, 5 ua cold to 22 ua hot
+xctfeed tfeed VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pf, takes a step's first charge
 
 * fixed tank capacitance, two halves with plates swapped
 xcfixa TP TN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ sets the top band
