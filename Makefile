@@ -102,9 +102,11 @@ BITS ?= 0,1,2,3
 band-kick:
 	$(PYTHON) benches/band_kick.py --corner $(CORNER) --bits $(BITS) $(if $(CORE),--core $(CORE))
 
-# core, coil and bias through the band search's codes and the trim's holds (about 20 CPU-minutes)
+# core, coil and bias through the band search's codes at ss_125C_1v71 and the trim's holds (about 37
+# CPU-minutes)
+SEARCH_CORNER ?= ss_125C_1v71
 band-search-kick:
-	$(PYTHON) benches/band_kick.py --corner $(CORNER) --sequence $(if $(CORE),--core $(CORE))
+	$(PYTHON) benches/band_kick.py --corner $(SEARCH_CORNER) --sequence $(if $(CORE),--core $(CORE))
 
 # the bias block from enable with the core's loads, and at tt the noise of VB_TEMP and the taps
 bias:

@@ -69,8 +69,8 @@ Bias block from enable
 ----------------------
 
 ``benches/stage_bias.py`` runs ``benches/bias.sp``: the bias block with the real oscillator core and
-coil on its taps and VB_TEMP (couplers, varactor gates, temperature varactors, the bank's tcomp feeds,
-band 15 so that every tcomp capacitor is grounded), VCTRL held at V_mid and the pump's input diode on
+coil on its taps and VB_TEMP (couplers, varactor gates, temperature varactors, the follower of the bank's
+tcomp feeds, band 15 so that every tcomp capacitor is grounded), VCTRL held at V_mid and the pump's input diode on
 IUNIT. The core's own EN is tied low, so its tail stays off and the tank does not oscillate, which keeps
 the 3 us transient near one CPU-second; its loads on the bias nodes are the same. EN rises at t = 0
 through 1 kOhm and START is high until 1.0 us. The settled level of each node is the operating point of
@@ -94,6 +94,191 @@ carries the tank's second harmonic, 14 mV peak to peak on its 3.2 pF, as before.
 corners, and compares it with a saved table (``--save``, ``--against``): every level within 1 mV and
 IUNIT within 0.2 %. It was the check that the repairs of R28 and R29 left the levels that every other row
 was met with.
+
+Band changes and VB_TEMP
+------------------------
+
+The tcomp feeds of the bank hang from tfeed, a follower of VB_TEMP inside the core, so the charge that a
+switching bit's tcomp capacitors pass (its bank node moves by the off bias) no longer reaches VB_TEMP's
+filter. ``benches/band_kick.py`` measures what is left. It runs core, coil and bias with VCTRL held at
+V_mid through 1 kOhm and the filter's C2, the tank kicked at 0.1 ns and BAND driven through 1 kOhm with
+0.1 ns edges, trap at a maximum step of 8.3 ps. A single bit is stepped at 150 ns, on from code 0 or off
+from code 15, and the run is compared with one that holds the first code. The bench prints VB_TEMP's
+difference, averaged over 2 ns to remove the tank's ripple, 80 ns after the step (the search's 8 settle
+cycles) and 400 ns after it (the end of a 32-cycle count). The two runs must agree within 0.1 mV before
+the step, and a tank whose differential peak falls below 0.2 V fails the run. ``make band-kick`` runs
+one corner (``BITS=3`` for the top bit alone, ``CORE=`` for another core netlist). A run takes 75 to 93
+CPU-seconds, so about 15 CPU-minutes for a corner with all four bits. The bench is not part of CI.
+
+The follower (nfet pair on a 20 kOhm poly tail, pfet mirror, 0.8 pF on tfeed) sits below the core's port
+buses. Its operating points put tfeed 4.5 mV below VB_TEMP at ss_125C_1v71, 3.6 mV at ff_125C_1v71,
+1.5 mV at tt and within 0.3 mV at the cold corners, with a tail current of 5 to 22 uA. From enable, in the
+bias bench's deck with band 15, tfeed comes within 5 mV of its level 0.61 to 0.78 us after enable at the
+five corners, 20 to 80 ns after VB_TEMP. At tt its .noise density is 127, 31 and 16 nV/rtHz at 100 kHz,
+1 MHz and 10 MHz against VB_TEMP's 122, 21 and 5.4, and it reaches the tank only through the tcomp
+varactors of the bits that are on. These three checks were decks run once on the schematic core of
+commit 1850c65 outside the benches, and the model's jitter breakdown was not rerun.
+
+Moves of VB_TEMP in mV at ss_125C_1v71, schematic core. Before: the core of commit b3ba861, tcomp feeds
+on VB_TEMP, run build/design/kick_ss125. After: the follower, commit 1850c65, run
+build/design/kick_after_ss_125C_1v71.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Before, 80 ns
+     - Before, 400 ns
+     - After, 80 ns
+     - After, 400 ns
+   * - bit 0 on
+     - -7.78
+     - -3.33
+     - -0.15
+     - +0.24
+   * - bit 0 off
+     - +9.36
+     - +3.64
+     - -0.08
+     - -0.07
+   * - bit 1 on
+     - -17.59
+     - -6.96
+     - +0.16
+     - +0.12
+   * - bit 1 off
+     - +17.79
+     - +7.23
+     - -0.04
+     - +0.00
+   * - bit 2 on
+     - -35.21
+     - -13.86
+     - -0.09
+     - +0.28
+   * - bit 2 off
+     - +22.81
+     - +15.32
+     - +0.18
+     - +0.04
+   * - bit 3 on
+     - -53.69
+     - -29.55
+     - -0.41
+     - +0.26
+   * - bit 3 off
+     - +17.04
+     - +31.96
+     - +0.14
+     - -0.12
+
+Bit 3 at the other corners, schematic core, moves of VB_TEMP in mV. Before: the core of commit b3ba861
+(``--core``), runs build/design/kick_before_CORNER. After: commit 1850c65, runs
+build/design/kick_after_CORNER. A run took 67 to 90 CPU-seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and step
+     - Before, 80 ns
+     - Before, 400 ns
+     - After, 80 ns
+     - After, 400 ns
+   * - tt_27C_1v80, bit 3 on
+     - -51.77
+     - -27.91
+     - +0.10
+     - +0.64
+   * - tt_27C_1v80, bit 3 off
+     - +21.87
+     - +30.16
+     - +0.35
+     - -0.35
+   * - ff_125C_1v71, bit 3 on
+     - -54.52
+     - -30.20
+     - -0.13
+     - +0.31
+   * - ff_125C_1v71, bit 3 off
+     - +16.22
+     - +32.90
+     - +0.32
+     - -0.02
+   * - ss_m40C_1v89, bit 3 on
+     - -47.80
+     - -27.73
+     - -0.44
+     - +0.22
+   * - ss_m40C_1v89, bit 3 off
+     - +27.98
+     - +28.82
+     - +0.36
+     - -0.16
+   * - ff_m40C_1v89, bit 3 on
+     - -49.28
+     - -28.21
+     - -0.27
+     - +0.34
+   * - ff_m40C_1v89, bit 3 off
+     - +28.05
+     - +29.64
+     - +0.32
+     - -0.11
+
+With ``--sequence`` (``make band-search-kick``) the same circuit runs the logic's calibration at
+ss_125C_1v71 from its operating point with START high: band 8 through the 1 us start step, the search's
+trials 8, 4, 2 and 3 of 44 cycles, the pair 3 and 4 of 140 cycles, and band 4 held at V_lo and then at
+V_hi for 290 cycles each through the hold block's own taps, 11.36 us in all. The codes are fixed in the
+bench, as the search at that corner goes from code 8 to 3 or 4 on the drawn core. The bits' edges lie
+20 ps apart, because three coincident edges stopped the run with a time step too small. The bench prints VB_TEMP at each band
+change, and for each of the trim's two counts (30 settle cycles, then 256 counted) the frequency over
+the count and over its first and last 32 cycles, and VB_TEMP at its ends. A run takes about 37
+CPU-minutes.
+
+Band search at ss_125C_1v71, schematic core, both runs on the deck of commit 1850c65. Before: the core
+of commit b3ba861 (``--core``), run build/design/seq_before_ss_125C_1v71, 2229 CPU-seconds. After: the
+core of commit 1850c65, run build/design/seq_after_ss_125C_1v71, 2275 CPU-seconds. The schematic core
+runs faster than the drawn one, so band 4 lies above 2.4 GHz here, which changes no kick.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading
+     - Before
+     - After
+   * - VB_TEMP at the change to band 4, 2, 3, 4 (V)
+     - 1.1501, 1.1668, 1.1713, 1.1622
+     - 1.1498, 1.1495, 1.1491, 1.1473
+   * - VB_TEMP across the V_lo count, V (change in mV)
+     - 1.1560 to 1.1525 (-3.5)
+     - 1.1456 to 1.1438 (-1.8)
+   * - VB_TEMP across the V_hi count, V (change in mV)
+     - 1.1519 to 1.1485 (-3.5)
+     - 1.1434 to 1.1413 (-2.1)
+   * - f over the V_lo count (GHz)
+     - 2.490146
+     - 2.488938
+   * - f over the V_hi count (GHz)
+     - 2.540426
+     - 2.539369
+   * - f, last 32 cycles less first 32, V_lo and V_hi (MHz)
+     - -0.52, -0.32
+     - -0.35, -0.17
+   * - f at V_hi less f at V_lo (MHz)
+     - 50.28
+     - 50.43
+
+Before, the search's changes lifted VB_TEMP by up to 21 mV, and it was still falling through the trim,
+so the V_lo count ran about 10 mV and 1.2 MHz above the run with the follower (about 120 MHz/V), and the
+span between the two counts, which sets the trim code, read 0.3 % low. After, VB_TEMP still falls by
+about 0.7 mV a microsecond through the trim. That is the running tank's draw on VB_TEMP after the start
+(section Bias block from enable), which the follower leaves as it was. The V_hi count sees VB_TEMP about
+2.2 mV below the V_lo count, so the span reads about 0.26 MHz (0.5 %) low. This remainder is not a band
+change and is not mended here.
+
+The plant carries no band-change term. With the follower every single-bit step moves VB_TEMP by at most
+0.64 mV at the five corners (bit 3 on at tt, 400 ns after the step), about 0.08 MHz at the 120 MHz/V
+read above, a tenth of the trim count's 0.78 MHz and under 0.2 % of its span.
 
 VCTRL node capacitance
 ----------------------

@@ -113,6 +113,20 @@ VB_TEMP noise on the tank (R29)
    and the point then reads within 0.04 MHz of the old block. A transmission gate joins the raw node
    to the capacitor during the start step.
 
+Band changes kicking VB_TEMP (R39)
+   Every bank bit's tcomp capacitors (about 67 fF a unit and side) sat between its bank node and a feed
+   from VB_TEMP. A bit that switches moves its bank node by the off bias, and the charge went through the
+   feeds into VB_TEMP's filter, which holds it for microseconds. At ss_125C_1v71 one unit moved VB_TEMP by
+   -7.8 mV 80 ns after it switched on and -3.3 mV 400 ns after, and bit 3 by -54 and -30 mV
+   (``benches/band_kick.py``, schematic core of commit b3ba861). The bank node rises slowly when a bit
+   turns off (its pull passes the off bias through an nfet and 50 kOhm, some 300 ns at that corner), so
+   a cancelling capacitor driven from the bit's own logic, on VB_TEMP or on the feed's midpoint, left
+   transients of 30 to 60 mV 80 ns after the search's change from code 8 to 4 and was dropped. The feeds
+   now hang from tfeed, a follower of VB_TEMP in the core (nfet pair on a poly tail, pfet mirror,
+   0.8 pF), which takes the charge and restores tfeed within tens of ns. Every single-bit step at that
+   corner now moves VB_TEMP by 0.42 mV or less, and bit 3 by 0.64 mV or less at the other four corners
+   (schematic core of commit 1850c65).
+
 Bands lowered by the drawn wiring
    The drawn core's wiring, about 2.9 pF in all and 0.35 pF on each tank node, lowered every band by 3 to
    7 % and narrowed the tuning ratio on its first extraction (osc bench on commit 5a7bd90). In the bank

@@ -872,62 +872,58 @@ def support(s):
     s.cuts("via", 0.15, 0.17, centre.x0 - 0.3, BUS["VSS"] - 0.075, centre.x1 + 0.3, BUS["VSS"] + 0.075)
     for bit in range(4):
         s.label("met3", f"BAND{bit}", BAND_X[bit], BUS_Y - 3.4)
-    follower(s, feeds, pfets.track["VDD", "below"])
-    return centre
-
-
-# VB_TEMP's follower for the tcomp feeds, below the ports: its load pfets, then the pair and its tail, then
-# the hold capacitor on tfeed
-def follower(s, feeds, vdd_y):
+    # VB_TEMP's follower for the tcomp feeds, below the ports: its load pfets, then the pair and its tail,
+    # then the hold capacitor on tfeed
     below = ["VSS", "tbtail", "tbmir", "tfeed", "VDD"]
     above = ["VB_TEMP", "tfeed", "tbmir"]
     tallest = 5.0 + 4.16
     loads = [("mos", "tbmir", "tbmir", "VDD", 4.0, 1.0, 4), ("mos", "tfeed", "tbmir", "VDD", 4.0, 1.0, 4)]
-    pfets = Row(s, -30.0, FOLLOWER_Y, loads, [net if net in ("tbmir", "tfeed", "VDD") else None for net in below],
-                [net if net == "tbmir" else None for net in above], kind="p", tallest=tallest)
-    pfets.tie("VDD", "below", "left")
-    pair = [("mos", "tbmir", "VB_TEMP", "tbtail", 5.0, 1.0, 8), ("mos", "tfeed", "tfeed", "tbtail", 5.0, 1.0, 8),
+    loads_row = Row(s, -30.0, FOLLOWER_Y, loads, [net if net in ("tbmir", "tfeed", "VDD") else None for net in below],
+                    [net if net == "tbmir" else None for net in above], kind="p", tallest=tallest)
+    loads_row.tie("VDD", "below", "left")
+    inputs = [("mos", "tbmir", "VB_TEMP", "tbtail", 5.0, 1.0, 8), ("mos", "tfeed", "tfeed", "tbtail", 5.0, 1.0, 8),
             ("series", "tbtail", "VSS", 0.35, 5.0, 4)]
-    nfets = Row(s, pfets.outer[2] + 1.5, FOLLOWER_Y, pair, [net if net != "VDD" else None for net in below],
-                [net if net != "tbmir" else None for net in above], tallest=tallest)
-    nfets.tie("VSS", "below", "right")
+    pair_row = Row(s, loads_row.outer[2] + 1.5, FOLLOWER_Y, inputs, [net if net != "VDD" else None for net in below],
+                   [net if net != "tbmir" else None for net in above], tallest=tallest)
+    pair_row.tie("VSS", "below", "right")
     for net in ("tbmir", "tfeed"):
-        y = nfets.track[net, "below"]
-        s.rect("met2", pfets.x1 - 0.5, y - 0.16, nfets.x0 + 0.5, y + 0.16)
+        y = pair_row.track[net, "below"]
+        s.rect("met2", loads_row.x1 - 0.5, y - 0.16, pair_row.x0 + 0.5, y + 0.16)
 
     # gate and drain of the same net meet on met1 risers beyond the rows' outer ends
-    for row, net, x in ((pfets, "tbmir", pfets.outer[0] - 0.6), (nfets, "tfeed", nfets.outer[2] + 0.6)):
+    for row, net, x in ((loads_row, "tbmir", loads_row.outer[0] - 0.6), (pair_row, "tfeed", pair_row.outer[2] + 0.6)):
         low, high = row.out(net, "below", x + 0.2 if x > row.x1 else x - 0.2), row.out(net, "above", x + 0.2 if x > row.x1 else x - 0.2)
         s.rect("met1", x - 0.13, low - 0.16, x + 0.13, high + 0.16)
         for y in (low, high):
             s.cuts("via", 0.15, 0.17, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
     # VDD from the left channel, VSS and VB_TEMP from the port buses above
-    y = pfets.out("VDD", "below", -LEFT_ONLY["VDD"] - 0.2)
+    y = loads_row.out("VDD", "below", -LEFT_ONLY["VDD"] - 0.2)
     track_via(Mirror(s, -1), LEFT_ONLY["VDD"], y)
-    Mirror(s, -1).rect("met3", LEFT_ONLY["VDD"] - 0.2, y - 0.25, LEFT_ONLY["VDD"] + 0.2, vdd_y + 0.25)
-    for net, x in (("VSS", nfets.x0 + 0.6), ("VB_TEMP", nfets.x0 + 1.4)):
-        y = nfets.track[net, "below" if net == "VSS" else "above"]
+    Mirror(s, -1).rect("met3", LEFT_ONLY["VDD"] - 0.2, y - 0.25, LEFT_ONLY["VDD"] + 0.2, pfets.track["VDD", "below"] + 0.25)
+    for net, x in (("VSS", pair_row.x0 + 0.6), ("VB_TEMP", pair_row.x0 + 1.4)):
+        y = pair_row.track[net, "below" if net == "VSS" else "above"]
         track_via(s, x, y)
         track_via(s, x, BUS[net])
         s.rect("met3", x - 0.2, y - 0.25, x + 0.2, BUS[net] + 0.25)
 
     # the hold capacitor right of the pair, its bottom plate on the VSS track, its top plate on tfeed
-    x0 = nfets.outer[2] + 3.0
+    x0 = pair_row.outer[2] + 3.0
     top, landing = mim(s, x0, FOLLOWER_Y, 20.0, 20.0, side="left", reach=1.0)
-    y = nfets.out("VSS", "below", landing[2] - 0.1)
+    y = pair_row.out("VSS", "below", landing[2] - 0.1)
     s.cuts("via2", 0.2, 0.2, landing[0] + 0.2, y - 0.1, landing[2] - 0.2, y + 0.1)
-    y = nfets.track["tfeed", "below"]
+    y = pair_row.track["tfeed", "below"]
     stack(s, x0 - 1.8, y, "met2", "met4")
     s.rect("met4", x0 - 2.05, y - 0.25, top[0] + 0.5, y + 0.25)
     s.label("met4", "tfeed", x0 + 10.0, y)
 
     # tfeed out to both sides and up to the support rows' feeds
     for half, _ in halves(s):
-        row = nfets if half.sign > 0 else pfets
+        row = pair_row if half.sign > 0 else loads_row
         low = row.out("tfeed", "below", half.sign * (FEED_X + 0.2))
         track_via(half, FEED_X, low)
         half.rect("met3", FEED_X - 0.2, low - 0.25, FEED_X + 0.2, feeds[half.sign] + 0.25)
+    return centre
 
 
 # the coil's pins and straps
