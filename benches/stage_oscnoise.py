@@ -52,8 +52,13 @@ HOLD_HENRY = 1e-12
 # loop's noise at its output referred to its reference. Entries are (group, nets left free for the
 # net's noise, output).
 CORE_SLOW = {"gate_tail": ("tail", ("gate_tail", "gate_ref"), "gate_tail"),
-             "rest": ("other_core", ("rest", "peak", "gate_sw", "cmp_tail"), "gate_sw")}
-HELD_NETS = {"gate_tail", "gate_ref", "gate_sw", "peak_hold", "peak", "rest", "cmp_tail"}
+             "rest": ("other_core", ("rest", "peak", "gate_sw", "cmp_tail"), "gate_sw"),
+             "tfeed": ("varactor_bias", ("tfeed", "tbmir", "tbtail"), "tfeed")}
+HELD_NETS = {"gate_tail", "gate_ref", "gate_sw", "peak_hold", "peak", "rest", "cmp_tail",
+             "tfeed", "tbmir", "tbtail"}
+# VB_TEMP reaches the compensation channels through the follower onto tfeed, which the slope runs
+# hold apart, so VB_TEMP's own noise tunes the tank through both slopes
+FOLLOWS = {"vb_temp": "tfeed"}
 # flicker is taken as one slow noise current a device, scaled at each instant by its density there.
 # These groups' transistors add it coherently, with the sign of each one's transfer from a current
 # across it at a low frequency, and every other device adds its mean square, an upper bound
@@ -711,7 +716,8 @@ def oscillator_noise(corner, band, vctrl, freq_hz):
         sources[group] = sources[group] + phase_from_node(slopes[net], on_grid(sweep, density, freq_hz), freq_hz)
     for node in SLOW_NODES:
         sweep, density = densities[node]
-        sources[node] = phase_from_node(slopes[node], on_grid(sweep, density, freq_hz), freq_hz)
+        slope = slopes[node] + sum(slopes[net] for net in [FOLLOWS.get(node)] if net)
+        sources[node] = phase_from_node(slope, on_grid(sweep, density, freq_hz), freq_hz)
     swing = stage_osc.check_swing(data["time"], data["v(tp)"], data["v(tn)"], start, start + period)
     h = found["h_rad_per_c"]
     return {"freq_hz": freq_hz, "sources": sources, "pn_1mhz_dbc": pn_dbc(sources, 1e6, freq_hz),
