@@ -18,6 +18,13 @@ Upper varactor tap above the supply
    from VDD, so Kvco falls off at the top of the control window. A lower-threshold varactor or a lower
    window would mend it; the flatness row of the plan is not met yet.
 
+Varactor tap spacing moving with the process corner
+   The lower tap segments were 0.35 µm poly and the unit resistor that sets their 2 µA is 2.85 µm wide.
+   Their ratio differs by 6 % between the ss and ff corners, so VB_VAR0 sat 0.054 V further below the
+   diode's gate at ff_m40C_1v89 than at ss_m40C_1v89 and the two cold corners wanted opposite tap
+   settings. The segments are now 0.69 µm (2.4 %). At 2.85 µm the start-step replica's 32 copies carried so
+   much capacitance to substrate that VB_VAR0 had not settled 3 µs after enable at tt_27C_1v80.
+
 Staircase errors up to 0.3 V on the varactor gates
    The gate bias RC settled in 50 ns to microseconds, much slower than 12 ns staircase steps. Each tuning
    point now starts from its own operating point, and the gate resistor (10 kOhm) and coupling capacitor
