@@ -121,8 +121,8 @@ xmtapsw tap_top enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58
 xrtapx tap_top VB_VAR2 VSS sky130_fd_pr__res_high_po w=0.35 l=4.3 $ upper tap near vdd
 xrtaphi VB_VAR2 tap_gate VSS sky130_fd_pr__res_high_po w=0.35 l=38.5 $ upper tap near vdd
 xmtapdiode tap_gate tap_gate vmid VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ vth at mid-window, tracks the varactor
-xrtapmid tap_gate VB_VAR1 VSS sky130_fd_pr__res_high_po w=0.69 l=221 $ middle tap below the upper section's peak
-xrtaplo VB_VAR1 VB_VAR0 VSS sky130_fd_pr__res_high_po w=0.69 l=381 $ lower spacing at 2 ua, 0.69 um wide so it tracks the unit resistor over process
+xrtapmid tap_gate VB_VAR1 VSS sky130_fd_pr__res_high_po w=0.35 l=70 $ varactor step lies below vth under full swing
+xrtaplo VB_VAR1 VB_VAR0 VSS sky130_fd_pr__res_high_po w=0.35 l=215 $ lower spacing at 2 ua
 xmtapsink VB_VAR0 sink_ref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ua sink
 xmsinkref sink_ref sink_ref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ua reference
 xmsinksrc sink_ref ota_out VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 2 ua, a tenth of iunit
@@ -142,8 +142,8 @@ xmtapsw_r rtap_top boost_dn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0
 xrtapx_r rtap_top rvar2 VSS sky130_fd_pr__res_high_po w=0.35 l=4.3 m=32 $ upper tap near vdd
 xrtaphi_r rvar2 rtap_gate VSS sky130_fd_pr__res_high_po w=0.35 l=38.5 m=32 $ upper tap near vdd
 xmtapdiode_r rtap_gate rtap_gate rvmid VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=32 $ vth at mid-window, tracks the varactor
-xrtapmid_r rtap_gate rvar1 VSS sky130_fd_pr__res_high_po w=0.69 l=221 m=32 $ middle tap below the upper section's peak
-xrtaplo_r rvar1 rvar0 VSS sky130_fd_pr__res_high_po w=0.69 l=381 m=32 $ lower spacing at 2 ua, 0.69 um wide so it tracks the unit resistor over process
+xrtapmid_r rtap_gate rvar1 VSS sky130_fd_pr__res_high_po w=0.35 l=70 m=32 $ varactor step lies below vth under full swing
+xrtaplo_r rvar1 rvar0 VSS sky130_fd_pr__res_high_po w=0.35 l=215 m=32 $ lower spacing at 2 ua
 xmmidsw_r rmid_top boost_dn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 $ ladder switch
 xrmidtop_r rmid_top rvmid VSS sky130_fd_pr__res_high_po w=0.35 l=25.3 m=32 $ mid ladder, upper
 xrmidbot_r rvmid VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.7 m=32 $ mid ladder, lower
