@@ -241,3 +241,8 @@ because it is already 1.86 V and the top section's |Vgs| is at the 1.98 V limit.
 further only moves the error between corners, so the taps cannot reach ±10 % at every corner. A heavier
 middle section (filling the dip between the outer two) or more swing on the upper section's gate at the
 cold corners is needed, both of which change the varactor sections and the drawing.
+
+The string of this attempt was not taken into the design. It leaves the plan's ±10 % missed at tt and the
+cold corners, and it was run on the model and bias benches alone, while every other bench had been signed
+off on the tap string as it stands; the taps stay at ``xrtapmid`` 70 µm and ``xrtaplo`` 215 µm, 0.35 µm
+wide.
