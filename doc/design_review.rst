@@ -447,12 +447,22 @@ to its end on the extracted core at tt, ss_125C_1v71 and ss_m40C_1v89 locked wit
        bench, schematic blocks around the extracted core, sign-off run of commit 169fd29). The old timing (``make release``) reads
        −146, −140 and −18.5 mV at tt, ff_125C_1v71 and ss_m40C_1v89 (``doc/failures.rst``).
    * - R37
-     - Every bank unit and varactor coupler reaches TP or TN through a 1.4 µm met4 spine about 4.2 Ω long,
-       which the coil model does not carry; gm·Rp/2 at band 15 would fall to about 1.94 at ss_125C_1v71.
+     - Every bank unit and varactor coupler reached TP or TN through a 1.4 µm met4 spine about 4.2 Ω long,
+       which the coil model did not carry; gm·Rp/2 at band 15 would have fallen to about 1.94 at
+       ss_125C_1v71.
      - start-up margin and Q of the drawn core overstated
-     - Open: the spine redrawn and every tank path's resistance computed by the layout script into the
-       coil model.
-     - Not run yet.
+     - Each tank net is one met5 sheet from its coil pin down the bank and section column, with via4
+       arrays on every unit's stub, the spine, the pair's drain pads and the fixed capacitors' bars. The
+       layout script computes every path from the pin to an element from its drawn squares and cuts (the
+       kit's Magic extraction values) and writes ``spice/coil.sp`` with each side's worst path, 0.1715 Ω
+       (bank bit 0), as its series value. Band 15's loaded Rp could not carry the rest: twice the switch
+       width bought 2 % of gm·Rp/2 and lost range_high (``doc/attempts/start_margin_2.rst``), so the tail's
+       reference is six units (60 µA) instead of five.
+     - ``tests/test_tank_paths.py`` recounts every path's squares and cuts on the built GDS with klayout and
+       finds the script's figures within 3 %. The project row gm_rp_half (at least 2) reads 3.60, 2.08,
+       5.78, 2.07 and 5.70 at tt, ss_125C_1v71, ff_m40C_1v89, ff_125C_1v71 and ss_m40C_1v89 (osc bench,
+       extracted core, sign-off run of commit 294bbdd); with five units it read 1.97 and 1.94 at the hot
+       corners (``doc/attempts/start_margin_1.rst``).
    * - R38
      - The two-run form cannot raise LOCK: the fitted deck makes P0 alone, LOCK needs 64 clean cycles
        after acquire, and the RTL reaches acquire only through start and release.
@@ -461,17 +471,35 @@ to its end on the extracted core at tt, ss_125C_1v71 and ss_m40C_1v89 locked wit
        the sequencer preset to acquire.
      - Not run yet; ``logic_in_loop`` stands in ``signoff/pending``.
    * - R39
-     - Each band change kicks VB_TEMP by about 4 mV a unit through the compensation capacitors, 19 mV at
-       ss_125C_1v71 over the search.
+     - Each band change kicked VB_TEMP by about 4 mV a unit through the compensation capacitors, 19 mV
+       at ss_125C_1v71 over the search.
      - calibration on a moving curve at the hot slow corner
-     - Open: the bank's steps kept off VB_TEMP.
-     - Not run yet.
+     - The compensation channels' feeds hang from tfeed, a follower of VB_TEMP inside the core (nfet pair
+       on a poly tail, pfet mirror, 0.8 pF), which takes a step's charge and restores tfeed within tens of
+       nanoseconds. A per-bit node stepping against the bank node could not cancel it, because a bank node
+       takes about 300 ns to rise when its bit turns off. The follower's own noise and VB_TEMP's path
+       through it are terms of the jitter estimate.
+     - ``make band-kick``: a single bit stepped both ways moves VB_TEMP by at most 0.64 mV 80 and 400 ns
+       later at the five corners, against up to 54 mV before. ``make band-search-kick`` at ss_125C_1v71
+       runs core, coil and bias through the search's codes and the trim's holds: VB_TEMP rose by up to
+       21 mV and the V_lo count read 1.2 MHz high before, and stays within 2.5 mV after (schematic core,
+       ``doc/benches.rst``, Band changes and VB_TEMP). The plant carries no band-change term, since 0.64 mV
+       is about 0.08 MHz, a tenth of the trim count's step.
    * - R40
-     - The varactors' peak gate-to-channel voltage is 2.01 and 2.07 V at the cold corners against the
+     - The varactors' peak gate-to-channel voltage was 2.01 and 2.07 V at the cold corners against the
        plan's 1.98 V.
      - reliability at the cold corners
-     - Open; ``varactor_stress`` stands in ``signoff/pending``.
-     - Not run yet.
+     - The osc bench reads every MOS device of the core: each one's peak |Vgs|, |Vgd|, |Vds| (and |Vgb|
+       off ground) over the settled points at the window's ends and over a start from the core's EN there,
+       in bands 0 and 15. The 2.07 V came from the first nanoseconds of the tuning points, which start the
+       tank from an operating point with the whole tail already on; an enabled core's tail ramps through
+       its gate filter, and the amplitude loop then settles without overshoot. No device needed a change.
+     - The project row device_stress (at most 1.98 V) reads 1.870, 1.787, 1.953, 1.770 and 1.968 V at the
+       five corners in the order above, the worst device being the core's enable clamp at the edge of EN;
+       the top varactor reads at most 1.954 V settled (osc bench, extracted core, sign-off run of commit
+       294bbdd). The tuning points' own start reads up to 2.085 V (``stress_start_op_v``), printed and not
+       judged. Jitter 0.299 ps and the oscillator's phase noise −110.1 dBc/Hz at 1 MHz at tt, from the same
+       run.
    * - R41
      - Under mismatch the spur bench's eight samples at ss_125C_1v71 locked at −38.7 to +59.2 ps, far more
        than the pump's mismatch explains.
@@ -489,5 +517,10 @@ to its end on the extracted core at tt, ss_125C_1v71 and ss_m40C_1v89 locked wit
    * - R42
      - A fault aimed at the jitter row would rerun the whole model bench at tt.
      - no CI margin for the circuit faults
-     - Open: the jitter estimate in a bench of its own at tt.
-     - Not run yet.
+     - ``python3 benches/corner.py jitter`` (bench ``jitter``, tt alone) finds the band and trim as the loop
+       bench does, measures the node capacitance and the pump's charge gain at the lock, and runs the noise
+       and ISF runs. Its figure is the project row jitter_estimate, the specification's bar. The locked
+       jitter row reads ``model.rj_ps``, so the model bench keeps the same estimate at tt, and the two
+       benches repeat those runs.
+     - jitter_estimate 0.298 ps against the model bench's 0.299 ps at tt (sign-off run of commit 294bbdd),
+       440 CPU-seconds against the model bench's 1,646 at tt. The README's CPU table has its row.

@@ -50,33 +50,36 @@ every parameter from that bench's own block runs at the corner. The state of eve
 
 | Row (limit) | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Source, bench |
 |---|---|---|---|---|---|---|
-| range_low (≤ 2.34 GHz) | 2.196 | 2.104 | 2.302 | 2.093 | 2.308 | extracted, `osc` |
-| range_high (≥ 2.46 GHz) | 2.603 | 2.515 | 2.698 | 2.512 | 2.689 | extracted, `osc` |
-| band_overlap (≥ 30 %) | 48.2 | 43.8 | 51.3 | 40.3 | 55.0 | extracted, `osc` |
-| bandwidth_low (≥ 1.5 MHz) | 1.74 | 1.85 | 1.60 | 1.78 | 1.55 | model on extracted benches, `model` |
-| bandwidth_high (≤ 3 MHz) | 2.66 | 2.44 | 2.71 | 2.64 | 2.61 | model on extracted benches, `model` |
-| phase_margin (≥ 55°) | 60.2 | 58.2 | 62.4 | 57.0 | 62.5 | model on extracted benches, `model` |
-| jitter (≤ 1.5 ps; stretch ≤ 1.2 ps) | 0.303 |  |  |  |  | estimate from device noise, model on extracted benches, `model` |
-| cold_start (≤ 20 µs) | 16.06 | 17.11 | 16.67 | 17.71 | 16.65 | model around the RTL (cocotb, Icarus), `model` |
-| spur (≤ −40 dBc; stretch ≤ −45 dBc), 8 samples |  | −103.1 to −89.2 |  |  |  | extracted, fitted oscillator and divider, `spur` |
-| monitor (≤ 12.5 MHz) | 6.25 | 5.32 | 6.25 | 6.25 | 6.25 | RTL on schematic divider timing, `monitor` |
+| range_low (≤ 2.34 GHz) | 2.170 | 2.077 | 2.273 | 2.067 | 2.279 | extracted, `osc` |
+| range_high (≥ 2.46 GHz) | 2.576 | 2.487 | 2.670 | 2.485 | 2.659 | extracted, `osc` |
+| band_overlap (≥ 30 %) | 46.4 | 41.7 | 49.5 | 38.2 | 52.8 | extracted, `osc` |
+| bandwidth_low (≥ 1.5 MHz) | 1.75 | 1.78 | 1.62 | 1.78 | 1.55 | model on extracted benches, `model` |
+| bandwidth_high (≤ 3 MHz) | 2.60 | 2.43 | 2.77 | 2.65 | 2.66 | model on extracted benches, `model` |
+| phase_margin (≥ 55°) | 60.9 | 58.4 | 62.3 | 57.3 | 62.4 | model on extracted benches, `model` |
+| jitter (≤ 1.5 ps; stretch ≤ 1.2 ps) | 0.299 |  |  |  |  | estimate from device noise, model on extracted benches, `model` |
+| jitter_estimate (≤ 1.5 ps, project) | 0.298 |  |  |  |  | estimate from device noise, model on extracted benches, `jitter` |
+| cold_start (≤ 20 µs) | 17.00 | 16.92 | 16.61 | 16.56 | 16.12 | model around the RTL (cocotb, Icarus), `model` |
+| spur (≤ −40 dBc; stretch ≤ −45 dBc), 8 samples |  | −95.2 to −86.7 |  |  |  | extracted, fitted oscillator and divider, `spur` |
+| monitor (≤ 12.5 MHz) | 6.25 | 5.88 | 6.25 | 6.25 | 6.25 | RTL on schematic divider timing, `monitor` |
 | monitor_mismatch (≤ 12.5 MHz, 8 samples) | 4.69 to 6.25 |  |  |  |  | RTL on schematic divider timing, `monitor` |
-| band_table (≤ 12.5 MHz) | 0.63 | 0.74 | 0.60 | 0.53 | 0.60 | RTL test mode on extracted points, `monitor` |
-| lock_typical (≤ 1.0 ps) | 0.22 |  |  |  |  | extracted, fitted settling run, `loop` |
-| lock (≤ 1.0 ps) | 0.22 | 0.18 | 0.25 | 0.09 | 0.21 | extracted, fitted settling run, `loop` |
+| band_table (≤ 12.5 MHz) | 0.48 | 0.61 | 0.60 | 0.55 | 0.47 | RTL test mode on extracted points, `monitor` |
+| lock_typical (≤ 1.0 ps) | 0.16 |  |  |  |  | extracted, fitted settling run, `loop` |
+| lock (≤ 1.0 ps) | 0.16 | 0.07 | 0.22 | 0.13 | 0.16 | extracted, fitted settling run, `loop` |
 | lock_count (0) | 0 | 0 | 0 | 0 | 0 | extracted, ten transistor cycles, `loop` |
 | lock_correction (1) | 1 | 1 | 1 | 1 | 1 | extracted, ten transistor cycles, `loop` |
 | step_response (≤ 20 %) | 6.5 | 13.0 | 12.5 | 12.8 | 5.8 | model against both runs, `loop` |
-| power (≤ 35 mW) | 16.4 |  |  |  |  | extracted, ten transistor cycles, `loop` |
+| power (≤ 35 mW) | 17.3 |  |  |  |  | extracted, ten transistor cycles, `loop` |
 | logic_bench (0 failures) | 0 |  |  |  |  | RTL around the model, `logic` |
 | calibration_fail (1) | 1 |  |  |  |  | RTL around the model, `logic` |
 | reset_unknowns (0) | 0 |  |  |  |  | RTL in Icarus, `logic` |
-| drift_offset (≤ 0.45 V, project) | 0.267 | 0.252 | 0.316 | 0.343 | 0.236 | model on extracted benches, `model` |
-| drift_bandwidth_low (≥ 1.5 MHz, project) | 1.83 | 1.68 | 1.70 | 1.69 | 1.86 | model on extracted benches, `model` |
-| drift_bandwidth_high (≤ 3 MHz, project) | 2.77 | 2.52 | 2.73 | 2.79 | 2.61 | model on extracted benches, `model` |
-| drift_phase_margin (≥ 55°, project) | 59.5 | 58.7 | 62.6 | 56.9 | 62.4 | model on extracted benches, `model` |
-| acquire_kick (≤ 10 mV, project) | 1.01 | 1.05 | 0.86 | 0.53 | 1.43 | schematic bias, hold, pump, filter and detector, `model` |
-| bias_settle (≤ 1.0 µs, project) | 0.87 | 0.77 | 0.67 | 0.73 | 0.74 | schematic bias with the extracted core's loads, `bias` |
+| gm_rp_half (≥ 2, project) | 3.60 | 2.08 | 5.78 | 2.07 | 5.70 | extracted, worst tank path in the coil, `osc` |
+| device_stress (≤ 1.98 V, project) | 1.870 | 1.787 | 1.953 | 1.770 | 1.968 | extracted, every device of the core, `osc` |
+| drift_offset (≤ 0.45 V, project) | 0.320 | 0.363 | 0.406 | 0.437 | 0.268 | model on extracted benches, `model` |
+| drift_bandwidth_low (≥ 1.5 MHz, project) | 1.83 | 1.53 | 1.82 | 1.75 | 1.78 | model on extracted benches, `model` |
+| drift_bandwidth_high (≤ 3 MHz, project) | 2.75 | 2.58 | 2.64 | 2.72 | 2.65 | model on extracted benches, `model` |
+| drift_phase_margin (≥ 55°, project) | 60.6 | 58.3 | 62.7 | 57.9 | 62.8 | model on extracted benches, `model` |
+| acquire_kick (≤ 10 mV, project) | 1.03 | 1.05 | 0.86 | 0.53 | 1.43 | schematic bias, hold, pump, filter and detector, `model` |
+| bias_settle (≤ 1.0 µs, project) | 0.75 | 0.77 | 0.54 | 0.73 | 0.63 | schematic bias with the extracted core's loads, `bias` |
 | start_up of the core (≤ 8 ns) | 2.71 | 4.26 | 1.70 | 4.28 | 1.70 | extracted, `start` of `signoff/osc_core.toml`, commit c2b425c |
 
 The detector sets each side through a sized edge latch (commit a324958), in place of the kit flip-flops
