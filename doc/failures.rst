@@ -59,10 +59,17 @@ Start margin lost to the tank paths
    bank switches take only about 4 % of band 15's loss, and switches twice as wide gained 0.04 while
    range_high fell to 2.440 GHz, so they were kept. The tail's reference in the bias block is now six
    units (60 µA) where it was five, which raises the whole tail by a fifth. gm·Rp/2 at band 15 is 2.08
-   at ss_125C_1v71 and 2.07 at ff_125C_1v71 (osc bench), and the least over every band at V_lo and V_hi
-   is 2.06 and 2.05, band 15 at V_lo (core's start bench), both on the extracted core of commit 883b3d6.
-   The oscillator core draws 8.72 mW at tt against 8.09 mW with five units (band 8 at V_mid, design-mode
-   runs on the extracted core).
+   at ss_125C_1v71 and 2.07 at ff_125C_1v71 (osc bench, extracted core, sign-off run of commit 294bbdd).
+
+Step response at the cold fast corner on the sheet-drawn core
+   On the core with met5 tank sheets, the loop bench's ten transistor cycles at ff_m40C_1v89 lag their
+   model by about 0.8 ps a cycle while the phase error is near +30 ps and then hold a constant 4 ps
+   difference, which puts step_response at 19.5 to 21.4 % over five variants of tail current,
+   compensation feed and coil path resistance (12.5 % on the core before the sheets, sign-off run of
+   commit 169fd29). A finer tuning sweep shows the model's local Kvco at the lock within 2 %. The cause is
+   not found. With six units in the tail's reference the row reads 20.2 % there and fails; with five it
+   reads 19.5 %, but drift_offset then reads 0.463 V at ff_125C_1v71 against 0.45 V
+   (``doc/attempts/start_margin_3.rst``). The design keeps six units and the failure stands open.
 
 Cold swing past the oxide limit
    With the tail sized for the hot corners, the cold corners' low-loss coil drove the tank to 1.0 V a side,

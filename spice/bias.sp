@@ -41,7 +41,7 @@ xmoffp ref_p EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xmoffn ref_n enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the nfet gates
 
 * oscillator tail reference
-xmnbias NBIAS ref_p VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ five units, 50 ua
+xmnbias NBIAS ref_p VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ six units, 60 ua, for the start margin with the tank paths in the coil
 
 * temperature varactor bias, a loop of its own in weak inversion: n kT/q ln 8 across poly sets its
 * current, and the same poly carries it to VB_TEMP, so the level is PTAT and does not follow the

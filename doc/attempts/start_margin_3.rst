@@ -58,6 +58,8 @@ Result
 ------
 
 The step response at ff_m40C_1v89 sits at 20 ± 1.5 % on the sheet-drawn core whatever the tail current,
-the compensation feed or the coil's path resistance, so the tail's reference is not what moves it. The
-cause is not found. The tail's reference is back at five units, where the locked row holds at 19.5 %, and
-gm·Rp/2 at band 15 stays 1.94 at ff_125C_1v71 and 1.97 at ss_125C_1v71, listed in ``signoff/pending``.
+the compensation feed or the coil's path resistance, so the tail's reference is not what moves it, and the
+cause is not found. With five units the drift rows fail instead: the clean-clone run of commit 08564c8
+read drift_offset 0.463 V at ff_125C_1v71 against 0.45 V (0.437 V with six units). The tail's reference
+stays at six units, where gm·Rp/2, the drift rows and every other row hold and step_response at
+ff_m40C_1v89 reads 20.2 %, a failure of the locked row that CI reports.

@@ -67,7 +67,7 @@ every parameter from that bench's own block runs at the corner. The state of eve
 | lock (≤ 1.0 ps) | 0.16 | 0.07 | 0.22 | 0.13 | 0.16 | extracted, fitted settling run, `loop` |
 | lock_count (0) | 0 | 0 | 0 | 0 | 0 | extracted, ten transistor cycles, `loop` |
 | lock_correction (1) | 1 | 1 | 1 | 1 | 1 | extracted, ten transistor cycles, `loop` |
-| step_response (≤ 20 %) | 6.5 | 13.0 | 12.5 | 12.8 | 5.8 | model against both runs, `loop` |
+| step_response (≤ 20 %) | 7.9 | 11.6 | **20.2, fails** | 7.7 | 6.9 | model against both runs, `loop` |
 | power (≤ 35 mW) | 17.3 |  |  |  |  | extracted, ten transistor cycles, `loop` |
 | logic_bench (0 failures) | 0 |  |  |  |  | RTL around the model, `logic` |
 | calibration_fail (1) | 1 |  |  |  |  | RTL around the model, `logic` |
