@@ -462,7 +462,10 @@ to its end on the extracted core at tt, ss_125C_1v71 and ss_m40C_1v89 locked wit
        finds the script's figures within 3 %. The project row gm_rp_half (at least 2) reads 3.60, 2.08,
        5.78, 2.07 and 5.70 at tt, ss_125C_1v71, ff_m40C_1v89, ff_125C_1v71 and ss_m40C_1v89 (osc bench,
        extracted core, sign-off run of commit 294bbdd); with five units it read 1.97 and 1.94 at the hot
-       corners (``doc/attempts/start_margin_1.rst``).
+       corners (``doc/attempts/start_margin_1.rst``). On the sheet-drawn core the loop bench's ten
+       transistor cycles at ff_m40C_1v89 lag their model by up to 4.0 ps, so step_response reads 20.2 %
+       there against 20 %, with any of the tail currents tried; the cause is not found and the row fails
+       (``doc/failures.rst``, ``doc/attempts/start_margin_3.rst``).
    * - R38
      - The two-run form cannot raise LOCK: the fitted deck makes P0 alone, LOCK needs 64 clean cycles
        after acquire, and the RTL reaches acquire only through start and release.

@@ -5,7 +5,7 @@ The oscillator core is the IP's one drawn block. It holds the cross-coupled pair
 its amplitude loop, the three varactor sections with their coupling capacitors and bias resistors, the
 temperature varactor, the 4-bit bank with its switches and pull devices, and the fixed tank capacitors.
 The coil stays outside, as a pi model in ``spice/coil.sp``. ``layout/osc_core.py`` draws it with
-klayout.db into ``build/layout/osc_core.gds`` (``make layout``), 113.3 µm by 310.6 µm.
+klayout.db into ``build/layout/osc_core.gds`` (``make layout``), 117.2 µm by 328.6 µm.
 
 .. image:: osc_core_layout.png
    :width: 240

@@ -39,13 +39,14 @@ CAL_FAIL with the pump off. Its pins, registers, sequence and modes are in `doc/
 
 ## Results
 
-Every figure below is from the sign-off run of commit 169fd29 (`signoff run signoff/giatank.toml` on eight
-cores, SIGNOFF OPEN with only the logic flow's rows open) except start_up, which comes from the sign-off run
-of `signoff/osc_core.toml` on commit c2b425c (SIGNOFF PASS); the drawn core has not changed since. The
+Every figure below is from the sign-off run of commit 294bbdd (`signoff run signoff/giatank.toml` on eight
+cores, shared with other runs), whose design the later commits keep, except start_up, which comes from the
+clean-clone run of `signoff/osc_core.toml` named in the CPU section. That run ended SIGNOFF FAIL: step_response
+misses its 20 % at ff_m40C_1v89 (20.2 %, `doc/failures.rst`), and the logic flow's rows stay open. The
 oscillator core is drawn: every bench that holds it simulates its extracted netlist (capacitance only, the
-tank straps' resistance in the coil model), and every other block is schematic. "extracted" below means the
-extracted core with schematic blocks around it. Rows marked "model" come from the edge-by-edge model with
-every parameter from that bench's own block runs at the corner. The state of every row is in
+worst drawn tank path's resistance in the coil model), and every other block is schematic. "extracted" below
+means the extracted core with schematic blocks around it. Rows marked "model" come from the edge-by-edge model
+with every parameter from that bench's own block runs at the corner. The state of every row is in
 `signoff/pending` and in the report of `signoff run`.
 
 | Row (limit) | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Source, bench |
@@ -95,36 +96,38 @@ timing of the monitor rows comes from the divider bench, whose blocks are all sc
 
 The cold start (model around the RTL, `model` bench) runs the RTL in Icarus through cocotb, closed around the
 edge-by-edge model with the corner's own parameters, from enable until the phase error stays under 20 ps. Its
-fixed steps take 14.86 µs (1.0 start, 1.76 search, 2.8 pair, 5.8 trim, 3.5 release) and acquisition 1.18 to
-2.83 µs. The monitor reads every band's V_mid frequency and 2.400 GHz within one count (6.25 MHz).
+fixed steps take 14.86 µs (1.0 start, 1.76 search, 2.8 pair, 5.8 trim, 3.5 release) and acquisition 1.26 to
+2.14 µs. The monitor reads every band's V_mid frequency and 2.400 GHz within one count (6.25 MHz).
 
-In the `loop` bench (extracted core), the fitted settling run agrees with the model within 2.7 to 8.9 % at
-every corner, and the ten transistor cycles within 5.8 to 13.0 %. The fitted deck's feedback input is driven
+In the `loop` bench (extracted core), the fitted settling run agrees with the model within 2.2 to 5.1 % at
+every corner, and the ten transistor cycles within 6.9 to 11.6 % except at ff_m40C_1v89, where they lag the
+model by up to 4.0 ps of the 20 ps step (20.2 %, over the row's 20 %; `doc/failures.rst`). The fitted deck's feedback input is driven
 with one period of the divider deck's own P0 at the corner, so its locked error carries the detector's answer
 to the real edge, and the model of either run takes nothing from the run it is compared with
 (`doc/benches.rst`).
 
-The jitter is an estimate from device noise (model on extracted benches), and the model bench prints it with
-its breakdown by source: the oscillator core's tail 0.066 ps, pair 0.037 ps and coil 0.033 ps, the slow bias
-nodes that tune the tank (NBIAS 0.137 ps, VB_TEMP 0.107 ps), the pump 0.131 ps and the detector 0.031 ps,
-R1 0.037 ps and the dividers and buffers 0.03 to 0.06 ps each. The free-running oscillator's phase noise at
-1 MHz is −110.5 dBc/Hz, against the plan's −112 dBc/Hz (missed by 1.5 dB and listed in `signoff/pending`;
-the jitter row holds with a wide margin). The in-band phase noise is −113.5 dBc/Hz at 100 kHz and
-−114.8 dBc/Hz at 1 MHz, inside the plan's −110 dBc/Hz. The spur is the sideband of VCTRL's 100 MHz content
-through the local Kvco; the method is in `doc/benches.rst`.
+The jitter is an estimate from device noise (model on extracted benches). The jitter bench (`jitter`, tt
+alone) runs only what the estimate needs, so that a fault aimed at it reruns that bench; the model bench keeps
+the same estimate for the locked row, which reads its figure. By source (jitter bench): the oscillator core's
+tail 0.058 ps, pair 0.036 ps, coil 0.032 ps and its other devices 0.125 ps, the slow bias nodes that tune the
+tank (NBIAS 0.160 ps, VB_TEMP 0.105 ps with the compensation feed's follower), the pump 0.137 ps and the
+detector 0.033 ps, R1 0.040 ps and the dividers and buffers 0.03 to 0.06 ps each. The free-running
+oscillator's phase noise at 1 MHz is −110.1 dBc/Hz, against the plan's −112 dBc/Hz (listed in
+`signoff/pending`; the jitter row holds with a wide margin). The in-band phase noise is −114.4 dBc/Hz at
+100 kHz and −115.4 dBc/Hz at 1 MHz, inside the plan's −110 dBc/Hz. The spur is the sideband of VCTRL's
+100 MHz content through the local Kvco; the method is in `doc/benches.rst`.
 
-Other figures of the same run: the least gm·Rp/2 over bands 0 and 15 (with the straps' resistance) is
-3.68, 2.13, 5.87, 2.10 and 5.85 in the order of the table, and the peak device stress 1.87, 1.73, 2.01,
-1.73 and 2.07 V, the varactor's at the two cold corners, above the plan's 1.98 V (listed in
-`doc/failures.rst` and `signoff/pending`). The pump's charge gain in the loop, against its DC current, is
-0.75 to 0.85 at V_lo and 0.85 to 0.91 at V_mid and V_hi (model bench), and 0.83 to 0.92 at each loop bench's
-lock point, with an open-loop memory of 0.09 to 0.19 pF. The fitted locked error is 11.7 to 22.9 ps, the
-held tank's creep over the ten cycles −7.2 to +7.9 ps and the pre-run frequency error −36.6 to +0.8 kHz.
-P0 rises in 166, 195, 143, 162 and 174 ps with its route to the logic. The pump stage of the `model` bench
-reads the reset pulse at 206, 258, 163, 198 and 212 ps, the static offset −2.1 to −0.4 ps, the UP/DN
-mismatch 0.27 to 1.58 % over the window and the hold's settling 60 to 109 ns. Under mismatch the spur
-bench's samples lock 10.6 to 30.0 ps late, with the detector's path skew at −18.3 to −10.8 ps and the
-pump's UP/DN current mismatch in lock at −1.1 to +5.3 %, above the plan's 2 % in five samples (listed in
+Other figures of the same run: the coil carries each side's worst drawn tank path, 0.1715 Ω (coil pin to
+bank bit 0), from the layout script, and the tail's reference is six units (60 µA) so that gm·Rp/2 holds
+with it. The device stress row takes every MOS device of the core over the settled points at the window's
+ends and a start from the core's EN there; its worst is the enable clamp at the EN edge, and the top varactor
+reads at most 1.954 V settled. A single bank bit stepped either way moves VB_TEMP by at most 0.64 mV
+(`make band-kick`, schematic core). Kvco is within ±10 % of its mean over V_mid ± 0.4 V at the hot corners
+only (worst +17.1 % at ff_m40C_1v89, listed in `signoff/pending`). The pump's charge gain in the loop,
+against its DC current, is 0.79 to 0.92 at each loop bench's lock point, with an open-loop memory of 0.08
+to 0.16 pF. The fitted locked error is 9.6 to 23.1 ps, the held tank's creep over the ten cycles −9.5 to
++7.6 ps and the pre-run frequency error −35.1 to +0.7 kHz. The spur bench's samples lock 10.3 to 30.1 ps
+late, and the pump's UP/DN current mismatch in lock stays above the plan's 2 % in some samples (listed in
 `signoff/pending`).
 
 The tuning curves at tt on the extracted core (`make plots CORE=build/extracted/osc_core_merged.spice
@@ -194,12 +197,14 @@ after the kick and each slow node's share of it.
 
 ## Layout
 
-The oscillator core is drawn by `layout/osc_core.py` (klayout.db, `make layout`), 113.3 µm by 310.6 µm, and
+The oscillator core is drawn by `layout/osc_core.py` (klayout.db, `make layout`), 117.2 µm by 328.6 µm, and
 signed off by `signoff/osc_core.toml`: DRC clean in KLayout's and Magic's rules, LVS matched, capacitance
 extracted, and start_up met at every corner on the extracted netlist. The planted layout fault
 (`tests/faults/bank_unit_open.patch`, a bank unit left off its switch) fails LVS. `make extracted` extracts
-it with Magic and merges the parallel fingers into the netlist that the benches read. Its floorplan, pins,
-straps and extraction are in `doc/layout.rst`.
+it with Magic and merges the parallel fingers into the netlist that the benches read. The layout script
+computes every tank path from the coil pin to an element from its drawn squares and cuts and writes
+`spice/coil.sp` with the worst; `tests/test_tank_paths.py` counts them again on the GDS. Its floorplan, pins,
+tank sheets and extraction are in `doc/layout.rst`.
 
 ![layout](doc/osc_core_layout.png)
 
@@ -221,6 +226,7 @@ lint`: Verilator and yosys), draws the core (`make layout`), extracts it (`make 
 the configurations. Both commands work in a clone with nothing beside it.
 
 Other targets run one bench at `CORNER` (default `tt_27C_1v80`): `make osc`, `make model`, `make loop`,
+`make jitter` (tt alone),
 `make bias` (the bias block from enable), `make start` (the core's start-up) and `make monitor` (the
 logic's frequency readings and band table on the divider's phase timing, then the divider's eight mismatch
 samples). `make logic` runs the logic bench, which has no corner. The drift rows are the model bench's,
@@ -230,8 +236,9 @@ bank-step table, `make layout-png` redraws the layout picture, `make plots` the 
 plot, and `make noise-plot` the phase noise by source (`SOURCE=` names what was simulated in their titles).
 `python3 benches/cpu_table.py build/signoff/giatank build/signoff/osc_core` gives the CPU table below from
 a sign-off run. `python3 benches/logic_cases.py RUN_FOLDER` copies a model-bench run's case file into
-`tests/cases/`. `make point-accuracy` compares a 10 ns tuning point with a 60 ns one, and `make signoff`
-runs every configuration.
+`tests/cases/`. `make point-accuracy` compares a 10 ns tuning point with a 60 ns one, `make band-kick` and `make
+band-search-kick` read VB_TEMP across single bit steps and across the band search's codes, and `make
+signoff` runs every configuration.
 
 ## Sign-off
 
