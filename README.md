@@ -81,7 +81,7 @@ with every parameter from that bench's own block runs at the corner. The state o
 | drift_phase_margin (≥ 55°, project) | 60.6 | 58.3 | 62.7 | 57.9 | 62.8 | model on extracted benches, `model` |
 | acquire_kick (≤ 10 mV, project) | 1.03 | 1.05 | 0.86 | 0.53 | 1.43 | schematic bias, hold, pump, filter and detector, `model` |
 | bias_settle (≤ 1.0 µs, project) | 0.75 | 0.77 | 0.54 | 0.73 | 0.63 | schematic bias with the extracted core's loads, `bias` |
-| start_up of the core (≤ 8 ns) | 2.71 | 4.26 | 1.70 | 4.28 | 1.70 | extracted, `start` of `signoff/osc_core.toml`, commit c2b425c |
+| start_up of the core (≤ 8 ns) | 2.75 | 4.33 | 1.73 | 4.33 | 1.73 | extracted, `start` of `signoff/osc_core.toml`, clean-clone run of commit 85c4657 |
 
 The detector sets each side through a sized edge latch (commit a324958), in place of the kit flip-flops
 whose minimum devices moved the spur samples' locked error over −39.4 to +57.3 ps. Its inputs carry a low
@@ -254,37 +254,34 @@ not met yet, each with its reason and best figure, and of parts not built yet.
 
 ## CPU time
 
-CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit 8b0e18d (a clone with a copy
+CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit 85c4657 (a clone with a copy
 of the shared lock beside it, an empty HOME, `CI=true`, eight cores), from `benches/cpu_table.py`: the
 ngspice runs of every bench, and the Icarus runs (with the cocotb plant inside them) of the logic bench, the
 monitor bench and the model bench's cold start. The drift cases, the release deck and, at tt, the noise and
-ISF runs of the jitter estimate run inside the model bench. The monitor's and the spur's mismatch samples
-are one row each. The README's two commands ran beside it, in a clone with nothing beside it, for its first
-20 minutes, which raises every run's CPU by roughly a tenth against the same commit's sign-off run in the
-working tree on an otherwise idle machine (222 CPU-minutes there, 182 of them in the oscillator, model and
-loop benches).
+ISF runs of the jitter estimate run inside the model bench, and the jitter bench repeats the last at tt.
+The README's two commands ran beside it in a clone with nothing beside it for its first 15 minutes.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `loop` | 970 | 774 | 895 | 681 | 744 | 4,064 |
-| `model` (with the drift cases, the release deck, the cold start and, at tt, the jitter estimate) | 1,788 | 1,232 | 1,475 | 1,237 | 1,318 | 7,051 |
-| `osc` | 132 | 124 | 152 | 126 | 130 | 664 |
-| `spur` samples (8) |  | 861 |  |  |  | 861 |
-| `monitor` | 113 | 102 | 126 | 108 | 114 | 563 |
-| `monitor` samples (8) | 247 |  |  |  |  | 247 |
-| `logic` | 221 |  |  |  |  | 221 |
-| `bias` | 3 | 2 | 2 | 2 | 2 | 11 |
-| `start` (core) | 133 | 124 | 168 | 126 | 138 | 689 |
-| all | | | | | | 14,372 (240 CPU-minutes) |
+| `loop` | 782 | 726 | 878 | 731 | 768 | 3,886 |
+| `model` (with the drift cases, the release deck, the cold start and, at tt, the jitter estimate) | 1,636 | 1,029 | 1,303 | 1,117 | 1,197 | 6,281 |
+| `jitter` | 416 |  |  |  |  | 416 |
+| `osc` | 214 | 216 | 211 | 207 | 197 | 1,045 |
+| `spur` samples (8) |  | 730 |  |  |  | 730 |
+| `monitor` | 97 | 94 | 108 | 95 | 101 | 495 |
+| `monitor` samples (8) | 211 |  |  |  |  | 211 |
+| `logic` | 219 |  |  |  |  | 219 |
+| `bias` | 4 | 2 | 2 | 2 | 2 | 14 |
+| `start` (core) | 137 | 130 | 174 | 126 | 139 | 706 |
+| all | | | | | | 14,002 (233 CPU-minutes) |
 
-The oscillator, model and loop benches take 196 CPU-minutes of it, over the plan's 150, and the whole
-reaches the plan's 240. The run passed in 42.9 minutes, over the plan's 40, with both configurations as
-above (both listed in `signoff/pending`). The planted faults rerun the logic bench
-(99 seconds in that run) and the core's LVS. In the clean-clone run the slowest bench runs took 32.1 minutes of
-wall time (model at tt), 16.9 (loop at tt), 2.8 (osc and the core's start), 2.4 (a monitor sample or
-corner), 2.2 (a spur sample) and 2.1 (logic). Every bench's `minutes` is at least six times its slowest
-wall time there, three times that of a machine twice as slow: model 193, loop 102, osc 19, start 26,
-monitor 15, spur 14, logic 13 and bias 10.
+The oscillator, model and loop benches take 187 CPU-minutes of it, over the plan's 150 (listed in
+`signoff/pending`). The run took 41.6 minutes, over the plan's 40, and ended with rc 1: SIGNOFF FAIL for
+giatank on step_response at ff_m40C_1v89 (the flow's rows open) and SIGNOFF PASS for osc_core. The planted
+faults rerun the logic bench and the core's LVS. The slowest bench runs took 29.1 minutes of wall time (model
+at tt), 14.9 (loop at ff_m40C_1v89), 7.0 (jitter), 4.1 (osc), 2.9 (the core's start), 2.2 (logic), 2.0
+(monitor) and 1.8 (a spur sample). Every bench's `minutes` is at least six times its slowest wall time there:
+model 193, loop 102, jitter 45, osc 30, start 26, monitor 15, spur 14, logic 13 and bias 10.
 
 ## Layout of the repository
 
