@@ -33,6 +33,18 @@ SEARCH = [(8, 44), (4, 44), (2, 44), (3, 44)]
 PAIR = [(3, 140), (4, 140)]
 TRIM_BAND, TRIM_CYCLES, TRIM_SETTLE, TRIM_COUNT = 4, 290, 30, 256
 
+CORE_RUN = """Xbias en start nbias iunit vb_var0 vb_var1 vb_var2 vb_temp vdd_core 0 bias
+Xosc tp tn vctrl vb_var0 vb_var1 vb_var2 vb_temp band0 band1 band2 band3 nbias en vdd_core 0 osc_core
+Xcoil tp tn vdd_core coil
+Xpumpdiode iunit iunit 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ikick tn tp pulse(0 1m 0.1n 50p 50p 0.3n 1)
+
+.option method=trap
+.option noopiter gminsteps=1 srcsteps=1
+.option rshunt=1e12
+.tran 0.1n {tstop} 0 {tmax}
+"""
+
 STEP_DECK = """band kick, one code step against a held code
 BAND_SOURCES
 Vcore vdd_core 0 {vdd}
@@ -46,17 +58,7 @@ Vctrl ctrlsrc 0 {0.472*vdd}
 Rctrl ctrlsrc vctrl 1k
 Xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
-Xbias en start nbias iunit vb_var0 vb_var1 vb_var2 vb_temp vdd_core 0 bias
-Xosc tp tn vctrl vb_var0 vb_var1 vb_var2 vb_temp band0 band1 band2 band3 nbias en vdd_core 0 osc_core
-Xcoil tp tn vdd_core coil
-Xpumpdiode iunit iunit 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ikick tn tp pulse(0 1m 0.1n 50p 50p 0.3n 1)
-
-.option method=trap
-.option noopiter gminsteps=1 srcsteps=1
-.option rshunt=1e12
-.tran 0.1n {tstop} 0 {tmax}
-.control
+""" + CORE_RUN + """.control
 run
 wrdata band_kick_WAVE.txt v(vb_temp) v(tp) v(tn)
 .endc
@@ -81,17 +83,7 @@ Rhold holdsrc hold 1k
 Xhold vctrl sel0 sel1 hold vdd_core 0 hold
 Xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
-Xbias en start nbias iunit vb_var0 vb_var1 vb_var2 vb_temp vdd_core 0 bias
-Xosc tp tn vctrl vb_var0 vb_var1 vb_var2 vb_temp band0 band1 band2 band3 nbias en vdd_core 0 osc_core
-Xcoil tp tn vdd_core coil
-Xpumpdiode iunit iunit 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ikick tn tp pulse(0 1m 0.1n 50p 50p 0.3n 1)
-
-.option method=trap
-.option noopiter gminsteps=1 srcsteps=1
-.option rshunt=1e12
-.tran 0.1n {tstop} 0 {tmax}
-.control
+""" + CORE_RUN + """.control
 run
 wrdata band_sequence.txt v(vb_temp) v(tp) v(tn) v(vctrl)
 .endc
