@@ -640,8 +640,15 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
     kvco = pll.kvco_at(params, v_lock)
     say("kvco_lock_mhz_per_v", kvco / 1e6)
 
+    # the loop deck's pre-runs first, for the tank's ripple on VCTRL that the fitted deck carries
+    prepared = deck.prepare(v_lock, kvco)
+    ripple = deck.ripple(prepared)
+    for order, (amplitude, angle) in ripple.items():
+        say(f"vctrl_ripple_{order}_mv", amplitude * 1e3)
+        say(f"vctrl_ripple_{order}_deg", np.degrees(angle))
+
     # locked error, charge gain and memory of detector and pump, open loop around the fit
-    fit = stage_loop.FitDeck(corner, band, trim, div["p0_period"])
+    fit = stage_loop.FitDeck(corner, band, trim, div["p0_period"], ripple=ripple)
     centre = fit.held_probe(v_lock, cnode, v_fit, model_error)["error_s"]
     say("locked_error_held_ps", centre * 1e12)
     probe = fit.pump_probe(v_lock, cnode, v_fit, centre)
@@ -675,11 +682,11 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
     say("step_error_fit_pct", step_fit)
 
     if whole:
-        record, wave, errors, steps = deck.settle(v_lock, kvco, cycles, offset)
+        record, wave, errors, steps = deck.settle(v_lock, kvco, cycles, offset, prepared)
         starts, step_cycles = sorted(steps), stage_loop.STEP_CYCLES
         counted = (cycles - 11, cycles - 1)
     else:
-        record, wave, errors, half = deck.ten_cycles(v_lock, kvco, offset)
+        record, wave, errors, half = deck.ten_cycles(v_lock, kvco, offset, prepared)
         starts, step_cycles = (0, half), half
         counted = (0, stage_loop.STEP_CYCLES - 1)
     say("prerun_freq_error_khz", record["prerun_freq_error_khz"])

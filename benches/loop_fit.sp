@@ -39,7 +39,12 @@ xcp up dn upb dnb band2 band3 trim0 trim1 trim2 iunit_cp pump_out pump_en vdd vs
 
 * ammeters for the unit current and the pump's charge per cycle
 viunit iunit iunit_cp 0
-vpump pump_out vctrl 0
+vpump pump_out ripple 0
+
+* the tank's ripple on VCTRL, taken from the loop deck's pre-run and put on the pump's output
+* alone, in step with the fitted phase (ripple_source.inc, written by the bench). The pump turns
+* the ripple at the detector's edges into charge, which moves the locked error by a few ps.
+.include ripple_source.inc
 xlpf vctrl vss lpf
 xhold vctrl sel0 sel1 hold vdd vss hold
 

@@ -24,6 +24,7 @@ PUMP_PROBE = (0, 0, 0, 0, 20e-12, 0, 0, 0, 0, 0, 0, 0, 0, -20e-12, 0, 0, 0, 0, 0
               10e-12, -10e-12, 0, 0)
 HELD_ERRORS = (-40e-12, -20e-12, 0.0, 20e-12, 40e-12)
 HELD_REPEAT = 3
+RIPPLE_ORDERS = (1, 2, 3, 4)
 # the pump's memory is fitted on a grid of lags and fades; longer lags and shorter fades
 # fit a 26-cycle probe about as well and make the model ring where the transistors do not
 MEMORY_LAGS = (0.0, 5e-9, 10e-9, 20e-9)
@@ -184,6 +185,55 @@ def feedback_source(table, ratio=N, per_line=6):
         ending = "," if first + per_line < len(pairs) else ")"
         lines.append("+ " + ", ".join(pairs[first:first + per_line]) + ending)
     return "\n".join(lines) + "\n"
+
+
+def ripple_harmonics(time, vctrl, tank_edges, anchor, cycles=N, orders=RIPPLE_ORDERS, points=256):
+    """VCTRL's ripple at harmonics of the tank over the whole tank cycles before anchor, as
+    {order: (amplitude, phase)} with v = sum of amplitude * cos(2 pi order psi + phase), where
+    psi counts tank cycles from anchor (P0's rise). A straight line is fitted with the
+    harmonics, since VCTRL drifts while the pump is idle."""
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    tank_edges = np.asarray(tank_edges, dtype=float)
+    if time.shape != vctrl.shape or time.size < 2 or not np.all(np.isfinite(vctrl)):
+        raise MeasureError("ripple_harmonics: garbled VCTRL waveform")
+    if tank_edges.size < 2 or not np.all(np.isfinite(tank_edges)) or np.any(np.diff(tank_edges) <= 0):
+        raise MeasureError("ripple_harmonics: tank edges must be finite and rising")
+    count = np.arange(tank_edges.size, dtype=float)
+    if not tank_edges[0] <= anchor <= tank_edges[-1]:
+        raise MeasureError("ripple_harmonics: the anchor lies outside the tank's edges")
+    at_anchor = float(np.interp(anchor, tank_edges, count))
+    last = int(np.floor(at_anchor))
+    first = last - cycles
+    if first < 0 or tank_edges[first] < time[0] or tank_edges[last] > time[-1]:
+        raise MeasureError(f"ripple_harmonics: fewer than {cycles} tank cycles before the anchor")
+
+    grid = np.arange(cycles * points) / points + first
+    volts = np.interp(np.interp(grid, count, tank_edges), time, vctrl)
+    psi = grid - at_anchor
+    columns = [np.ones_like(psi), psi]
+    for order in orders:
+        columns += [np.cos(2 * np.pi * order * psi), np.sin(2 * np.pi * order * psi)]
+    solution = np.linalg.lstsq(np.column_stack(columns), volts, rcond=None)[0]
+    found = {}
+    for index, order in enumerate(orders):
+        term = complex(solution[2 + 2 * index], -solution[3 + 2 * index])
+        found[order] = (float(abs(term)), float(np.angle(term)))
+    return found
+
+
+def ripple_source(harmonics):
+    """The ripple between the fitted deck's filter node and its pump output, against the fitted
+    oscillator's phase, which passes a multiple of 24 where FB rises."""
+    if not harmonics:
+        return "vripple ripple vctrl 0\n"
+    phase = "(time*{f_nom} + v(dev))"
+    terms = []
+    for order, (amplitude, angle) in sorted(harmonics.items()):
+        if not (np.isfinite(amplitude) and np.isfinite(angle)) or amplitude < 0:
+            raise MeasureError(f"ripple_source: harmonic {order} is not a finite amplitude and phase")
+        terms.append(f"{amplitude:.6e}*cos({2 * np.pi * order:.12g}*{phase} + ({angle:.9g}))")
+    return "bripple ripple vctrl v=" + "\n+ + ".join(terms) + "\n"
 
 
 def reference_source(edges, ramp=50e-12, period=1 / FREF):
@@ -382,25 +432,11 @@ class LoopDeck:
         freq = measure.frequency(self.tank_edges(wave), *self.start.freq_window)
         return freq, held_edge(self.divider_edges(wave), self.start.enable_after)
 
-    def locked_run(self, name, v_start, kvco, offset, steps, cycles, prerun_limit_hz=50e3,
-                   attempts=3):
-        """A run started in lock with the reference START_ERROR late about the
-        locked error (offset), then moved by steps {cycle: shift}.
-
-        The held oscillator alone (HeldTank) first brings its frequency near the target.
+    def prepare(self, v_start, kvco, prerun_limit_hz=50e3, attempts=3):
+        """The held oscillator alone (HeldTank) first brings its frequency near the target.
         Pre-runs of the hold on the loop deck then confirm the frequency within the limit
-        and give P0's first edge after the hold, and the held oscillator, run as long as
-        the run, records how the tank creeps while its bias settles; the model takes that
-        creep. The run itself uses the last pre-run's VCTRL unchanged, because a new
-        VCTRL can move the dividers' start by whole tank cycles.
-
-        The record holds what the model of the run starts from, all of it from the held
-        oscillator and the last pre-run, which is the same deck as the run until the detector
-        is enabled: the programmed reference edges, P0's first edge, the held frequency, the
-        pre-run's waves and the held oscillator's edges. The run itself gives only its errors.
-        """
-        long_stop = (self.start.enable_after + (cycles + 1.5) / FREF + abs(offset) + START_ERROR
-                     + sum(abs(shift) for shift in steps.values()) + 1e-9)
+        and give P0's first edge after the hold. The run itself uses the last pre-run's VCTRL
+        unchanged, because a new VCTRL can move the dividers' start by whole tank cycles."""
         tank = HeldTank(self.corner, self.band, start=self.start)
         levels = {TEMP_NODE: tank.temp_level(v_start)} if self.start.holds else {}
         tank.hold_at(levels)
@@ -415,6 +451,33 @@ class LoopDeck:
             if abs(freq - F_TARGET) < prerun_limit_hz or attempt == attempts - 1:
                 break
             v_run = next_setting(history, kvco)
+        return {"tank": tank, "levels": levels, "v_run": v_run, "runs": len(history),
+                "freq": freq, "edge": edge, "prerun": prerun}
+
+    def ripple(self, prepared):
+        """VCTRL's ripple in the last pre-run against the tank's phase from P0's first rise."""
+        prerun = prepared["prerun"]
+        return ripple_harmonics(prerun["time"], prerun["vctrl"], self.tank_edges(prerun),
+                                prepared["edge"])
+
+    def locked_run(self, name, v_start, kvco, offset, steps, cycles, prepared=None):
+        """A run started in lock with the reference START_ERROR late about the
+        locked error (offset), then moved by steps {cycle: shift}, from prepare's pre-runs
+        (made here unless given).
+
+        The held oscillator, run as long as the run, records how the tank creeps while its
+        bias settles; the model takes that creep.
+
+        The record holds what the model of the run starts from, all of it from the held
+        oscillator and the last pre-run, which is the same deck as the run until the detector
+        is enabled: the programmed reference edges, P0's first edge, the held frequency, the
+        pre-run's waves and the held oscillator's edges. The run itself gives only its errors.
+        """
+        if prepared is None:
+            prepared = self.prepare(v_start, kvco)
+        v_run, edge, tank = prepared["v_run"], prepared["edge"], prepared["tank"]
+        long_stop = (self.start.enable_after + (cycles + 1.5) / FREF + abs(offset) + START_ERROR
+                     + sum(abs(shift) for shift in steps.values()) + 1e-9)
         held_edges = tank.edges(v_run, long_stop)
 
         reference = reference_edges(edge + offset + START_ERROR, steps, cycles)
@@ -426,26 +489,27 @@ class LoopDeck:
         errors = measure.pair_edges(self.reference_edges(wave), self.divider_edges(wave))
         if errors.size != cycles:
             raise MeasureError(f"{name}: {errors.size} errors for {cycles} reference edges")
-        record = {"prerun_freq_error_khz": (freq - F_TARGET) / 1e3, "v_start": v_run,
-                  "t_edge_s": edge, "runs": len(history) + 1, "held_freq_hz": freq,
-                  "reference_s": reference, "prerun": prerun, "freq_window": self.start.freq_window,
-                  "held_tank_edges": held_edges, "hold_levels": levels}
+        record = {"prerun_freq_error_khz": (prepared["freq"] - F_TARGET) / 1e3, "v_start": v_run,
+                  "t_edge_s": edge, "runs": prepared["runs"] + 1, "held_freq_hz": prepared["freq"],
+                  "reference_s": reference, "prerun": prepared["prerun"],
+                  "freq_window": self.start.freq_window, "held_tank_edges": held_edges,
+                  "hold_levels": prepared["levels"]}
         return record, wave, errors
 
-    def settle(self, v_start, kvco, cycles, offset=0.0):
+    def settle(self, v_start, kvco, cycles, offset=0.0, prepared=None):
         """The whole settling run from 20 ps off the locked error (offset), followed
         by phase steps of -20 ps and +20 ps started in lock."""
         steps = {cycles: -START_ERROR, cycles + STEP_CYCLES: +START_ERROR}
         record, wave, errors = self.locked_run("settle", v_start, kvco, offset, steps,
-                                               cycles + 2 * STEP_CYCLES)
+                                               cycles + 2 * STEP_CYCLES, prepared)
         return record, wave, errors, steps
 
-    def ten_cycles(self, v_start, kvco, offset=0.0):
+    def ten_cycles(self, v_start, kvco, offset=0.0, prepared=None):
         """Ten reference cycles started in lock: 20 ps late for five, then 20 ps early,
         both about the locked error (offset)."""
         half = STEP_CYCLES // 2
         record, wave, errors = self.locked_run("ten_cycles", v_start, kvco, offset,
-                                               {half: -2 * START_ERROR}, STEP_CYCLES)
+                                               {half: -2 * START_ERROR}, STEP_CYCLES, prepared)
         return record, wave, errors, half
 
 
@@ -601,11 +665,13 @@ def mean_before(wave, first, names=("vctrl", "zero"), span=9e-9, gap=0.5e-9):
 class FitDeck:
     """Runs with the oscillator and dividers fitted to their benches."""
 
-    def __init__(self, corner, band, trim, p0, deck=BENCHES / "loop_fit.sp", waves=FIT_WAVES):
+    def __init__(self, corner, band, trim, p0, deck=BENCHES / "loop_fit.sp", waves=FIT_WAVES,
+                 ripple=None):
         self.corner = corner
         self.band = band
         self.trim = trim
         self.source = feedback_source(p0)
+        self.ripple = ripple_source(ripple)
         self.deck = deck
         self.waves = waves
 
@@ -618,6 +684,7 @@ class FitDeck:
                       f0=f"{f0:.9e}", k1=f"{k1:.9e}", k2=f"{k2:.9e}", k3=f"{k3:.9e}",
                       v0=f"{centre:.6f}", cnode=f"{cnode:.6e}")
         (Path(self.corner.workdir) / "fb_source.inc").write_text(self.source)
+        (Path(self.corner.workdir) / "ripple_source.inc").write_text(self.ripple)
         data = run_with_reference(self.corner, self.deck, name, params, reference, self.waves)
         vdd = self.corner.vdd
         edges = measure.crossings(data["time"], data["ref"], vdd / 2)

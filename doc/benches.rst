@@ -478,6 +478,29 @@ crossing at half the supply lags the programmed edge by 1.18 to 1.38 ps over the
 decks agree on it within 0.05 ps. The loop bench takes it from the fitted deck's open-loop probe
 (``reference_delay_ps``).
 
+The tank's ripple on VCTRL
+--------------------------
+
+The varactors' channels hang on VCTRL, and their common-mode charge follows the tank's swing at twice
+the tank frequency. In the loop deck VCTRL therefore carries a 4.8 GHz ripple of 7 to 21 mV (amplitude,
+pre-runs of the loop bench at the five corners) on top of the pump's own pulses, with a fourth harmonic
+of 0.2 to 1.2 mV and odd harmonics under 0.13 mV. The detector's DN edge is launched by P0, a divided tank
+edge, so the pump switches at the same point of the ripple every cycle and turns part of it into charge.
+At ff_m40C_1v89 a ripple of the loop deck's size, injected into the fitted deck at four phases, moved the
+open-loop probe's locked error from 10.75 ps to between 7.7 and 15.9 ps (``FitDeck.pump_probe`` outside
+sign-off, schematic core, band 15).
+
+The loop bench measures the ripple in the last pre-run of the loop deck, which is the run itself before
+the detector is enabled. ``stage_loop.ripple_harmonics`` fits a straight line and the first four
+harmonics of the tank to VCTRL over the 24 tank cycles before P0's first rise after the hold, against the
+tank's phase counted from that rise (``vctrl_ripple_K_mv`` and ``vctrl_ripple_K_deg``). The fitted deck
+puts the same waveform between its filter node and the pump's output (``ripple_source.inc``), against
+the fitted oscillator's phase, which passes a multiple of 24 where FB rises. The pump therefore sees the
+ripple at the same point of its pulses as in the transistor loop, while the filter node and the
+oscillator's fit see none of it. The loop bench runs its pre-runs before the fitted deck's probes and
+uses the same pre-runs for the transistor run, so the change costs no run. The model bench, the jitter
+bench and the spur bench run the fitted deck without the ripple.
+
 Charge gain of the pump in the loop
 -----------------------------------
 

@@ -62,14 +62,16 @@ Start margin lost to the tank paths
    at ss_125C_1v71 and 2.07 at ff_125C_1v71 (osc bench, extracted core, sign-off run of commit 294bbdd).
 
 Step response at the cold fast corner on the sheet-drawn core
-   On the core with met5 tank sheets, the loop bench's ten transistor cycles at ff_m40C_1v89 lag their
-   model by about 0.8 ps a cycle while the phase error is near +30 ps and then hold a constant 4 ps
-   difference, which puts step_response at 19.5 to 21.4 % over five variants of tail current,
-   compensation feed and coil path resistance (12.5 % on the core before the sheets, sign-off run of
-   commit 169fd29). A finer tuning sweep shows the model's local Kvco at the lock within 2 %. The cause is
-   not found. With six units in the tail's reference the row reads 20.2 % there and fails; with five it
-   reads 19.5 %, but drift_offset then reads 0.463 V at ff_125C_1v71 against 0.45 V
-   (``doc/attempts/start_margin_3.rst``). The design keeps six units and the failure stands open.
+   On the core with met5 tank sheets, the loop bench's ten transistor cycles at ff_m40C_1v89 lagged their
+   model by about 0.8 ps a cycle while the phase error was near +30 ps and then held a constant 4 ps
+   difference, which put step_response at 19.5 to 21.4 % over five variants of tail current,
+   compensation feed and coil path resistance (12.5 % on the core before the sheets). The transistor
+   run's charge per cycle against its phase error crossed zero about 4.4 ps later than the fitted deck's
+   probe. The cause was the tank's ripple on VCTRL (15 mV at 4.8 GHz there), which the pump turns into
+   charge because the DN edge always meets it at the same phase, and which the fitted deck did not carry.
+   The fitted deck now puts the ripple measured in the loop deck's pre-run on the pump's output, and
+   step_response reads 10.5 % at ff_m40C_1v89 and at most 11.2 % at the five corners
+   (``doc/attempts/step_response_9.rst``).
 
 Cold swing past the oxide limit
    With the tail sized for the hot corners, the cold corners' low-loss coil drove the tank to 1.0 V a side,

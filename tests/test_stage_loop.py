@@ -562,3 +562,85 @@ def test_transistor_model_reads_nothing_of_the_compared_run(monkeypatch):
     for moved_offset, delay in ((offset + 5e-12, 1.2e-12), (offset, 3.2e-12)):
         moved, _ = corner.transistor_model(params, moved_offset, v_lock, record, delay)
         assert np.max(np.abs(moved - predicted)) > 1e-12
+
+
+def ripple_case(anchor_cycle=100.3, cycles=200, points=64):
+    """A tank whose period creeps by 1 %, and VCTRL with a drift and three harmonics of it,
+    each with its phase against the tank's count from anchor_cycle."""
+    count = np.arange(cycles + 1, dtype=float)
+    edges = np.cumsum(np.concatenate(([5e-9], (1 + 0.01 * count[1:] / cycles) / 2.4e9)))
+    fine = np.arange(cycles * points + 1) / points
+    time = np.interp(fine, count, edges)
+    psi = fine - anchor_cycle
+    vctrl = (0.6 + 2e4 * time + 14e-3 * np.cos(2 * np.pi * 2 * psi + 1.2)
+             + 0.9e-3 * np.cos(2 * np.pi * 4 * psi - 2.0) + 0.1e-3 * np.cos(2 * np.pi * psi + 0.4))
+    anchor = float(np.interp(anchor_cycle, count, edges))
+    return time, vctrl, edges, anchor
+
+
+def test_ripple_harmonics_known_answer():
+    time, vctrl, edges, anchor = ripple_case()
+    found = stage_loop.ripple_harmonics(time, vctrl, edges, anchor)
+    assert sorted(found) == [1, 2, 3, 4]
+    for order, amplitude, angle in ((1, 0.1e-3, 0.4), (2, 14e-3, 1.2), (4, 0.9e-3, -2.0)):
+        assert found[order][0] == pytest.approx(amplitude, rel=0.02)
+        assert np.angle(np.exp(1j * (found[order][1] - angle))) == pytest.approx(0.0, abs=0.02)
+    assert found[3][0] < 5e-6
+
+
+def test_ripple_harmonics_phase_follows_the_anchor():
+    # a later anchor by an eighth of a cycle turns the second harmonic by a quarter turn forward
+    early = stage_loop.ripple_harmonics(*ripple_case(100.3))
+    time, vctrl, edges, _ = ripple_case(100.3)
+    later = stage_loop.ripple_harmonics(time, vctrl, edges, float(np.interp(100.425, np.arange(edges.size), edges)))
+    turn = np.angle(np.exp(1j * (later[2][1] - early[2][1])))
+    assert turn == pytest.approx(np.pi / 2, abs=0.02)
+    assert later[2][0] == pytest.approx(early[2][0], rel=0.01)
+
+
+@pytest.mark.parametrize("change", ["nan", "early_anchor", "outside", "falling_edges", "short_wave"])
+def test_ripple_harmonics_refuses_garbled_input(change):
+    time, vctrl, edges, anchor = ripple_case()
+    if change == "nan":
+        vctrl[500] = np.nan
+    elif change == "early_anchor":
+        anchor = edges[10]
+    elif change == "outside":
+        anchor = edges[-1] + 1e-9
+    elif change == "falling_edges":
+        edges[[40, 41]] = edges[[41, 40]]
+    else:
+        time, vctrl = time[6000:], vctrl[6000:]
+    with pytest.raises(MeasureError):
+        stage_loop.ripple_harmonics(time, vctrl, edges, anchor)
+
+
+def ripple_function(text):
+    """The generated ripple source as a function of the fitted phase, read back from its text."""
+    joined = " ".join(line[1:] if line.startswith("+") else line for line in text.splitlines())
+    assert joined.startswith("bripple ripple vctrl v=")
+    terms = re.findall(r"([-+0-9.e]+)\*cos\(([-+0-9.e]+)\*\(time\*\{f_nom\} \+ v\(dev\)\) \+ \(([-+0-9.e]+)\)\)",
+                       joined)
+    assert len(terms) == joined.count("cos(")
+    values = [tuple(float(item) for item in term) for term in terms]
+    return lambda phase: sum(a * np.cos(w * phase + p) for a, w, p in values)
+
+
+def test_ripple_source_reads_back_as_measured():
+    time, vctrl, edges, anchor = ripple_case()
+    found = stage_loop.ripple_harmonics(time, vctrl, edges, anchor)
+    wave = ripple_function(stage_loop.ripple_source(found))
+    phase = np.linspace(-3.0, 3.0, 601)
+    expected = 14e-3 * np.cos(4 * np.pi * phase + 1.2) + 0.9e-3 * np.cos(8 * np.pi * phase - 2.0)
+    assert np.max(np.abs(wave(phase) - expected)) < 0.5e-3
+    assert stage_loop.ripple_source(None) == "vripple ripple vctrl 0\n"
+    assert stage_loop.ripple_source({}) == "vripple ripple vctrl 0\n"
+    with pytest.raises(MeasureError):
+        stage_loop.ripple_source({2: (np.nan, 0.0)})
+
+
+def test_fitted_deck_puts_the_ripple_on_the_pump_output():
+    text = (stage_loop.BENCHES / "loop_fit.sp").read_text()
+    assert ".include ripple_source.inc" in text
+    assert re.search(r"^vpump pump_out ripple 0$", text, re.M)
+    assert re.search(r"^xcp .* pump_out pump_en vdd vss cp$", text, re.M)
