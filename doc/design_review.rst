@@ -463,9 +463,12 @@ to its end on the extracted core at tt, ss_125C_1v71 and ss_m40C_1v89 locked wit
        5.78, 2.07 and 5.70 at tt, ss_125C_1v71, ff_m40C_1v89, ff_125C_1v71 and ss_m40C_1v89 (osc bench,
        extracted core, sign-off run of commit 294bbdd); with five units it read 1.97 and 1.94 at the hot
        corners (``doc/attempts/start_margin_1.rst``). On the sheet-drawn core the loop bench's ten
-       transistor cycles at ff_m40C_1v89 lag their model by up to 4.0 ps, so step_response reads 20.2 %
-       there against 20 %, with any of the tail currents tried; the cause is not found and the row fails
-       (``doc/failures.rst``, ``doc/attempts/start_margin_3.rst``).
+       transistor cycles at ff_m40C_1v89 lagged their model by up to 4.0 ps, so step_response read 20.2 %
+       there against 20 %, with any of the tail currents tried (``doc/attempts/start_margin_3.rst``). The
+       cause was the tank's ripple on VCTRL, which the fitted deck did not carry; with the ripple measured
+       in the loop deck's pre-run on the fitted deck's pump output, step_response reads 7.5, 9.9, 10.9, 6.8
+       and 11.2 % at the five corners (loop bench, extracted core, clean-clone ``.ci/run`` of commit
+       20f534f; ``doc/failures.rst``, ``doc/attempts/step_response_9.rst``).
    * - R38
      - The two-run form cannot raise LOCK: the fitted deck makes P0 alone, LOCK needs 64 clean cycles
        after acquire, and the RTL reaches acquire only through start and release.

@@ -70,8 +70,8 @@ Step response at the cold fast corner on the sheet-drawn core
    probe. The cause was the tank's ripple on VCTRL (15 mV at 4.8 GHz there), which the pump turns into
    charge because the DN edge always meets it at the same phase, and which the fitted deck did not carry.
    The fitted deck now puts the ripple measured in the loop deck's pre-run on the pump's output, and
-   step_response reads 10.5 % at ff_m40C_1v89 and at most 11.2 % at the five corners
-   (``doc/attempts/step_response_9.rst``).
+   step_response reads 10.9 % at ff_m40C_1v89 and at most 11.2 % at the five corners (loop bench,
+   extracted core, clean-clone ``.ci/run`` of commit 20f534f; ``doc/attempts/step_response_9.rst``).
 
 Cold swing past the oxide limit
    With the tail sized for the hot corners, the cold corners' low-loss coil drove the tank to 1.0 V a side,

@@ -47,6 +47,11 @@ step_error_fit_pct              2.9          7.4           6.0           2.9    
 step_error_transistor_pct       7.5          9.9           10.5          6.8           11.2
 ==============================  ===========  ============  ============  ============  ============
 
+The clean-clone ``.ci/run`` of commit 20f534f (twice, with the same figures) read the same at every
+corner but ff_m40C_1v89, where locked_error_ps is 13.7, step_error_fit_pct 4.7 and step_response
+(step_error_transistor_pct) 10.9; the runs above were made in the work tree before the commit, and the
+difference at that corner is not traced.
+
 step_response is met at every corner. The transistors still remove the first error 0.17 to 0.66 ps a
 cycle more slowly than the model, at every corner, and the difference peaks at the step's reversal
 (1.35 to 2.25 ps). Lock, count, correction and power are figures of the transistor run and did not move

@@ -39,10 +39,9 @@ CAL_FAIL with the pump off. Its pins, registers, sequence and modes are in `doc/
 
 ## Results
 
-Every figure below is from the sign-off run of commit 294bbdd (`signoff run signoff/giatank.toml` on eight
-cores, shared with other runs), whose design the later commits keep, except start_up, which comes from the
-clean-clone run of `signoff/osc_core.toml` named in the CPU section. That run ended SIGNOFF FAIL: step_response
-misses its 20 % at ff_m40C_1v89 (20.2 %, `doc/failures.rst`), and the logic flow's rows stay open. The
+Every figure below is from the clean-clone `.ci/run` of commit 20f534f named in the CPU section
+(`signoff run signoff/giatank.toml` and `signoff run signoff/osc_core.toml`). It ended SIGNOFF OPEN for
+giatank, with only the logic flow's rows and the goal that needs them open, and SIGNOFF PASS for osc_core. The
 oscillator core is drawn: every bench that holds it simulates its extracted netlist (capacitance only, the
 worst drawn tank path's resistance in the coil model), and every other block is schematic. "extracted" below
 means the extracted core with schematic blocks around it. Rows marked "model" come from the edge-by-edge model
@@ -54,21 +53,21 @@ with every parameter from that bench's own block runs at the corner. The state o
 | range_low (≤ 2.34 GHz) | 2.170 | 2.077 | 2.273 | 2.067 | 2.279 | extracted, `osc` |
 | range_high (≥ 2.46 GHz) | 2.576 | 2.487 | 2.670 | 2.485 | 2.659 | extracted, `osc` |
 | band_overlap (≥ 30 %) | 46.4 | 41.7 | 49.5 | 38.2 | 52.8 | extracted, `osc` |
-| bandwidth_low (≥ 1.5 MHz) | 1.75 | 1.78 | 1.62 | 1.78 | 1.55 | model on extracted benches, `model` |
-| bandwidth_high (≤ 3 MHz) | 2.60 | 2.43 | 2.77 | 2.65 | 2.66 | model on extracted benches, `model` |
-| phase_margin (≥ 55°) | 60.9 | 58.4 | 62.3 | 57.3 | 62.4 | model on extracted benches, `model` |
+| bandwidth_low (≥ 1.5 MHz) | 1.75 | 1.81 | 1.62 | 1.78 | 1.54 | model on extracted benches, `model` |
+| bandwidth_high (≤ 3 MHz) | 2.60 | 2.43 | 2.77 | 2.67 | 2.66 | model on extracted benches, `model` |
+| phase_margin (≥ 55°) | 60.9 | 58.4 | 62.3 | 57.1 | 62.4 | model on extracted benches, `model` |
 | jitter (≤ 1.5 ps; stretch ≤ 1.2 ps) | 0.299 |  |  |  |  | estimate from device noise, model on extracted benches, `model` |
 | jitter_estimate (≤ 1.5 ps, project) | 0.298 |  |  |  |  | estimate from device noise, model on extracted benches, `jitter` |
-| cold_start (≤ 20 µs) | 17.00 | 16.92 | 16.61 | 16.56 | 16.12 | model around the RTL (cocotb, Icarus), `model` |
-| spur (≤ −40 dBc; stretch ≤ −45 dBc), 8 samples |  | −95.2 to −86.7 |  |  |  | extracted, fitted oscillator and divider, `spur` |
+| cold_start (≤ 20 µs) | 17.00 | 16.92 | 16.61 | 16.55 | 16.13 | model around the RTL (cocotb, Icarus), `model` |
+| spur (≤ −40 dBc; stretch ≤ −45 dBc), 8 samples |  | −95.1 to −86.7 |  |  |  | extracted, fitted oscillator and divider, `spur` |
 | monitor (≤ 12.5 MHz) | 6.25 | 5.88 | 6.25 | 6.25 | 6.25 | RTL on schematic divider timing, `monitor` |
 | monitor_mismatch (≤ 12.5 MHz, 8 samples) | 4.69 to 6.25 |  |  |  |  | RTL on schematic divider timing, `monitor` |
 | band_table (≤ 12.5 MHz) | 0.48 | 0.61 | 0.60 | 0.55 | 0.47 | RTL test mode on extracted points, `monitor` |
-| lock_typical (≤ 1.0 ps) | 0.16 |  |  |  |  | extracted, fitted settling run, `loop` |
-| lock (≤ 1.0 ps) | 0.16 | 0.07 | 0.22 | 0.13 | 0.16 | extracted, fitted settling run, `loop` |
+| lock_typical (≤ 1.0 ps) | 0.24 |  |  |  |  | extracted, fitted settling run, `loop` |
+| lock (≤ 1.0 ps) | 0.24 | 0.39 | 0.15 | 0.07 | 0.39 | extracted, fitted settling run, `loop` |
 | lock_count (0) | 0 | 0 | 0 | 0 | 0 | extracted, ten transistor cycles, `loop` |
 | lock_correction (1) | 1 | 1 | 1 | 1 | 1 | extracted, ten transistor cycles, `loop` |
-| step_response (≤ 20 %) | 7.9 | 11.6 | **20.2, fails** | 7.7 | 6.9 | model against both runs, `loop` |
+| step_response (≤ 20 %) | 7.5 | 9.9 | 10.9 | 6.8 | 11.2 | model against both runs, `loop` |
 | power (≤ 35 mW) | 17.3 |  |  |  |  | extracted, ten transistor cycles, `loop` |
 | logic_bench (0 failures) | 0 |  |  |  |  | RTL around the model, `logic` |
 | calibration_fail (1) | 1 |  |  |  |  | RTL around the model, `logic` |
@@ -76,12 +75,12 @@ with every parameter from that bench's own block runs at the corner. The state o
 | gm_rp_half (≥ 2, project) | 3.60 | 2.08 | 5.78 | 2.07 | 5.70 | extracted, worst tank path in the coil, `osc` |
 | device_stress (≤ 1.98 V, project) | 1.870 | 1.787 | 1.953 | 1.770 | 1.968 | extracted, every device of the core, `osc` |
 | drift_offset (≤ 0.45 V, project) | 0.320 | 0.363 | 0.406 | 0.437 | 0.268 | model on extracted benches, `model` |
-| drift_bandwidth_low (≥ 1.5 MHz, project) | 1.83 | 1.53 | 1.82 | 1.75 | 1.78 | model on extracted benches, `model` |
-| drift_bandwidth_high (≤ 3 MHz, project) | 2.75 | 2.58 | 2.64 | 2.72 | 2.65 | model on extracted benches, `model` |
-| drift_phase_margin (≥ 55°, project) | 60.6 | 58.3 | 62.7 | 57.9 | 62.8 | model on extracted benches, `model` |
+| drift_bandwidth_low (≥ 1.5 MHz, project) | 1.82 | 1.52 | 1.82 | 1.75 | 1.78 | model on extracted benches, `model` |
+| drift_bandwidth_high (≤ 3 MHz, project) | 2.74 | 2.58 | 2.64 | 2.71 | 2.65 | model on extracted benches, `model` |
+| drift_phase_margin (≥ 55°, project) | 60.6 | 58.3 | 62.7 | 58.0 | 62.8 | model on extracted benches, `model` |
 | acquire_kick (≤ 10 mV, project) | 1.03 | 1.05 | 0.86 | 0.53 | 1.43 | schematic bias, hold, pump, filter and detector, `model` |
 | bias_settle (≤ 1.0 µs, project) | 0.75 | 0.77 | 0.54 | 0.73 | 0.63 | schematic bias with the extracted core's loads, `bias` |
-| start_up of the core (≤ 8 ns) | 2.75 | 4.33 | 1.73 | 4.33 | 1.73 | extracted, `start` of `signoff/osc_core.toml`, clean-clone run of commit 85c4657 |
+| start_up of the core (≤ 8 ns) | 2.75 | 4.33 | 1.73 | 4.33 | 1.73 | extracted, `start` of `signoff/osc_core.toml` |
 
 The detector sets each side through a sized edge latch (commit a324958), in place of the kit flip-flops
 whose minimum devices moved the spur samples' locked error over −39.4 to +57.3 ps. Its inputs carry a low
@@ -99,12 +98,13 @@ edge-by-edge model with the corner's own parameters, from enable until the phase
 fixed steps take 14.86 µs (1.0 start, 1.76 search, 2.8 pair, 5.8 trim, 3.5 release) and acquisition 1.26 to
 2.14 µs. The monitor reads every band's V_mid frequency and 2.400 GHz within one count (6.25 MHz).
 
-In the `loop` bench (extracted core), the fitted settling run agrees with the model within 2.2 to 5.1 % at
-every corner, and the ten transistor cycles within 6.9 to 11.6 % except at ff_m40C_1v89, where they lag the
-model by up to 4.0 ps of the 20 ps step (20.2 %, over the row's 20 %; `doc/failures.rst`). The fitted deck's feedback input is driven
+In the `loop` bench (extracted core), the fitted settling run agrees with the model within 2.3 to 7.4 % at
+every corner, and the ten transistor cycles within 6.8 to 11.2 %. The fitted deck's feedback input is driven
 with one period of the divider deck's own P0 at the corner, so its locked error carries the detector's answer
-to the real edge, and the model of either run takes nothing from the run it is compared with
-(`doc/benches.rst`).
+to the real edge, and its pump output carries the tank's ripple on VCTRL (7.4 to 20.7 mV at twice the tank
+frequency) as the loop deck's pre-run measures it, against the tank's phase from P0's rise. Without that
+ripple the ten cycles lagged their model by up to 4.0 ps at ff_m40C_1v89 (20.2 %, `doc/failures.rst`). The
+model of either run takes nothing from the run it is compared with (`doc/benches.rst`).
 
 The jitter is an estimate from device noise (model on extracted benches). The jitter bench (`jitter`, tt
 alone) runs only what the estimate needs, so that a fault aimed at it reruns that bench; the model bench keeps
@@ -124,8 +124,8 @@ ends and a start from the core's EN there; its worst is the enable clamp at the 
 reads at most 1.954 V settled. A single bank bit stepped either way moves VB_TEMP by at most 0.64 mV
 (`make band-kick`, schematic core). Kvco is within ±10 % of its mean over V_mid ± 0.4 V at the hot corners
 only (worst +17.1 % at ff_m40C_1v89, listed in `signoff/pending`). The pump's charge gain in the loop,
-against its DC current, is 0.79 to 0.92 at each loop bench's lock point, with an open-loop memory of 0.08
-to 0.16 pF. The fitted locked error is 9.6 to 23.1 ps, the held tank's creep over the ten cycles −9.5 to
+against its DC current, is 0.80 to 0.94 at each loop bench's lock point, with an open-loop memory of 0.08
+to 0.23 pF. The fitted locked error is 11.8 to 24.7 ps, the held tank's creep over the ten cycles −9.5 to
 +7.6 ps and the pre-run frequency error −35.1 to +0.7 kHz. The spur bench's samples lock 10.3 to 30.1 ps
 late, and the pump's UP/DN current mismatch in lock stays above the plan's 2 % in some samples (listed in
 `signoff/pending`).
@@ -254,33 +254,35 @@ not met yet, each with its reason and best figure, and of parts not built yet.
 
 ## CPU time
 
-CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit 85c4657 (a clone with a copy
-of the shared lock beside it, an empty HOME, `CI=true`, eight cores), from `benches/cpu_table.py`: the
-ngspice runs of every bench, and the Icarus runs (with the cocotb plant inside them) of the logic bench, the
-monitor bench and the model bench's cold start. The drift cases, the release deck and, at tt, the noise and
-ISF runs of the jitter estimate run inside the model bench, and the jitter bench repeats the last at tt.
-The README's two commands ran beside it in a clone with nothing beside it for its first 15 minutes.
+CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit 20f534f (a clone with a copy
+of the shared lock beside it, an empty HOME, `CI=true`, eight cores, nothing else running), from
+`benches/cpu_table.py` on both configurations' run folders: the ngspice runs of every bench, and the Icarus
+runs (with the cocotb plant inside them) of the logic bench, the monitor bench and the model bench's cold
+start. The drift cases, the release deck and, at tt, the noise and ISF runs of the jitter estimate run inside
+the model bench, and the jitter bench repeats the last at tt. The logic bench's figure holds its rerun under
+the planted fault; the core's LVS under its planted fault runs no simulator.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `loop` | 782 | 726 | 878 | 731 | 768 | 3,886 |
-| `model` (with the drift cases, the release deck, the cold start and, at tt, the jitter estimate) | 1,636 | 1,029 | 1,303 | 1,117 | 1,197 | 6,281 |
-| `jitter` | 416 |  |  |  |  | 416 |
-| `osc` | 214 | 216 | 211 | 207 | 197 | 1,045 |
-| `spur` samples (8) |  | 730 |  |  |  | 730 |
-| `monitor` | 97 | 94 | 108 | 95 | 101 | 495 |
-| `monitor` samples (8) | 211 |  |  |  |  | 211 |
-| `logic` | 219 |  |  |  |  | 219 |
-| `bias` | 4 | 2 | 2 | 2 | 2 | 14 |
-| `start` (core) | 137 | 130 | 174 | 126 | 139 | 706 |
-| all | | | | | | 14,002 (233 CPU-minutes) |
+| `loop` | 628 | 566 | 745 | 553 | 683 | 3,176 |
+| `model` (with the drift cases, the release deck, the cold start and, at tt, the jitter estimate) | 1,304 | 864 | 1,020 | 881 | 937 | 5,005 |
+| `jitter` | 338 |  |  |  |  | 338 |
+| `osc` | 186 | 199 | 194 | 192 | 175 | 946 |
+| `spur` samples (8) |  | 650 |  |  |  | 650 |
+| `monitor` | 86 | 81 | 92 | 77 | 85 | 421 |
+| `monitor` samples (8) | 160 |  |  |  |  | 160 |
+| `logic` (with its rerun under the planted fault) | 185 |  |  |  |  | 185 |
+| `bias` | 3 | 2 | 2 | 2 | 2 | 10 |
+| `start` (core) | 119 | 110 | 153 | 112 | 122 | 616 |
+| all | | | | | | 11,506 (192 CPU-minutes) |
 
-The oscillator, model and loop benches take 187 CPU-minutes of it, over the plan's 150 (listed in
-`signoff/pending`). The run took 41.6 minutes, over the plan's 40, and ended with rc 1: SIGNOFF FAIL for
-giatank on step_response at ff_m40C_1v89 (the flow's rows open) and SIGNOFF PASS for osc_core. The planted
-faults rerun the logic bench and the core's LVS. The slowest bench runs took 29.1 minutes of wall time (model
-at tt), 14.9 (loop at ff_m40C_1v89), 7.0 (jitter), 4.1 (osc), 2.9 (the core's start), 2.2 (logic), 2.0
-(monitor) and 1.8 (a spur sample). Every bench's `minutes` is at least six times its slowest wall time there:
+The oscillator, model and loop benches take 152 CPU-minutes of it, over the plan's 150 (listed in
+`signoff/pending`; an earlier clean-clone run of the same commit on this machine took 172 of 217 CPU-minutes
+in 38.6 minutes, with the same step_response, lock and bandwidth figures). The run took 33.6 minutes, inside the plan's 40 and over its
+aim of 30, and ended with rc 0: SIGNOFF OPEN for giatank (the flow's rows and the goal ip_power_mw open) and
+SIGNOFF PASS for osc_core. The slowest bench runs took 21.9 minutes of wall time (model at tt), 12.5 (loop at
+ff_m40C_1v89), 5.7 (jitter), 3.4 (osc at ss_125C_1v71), 2.6 (the core's start), 1.6 (logic), 1.6 (monitor)
+and 1.4 (a spur sample). Every bench's `minutes` is at least six times its slowest wall time in either run:
 model 193, loop 102, jitter 45, osc 30, start 26, monitor 15, spur 14, logic 13 and bias 10.
 
 ## Layout of the repository
