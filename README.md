@@ -254,36 +254,38 @@ not met yet, each with its reason and best figure, and of parts not built yet.
 
 ## CPU time
 
-CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit 20f534f (a clone with a copy
+CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit ff057dc (a clone with a copy
 of the shared lock beside it, an empty HOME, `CI=true`, eight cores, nothing else running), from
 `benches/cpu_table.py` on both configurations' run folders: the ngspice runs of every bench, and the Icarus
 runs (with the cocotb plant inside them) of the logic bench, the monitor bench and the model bench's cold
 start. The drift cases, the release deck and, at tt, the noise and ISF runs of the jitter estimate run inside
 the model bench, and the jitter bench repeats the last at tt. The logic bench's figure holds its rerun under
-the planted fault; the core's LVS under its planted fault runs no simulator.
+the planted fault; the core's LVS under its planted fault runs no simulator. Commit ff057dc changes only
+documents over 20f534f, whose run gave the figures of the results table; both runs read the same figures.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `loop` | 628 | 566 | 745 | 553 | 683 | 3,176 |
-| `model` (with the drift cases, the release deck, the cold start and, at tt, the jitter estimate) | 1,304 | 864 | 1,020 | 881 | 937 | 5,005 |
-| `jitter` | 338 |  |  |  |  | 338 |
-| `osc` | 186 | 199 | 194 | 192 | 175 | 946 |
-| `spur` samples (8) |  | 650 |  |  |  | 650 |
-| `monitor` | 86 | 81 | 92 | 77 | 85 | 421 |
-| `monitor` samples (8) | 160 |  |  |  |  | 160 |
-| `logic` (with its rerun under the planted fault) | 185 |  |  |  |  | 185 |
-| `bias` | 3 | 2 | 2 | 2 | 2 | 10 |
-| `start` (core) | 119 | 110 | 153 | 112 | 122 | 616 |
-| all | | | | | | 11,506 (192 CPU-minutes) |
+| `loop` | 862 | 749 | 1,007 | 709 | 884 | 4,210 |
+| `model` (with the drift cases, the release deck, the cold start and, at tt, the jitter estimate) | 1,490 | 954 | 1,108 | 969 | 1,048 | 5,569 |
+| `jitter` | 407 |  |  |  |  | 407 |
+| `osc` | 182 | 200 | 192 | 192 | 178 | 944 |
+| `spur` samples (8) |  | 661 |  |  |  | 661 |
+| `monitor` | 93 | 87 | 101 | 87 | 94 | 461 |
+| `monitor` samples (8) | 192 |  |  |  |  | 192 |
+| `logic` (with its rerun under the planted fault) | 195 |  |  |  |  | 195 |
+| `bias` | 4 | 2 | 2 | 3 | 2 | 13 |
+| `start` (core) | 128 | 117 | 158 | 119 | 131 | 652 |
+| all | | | | | | 13,304 (222 CPU-minutes) |
 
-The oscillator, model and loop benches take 152 CPU-minutes of it, over the plan's 150 (listed in
-`signoff/pending`; an earlier clean-clone run of the same commit on this machine took 172 of 217 CPU-minutes
-in 38.6 minutes, with the same step_response, lock and bandwidth figures). The run took 33.6 minutes, inside the plan's 40 and over its
-aim of 30, and ended with rc 0: SIGNOFF OPEN for giatank (the flow's rows and the goal ip_power_mw open) and
-SIGNOFF PASS for osc_core. The slowest bench runs took 21.9 minutes of wall time (model at tt), 12.5 (loop at
-ff_m40C_1v89), 5.7 (jitter), 3.4 (osc at ss_125C_1v71), 2.6 (the core's start), 1.6 (logic), 1.6 (monitor)
-and 1.4 (a spur sample). Every bench's `minutes` is at least six times its slowest wall time in either run:
-model 193, loop 102, jitter 45, osc 30, start 26, monitor 15, spur 14, logic 13 and bias 10.
+The oscillator, model and loop benches take 179 CPU-minutes of it, over the plan's 150 (listed in
+`signoff/pending`). The same machine ran the same work faster in the two clean-clone runs of commit 20f534f:
+152 of 192 CPU-minutes in 33.6 minutes, and 172 of 217 in 38.6 minutes. The run of ff057dc took 38.2 minutes,
+inside the plan's 40 and over its aim of 30, and ended with rc 0: SIGNOFF OPEN for giatank (the flow's rows
+and the goal ip_power_mw open) and SIGNOFF PASS for osc_core. The slowest bench runs took 25.0 minutes of
+wall time (model at tt), 16.9 (loop at ff_m40C_1v89), 6.9 (jitter), 3.4 (osc at ss_125C_1v71), 2.7 (the
+core's start), 1.8 (logic), 1.7 (monitor) and 1.5 (a spur sample). Every bench's `minutes` is at least six
+times its slowest wall time in each of the three runs: model 193, loop 102, jitter 45, osc 30, start 26,
+monitor 15, spur 14, logic 13 and bias 10.
 
 ## Layout of the repository
 
