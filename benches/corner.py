@@ -1,6 +1,6 @@
 """Command bench: block benches, the loop model and the closed loop at one corner.
 
-    python3 benches/corner.py osc|model|loop|loop_whole|jitter [--corner NAME]
+    python3 benches/corner.py osc|model|gain|loop|loop_whole|jitter [--corner NAME]
 
 Inside signoff the corner comes from $SIGNOFF_CORNER; every figure is printed as
 'name = number'. Any failed simulation or measurement exits non-zero.
@@ -160,14 +160,14 @@ class Bands(dict):
         return osc
 
 
-def run_blocks(corner):
+def run_blocks(corner, release=True):
     div = stage_div.run(corner, full=False)
     say("div_delay_ps", div["delay_ck_p0_s"] * 1e12)
     say("div_phase_error_ps", div["phase_error_max_s"] * 1e12)
     say("p0_rise_ps", div["rise_p0_s"] * 1e12)
     unit = stage_pump.unit_current(corner)
     say("unit_current_ua", unit * 1e6)
-    pump = stage_pump.at_unit_current(stage_pump.run(corner), unit)
+    pump = stage_pump.at_unit_current(stage_pump.run(corner, release=release), unit)
     say("pfd_reset_ps", pump["reset_pulse_s"] * 1e12)
     say("pfd_reset_mismatch_ps", pump["reset_mismatch_s"] * 1e12)
     say("pump_turn_on_ps", pump["pump_turn_on_s"] * 1e12)
@@ -175,10 +175,13 @@ def run_blocks(corner):
     say("charge_slope_ratio", pump["charge_slope_ratio"])
     say("icp_design_ma", pump["icp_design_a"] * 1e3)
     say("pump_mismatch_pct", pump["mismatch_pct"])
+    say("pump_code_error_pct", pump["code_error_pct"])
     say("hold_settle_us", pump["hold_settle_s"] * 1e6)
     say("r1_kohm", pump["r1_ohm"] / 1e3)
     say("c1_pf", pump["c1_f"] * 1e12)
     say("c2_pf", pump["c2_f"] * 1e12)
+    if not release:
+        return div, pump
     say("release_vctrl_v", pump["release"]["vctrl"])
     say("release_zero_v", pump["release"]["zero"])
     say("release_slow_v", pump["release"]["vctrl_slow"])
@@ -271,7 +274,10 @@ def calibrate(osc, pump):
     return band, {each: trim_of(osc, pump, each) for each in sorted(osc["bands"])}
 
 
-def run_model(corner, osc, div, pump):
+def run_model(corner, osc, div, pump, own_code=False):
+    """Bandwidth and margin of every band after trim, with the charge gain of the detector's design
+    code; with own_code, the bands at the least and greatest fc also with the charge gain of their
+    own code at that VCTRL, the rows taking the worse of the two."""
     band, trims = calibrate(osc, pump)
     hold = pump["hold_v"]
     levels = [hold[name] for name in ("lo", "mid", "hi")]
@@ -279,23 +285,50 @@ def run_model(corner, osc, div, pump):
     ratios = stage_pump.charge_gains(corner, pump, cnodes, pump["static_offset_s"], div["p0_period"])
     for name, ratio in zip(("lo", "mid", "hi"), ratios):
         say(f"charge_gain_ratio_{name}", ratio)
-    worst = dict(fc_min=np.inf, fc_max=-np.inf, pm_min=np.inf)
+    sweeps = {}
     saturated = 0
     for each in sorted(osc["bands"]):
         code, clipped = trims[each]
         saturated += int(clipped)
         params = stage_pump.with_charge_gain(loop_params(osc, div, pump, each, code), levels, ratios)
-        sweep = pll.sweep_open_loop(params, hold["lo"], hold["hi"])
-        worst["fc_min"] = min(worst["fc_min"], sweep["fc_min"])
-        worst["fc_max"] = max(worst["fc_max"], sweep["fc_max"])
-        worst["pm_min"] = min(worst["pm_min"], sweep["pm_min"])
+        sweeps[each] = pll.sweep_open_loop(params, hold["lo"], hold["hi"])
+    slowest = min(sweeps, key=lambda each: sweeps[each]["fc_min"])
+    fastest = max(sweeps, key=lambda each: sweeps[each]["fc_max"])
+    worst = {"fc_min": sweeps[slowest]["fc_min"], "fc_max": sweeps[fastest]["fc_max"],
+             "pm_min": min(sweep["pm_min"] for sweep in sweeps.values())}
     say("band", band)
     say("trim", trims[band][0])
     say("trim_saturated_bands", saturated)
+    for name, each, key in (("slowest", slowest, "fc_min"), ("fastest", fastest, "fc_max")):
+        say(f"{name}_band", each)
+        say(f"{name}_trim", trims[each][0])
+        say(f"{name}_vctrl_v", sweeps[each][f"at_v_{key}"])
+    if own_code:
+        for name, each, key in (("slowest", slowest, "fc_min"), ("fastest", fastest, "fc_max")):
+            fc, pm = own_code_loop(corner, osc, div, pump, each, trims[each][0], sweeps[each][f"at_v_{key}"],
+                                   name)
+            worst["fc_min"] = min(worst["fc_min"], fc)
+            worst["fc_max"] = max(worst["fc_max"], fc)
+            worst["pm_min"] = min(worst["pm_min"], pm)
     say("bw_min_mhz", worst["fc_min"] / 1e6)
     say("bw_max_mhz", worst["fc_max"] / 1e6)
     say("pm_min_deg", worst["pm_min"])
     return ratios
+
+
+def own_code_loop(corner, osc, div, pump, band, trim, vctrl, name):
+    """fc and margin of one band at one VCTRL with the pump's charge gain measured at the band's own
+    code and that VCTRL, where the other bands take the detector's design code."""
+    levels = sorted((pump["hold_v"][hold], osc["cnode_f"][f"v{hold}"]) for hold in stage_pump.HOLDS)
+    cnode = float(np.interp(vctrl, *zip(*levels)))
+    ratio = lock_charge_gain(corner, pump, cnode, vctrl, div["p0_period"], code=(band >> 2, trim),
+                             name=f"fit_pump_{name}")
+    say(f"charge_gain_ratio_{name}", ratio)
+    params = stage_pump.with_charge_gain(loop_params(osc, div, pump, band, trim), [vctrl], [ratio])
+    fc, pm = pll.open_loop(params, vctrl)
+    say(f"{name}_own_code_mhz", fc / 1e6)
+    say(f"{name}_own_code_pm_deg", pm)
+    return fc, pm
 
 
 def lock_params(osc, div, pump, ratios, band, trim):
@@ -325,13 +358,14 @@ def run_noise(corner, osc, div, pump, ratios):
     noise_estimate(corner, "model", params, v_lock, band, trim, pump)
 
 
-def lock_charge_gain(corner, pump, cnode, v_lock, p0):
-    """The pump's charge gain against its DC current at the lock alone, as charge_gains takes it at the holds."""
-    high, trim = PFD_CODE
+def lock_charge_gain(corner, pump, cnode, v_lock, p0, code=PFD_CODE, name="fit_pump_lock"):
+    """The pump's charge gain against its DC current at one VCTRL alone, as charge_gains takes it at the
+    holds, at the detector's design code unless another is given."""
+    high, trim = code
     fit = stage_loop.FitDeck(corner, high << 2, trim, p0)
-    probe = fit.pump_probe(v_lock, cnode, v_lock, pump["static_offset_s"], name="fit_pump_lock")
-    levels = [pump["hold_v"][name] for name in stage_pump.HOLDS]
-    direct = np.mean([np.interp(v_lock, levels, pump[key][PFD_CODE]) for key in ("icp_up_a", "icp_dn_a")])
+    probe = fit.pump_probe(v_lock, cnode, v_lock, pump["static_offset_s"], name=name)
+    levels = [pump["hold_v"][hold] for hold in stage_pump.HOLDS]
+    direct = np.mean([np.interp(v_lock, levels, pump[key][code]) for key in ("icp_up_a", "icp_dn_a")])
     return probe["gain_a"] / direct
 
 
@@ -734,7 +768,7 @@ def run_loop(corner, osc, div, pump, band, trims, whole=False):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("stage", choices=["osc", "model", "loop", "loop_whole", "jitter"])
+    parser.add_argument("stage", choices=["osc", "model", "gain", "loop", "loop_whole", "jitter"])
     parser.add_argument("--corner")
     parser.add_argument("--dir", help="run folder outside signoff (default build/design/CORNER)")
     args = parser.parse_args()
@@ -752,6 +786,11 @@ def main():
             case = write_case(corner, logic_case(corner, osc, div, pump, ratios))
             run_cold_start(corner, osc, pump, case)
             run_drift(corner, osc, div, pump, ratios)
+            return 0
+        if args.stage == "gain":
+            osc = run_tables(corner)
+            div, pump = run_blocks(corner, release=False)
+            run_model(corner, osc, div, pump, own_code=True)
             return 0
         if args.stage == "jitter":
             run_jitter(corner)

@@ -21,6 +21,7 @@ if str(ROOT) not in sys.path:
 from benches import measure, stage_loop  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 from benches.ngrun import Corner, SimulationError, printed  # noqa: E402
+from model import calibration  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 TAPS = {"lo": 10 / 36, "mid": 17 / 36, "hi": 24 / 36}
@@ -198,6 +199,35 @@ def trim_steps(currents):
         raise MeasureError("trim_steps: need eight positive currents")
     steps = np.diff(currents) / currents[:-1]
     return 100 * float(np.max(steps)), float(currents[-1] / currents[0]), bool(np.all(steps > 0))
+
+
+def code_error(currents, scale=calibration.SCALE, weights=calibration.TRIM_WEIGHTS):
+    """Largest departure, in percent, of any code's current per unit of its design gain from the
+    mean over the codes, at each point.
+
+    currents maps (band scale, trim) to the currents of that code at the same points. The design
+    gain is the band scale times the trim weight that the trim rule assumes.
+    """
+    if not isinstance(currents, dict) or len(currents) < 2:
+        raise MeasureError("code_error: needs the currents of at least two codes")
+    rows = []
+    for code, values in sorted(currents.items()):
+        try:
+            high, trim = code
+        except (TypeError, ValueError):
+            raise MeasureError(f"code_error: code {code!r} is not a band scale and trim") from None
+        whole = all(isinstance(part, (int, np.integer)) and not isinstance(part, bool) for part in (high, trim))
+        if not (whole and 0 <= high < len(scale) and 0 <= trim < len(weights)):
+            raise MeasureError(f"code_error: code {code!r} is not a band scale and trim")
+        design = scale[high] * weights[trim]
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise MeasureError(f"code_error: code {code} has currents {values!r}")
+        rows.append(values / design)
+    if len({row.size for row in rows}) != 1:
+        raise MeasureError("code_error: the codes have currents at different numbers of points")
+    per_gain = np.array(rows)
+    return 100 * float(np.max(np.abs(per_gain / per_gain.mean(axis=0) - 1)))
 
 
 def cycle_charges(time, current, edges, window=CHARGE_WINDOW):
@@ -633,8 +663,9 @@ def detector_timing(corner, icp_design_a):
     return results
 
 
-def run(corner):
-    """Run the pump, pump_pfd and hold decks at the corner and return the figures."""
+def run(corner, release=True):
+    """Run the pump, pump_pfd and hold decks at the corner and return the figures; the release deck
+    too unless release is False."""
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     vdd = corner.vdd
     points = {name: share * vdd for name, share in TAPS.items()}
@@ -656,6 +687,7 @@ def run(corner):
         least_span = span if least_span is None else min(least_span, span)
         monotonic = monotonic and rising
     results["trim_step_pct"], results["trim_span"], results["trim_monotonic"] = worst_step, least_span, int(monotonic)
+    results["code_error_pct"] = max(code_error(results[f"icp_{side}_a"]) for side in ("up", "dn"))
     idle_volts, idle_amps, idle_dump = labelled_sweep(log, "idle", ("volts", "amps", "dump"))
     results["leak_a"] = float(np.max(np.abs(idle_amps)))
     results["leak_mid_a"] = current_at(idle_volts, idle_amps, points["mid"])
@@ -672,7 +704,8 @@ def run(corner):
     wave = measure.read_wrdata(corner.workdir / "hold.txt", ["vctrl"])
     results["hold_v"] = {name: float(np.interp(at, wave["time"], wave["vctrl"])) for name, at in HOLD_SAMPLE.items()}
     results["hold_settle_s"] = max(settle_time(wave["time"], wave["vctrl"], begin, end) for begin, end in HOLD_STEPS)
-    results["release"], results["acquire"] = run_release(corner)
+    if release:
+        results["release"], results["acquire"] = run_release(corner)
     results["hold_leak_a"] = max(abs(need(values, "leak_lo")), abs(need(values, "leak_hi")))
     results["hold_power_w"] = -need(values, "hold_supply_a") * vdd
     admittance = measure.read_wrdata(corner.workdir / "lpf_ac.txt", ["conductance", "susceptance"])

@@ -15,6 +15,9 @@ xenable trim_in EN band_sum VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 
 * trim mirror
 * input fingers 25 + 7 - code, output fingers 25 + code, so the gain is (25 + k) / (32 - k):
 * 0.781 at code 0 to 1.280 at code 7 (1.64x by design) in near-even steps of 7.0 to 7.4 %
+* each finger is selected by a pmos at its source with the whole supply on its gate, and every
+* output drain sits on NB, so the ratios hold down to 1.71 v at -40 c on slow devices. an nmos
+* select between an output and NB has its source near 0.72 v and there too little overdrive
 xtrimin trim_in trim_in trim_in_s VDD sky130_fd_pr__pfet_01v8 w=50 l=2 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54 $ 25 base fingers of 2/2
 xtriminsw trim_in_s VSS VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 nf=5 ad=2.175 as=2.175 pd=16.74 ps=16.74 $ dummy switch, 0.5 um a finger
 xtrimin0 trim_in trim_in trim_in0_s VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 finger, in while trim0 is low
@@ -23,18 +26,22 @@ xtrimin1 trim_in trim_in trim_in1_s VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=
 xtrimin1sw trim_in1_s TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um a finger
 xtrimin2 trim_in trim_in trim_in2_s VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 fingers, in while trim2 is low
 xtrimin2sw trim_in2_s TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um a finger
-xtrimout trim_out trim_in trim_out_s VDD sky130_fd_pr__pfet_01v8 w=50 l=2 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54 $ 25 base fingers
+xtrimout NB trim_in trim_out_s VDD sky130_fd_pr__pfet_01v8 w=50 l=2 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54 $ 25 base fingers
 xtrimoutsw trim_out_s VSS VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 nf=5 ad=2.175 as=2.175 pd=16.74 ps=16.74 $ dummy switch, 0.5 um a finger
-xtrimoutsel NB VDD trim_out VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy select switch
-xtrimout0 trim_out0 trim_in trim_out0_s VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 finger, out while trim0 is high
-xtrimout0sw trim_out0_s VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy switch, 0.5 um a finger
-xtrimout0sel NB TRIM0 trim_out0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
-xtrimout1 trim_out1 trim_in trim_out1_s VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2 fingers, out while trim1 is high
-xtrimout1sw trim_out1_s VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy switch, 0.5 um a finger
-xtrimout1sel NB TRIM1 trim_out1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
-xtrimout2 trim_out2 trim_in trim_out2_s VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 fingers, out while trim2 is high
-xtrimout2sw trim_out2_s VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy switch, 0.5 um a finger
-xtrimout2sel NB TRIM2 trim_out2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
+xtrimout0 NB trim_in trim_out0_s VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 finger, out while trim0 is high
+xtrimout0sw trim_out0_s trim0_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um a finger
+xtrimout1 NB trim_in trim_out1_s VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2 fingers, out while trim1 is high
+xtrimout1sw trim_out1_s trim1_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um a finger
+xtrimout2 NB trim_in trim_out2_s VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 fingers, out while trim2 is high
+xtrimout2sw trim_out2_s trim2_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um a finger
+
+* trim select inverters
+xtrim0p trim0_n TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xtrim0n trim0_n TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+xtrim1p trim1_n TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xtrim1n trim1_n TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+xtrim2p trim2_n TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xtrim2n trim2_n TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 
 * sink reference and output
 xnbias NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ ratio 18 to the sink, 10 um fingers

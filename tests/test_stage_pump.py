@@ -346,3 +346,74 @@ def test_release_timing_follows_the_logic():
     assert new["t_hi"] - new["t_lo"] == pytest.approx(2.9e-6)
     assert new["t_pump"] == new["t_release"] and old["t_pump"] == old["t_acquire"]
     assert new["t_stop"] > new["t_acquire"] + 1.2e-6
+
+
+def design_currents(unit=1e-4, points=3):
+    return {(high, trim): [unit * stage_pump.calibration.SCALE[high] * stage_pump.calibration.TRIM_WEIGHTS[trim]]
+            * points for high in range(4) for trim in range(8)}
+
+
+def test_code_error_zero_when_every_code_follows_its_design_gain():
+    assert stage_pump.code_error(design_currents()) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("factor", [1.1, 0.9])
+def test_code_error_one_code_off_by_ten_percent(factor):
+    currents = design_currents()
+    currents[(3, 7)] = [value * factor for value in currents[(3, 7)]]
+    mean = (31 + factor) / 32
+    assert stage_pump.code_error(currents) == pytest.approx(100 * abs(factor / mean - 1), rel=1e-9)
+
+
+@pytest.mark.parametrize("codes", [((3, 7), (0, 0)), ((0, 0), (3, 7))])
+def test_code_error_takes_the_worst_code_in_either_order(codes):
+    currents = design_currents()
+    (high_code, low_code) = codes
+    currents[high_code] = [value * 1.04 for value in currents[high_code]]
+    currents[low_code] = [value * 0.88 for value in currents[low_code]]
+    mean = (30 + 1.04 + 0.88) / 32
+    assert stage_pump.code_error(currents) == pytest.approx(100 * (1 - 0.88 / mean), rel=1e-9)
+
+
+def test_code_error_sees_a_scale_that_stops_following_its_code():
+    # band scale 3 carrying scale 1's current, as a mirror out of headroom would
+    currents = design_currents()
+    for trim in range(8):
+        currents[(3, trim)] = [value * 19 / 25 for value in currents[(3, trim)]]
+    per_gain = [1.0] * 24 + [19 / 25] * 8
+    mean = sum(per_gain) / 32
+    assert stage_pump.code_error(currents) == pytest.approx(100 * (1 - 0.76 / mean), rel=1e-9)
+    # a factor of two in one code's current reads far above the bar
+    doubled = design_currents()
+    doubled[(1, 2)] = [2 * value for value in doubled[(1, 2)]]
+    assert stage_pump.code_error(doubled) > 90
+
+
+def test_code_error_worst_point_of_the_three():
+    currents = design_currents()
+    currents[(2, 4)] = [currents[(2, 4)][0], currents[(2, 4)][1] * 1.2, currents[(2, 4)][2]]
+    mean = (31 + 1.2) / 32
+    assert stage_pump.code_error(currents) == pytest.approx(100 * (1.2 / mean - 1), rel=1e-9)
+
+
+@pytest.mark.parametrize("damage", ["empty", "one", "negative", "nan", "code", "bool", "lengths", "shape"])
+def test_code_error_missing_or_garbled_fails(damage):
+    currents = design_currents()
+    if damage == "empty":
+        currents = {}
+    elif damage == "one":
+        currents = {(0, 0): currents[(0, 0)]}
+    elif damage == "negative":
+        currents[(1, 1)] = [-value for value in currents[(1, 1)]]
+    elif damage == "nan":
+        currents[(1, 1)] = [float("nan")] * 3
+    elif damage == "code":
+        currents[(4, 0)] = currents.pop((3, 0))
+    elif damage == "bool":
+        currents[(True, 0)] = currents.pop((1, 0))
+    elif damage == "lengths":
+        currents[(2, 2)] = currents[(2, 2)][:2]
+    elif damage == "shape":
+        currents[(2, 2)] = [[value] for value in currents[(2, 2)]]
+    with pytest.raises(MeasureError):
+        stage_pump.code_error(currents)
