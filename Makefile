@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt_27C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout layout-png extracted lint deps lock test logic loop loop-whole creep-probe osc model jitter monitor drift drift-vmid start release bias point-accuracy signoff plots noise-plot clean bank-steps band-kick band-search-kick
+.PHONY: all build layout layout-png extracted lint deps lock test logic loop loop-whole creep-probe osc model gain jitter monitor drift drift-vmid start release bias point-accuracy signoff plots noise-plot clean bank-steps band-kick band-search-kick
 
 all: build
 
@@ -56,6 +56,10 @@ osc:
 
 model:
 	signoff sim signoff/giatank.toml model --corner $(CORNER)
+
+# the model's bandwidth and margin rows and the pump's codes at slow transistors, -40 C and 1.71 V
+gain:
+	signoff sim signoff/giatank.toml gain --corner ss_m40C_1v89 --at vdd=1.71
 
 # the jitter estimate alone at tt: the calibrated band's loop and the noise and ISF runs
 jitter:

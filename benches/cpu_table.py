@@ -4,7 +4,8 @@
 
 Each command bench prints 'cpu NAME SECONDS s' for every simulator run it makes; the
 table sums them per bench and corner (the benches' own Python time is not counted), and
-a bench's mismatch samples at a corner in a row of their own.
+a bench's mismatch samples at a corner, or its runs at a corner with a setting of its own
+(a folder such as ss_m40C_1v89_vdd_1.71), in a row of their own.
 """
 
 import re
@@ -38,6 +39,11 @@ def collect(folders):
             sample = re.fullmatch(r"(.+)_sample_\d+", corner)
             if sample:
                 corner, bench = sample.group(1), f"{bench} samples"
+            setting = re.fullmatch(r"(.+?)((?:_[a-z]+_-?[0-9.]+)+)", corner)
+            if setting and corner not in CORNERS:
+                pairs = re.findall(r"_([a-z]+)_(-?[0-9.]+)", setting.group(2))
+                corner = setting.group(1)
+                bench = f"{bench} at " + ", ".join(f"{key} {value}" for key, value in pairs)
             if corner not in CORNERS:
                 raise ValueError(f"{log}: unknown corner folder {log.parent.name}")
             table[bench][corner] = table[bench].get(corner, 0.0) + bench_seconds(log.read_text())

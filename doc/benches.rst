@@ -39,6 +39,9 @@ Which bench runs which points
    * - ``model``
      - every band from V_lo − 0.1 V to V_hi + 0.1 V, through the three holds, at most 0.2 V apart
      - trim, fc and phase margin with the local slope, Kvco flatness
+   * - ``gain``
+     - the same as ``model``, at slow transistors, −40 °C and 1.71 V alone
+     - fc and phase margin after trim at that crossing
    * - ``loop``
      - V_mid of the bands that the logic's binary search asks for, then the model's levels in the chosen
        band, and the node capacitance at the fitted lock point alone
@@ -444,6 +447,13 @@ driving the enabled pump (``benches/unit.sp``). The loop bench sweeps the pump o
 trim code and at the detector's design code, and takes the held levels and the filter from an operating
 point and an admittance sweep, since the hold's settling time is the model bench's figure.
 
+The trim rule takes each code's loop gain as the band scale (16, 19, 22 or 25 sixteenths) times the trim
+weight (25 + k)/(32 − k). The pump's code error is the largest departure of any of the 32 codes' DC
+current, divided by that product, from the mean of the same quotient over the codes, taken for UP and DN
+at each of the three holds. It is the project row pump_code_error at the five corners and
+crossing_pump_code_error at slow transistors, −40 °C and 1.71 V, both at most 5 %, the plan's share for
+the mirrors.
+
 Feedback edge of the fitted deck
 --------------------------------
 
@@ -531,6 +541,13 @@ deck being otherwise the same, 1.027 with the node 1 % larger and 1.042 with the
 (``FitDeck.pump_probe`` of ``benches/stage_loop.py`` on commit 0f8a8e6, outside signoff, schematic).
 The same inputs give the same ratio to every digit, so this is the fitted deck's own numerical scatter
 at that point, about ±3 % about its middle, not a change of the circuit.
+
+The detector's design code (band scale 2, trim 4) stands for every code in the model bench. The gain
+bench (``python3 benches/corner.py gain``) runs the model bench's tuning tables, blocks and bandwidth
+sweep at slow transistors, −40 °C and 1.71 V, without the release deck, the cold start and the drift
+cases. It then probes the charge gain of the band with the least fc and of the band with the greatest,
+each at its own code and at the VCTRL where its sweep found that extreme, with the oscillator's share of
+the node interpolated between the holds, and its rows take the worse of the two answers at either end.
 
 `benches/gain_probe.py` runs only the hold levels, the pump's DC currents and the three probes at one
 corner, about four CPU-minutes, with the oscillator's share of the node given rather than measured, so

@@ -530,3 +530,22 @@ to its end on the extracted core at tt, ss_125C_1v71 and ss_m40C_1v89 locked wit
        benches repeat those runs.
      - jitter_estimate 0.298 ps against the model bench's 0.299 ps at tt (sign-off run of commit 294bbdd),
        440 CPU-seconds against the model bench's 1,646 at tt. The README's CPU table has its row.
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - Slow, −40 °C, 1.71 V: the trim mirror's nmos output selects lose overdrive, so scales 2 and 3
+       and high trims lose current; fc 1.27 MHz.
+     - blocks bandwidth_low
+     - pmos selects at the fingers' sources
+     - ``gain`` bench's crossing rows, pump_code_error

@@ -307,6 +307,26 @@ Charge gain lost at V_lo
    at 0.7 pF (runs /work/runs/wt-gain_probe0_C before, /work/runs/wt-gain_try_* for the variants, the
    DC sweeps of the pump deck in /work/runs/wt-gain_capop).
 
+Trim mirror out of headroom at slow, cold and low supply
+   At slow transistors, −40 °C and 1.71 V the pump's current stopped following its codes. At V_mid and
+   trim 3, band scales 2 and 3 gave 1.28 and 1.32 times scale 0 (design 1.375 and 1.5625), and at scale 3
+   trim 7 gave 1.14 times trim 3 (design 1.33; pump deck of the model bench run below). The trim
+   mirror's outputs reached NB through nmos selects with their gates at VDD and their sources at NB,
+   about 0.72 V, so with slow devices, cold, at the low supply they had almost no overdrive. At band
+   scale 3, trim 7 the output node rose to 1.60 V and the mirror's output devices left saturation. The
+   model bench run there with vdd = 1.71 read charge gains of 0.67, 0.82 and 0.81 at V_lo, V_mid and V_hi
+   and a least fc after trim of 1.27 MHz, and its pump deck gives a code error of 21.7 % (the measure of
+   the row pump_code_error, taken afterwards on its log; extracted core, commit a593f10, run
+   /work/runs/base_model_x of ``signoff sim signoff/giatank.toml model --corner ss_m40C_1v89
+   --at vdd=1.71``). No corner of the limits crosses slow and cold with the low supply, so no bench had
+   seen it. Each output finger is now selected by a pmos at its source, driven by an inverter of its
+   trim bit, and every output drain sits on NB, as on the input side. The DC currents at the five
+   corners moved by under 0.15 % (pump deck alone, before and after, outside signoff), and at the
+   crossing the code error reads 1.67 %, the charge gains 0.76,
+   0.93 and 0.90, and the least fc 1.42 MHz, in band 2 at V_hi (gain bench, run /work/runs/fixA_gain_x).
+   The rest of that shortfall is the tuning curve, which flattens at the top of the window at 1.71 V
+   (``doc/attempts/crossing_bandwidth_low_1.rst``). The gain bench keeps the case as rows.
+
 Loop
 ----
 

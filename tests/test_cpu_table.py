@@ -32,8 +32,9 @@ def test_table_per_bench_and_corner(tmp_path):
     assert "420 (7 CPU-minutes)" in text
 
 
-def test_unknown_corner_fails(tmp_path):
-    folder = tmp_path / "loop" / "xx_0C_0v00"
+@pytest.mark.parametrize("name", ["xx_0C_0v00", "xx_0C_0v00_vdd_1.71"])
+def test_unknown_corner_fails(tmp_path, name):
+    folder = tmp_path / "loop" / name
     folder.mkdir(parents=True)
     (folder / "command.log").write_text("cpu run 1 s\n")
     with pytest.raises(ValueError):
@@ -57,3 +58,16 @@ def test_unknown_corner_of_a_sample_fails(tmp_path):
     (folder / "command.log").write_text("cpu run 1 s\n")
     with pytest.raises(ValueError):
         cpu_table.collect([tmp_path])
+
+
+def test_runs_with_a_setting_in_their_own_row(tmp_path):
+    for corner, seconds in (("ss_m40C_1v89", 500), ("ss_m40C_1v89_vdd_1.71", 700),
+                            ("tt_27C_1v80_temp_-40_vdd_1.71", 40)):
+        folder = tmp_path / "spec" / "gain" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"cpu osc {seconds} s\n")
+    table = cpu_table.collect([tmp_path])
+    assert table["gain"] == {"ss_m40C_1v89": 500}
+    assert table["gain at vdd 1.71"] == {"ss_m40C_1v89": 700}
+    assert table["gain at temp -40, vdd 1.71"] == {"tt_27C_1v80": 40}
+

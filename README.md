@@ -7,7 +7,10 @@ and the loop gain at every start and reads the oscillator frequency through a 12
 
 The design holds the loop gain by ratios. The pump's unit current is a fraction of VDD forced across a
 res_high_po resistor, the same poly as the filter resistor, and the trim's held control voltages are taps of
-one VDD ladder, so the trimmed product Icp·Kvco·R1 does not follow the resistor's corner or the supply.
+one VDD ladder. The pump's current follows its band scale and trim codes within 2 % at every corner and at
+slow transistors, −40 °C and 1.71 V, so the trimmed product of Icp, R1 and the tuning slope between the two
+held voltages does not follow the resistor's corner or the supply. The local slope where lock lands still
+departs from that mean slope, by more where the supply is low and cold.
 The varactor is split into three sections on staggered gate-bias taps to flatten Kvco where lock lands, and
 a temperature varactor on its own bias (VB_TEMP) cancels the tank's drift, so a part calibrated at one end
 of the junction range stays locked at the other. An amplitude loop trims part of the tail once the tank has
@@ -39,7 +42,7 @@ CAL_FAIL with the pump off. Its pins, registers, sequence and modes are in `doc/
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit 20f534f named in the CPU section
+Every figure below is from the clean-clone `.ci/run` of commit f098a51 named in the CPU section
 (`signoff run signoff/giatank.toml` and `signoff run signoff/osc_core.toml`). It ended SIGNOFF OPEN for
 giatank, with only the logic flow's rows and the goal that needs them open, and SIGNOFF PASS for osc_core. The
 oscillator core is drawn: every bench that holds it simulates its extracted netlist (capacitance only, the
@@ -53,21 +56,21 @@ with every parameter from that bench's own block runs at the corner. The state o
 | range_low (≤ 2.34 GHz) | 2.170 | 2.077 | 2.273 | 2.067 | 2.279 | extracted, `osc` |
 | range_high (≥ 2.46 GHz) | 2.576 | 2.487 | 2.670 | 2.485 | 2.659 | extracted, `osc` |
 | band_overlap (≥ 30 %) | 46.4 | 41.7 | 49.5 | 38.2 | 52.8 | extracted, `osc` |
-| bandwidth_low (≥ 1.5 MHz) | 1.75 | 1.81 | 1.62 | 1.78 | 1.54 | model on extracted benches, `model` |
-| bandwidth_high (≤ 3 MHz) | 2.60 | 2.43 | 2.77 | 2.67 | 2.66 | model on extracted benches, `model` |
-| phase_margin (≥ 55°) | 60.9 | 58.4 | 62.3 | 57.1 | 62.4 | model on extracted benches, `model` |
+| bandwidth_low (≥ 1.5 MHz) | 1.76 | 1.78 | 1.62 | 1.79 | 1.54 | model on extracted benches, `model` |
+| bandwidth_high (≤ 3 MHz) | 2.60 | 2.45 | 2.77 | 2.65 | 2.69 | model on extracted benches, `model` |
+| phase_margin (≥ 55°) | 60.9 | 58.3 | 62.3 | 57.3 | 62.3 | model on extracted benches, `model` |
 | jitter (≤ 1.5 ps; stretch ≤ 1.2 ps) | 0.299 |  |  |  |  | estimate from device noise, model on extracted benches, `model` |
 | jitter_estimate (≤ 1.5 ps, project) | 0.298 |  |  |  |  | estimate from device noise, model on extracted benches, `jitter` |
 | cold_start (≤ 20 µs) | 17.00 | 16.92 | 16.61 | 16.55 | 16.13 | model around the RTL (cocotb, Icarus), `model` |
-| spur (≤ −40 dBc; stretch ≤ −45 dBc), 8 samples |  | −95.1 to −86.7 |  |  |  | extracted, fitted oscillator and divider, `spur` |
+| spur (≤ −40 dBc; stretch ≤ −45 dBc), 8 samples |  | −98.0 to −84.7 |  |  |  | extracted, fitted oscillator and divider, `spur` |
 | monitor (≤ 12.5 MHz) | 6.25 | 5.88 | 6.25 | 6.25 | 6.25 | RTL on schematic divider timing, `monitor` |
 | monitor_mismatch (≤ 12.5 MHz, 8 samples) | 4.69 to 6.25 |  |  |  |  | RTL on schematic divider timing, `monitor` |
 | band_table (≤ 12.5 MHz) | 0.48 | 0.61 | 0.60 | 0.55 | 0.47 | RTL test mode on extracted points, `monitor` |
-| lock_typical (≤ 1.0 ps) | 0.24 |  |  |  |  | extracted, fitted settling run, `loop` |
-| lock (≤ 1.0 ps) | 0.24 | 0.39 | 0.15 | 0.07 | 0.39 | extracted, fitted settling run, `loop` |
+| lock_typical (≤ 1.0 ps) | 0.26 |  |  |  |  | extracted, fitted settling run, `loop` |
+| lock (≤ 1.0 ps) | 0.26 | 0.30 | 0.18 | 0.09 | 0.29 | extracted, fitted settling run, `loop` |
 | lock_count (0) | 0 | 0 | 0 | 0 | 0 | extracted, ten transistor cycles, `loop` |
 | lock_correction (1) | 1 | 1 | 1 | 1 | 1 | extracted, ten transistor cycles, `loop` |
-| step_response (≤ 20 %) | 7.5 | 9.9 | 10.9 | 6.8 | 11.2 | model against both runs, `loop` |
+| step_response (≤ 20 %) | 8.4 | 8.8 | 11.9 | 6.4 | 11.0 | model against both runs, `loop` |
 | power (≤ 35 mW) | 17.3 |  |  |  |  | extracted, ten transistor cycles, `loop` |
 | logic_bench (0 failures) | 0 |  |  |  |  | RTL around the model, `logic` |
 | calibration_fail (1) | 1 |  |  |  |  | RTL around the model, `logic` |
@@ -75,11 +78,12 @@ with every parameter from that bench's own block runs at the corner. The state o
 | gm_rp_half (≥ 2, project) | 3.60 | 2.08 | 5.78 | 2.07 | 5.70 | extracted, worst tank path in the coil, `osc` |
 | device_stress (≤ 1.98 V, project) | 1.870 | 1.787 | 1.953 | 1.770 | 1.968 | extracted, every device of the core, `osc` |
 | drift_offset (≤ 0.45 V, project) | 0.320 | 0.363 | 0.406 | 0.437 | 0.268 | model on extracted benches, `model` |
-| drift_bandwidth_low (≥ 1.5 MHz, project) | 1.82 | 1.52 | 1.82 | 1.75 | 1.78 | model on extracted benches, `model` |
-| drift_bandwidth_high (≤ 3 MHz, project) | 2.74 | 2.58 | 2.64 | 2.71 | 2.65 | model on extracted benches, `model` |
-| drift_phase_margin (≥ 55°, project) | 60.6 | 58.3 | 62.7 | 58.0 | 62.8 | model on extracted benches, `model` |
-| acquire_kick (≤ 10 mV, project) | 1.03 | 1.05 | 0.86 | 0.53 | 1.43 | schematic bias, hold, pump, filter and detector, `model` |
-| bias_settle (≤ 1.0 µs, project) | 0.75 | 0.77 | 0.54 | 0.73 | 0.63 | schematic bias with the extracted core's loads, `bias` |
+| drift_bandwidth_low (≥ 1.5 MHz, project) | 1.83 | 1.70 | 1.82 | 1.76 | 1.78 | model on extracted benches, `model` |
+| drift_bandwidth_high (≤ 3 MHz, project) | 2.74 | 2.47 | 2.63 | 2.72 | 2.67 | model on extracted benches, `model` |
+| drift_phase_margin (≥ 55°, project) | 60.6 | 59.1 | 62.7 | 57.9 | 62.6 | model on extracted benches, `model` |
+| acquire_kick (≤ 10 mV, project) | 1.00 | 1.05 | 0.86 | 0.52 | 1.43 | schematic bias, hold, pump, filter and detector, `model` |
+| bias_settle (≤ 1.0 µs, project) | 0.75 | 0.77 | 0.54 | 0.73 | 0.63 |
+| pump_code_error (≤ 5 %, project) | 1.34 | 1.64 | 1.24 | 1.23 | 1.67 | schematic pump, `model` | schematic bias with the extracted core's loads, `bias` |
 | start_up of the core (≤ 8 ns) | 2.75 | 4.33 | 1.73 | 4.33 | 1.73 | extracted, `start` of `signoff/osc_core.toml` |
 
 The detector sets each side through a sized edge latch (commit a324958), in place of the kit flip-flops
@@ -88,6 +92,22 @@ threshold, and R1 is 4 % longer for the latches' slightly lower charge gain (`do
 release deck of the `model` bench runs bias, hold, pump, filter and detector from their disabled state
 through the logic's steps, with the pump enabled at the start of release. The acquire kick beyond the
 settled pump's drift is the project's row acquire_kick.
+
+At slow transistors, −40 °C and 1.71 V with the passives low, a crossing that no corner of the limits
+holds, the `gain` bench takes the model bench's bandwidth and margin rows and the pump's codes. The bands
+with the least and the greatest fc also take the charge gain of their own code, and the rows take the
+worse answer (same run, extracted core):
+
+| Row (limit) | ss_m40C_1v89 at 1.71 V | Source, bench |
+|---|---|---|
+| crossing_bandwidth_low (≥ 1.5 MHz, project) | 1.42 (band 2, trim 3, at V_hi) | model on extracted benches, `gain` |
+| crossing_bandwidth_high (≤ 3 MHz, project) | 2.76 (band 0, trim 3, at V_mid) | model on extracted benches, `gain` |
+| crossing_phase_margin (≥ 55°, project) | 62.0 | model on extracted benches, `gain` |
+| crossing_pump_code_error (≤ 5 %, project) | 1.67 | schematic pump, `gain` |
+
+crossing_bandwidth_low is missed and stands in `signoff/pending`. The pump follows its codes there, and the
+charge gain at band 2's own code is 0.89 at V_hi, so the shortfall is band 2's tuning slope, which falls
+away at the top of the window at this supply (`doc/attempts/crossing_bandwidth_low_1.rst`).
 
 The rows of the logic's OpenROAD flow (setup_slack, hold_slack, route_violations, antenna_violations,
 logic_power) and the goal ip_power_mw are not built yet and stand in `signoff/pending`. The divider
@@ -98,8 +118,8 @@ edge-by-edge model with the corner's own parameters, from enable until the phase
 fixed steps take 14.86 µs (1.0 start, 1.76 search, 2.8 pair, 5.8 trim, 3.5 release) and acquisition 1.26 to
 2.14 µs. The monitor reads every band's V_mid frequency and 2.400 GHz within one count (6.25 MHz).
 
-In the `loop` bench (extracted core), the fitted settling run agrees with the model within 2.3 to 7.4 % at
-every corner, and the ten transistor cycles within 6.8 to 11.2 %. The fitted deck's feedback input is driven
+In the `loop` bench (extracted core), the fitted settling run agrees with the model within 2.6 to 7.6 % at
+every corner, and the ten transistor cycles within 6.4 to 11.9 %. The fitted deck's feedback input is driven
 with one period of the divider deck's own P0 at the corner, so its locked error carries the detector's answer
 to the real edge, and its pump output carries the tank's ripple on VCTRL (7.4 to 20.7 mV at twice the tank
 frequency) as the loop deck's pre-run measures it, against the tank's phase from P0's rise. Without that
@@ -124,9 +144,9 @@ ends and a start from the core's EN there; its worst is the enable clamp at the 
 reads at most 1.954 V settled. A single bank bit stepped either way moves VB_TEMP by at most 0.64 mV
 (`make band-kick`, schematic core). Kvco is within ±10 % of its mean over V_mid ± 0.4 V at the hot corners
 only (worst +17.1 % at ff_m40C_1v89, listed in `signoff/pending`). The pump's charge gain in the loop,
-against its DC current, is 0.80 to 0.94 at each loop bench's lock point, with an open-loop memory of 0.08
-to 0.23 pF. The fitted locked error is 11.8 to 24.7 ps, the held tank's creep over the ten cycles −9.5 to
-+7.6 ps and the pre-run frequency error −35.1 to +0.7 kHz. The spur bench's samples lock 10.3 to 30.1 ps
+against its DC current, is 0.81 to 0.93 at each loop bench's lock point, with an open-loop memory of 0.07
+to 0.19 pF. The fitted locked error is 11.8 to 24.7 ps, the held tank's creep over the ten cycles −9.5 to
++7.6 ps and the pre-run frequency error −35.1 to +0.7 kHz. The spur bench's samples lock 19.2 to 36.0 ps
 late, and the pump's UP/DN current mismatch in lock stays above the plan's 2 % in some samples (listed in
 `signoff/pending`).
 
@@ -226,7 +246,7 @@ lint`: Verilator and yosys), draws the core (`make layout`), extracts it (`make 
 the configurations. Both commands work in a clone with nothing beside it.
 
 Other targets run one bench at `CORNER` (default `tt_27C_1v80`): `make osc`, `make model`, `make loop`,
-`make jitter` (tt alone),
+`make jitter` (tt alone), `make gain` (the `gain` bench at slow transistors, −40 °C and 1.71 V),
 `make bias` (the bias block from enable), `make start` (the core's start-up) and `make monitor` (the
 logic's frequency readings and band table on the divider's phase timing, then the divider's eight mismatch
 samples). `make logic` runs the logic bench, which has no corner. The drift rows are the model bench's,
@@ -243,7 +263,7 @@ signoff` runs every configuration.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine. It has two configurations:
-`signoff/giatank.toml` (kind models: every row of the specification, and the project's own drift rows) and
+`signoff/giatank.toml` (kind models: every row of the specification, and the project's own rows) and
 `signoff/osc_core.toml` (kind analog: the drawn oscillator core alone, with DRC, LVS, extraction, its
 start-up row and the layout fault). `signoff run CONFIG` runs every bench of a configuration at every
 corner of its locked limits (the committed copy of the locked files, which `signoff run` compares with the
@@ -254,38 +274,43 @@ not met yet, each with its reason and best figure, and of parts not built yet.
 
 ## CPU time
 
-CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit ff057dc (a clone with a copy
+CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit f098a51 (a clone with a copy
 of the shared lock beside it, an empty HOME, `CI=true`, eight cores, nothing else running), from
 `benches/cpu_table.py` on both configurations' run folders: the ngspice runs of every bench, and the Icarus
 runs (with the cocotb plant inside them) of the logic bench, the monitor bench and the model bench's cold
 start. The drift cases, the release deck and, at tt, the noise and ISF runs of the jitter estimate run inside
-the model bench, and the jitter bench repeats the last at tt. The logic bench's figure holds its rerun under
-the planted fault; the core's LVS under its planted fault runs no simulator. Commit ff057dc changes only
-documents over 20f534f, whose run gave the figures of the results table; both runs read the same figures.
+the model bench, and the jitter bench repeats the last at tt. The `gain` bench runs at ss_m40C_1v89 with VDD
+at 1.71 V alone. The logic bench's figure holds its rerun under the planted fault; the core's LVS under its
+planted fault runs no simulator.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `loop` | 862 | 749 | 1,007 | 709 | 884 | 4,210 |
-| `model` (with the drift cases, the release deck, the cold start and, at tt, the jitter estimate) | 1,490 | 954 | 1,108 | 969 | 1,048 | 5,569 |
-| `jitter` | 407 |  |  |  |  | 407 |
-| `osc` | 182 | 200 | 192 | 192 | 178 | 944 |
-| `spur` samples (8) |  | 661 |  |  |  | 661 |
-| `monitor` | 93 | 87 | 101 | 87 | 94 | 461 |
-| `monitor` samples (8) | 192 |  |  |  |  | 192 |
-| `logic` (with its rerun under the planted fault) | 195 |  |  |  |  | 195 |
-| `bias` | 4 | 2 | 2 | 3 | 2 | 13 |
-| `start` (core) | 128 | 117 | 158 | 119 | 131 | 652 |
-| all | | | | | | 13,304 (222 CPU-minutes) |
+| `loop` | 978 | 861 | 1,116 | 763 | 923 | 4,640 |
+| `model` (with the drift cases, the release deck, the cold start and, at tt, the jitter estimate) | 1,620 | 1,074 | 1,276 | 1,149 | 1,189 | 6,307 |
+| `gain` at 1.71 V |  |  |  |  | 794 | 794 |
+| `jitter` | 406 |  |  |  |  | 406 |
+| `osc` | 178 | 183 | 179 | 178 | 164 | 883 |
+| `spur` samples (8) |  | 657 |  |  |  | 657 |
+| `monitor` | 104 | 90 | 102 | 84 | 110 | 489 |
+| `monitor` samples (8) | 236 |  |  |  |  | 236 |
+| `logic` (with its rerun under the planted fault) | 192 |  |  |  |  | 192 |
+| `bias` | 3 | 2 | 2 | 2 | 2 | 10 |
+| `start` (core) | 154 | 142 | 206 | 153 | 159 | 815 |
+| all | | | | | | 15,429 (257 CPU-minutes) |
 
-The oscillator, model and loop benches take 179 CPU-minutes of it, over the plan's 150 (listed in
-`signoff/pending`). The same machine ran the same work faster in the two clean-clone runs of commit 20f534f:
-152 of 192 CPU-minutes in 33.6 minutes, and 172 of 217 in 38.6 minutes. The run of ff057dc took 38.2 minutes,
-inside the plan's 40 and over its aim of 30, and ended with rc 0: SIGNOFF OPEN for giatank (the flow's rows
-and the goal ip_power_mw open) and SIGNOFF PASS for osc_core. The slowest bench runs took 25.0 minutes of
-wall time (model at tt), 16.9 (loop at ff_m40C_1v89), 6.9 (jitter), 3.4 (osc at ss_125C_1v71), 2.7 (the
-core's start), 1.8 (logic), 1.7 (monitor) and 1.5 (a spur sample). Every bench's `minutes` is at least six
-times its slowest wall time in each of the three runs: model 193, loop 102, jitter 45, osc 30, start 26,
-monitor 15, spur 14, logic 13 and bias 10.
+The run took 42.6 minutes and ended with rc 0: SIGNOFF OPEN for giatank (the flow's rows, the goal
+ip_power_mw and crossing_bandwidth_low open) and SIGNOFF PASS for osc_core. Its 257 CPU-minutes are over the
+plan's 240, and the oscillator, model and loop benches take 197 of them against the plan's 150 (both listed
+in `signoff/pending`). The same benches less `gain` took 244 CPU-minutes here, where the clean-clone runs of
+commit 20f534f, with the same decks at the five corners, took 192 and 217, and that of ff057dc 222, so this
+run's ngspice runs were about a tenth slower. The release deck at tt took 144 CPU-seconds run alone on this
+machine and 184 inside the sign-off run. The `gain` bench adds 13 CPU-minutes.
+
+The slowest bench runs took 27.1 minutes of wall time (model at tt), 18.7 (loop at ff_m40C_1v89), 13.3
+(gain), 6.9 (jitter), 3.5 (the core's start), 3.1 (osc), 1.8 (monitor), 1.7 (logic) and 1.6 (a spur
+sample). The `gain` bench starts after the locked benches and its 13 minutes end the run. Every bench's
+`minutes` is at least four times its slowest wall time: model 193, loop 102, gain 60, jitter 45, osc 30,
+start 26, monitor 15, spur 14, logic 13 and bias 10.
 
 ## Layout of the repository
 
