@@ -534,6 +534,9 @@ to its end on the extracted core at tt, ss_125C_1v71 and ss_m40C_1v89 locked wit
 Crossings
 ---------
 
+A run of the model's rows at a crossing of the specification's ranges that no corner of the limits holds
+found the case below.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 10 28 28
