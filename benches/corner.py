@@ -248,14 +248,19 @@ def loop_params(osc, div, pump, band, trim, vctrl=None, node_f=None):
     elif vctrl is None:
         node = max(osc["cnode_f"].values())
     else:
-        levels = sorted((hold[name], osc["cnode_f"][f"v{name}"]) for name in ("lo", "mid", "hi"))
-        node = float(np.interp(vctrl, *zip(*levels)))
+        node = node_at(osc, pump, vctrl)
     reset, extra = pulse_timing(pump)
     return pll.LoopParams(
         fref_hz=FREF, n=N, v_table=volts[order], f_table=freqs[order],
         icp_up_a=up, icp_dn_a=down, r1_ohm=pump["r1_ohm"], c1_f=pump["c1_f"],
         c2_f=pump["c2_f"] + node, reset_s=reset, dn_extra_s=extra,
         feedback_delay_s=div["delay_ck_p0_s"])
+
+
+def node_at(osc, pump, vctrl):
+    """The oscillator's share of the VCTRL node at vctrl, between its values at the three holds."""
+    levels = sorted((pump["hold_v"][name], osc["cnode_f"][f"v{name}"]) for name in stage_pump.HOLDS)
+    return float(np.interp(vctrl, *zip(*levels)))
 
 
 def trim_of(osc, pump, band):
@@ -319,8 +324,7 @@ def run_model(corner, osc, div, pump, own_code=False):
 def own_code_loop(corner, osc, div, pump, band, trim, vctrl, name):
     """fc and margin of one band at one VCTRL with the pump's charge gain measured at the band's own
     code and that VCTRL, where the other bands take the detector's design code."""
-    levels = sorted((pump["hold_v"][hold], osc["cnode_f"][f"v{hold}"]) for hold in stage_pump.HOLDS)
-    cnode = float(np.interp(vctrl, *zip(*levels)))
+    cnode = node_at(osc, pump, vctrl)
     ratio = lock_charge_gain(corner, pump, cnode, vctrl, div["p0_period"], code=(band >> 2, trim),
                              name=f"fit_pump_{name}")
     say(f"charge_gain_ratio_{name}", ratio)

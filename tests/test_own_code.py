@@ -9,30 +9,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import corner, stage_pump  # noqa: E402
 from model import pll  # noqa: E402
+from test_stage_jitter import bench_results as jitter_bench_results, printed  # noqa: E402
 
 
 def bench_results():
-    """Every band at 55 MHz/V; the pump's current rises with its band scale."""
-    volts = [1.45, 0.85, 0.25]
-    osc = {"bands": {band: {"v": volts, "f_hz": [2.5e9 - 30e6 * band + 55e6 * (v - 0.85) for v in volts]}
-                     for band in range(16)},
-           "cnode_f": {"vlo": 0.61e-12, "vmid": 0.66e-12, "vhi": 0.71e-12}}
-    div = {"delay_ck_p0_s": 180e-12, "p0_period": "p0 table"}
+    """The jitter tests' benches, with the pump's current rising with its band scale and trim."""
+    osc, div, pump = jitter_bench_results()
     currents = {(high, trim): [(0.8e-3 + 0.1e-3 * high) * (1 + 0.01 * trim)] * 3
                 for high in range(4) for trim in range(8)}
-    pump = {"hold_v": {"lo": 0.50, "mid": 0.85, "hi": 1.20},
-            "icp_up_a": dict(currents), "icp_dn_a": dict(currents),
-            "reset_pulse_up_s": 200e-12, "reset_pulse_s": 205e-12, "charge_offset_c": 0.0,
-            "static_offset_s": 3e-12, "r1_ohm": 7.75e3, "c1_f": 75e-12, "c2_f": 1.5e-12}
+    pump.update(icp_up_a=dict(currents), icp_dn_a=dict(currents))
     return osc, div, pump
-
-
-def printed(text):
-    values = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    return values
 
 
 def run(monkeypatch, capsys, own_code, own_ratios):
