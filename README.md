@@ -8,7 +8,8 @@ and the loop gain at every start and reads the oscillator frequency through a 12
 The design holds the loop gain by ratios. The pump's unit current is a fraction of VDD forced across a
 res_high_po resistor, the same poly as the filter resistor, and the trim's held control voltages are taps of
 one VDD ladder. The pump's current follows its band scale and trim codes within 2 % at every corner and at
-slow transistors, −40 °C and 1.71 V, so the trimmed product of Icp, R1 and the tuning slope between the two
+slow transistors, −40 °C and 1.71 V (pump_code_error 1.23 to 1.67 %, schematic pump, `model` and `gain`
+benches of the sign-off run in the results below), so the trimmed product of Icp, R1 and the tuning slope between the two
 held voltages does not follow the resistor's corner or the supply. The local slope where lock lands still
 departs from that mean slope, by more where the supply is low and cold.
 The varactor is split into three sections on staggered gate-bias taps to flatten Kvco where lock lands, and
@@ -306,7 +307,9 @@ plan's 240, and the oscillator, model and loop benches take 189 of them against 
 in `signoff/pending`). The `gain` bench adds 11.5 CPU-minutes, and the other benches took 233. The run of
 f098a51 took 257 CPU-minutes (244 without `gain`) in 42.6 minutes, and the runs of 20f534f and ff057dc,
 with the same decks at the five corners and no `gain` bench, 192 to 222, so this machine's speed moves by
-about a sixth from run to run.
+about a sixth from run to run. The clean-clone run of 88c67b6, which changes documents only, took 249
+CPU-minutes in 40.4 minutes with the same figures, its slowest bench runs 26.1 minutes (model at tt), 17.7
+(loop) and 12.3 (gain).
 
 The slowest bench runs of the two runs took 27.1 minutes of wall time (model at tt), 18.7 (loop at
 ff_m40C_1v89), 13.3 (gain), 6.9 (jitter), 3.5 (the core's start), 3.4 (osc), 2.1 (monitor), 1.9 (logic)
