@@ -32,6 +32,7 @@ F_TARGET = stage_loop.F_TARGET
 PFD_CODE = stage_pump.PFD_CODE
 NOISE_CORNER = "tt_27C_1v80"
 INBAND_HZ = (100e3, 1e6)
+SWEEP_POINTS = 21
 STEP_OF_STATE = {0: "enable", 1: "start", 2: "search", 3: "pair", 4: "trim", 5: "release", 6: "acquisition",
                  7: "acquisition"}
 
@@ -282,7 +283,8 @@ def calibrate(osc, pump):
 def run_model(corner, osc, div, pump, own_code=False):
     """Bandwidth and margin of every band after trim, with the charge gain of the detector's design
     code; with own_code, the bands at the least and greatest fc also with the charge gain of their
-    own code at that VCTRL, the rows taking the worse of the two."""
+    own code at that VCTRL, and the fastest band again where its tuning slope peaks, the rows taking
+    the worst of these."""
     band, trims = calibrate(osc, pump)
     hold = pump["hold_v"]
     levels = [hold[name] for name in ("lo", "mid", "hi")]
@@ -296,7 +298,7 @@ def run_model(corner, osc, div, pump, own_code=False):
         code, clipped = trims[each]
         saturated += int(clipped)
         params = stage_pump.with_charge_gain(loop_params(osc, div, pump, each, code), levels, ratios)
-        sweeps[each] = pll.sweep_open_loop(params, hold["lo"], hold["hi"])
+        sweeps[each] = pll.sweep_open_loop(params, hold["lo"], hold["hi"], points=SWEEP_POINTS)
     slowest = min(sweeps, key=lambda each: sweeps[each]["fc_min"])
     fastest = max(sweeps, key=lambda each: sweeps[each]["fc_max"])
     worst = {"fc_min": sweeps[slowest]["fc_min"], "fc_max": sweeps[fastest]["fc_max"],
@@ -309,9 +311,14 @@ def run_model(corner, osc, div, pump, own_code=False):
         say(f"{name}_trim", trims[each][0])
         say(f"{name}_vctrl_v", sweeps[each][f"at_v_{key}"])
     if own_code:
-        for name, each, key in (("slowest", slowest, "fc_min"), ("fastest", fastest, "fc_max")):
-            fc, pm = own_code_loop(corner, osc, div, pump, each, trims[each][0], sweeps[each][f"at_v_{key}"],
-                                   name)
+        probes = [("slowest", slowest, sweeps[slowest]["at_v_fc_min"]),
+                  ("fastest", fastest, sweeps[fastest]["at_v_fc_max"])]
+        peak = slope_peak(loop_params(osc, div, pump, fastest, trims[fastest][0]), hold["lo"], hold["hi"])
+        say("fastest_peak_vctrl_v", peak)
+        if peak != probes[1][2]:
+            probes.append(("fastest_peak", fastest, peak))
+        for name, each, vctrl in probes:
+            fc, pm = own_code_loop(corner, osc, div, pump, each, trims[each][0], vctrl, name)
             worst["fc_min"] = min(worst["fc_min"], fc)
             worst["fc_max"] = max(worst["fc_max"], fc)
             worst["pm_min"] = min(worst["pm_min"], pm)
@@ -319,6 +326,13 @@ def run_model(corner, osc, div, pump, own_code=False):
     say("bw_max_mhz", worst["fc_max"] / 1e6)
     say("pm_min_deg", worst["pm_min"])
     return ratios
+
+
+def slope_peak(params, low, high):
+    """VCTRL of the steepest tuning slope from low to high, on the open-loop sweep's grid."""
+    volts = np.linspace(low, high, SWEEP_POINTS)
+    slopes = params.kvco_sign * pll.Tuning(params).slope(volts)
+    return float(volts[int(np.argmax(slopes))])
 
 
 def own_code_loop(corner, osc, div, pump, band, trim, vctrl, name):

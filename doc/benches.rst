@@ -547,7 +547,10 @@ bench (``python3 benches/corner.py gain``) runs the model bench's tuning tables,
 sweep at slow transistors, −40 °C and 1.71 V, without the release deck, the cold start and the drift
 cases. It then probes the charge gain of the band with the least fc and of the band with the greatest,
 each at its own code and at the VCTRL where its sweep found that extreme, with the oscillator's share of
-the node interpolated between the holds, and its rows take the worse of the two answers at either end.
+the node interpolated between the holds. The band with the greatest fc is probed once more at its own code
+where its tuning slope is steepest on the sweep's grid, when that is another point, because the design
+code's charge gain can move its greatest fc away from the slope's peak. The rows take the worst answer at
+either end.
 
 `benches/gain_probe.py` runs only the hold levels, the pump's DC currents and the three probes at one
 corner, about four CPU-minutes, with the oscillator's share of the node given rather than measured, so

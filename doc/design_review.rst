@@ -535,7 +535,7 @@ Crossings
 ---------
 
 A run of the model's rows at a crossing of the specification's ranges that no corner of the limits holds
-found the case below.
+found the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -552,3 +552,9 @@ found the case below.
      - blocks bandwidth_low
      - pmos selects at the fingers' sources
      - ``gain`` bench's crossing rows, pump_code_error
+   * - X2
+     - Slow, −40 °C, 1.71 V: the tuning slope falls 1.8 times from its peak to V_hi, so fc after trim
+       spreads 1.9:1; least 1.42 MHz.
+     - misses bandwidth_low
+     - none found in three attempts, row listed unmet
+     - ``gain`` bench's crossing rows

@@ -327,6 +327,22 @@ Trim mirror out of headroom at slow, cold and low supply
    The rest of that shortfall is the tuning curve, which flattens at the top of the window at 1.71 V
    (``doc/attempts/crossing_bandwidth_low_1.rst``). The gain bench keeps the case as rows.
 
+Loop gain spread over 2:1 at slow, cold and low supply
+   With the trim mirror mended, the least fc after trim at slow transistors, −40 °C and 1.71 V is
+   1.42 MHz, in band 2 at V_hi, and the greatest 2.76 MHz, in band 0 at V_mid (gain bench). The
+   top varactor tap follows the supply and cannot rise above it, while the two lower taps follow V_mid
+   plus a diode Vgs, so with slow devices, cold, at the low supply the three sections' steps crowd
+   together. The local slope becomes one bump that peaks near 0.77 V and falls 1.8 times toward V_hi, and
+   the trim, which sets Icp from the average slope over the window, leaves V_hi short. The pump's charge
+   gain also falls toward the window's ends (0.75 and 0.89 of its DC current at V_lo and V_hi against
+   0.93 at V_mid), because the steering pairs work as cascodes at the far end of their side and the
+   250 ps pulses end before their currents settle. A lower VB_VAR0 met the crossing and broke the
+   bandwidth rows of three corners, and resized steering switches moved the charge gain by a few
+   percent either way (``doc/attempts/crossing_bandwidth_low_2.rst`` and ``_3.rst``). No mend was
+   found, and crossing_bandwidth_low stands unmet in ``signoff/pending``. The gain bench now also probes
+   the fastest band's own code where its slope peaks, because the design code's charge gain had put
+   that band's greatest fc at V_mid.
+
 Loop
 ----
 

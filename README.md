@@ -83,8 +83,8 @@ with every parameter from that bench's own block runs at the corner. The state o
 | drift_bandwidth_high (≤ 3 MHz, project) | 2.74 | 2.47 | 2.63 | 2.72 | 2.67 | model on extracted benches, `model` |
 | drift_phase_margin (≥ 55°, project) | 60.6 | 59.1 | 62.7 | 57.9 | 62.6 | model on extracted benches, `model` |
 | acquire_kick (≤ 10 mV, project) | 1.00 | 1.05 | 0.86 | 0.52 | 1.43 | schematic bias, hold, pump, filter and detector, `model` |
-| bias_settle (≤ 1.0 µs, project) | 0.75 | 0.77 | 0.54 | 0.73 | 0.63 |
-| pump_code_error (≤ 5 %, project) | 1.34 | 1.64 | 1.24 | 1.23 | 1.67 | schematic pump, `model` | schematic bias with the extracted core's loads, `bias` |
+| bias_settle (≤ 1.0 µs, project) | 0.75 | 0.77 | 0.54 | 0.73 | 0.63 | schematic bias with the extracted core's loads, `bias` |
+| pump_code_error (≤ 5 %, project) | 1.34 | 1.64 | 1.24 | 1.23 | 1.67 | schematic pump, `model` |
 | start_up of the core (≤ 8 ns) | 2.75 | 4.33 | 1.73 | 4.33 | 1.73 | extracted, `start` of `signoff/osc_core.toml` |
 
 The detector sets each side through a sized edge latch (commit a324958), in place of the kit flip-flops
@@ -94,21 +94,24 @@ release deck of the `model` bench runs bias, hold, pump, filter and detector fro
 through the logic's steps, with the pump enabled at the start of release. The acquire kick beyond the
 settled pump's drift is the project's row acquire_kick.
 
-At slow transistors, −40 °C and 1.71 V with the passives low, a crossing that no corner of the limits
-holds, the `gain` bench takes the model bench's bandwidth and margin rows and the pump's codes. The bands
-with the least and the greatest fc also take the charge gain of their own code, and the rows take the
-worse answer (same run, extracted core):
+At slow transistors, −40 °C and 1.71 V with the passives low, a crossing of the specification's ranges
+that no corner of the limits holds, the `gain` bench holds the specification's bandwidth and margin rows and
+the pump's codes. The bands with the least and the greatest fc also take the charge gain of their own code
+there, the fastest band again where its tuning slope peaks, and the rows take the worst answer (one run of
+`signoff sim signoff/giatank.toml gain --corner ss_m40C_1v89 --at vdd=1.71`, /work/runs/peak_gain,
+extracted core):
 
 | Row (limit) | ss_m40C_1v89 at 1.71 V | Source, bench |
 |---|---|---|
-| crossing_bandwidth_low (≥ 1.5 MHz, project) | 1.42 (band 2, trim 3, at V_hi) | model on extracted benches, `gain` |
-| crossing_bandwidth_high (≤ 3 MHz, project) | 2.76 (band 0, trim 3, at V_mid) | model on extracted benches, `gain` |
-| crossing_phase_margin (≥ 55°, project) | 62.0 | model on extracted benches, `gain` |
+| crossing_bandwidth_low (≥ 1.5 MHz) | 1.42 (band 2, trim 3, at V_hi) | model on extracted benches, `gain` |
+| crossing_bandwidth_high (≤ 3 MHz) | 2.76 (band 0, trim 3, at V_mid; 2.67 at its slope's peak, 0.74 V) | model on extracted benches, `gain` |
+| crossing_phase_margin (≥ 55°) | 62.0 | model on extracted benches, `gain` |
 | crossing_pump_code_error (≤ 5 %, project) | 1.67 | schematic pump, `gain` |
 
-crossing_bandwidth_low is missed and stands in `signoff/pending`. The pump follows its codes there, and the
-charge gain at band 2's own code is 0.89 at V_hi, so the shortfall is band 2's tuning slope, which falls
-away at the top of the window at this supply (`doc/attempts/crossing_bandwidth_low_1.rst`).
+crossing_bandwidth_low is missed and stands in `signoff/pending` after three attempts. At this crossing the
+local tuning slope of every band is one bump that peaks near 0.77 V and falls 1.8 times toward V_hi, and
+the pump's charge gain falls toward both ends of the window, so fc after trim spreads over 1.9:1 against
+the 2:1 between the limits (`doc/attempts/crossing_bandwidth_low_1.rst` to `_3.rst`).
 
 The rows of the logic's OpenROAD flow (setup_slack, hold_slack, route_violations, antenna_violations,
 logic_power) and the goal ip_power_mw are not built yet and stand in `signoff/pending`. The divider
