@@ -69,8 +69,8 @@ Result
 ------
 
 The crossing meets 1.5 MHz at 300 µm, but tt_27C_1v80, ff_m40C_1v89 and ff_125C_1v71 then miss
-bandwidth_low (1.378, 1.174 and 1.416 MHz), ff_m40C_1v89 misses bandwidth_high, and Kvco flatness worsens
-at every corner but ss_m40C_1v89. With faster devices the top section's step sits higher against the two
+bandwidth_low (1.378, 1.174 and 1.416 MHz), ff_m40C_1v89 misses bandwidth_high (3.144 MHz), ff_125C_1v71 misses
+phase_margin (54.5°), and Kvco flatness worsens at the four corners other than ss_m40C_1v89. With faster devices the top section's step sits higher against the two
 diode-referred taps, so a lower VB_VAR0 opens a dip below V_mid instead of taking a share of the peak.
 Nothing from this attempt was kept. The spacing that the cold slow corners want differs from the one that
 the fast corners want by about the threshold's spread, which one resistor of the string cannot follow.

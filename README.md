@@ -278,46 +278,41 @@ not met yet, each with its reason and best figure, and of parts not built yet.
 
 ## CPU time
 
-CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit 7ce9b78 (a clone with a copy
+CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit daf47f6 (a clone with a copy
 of the shared lock beside it, an empty HOME, `CI=true`, eight cores, nothing else running), from
 `benches/cpu_table.py` on both configurations' run folders: the ngspice runs of every bench, and the Icarus
 runs (with the cocotb plant inside them) of the logic bench, the monitor bench and the model bench's cold
 start. The drift cases, the release deck and, at tt, the noise and ISF runs of the jitter estimate run inside
 the model bench, and the jitter bench repeats the last at tt. The `gain` bench runs at ss_m40C_1v89 with VDD
 at 1.71 V alone. The logic bench's figure holds its rerun under the planted fault; the core's LVS under its
-planted fault runs no simulator. Commit 7ce9b78 changes documents, the CPU table's script and the order of
-the project's rows over f098a51, whose run gave the figures of the results table; both runs read the same
-figures.
+planted fault runs no simulator. The figures of the results table are those of the run of f098a51, and this
+run's report gives the same worst figure for every row of that table.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `loop` | 921 | 809 | 1,033 | 747 | 809 | 4,319 |
-| `model` (with the drift cases, the release deck, the cold start and, at tt, the jitter estimate) | 1,571 | 989 | 1,247 | 1,104 | 1,134 | 6,044 |
-| `gain` at 1.71 V |  |  |  |  | 690 | 690 |
-| `jitter` | 351 |  |  |  |  | 351 |
-| `osc` | 187 | 203 | 198 | 196 | 180 | 964 |
-| `spur` samples (8) |  | 639 |  |  |  | 639 |
-| `monitor` | 104 | 97 | 128 | 104 | 111 | 543 |
-| `monitor` samples (8) | 229 |  |  |  |  | 229 |
-| `logic` (with its rerun under the planted fault) | 190 |  |  |  |  | 190 |
-| `bias` | 3 | 2 | 2 | 2 | 2 | 10 |
-| `start` (core) | 128 | 115 | 158 | 118 | 132 | 650 |
-| all | | | | | | 14,629 (244 CPU-minutes) |
+| `loop` | 758 | 669 | 868 | 690 | 841 | 3,826 |
+| `model` (with the drift cases, the release deck, the cold start and, at tt, the jitter estimate) | 1,426 | 922 | 1,113 | 965 | 1,053 | 5,479 |
+| `gain` at 1.71 V |  |  |  |  | 825 | 825 |
+| `jitter` | 407 |  |  |  |  | 407 |
+| `osc` | 212 | 220 | 209 | 202 | 201 | 1,043 |
+| `spur` samples (8) |  | 640 |  |  |  | 640 |
+| `monitor` | 88 | 80 | 96 | 82 | 90 | 437 |
+| `monitor` samples (8) | 183 |  |  |  |  | 183 |
+| `logic` (with its rerun under the planted fault) | 236 |  |  |  |  | 236 |
+| `bias` | 3 | 2 | 3 | 2 | 2 | 12 |
+| `start` (core) | 142 | 129 | 175 | 127 | 143 | 715 |
+| all | | | | | | 13,802 (230 CPU-minutes) |
 
-The run took 39.2 minutes and ended with rc 0: SIGNOFF OPEN for giatank (the flow's rows, the goal
-ip_power_mw and crossing_bandwidth_low open) and SIGNOFF PASS for osc_core. Its 244 CPU-minutes are over the
-plan's 240, and the oscillator, model and loop benches take 189 of them against the plan's 150 (both listed
-in `signoff/pending`). The `gain` bench adds 11.5 CPU-minutes, and the other benches took 233. The run of
-f098a51 took 257 CPU-minutes (244 without `gain`) in 42.6 minutes, and the runs of 20f534f and ff057dc,
-with the same decks at the five corners and no `gain` bench, 192 to 222, so this machine's speed moves by
-about a sixth from run to run. The clean-clone run of 88c67b6, which changes documents only, took 249
-CPU-minutes in 40.4 minutes with the same figures, its slowest bench runs 26.1 minutes (model at tt), 17.7
-(loop) and 12.3 (gain).
+The run took 40.5 minutes and ended with rc 0: SIGNOFF OPEN for giatank (the flow's rows, the goal
+ip_power_mw and crossing_bandwidth_low open) and SIGNOFF PASS for osc_core. Its 230 CPU-minutes are inside
+the plan's 240, but the oscillator, model and loop benches take 172 of them against the plan's 150 (listed in
+`signoff/pending`). Earlier clean-clone runs with the same decks took 244 to 278 CPU-minutes on this machine,
+so its speed moves by about a sixth from run to run, and the whole run is not inside the plan in every run.
 
-The slowest bench runs of the two runs took 27.1 minutes of wall time (model at tt), 18.7 (loop at
-ff_m40C_1v89), 13.3 (gain), 6.9 (jitter), 3.5 (the core's start), 3.4 (osc), 2.1 (monitor), 1.9 (logic)
-and 1.6 (a spur sample). The `gain` bench starts after the locked benches, about 23 minutes in, and its
-11.6 to 13.3 minutes end the giatank run. Every bench's `minutes` is at least four times its slowest wall
+The slowest bench runs took 23.9 minutes of wall time (model at tt), 14.6 (loop), 13.8 (gain), 6.9 (jitter),
+3.7 (osc), 2.9 (the core's start), 2.2 (logic), 1.6 (monitor) and 1.5 (a spur sample), from the times of the
+files in the run folders; earlier runs reached 27.1 (model) and 18.7 (loop). The `gain` bench starts after
+the locked benches and ends the giatank run. Every bench's `minutes` is at least three times its slowest wall
 time: model 193, loop 102, gain 60, jitter 45, osc 30, start 26, monitor 15, spur 14, logic 13 and bias 10.
 
 ## Layout of the repository
