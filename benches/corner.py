@@ -330,6 +330,8 @@ def run_model(corner, osc, div, pump, own_code=False):
 
 def slope_peak(params, low, high):
     """VCTRL of the steepest tuning slope from low to high, on the open-loop sweep's grid."""
+    if not low < high:
+        raise ValueError(f"slope_peak: window {low} to {high} is empty")
     volts = np.linspace(low, high, SWEEP_POINTS)
     slopes = params.kvco_sign * pll.Tuning(params).slope(volts)
     return float(volts[int(np.argmax(slopes))])

@@ -133,3 +133,13 @@ def test_the_fastest_band_is_asked_again_where_its_slope_peaks(monkeypatch, caps
     values, _, _ = run(monkeypatch, capsys, True, ratios, rising=True)
     assert values["fastest_peak_own_code_mhz"] < values["bw_max_mhz"]
     assert values["bw_max_mhz"] == pytest.approx(values["fastest_own_code_mhz"], rel=1e-9)
+
+
+def test_slope_peak_fails_on_a_garbled_table_or_window():
+    osc, div, pump = bench_results()
+    osc["bands"][4]["f_hz"][2] = float("nan")
+    with pytest.raises(ValueError):
+        corner.slope_peak(corner.loop_params(osc, div, pump, 4, 0), 0.5, 1.2)
+    params = corner.loop_params(*bench_results(), 4, 0)
+    with pytest.raises(ValueError):
+        corner.slope_peak(params, 1.2, 0.5)
