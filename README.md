@@ -278,7 +278,7 @@ not met yet, each with its reason and best figure, and of parts not built yet.
 
 ## CPU time
 
-CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit daf47f6 (a clone with a copy
+CPU seconds of each bench at each corner in the clean-clone `.ci/run` of commit 1a8fc3b (a clone with a copy
 of the shared lock beside it, an empty HOME, `CI=true`, eight cores, nothing else running), from
 `benches/cpu_table.py` on both configurations' run folders: the ngspice runs of every bench, and the Icarus
 runs (with the cocotb plant inside them) of the logic bench, the monitor bench and the model bench's cold
@@ -290,27 +290,28 @@ run's report gives the same worst figure for every row of that table.
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | ff_125C_1v71 | ss_m40C_1v89 | Sum |
 |---|---|---|---|---|---|---|
-| `loop` | 758 | 669 | 868 | 690 | 841 | 3,826 |
-| `model` (with the drift cases, the release deck, the cold start and, at tt, the jitter estimate) | 1,426 | 922 | 1,113 | 965 | 1,053 | 5,479 |
-| `gain` at 1.71 V |  |  |  |  | 825 | 825 |
-| `jitter` | 407 |  |  |  |  | 407 |
-| `osc` | 212 | 220 | 209 | 202 | 201 | 1,043 |
-| `spur` samples (8) |  | 640 |  |  |  | 640 |
-| `monitor` | 88 | 80 | 96 | 82 | 90 | 437 |
-| `monitor` samples (8) | 183 |  |  |  |  | 183 |
-| `logic` (with its rerun under the planted fault) | 236 |  |  |  |  | 236 |
-| `bias` | 3 | 2 | 3 | 2 | 2 | 12 |
-| `start` (core) | 142 | 129 | 175 | 127 | 143 | 715 |
-| all | | | | | | 13,802 (230 CPU-minutes) |
+| `loop` | 813 | 701 | 946 | 673 | 953 | 4,086 |
+| `model` (with the drift cases, the release deck, the cold start and, at tt, the jitter estimate) | 1,605 | 1,099 | 1,273 | 1,131 | 1,130 | 6,238 |
+| `gain` at 1.71 V |  |  |  |  | 906 | 906 |
+| `jitter` | 410 |  |  |  |  | 410 |
+| `osc` | 224 | 252 | 225 | 235 | 225 | 1,161 |
+| `spur` samples (8) |  | 750 |  |  |  | 750 |
+| `monitor` | 124 | 128 | 126 | 102 | 102 | 582 |
+| `monitor` samples (8) | 235 |  |  |  |  | 235 |
+| `logic` (with its rerun under the planted fault) | 216 |  |  |  |  | 216 |
+| `bias` | 3 | 2 | 2 | 2 | 2 | 11 |
+| `start` (core) | 161 | 150 | 192 | 147 | 162 | 813 |
+| all | | | | | | 15,407 (257 CPU-minutes) |
 
-The run took 40.5 minutes and ended with rc 0: SIGNOFF OPEN for giatank (the flow's rows, the goal
-ip_power_mw and crossing_bandwidth_low open) and SIGNOFF PASS for osc_core. Its 230 CPU-minutes are inside
-the plan's 240, but the oscillator, model and loop benches take 172 of them against the plan's 150 (listed in
-`signoff/pending`). Earlier clean-clone runs with the same decks took 244 to 278 CPU-minutes on this machine,
-so its speed moves by about a sixth from run to run, and the whole run is not inside the plan in every run.
+The run took 43.7 minutes and ended with rc 0: SIGNOFF OPEN for giatank (the flow's rows, the goal
+ip_power_mw and crossing_bandwidth_low open) and SIGNOFF PASS for osc_core. Its 257 CPU-minutes are over the
+plan's 240, and the oscillator, model and loop benches take 191 of them against the plan's 150 (listed in
+`signoff/pending`). The run of daf47f6, whose decks differ only by a check of an empty window, took 230
+CPU-minutes (172 for those three benches) in 40.5 minutes with the same figures, and earlier clean-clone runs
+244 to 278, so this machine's speed moves by about a sixth from run to run.
 
-The slowest bench runs took 23.9 minutes of wall time (model at tt), 14.6 (loop), 13.8 (gain), 6.9 (jitter),
-3.7 (osc), 2.9 (the core's start), 2.2 (logic), 1.6 (monitor) and 1.5 (a spur sample), from the times of the
+The slowest bench runs took 26.9 minutes of wall time (model at tt), 16.0 (loop), 15.1 (gain), 6.9 (jitter),
+4.2 (osc), 3.2 (the core's start), 2.1 (monitor), 1.9 (logic) and 1.8 (a spur sample), from the times of the
 files in the run folders; earlier runs reached 27.1 (model) and 18.7 (loop). The `gain` bench starts after
 the locked benches and ends the giatank run. Every bench's `minutes` is at least three times its slowest wall
 time: model 193, loop 102, gain 60, jitter 45, osc 30, start 26, monitor 15, spur 14, logic 13 and bias 10.
